@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, test and sign-off targets for cerd2d
+# ----------------------------------------------------------------------------
+
+CELLS   := txmux8 cmlsel2 cml2cmos sstdrv rxterm cmllatch demux8 \
+           clkrx ckbuf ckdeskew biasgen
+BUILD   := build
+PYTHON  ?= python3
+XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
+            INVx8_ASAP7_75t_R
+
+# ---- leaf cells
+.PHONY: all cells kit test signoff lane clean
+all: cells kit
+
+cells: $(CELLS:%=$(BUILD)/cells/%.spice)
+
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym tools/wirecap.py
+	@mkdir -p $(BUILD)/cells/raw $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/cells/raw -N $*.spice $<
+	$(PYTHON) tools/wirecap.py $(BUILD)/cells/raw/$*.spice $@
+
+# ---- kit standard cells for bench drivers and loads
+kit: $(BUILD)/kit/stdcells.sp
+
+$(BUILD)/kit/stdcells.sp: tools/kitcells.py
+	@mkdir -p $(BUILD)/kit
+	$(PYTHON) tools/kitcells.py $(KITSP) $@ $(KITCELLS)
+
+# ---- tests and sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cerd2d.toml
+
+lane: all
+	signoff sim signoff/cerd2d.toml lane --corner tt
+
+clean:
+	rm -rf $(BUILD)

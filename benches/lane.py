@@ -1,0 +1,437 @@
+# ----------------------------------------------------------------------------
+# lane.py  Transistor lane bench: PRBS7 through pads and channel
+# ----------------------------------------------------------------------------
+"""Builds the slice deck at the corner that signoff gives, runs ngspice and
+prints prbs_errors, prbs_bits, eye_width_ui, eye_height_mv and energy_pj_bit.
+
+Two transients run. The first, short one carries a few words and places the
+receive demultiplexer phases on the clock measured at the samplers, and the
+aggressors on the victim's edges at the transmit pad. The second carries the
+PRBS7 words and is compared bit by bit. The script exits non-zero unless the
+transient reached its end, at least 127 bits were compared and every sent
+transition crossed the reference at the sampler input."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lanemeas as meas  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+
+# ----------------------------------------------------------------------------
+# Lane settings
+# ----------------------------------------------------------------------------
+
+WORD_BITS       = 16
+PROBE_WORDS     = 3          # words in the placement transient
+WORDS           = 16         # words in the lane transient
+SKIP_WORDS      = 3          # words sent while the lane settles, not compared
+MAX_LATENCY     = 96         # bits searched for the lane's latency
+START_PS        = 400        # first transmit phase
+EDGE_PS         = 12         # bench edges
+DESKEW_CODE     = 32         # fixed until the logic trains it
+IBIAS_A         = 50e-6      # bench bias current, each die
+AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts of the two aggressors
+CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
+CLOCK_MID       = 0.50
+TX_CLOCK_UI     = 0.5        # I clock rising edge after phe0 rising, in UI
+RX_PHASE_UI     = 0.5        # receive phase rising edge after the sampling edge, in UI
+
+INCLUDES = ["spice/transmitter.sp", "spice/cmlsamp.sp", "spice/receiver.sp",
+            "spice/clockpath.sp", "spice/slice.sp",
+            "channel/chan6mm.sp", "channel/pads.sp", "build/kit/stdcells.sp"]
+
+DRIVER = "INVx4_ASAP7_75t_R"
+LOAD = "INVx1_ASAP7_75t_R"
+
+
+class LaneError(Exception):
+    """The lane run cannot give a figure."""
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def corner():
+    names = ["HEADER", "NETLIST", "DIR", "VDD", "RATE_GBPS", "AGGRESSOR_UI", "CORNER"]
+    values = {}
+    for name in names:
+        value = os.environ.get(f"SIGNOFF_{name}")
+        if value is None or value == "":
+            raise LaneError(f"SIGNOFF_{name} is not set; run the lane through signoff")
+        values[name.lower()] = value
+    for name in ("vdd", "rate_gbps", "aggressor_ui"):
+        values[name] = float(values[name])
+    values["ui"] = 1e-9 / values["rate_gbps"]
+    for path in (values["header"], values["netlist"]):
+        if not os.path.isfile(path):
+            raise LaneError(f"{path}: no such file")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def pwl(levels, times, edge, start_level):
+    """PWL points of a signal that moves to levels[k] at times[k]."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, target in zip(times, levels):
+        if target == level:
+            continue
+        points.append((time, level))
+        points.append((time + edge, target))
+        level = target
+    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+
+
+def cmos_input(net, levels, times, vdd, edge):
+    """A CMOS input behind a kit inverter: the PWL carries the complement."""
+    inverted = [vdd - level for level in levels]
+    start = inverted[0] if levels else vdd
+    source = f"V{net} {net}_pre 0 PWL({pwl(inverted, times, edge, start)})"
+    gate = f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"
+    return [source, gate]
+
+
+def cmos_constant(net, level, vdd):
+    return [f"V{net} {net}_pre 0 {vdd - level:.4f}",
+            f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
+
+
+def phases(first, count, ui):
+    """Rise and fall times of eight one-hot phases, 2 UI wide, a word apart."""
+    result = []
+    for k in range(8):
+        times, levels = [], []
+        for word in range(count):
+            rise = first + word * WORD_BITS * ui + k * 2 * ui
+            times += [rise, rise + 2 * ui]
+            levels += [1, 0]
+        result.append((times, levels))
+    return result
+
+
+def clock_pair(name, plus, minus, first_rise, ui, end):
+    """A 12.5 GHz CML clock pair through 50 ohm sources."""
+    period = 2 * ui
+    high = CLOCK_MID + CLOCK_SWING
+    low = CLOCK_MID - CLOCK_SWING
+    delay = first_rise % period
+    edge = EDGE_PS * 1e-12
+    pulse = (f"PULSE({low:.3f} {high:.3f} {delay * 1e12:.3f}p {edge * 1e12:.1f}p "
+             f"{edge * 1e12:.1f}p {(ui - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
+    pulse_bar = (f"PULSE({high:.3f} {low:.3f} {delay * 1e12:.3f}p {edge * 1e12:.1f}p "
+                 f"{edge * 1e12:.1f}p {(ui - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
+    return [f"V{name}p {name}p_src 0 {pulse}",
+            f"R{name}p {name}p_src {plus} 50",
+            f"V{name}n {name}n_src 0 {pulse_bar}",
+            f"R{name}n {name}n_src {minus} 50"]
+
+
+def aggressor(name, bits, first, ui, vdd, node):
+    """A PRBS7 aggressor with the driver's impedance and edge rate."""
+    times = [first + k * ui for k in range(len(bits))]
+    levels = [vdd * b for b in bits]
+    return [f"V{name} {name}_src 0 PWL({pwl(levels, times, EDGE_PS * 1e-12, levels[0])})",
+            f"R{name} {name}_src {node} 50"]
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(values, bits, words, aggressor_first, rx_sample_edge, tran_end, datafile):
+    vdd, ui = values["vdd"], values["ui"]
+    edge = EDGE_PS * 1e-12
+    start = START_PS * 1e-12
+    word = WORD_BITS * ui
+    lines = [f"* cerd2d lane, corner {values['corner']}",
+             f".include {values['header']}",
+             f".include {values['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in INCLUDES]
+
+    # supplies
+    lines += ["Vtx vddtx 0 {vdd}", "Vctx vddctx 0 {vdd}", "Vrx vddrx 0 {vdd}",
+              "Vrxck vddrxck 0 {vdd}", "Vbench vddbench 0 {vdd}",
+              f"Ibtx vddtx ibiastx {IBIAS_A}", f"Ibrx vddrxck ibiasrx {IBIAS_A}"]
+
+    # mid-swing reference through a real impedance
+    lines += ["Vref vref_src 0 {0.75*vdd}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+
+    # transmit phases, even then odd a UI later
+    for branch, offset in (("tphe", 0.0), ("tpho", ui)):
+        for k, (times, levels) in enumerate(phases(start + offset, words + 1, ui)):
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, edge)
+
+    # data words, each branch changing at its own ph2
+    for j in range(WORD_BITS):
+        branch_offset = ui if j % 2 else 0.0
+        times = [start + branch_offset + 4 * ui + n * word for n in range(words)]
+        levels = [vdd * bits[n * WORD_BITS + j] for n in range(words)]
+        lines += cmos_input(f"wd{j}", levels, times, vdd, edge)
+
+    # clock lane words: 1010
+    for j in range(WORD_BITS):
+        lines += cmos_constant(f"wc{j}", vdd if j % 2 == 0 else 0.0, vdd)
+
+    # deskew code
+    for k in range(6):
+        lines += cmos_constant(f"dsk{k}", vdd if (DESKEW_CODE >> k) & 1 else 0.0, vdd)
+
+    # I and Q clocks
+    i_rise = start + TX_CLOCK_UI * ui
+    lines += clock_pair("cki", "cki", "ckib", i_rise, ui, tran_end)
+    lines += clock_pair("ckq", "ckq", "ckqb", i_rise + ui / 2, ui, tran_end)
+
+    # receive phases on the sampling edge
+    rx_first = rx_sample_edge + RX_PHASE_UI * ui
+    for branch, offset in (("rphe", 0.0), ("rpho", ui)):
+        for k, (times, levels) in enumerate(phases(rx_first + offset, words + 8, ui)):
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, edge)
+
+    # word outputs into kit inverters
+    for branch in ("qe", "qo"):
+        for k in range(8):
+            lines.append(f"Xload_{branch}{k} 0 vddbench {branch}{k} {branch}{k}_load {LOAD}")
+
+    # slice
+    ports = (["vddtx", "vddctx", "vddrx", "vddrxck", "0", "ibiastx", "ibiasrx"]
+             + [f"wd{j}" for j in range(16)] + [f"wc{j}" for j in range(16)]
+             + [f"tphe{k}" for k in range(8)] + [f"tpho{k}" for k in range(8)]
+             + ["cki", "ckib", "ckq", "ckqb", "txpad", "ctxpadp", "ctxpadn",
+                "rxpad", "crxpadp", "crxpadn", "vref"]
+             + [f"dsk{k}" for k in range(6)]
+             + [f"rphe{k}" for k in range(8)] + [f"rpho{k}" for k in range(8)]
+             + [f"qe{k}" for k in range(8)] + [f"qo{k}" for k in range(8)])
+    lines.append("Xslice " + " ".join(ports) + " slice")
+
+    # pads and channels: data with two aggressors, clock pair with a quiet line
+    lines += ["Xpad_tx txpad chanpad", "Xpad_rx rxpad chanpad",
+              "Xpad_ctxp ctxpadp chanpad", "Xpad_ctxn ctxpadn chanpad",
+              "Xpad_crxp crxpadp chanpad", "Xpad_crxn crxpadn chanpad",
+              "Xpad_agna aggna chanpad", "Xpad_agnb aggnb chanpad",
+              "Xpad_agfa aggfa chanpad", "Xpad_agfb aggfb chanpad",
+              "Xchan_data aggna txpad aggnb aggfa rxpad aggfb chan6mm",
+              "Xchan_clock ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
+              "Ragfa aggfa vddbench 50", "Ragfb aggfb vddbench 50",
+              "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50"]
+    for name, shift, node in (("agga", AGGRESSOR_SHIFT[0], "aggna"),
+                              ("aggb", AGGRESSOR_SHIFT[1], "aggnb")):
+        pattern = meas.prbs7(len(bits) + shift)[shift:]
+        lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node)
+
+    # analysis
+    probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(xslice.ckrx)", "v(xslice.ckrxb)",
+              "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"]
+    probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
+    lines += [f".tran 0.5p {tran_end * 1e12:.1f}p 0 0.5p",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes),
+              "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo lane transient done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_ngspice(workdir, name, text):
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    deckfile = workdir / f"{name}.sp"
+    deckfile.write_text(text)
+    log = workdir / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise LaneError(f"ngspice exited {result.returncode}; see {log}")
+    if "lane transient done" not in text:
+        raise LaneError(f"ngspice did not finish the transient; see {log}")
+    for pattern in (r"^Error", r"timestep too small", r"simulation aborted"):
+        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
+            raise LaneError(f"ngspice reported '{pattern}'; see {log}")
+    return after.ru_utime - before.ru_utime
+
+
+def load(workdir, datafile, probes, tran_end):
+    data = meas.read_wrdata(str(workdir / datafile), probes)
+    if data["time"][-1] < tran_end * (1 - 1e-6):
+        raise LaneError(f"transient stopped at {data['time'][-1]:.4e} s "
+                        f"of {tran_end:.4e} s")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def clock_edges(data, t_from):
+    """Rising edges of the clock at the samplers after t_from."""
+    t = data["time"]
+    difference = data["v(xslice.ckrx)"] - data["v(xslice.ckrxb)"]
+    times, directions = meas.crossings(t, difference, 0.0, t_from, t[-1])
+    rising = times[directions > 0]
+    if rising.size < 4:
+        raise LaneError("the clock at the samplers does not toggle")
+    return rising
+
+
+def pad_phase(data, vdd, ui, t_from):
+    """Phase of the victim's edges at the transmit pad, modulo one UI."""
+    t = data["time"]
+    times, _ = meas.crossings(t, data["v(txpad)"], 0.75 * vdd, t_from, t[-1])
+    if times.size < 4:
+        raise LaneError("the transmit pad does not toggle")
+    angles = np.mod(times, ui) / ui * 2 * np.pi
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * ui)
+
+
+def received_words(data, vdd, word, t_from):
+    """Sample the word outputs midway between their changes."""
+    t = data["time"]
+    names = [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
+    changes = []
+    for name in names:
+        times, _ = meas.crossings(t, data[name], vdd / 2, t_from, t[-1])
+        changes += list(times)
+    if not changes:
+        raise LaneError("no word output changes")
+    phases = np.sort(np.mod(changes, word))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + word]]))
+    widest = int(np.argmax(gaps))
+    sample_phase = np.mod(phases[widest] + gaps[widest] / 2, word)
+    first = t_from + np.mod(sample_phase - t_from, word)
+    times = np.arange(first, t[-1], word)
+    even = np.array([[np.interp(s, t, data[f"v(qe{k})"]) > vdd / 2 for k in range(8)]
+                     for s in times], dtype=np.int8)
+    odd = np.array([[np.interp(s, t, data[f"v(qo{k})"]) > vdd / 2 for k in range(8)]
+                    for s in times], dtype=np.int8)
+    return even, odd
+
+
+def streams(even, odd):
+    """The received bit stream under each pairing of the two demultiplexers."""
+    result = {}
+    for order in ("even first", "odd first"):
+        for slip in (0, 1):
+            first, second = (even, odd) if order == "even first" else (odd, even)
+            if slip:
+                second = second[1:]
+                first = first[:-1]
+            pairs = np.stack([first, second], axis=2).reshape(first.shape[0], 16)
+            result[(order, slip)] = pairs.reshape(-1)
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    values = corner()
+    workdir = pathlib.Path(values["dir"])
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd, ui = values["vdd"], values["ui"]
+    word = WORD_BITS * ui
+    start = START_PS * 1e-12
+    cpu = 0.0
+
+    # placement transient
+    probe_bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
+    probe_end = start + (PROBE_WORDS + 1) * word
+    text, probes = deck(values, probe_bits, PROBE_WORDS, start, start, probe_end, "probe.dat")
+    cpu += run_ngspice(workdir, "probe", text)
+    data = load(workdir, "probe.dat", probes, probe_end)
+    settle = start + word
+    edges = clock_edges(data, settle)
+    sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui)
+    victim_phase = pad_phase(data, vdd, ui, settle)
+    aggressor_first = (start - np.mod(start - victim_phase, ui)
+                       + values["aggressor_ui"] * ui - EDGE_PS * 0.5e-12)
+
+    # lane transient
+    bits = list(meas.prbs7(WORDS * WORD_BITS))
+    tran_end = start + (WORDS + 4) * word
+    text, probes = deck(values, bits, WORDS, aggressor_first, sample_edge, tran_end, "lane.dat")
+    cpu += run_ngspice(workdir, "lane", text)
+    data = load(workdir, "lane.dat", probes, tran_end)
+
+    # bits at the word outputs
+    even, odd = received_words(data, vdd, word, start + 2 * word)
+    sent = np.array(bits[SKIP_WORDS * WORD_BITS:], dtype=np.int8)
+    best = None
+    for key, received in streams(even, odd).items():
+        if len(received) <= MAX_LATENCY:
+            continue
+        result = meas.compare_bits(sent, received, MAX_LATENCY)
+        if best is None or result[0] < best[0][0]:
+            best = (result, key)
+    if best is None:
+        raise LaneError("too few received words to search the latency")
+    (errors, compared, latency), pairing = best
+
+    # eye at the sampler input over the compared bits
+    t = data["time"]
+    rx = data["v(rxpad)"]
+    reference = data["v(vref)"]
+    window_start = start + (SKIP_WORDS + 1) * word
+    window_end = min(t[-1] - word, window_start + compared * ui)
+    opening = meas.eye(t, rx, reference, ui, window_start, window_end)
+    analog_first = window_start + np.mod(opening.centre_s - window_start, ui)
+    count = int((window_end - analog_first) / ui) - 1
+    analog_bits = meas.sample_bits(t, rx, reference, analog_first, ui, count)
+    # sent[latency + k] is the bit at the k-th analog bit centre
+    analog_errors, analog_compared, analog_latency = meas.compare_bits(
+        analog_bits, np.array(bits, dtype=np.int8), len(bits) - count)
+    aligned = np.array(bits[analog_latency:analog_latency + analog_compared], dtype=np.int8)
+    missed = meas.check_transitions(aligned, t, rx, reference, analog_first, ui)
+
+    # energy over whole PRBS7 periods
+    periods = max(1, int((window_end - window_start) / (127 * ui)))
+    energy_end = window_start + periods * 127 * ui
+    nbits = periods * 127
+    energy = sum(meas.energy_per_bit(t, -data[name], vdd, window_start, energy_end, nbits)
+                 for name in ("i(vtx)", "i(vrx)", "i(vrxck)"))
+    clock_tx = meas.energy_per_bit(t, -data["i(vctx)"], vdd, window_start, energy_end, nbits)
+
+    print(f"prbs_errors = {errors}")
+    print(f"prbs_bits = {compared}")
+    print(f"eye_width_ui = {opening.width_ui:.4f}")
+    print(f"eye_height_mv = {opening.height_v * 1e3:.2f}")
+    print(f"energy_pj_bit = {energy * 1e12:.4f}")
+    print(f"energy_clock_tx_pj_bit = {clock_tx * 1e12:.4f}")
+    print(f"latency_bits = {latency}")
+    print(f"pad_errors = {analog_errors}")
+    print(f"missed_transitions = {missed}")
+    print(f"deskew_code = {DESKEW_CODE}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")
+
+    if compared < 127:
+        raise LaneError(f"only {compared} bits compared, at least 127 needed")
+    if missed:
+        raise LaneError(f"{missed} sent transitions did not cross the reference")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, meas.MeasureError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

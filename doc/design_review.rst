@@ -1,0 +1,200 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  Review findings of the cerd2d plan and their tests
+   ----------------------------------------------------------------------------
+
+==========================
+cerd2d design review table
+==========================
+
+1. Plan review
+==============
+
+The plan was reviewed once before design work by reading the specification,
+the plan and the locked limits, with concrete failing cases worked by hand. Ten
+findings came out of it, R1 to R10. The plan was changed for each and no limit
+was eased.
+
+The table below gives each finding with its failing case, severity, fix and the
+test or run that covers it. The last column says whether that test exists in
+the project now. Only the lane bench and the measurement tests exist so far.
+The logic, the model, the deskew and clkdcd benches and the planted faults are
+not built, and each stands in signoff/pending until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R1
+     - The deskew code spans more than one UI at tt and ss, so a sweep sees two
+       passing windows and the centre of the first and last passing codes lies
+       in the closed gap between them. A one-UI shift also swaps even and odd
+       bits while the self-synchronising checker still passes.
+     - fatal
+     - Centre the longest run of passing codes, prefer a run bounded by failing
+       codes, break ties toward the middle code, send a lane with no run to
+       repair, and align words at fixed latency before verify.
+     - Logic bench cases with two and three windows, windows cut off at code 0
+       and at code 63, and a lane with no eye; the lane at ss_hot and ss_cold
+       with the trained code.
+     - no (logic not built)
+   * - R2
+     - A pattern lock before the search fails for the lanes that reset into a
+       closed phase, about 43 % of them, which is more than two spares.
+     - fatal
+     - The sequence is clock check, search, repair, word alignment and verify.
+       Lock is required only in verify, at the trained code.
+     - Logic bench cases with every lane, and with six lanes, starting in a
+       closed phase.
+     - no (logic not built)
+   * - R3
+     - One loaded buffer adds at most a quarter period, and less when its swing
+       must stay above 0.3 V at ss, so a single deskew stage cannot reach
+       40 ps. A heavily loaded last stage also starves the tail-less latches of
+       clock level.
+     - fatal
+     - About eight loaded CML stages share the 63 units, and one unloaded stage
+       drives the samplers.
+     - Deskew bench at ff_cold for the range and at ss_cold for the clock swing
+       at the sampler pins at code 63.
+     - no (deskew bench not built; ckdeskew is built as planned)
+   * - R4
+     - Three of the four planned faults could not be caught: crossed
+       thermometer lines change nothing, a sampler load of R/10 crashes the
+       bench, and dropping the slow corner only changes optimisation.
+     - fatal
+     - Plant dsk[0] and dsk[1] crossed at the decoder input, rxterm at 100 ohm,
+       the centre taken from the first and last passing codes, and the derate
+       left out of the flow's SDC. Block benches report finite worst values.
+     - The sign-off faults check, each fault failing its row while its bench
+       exits 0.
+     - no (faults come with the parts they test)
+   * - R5
+     - Duty-cycle error grows with the deskew code, because the slope between
+       loaded stages falls at code 63. Ten stages with 8-fin pairs give about
+       4.8 ps at 3 sigma against the 2.0 ps limit.
+     - serious
+     - Budget the error stage by stage at code 63, AC-couple the clock stages
+       so that offsets do not accumulate, and measure at codes 0, 32 and 63.
+     - clkdcd at every corner at the three codes, worst printed.
+     - no (clkdcd not built; the clock stages are AC-coupled)
+   * - R6
+     - ngspice can abort with exit code 0, and with no crossings an eye width
+       reads as a full UI, so a cut-off or stuck lane run would print an open
+       eye.
+     - serious
+     - The lane bench exits non-zero unless the transient reached its end, at
+       least 127 bits were compared and every sent transition crossed the
+       reference. The doubled-wire PRBS rows stand beside the eye rows.
+     - tests/test_lanemeas.py (flat input, truncated and garbled waveform
+       files, crossings at +-3 ps giving the UI less 6 ps) and the checks in
+       benches/lane.py.
+     - yes
+   * - R7
+     - With the sequencer on the forwarded clock, an open clock bump stops the
+       time-outs and the status register, so training hangs without a cause.
+     - serious
+     - Sequencer, time-outs, registers and transmitter on a free-running local
+       clock, and forwarded-clock edges counted in that domain.
+     - Logic bench cases with the forwarded clock absent from reset and lost
+       during the search, ending in FAIL with cause "clock lost".
+     - no (logic not built)
+   * - R8
+     - Sampler offset was missing from the timing budget and the model. A
+       30 mV offset at 10.8 mV/ps takes 5.6 ps from the eye.
+     - serious
+     - The model takes the 3-sigma sampler offset from a seeded mismatch loop
+       and computes the margin at plus and minus 3 sigma.
+     - Model bench with the offset at +3 and -3 sigma.
+     - no (model not built)
+   * - R9
+     - Aggressors aligned with the victim put their crosstalk on the crossings
+       and leave the eye centre clean, so the eye height reads up to 40 mV
+       optimistic.
+     - serious
+     - The aggressors are delayed by aggressor_ui, and the eye rows are held
+       at 0 and 0.5 UI.
+     - The lane bench aligns the aggressors to the victim's measured pad edges
+       and delays them by aggressor_ui; a model sweep of the phase comes with
+       the model.
+     - partly (lane yes, model sweep no)
+   * - R10
+     - Benches share no results, so repeating the 64-code clock table in every
+       lane and model run would take CI to about 270 CPU-minutes against 240.
+     - serious
+     - The code table is one transient stepping the code, the flow runs in the
+       build, and every bench's CPU time is tabled from the first whole run.
+     - The CPU table in the lane datasheet, from the whole CI run.
+     - yes (lane only)
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave five more cases, numbered C1 to C5. Each was
+worked by hand against the plan, and each held. The parts they concern (the
+logic and the model) are not built yet, so the rule of each fix is written
+into the plan of that part below and the case stands in signoff/pending until
+its test runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 35 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covering test
+   * - C1
+     - The receive FIFOs are written by the forwarded clock and read by a
+       free-running local clock. At 100 ppm apart, an 8-word FIFO that starts
+       half full overflows or runs empty after about 51 us, and a word is lost
+       or repeated on every lane, again and again.
+     - fatal
+     - The FIFOs are read and the receive data path runs on one divided
+       forwarded clock. The free-running clock serves the clock check and the
+       time-outs alone.
+     - Logic case with a ppm offset between the dies, run past the point where
+       the pointers would meet.
+   * - C2
+     - After a repair the transmitting die must send the repaired lane's data
+       on the spare and switch from PRBS to the alignment word, but nothing
+       tells it either. A bench that loops one instance through the model
+       shares one map and one sequencer, so it passes.
+     - fatal
+     - A low-speed handshake between the dies carries the repair map and the
+       training state, with an acknowledgement before each step.
+     - Logic bench with separate transmit and receive instances.
+   * - C3
+     - A lane stuck at 0 gives a self-synchronising PRBS7 checker no errors,
+       so every code passes, the lane is never repaired and alignment fails
+       later.
+     - serious
+     - A code fails when its test window holds an all-zero PRBS7 state (seven
+       zeros in a row).
+     - Logic cases with a lane stuck at 0 and one stuck at 1.
+   * - C4
+     - At ff the 45 ps range can cut the eye into two runs open at one end
+       each, and a short bounded run from jitter is preferred, so the lane
+       samples near the eye edge with 0.12 UI of margin.
+     - serious
+     - Runs shorter than a minimum width are ignored. For a cut-off eye the
+       code is set half a UI from the centre of the failing gap, with a
+       codes-per-UI value from the clock table.
+     - Logic cases with initial skews across a whole UI at the ff range.
+   * - C5
+     - Both samplers share one deskew code, so the clock's duty-cycle error
+       moves the even and odd sampling instants apart, and the margin row
+       leaves it out. Rows of 0.22 UI and 2.0 ps can both pass while the true
+       margin is 0.17 UI.
+     - serious
+     - The model takes the 3-sigma duty-cycle error at each corner and offsets
+       the even and odd instants by half of it in opposite directions,
+       reporting the worse margin.
+     - Model bench with the duty-cycle error from clkdcd at the same corner.
