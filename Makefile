@@ -9,7 +9,7 @@ PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
-            INVx8_ASAP7_75t_R
+            INVx8_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
 
 # ---- leaf cells
 .PHONY: all cells kit test signoff lane clean

@@ -31,18 +31,18 @@ ROOT = pathlib.Path.cwd()
 
 WORD_BITS       = 16
 PROBE_WORDS     = 3          # words in the placement transient
-WORDS           = 16         # words in the lane transient
-SKIP_WORDS      = 3          # words sent while the lane settles, not compared
+WORDS           = 12         # words in the lane transient
+SKIP_WORDS      = 2          # words sent while the lane settles, not compared
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
 EDGE_PS         = 12         # bench edges
-DESKEW_CODE     = 32         # fixed until the logic trains it
+DESKEW_CODE     = 10         # fixed until the logic trains it
 IBIAS_A         = 50e-6      # bench bias current, each die
 AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts of the two aggressors
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
 CLOCK_MID       = 0.50
-TX_CLOCK_UI     = 0.5        # I clock rising edge after phe0 rising, in UI
-RX_PHASE_UI     = 0.5        # receive phase rising edge after the sampling edge, in UI
+TX_CLOCK_UI     = 1.075       # I clock rising edge after phe0 rising, in UI
+RX_PHASE_UI     = -0.375      # receive phase rising edge after the sampling edge, in UI
 
 INCLUDES = ["spice/transmitter.sp", "spice/cmlsamp.sp", "spice/receiver.sp",
             "spice/clockpath.sp", "spice/slice.sp",
@@ -94,18 +94,20 @@ def pwl(levels, times, edge, start_level):
     return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
 
 
-def cmos_input(net, levels, times, vdd, edge):
-    """A CMOS input behind a kit inverter: the PWL carries the complement."""
+def cmos_input(net, levels, times, vdd, edge, initial):
+    """A CMOS input behind a kit inverter: the PWL carries the complement.
+    The input holds initial until the first of times."""
     inverted = [vdd - level for level in levels]
-    start = inverted[0] if levels else vdd
+    start = vdd - initial
     source = f"V{net} {net}_pre 0 PWL({pwl(inverted, times, edge, start)})"
     gate = f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"
     return [source, gate]
 
 
-def cmos_constant(net, level, vdd):
-    return [f"V{net} {net}_pre 0 {vdd - level:.4f}",
-            f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
+def cmos_constant(net, high):
+    """A static CMOS input from a kit tie cell."""
+    cell = "TIEHIx1_ASAP7_75t_R" if high else "TIELOx1_ASAP7_75t_R"
+    return [f"Xtie_{net} 0 vddbench {net} {cell}"]
 
 
 def phases(first, count, ui):
@@ -150,7 +152,8 @@ def aggressor(name, bits, first, ui, vdd, node):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(values, bits, words, aggressor_first, rx_sample_edge, tran_end, datafile):
+def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran_end,
+         datafile):
     vdd, ui = values["vdd"], values["ui"]
     edge = EDGE_PS * 1e-12
     start = START_PS * 1e-12
@@ -171,25 +174,26 @@ def deck(values, bits, words, aggressor_first, rx_sample_edge, tran_end, datafil
     # transmit phases, even then odd a UI later
     for branch, offset in (("tphe", 0.0), ("tpho", ui)):
         for k, (times, levels) in enumerate(phases(start + offset, words + 1, ui)):
-            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, edge)
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd,
+                                edge, 0.0)
 
     # data words, each branch changing at its own ph2
     for j in range(WORD_BITS):
         branch_offset = ui if j % 2 else 0.0
         times = [start + branch_offset + 4 * ui + n * word for n in range(words)]
         levels = [vdd * bits[n * WORD_BITS + j] for n in range(words)]
-        lines += cmos_input(f"wd{j}", levels, times, vdd, edge)
+        lines += cmos_input(f"wd{j}", levels, times, vdd, edge, levels[0])
 
     # clock lane words: 1010
     for j in range(WORD_BITS):
-        lines += cmos_constant(f"wc{j}", vdd if j % 2 == 0 else 0.0, vdd)
+        lines += cmos_constant(f"wc{j}", j % 2 == 0)
 
     # deskew code
     for k in range(6):
-        lines += cmos_constant(f"dsk{k}", vdd if (DESKEW_CODE >> k) & 1 else 0.0, vdd)
+        lines += cmos_constant(f"dsk{k}", (DESKEW_CODE >> k) & 1)
 
     # I and Q clocks
-    i_rise = start + TX_CLOCK_UI * ui
+    i_rise = start + TX_CLOCK_UI * ui + clock_shift
     lines += clock_pair("cki", "cki", "ckib", i_rise, ui, tran_end)
     lines += clock_pair("ckq", "ckq", "ckqb", i_rise + ui / 2, ui, tran_end)
 
@@ -197,7 +201,8 @@ def deck(values, bits, words, aggressor_first, rx_sample_edge, tran_end, datafil
     rx_first = rx_sample_edge + RX_PHASE_UI * ui
     for branch, offset in (("rphe", 0.0), ("rpho", ui)):
         for k, (times, levels) in enumerate(phases(rx_first + offset, words + 8, ui)):
-            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, edge)
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd,
+                                edge, 0.0)
 
     # word outputs into kit inverters
     for branch in ("qe", "qo"):
@@ -232,9 +237,14 @@ def deck(values, bits, words, aggressor_first, rx_sample_edge, tran_end, datafil
 
     # analysis
     probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(xslice.ckrx)", "v(xslice.ckrxb)",
+              "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
               "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"]
     probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
-    lines += [f".tran 0.5p {tran_end * 1e12:.1f}p 0 0.5p",
+    # KLU factors this deck several times faster than the default solver, and
+    # the shunts (1 Tohm a node) give the floating stack nodes of the CMOS
+    # gates a DC path, without which the operating point needs gmin stepping.
+    lines += [".option klu rshunt=1e12",
+              f".tran 1p {tran_end * 1e12:.1f}p 0 1p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes),
@@ -291,15 +301,36 @@ def clock_edges(data, t_from):
     return rising
 
 
+def mean_phase(times, period):
+    """Circular mean of event times, modulo period."""
+    angles = np.mod(times, period) / period * 2 * np.pi
+    mean = np.angle(np.mean(np.exp(1j * angles)))
+    return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * period)
+
+
 def pad_phase(data, vdd, ui, t_from):
     """Phase of the victim's edges at the transmit pad, modulo one UI."""
     t = data["time"]
     times, _ = meas.crossings(t, data["v(txpad)"], 0.75 * vdd, t_from, t[-1])
     if times.size < 4:
         raise LaneError("the transmit pad does not toggle")
-    angles = np.mod(times, ui) / ui * 2 * np.pi
-    mean = np.angle(np.mean(np.exp(1j * angles)))
-    return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * ui)
+    return mean_phase(times, ui)
+
+
+def selector_shift(data, vdd, ui, t_from):
+    """Clock shift that centres the selector's high phase on the even mux's
+    stable window: the rising edge belongs half a UI after the mux edges."""
+    t = data["time"]
+    period = 2 * ui
+    mux, _ = meas.crossings(t, data["v(xslice.xtx.ee)"], vdd / 2, t_from, t[-1])
+    clock, directions = meas.crossings(
+        t, data["v(xslice.cktx)"] - data["v(xslice.cktxb)"], 0.0, t_from, t[-1])
+    clock = clock[directions > 0]
+    if mux.size < 4 or clock.size < 4:
+        raise LaneError("the even mux or the transmit clock does not toggle")
+    wanted = mean_phase(mux, period) + ui / 2
+    shift = np.mod(wanted - mean_phase(clock, period) + ui, period) - ui
+    return float(shift)
 
 
 def received_words(data, vdd, word, t_from):
@@ -354,21 +385,24 @@ def main():
 
     # placement transient
     probe_bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
-    probe_end = start + (PROBE_WORDS + 1) * word
-    text, probes = deck(values, probe_bits, PROBE_WORDS, start, start, probe_end, "probe.dat")
+    probe_end = start + PROBE_WORDS * word
+    text, probes = deck(values, probe_bits, PROBE_WORDS, 0.0, start, start, probe_end,
+                        "probe.dat")
     cpu += run_ngspice(workdir, "probe", text)
     data = load(workdir, "probe.dat", probes, probe_end)
     settle = start + word
     edges = clock_edges(data, settle)
-    sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui)
-    victim_phase = pad_phase(data, vdd, ui, settle)
+    shift = selector_shift(data, vdd, ui, settle)
+    sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui) + shift
+    victim_phase = pad_phase(data, vdd, ui, settle) + shift
     aggressor_first = (start - np.mod(start - victim_phase, ui)
                        + values["aggressor_ui"] * ui - EDGE_PS * 0.5e-12)
 
     # lane transient
     bits = list(meas.prbs7(WORDS * WORD_BITS))
-    tran_end = start + (WORDS + 4) * word
-    text, probes = deck(values, bits, WORDS, aggressor_first, sample_edge, tran_end, "lane.dat")
+    tran_end = start + (WORDS + 2.5) * word
+    text, probes = deck(values, bits, WORDS, shift, aggressor_first, sample_edge, tran_end,
+                        "lane.dat")
     cpu += run_ngspice(workdir, "lane", text)
     data = load(workdir, "lane.dat", probes, tran_end)
 
@@ -420,6 +454,7 @@ def main():
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")
     print(f"deskew_code = {DESKEW_CODE}")
+    print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")
 

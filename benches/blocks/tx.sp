@@ -2,12 +2,13 @@ cerd2d transmitter block bench, PRBS7 at 25 Gb/s into the 6 mm channel
 * ----------------------------------------------------------------------------
 * tx.sp  Transmitter into channel and termination, bits checked
 * ----------------------------------------------------------------------------
-* Run from the repository root after `make cells kit`:
-*   python3 benches/blocks/txstim.py stim /tmp/cerd2d_tx/txstim.inc
-*   ngspice -b benches/blocks/tx.sp
+* Run from the repository root:
+*   python3 benches/blocks/txstim.py run
+* which writes the stimulus into build/blocks and runs this deck there, so the
+* data files and the log land in build/blocks.
 
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1
-.param vcm_level=0.45 ck_delay=35p ck_swing=0.4 pad_cap=120f
+.param vcm_level=0.45 ck_delay=43p ck_swing=0.4 pad_cap=120f
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 
@@ -18,7 +19,7 @@ cerd2d transmitter block bench, PRBS7 at 25 Gb/s into the 6 mm channel
 .include ../../build/cells/sstdrv.spice
 .include ../../spice/transmitter.sp
 .include ../../channel/chan6mm.sp
-.include /tmp/cerd2d_tx/txstim.inc
+.include ../../build/blocks/txstim.inc
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -98,15 +99,13 @@ rfb   vdt  farb {res_scale*50}
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-.options method=gear maxstep=0.5p
+.options maxstep=0.5p
 .tran 0.5p 7.2n
 
 .control
+* A failed run leaves tend at 0, and the deck exits 1.
+let tend = 0
 run
-if length(time) < 2
-  echo tx run failed
-  quit 1
-end
 let tend = time[length(time) - 1]
 if tend < 7.19e-9
   echo tx run stopped early
@@ -114,15 +113,17 @@ if tend < 7.19e-9
 end
 meas tran itx  avg i(vtx)   from=1.16n to=7.16n
 meas tran iterm avg i(vterm) from=1.16n to=7.16n
-let tx_power_mw = -itx * vdd * 1e3
-let line_power_mw = -iterm * vdd * 1e3
-print tx_power_mw line_power_mw
+meas tran vsup avg v(vdd) from=1.16n to=7.16n
+let tx_power_mw = -itx * vsup * 1e3
+let line_power_mw = -iterm * vsup * 1e3
+echo "tx_power_mw      = $&tx_power_mw"
+echo "line_power_mw    = $&line_power_mw"
 set wr_singlescale
 set wr_vecnames
 linearize v(pad) v(far) v(ck) v(ckb) v(xtx.ser) v(xtx.serb) v(xtx.cmos) v(xtx.ee) v(xtx.oo) v(phe0) v(de0)
-wrdata /tmp/cerd2d_tx/tx.dat v(far) v(pad)
-wrdata /tmp/cerd2d_tx/txall.dat v(pad) v(far) v(ck) v(ckb) v(xtx.ser) v(xtx.serb) v(xtx.cmos) v(xtx.ee) v(xtx.oo) v(phe0) v(de0)
-shell python3 benches/blocks/txstim.py check /tmp/cerd2d_tx/tx.dat
+wrdata tx.dat v(far) v(pad)
+wrdata txall.dat v(pad) v(far) v(ck) v(ckb) v(xtx.ser) v(xtx.serb) v(xtx.cmos) v(xtx.ee) v(xtx.oo) v(phe0) v(de0)
+echo "tx transient done"
 quit
 .endc
 .end

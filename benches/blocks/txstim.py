@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# txstim.py  Stimulus and bit check for the transmitter bench
+# txstim.py  Stimulus, run and bit check for the transmitter bench
 # ----------------------------------------------------------------------------
-"""stim FILE: writes the PWL sources of the transmitter bench (PRBS7 words and
-the 8+8 transmit phases, inverted because each enters through a kit inverter).
+"""run: writes the stimulus into build/blocks, runs tx.sp there and checks it.
+stim FILE: writes the PWL sources only (PRBS7 words and the 8+8 transmit
+phases, inverted because each enters through a kit inverter).
 check FILE: reads the bench's wrdata file and prints the figures."""
 
 import os
@@ -11,8 +12,15 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+sys.path.insert(0, HERE)
+import blockbench  # noqa: E402
 import lanemeas  # noqa: E402
+
+DECK = os.path.join(HERE, "tx.sp")
+MARKER = "tx transient done"
+DECK_FIGURES = ["tx_power_mw", "line_power_mw"]
 
 # ----------------------------------------------------------------------------
 # Timing
@@ -27,6 +35,7 @@ ODD_SHIFT = UI
 WORD_CHANGE = 2 * PHASE          # the bench changes a word at ph2
 START = 200e-12                  # phe0 of word 0 rises here
 FIRST_CHECKED = START + 1.5 * WORD
+FIRST_SAMPLED = START + 0.5 * WORD   # before the first word leaves
 SEED = 0x7F
 
 
@@ -97,7 +106,8 @@ def edge_time(t, v, low, high, rising):
     return float(np.median(spans))
 
 
-def check(path):
+def measure(path):
+    """Bits, eye, swing and edges of v(far) and v(pad) in a wrdata file."""
     data = lanemeas.read_wrdata(path, ["v(far)", "v(pad)"])
     t = data["time"]
     start, end = FIRST_CHECKED, t[-1] - UI
@@ -105,10 +115,12 @@ def check(path):
     for name, key in (("far", "v(far)"), ("pad", "v(pad)")):
         v = data[key]
         window = (t > start) & (t < end)
+        if not window.any():
+            raise lanemeas.MeasureError(f"{path}: the data end before {start * 1e9:.2f} ns")
         high, low = np.percentile(v[window], 95), np.percentile(v[window], 5)
         vref = 0.5 * (high + low)
         opening = lanemeas.eye(t, v, vref, UI, start, end)
-        t0 = start + np.mod(opening.centre_s - start, UI)
+        t0 = FIRST_SAMPLED + np.mod(opening.centre_s - FIRST_SAMPLED, UI)
         count = int((end - t0) / UI)
         received = lanemeas.sample_bits(t, v, vref, t0, UI, count)
         errors, compared, latency = lanemeas.compare_bits(sent_bits(), received, 48)
@@ -118,8 +130,19 @@ def check(path):
                              rise=edge_time(t, v, low, high, True),
                              fall=edge_time(t, v, low, high, False),
                              vref=vref, delay=t0 + latency * UI)
+    return results
 
+
+def passed(results):
+    """Block target: no error at the far end over at least one PRBS7 period."""
+    far = results["far"]
+    return far["errors"] == 0 and far["bits"] >= 127
+
+
+def check(path):
+    results = measure(path)
     far, pad = results["far"], results["pad"]
+    print()
     print(f"tx_errors        = {far['errors']}")
     print(f"tx_bits          = {far['bits']}")
     print(f"tx_pad_errors    = {pad['errors']}")
@@ -134,20 +157,40 @@ def check(path):
     print(f"pad_rise_ps      = {pad['rise'] * 1e12:.1f}")
     print(f"pad_fall_ps      = {pad['fall'] * 1e12:.1f}")
     print(f"tx_first_bit_ps  = {pad['delay'] * 1e12:.1f}")
-    return 0 if far["errors"] == 0 and far["bits"] >= 127 else 1
+    if passed(results):
+        return 0
+    print(f"tx check failed: {far['errors']} errors in {far['bits']} bits at the far end")
+    return 1
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run():
+    run_dir = blockbench.prepare()
+    write_stimulus(run_dir / "txstim.inc")
+    text = blockbench.run_deck(DECK, run_dir, MARKER)
+    figures = blockbench.read_figures(text, DECK_FIGURES)
+    for name in DECK_FIGURES:
+        print(f"{name:<16} = {figures[name]:.3f}")
+    return check(str(run_dir / "tx.dat"))
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("stim", "check"):
-        sys.exit("usage: txstim.py stim|check FILE")
-    if argv[1] == "stim":
-        write_stimulus(argv[2])
-        return 0
     try:
-        return check(argv[2])
-    except lanemeas.MeasureError as error:
+        if len(argv) == 2 and argv[1] == "run":
+            return run()
+        if len(argv) == 3 and argv[1] == "check":
+            return check(argv[2])
+        if len(argv) == 3 and argv[1] == "stim":
+            write_stimulus(argv[2])
+            return 0
+    except (lanemeas.MeasureError, blockbench.BenchError) as error:
         print(f"tx check failed: {error}")
         return 1
+    print("usage: txstim.py run | stim FILE | check FILE", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* cmlsamp.sp  Master-slave CML sampler, samples at the rising ck edge
+* ----------------------------------------------------------------------------
+
+* The master gets the clocks swapped, so it tracks while ck is low and the
+* slave passes its decision on from the rising edge of ck. The odd sampler is
+* this subcircuit with ck and ckb swapped at the instance.
+.subckt cmlsamp vdd vss vcm d db ck ckb q qb
+Xmaster vdd vss vcm d      db      ckb ck  master masterb cmllatch
+Xslave  vdd vss vcm master masterb ck  ckb q      qb      cmllatch
+.ends

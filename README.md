@@ -1,0 +1,85 @@
+<!--
+ ----------------------------------------------------------------------------
+ README.md  cerd2d die-to-die data slice
+ ----------------------------------------------------------------------------
+-->
+
+# cerd2d
+
+cerd2d is one data slice of a forwarded-clock die-to-die link at 25 Gb/s NRZ
+for the organic substrate of an optical module, on ASAP7 FinFETs at 0.7 V
+(+-5 %, -40 to 125 C). It is a pre-layout design on predictive models.
+
+The transmitter serialises 16 bits at 1.5625 GHz through two CMOS 8:1
+phase-selected multiplexers and a half-rate CML 2:1 selector, and a
+series-source-terminated driver puts the bit on a 6 mm coupled substrate
+trace. The receiver terminates the line in 50 ohm to VDD and samples it with
+two half-rate CML samplers against a mid-swing reference. Two CMOS 1:8
+demultiplexers return 16 bits at 1.5625 GHz. A 12.5 GHz clock is forwarded on
+its own lane and reaches the samplers through a clock receiver, a
+distribution buffer and a per-lane deskew chain with switched loads.
+
+The selector and the four sampler latches use the current-source-free CML
+latch: the clock pair sits at the sources of the data pairs, with no tail
+device, so that one load resistor and two transistors share the 0.7 V supply.
+
+## 1. Block diagram
+
+The slice is shown below. Single-ended nets are thin, CML pairs double.
+
+```
+ words, 8+8 phases          I clock (12.5 GHz)
+        |                        |
+  txmux8 (even) --\            ckbuf
+                   cmlsel2 ==> cml2cmos --> sstdrv --pad--[ chan6mm ]--pad-- rxterm -+--> cmlsamp (even) => cml2cmos --> demux8 --> 8 b
+  txmux8 (odd)  --/                          victim + 2 aggressors                   +--> cmlsamp (odd)  => cml2cmos --> demux8 --> 8 b
+                                                                                           ^^ ck/ckb
+ clock lane: same transmitter, 1010 on Q --> 2 pads --[ chan6mm ]-- clkrx ==> ckbuf (18-lane load) ==> ckdeskew (dsk[5:0]) ==+
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The main job builds the cells and runs the lane at the typical corner, which
+prints its figures:
+
+```
+make lane
+```
+
+The tests build everything from source and pass the measurement and channel
+tests:
+
+```
+make test
+```
+
+`signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
+`.ci/run`, which installs what it needs, runs `make test` and then the whole
+sign-off, and prints signoff/pending.
+
+## 4. Tools
+
+The project needs these tools on the path: ngspice 45 with the BSIM-CMG OSDI
+model of the ASAP7 kit in `$PDK_ROOT/asap7`, xschem, GNU make, Python 3 with
+numpy and pytest, and `signoff`, the project's sign-off command. The last line
+of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in signoff/pending.
+
+## 5. Layout of the repository
+
+The folders hold the following.
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells, one a file, and the device symbols in cells/sym/ |
+| spice/ | hand-written SPICE levels: transmitter, sampler, receiver, clock path, slice |
+| channel/ | the channel generator, its generated model, pads and the channel check |
+| benches/ | the lane bench, its measurement library and the block benches |
+| tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, cases/ for inputs written here, faults/ for planted bugs |
+| doc/ | the datasheet, design review, design-failure notes and plots |
