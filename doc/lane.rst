@@ -1,0 +1,90 @@
+..
+   ----------------------------------------------------------------------------
+   lane.rst  The transistor lane bench and its figures
+   ----------------------------------------------------------------------------
+
+=====================
+cerd2d lane datasheet
+=====================
+
+1. Lane bench
+=============
+
+The lane bench (benches/lane.py) runs the whole slice as transistors in
+ngspice: both transmit multiplexers, the selector, the converter and SST
+driver, the pads and the 6 mm coupled channel with its two aggressors, the
+termination, both samplers, both converters and both demultiplexers, and the
+whole clock path from the bench's I and Q clocks through the clock
+transmitter, the clock channel, the clock receiver, the distribution buffer and
+the deskew chain. Each leaf cell is the netlist that make builds from its
+xschem schematic, with the wire load of the corner on every local net.
+
+Bench inputs enter through a real impedance with real edges. Words, transmit
+phases and receive phases are PWL sources behind kit inverters
+(INVx4_ASAP7_75t_R), static inputs come from kit tie cells, and the CML clocks
+and the aggressors come through 50 ohm. The bias current of each die is a
+bench current source of 50 uA.
+
+The bench runs two transients at the corner that signoff gives.
+
+1. A placement transient of three PRBS7 words measures the transmit clock at
+   the selector against the even multiplexer's edges, the clock at the
+   samplers, and the victim's edges at the transmit pad. From these it shifts
+   the bench's I and Q clocks so that the selector passes each branch in the
+   middle of its stable window, places the receive phases on the sampling
+   edges, and places the aggressors on the victim's edges delayed by
+   aggressor_ui.
+2. The lane transient carries twelve PRBS7 words (192 bits). The first two
+   words settle the lane and are not compared. The words at the
+   demultiplexer outputs are read midway between their changes and compared
+   with the bits sent, with a search over latency and over the pairing of the
+   two demultiplexers (the word alignment that the logic will do).
+
+The bench exits non-zero unless the transient reached its end, at least 127
+bits were compared and every sent transition crossed the reference at the
+sampler input.
+
+2. Figures
+==========
+
+The bench prints the figures below. The eye is measured at the sampler input
+(the receive pad node, single-ended) against the mid-swing reference, over the
+same span as the compared bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - prbs_errors
+     - received bits that differ from the bits sent, at the best latency
+   * - prbs_bits
+     - bits compared
+   * - eye_width_ui
+     - UI less the spread of the crossings of the reference, folded modulo the UI
+   * - eye_height_mv
+     - at the eye centre, the lowest high bit less the highest low bit
+   * - energy_pj_bit
+     - supply charge of the data transmitter (with its clock buffer and bias),
+       the receiver (with the termination) and the receive clock path, over
+       whole PRBS7 periods, times VDD, per bit
+   * - energy_clock_tx_pj_bit
+     - the same for the clock transmitter, reported apart
+   * - pad_errors
+     - bits decided at the sampler input at the eye centre that differ from
+       the bits sent
+   * - missed_transitions
+     - sent transitions without exactly one crossing of their direction
+
+3. Operating conditions of the present figures
+==============================================
+
+The deskew code is fixed at 10 in the bench until the logic trains it on the
+model. It was chosen from the placement transient at typical, where the
+sampling edges at code 32 fell within 2 ps of the data crossings at the
+sampler input and the clock path's step is about 0.85 ps a code. The
+aggressors carry PRBS7 shifted by 31 and 77 bits, fixed until the model picks
+the worst shift.
+
+RESULTS_SECTION
