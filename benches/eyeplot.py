@@ -37,7 +37,7 @@ def main(argv):
     inside = (t >= start) & (t < end)
     phase = np.mod(t[inside] - opening.centre_s + UI, 2 * UI)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(v[inside], breaks)):
         axes.plot(piece_t * 1e12, piece_v, color="tab:blue", linewidth=0.5, alpha=0.5)

@@ -87,4 +87,48 @@ sampler input and the clock path's step is about 0.85 ps a code. The
 aggressors carry PRBS7 shifted by 31 and 77 bits, fixed until the model picks
 the worst shift.
 
-RESULTS_SECTION
+4. Results at typical
+=====================
+
+The run below is the lane bench at tt (0.7 V, 25 C, aggressor_ui = 0) on the
+schematic netlists of the leaf cells, pre-layout. It compared 157 bits. The
+transient is noiseless, so this shows that the lane carries data at typical
+and says nothing of its error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Limit of the specification
+   * - prbs_errors
+     - 0
+     - 0, with at least 127 bits
+   * - prbs_bits
+     - 157
+     - at least 127
+   * - eye_width_ui
+     - 0.814
+     - 0.55 at the slow corner (stretch 0.65)
+   * - eye_height_mv
+     - 221.5
+     - 90 at the slow corner
+   * - energy_pj_bit
+     - 0.985
+     - 1.2 at typical (stretch 0.8)
+   * - energy_clock_tx_pj_bit
+     - 0.257
+     - reported apart
+   * - pad_errors, missed_transitions
+     - 0, 0
+     - 0
+   * - clock shift from the placement transient
+     - 1.85 ps
+     - none
+
+The eye of this run is plotted in eye_tt.png (made by benches/eyeplot.py from
+the run's waveform file). The run took 1297 CPU seconds of ngspice, placement
+transient included, or about 7 CPU seconds a compared bit.
+
+CPU_TABLE

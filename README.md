@@ -39,7 +39,29 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one run of the lane bench (benches/lane.py) at
+the typical corner (tt, 0.7 V, 25 C, aggressors at 0 UI) on the schematic
+netlists of the leaf cells, pre-layout, with no extracted parasitics. ngspice's
+devices are noiseless in transient, so the bit count proves no low error rate.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors at 25 Gb/s | 0 of 157 bits | 0 of at least 127 | lane, tt, transistors |
+| Eye width at the sampler input | 0.81 UI | 0.55 UI at ss (stretch 0.65) | lane, tt, transistors |
+| Eye height at the sampler input | 222 mV | 90 mV at ss | lane, tt, transistors |
+| Energy, data path and receive clock path | 0.99 pJ/bit | 1.2 pJ/bit (stretch 0.8) | lane, tt, transistors |
+| Energy of the clock transmitter, apart | 0.26 pJ/bit | none | lane, tt, transistors |
+| Channel loss at 12.5 GHz | -3.0 dB | -3 +-0.3 dB | channel check, ngspice .ac of the model |
+| Far-end crosstalk at 12.5 GHz, each aggressor | -25.0 dB | about -25 dB | channel check, ngspice .ac of the model |
+
+The eye at typical is plotted in doc/eye_tt.png, and the channel's loss and
+crosstalk in doc/channel_loss.png. The lane runs with a fixed deskew code
+(10) until the logic trains it on the model. The slow and fast corners, the
+model, the logic, the flow, the deskew and duty-cycle benches and the planted
+faults are not done yet, and each stands in signoff/pending with its reason.
+doc/lane.rst describes the lane bench and its figures, doc/design_review.rst
+the review findings and their tests, and doc/design_failures.rst the failures
+met so far.
 
 ## 3. Use
 
