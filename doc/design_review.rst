@@ -10,8 +10,8 @@ cerd2d design review table
 1. Plan review
 ==============
 
-The plan was reviewed once before design work by reading the specification,
-the plan and the locked limits, with concrete failing cases worked by hand. Ten
+The plan was reviewed once before design work against the specification and
+the locked limits, and each finding came with a concrete failing case. Ten
 findings came out of it, R1 to R10. The plan was changed for each and no limit
 was eased.
 
@@ -136,8 +136,8 @@ not built, and each stands in signoff/pending until it is.
 2. Cases from the second review
 ===============================
 
-A second reading of the plan gave five more cases, numbered C1 to C5. Each was
-worked by hand against the plan, and each held. The parts they concern (the
+A second reading of the plan gave five more cases, numbered C1 to C5. Each
+case was checked against the plan as written, and each held for it. The parts they concern (the
 logic and the model) are not built yet, so the rule of each fix is written
 into the plan of that part below and the case stands in signoff/pending until
 its test runs.
