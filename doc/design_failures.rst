@@ -74,6 +74,15 @@ within 2 ps of the data crossings at the sampler input (clock rising at
 10, about 19 ps earlier at the clock path's 0.85 ps a code, and the lane at
 typical then compared 157 bits with no error.
 
+2.6 No operating point at -40 C (open)
+--------------------------------------
+In the whole sign-off run the placement transient at ss_cold and at ff_cold
+failed its operating point after gmin and source stepping, with a singular
+matrix reported at an internal node of a transmit multiplexer. The 1 Tohm
+shunt of the lane deck gives too little conductance at -40 C, where the
+block benches of the deskew chain needed 1 Gohm. The cold corners stay open
+until the corners are closed.
+
 3. Leaf cells
 =============
 

@@ -131,4 +131,117 @@ The eye of this run is plotted in eye_tt.png (made by benches/eyeplot.py from
 the run's waveform file). The run took 1297 CPU seconds of ngspice, placement
 transient included, or about 7 CPU seconds a compared bit.
 
-CPU_TABLE
+5. Figures of the whole sign-off run
+====================================
+
+The whole sign-off (signoff run signoff/cerd2d.toml, from .ci/run on a clean
+clone) ran the lane at every corner of the locked limits and at each
+combination of aggressor_ui and wire_scale that a row asks for, 13 runs in
+all, on the schematic netlists. The figures of each run are given below. At
+ss_cold and ff_cold the operating point of the placement transient failed
+(gmin and source stepping), so the bench exited non-zero and gave no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 9 11 11 11 13
+
+   * - Run
+     - prbs_errors
+     - prbs_bits
+     - eye_width_ui
+     - eye_height_mv
+     - energy_pj_bit
+     - clock shift (ps)
+   * - tt
+     - 0
+     - 157
+     - 0.814
+     - 221.5
+     - 0.985
+     - 1.85
+   * - ss_hot, aggressor_ui 0
+     - 0
+     - 157
+     - 0.667
+     - 181.2
+     - 0.780
+     - 9.86
+   * - ss_hot, aggressor_ui 0.5
+     - 0
+     - 157
+     - 0.778
+     - 106.8
+     - 0.780
+     - 9.86
+   * - ss_hot, aggressor_ui 0, wire_scale 2
+     - 0
+     - 157
+     - 0.679
+     - 175.1
+     - 0.783
+     - 15.07
+   * - ss_hot, aggressor_ui 0.5, wire_scale 2
+     - 0
+     - 157
+     - 0.781
+     - 121.6
+     - 0.783
+     - 15.07
+   * - ff_hot
+     - 0
+     - 157
+     - 0.832
+     - 231.6
+     - 1.171
+     - -0.72
+   * - ss_cold (5 runs), ff_cold
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+
+Aggressors at 0 UI put their far-end crosstalk on the victim's crossings and
+narrow the eye, and at 0.5 UI they put it at the eye centre and lower it, as
+the plan expects. The energy row is held at typical only, and the other
+corners' figures are given for information.
+
+6. CPU time
+===========
+
+The table below gives each bench's time in that run, on 8 cores with up to 8
+runs at once. The lane's CPU time is ngspice's, both transients together, as
+the bench printed it (cpu_s). The runs that failed at the operating point gave
+no CPU figure, and their wall time is given instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Bench run
+     - ngspice CPU (s)
+     - wall time (s)
+   * - lane tt
+     - 1582
+     - 1592
+   * - lane ss_hot (each of 5 runs)
+     - 1486 to 1580
+     - 1493 to 1587
+   * - lane ff_hot
+     - 1637
+     - 1647
+   * - lane ss_cold (each of 5 runs), ff_cold
+     - not printed
+     - 71 to 118
+   * - pytest (make test: measurement, channel and block-bench tests)
+     - not measured
+     - 4
+
+The sign-off's spec check took 1647 s of wall time. The seven lane runs that
+reached their end used 10931 CPU seconds (182 CPU-minutes) of ngspice, against
+the 240 CPU-minutes of the plan's CI budget for every bench. A lane run costs
+about 10 CPU seconds a compared bit, against the one second a bit that the
+plan assumed, so six more full runs at the cold corners would take the lane
+alone to about 340 CPU-minutes, over the budget. The model, logic, flow, deskew and clkdcd benches are
+not built and are not in this table.

@@ -54,6 +54,13 @@ devices are noiseless in transient, so the bit count proves no low error rate.
 | Channel loss at 12.5 GHz | -3.0 dB | -3 +-0.3 dB | channel check, ngspice .ac of the model |
 | Far-end crosstalk at 12.5 GHz, each aggressor | -25.0 dB | about -25 dB | channel check, ngspice .ac of the model |
 
+The whole sign-off run also carried the lane at ss_hot (0.665 V, 125 C) and
+ff_hot (0.735 V, 125 C) with no error in 157 bits. At ss_hot the eye at the
+sampler input was 0.667 UI and 181 mV with the aggressors at 0 UI, and
+0.778 UI and 107 mV with them at 0.5 UI. At ss_cold and ff_cold the lane's
+operating point does not solve yet, so those rows stand open. doc/lane.rst
+gives every run's figures and CPU time.
+
 The eye at typical is plotted in doc/eye_tt.png, and the channel's loss and
 crosstalk in doc/channel_loss.png. The lane runs with a fixed deskew code
 (10) until the logic trains it on the model. The slow and fast corners, the
