@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# test_lane.py  Placement and word-reading code of the lane bench
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import lane  # noqa: E402
+import lanemeas as meas  # noqa: E402
+
+UI = 40e-12
+VDD = 0.7
+STEP = 0.25e-12
+
+
+def square(t, period, first_rise, high=0.2, low=-0.2):
+    """Square wave with 4 ps edges, rising at first_rise + k*period."""
+    phase = np.mod(t - first_rise, period)
+    edge = 4e-12
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - period / 2) / edge, 0, 1)
+    return low + (high - low) * (up - down)
+
+
+# ---- circular mean
+def test_mean_phase_known_answer():
+    times = np.array([10e-12, 12e-12, 14e-12]) + 5 * UI
+    assert lane.mean_phase(times, UI) == pytest.approx(12e-12, abs=1e-15)
+
+
+def test_mean_phase_across_the_fold():
+    times = np.array([UI - 2e-12, 2e-12, UI - 1e-12, 1e-12]) + 3 * UI
+    phase = lane.mean_phase(times, UI)
+    assert min(phase, UI - phase) == pytest.approx(0.0, abs=1e-15)
+
+
+# ---- selector placement
+def selector_data(mux_edge, clock_rise, span=2e-9):
+    t = np.arange(0.0, span, STEP)
+    period = 2 * UI
+    bits = meas.prbs7(int(span / period) + 2)
+    index = np.floor((t - mux_edge) / period).astype(int) + 1
+    mux = VDD * bits[np.clip(index, 0, bits.size - 1)].astype(float)
+    clock = square(t, period, clock_rise)
+    return {"time": t, "v(xslice.xtx.ee)": mux,
+            "v(xslice.cktx)": clock / 2 + 0.45, "v(xslice.cktxb)": -clock / 2 + 0.45}
+
+
+@pytest.mark.parametrize("clock_rise, expected", [(10e-12, 30e-12), (50e-12, -10e-12),
+                                                   (30e-12, 10e-12)])
+def test_selector_shift_sign_and_size(clock_rise, expected):
+    # mux edges at 20 ps: the rising clock edge belongs at 40 ps
+    data = selector_data(20e-12, clock_rise)
+    shift = lane.selector_shift(data, VDD, UI, 0.2e-9)
+    assert shift == pytest.approx(expected - 2e-12, abs=0.3e-12)
+
+
+def test_selector_shift_needs_a_clock():
+    data = selector_data(20e-12, 10e-12)
+    data["v(xslice.cktx)"] = np.full_like(data["time"], 0.45)
+    data["v(xslice.cktxb)"] = np.full_like(data["time"], 0.45)
+    with pytest.raises(lane.LaneError):
+        lane.selector_shift(data, VDD, UI, 0.2e-9)
+
+
+# ---- clock edges and pad phase
+def test_clock_edges_are_the_rising_ones():
+    t = np.arange(0.0, 1e-9, STEP)
+    clock = square(t, 2 * UI, 25e-12)
+    data = {"time": t, "v(xslice.ckrx)": clock / 2, "v(xslice.ckrxb)": -clock / 2}
+    edges = lane.clock_edges(data, 0.1e-9)
+    assert np.allclose(np.mod(edges, 2 * UI), 27e-12, atol=0.3e-12)
+
+
+def test_clock_edges_fail_on_a_dead_clock():
+    t = np.arange(0.0, 1e-9, STEP)
+    data = {"time": t, "v(xslice.ckrx)": np.zeros_like(t), "v(xslice.ckrxb)": np.zeros_like(t)}
+    with pytest.raises((lane.LaneError, meas.MeasureError)):
+        lane.clock_edges(data, 0.1e-9)
+
+
+def test_pad_phase_known_answer():
+    t = np.arange(0.0, 2e-9, STEP)
+    bits = meas.prbs7(60)
+    index = np.clip(np.floor((t - 13e-12) / UI).astype(int) + 1, 0, 59)
+    pad = VDD / 2 + VDD / 2 * bits[index]
+    phase = lane.pad_phase({"time": t, "v(txpad)": pad}, VDD, UI, 0.1e-9)
+    assert phase == pytest.approx(13e-12, abs=0.3e-12)
+
+
+# ---- word outputs
+def word_waveforms(words_even, words_odd, change_phase, word):
+    count = len(words_even)
+    t = np.arange(0.0, (count + 1) * word, 1e-12)
+    data = {"time": t}
+    slot = np.clip(np.floor((t - change_phase) / word).astype(int), 0, count - 1)
+    for k in range(8):
+        data[f"v(qe{k})"] = VDD * np.array([w[k] for w in words_even], dtype=float)[slot]
+        data[f"v(qo{k})"] = VDD * np.array([w[k] for w in words_odd], dtype=float)[slot]
+    return data
+
+
+def test_received_words_read_between_changes():
+    word = 16 * UI
+    bits = meas.prbs7(16 * 8)
+    even = [bits[16 * n:16 * n + 16:2] for n in range(8)]
+    odd = [bits[16 * n + 1:16 * n + 16:2] for n in range(8)]
+    data = word_waveforms(even, odd, 100e-12, word)
+    got_even, got_odd = lane.received_words(data, VDD, word, 0.0)
+    assert np.array_equal(got_even[:7], np.array(even[:7]))
+    assert np.array_equal(got_odd[:7], np.array(odd[:7]))
+
+
+def test_streams_even_first_rebuilds_the_bit_order():
+    bits = meas.prbs7(16 * 4)
+    even = np.array([bits[16 * n:16 * n + 16:2] for n in range(4)], dtype=np.int8)
+    odd = np.array([bits[16 * n + 1:16 * n + 16:2] for n in range(4)], dtype=np.int8)
+    streams = lane.streams(even, odd)
+    assert np.array_equal(streams[("even first", 0)], bits)
+    assert not np.array_equal(streams[("odd first", 0)], bits)
+
+
+def test_streams_slip_pairs_odd_with_the_next_word():
+    bits = meas.prbs7(16 * 5)
+    even = np.array([bits[16 * n:16 * n + 16:2] for n in range(5)], dtype=np.int8)
+    late_odd = np.array([np.zeros(8)] + [bits[16 * n + 1:16 * n + 16:2] for n in range(4)],
+                        dtype=np.int8)
+    stream = lane.streams(even, late_odd)[("even first", 1)]
+    assert np.array_equal(stream, bits[:16 * 4])
+
+
+# ---- corner environment
+def test_corner_fails_without_signoff_environment(monkeypatch):
+    for name in ("HEADER", "NETLIST", "DIR", "VDD", "RATE_GBPS", "AGGRESSOR_UI", "CORNER"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    with pytest.raises(lane.LaneError):
+        lane.corner()
+
+
+def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    values = {"HEADER": str(tmp_path / "absent.spice"), "NETLIST": str(netlist),
+              "DIR": str(tmp_path), "VDD": "0.7", "RATE_GBPS": "25",
+              "AGGRESSOR_UI": "0", "CORNER": "tt"}
+    for name, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    with pytest.raises(lane.LaneError):
+        lane.corner()
