@@ -6,7 +6,11 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import lanemeas  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN_DIR = ROOT / "build" / "blocks"
@@ -91,3 +95,20 @@ def read_figures(text, names):
             raise BenchError(f"figure {name} is not finite: '{lines[0]}'")
         figures[name] = value
     return figures
+
+
+def command_line(argv, name, run, check, stimulus, check_input):
+    """The command line that every block bench shares."""
+    try:
+        if len(argv) == 2 and argv[1] == "run":
+            return run()
+        if len(argv) == 3 and argv[1] == "check":
+            return check(argv[2])
+        if len(argv) == 3 and argv[1] == "stim":
+            stimulus(argv[2])
+            return 0
+    except (lanemeas.MeasureError, BenchError) as error:
+        print(f"{name} check failed: {error}")
+        return 1
+    print(f"usage: {name}stim.py run | stim FILE | check {check_input}", file=sys.stderr)
+    return 2

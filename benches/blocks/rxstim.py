@@ -107,19 +107,7 @@ def run():
 
 
 def main(argv):
-    try:
-        if len(argv) == 2 and argv[1] == "run":
-            return run()
-        if len(argv) == 3 and argv[1] == "check":
-            return check(argv[2])
-        if len(argv) == 3 and argv[1] == "stim":
-            write_stimulus(argv[2])
-            return 0
-    except (lanemeas.MeasureError, blockbench.BenchError) as error:
-        print(f"rx check failed: {error}")
-        return 1
-    print("usage: rxstim.py run | stim FILE | check LOG", file=sys.stderr)
-    return 2
+    return blockbench.command_line(argv, "rx", run, check, write_stimulus, "LOG")
 
 
 if __name__ == "__main__":

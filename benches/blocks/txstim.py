@@ -178,19 +178,7 @@ def run():
 
 
 def main(argv):
-    try:
-        if len(argv) == 2 and argv[1] == "run":
-            return run()
-        if len(argv) == 3 and argv[1] == "check":
-            return check(argv[2])
-        if len(argv) == 3 and argv[1] == "stim":
-            write_stimulus(argv[2])
-            return 0
-    except (lanemeas.MeasureError, blockbench.BenchError) as error:
-        print(f"tx check failed: {error}")
-        return 1
-    print("usage: txstim.py run | stim FILE | check FILE", file=sys.stderr)
-    return 2
+    return blockbench.command_line(argv, "tx", run, check, write_stimulus, "FILE")
 
 
 if __name__ == "__main__":
