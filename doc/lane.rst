@@ -48,8 +48,9 @@ sampler input.
 ==========
 
 The bench prints the figures below. The eye is measured at the sampler input
-(the receive pad node, single-ended) against the mid-swing reference, over the
-same span as the compared bits.
+(the receive pad node, single-ended) against the mid-swing reference, over a
+window as long as the compared bits that starts one word after the settling
+words.
 
 .. list-table::
    :header-rows: 1
