@@ -35,6 +35,12 @@ def generated_note(lines, generator):
     return f"T {{{words}}} {min(xs):g} {min(ys) - 100:g} 0 0 0.3 0.3 {{}}"
 
 
+def write_sheet(path, lines, generator):
+    """Writes a sheet's lines under the header, with its generated note first."""
+    with open(path, "w") as handle:
+        handle.write(HEADER + "\n".join([generated_note(lines, generator)] + lines) + "\n")
+
+
 class Sheet:
     def __init__(self):
         self.lines = []
@@ -80,9 +86,7 @@ class Sheet:
         self.device("cap.sym", x, y, f"name={name} value={value}", {"p": p, "m": m}, note)
 
     def write(self, path, generator):
-        lines = [generated_note(self.lines, generator)] + self.lines
-        with open(path, "w") as handle:
-            handle.write(HEADER + "\n".join(lines) + "\n")
+        write_sheet(path, self.lines, generator)
 
 
 def write_symbol(path, left, right):

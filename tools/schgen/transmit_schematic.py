@@ -4,7 +4,7 @@
 """Devices are stacked in columns and joined by net labels on their
 terminals, so the sheet needs no wires."""
 
-from clock_schematic import HEADER, generated_note
+from clock_schematic import write_sheet
 
 
 class Sheet:
@@ -57,9 +57,7 @@ class Sheet:
         self.y += self.row_height
 
     def write(self, path, generator):
-        lines = [generated_note(self.lines, generator)] + self.lines
-        with open(path, "w") as handle:
-            handle.write(HEADER + "\n".join(lines) + "\n")
+        write_sheet(path, self.lines, generator)
 
 
 def symbol(path, left, right):
