@@ -97,7 +97,8 @@ the data pairs to 24 fins with 450 ohm loads (transmitter block bench, tt).
 A self-biased, AC-coupled cml2cmos held the selector's common mode of the
 operating point (about 0.63 V with the clocks at DC, against about 0.45 V
 running) through a 5 to 10 ns time constant, which gave 3.6 ps of duty-cycle
-error at tt and 12 to 14 ps at ss_hot. A shorter time constant gave
+error at tt and 12 to 14 ps at ss_hot (transmitter block bench,
+benches/blocks/tx.sp). A shorter time constant gave
 pattern-dependent jitter. The converter is now DC-coupled: two tail-less
 mirror stages with swapped inputs, compared by a third, so that the input
 common mode cancels.
@@ -122,11 +123,13 @@ tracking one (40 against 24 fins) and a 20-fin latching pair fixed it
 3.5 Bias resistors lifted the clock gates
 -----------------------------------------
 Gate leakage through 20 kohm bias resistors lifted the clock buffers' gates
-about 30 mV above vcm. The bias resistors of the clock path went to 10 kohm.
+about 30 mV above vcm in the clock path's sizing runs at tt. The bias
+resistors of the clock path went to 10 kohm.
 
 3.6 Deskew range short at ff_cold (open)
 ----------------------------------------
-The deskew block bench gave a range of 38.7 ps at ff_cold against the 40 ps
+The deskew block bench (benches/blocks/deskew.sp) gave a range of 38.7 ps at
+ff_cold against the 40 ps
 limit, with steps of at most 0.68 ps and no non-monotonic step. About 10 to
 15 % more unit capacitance or load resistance should close it, and the swing
 at ss_cold (0.38 V) must be checked again after that. A hand sizing deck also

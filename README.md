@@ -51,8 +51,8 @@ devices are noiseless in transient, so the bit count proves no low error rate.
 | Eye height at the sampler input | 222 mV | 90 mV at ss | lane, tt, transistors |
 | Energy, data path and receive clock path | 0.99 pJ/bit | 1.2 pJ/bit (stretch 0.8) | lane, tt, transistors |
 | Energy of the clock transmitter, apart | 0.26 pJ/bit | none | lane, tt, transistors |
-| Channel loss at 12.5 GHz | -3.0 dB | -3 +-0.3 dB | channel check, ngspice .ac of the model |
-| Far-end crosstalk at 12.5 GHz, each aggressor | -25.0 dB | about -25 dB | channel check, ngspice .ac of the model |
+| Channel loss at 12.5 GHz | -3.0 dB | -3 +-0.3 dB | channel/check_channel.py, ngspice .ac of the generated channel netlist |
+| Far-end crosstalk at 12.5 GHz, each aggressor | -25.0 dB | about -25 dB | channel/check_channel.py, ngspice .ac of the generated channel netlist |
 
 The whole sign-off run also carried the lane at ss_hot (0.665 V, 125 C) and
 ff_hot (0.735 V, 125 C) with no error in 157 bits. At ss_hot the eye at the
