@@ -1,22 +1,15 @@
 # ----------------------------------------------------------------------------
 # lane.py  Transistor lane bench: PRBS7 through pads and channel
 # ----------------------------------------------------------------------------
-"""Builds the slice deck at the corner that signoff gives, runs ngspice and
-prints prbs_errors, prbs_bits, eye_width_ui, eye_height_mv and energy_pj_bit.
 
-Two transients run. The first, short one carries a few words and places the
-receive demultiplexer phases on the clock measured at the samplers, and the
-aggressors on the victim's edges at the transmit pad. The second carries the
-PRBS7 words and is compared bit by bit. The script exits non-zero unless the
-transient reached its end, at least 127 bits were compared and every sent
-transition crossed the reference at the sampler input."""
-
+import math
 import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -36,16 +29,18 @@ SKIP_WORDS      = 2          # words sent while the lane settles, not compared
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
 EDGE_PS         = 12         # bench edges
-DESKEW_CODE     = 10         # fixed until the logic trains it
+DESKEW_CODE     = 10         # where the model bench is not built
+MODEL_LANE      = 0          # the model lane that the slice is
 IBIAS_A         = 50e-6      # bench bias current, each die
-AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts of the two aggressors
+SHUNT_OHM       = 3e8        # every node to ground, for the operating point
+AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts where the model bench is not built
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
 CLOCK_MID       = 0.50
-TX_CLOCK_UI     = 1.075       # I clock rising edge after phe0 rising, in UI
-RX_PHASE_UI     = -0.375      # receive phase rising edge after the sampling edge, in UI
+TX_CLOCK_UI     = 1.075      # I clock rising edge after phe0 rising, in UI
+RX_PHASE_UI     = -0.375     # receive phase rising edge after the sampling edge, in UI
 
-INCLUDES = ["spice/transmitter.sp", "spice/cmlsamp.sp", "spice/receiver.sp",
-            "spice/clockpath.sp", "spice/slice.sp",
+INCLUDES = ["spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
+            "spice/receiver.sp", "spice/clockpath.sp", "spice/slice.sp",
             "channel/chan6mm.sp", "channel/pads.sp", "build/kit/stdcells.sp"]
 
 DRIVER = "INVx4_ASAP7_75t_R"
@@ -54,6 +49,14 @@ LOAD = "INVx1_ASAP7_75t_R"
 
 class LaneError(Exception):
     """The lane run cannot give a figure."""
+
+
+@dataclass
+class Setting:
+    code:        int
+    shifts:      tuple
+    model_width: float    # model eye width of lane 0, None without the model
+    source:      str
 
 
 # ----------------------------------------------------------------------------
@@ -75,6 +78,52 @@ def corner():
         if not os.path.isfile(path):
             raise LaneError(f"{path}: no such file")
     return values
+
+
+# ----------------------------------------------------------------------------
+# Code and aggressors from the model
+# ----------------------------------------------------------------------------
+
+def setting_from_model(result):
+    """Check the model bench's result for lane 0 and take its code, aggressor
+    shifts and eye width."""
+    try:
+        code = result["code_lane0"]
+        shifts = tuple(result["aggressor_shifts"])
+        width = result["eye_width_ui"]
+    except (KeyError, TypeError) as error:
+        raise LaneError(f"the model result lacks {error}") from error
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise LaneError(f"model code {code!r} is not a 6-bit code")
+    if len(shifts) != 2 or not all(isinstance(x, (int, np.integer)) and not isinstance(x, bool)
+                                   and 0 <= x < 127 for x in shifts):
+        raise LaneError(f"model aggressor shifts {shifts!r} are not two PRBS7 shifts")
+    if (isinstance(width, bool) or not isinstance(width, (int, float, np.floating))
+            or not 0 < width <= 1):
+        raise LaneError(f"model eye width {width!r} is not within (0, 1] UI")
+    return Setting(int(code), (int(shifts[0]), int(shifts[1])), float(width), "model")
+
+
+def model_setting(workdir):
+    """The trained code of model lane 0 at the corner, or the bench's fixed
+    setting where the model bench is not built."""
+    path = pathlib.Path(__file__).resolve().parent / "model.py"
+    if not path.is_file():
+        return Setting(DESKEW_CODE, AGGRESSOR_SHIFT, None, "bench")
+    import model
+    if not hasattr(model, "run_model"):
+        raise LaneError(f"{path} has no run_model")
+    import modelblocks
+    return setting_from_model(model.run_model(modelblocks.corner_env(), workdir / "model"))
+
+
+def model_eye_error_pct(model_width, lane_width):
+    """Model eye width against the transistor lane's, in percent of the latter."""
+    for value, what in ((model_width, "model eye width"), (lane_width, "lane eye width")):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+                and value > 0):
+            raise LaneError(f"{what} must be a positive number, got {value!r}")
+    return 100.0 * abs(model_width - lane_width) / lane_width
 
 
 # ----------------------------------------------------------------------------
@@ -152,8 +201,8 @@ def aggressor(name, bits, first, ui, vdd, node):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran_end,
-         datafile):
+def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_edge,
+         tran_end, datafile):
     vdd, ui = values["vdd"], values["ui"]
     edge = EDGE_PS * 1e-12
     start = START_PS * 1e-12
@@ -184,13 +233,9 @@ def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran
         levels = [vdd * bits[n * WORD_BITS + j] for n in range(words)]
         lines += cmos_input(f"wd{j}", levels, times, vdd, edge, levels[0])
 
-    # clock lane words: 1010
-    for j in range(WORD_BITS):
-        lines += cmos_constant(f"wc{j}", j % 2 == 0)
-
     # deskew code
     for k in range(6):
-        lines += cmos_constant(f"dsk{k}", (DESKEW_CODE >> k) & 1)
+        lines += cmos_constant(f"dsk{k}", (setting.code >> k) & 1)
 
     # I and Q clocks
     i_rise = start + TX_CLOCK_UI * ui + clock_shift
@@ -211,7 +256,7 @@ def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran
 
     # slice
     ports = (["vddtx", "vddctx", "vddrx", "vddrxck", "0", "ibiastx", "ibiasrx"]
-             + [f"wd{j}" for j in range(16)] + [f"wc{j}" for j in range(16)]
+             + [f"wd{j}" for j in range(16)]
              + [f"tphe{k}" for k in range(8)] + [f"tpho{k}" for k in range(8)]
              + ["cki", "ckib", "ckq", "ckqb", "txpad", "ctxpadp", "ctxpadn",
                 "rxpad", "crxpadp", "crxpadn", "vref"]
@@ -230,8 +275,8 @@ def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran
               "Xchan_clock ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Ragfa aggfa vddbench 50", "Ragfb aggfb vddbench 50",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50"]
-    for name, shift, node in (("agga", AGGRESSOR_SHIFT[0], "aggna"),
-                              ("aggb", AGGRESSOR_SHIFT[1], "aggnb")):
+    for name, shift, node in (("agga", setting.shifts[0], "aggna"),
+                              ("aggb", setting.shifts[1], "aggnb")):
         pattern = meas.prbs7(len(bits) + shift)[shift:]
         lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node)
 
@@ -240,10 +285,11 @@ def deck(values, bits, words, clock_shift, aggressor_first, rx_sample_edge, tran
               "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
               "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"]
     probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
-    # KLU factors this deck several times faster than the default solver, and
-    # the shunts (1 Tohm a node) give the floating stack nodes of the CMOS
-    # gates a DC path, without which the operating point needs gmin stepping.
-    lines += [".option klu rshunt=1e12",
+    # KLU factors this deck several times faster than the default solver. The
+    # shunt on every node gives the stack nodes between two off FinFETs a DC
+    # path. At -40 C 1 Gohm is too little for the operating point, and 300 Mohm
+    # carries at most VDD / 300 Mohm (2.5 nA) against the 50 uA bench bias.
+    lines += [f".option klu rshunt={SHUNT_OHM:g}",
               f".tran 1p {tran_end * 1e12:.1f}p 0 1p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -383,10 +429,15 @@ def main():
     start = START_PS * 1e-12
     cpu = 0.0
 
+    # deskew code and aggressor shifts
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    setting = model_setting(workdir)
+    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
     # placement transient
     probe_bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
     probe_end = start + PROBE_WORDS * word
-    text, probes = deck(values, probe_bits, PROBE_WORDS, 0.0, start, start, probe_end,
+    text, probes = deck(values, setting, probe_bits, PROBE_WORDS, 0.0, start, start, probe_end,
                         "probe.dat")
     cpu += run_ngspice(workdir, "probe", text)
     data = load(workdir, "probe.dat", probes, probe_end)
@@ -401,7 +452,7 @@ def main():
     # lane transient
     bits = list(meas.prbs7(WORDS * WORD_BITS))
     tran_end = start + (WORDS + 2.5) * word
-    text, probes = deck(values, bits, WORDS, shift, aggressor_first, sample_edge, tran_end,
+    text, probes = deck(values, setting, bits, WORDS, shift, aggressor_first, sample_edge, tran_end,
                         "lane.dat")
     cpu += run_ngspice(workdir, "lane", text)
     data = load(workdir, "lane.dat", probes, tran_end)
@@ -453,7 +504,17 @@ def main():
     print(f"latency_bits = {latency}")
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")
-    print(f"deskew_code = {DESKEW_CODE}")
+    print(f"deskew_code = {setting.code}")
+    print(f"aggressor_shift_a = {setting.shifts[0]}")
+    print(f"aggressor_shift_b = {setting.shifts[1]}")
+    if setting.model_width is not None:
+        print(f"model_lane = {MODEL_LANE}")
+        print(f"model_eye_width_ui = {setting.model_width:.4f}")
+        print(f"model_eye_error_pct = "
+              f"{model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
+        print(f"model_cpu_s = {model_cpu:.1f}")
+    else:
+        print("# deskew code and aggressor shifts fixed in the bench: no model bench")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")

@@ -2,19 +2,19 @@
 * slice.sp  One data lane and its forwarded clock path
 * ----------------------------------------------------------------------------
 
-* The transmit die holds the data transmitter and the clock transmitter, a
-* copy of it for each clock pad. The receive die holds the clock path and the
-* receiver. Each group has its own supply so that the bench can meter the
-* lane's data path and receive clock buffers apart from the clock transmitter.
+* The transmit die holds the data transmitter and the clock transmitter, whose
+* pads carry the data path's full-rate half on the Q clock. The receive die
+* holds the clock path and the receiver. Each group has its own supply so
+* that the bench can meter the lane's data path and receive clock buffers
+* apart from the clock transmitter.
 
 .subckt slice vddtx vddctx vddrx vddrxck vss ibiastx ibiasrx wd0 wd1 wd2 wd3
-+ wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 wc0 wc1 wc2 wc3 wc4
-+ wc5 wc6 wc7 wc8 wc9 wc10 wc11 wc12 wc13 wc14 wc15 tphe0 tphe1 tphe2 tphe3
-+ tphe4 tphe5 tphe6 tphe7 tpho0 tpho1 tpho2 tpho3 tpho4 tpho5 tpho6 tpho7 cki
-+ ckib ckq ckqb txpad ctxpadp ctxpadn rxpad crxpadp crxpadn vref dsk0 dsk1
-+ dsk2 dsk3 dsk4 dsk5 rphe0 rphe1 rphe2 rphe3 rphe4 rphe5 rphe6 rphe7 rpho0
-+ rpho1 rpho2 rpho3 rpho4 rpho5 rpho6 rpho7 qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7
-+ qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7
++ wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 tphe0 tphe1 tphe2
++ tphe3 tphe4 tphe5 tphe6 tphe7 tpho0 tpho1 tpho2 tpho3 tpho4 tpho5 tpho6
++ tpho7 cki ckib ckq ckqb txpad ctxpadp ctxpadn rxpad crxpadp crxpadn vref
++ dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 rphe0 rphe1 rphe2 rphe3 rphe4 rphe5 rphe6
++ rphe7 rpho0 rpho1 rpho2 rpho3 rpho4 rpho5 rpho6 rpho7 qe0 qe1 qe2 qe3 qe4
++ qe5 qe6 qe7 qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7
 
 * ---- transmit die: bias and clock buffers
 xbiastx vddtx vss ibiastx vcmtx biasgen
@@ -27,14 +27,9 @@ xtx vddtx vss vcmtx wd0 wd2 wd4 wd6 wd8 wd10 wd12 wd14 wd1 wd3 wd5 wd7 wd9
 + wd11 wd13 wd15 tphe0 tphe1 tphe2 tphe3 tphe4 tphe5 tphe6 tphe7 tpho0 tpho1
 + tpho2 tpho3 tpho4 tpho5 tpho6 tpho7 cktx cktxb txpad transmitter
 
-* ---- clock transmitter, 1010 on the Q clock, one copy a pad
+* ---- clock transmitter, Q clock half a UI after the data's I clock
 
-xctxp vddctx vss vcmtx wc0 wc2 wc4 wc6 wc8 wc10 wc12 wc14 wc1 wc3 wc5 wc7 wc9
-+ wc11 wc13 wc15 tphe0 tphe1 tphe2 tphe3 tphe4 tphe5 tphe6 tphe7 tpho0 tpho1
-+ tpho2 tpho3 tpho4 tpho5 tpho6 tpho7 ckctx ckctxb ctxpadp transmitter
-xctxn vddctx vss vcmtx wc1 wc3 wc5 wc7 wc9 wc11 wc13 wc15 wc0 wc2 wc4 wc6 wc8
-+ wc10 wc12 wc14 tphe0 tphe1 tphe2 tphe3 tphe4 tphe5 tphe6 tphe7 tpho0 tpho1
-+ tpho2 tpho3 tpho4 tpho5 tpho6 tpho7 ckctx ckctxb ctxpadn transmitter
+xctx vddctx vss vcmtx ckctx ckctxb ctxpadp ctxpadn clocktx
 
 * ---- receive die: clock path
 

@@ -327,3 +327,120 @@ def test_run_deck_without_ngspice(tmp_path, monkeypatch):
     deck.write_text("title\n.end\n")
     with pytest.raises(BenchError):
         blockbench.run_deck(deck, tmp_path, txstim.MARKER)
+
+
+# ----------------------------------------------------------------------------
+# Corner settings
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    models = tmp_path / "asap7" / "models" / "ngspice"
+    models.mkdir(parents=True)
+    for process in ("TT", "SS", "FF"):
+        (models / f"7nm_{process}.pm").write_text("* models\n")
+    monkeypatch.setattr(blockbench, "KIT", tmp_path)
+    return models
+
+
+def test_typical_corner_is_the_old_deck_header(kit):
+    lines = blockbench.corner_text(blockbench.corner_settings([])).split("\n")
+    assert lines[1:4] == [".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1",
+                          f".include {kit / '7nm_TT.pm'}",
+                          ".temp 25"]
+
+
+def test_crossed_corner_text(kit):
+    corner = blockbench.corner_settings(["process=ss", "temp=-40", "vdd=0.665",
+                                         "res_scale=0.85", "cap_scale=1.15"])
+    assert corner == {"process": "ss", "vdd": 0.665, "temp": -40.0, "res_scale": 0.85,
+                      "cap_scale": 1.15, "wire_scale": 1.0}
+    text = blockbench.corner_text(corner)
+    assert ".param vdd=0.665 res_scale=0.85 cap_scale=1.15 wire_cap=0.15f wire_scale=1\n" in text
+    assert f".include {kit / '7nm_SS.pm'}\n" in text
+    assert ".temp -40\n" in text
+    text = blockbench.corner_text(blockbench.corner_settings(["process=ff", "wire_scale=2"]))
+    assert "7nm_FF.pm" in text and "wire_scale=2\n" in text
+
+
+@pytest.mark.parametrize("words", [["temp"], ["temp="], ["temp=abc"], ["vdd=0"], ["vdd=-0.7"],
+                                   ["vdd=nan"], ["cap_scale=inf"], ["process=xx"],
+                                   ["process=TT"], ["fast=1"], ["vdd=0.7", "corner=ss"]])
+def test_bad_corner_settings_fail(words):
+    with pytest.raises(BenchError):
+        blockbench.corner_settings(words)
+
+
+def test_missing_models_fail(kit):
+    (kit / "7nm_SS.pm").unlink()
+    with pytest.raises(BenchError):
+        blockbench.corner_text(blockbench.corner_settings(["process=ss"]))
+
+
+def test_every_deck_takes_its_corner_from_the_corner_file():
+    for name in ("tx", "rx", "clock", "deskew"):
+        text = (BENCHES / "blocks" / f"{name}.sp").read_text()
+        assert ".include ../../build/blocks/corner.inc" in text
+        assert "7nm_" not in text and ".temp" not in text
+        assert "vdd=0.7" not in text.replace(" ", "")
+
+
+def test_run_settings_reach_the_bench():
+    seen = []
+    def run(corner):
+        seen.append(corner)
+        return 0
+    assert blockbench.command_line(["txstim.py", "run", "process=ff", "temp=125"], "tx",
+                                   run, None) == 0
+    assert seen[0]["process"] == "ff" and seen[0]["temp"] == 125.0 and seen[0]["vdd"] == 0.7
+    assert blockbench.command_line(["txstim.py", "run"], "tx", run, None) == 0
+    assert seen[1] == blockbench.TYPICAL
+    assert blockbench.command_line(["txstim.py", "run", "temp=hot"], "tx", run, None) == 2
+    assert len(seen) == 2
+
+
+def test_rx_stimulus_follows_the_supply(tmp_path):
+    path = tmp_path / "rxstim.inc"
+    rxstim.write_stimulus(path, 0.665)
+    values = [float(line.split()[2]) for line in path.read_text().split("\n")
+              if line.startswith("+ ") and line.strip() != "+ )"]
+    assert max(values) == pytest.approx(0.665) and min(values) == 0.0
+    assert values[0] == pytest.approx(0.3325)
+
+
+# ----------------------------------------------------------------------------
+# Clock path and deskew chain logs
+# ----------------------------------------------------------------------------
+
+def path_log(name, marker=True, drop=None, **values):
+    figures = {figure: "1.5" for figure in blockbench.PATH_FIGURES[name]}
+    figures["failed_measurements"] = "0"
+    figures.update(values)
+    lines = ["code 0 delay_ps 20.1 swing_v 0.41"]
+    lines += [f"{figure} = {value}" for figure, value in figures.items() if figure != drop]
+    if marker:
+        lines.append(f"{name} transient done")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", ["clock", "deskew"])
+def test_path_log_passes_and_fails(name, tmp_path, capsys):
+    assert blockbench.check_path_text(name, path_log(name, delay_code0_ps="31.25")) == 0
+    assert "delay_code0_ps       = 31.25" in capsys.readouterr().out
+    assert blockbench.check_path_text(name, path_log(name, failed_measurements="1")) == 1
+    for text in (path_log(name, marker=False), path_log(name, drop="delay_code63_ps"),
+                 path_log(name, delay_code0_ps="nan"), path_log("deskew" if name == "clock"
+                                                                 else "clock")):
+        with pytest.raises(BenchError):
+            blockbench.check_path_text(name, text)
+    good = tmp_path / f"{name}.log"
+    good.write_text(path_log(name))
+    assert blockbench.main(["blockbench.py", name, "check", str(good)]) == 0
+    assert blockbench.main(["blockbench.py", name, "check", str(tmp_path / "none.log")]) == 1
+
+
+def test_path_usage_errors():
+    assert blockbench.main(["blockbench.py"]) == 2
+    assert blockbench.main(["blockbench.py", "lane", "run"]) == 2
+    assert blockbench.main(["blockbench.py", "clock", "stim", "x.inc"]) == 2
+    assert blockbench.main(["blockbench.py", "deskew", "run", "vdd=low"]) == 2

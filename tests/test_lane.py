@@ -151,3 +151,100 @@ def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     with pytest.raises(lane.LaneError):
         lane.corner()
+
+
+# ---- code and aggressors from the model
+def model_result(**changes):
+    result = {"code_lane0": 37, "aggressor_shifts": (12, 90), "eye_width_ui": 0.72,
+              "margin_ui": 0.25}
+    result.update(changes)
+    return result
+
+
+def test_setting_from_model_takes_code_shifts_and_width():
+    setting = lane.setting_from_model(model_result())
+    assert (setting.code, setting.shifts, setting.source) == (37, (12, 90), "model")
+    assert setting.model_width == pytest.approx(0.72)
+
+
+@pytest.mark.parametrize("changes", [{"code_lane0": 64}, {"code_lane0": -1},
+                                     {"code_lane0": 3.0}, {"code_lane0": True},
+                                     {"aggressor_shifts": (12,)},
+                                     {"aggressor_shifts": (12, 127)},
+                                     {"aggressor_shifts": (12, "90")},
+                                     {"eye_width_ui": 0.0}, {"eye_width_ui": 1.2},
+                                     {"eye_width_ui": float("nan")},
+                                     {"eye_width_ui": "0.7"}])
+def test_setting_from_model_rejects_garbled_values(changes):
+    with pytest.raises(lane.LaneError):
+        lane.setting_from_model(model_result(**changes))
+
+
+@pytest.mark.parametrize("missing", ["code_lane0", "aggressor_shifts", "eye_width_ui"])
+def test_setting_from_model_rejects_a_missing_key(missing):
+    result = model_result()
+    del result[missing]
+    with pytest.raises(lane.LaneError):
+        lane.setting_from_model(result)
+
+
+def test_model_eye_error_known_answer_both_orders():
+    assert lane.model_eye_error_pct(0.66, 0.60) == pytest.approx(10.0)
+    assert lane.model_eye_error_pct(0.60, 0.66) == pytest.approx(100 * 0.06 / 0.66)
+
+
+@pytest.mark.parametrize("model_width, lane_width", [(0.6, 0.0), (0.6, -0.5), (None, 0.6),
+                                                     (0.6, float("nan"))])
+def test_model_eye_error_rejects_bad_widths(model_width, lane_width):
+    with pytest.raises(lane.LaneError):
+        lane.model_eye_error_pct(model_width, lane_width)
+
+
+# ---- deck
+def lane_deck(code=37, shifts=(12, 90)):
+    values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
+              "netlist": "cells.spice"}
+    setting = lane.Setting(code, shifts, None, "bench")
+    bits = list(meas.prbs7(3 * 16))
+    return lane.deck(values, setting, bits, 3, 0.0, 0.4e-9, 0.4e-9, 2.32e-9, "probe.dat")[0]
+
+
+def test_deck_sets_the_code_bit_by_bit():
+    text = lane_deck(code=37)
+    ties = {line.split()[3]: line.split()[4] for line in text.splitlines()
+            if line.startswith("Xtie_dsk")}
+    expected = {f"dsk{k}": "TIEHIx1_ASAP7_75t_R" if (37 >> k) & 1 else "TIELOx1_ASAP7_75t_R"
+                for k in range(6)}
+    assert ties == expected
+
+
+def aggressor_patterns(text):
+    return {line.split()[0]: line.split(None, 3)[3] for line in text.splitlines()
+            if line.startswith(("Vagga ", "Vaggb "))}
+
+
+def test_deck_shifts_each_aggressor_on_its_own():
+    first = aggressor_patterns(lane_deck(shifts=(12, 90)))
+    second = aggressor_patterns(lane_deck(shifts=(90, 12)))
+    assert first["Vagga"] != first["Vaggb"]
+    assert first["Vagga"] == second["Vaggb"] and first["Vaggb"] == second["Vagga"]
+
+
+def test_deck_has_no_clock_lane_words():
+    text = lane_deck()
+    assert "clocktx.sp" in text
+    slice_line = [line for line in text.splitlines() if line.startswith("Xslice ")][0]
+    assert not any(token.startswith("wc") for token in slice_line.split())
+    assert "Xtie_wc" not in text
+
+
+# ---- clock transmitter netlist
+def test_clock_transmitter_holds_even_high_on_the_positive_pad():
+    path = pathlib.Path(__file__).resolve().parents[1] / "spice" / "clocktx.sp"
+    selectors = {}
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[-1] == "cmlsel2":
+            selectors[tokens[0]] = tokens[4:8]
+    assert selectors == {"xselp": ["vdd", "vss", "vss", "vdd"],
+                         "xseln": ["vss", "vdd", "vdd", "vss"]}

@@ -2,12 +2,12 @@ cerd2d clock path bench, pads to the samplers' clock at codes 0, 32 and 63
 * ----------------------------------------------------------------------------
 * clock.sp  Delay, swing, duty cycle and power of the clock path
 * ----------------------------------------------------------------------------
-* Run from the repository root after `make cells kit`:
-*   ngspice -b benches/blocks/clock.sp
+* Run from the repository root:
+*   python3 benches/blocks/blockbench.py clock run [NAME=VALUE ...]
+* which writes the corner into build/blocks and runs this deck there.
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+* models, supply, temperature and passive spread from blockbench.py
+.include ../../build/blocks/corner.inc
 
 .include ../../build/kit/stdcells.sp
 .include ../../build/cells/biasgen.spice
@@ -183,6 +183,7 @@ echo power_code32_mw = $&power32
 echo power_code63_mw = $&power63
 echo power_termination_mw = $&power_term
 echo vcm_v = $&vcm_level
+echo clock transient done
 .endc
 
 .end

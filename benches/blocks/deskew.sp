@@ -2,12 +2,12 @@ cerd2d deskew chain bench, all 64 codes in one transient
 * ----------------------------------------------------------------------------
 * deskew.sp  Delay of ckdeskew at every code, stepped in one run
 * ----------------------------------------------------------------------------
-* Run from the repository root after `make cells kit`:
-*   ngspice -b benches/blocks/deskew.sp
+* Run from the repository root:
+*   python3 benches/blocks/blockbench.py deskew run [NAME=VALUE ...]
+* which writes the corner into build/blocks and runs this deck there.
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+* models, supply, temperature and passive spread from blockbench.py
+.include ../../build/blocks/corner.inc
 
 .include ../../build/kit/stdcells.sp
 .include ../../build/cells/biasgen.spice
@@ -163,6 +163,7 @@ echo nonmonotonic_steps = $&nonmono
 echo swing_min_v = $&swing_min
 echo delay_code0_ps = $&delay_first
 echo delay_code63_ps = $&delay_last
+echo deskew transient done
 .endc
 
 .end

@@ -8,9 +8,8 @@ cerd2d receiver: PRBS7 at 25 Gb/s through both samplers and demultiplexers
 * which writes the stimulus into build/blocks and runs this deck there.
 * Includes are relative to this deck.
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
+* models, supply, temperature and passive spread from blockbench.py
+.include ../../build/blocks/corner.inc
 
 .include ../../build/kit/stdcells.sp
 .include ../../build/cells/rxterm.spice

@@ -7,10 +7,9 @@ cerd2d transmitter block bench, PRBS7 at 25 Gb/s into the 6 mm channel
 * which writes the stimulus into build/blocks and runs this deck there, so the
 * data files and the log land in build/blocks.
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15f wire_scale=1
+* models, supply, temperature and passive spread from blockbench.py
+.include ../../build/blocks/corner.inc
 .param vcm_level=0.45 ck_delay=43p ck_swing=0.4 pad_cap=120f
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
 
 .include ../../build/kit/stdcells.sp
 .include ../../build/cells/txmux8.spice

@@ -2,7 +2,9 @@
 # ----------------------------------------------------------------------------
 # txstim.py  Stimulus, run and bit check for the transmitter bench
 # ----------------------------------------------------------------------------
-"""run: writes the stimulus into build/blocks, runs tx.sp there and checks it.
+"""run [NAME=VALUE ...]: writes the stimulus and the corner (process, vdd, temp,
+res_scale, cap_scale, wire_scale; typical where not given) into build/blocks,
+runs tx.sp there and checks it.
 stim FILE: writes the PWL sources only (PRBS7 words and the 8+8 transmit
 phases, inverted because each enters through a kit inverter).
 check FILE: reads the bench's wrdata file and prints the figures."""
@@ -167,8 +169,8 @@ def check(path):
 # Run
 # ----------------------------------------------------------------------------
 
-def run():
-    run_dir = blockbench.prepare()
+def run(corner=blockbench.TYPICAL):
+    run_dir = blockbench.prepare(corner=corner)
     write_stimulus(run_dir / "txstim.inc")
     text = blockbench.run_deck(DECK, run_dir, MARKER)
     figures = blockbench.read_figures(text, DECK_FIGURES)

@@ -1,0 +1,532 @@
+# ----------------------------------------------------------------------------
+# clockbench.py  Clock path decks: code table and duty-cycle error
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeas   # noqa: E402
+import mismatch   # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+IBIAS_A      = 50e-6     # bench bias current into biasgen
+DATA_HIGH_V  = 0.10      # sampler data input above the reference
+DRIVER       = "INVx2_ASAP7_75t_R"
+MAX_STEP_PS  = 1.0
+
+# Odd harmonics of the open-circuit clock at the channel's receive end, as
+# (amplitude in vdd, phase in degrees against the fundamental's rising zero),
+# from the 6 mm channel driven rail to rail through 50 ohm with 12 ps edges
+HARMONICS    = {1: (0.4131, 0.0), 3: (0.0577, 38.6), 5: (0.0100, 80.3)}
+
+# Code table: code 0 from the start, then one code every two periods. The
+# edge read for each code reaches the pads LEAD_PS after the code changes.
+TABLE_START  = 8         # periods before the first code change
+TABLE_DWELL  = 2         # periods a code
+LEAD_PS      = 40.0
+
+# Duty-cycle error: each transient starts at code 0, which settles fastest,
+# and steps the codes asked for. Every code change rings through the nine
+# AC-coupled stages for about a nanosecond before the duty cycle settles.
+DCD_START    = 8         # periods at code 0 from the start
+DCD_DWELL    = 12        # periods a later code
+DCD_READ     = 2         # settled periods read at the end of each code
+
+# Stage outputs along the path, in order, as differential pairs
+STAGES = ([("crxpadp", "crxpadn"), ("xpath.rx", "xpath.rxb"),
+           ("xpath.spine", "xpath.spineb")]
+          + [(f"xpath.xdsk.out{k}", f"xpath.xdsk.out{k}b") for k in range(1, 9)]
+          + [("ck", "ckb")])
+LAST_LOADED  = 10        # index of the last loaded deskew stage in STAGES
+
+CORNER_TEXT = ("CORNER", "PROCESS", "DIR", "HEADER", "NETLIST")
+CORNER_NUMBERS = ("VDD", "TEMP", "RES_SCALE", "CAP_SCALE", "WIRE_CAP", "WIRE_SCALE",
+                  "VT_SIGMA_1FIN", "RJ_RMS_PS", "RATE_GBPS", "AGGRESSOR_UI")
+
+# ngspice can exit 0 after any of these
+ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
+          r"simulation\(s\) aborted", r"doAnalyses: .*failed", r"singular matrix")
+DONE = "clock path transient done"
+
+
+class ClockError(Exception):
+    """A clock path run that did not end or cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def corner_env(environ=None):
+    """The corner that signoff gives, from the SIGNOFF_* variables."""
+    environ = os.environ if environ is None else environ
+    env = {}
+    for name in CORNER_TEXT:
+        value = environ.get(f"SIGNOFF_{name}", "")
+        if not value:
+            raise ClockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+        env[name.lower()] = value
+    for name in CORNER_NUMBERS:
+        value = environ.get(f"SIGNOFF_{name}", "")
+        if not value:
+            raise ClockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ClockError(f"SIGNOFF_{name} is not a number: '{value}'") from None
+        if not math.isfinite(number):
+            raise ClockError(f"SIGNOFF_{name} is not finite: '{value}'")
+        env[name.lower()] = number
+    for name in ("vdd", "rate_gbps"):
+        if env[name] <= 0:
+            raise ClockError(f"SIGNOFF_{name.upper()} must be positive")
+    if env["vt_sigma_1fin"] < 0:
+        raise ClockError("SIGNOFF_VT_SIGMA_1FIN must not be negative")
+    env["seed"] = environ.get("SIGNOFF_SEED", "")
+    for path in (env["header"], env["netlist"]):
+        if not os.path.isfile(path):
+            raise ClockError(f"{path}: no such file")
+    env["period_ps"] = 2e3 / env["rate_gbps"]
+    return env
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def clock_source(env, name, node, sign):
+    """Pad clock through 50 ohm, as the 6 mm channel delivers it.
+
+    Each odd harmonic starts at a zero crossing of its own, at half its
+    amplitude for its first half cycle, so the coupling capacitors of the
+    path take no charge offset at the start.
+    """
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    lines = []
+    node_from = "0"
+    for order, (amplitude, phase) in sorted(HARMONICS.items()):
+        stretch = period / order
+        first = ((-phase / 360.0) % 1.0) * stretch
+        for half, (delay, turn) in enumerate(((first, 0), (first + stretch / 2, 180))):
+            node_to = f"{name}_h{order}{half}"
+            offset = vdd / 2 if node_from == "0" else 0.0
+            lines.append(f"V{name}_h{order}{half} {node_to} {node_from} "
+                         f"SIN({offset:.4f} {sign * amplitude * vdd / 2:.5f} "
+                         f"{order / period * 1e12:.6e} {delay:.3f}p 0 {turn})")
+            node_from = node_to
+    lines.append(f"R{name} {node_from} {node} 50")
+    return lines
+
+
+def code_sources(env, schedule):
+    """Deskew code lines through kit inverters.
+
+    schedule is a list of (time_ps, code), the first at time 0. Each PWL
+    carries the complement of its bit, since the inverter turns it over.
+    """
+    vdd = env["vdd"]
+    lines = []
+    for bit in range(6):
+        points = []
+        level = None
+        for time, code in schedule:
+            wanted = 0.0 if (code >> bit) & 1 else vdd
+            if level is None:
+                points.append((0.0, wanted))
+            elif wanted != level:
+                points += [(time, level), (time + 10.0, wanted)]
+            level = wanted
+        text = " ".join(f"{t:.3f}p {v:.4f}" for t, v in points)
+        lines += [f"Vnb{bit} nb{bit} 0 PWL({text})",
+                  f"Xinv{bit} 0 vddbench nb{bit} dsk{bit} {DRIVER}"]
+    return lines
+
+
+def sampler_text():
+    """The two samplers of spice/cmlsamp.sp, each latch its own subckt.
+
+    A subckt is shared by its instances, so each latch gets a renamed copy
+    of cmllatch to carry its own mismatch draw.
+    """
+    source = (ROOT / "spice" / "cmlsamp.sp").read_text()
+    body = re.search(r"^\.subckt\s+cmlsamp\b.*?^\.ends\b[^\n]*\n", source,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise ClockError("spice/cmlsamp.sp holds no cmlsamp subckt")
+    copies = []
+    for side in ("even", "odd"):
+        text = re.sub(r"^(\.subckt\s+)cmlsamp\b", rf"\1cmlsamp_{side}", body.group(0),
+                      flags=re.MULTILINE | re.IGNORECASE)
+        text, masters = re.subn(r"^(Xmaster\b.*\s)cmllatch\s*$",
+                                rf"\1cmllatch_{side}_master", text,
+                                flags=re.MULTILINE | re.IGNORECASE)
+        text, slaves = re.subn(r"^(Xslave\b.*\s)cmllatch\s*$",
+                               rf"\1cmllatch_{side}_slave", text,
+                               flags=re.MULTILINE | re.IGNORECASE)
+        if masters != 1 or slaves != 1:
+            raise ClockError("spice/cmlsamp.sp: expected one master and one slave latch")
+        copies.append(text)
+    return "\n".join(copies)
+
+
+def cell_text(env):
+    """The corner's leaf cells with four renamed copies of cmllatch."""
+    text = Path(env["netlist"]).read_text()
+    latch = re.search(r"^\.subckt\s+cmllatch\b.*?^\.ends\b[^\n]*\n", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if latch is None:
+        raise ClockError(f"{env['netlist']}: no cmllatch subckt")
+    copies = []
+    for side in ("even", "odd"):
+        for role in ("master", "slave"):
+            name = f"cmllatch_{side}_{role}"
+            copy = re.sub(r"^(\.subckt\s+)cmllatch\b", rf"\1{name}", latch.group(0),
+                          flags=re.MULTILINE | re.IGNORECASE)
+            copy = re.sub(r"^(\.ends\s+)cmllatch\b", rf"\1{name}", copy,
+                          flags=re.MULTILINE | re.IGNORECASE)
+            copies.append(copy)
+    return text[:latch.start()] + "".join(copies) + text[latch.end():]
+
+
+def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title):
+    """The clock path from its pads to the samplers' clock pins.
+
+    The samplers sit on a quiet line above the reference, so their latches
+    hold one state and load the clock as they do when tracking.
+    """
+    vdd = env["vdd"]
+    lines = [f"cerd2d clock path, {title}, corner {env['corner']}",
+             f".include {env['header']}",
+             f".include {netlist_file}",
+             f".include {ROOT / 'spice' / 'clockpath.sp'}",
+             f".include {ROOT / 'channel' / 'pads.sp'}",
+             f".include {ROOT / 'build' / 'kit' / 'stdcells.sp'}",
+             sampler_text(),
+             "* supplies and bias",
+             "Vpath vddpath 0 {vdd}",
+             "Vsamp vddsamp 0 {vdd}",
+             "Vbench vddbench 0 {vdd}",
+             f"Ibias vddpath ibias {IBIAS_A}",
+             "",
+             "* forwarded clock at the pads"]
+    lines += clock_source(env, "srcp", "crxpadp", 1)
+    lines += clock_source(env, "srcn", "crxpadn", -1)
+    lines += ["Xpadp crxpadp chanpad", "Xpadn crxpadn chanpad", "", "* deskew code"]
+    lines += code_sources(env, schedule)
+    lines += ["",
+              "* clock path and samplers",
+              "Xpath vddpath 0 ibias crxpadp crxpadn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb "
+              "vcm clockpath",
+              f"Vline line_src 0 {0.75 * vdd + DATA_HIGH_V:.4f}",
+              "Rline line_src line 50",
+              f"Vref vref_src 0 {0.75 * vdd:.4f}",
+              "Rref vref_src vref 1k",
+              "Cref vref 0 1p",
+              "Xeven vddsamp 0 vcm line vref ck ckb qe qeb cmlsamp_even",
+              "Xodd vddsamp 0 vcm line vref ckb ck qo qob cmlsamp_odd",
+              ""]
+    names = [f"stage{index}" for index in stages]
+    # Stacked decoder nodes float at -40 C and stop the operating point. A
+    # 1 Gohm shunt on every node fixes it and draws under 1 nA, against the
+    # 50 uA bias current.
+    lines += [".option rshunt=1e9",
+              f".tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(f"v({node})" for index in stages for node in STAGES[index]),
+              "run"]
+    lines += [f"let stage{index} = v({STAGES[index][0]}) - v({STAGES[index][1]})"
+              for index in stages]
+    vectors = list(names)
+    if len(STAGES) - 1 in stages:
+        lines += ["let ckp = v(ck)", "let ckn = v(ckb)"]
+        vectors += ["ckp", "ckn"]
+    lines += [f"wrdata {datafile} " + " ".join(vectors),
+              f"echo {DONE}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def check_log(text, where="log"):
+    """Fail unless the log reached its end and shows no abort."""
+    for pattern in ABORTS:
+        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if found:
+            raise ClockError(f"ngspice reported '{found.group(0).strip()}'; see {where}")
+    if not re.search(rf"^\s*{re.escape(DONE)}\s*$", text, re.MULTILINE):
+        raise ClockError(f"no '{DONE}' line, so the transient did not end; see {where}")
+
+
+def run_deck(workdir, name, text):
+    """Run one deck in workdir; returns the CPU seconds that ngspice took."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise ClockError(f"{osdi}: no such file")
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    deckfile = workdir / f"{name}.sp"
+    deckfile.write_text(text)
+    log = workdir / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError as error:
+        raise ClockError(f"cannot start ngspice: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if result.returncode != 0:
+        raise ClockError(f"ngspice exited {result.returncode}; see {log}")
+    check_log(log.read_text(errors="replace"), log)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def load(workdir, datafile, vectors, stop_ps):
+    """Waveforms of a finished run, which must cover the whole transient."""
+    try:
+        data = lanemeas.read_wrdata(str(Path(workdir) / datafile), vectors)
+    except lanemeas.MeasureError as error:
+        raise ClockError(str(error)) from None
+    if data["time"][-1] < stop_ps * 1e-12 * (1 - 1e-6):
+        raise ClockError(f"{datafile}: transient stopped at {data['time'][-1]:.4e} s "
+                         f"of {stop_ps * 1e-12:.4e} s")
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def rising_and_falling(t, difference):
+    """Rising and falling zero crossings of a differential waveform."""
+    try:
+        times, directions = lanemeas.crossings(t, difference, 0.0, t[0], t[-1])
+    except lanemeas.MeasureError as error:
+        raise ClockError(str(error)) from None
+    return times[directions > 0], times[directions < 0]
+
+
+def first_after(times, moment):
+    """The first of sorted times strictly after moment, or None."""
+    index = int(np.searchsorted(times, moment, side="right"))
+    return float(times[index]) if index < len(times) else None
+
+
+def chain(rising, t_in):
+    """Follow one rising edge from the first node to the last.
+
+    rising holds the rising crossings of each node along the path. Every
+    stage delays the edge by less than one period, so the edge at each node
+    is the first rising crossing after the one at the node before. Returns
+    the crossing time at every node.
+    """
+    times = [t_in]
+    for crossings in rising[1:]:
+        later = first_after(crossings, times[-1])
+        if later is None:
+            raise ClockError(f"edge at {t_in:.4e} s is lost after node {len(times) - 1}")
+        times.append(later)
+    return times
+
+
+def swing_around(t, plus, minus, t_edge, period):
+    """Single-ended peak-to-peak swings of both pins about a rising edge
+    of plus - minus at t_edge: the low half period before it and the high
+    half period after it, and the reverse for minus."""
+    before = (t >= t_edge - period / 2) & (t <= t_edge)
+    after = (t >= t_edge) & (t <= t_edge + period / 2)
+    if t_edge - period / 2 < t[0] or t_edge + period / 2 > t[-1] or not (
+            before.any() and after.any()):
+        raise ClockError(f"no full period of the clock pins about {t_edge:.4e} s")
+    swing_plus = float(plus[after].max() - plus[before].min())
+    swing_minus = float(minus[before].max() - minus[after].min())
+    return min(swing_plus, swing_minus)
+
+
+def table_from(data, schedule, period_ps):
+    """Delay and swing at each code of a stepped run.
+
+    For each code the edge read is the first rising pad crossing at least
+    LEAD_PS after the code changed. It must clear the last loaded stage
+    before the next change, or the window is too short for the corner.
+    """
+    t = data["time"]
+    period = period_ps * 1e-12
+    rising = [rising_and_falling(t, data[f"stage{k}"])[0] for k in range(len(STAGES))]
+    delays, swings = [], []
+    for index, (start, code) in enumerate(schedule):
+        start_s = start * 1e-12
+        end_s = (schedule[index + 1][0] * 1e-12 if index + 1 < len(schedule)
+                 else start_s + TABLE_DWELL * period)
+        t_in = first_after(rising[0], start_s + LEAD_PS * 1e-12)
+        if t_in is None or t_in >= end_s:
+            raise ClockError(f"code {code}: no pad edge in its window")
+        times = chain(rising, t_in)
+        if times[LAST_LOADED] >= end_s:
+            raise ClockError(f"code {code}: the edge leaves the last loaded stage "
+                             f"{(times[LAST_LOADED] - end_s) * 1e12:.1f} ps after the "
+                             f"next code change")
+        delays.append((times[-1] - t_in) * 1e12)
+        swings.append(swing_around(t, data["ckp"], data["ckn"], times[-1], period))
+    return delays, swings
+
+
+def duty_errors_from(t, difference, windows, period_ps, read=DCD_READ):
+    """Duty-cycle error at each window's end, in ps.
+
+    For each of the last `read` rising crossings whose next falling
+    crossing lies in the window, the high time less half a period; the
+    mean over those is the window's figure, positive for a long high.
+    """
+    rising, falling = rising_and_falling(t, difference)
+    errors = []
+    for start, end in windows:
+        start_s, end_s = start * 1e-12, end * 1e-12
+        highs = []
+        for t_rise in rising[(rising >= start_s) & (rising < end_s)]:
+            t_fall = first_after(falling, t_rise)
+            if t_fall is not None and t_fall < end_s:
+                highs.append(t_fall - t_rise)
+        if len(highs) < read:
+            raise ClockError(f"window {start:.0f}-{end:.0f} ps holds {len(highs)} clock "
+                             f"periods, {read} needed")
+        highs = np.array(highs[-read:]) * 1e12
+        if np.any(np.abs(highs - period_ps / 2) > period_ps / 4):
+            raise ClockError(f"window {start:.0f}-{end:.0f} ps: high times {highs} ps "
+                             f"are far from half the {period_ps:.1f} ps period")
+        errors.append(float(np.mean(highs) - period_ps / 2))
+    return errors
+
+
+def dcd_3sigma(values):
+    """The larger of |mean + 3 sigma| and |mean - 3 sigma| (sample sigma)."""
+    sample = np.asarray(values, dtype=float)
+    if sample.ndim != 1 or sample.size < 2:
+        raise ClockError("a 3-sigma figure needs at least two values")
+    if not np.all(np.isfinite(sample)):
+        raise ClockError("duty-cycle errors hold NaN or infinite values")
+    mean = float(np.mean(sample))
+    sigma = float(np.std(sample, ddof=1))
+    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+
+
+def worst(figures):
+    """The key of the largest figure, and the figure."""
+    if not figures:
+        raise ClockError("no figures to pick the worst from")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CodeTable:
+    delay_ps: list
+    swing_v:  list
+    cpu_s:    float
+
+
+def table_schedule(period_ps):
+    first = TABLE_START * period_ps - LEAD_PS
+    return [(0.0, 0)] + [(first + (code - 1) * TABLE_DWELL * period_ps, code)
+                         for code in range(1, 64)]
+
+
+def code_table(env, workdir):
+    """Delay and clock swing at every code, from one stepped transient."""
+    period = env["period_ps"]
+    schedule = table_schedule(period)
+    # code 0 is read like the others, at the edge LEAD_PS after a nominal change
+    windows = [(schedule[1][0] - TABLE_DWELL * period, 0)] + schedule[1:]
+    stop = windows[-1][0] + TABLE_DWELL * period + period
+    cells = write_cells(env, workdir, "table", None)
+    text, vectors = deck(env, schedule, stop, cells, list(range(len(STAGES))),
+                         "table.dat", "code table")
+    cpu = run_deck(workdir, "table", text)
+    data = load(workdir, "table.dat", vectors, stop)
+    delays, swings = table_from(data, windows, period)
+    return CodeTable(delays, swings, cpu)
+
+
+def write_cells(env, workdir, name, seed):
+    """The corner's cells with renamed latches, with mismatch for a seed."""
+    text = cell_text(env)
+    if seed is not None:
+        text, _ = mismatch.apply(text, seed, env["vt_sigma_1fin"])
+    path = Path(workdir) / f"{name}_cells.spice"
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def dcd_schedule(codes, period_ps):
+    """Code windows of one mismatch transient, as (start_ps, end_ps, code,
+    read), with a code 0 lead-in when the first code asked for is not 0."""
+    sequence = [(code, True) for code in codes]
+    if codes[0] != 0:
+        sequence.insert(0, (0, False))
+    windows = []
+    start = 0.0
+    for index, (code, read) in enumerate(sequence):
+        length = (DCD_START if index == 0 else DCD_DWELL) * period_ps
+        windows.append((start, start + length, code, read))
+        start += length
+    return windows
+
+
+def duty_cycle_errors(env, workdir, seeds, codes, cpu=None):
+    """Duty-cycle error at the sampler pins for each code and seed.
+
+    Each seed is one transient that steps the codes in the order given,
+    after a lead-in at code 0 unless code 0 comes first. Every FinFET of the
+    clock path and of the four latches carries its own threshold draw. Returns {code: [dcd_ps for each seed]}. If cpu is a
+    list, the CPU seconds of each run are appended to it.
+    """
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes) or not all(
+            isinstance(code, int) and 0 <= code < 64 for code in codes):
+        raise ClockError(f"codes must be distinct integers 0 to 63, got {codes}")
+    period = env["period_ps"]
+    windows = dcd_schedule(codes, period)
+    schedule = [(start, code) for start, _, code, _ in windows]
+    stop = windows[-1][1]
+    read = [(start, end) for start, end, _, wanted in windows if wanted]
+    results = {code: [] for code in codes}
+    for seed in seeds:
+        name = f"dcd_seed{seed}"
+        cells = write_cells(env, workdir, name, seed)
+        text, vectors = deck(env, schedule, stop, cells, [len(STAGES) - 1],
+                             f"{name}.dat", f"duty cycle, seed {seed}")
+        seconds = run_deck(workdir, name, text)
+        if cpu is not None:
+            cpu.append(seconds)
+        data = load(workdir, f"{name}.dat", vectors, stop)
+        errors = duty_errors_from(data["time"], data[f"stage{len(STAGES) - 1}"],
+                                  read, period)
+        for code, error in zip(codes, errors):
+            results[code].append(error)
+        (Path(workdir) / f"{name}.dat").unlink()
+    return results

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# logic.py  Logic bench: both dies around the lane model, reset test
+# ----------------------------------------------------------------------------
+"""Runs the link bench's cases in Verilator and its reset case in Icarus, and
+prints failures, cases and reset_unknown_bits with a line for each case.
+Every case that fails stays in the list and counts its failed checks.
+
+Verilator runs the cases because the model's real-number word path costs
+about 19 s of Icarus time per simulated microsecond, which would put the
+100 ppm case alone near 20 minutes. The reset test needs four-state values,
+so it runs in Icarus."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import training  # noqa: E402
+
+ROOT = training.ROOT
+CASES_DIR = ROOT / "tests" / "cases"
+
+# ----------------------------------------------------------------------------
+# Cases and their parameter files
+# ----------------------------------------------------------------------------
+
+TYPICAL = "model_tt.params"
+FAST = "model_ff*.params"
+SLOW = "model_ss*.params"
+
+CASES = [
+    ("all_good",           TYPICAL),
+    ("lane_open",          TYPICAL),
+    ("three_lanes_failed", TYPICAL),
+    ("clock_absent",       TYPICAL),
+    ("clock_lost_search",  TYPICAL),
+    ("stuck_zero",         TYPICAL),
+    ("stuck_one",          TYPICAL),
+    ("skews_whole_ui",     FAST),
+    ("windows_two",        TYPICAL),
+    ("windows_three",      SLOW),
+    ("closed_all",         TYPICAL),
+    ("closed_six",         TYPICAL),
+    ("ppm_100",            TYPICAL),
+]
+
+CASE_LINE = re.compile(r"^case (\S+) (pass|fail) (.*)$")
+CHECK_LINE = re.compile(r"^check (\S+): FAIL (.*)$")
+NOTE_LINE = re.compile(r"^note (\S+): (.*)$")
+
+
+class LogicError(Exception):
+    """The logic bench cannot give its figures."""
+
+
+# ----------------------------------------------------------------------------
+# Builds
+# ----------------------------------------------------------------------------
+
+def compile_verilator(workdir):
+    build = pathlib.Path(workdir) / "verilator"
+    build.mkdir(parents=True, exist_ok=True)
+    command = ["verilator", "--binary", "-j", "1", "--timing", "--timescale", "1ps/1fs",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "link_bench",
+               "-Mdir", str(build), "-o", "link_bench"] + training.bench_sources()
+    try:
+        training.run(command, build, build / "verilator.log")
+    except training.TrainingError as error:
+        raise LogicError(str(error)) from error
+    binary = build / "link_bench"
+    if not binary.is_file():
+        raise LogicError("Verilator built no bench binary")
+    return binary
+
+
+def parameter_file(pattern):
+    """The named file or, of several files of a corner, the one with the
+    shortest deskew range at the fast corner (it cuts off the most eyes) and
+    the longest at the slow one (it holds the most windows)."""
+    found = sorted(CASES_DIR.glob(pattern))
+    if not found:
+        return None
+    if pattern == SLOW:
+        return max(found, key=deskew_range_ps)
+    return min(found, key=deskew_range_ps)
+
+
+def deskew_range_ps(path):
+    delays = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "delay_ps":
+            delays[int(fields[1])] = float(fields[2])
+    if 0 not in delays or 63 not in delays:
+        raise LogicError(f"{path}: no deskew code table")
+    return delays[63] - delays[0]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def parse_case(text, name):
+    """Result, case line, failed checks and notes of one case's output."""
+    try:
+        result = training.parse_result(text, name)
+    except training.TrainingError as error:
+        raise LogicError(str(error)) from error
+    lines = [line.strip() for line in text.splitlines()]
+    summary = [m for m in (CASE_LINE.match(line) for line in lines) if m and m.group(1) == name]
+    if len(summary) != 1:
+        raise LogicError(f"case {name}: {len(summary)} case lines, expected one")
+    misses = [m.group(2) for m in (CHECK_LINE.match(line) for line in lines) if m and m.group(1) == name]
+    notes = [m.group(2) for m in (NOTE_LINE.match(line) for line in lines) if m and m.group(1) == name]
+    if len(misses) != result["failures"]:
+        raise LogicError(f"case {name}: {len(misses)} failed checks listed, {result['failures']} counted")
+    if result["failures"] == 0 and summary[0].group(2) != "pass":
+        raise LogicError(f"case {name}: no failed check but the case line says fail")
+    result.update(name=name, verdict=summary[0].group(2), summary=summary[0].group(3),
+                  misses=misses, notes=notes)
+    return result
+
+
+def run_case(name, command, workdir):
+    log = pathlib.Path(workdir) / f"{name}.log"
+    try:
+        text = training.run(command, workdir, log)
+    except training.TrainingError as error:
+        raise LogicError(f"case {name}: {error}") from error
+    return parse_case(text, name)
+
+
+def missing_case(name, reason):
+    return {"name": name, "verdict": "fail", "summary": reason, "checks": 1, "failures": 1,
+            "unknown": 0, "misses": [reason], "notes": []}
+
+
+def main():
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    typical = CASES_DIR / TYPICAL
+    if not typical.is_file():
+        raise LogicError(f"no parameter file {typical}")
+
+    binary = compile_verilator(workdir)
+    try:
+        image = training.compile_icarus(workdir / "icarus")
+    except training.TrainingError as error:
+        raise LogicError(str(error)) from error
+
+    # ---- reset test in Icarus
+    results = [run_case("reset", ["vvp", "-n", str(image), "+case=reset", f"+params={typical}"],
+                        workdir / "icarus")]
+    reset_unknown = results[0]["unknown"]
+
+    # ---- cases in Verilator
+    for name, pattern in CASES:
+        params = parameter_file(pattern)
+        if params is None:
+            results.append(missing_case(name, f"no parameter file tests/cases/{pattern}"))
+            continue
+        trace = workdir / f"{name}.trace"
+        command = [str(binary), f"+case={name}", f"+params={params}", f"+trace={trace}",
+                   f"+codes={workdir / (name + '.codes')}"]
+        result = run_case(name, command, workdir)
+        result["params"] = params.name
+        results.append(result)
+
+    # ---- report
+    failures = sum(r["failures"] for r in results)
+    for r in results:
+        print(f"# {r['name']:<19} {r['verdict']:<4} {r.get('params', '')} {r['summary']}")
+        for note in r["notes"]:
+            print(f"#   note: {note}")
+        for miss in r["misses"]:
+            print(f"#   miss: {miss}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    print(f"cases = {len(results)}")
+    print(f"reset_unknown_bits = {reset_unknown}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LogicError, training.TrainingError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

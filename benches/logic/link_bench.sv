@@ -1,0 +1,700 @@
+// ----------------------------------------------------------------------------
+// link_bench.sv  Both dies trained around the lane model
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1fs
+
+module link_bench;
+
+  import cerd2d_model_pkg::*;
+  import cerd2d_eye_pkg::*;
+
+  localparam int LANES      = cerd2d_pkg::LANES;
+  localparam int DATA_LANES = cerd2d_pkg::DATA_LANES;
+  localparam int CODES      = 64;
+
+  // ==========================================================================
+  // Case settings
+  // ==========================================================================
+
+  localparam int    TRAIN_LIMIT     = 20000;     // local cycles allowed for training
+  localparam int    DATA_WORDS      = 1500;      // words checked after link up
+  localparam int    TRAINING_WORDS  = 256;       // the same for a training run
+  localparam int    LONG_WORDS      = 45000;     // 100 ppm run, over four words of drift
+  localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
+  localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
+  localparam real   WORD_PS         = 1280.0;
+  localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
+  localparam int    UI_CODES        = 47;        // reset value of the UI register
+  localparam int    MIN_WIDTH       = 8;         // reset value of the width register
+
+  typedef enum int {
+    RESET,
+    TRAINING,
+    ALL_GOOD,
+    LANE_OPEN,
+    THREE_FAILED,
+    CLOCK_ABSENT,
+    CLOCK_LOST,
+    STUCK_ZERO,
+    STUCK_ONE,
+    SKEWS_WHOLE_UI,
+    WINDOWS_TWO,
+    WINDOWS_THREE,
+    CLOSED_ALL,
+    CLOSED_SIX,
+    PPM_100,
+    UNKNOWN
+  } case_t;
+
+  case_t which;
+
+  function automatic case_t case_of(input string name);
+    if (name == "reset") return RESET;
+    if (name == "training") return TRAINING;
+    if (name == "all_good") return ALL_GOOD;
+    if (name == "lane_open") return LANE_OPEN;
+    if (name == "three_lanes_failed") return THREE_FAILED;
+    if (name == "clock_absent") return CLOCK_ABSENT;
+    if (name == "clock_lost_search") return CLOCK_LOST;
+    if (name == "stuck_zero") return STUCK_ZERO;
+    if (name == "stuck_one") return STUCK_ONE;
+    if (name == "skews_whole_ui") return SKEWS_WHOLE_UI;
+    if (name == "windows_two") return WINDOWS_TWO;
+    if (name == "windows_three") return WINDOWS_THREE;
+    if (name == "closed_all") return CLOSED_ALL;
+    if (name == "closed_six") return CLOSED_SIX;
+    if (name == "ppm_100") return PPM_100;
+    return UNKNOWN;
+  endfunction
+
+  string case_name;
+  string params_file;
+  string codes_file;
+  string trace_file;
+  int    seed;
+  int    failed_lane;
+  real   ppm;
+
+  // ==========================================================================
+  // Clocks
+  // ==========================================================================
+
+  // The transmit word clock rises with every other clk16 edge, both from one
+  // process so that no delta cycle separates them. The forwarded clocks are
+  // gated copies, switched only while both are low.
+  logic tx_clk16 = 1'b0;
+  logic tx_clk   = 1'b0;
+  logic rx_clk   = 1'b0;
+  logic fwd_run  = 1'b0;
+  logic fwd_clk16;
+  logic fwd_clk32;
+  real  rx_half_ps = 640.0;
+
+  always begin
+    #(320.0);
+    tx_clk16 = ~tx_clk16;
+    if (tx_clk16)
+      tx_clk = ~tx_clk;
+  end
+
+  initial begin
+    #(413.0);
+    forever #(rx_half_ps) rx_clk = ~rx_clk;
+  end
+
+  assign fwd_clk16 = tx_clk16 & fwd_run;
+  assign fwd_clk32 = tx_clk & fwd_run;
+
+  task automatic set_forwarded(input logic run);
+    do @(negedge tx_clk16); while (tx_clk);
+    fwd_run = run;
+  endtask
+
+  // ==========================================================================
+  // Dies, lanes and sideband
+  // ==========================================================================
+
+  logic                        reset;
+  logic [DATA_LANES-1:0][31:0] tx_data;
+  logic                        tx_ready;
+  logic [LANES-1:0][15:0]      tx_lane_word;
+  logic [LANES-1:0][15:0]      rx_lane_word;
+  logic [LANES-1:0][5:0]       lane_code;
+  logic                        clock_lane_enable;
+  logic [1:0]                  tx_state;
+  logic                        tx_timed_out;
+  logic [DATA_LANES-1:0][31:0] rx_data;
+  logic                        rx_valid;
+  logic                        link_up;
+  logic                        training_failed;
+  logic                        sb_forward_clock;
+  logic                        sb_forward_data;
+  logic                        sb_back_clock;
+  logic                        sb_back_data;
+  logic [3:0]                  reg_address    = '0;
+  logic                        reg_write      = 1'b0;
+  logic [31:0]                 reg_write_data = '0;
+  logic [31:0]                 reg_read_data;
+
+  cerd2d_tx tx (
+    .clk               (tx_clk),
+    .clk16             (tx_clk16),
+    .reset             (reset),
+    .tx_data           (tx_data),
+    .tx_ready          (tx_ready),
+    .lane_word         (tx_lane_word),
+    .clock_lane_enable (clock_lane_enable),
+    .sb_clock_out      (sb_back_clock),
+    .sb_data_out       (sb_back_data),
+    .sb_clock_in       (sb_forward_clock),
+    .sb_data_in        (sb_forward_data),
+    .state             (tx_state),
+    .timed_out         (tx_timed_out)
+  );
+
+  cerd2d_rx rx (
+    .clk             (rx_clk),
+    .reset           (reset),
+    .fwd_clk16       (fwd_clk16),
+    .fwd_clk32       (fwd_clk32),
+    .lane_word       (rx_lane_word),
+    .lane_code       (lane_code),
+    .rx_data         (rx_data),
+    .rx_valid        (rx_valid),
+    .sb_clock_out    (sb_forward_clock),
+    .sb_data_out     (sb_forward_data),
+    .sb_clock_in     (sb_back_clock),
+    .sb_data_in      (sb_back_data),
+    .reg_address     (reg_address),
+    .reg_write       (reg_write),
+    .reg_write_data  (reg_write_data),
+    .reg_read_data   (reg_read_data),
+    .link_up         (link_up),
+    .training_failed (training_failed)
+  );
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
+    lane_channel #(.LANE(lane)) channel (
+      .clk     (fwd_clk16),
+      .tx_word (tx_lane_word[lane]),
+      .code    (lane_code[lane]),
+      .rx_word (rx_lane_word[lane])
+    );
+  end
+
+  // ==========================================================================
+  // Register access on the local clock
+  // ==========================================================================
+
+  task automatic write_register(input logic [3:0] address, input logic [31:0] data);
+    @(negedge rx_clk);
+    reg_address    = address;
+    reg_write_data = data;
+    reg_write      = 1'b1;
+    @(negedge rx_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [31:0] data);
+    @(negedge rx_clk);
+    reg_address = address;
+    @(negedge rx_clk);
+    @(negedge rx_clk);
+    data = reg_read_data;
+  endtask
+
+  // ==========================================================================
+  // User data: an invertible scramble of the word index, keyed by lane
+  // ==========================================================================
+
+  function automatic logic [31:0] scramble(input logic [31:0] index);
+    logic [31:0] mixed;
+    mixed = index * 32'h9E3779B1;
+    return mixed ^ (mixed >> 16);
+  endfunction
+
+  function automatic logic [31:0] unscramble(input logic [31:0] word);
+    logic [31:0] mixed;
+    mixed = word ^ (word >> 16);
+    return mixed * 32'h0E8B2F51;
+  endfunction
+
+  function automatic logic [31:0] lane_key(input int lane);
+    return 32'h1F2E3D4C * (lane + 1);
+  endfunction
+
+  logic [31:0] word_index = '0;
+
+  always @(posedge tx_clk)
+    if (tx_ready)
+      word_index <= word_index + 32'd1;
+
+  always_comb
+    for (int lane = 0; lane < DATA_LANES; lane++)
+      tx_data[lane] = scramble(word_index) ^ lane_key(lane);
+
+  // ---- receive check
+  int          data_words  = 0;
+  int          data_errors = 0;
+  logic        data_started = 1'b0;
+  logic [31:0] last_index;
+
+  always @(posedge fwd_clk32)
+    if (rx_valid) begin : receive_check
+      logic [31:0] index;
+      logic        bad;
+      index = unscramble(rx_data[0] ^ lane_key(0));
+      bad   = data_started && index != last_index + 32'd1;
+      for (int lane = 1; lane < DATA_LANES; lane++)
+        if (unscramble(rx_data[lane] ^ lane_key(lane)) != index)
+          bad = 1'b1;
+      if (bad)
+        data_errors++;
+      data_words++;
+      data_started = 1'b1;
+      last_index   = index;
+    end
+
+  // ==========================================================================
+  // Sweep trace from the sequencer
+  // ==========================================================================
+
+  bit sweep_pass [LANES][CODES];
+  int sweep_steps = 0;
+
+  always @(posedge rx_clk)
+    if (rx.sequencer.search_step) begin
+      for (int lane = 0; lane < LANES; lane++)
+        sweep_pass[lane][rx.sequencer.sweep_code] = !rx.sequencer.op_fail[lane];
+      sweep_steps++;
+    end
+
+  // ==========================================================================
+  // Model eye and sampling phases
+  // ==========================================================================
+
+  real eye_centre_ps;
+  real eye_width_ps;
+
+  // the widest gap between the line's crossings of the reference, with the
+  // aggressors at the model's shifts
+  task automatic find_eye();
+    real left_ps;
+    real right_ps;
+    build_waves();
+    find_crossings(shift_a, shift_b, vref_v);
+    eye_edges(left_ps, right_ps);
+    eye_width_ps  = right_ps - left_ps;
+    eye_centre_ps = wrap((left_ps + right_ps) / 2.0);
+  endtask
+
+  function automatic real wrap(real phase_ps);
+    real ui;
+    ui = ui_ps;
+    return phase_ps - ui * $floor(phase_ps / ui);
+  endfunction
+
+  function automatic real distance(real a_ps, real b_ps);
+    real d;
+    d = wrap(a_ps - b_ps);
+    return d > ui_ps / 2.0 ? ui_ps - d : d;
+  endfunction
+
+  // mean of the even and odd instants, modulo the UI
+  function automatic real lane_phase(int lane, int code);
+    return wrap((sampling_phase_ps(lane_skew_ps[lane], 6'(code), 1'b0)
+                 + sampling_phase_ps(lane_skew_ps[lane], 6'(code), 1'b1)) / 2.0);
+  endfunction
+
+  // skew that puts code 0 of any lane at a phase
+  function automatic real skew_for_phase(real phase_ps);
+    return wrap(phase_ps - (sampling_phase_ps(0.0, 6'd0, 1'b0) + sampling_phase_ps(0.0, 6'd0, 1'b1)) / 2.0);
+  endfunction
+
+  function automatic bit closed_at(real phase_ps);
+    return distance(phase_ps, eye_centre_ps) > eye_width_ps / 2.0;
+  endfunction
+
+  // ==========================================================================
+  // Checks and report
+  // ==========================================================================
+
+  int checks   = 0;
+  int failures = 0;
+  int unknown_bits = 0;
+
+  task automatic check(input bit good, input string what);
+    checks++;
+    if (!good) begin
+      failures++;
+      $display("check %s: FAIL %s", case_name, what);
+    end
+  endtask
+
+  function automatic int count_unknown();
+    logic [2047:0] outputs;
+    int            count;
+    outputs = {tx_ready, tx_lane_word, clock_lane_enable, sb_back_clock, sb_back_data,
+               tx_state, tx_timed_out, lane_code, rx_data, rx_valid, sb_forward_clock,
+               sb_forward_data, reg_read_data, link_up, training_failed};
+    count = 0;
+    for (int k = 0; k < 1 + 288 + 1 + 2 + 2 + 1 + 108 + 512 + 1 + 2 + 32 + 2; k++)
+      if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
+        count++;
+    return count;
+  endfunction
+
+  // ---- status as read through the register block
+  logic [31:0]           status;
+  logic [31:0]           repair;
+  logic [31:0]           lane_fail;
+  logic [LANES-1:0][5:0] codes_read;
+  logic [LANES-1:0]      in_use;
+
+  task automatic read_status();
+    logic [31:0] value;
+    read_register(4'd1, status);
+    read_register(4'd2, repair);
+    read_register(4'd3, lane_fail);
+    for (int group = 0; group < 5; group++) begin
+      read_register(4'(8 + group), value);
+      for (int slot = 0; slot < 4; slot++)
+        if (4 * group + slot < LANES)
+          codes_read[4 * group + slot] = value[8 * slot +: 6];
+    end
+    for (int lane = 0; lane < LANES; lane++)
+      in_use[lane] = cerd2d_pkg::logical_lane(5'(lane), {repair[13:8], repair[5:0]}) != 6'h3F;
+  endtask
+
+  function automatic string state_name(input logic [3:0] state);
+    case (state)
+      cerd2d_pkg::RX_LINK_UP: return "LINKUP";
+      cerd2d_pkg::RX_FAILED:  return "FAIL";
+      default:                return "TRAINING";
+    endcase
+  endfunction
+
+  function automatic string cause_name(input logic [3:0] cause);
+    case (cause)
+      cerd2d_pkg::CAUSE_NONE:       return "none";
+      cerd2d_pkg::CAUSE_CLOCK_LOST: return "clock_lost";
+      cerd2d_pkg::CAUSE_SIDEBAND:   return "sideband";
+      cerd2d_pkg::CAUSE_DATAPATH:   return "datapath";
+      cerd2d_pkg::CAUSE_LANES:      return "lanes";
+      cerd2d_pkg::CAUSE_ALIGN:      return "align";
+      cerd2d_pkg::CAUSE_VERIFY:     return "verify";
+      default:                      return "unknown";
+    endcase
+  endfunction
+
+  // ---- passing runs of a lane's sweep
+  function automatic int windows(int lane, int width);
+    int count;
+    int run;
+    count = 0;
+    run   = 0;
+    for (int code = 0; code < CODES; code++) begin
+      run = sweep_pass[lane][code] ? run + 1 : 0;
+      if (run == width) count++;
+    end
+    return count;
+  endfunction
+
+  function automatic bit bounded_run(int lane);
+    int run;
+    int start;
+    run = 0;
+    for (int code = 0; code < CODES; code++)
+      if (sweep_pass[lane][code]) begin
+        if (run == 0) start = code;
+        run++;
+        if (code == CODES - 1) run = 0;
+      end else begin
+        if (run >= MIN_WIDTH && start > 0) return 1'b1;
+        run = 0;
+      end
+    return 1'b0;
+  endfunction
+
+  // ---- codes against the model eye
+  // A bounded run is centred within the budget. A cut-off eye carries the
+  // error of the fixed UI register as well, half the difference between its
+  // value and the UI in codes of this corner's table.
+  task automatic check_codes();
+    real step_ps;
+    real ui_codes;
+    real allowed;
+    real error;
+    step_ps  = (delay_ps[CODES - 1] - delay_ps[0]) / (CODES - 1);
+    ui_codes = ui_ps / step_ps;
+    for (int lane = 0; lane < LANES; lane++)
+      if (in_use[lane]) begin
+        allowed = BUDGET_PS;
+        if (!bounded_run(lane))
+          allowed += (ui_codes > UI_CODES ? ui_codes - UI_CODES : UI_CODES - ui_codes) / 2.0 * step_ps;
+        error = distance(lane_phase(lane, codes_read[lane]), eye_centre_ps);
+        check(sweep_pass[lane][codes_read[lane]],
+              $sformatf("lane %0d code %0d failed in the sweep", lane, codes_read[lane]));
+        check(error <= allowed,
+              $sformatf("lane %0d code %0d is %.2f ps from the eye centre, allowed %.2f ps",
+                        lane, codes_read[lane], error, allowed));
+      end
+  endtask
+
+  task automatic check_link_up(input int words);
+    int start_words;
+    int start_errors;
+    check(status[3:0] == cerd2d_pkg::RX_LINK_UP,
+          $sformatf("state %0d cause %s, expected link up", status[3:0], cause_name(status[7:4])));
+    check(codes_read == lane_code, "codes read back differ from the lane code outputs");
+    check(tx_state == cerd2d_pkg::TX_LINK_UP, "transmit die is not in link up");
+    if (status[3:0] != cerd2d_pkg::RX_LINK_UP)
+      return;
+    start_words  = data_words;
+    start_errors = data_errors;
+    repeat (words) @(posedge fwd_clk32);
+    check(data_words - start_words >= words - 2,
+          $sformatf("%0d words received of %0d", data_words - start_words, words));
+    check(data_errors == 0, $sformatf("%0d words received in error", data_errors));
+    check(link_up && tx_ready, "link dropped while data ran");
+  endtask
+
+  task automatic check_repaired(input int lane);
+    check(!in_use[lane], $sformatf("lane %0d still in use", lane));
+    check(lane_fail[lane], $sformatf("lane %0d not marked failed", lane));
+    check(status[14:10] == 5'd1, $sformatf("%0d failed lanes counted, expected 1", status[14:10]));
+  endtask
+
+  task automatic check_failed(input logic [3:0] cause);
+    check(status[3:0] == cerd2d_pkg::RX_FAILED && status[7:4] == cause,
+          $sformatf("state %0d cause %s, expected FAIL with %s", status[3:0],
+                    cause_name(status[7:4]), cause_name(cause)));
+    check(training_failed && !link_up && !rx_valid, "status pins do not show the failure");
+  endtask
+
+  // ==========================================================================
+  // Reset and training
+  // ==========================================================================
+
+  // Reset rises from unknown at the first call, so that every asynchronous
+  // reset sees an edge.
+  task automatic apply_reset();
+    #(1.0);
+    reset = 1'b1;
+    repeat (16) @(posedge rx_clk);
+    @(negedge rx_clk);
+    reset = 1'b0;
+    repeat (4) @(posedge rx_clk);
+  endtask
+
+  int train_cycles;
+
+  task automatic wait_training(input int limit);
+    train_cycles = 0;
+    while (!link_up && !training_failed && train_cycles < limit) begin
+      @(posedge rx_clk);
+      train_cycles++;
+    end
+  endtask
+
+  task automatic write_results();
+    int file;
+    if (codes_file.len() > 0) begin
+      file = $fopen(codes_file, "w");
+      if (file == 0) $fatal(1, "cannot write %s", codes_file);
+      if (status[3:0] == cerd2d_pkg::RX_LINK_UP || status[3:0] == cerd2d_pkg::RX_FAILED)
+        $fdisplay(file, "status %s %s", state_name(status[3:0]), cause_name(status[7:4]));
+      else
+        $fdisplay(file, "status FAIL unfinished");
+      for (int lane = 0; lane < LANES; lane++)
+        $fdisplay(file, "lane %0d %0d %0d %.3f", lane, codes_read[lane], in_use[lane],
+                  lane_skew_ps[lane]);
+      $fclose(file);
+    end
+    if (trace_file.len() > 0) begin
+      file = $fopen(trace_file, "w");
+      if (file == 0) $fatal(1, "cannot write %s", trace_file);
+      $fdisplay(file, "# sweep lane code pass, then chosen lane code in_use");
+      for (int lane = 0; lane < LANES; lane++)
+        for (int code = 0; code < CODES; code++)
+          $fdisplay(file, "sweep %0d %0d %0d", lane, code, sweep_pass[lane][code]);
+      for (int lane = 0; lane < LANES; lane++)
+        $fdisplay(file, "chosen %0d %0d %0d", lane, codes_read[lane], in_use[lane]);
+      $fclose(file);
+    end
+  endtask
+
+  // ==========================================================================
+  // Cases
+  // ==========================================================================
+
+  initial begin
+    int  closed_lanes;
+    int  two_windows;
+    int  three_windows;
+    int  cut_off;
+    real closed_phase;
+
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
+    which = case_of(case_name);
+    if (which == UNKNOWN) $fatal(1, "unknown case %s", case_name);
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
+    if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
+    if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
+    ppm = which == PPM_100 ? 100.0 : 25.0;
+    rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
+
+    load(params_file);
+    clear_knobs();
+    draw_skews(seed);
+    if (which != RESET && which != TRAINING)
+      find_eye();
+    closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
+
+    // ---- knobs of the case
+    case (which)
+      TRAINING:
+        if (failed_lane >= 0)
+          lane_fault[failed_lane] = FAULT_OPEN;
+      LANE_OPEN:
+        lane_fault[5] = FAULT_OPEN;
+      THREE_FAILED: begin
+        lane_fault[2]  = FAULT_OPEN;
+        lane_fault[9]  = FAULT_OPEN;
+        lane_fault[14] = FAULT_OPEN;
+      end
+      STUCK_ZERO:
+        lane_fault[3] = FAULT_STUCK0;
+      STUCK_ONE:
+        lane_fault[11] = FAULT_STUCK1;
+      SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
+        for (int lane = 1; lane < LANES; lane++)
+          lane_skew_ps[lane] = ui_ps * lane / LANES;
+      CLOSED_ALL:
+        for (int lane = 0; lane < LANES; lane++)
+          lane_skew_ps[lane] = skew_for_phase(closed_phase);
+      // drawn lanes that happen to start closed move half a UI
+      CLOSED_SIX:
+        for (int lane = 0; lane < LANES; lane++)
+          if (lane % 3 == 1)
+            lane_skew_ps[lane] = skew_for_phase(closed_phase);
+          else if (closed_at(lane_phase(lane, 0)))
+            lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
+      default: ;
+    endcase
+
+    closed_lanes = 0;
+    if (which == CLOSED_ALL || which == CLOSED_SIX)
+      for (int lane = 0; lane < LANES; lane++)
+        if (closed_at(lane_phase(lane, 0)))
+          closed_lanes++;
+
+    // ---- reset
+    // The reset case resets once with the forwarded clock absent and once
+    // with it running. Every other case resets once.
+    if (which == RESET) begin
+      fwd_run = 1'b0;
+      apply_reset();
+      unknown_bits = count_unknown();
+      set_forwarded(1'b1);
+      apply_reset();
+      unknown_bits += count_unknown();
+      check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
+      $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
+      $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+      $finish;
+    end
+
+    fwd_run = which != CLOCK_ABSENT;
+    apply_reset();
+    check(clock_lane_enable, "clock lane not enabled after reset");
+
+    // ---- training
+    if (which == CLOCK_LOST) begin
+      wait (rx.sequencer.state == cerd2d_pkg::RX_SEARCH && rx.sequencer.sweep_code == 6'd20);
+      set_forwarded(1'b0);
+      wait_training(STEP_TIMEOUT);
+    end else if (which == CLOCK_ABSENT)
+      wait_training(STEP_TIMEOUT + MONITOR_CYCLES);
+    else
+      wait_training(TRAIN_LIMIT);
+    read_status();
+
+    // ---- checks of the case
+    case (which)
+      TRAINING:
+        check_link_up(TRAINING_WORDS);
+      ALL_GOOD:
+        check_link_up(DATA_WORDS);
+      LANE_OPEN: begin
+        check_link_up(DATA_WORDS);
+        check_repaired(5);
+      end
+      THREE_FAILED: begin
+        check_failed(cerd2d_pkg::CAUSE_LANES);
+        check(lane_fail[17:0] == 18'h04204, $sformatf("failed lanes %05h, expected 04204", lane_fail[17:0]));
+        // the idle message crosses the sideband first
+        repeat (STEP_TIMEOUT) if (tx_state != cerd2d_pkg::TX_IDLE) @(posedge rx_clk);
+        check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die not returned to idle");
+      end
+      CLOCK_ABSENT, CLOCK_LOST:
+        check_failed(cerd2d_pkg::CAUSE_CLOCK_LOST);
+      STUCK_ZERO: begin
+        check_link_up(DATA_WORDS);
+        check_repaired(3);
+      end
+      STUCK_ONE: begin
+        check_link_up(DATA_WORDS);
+        check_repaired(11);
+      end
+      SKEWS_WHOLE_UI: begin
+        check_link_up(DATA_WORDS);
+        cut_off = 0;
+        for (int lane = 0; lane < LANES; lane++)
+          if (!bounded_run(lane)) cut_off++;
+        check(cut_off > 0, "no lane with a cut-off eye");
+        $display("note %s: %0d lanes with no bounded run", case_name, cut_off);
+      end
+      WINDOWS_TWO, WINDOWS_THREE: begin
+        check_link_up(DATA_WORDS);
+        two_windows   = 0;
+        three_windows = 0;
+        for (int lane = 0; lane < LANES; lane++) begin
+          if (windows(lane, 1) == 2) two_windows++;
+          if (windows(lane, 1) == 3) three_windows++;
+        end
+        check(which == WINDOWS_TWO ? two_windows > 0 : three_windows > 0,
+              $sformatf("%0d lanes with two windows and %0d with three", two_windows, three_windows));
+        $display("note %s: %0d lanes with two windows, %0d with three", case_name, two_windows,
+                 three_windows);
+      end
+      CLOSED_ALL, CLOSED_SIX: begin
+        check(closed_lanes == (which == CLOSED_ALL ? LANES : 6),
+              $sformatf("%0d lanes closed at code 0", closed_lanes));
+        check_link_up(DATA_WORDS);
+      end
+      PPM_100:
+        check_link_up(LONG_WORDS);
+      default:
+        $fatal(1, "unknown case %s", case_name);
+    endcase
+
+    if (status[3:0] == cerd2d_pkg::RX_LINK_UP && which != TRAINING)
+      check_codes();
+    if (which != CLOCK_ABSENT && which != CLOCK_LOST)
+      check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
+
+    write_results();
+    $write("case %s %s codes", case_name, failures == 0 ? "pass" : "fail");
+    for (int lane = 0; lane < LANES; lane++)
+      $write(" %0d%s", codes_read[lane], in_use[lane] ? "" : "x");
+    $display(" status %s cause %s cycles %0d eye %.2f ps at %.2f ps", state_name(status[3:0]),
+             cause_name(status[7:4]), train_cycles, eye_width_ps, eye_centre_ps);
+    $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+    $finish;
+  end
+
+endmodule

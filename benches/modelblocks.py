@@ -1,0 +1,708 @@
+# ----------------------------------------------------------------------------
+# modelblocks.py  Block benches that set the lane model's parameters
+# ----------------------------------------------------------------------------
+"""Short transistor benches at the corner that signoff gives, each a plain
+ngspice deck written here, and the parameter file that the SystemVerilog
+model reads (format 1, one "key value" or "key index value" a line)."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lanemeas   # noqa: E402
+import mismatch   # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+
+IBIAS_A         = 50e-6      # bench bias current into each biasgen, as in the lane
+EDGE_PS         = 12.0       # bench edges, as in the lane
+CLOCK_LOW       = 0.30       # bench CML clock into the selectors, as in the lane
+CLOCK_HIGH      = 0.70
+DRIVER          = "INVx4_ASAP7_75t_R"
+
+RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossing
+RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
+RESPONSE_STEP   = 1.0
+FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
+STEP_PERIODS    = 15         # clock periods between the two steps
+
+APERTURE_RANGE  = 14.0       # data crossings swept around the clock crossing, ps
+APERTURE_STEP   = 0.5
+APERTURE_FIRST  = 8          # clock periods before the sweep
+READ_AFTER_PS   = 60.0       # slave output read after the rising clock crossing
+
+OFFSET_SAMPLERS = 16         # samplers in the mismatch deck, each its own draw
+OFFSET_SEED     = 1
+OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
+OFFSET_STEP_V   = 0.001      # ramp change a clock period
+
+DCD_SEEDS       = list(range(1, 11))
+DCD_CODE        = 63
+CODES           = 64
+BER             = 1e-12
+
+CORNER_TEXT = ("CORNER", "PROCESS", "DIR", "HEADER", "NETLIST")
+CORNER_NUMBERS = ("VDD", "TEMP", "RES_SCALE", "CAP_SCALE", "WIRE_CAP", "WIRE_SCALE",
+                  "VT_SIGMA_1FIN", "RJ_RMS_PS", "RATE_GBPS", "AGGRESSOR_UI")
+
+# ngspice can exit 0 after any of these
+ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
+          r"simulation\(s\) aborted", r"doAnalyses: .*failed", r"singular matrix")
+
+
+class BlockError(Exception):
+    """A block bench that did not run to its end or cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def corner_env(environ=None):
+    """The corner from the SIGNOFF_* variables, keyed by lower-case names."""
+    environ = os.environ if environ is None else environ
+    env = {}
+    for name in CORNER_TEXT:
+        value = environ.get(f"SIGNOFF_{name}", "")
+        if not value:
+            raise BlockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+        env[name.lower()] = value
+    for name in CORNER_NUMBERS:
+        value = environ.get(f"SIGNOFF_{name}", "")
+        if not value:
+            raise BlockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
+        try:
+            number = float(value)
+        except ValueError:
+            raise BlockError(f"SIGNOFF_{name} is not a number: '{value}'") from None
+        if not math.isfinite(number):
+            raise BlockError(f"SIGNOFF_{name} is not finite: '{value}'")
+        env[name.lower()] = number
+    for name in ("vdd", "rate_gbps"):
+        if env[name] <= 0:
+            raise BlockError(f"SIGNOFF_{name.upper()} must be positive")
+    if env["vt_sigma_1fin"] <= 0:
+        raise BlockError("SIGNOFF_VT_SIGMA_1FIN must be positive")
+    env["seed"] = environ.get("SIGNOFF_SEED", "")
+    for path in (env["header"], env["netlist"]):
+        if not os.path.isfile(path):
+            raise BlockError(f"{path}: no such file")
+    env["ui_ps"] = 1e3 / env["rate_gbps"]
+    env["period_ps"] = 2 * env["ui_ps"]
+    return env
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+
+def run_ngspice(workdir, name, text, marker):
+    """Run one deck in workdir; returns the CPU seconds it took.
+
+    ngspice can exit 0 after an abort, so the log must reach marker and hold
+    none of the abort messages.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+    except FileNotFoundError as error:
+        raise BlockError(f"cannot start ngspice: {error}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BlockError(f"ngspice exited {result.returncode}; see {log}")
+    for pattern in ABORTS:
+        found = re.search(pattern, report, re.MULTILINE | re.IGNORECASE)
+        if found:
+            raise BlockError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
+    if not re.search(rf"^\s*{re.escape(marker)}\s*$", report, re.MULTILINE):
+        raise BlockError(f"no '{marker}' line, so the analysis did not end; see {log}")
+    return after.ru_utime - before.ru_utime
+
+
+def load_waves(workdir, datafile, names, end_ps):
+    data = lanemeas.read_wrdata(str(Path(workdir) / datafile), names)
+    if data["time"][-1] < end_ps * 1e-12 * (1 - 1e-6):
+        raise BlockError(f"{datafile}: transient stopped at {data['time'][-1]:.4e} s "
+                         f"of {end_ps * 1e-12:.4e} s")
+    data["time"] = data["time"] * 1e12
+    return data
+
+
+def header(env, title, includes):
+    lines = [f"cerd2d model block bench, {title}, corner {env['corner']}",
+             f".include {env['header']}"]
+    lines += [f".include {path}" for path in includes]
+    return lines
+
+
+def pwl(points):
+    return " ".join(f"{t:.3f}p {v:.5f}" for t, v in points)
+
+
+def steps(levels, times, edge, start):
+    """PWL points of a level that moves to levels[k] at times[k]."""
+    points = [(0.0, start)]
+    level = start
+    for time, target in zip(times, levels):
+        if target == level:
+            continue
+        points += [(time, level), (time + edge, target)]
+        level = target
+    return points
+
+
+def clock_pair(name, plus, minus, period, low, high, edge):
+    """A CML clock pair through 50 ohm whose rising crossings fall on whole
+    periods. The source starts at its mid level, so the operating point leaves
+    the coupling capacitors at the running mean."""
+    mid = (low + high) / 2
+    lines = []
+    for suffix, node, rising in (("p", plus, True), ("n", minus, False)):
+        top, bottom = (high, low) if rising else (low, high)
+        points = [(0.0, mid), (edge / 2, top), (period / 2 - edge / 2, top),
+                  (period / 2 + edge / 2, bottom), (period - edge / 2, bottom),
+                  (period, mid)]
+        lines += [f"V{name}{suffix} {name}{suffix}_src 0 PWL({pwl(points)}) r=0",
+                  f"R{name}{suffix} {name}{suffix}_src {node} 50"]
+    return lines
+
+
+def cmos_input(net, levels, times, vdd, start):
+    """A CMOS input behind a kit inverter; the source carries the complement."""
+    inverted = [vdd - level for level in levels]
+    points = steps(inverted, times, EDGE_PS, vdd - start)
+    return [f"V{net} {net}_pre 0 PWL({pwl(points)})",
+            f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
+
+
+def crossings(t, v, level, t_from, t_to):
+    times, directions = lanemeas.crossings(t, v, level, t_from, t_to)
+    return times, directions
+
+
+def first_crossing(t, v, level, t_from, t_to, what):
+    times, _ = crossings(t, v, level, t_from, t_to)
+    if times.size == 0:
+        raise BlockError(f"{what}: no crossing of {level:.4f} V in [{t_from:.1f}, "
+                         f"{t_to:.1f}] ps")
+    return float(times[0])
+
+
+# ----------------------------------------------------------------------------
+# Driver, pads, channel and termination
+# ----------------------------------------------------------------------------
+
+def transmit_chain(name, pad, vdd, period, first, second, swapped):
+    """cmlsel2, cml2cmos and sstdrv as in the transmitter, each selector with
+    its own bench clock. The selector's data inputs step so that its output
+    moves on the rising clock edges at first and second."""
+    even_times = [first - period / 2, second - period / 2]
+    odd_times = [first, second]
+    high, low = (0.0, vdd) if swapped else (vdd, 0.0)
+    lines = clock_pair(f"ck{name}", f"ck_{name}", f"ckb_{name}", period, CLOCK_LOW,
+                       CLOCK_HIGH, EDGE_PS)
+    lines += cmos_input(f"de_{name}", [high, low], even_times, vdd, low)
+    lines += cmos_input(f"deb_{name}", [low, high], even_times, vdd, high)
+    lines += cmos_input(f"do_{name}", [high, low], odd_times, vdd, low)
+    lines += cmos_input(f"dob_{name}", [low, high], odd_times, vdd, high)
+    lines += [f"Xsel_{name} vddtx 0 vcmtx de_{name} deb_{name} do_{name} dob_{name} "
+              f"ck_{name} ckb_{name} ser_{name} serb_{name} cmlsel2",
+              f"Xconv_{name} vddtx 0 ser_{name} serb_{name} cmos_{name} cml2cmos",
+              f"Xdrv_{name} vddtx 0 cmos_{name} {pad} sstdrv"]
+    return lines
+
+
+def channel_deck(env, datafile):
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    first = FIRST_LAUNCH
+    second = first + STEP_PERIODS * period
+    aggressor = first
+    end = second + RESPONSE_SPAN + 2 * period
+    lines = header(env, "driver steps and crosstalk through pads and channel",
+                   [env["netlist"], ROOT / "channel" / "chan6mm.sp",
+                    ROOT / "channel" / "pads.sp", ROOT / "build" / "kit" / "stdcells.sp"])
+    lines += ["",
+              "* supplies and bias",
+              "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
+              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
+              f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
+              "",
+              "* victim: transistor driver, pads, channel, termination; quiet aggressors"]
+    lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
+    lines += ["Xch_v qna_v txpad qnb_v qfa_v rxpad qfb_v chan6mm",
+              "Xterm_v vddrx 0 rxpad rxterm"]
+    for node in ("txpad", "rxpad", "qna_v", "qnb_v", "qfa_v", "qfb_v"):
+        lines.append(f"Xpad_{node} {node} chanpad")
+    lines += [f"R{node} {node} vddbench 50" for node in ("qna_v", "qnb_v", "qfa_v", "qfb_v")]
+
+    # each aggressor steps up and down beside a victim held by its own driver
+    for name in ("a", "b"):
+        near_a, near_b, far_a, far_b = {"a": ("agn_a", "qn_a", "agf_a", "qf_a"),
+                                         "b": ("qn_b", "agn_b", "qf_b", "agf_b")}[name]
+        points = steps([vdd, 0.0], [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS, 0.0)
+        lines += ["",
+                  f"* aggressor {name} from a bench source with the driver's impedance",
+                  f"Xtie_{name} 0 vddbench vin_{name} TIELOx1_ASAP7_75t_R",
+                  f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} sstdrv",
+                  f"Xch_{name} {near_a} vpad_{name} {near_b} {far_a} xrx_{name} {far_b} chan6mm",
+                  f"Xterm_{name} vddrx 0 xrx_{name} rxterm",
+                  f"Vagg_{name} agg_{name}_src 0 PWL({pwl(points)})",
+                  f"Ragg_{name} agg_{name}_src agn_{name} 50",
+                  f"Ragf_{name} agf_{name} vddbench 50",
+                  f"Rqn_{name} qn_{name} vddbench 50",
+                  f"Rqf_{name} qf_{name} vddbench 50"]
+        for node in (f"agn_{name}", f"qn_{name}", f"agf_{name}", f"qf_{name}",
+                     f"vpad_{name}", f"xrx_{name}"):
+            lines.append(f"Xpad_{node} {node} chanpad")
+
+    # forwarded clock lane: the same step on both pads, the n pad inverted
+    lines += ["", "* clock lane: one transmitter a pad, its own channel and the clock receiver"]
+    lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False)
+    lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True)
+    lines += ["Xch_c ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
+              "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50",
+              "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx"]
+    for node in ("ctxpadp", "ctxpadn", "crxpadp", "crxpadn"):
+        lines.append(f"Xpad_{node} {node} chanpad")
+
+    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)",
+              "v(ctxpadp)", "v(ctxpadn)", "v(crxpadp)", "v(crxpadn)"]
+    lines += ["",
+              f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes),
+              "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo channel transient done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+
+
+def grid():
+    count = int(round(RESPONSE_SPAN / RESPONSE_STEP)) + 1
+    return RESPONSE_START + RESPONSE_STEP * np.arange(count)
+
+
+def channel_responses(env, workdir):
+    """Victim step responses, crosstalk step responses and timing at the corner."""
+    vdd = env["vdd"]
+    vref = 0.75 * vdd
+    period = env["period_ps"]
+    text, probes, end, first, second, aggressor = channel_deck(env, "channel.dat")
+    cpu = run_ngspice(workdir, "channel", text, "channel transient done")
+    data = load_waves(workdir, "channel.dat", probes, end)
+    t = data["time"]
+    rx = data["v(rxpad)"]
+    tx = data["v(txpad)"]
+
+    # which launch rises at the receive pad
+    launches = (first, second)
+    before = [float(np.interp(launch, t, rx)) for launch in launches]
+    after = [float(np.interp(launch + period * 4, t, rx)) for launch in launches]
+    if after[0] > before[0] and after[1] < before[1]:
+        rise_launch, fall_launch = first, second
+    elif after[0] < before[0] and after[1] > before[1]:
+        rise_launch, fall_launch = second, first
+    else:
+        raise BlockError(f"the receive pad does not step up and down "
+                         f"({before} V before, {after} V after the launches)")
+
+    # victim crossings
+    rise_cross = first_crossing(t, rx, vref, rise_launch, rise_launch + 4 * period,
+                                "receive pad, rising step")
+    fall_cross = first_crossing(t, rx, vref, fall_launch, fall_launch + 4 * period,
+                                "receive pad, falling step")
+    delay = rise_cross - rise_launch
+    tx_offset = np.mean([first_crossing(t, tx, vref, launch, launch + 2 * period,
+                                        "transmit pad") - launch for launch in launches])
+
+    # step responses on the grid
+    tau = grid()
+    rise_level = np.interp(rise_cross + tau, t, rx)
+    fall_level = np.interp(fall_launch + delay + tau, t, rx)
+    low = float(rise_level[0])
+    high = float(fall_level[0])
+    swing = high - low
+    if not swing > 0:
+        raise BlockError(f"receive swing {swing:.4f} V is not positive")
+    rise = rise_level - low
+    fall = fall_level - high
+
+    # transmit edge, 20 to 80 %
+    tx_low = float(np.interp(rise_launch - period, t, tx))
+    tx_high = float(np.interp(fall_launch - period, t, tx))
+    t20 = first_crossing(t, tx, tx_low + 0.2 * (tx_high - tx_low), rise_launch,
+                         rise_launch + 2 * period, "transmit pad 20 %")
+    t80 = first_crossing(t, tx, tx_low + 0.8 * (tx_high - tx_low), rise_launch,
+                         rise_launch + 2 * period, "transmit pad 80 %")
+    r20 = first_crossing(t, rx, low + 0.2 * swing, rise_launch, rise_launch + 4 * period,
+                         "receive pad 20 %")
+    r80 = first_crossing(t, rx, low + 0.8 * swing, rise_launch, rise_launch + 4 * period,
+                         "receive pad 80 %")
+
+    # crosstalk: the aggressor edge sits on the victim's transmit pad crossing
+    fext = {}
+    linearity = 0.0
+    for name in ("a", "b"):
+        far = data[f"v(xrx_{name})"]
+        middle = aggressor + EDGE_PS / 2
+        reference = middle - tx_offset + delay
+        up = np.interp(reference + tau, t, far)
+        down = np.interp(reference + RESPONSE_SPAN + tau, t, far)
+        fext[name] = up - up[0]
+        linearity = max(linearity, float(np.max(np.abs((down - down[0]) + fext[name]))))
+
+    # forwarded clock at its receive pads against the data
+    clock = data["v(crxpadp)"] - data["v(crxpadn)"]
+    clock_delay = np.mean([first_crossing(t, clock, 0.0, launch, launch + 4 * period,
+                                          "clock receive pads") - launch
+                           for launch in launches])
+
+    return {"rise": rise, "fall": fall, "fext_a": fext["a"], "fext_b": fext["b"],
+            "low_v": low, "swing_v": swing, "vref_v": vref,
+            "edge_ps": t80 - t20, "rx_edge_ps": r80 - r20,
+            "tx_swing_v": tx_high - tx_low, "delay_ps": delay,
+            "fall_cross_ps": fall_cross - fall_launch - delay,
+            "clock_skew_ps": float(clock_delay - delay),
+            "fext_linearity_v": linearity, "cpu_s": cpu}
+
+
+# ----------------------------------------------------------------------------
+# Sampler
+# ----------------------------------------------------------------------------
+
+def sampler_copies(env, count):
+    """count cmlsamp subckts, each with its own renamed pair of cmllatch."""
+    cells = Path(env["netlist"]).read_text()
+    latch = re.search(r"^\.subckt\s+cmllatch\b.*?^\.ends\b[^\n]*\n", cells,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if latch is None:
+        raise BlockError(f"{env['netlist']}: no cmllatch subckt")
+    sampler = (ROOT / "spice" / "cmlsamp.sp").read_text()
+    body = re.search(r"^\.subckt\s+cmlsamp\b.*?^\.ends\b[^\n]*\n", sampler,
+                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise BlockError("spice/cmlsamp.sp holds no cmlsamp subckt")
+    texts = []
+    for index in range(count):
+        for role in ("master", "slave"):
+            name = f"cmllatch_{role}{index}"
+            copy = re.sub(r"^(\.subckt\s+)cmllatch\b", rf"\1{name}", latch.group(0),
+                          flags=re.MULTILINE | re.IGNORECASE)
+            texts.append(re.sub(r"^(\.ends\s*)cmllatch\b", rf"\1{name}", copy,
+                                flags=re.MULTILINE | re.IGNORECASE))
+        copy = re.sub(r"^(\.subckt\s+)cmlsamp\b", rf"\1cmlsamp{index}", body.group(0),
+                      flags=re.MULTILINE | re.IGNORECASE)
+        copy, masters = re.subn(r"^(Xmaster\b.*\s)cmllatch\s*$", rf"\1cmllatch_master{index}",
+                                copy, flags=re.MULTILINE | re.IGNORECASE)
+        copy, slaves = re.subn(r"^(Xslave\b.*\s)cmllatch\s*$", rf"\1cmllatch_slave{index}",
+                               copy, flags=re.MULTILINE | re.IGNORECASE)
+        if masters != 1 or slaves != 1:
+            raise BlockError("spice/cmlsamp.sp: expected one master and one slave latch")
+        texts.append(copy)
+    return "".join(texts)
+
+
+def sampler_clock(name, plus, minus, period, swing, vdd):
+    """A sine clock pair through 50 ohm at the sampler pins' swing, rising
+    crossings on whole periods."""
+    mid = vdd - swing / 2
+    return [f"V{name}p {name}p_src 0 SIN({mid:.4f} {swing / 2:.4f} {1e3 / period:.6f}g)",
+            f"V{name}n {name}n_src 0 SIN({mid:.4f} {-swing / 2:.4f} {1e3 / period:.6f}g)",
+            f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
+
+
+def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
+    vdd = env["vdd"]
+    vref = 0.75 * vdd
+    period = env["period_ps"]
+    offsets = np.arange(-APERTURE_RANGE, APERTURE_RANGE + APERTURE_STEP / 2, APERTURE_STEP)
+    ramp = rx_edge / 0.6
+    crossing_fraction = (vref - low) / swing
+    levels, times = [], []
+    level = 0
+    for index, offset in enumerate(np.repeat(offsets, 2)):
+        edge = (APERTURE_FIRST + index) * period
+        level = 1 - level
+        times.append(edge + offset - crossing_fraction * ramp if level else
+                     edge + offset - (1 - crossing_fraction) * ramp)
+        levels.append(low + swing * level)
+    cycles = APERTURE_FIRST + len(times) + 2
+    end = cycles * period
+    points = [(0.0, low)]
+    current = low
+    for time, target in zip(times, levels):
+        points += [(time, current), (time + ramp, target)]
+        current = target
+    lines = header(env, "sampler aperture", [env["netlist"]])
+    lines += [sampler_copies(env, 1), "",
+              "Vsamp vddsamp 0 {vdd}",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
+              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
+              f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+    lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
+    lines += ["Xsamp vddsamp 0 vcm line vref ck ckb q qb cmlsamp0",
+              f".tran 0.5p {end:.1f}p 0 0.5p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save v(line) v(vref) v(ck) v(ckb) v(q) v(qb)", "run",
+              f"wrdata {datafile} v(line) v(vref) v(ck) v(ckb) v(q) v(qb)",
+              "echo aperture transient done", ".endc", ".end"]
+    return ("\n".join(lines) + "\n", ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(q)", "v(qb)"],
+            end, len(times))
+
+
+def flip_point(offsets, new):
+    """Offset at which decisions change from the new value to the old one."""
+    order = np.argsort(offsets)
+    offsets, new = np.asarray(offsets)[order], np.asarray(new)[order]
+    if not new.any() or new.all():
+        raise BlockError("the sampler decision does not change over the sweep")
+    last_new = float(offsets[np.flatnonzero(new)[-1]])
+    first_old = float(offsets[np.flatnonzero(~new)[0]])
+    return (last_new + first_old) / 2
+
+
+def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
+    """Decision instant and width of the sampler's aperture against its clock."""
+    period = env["period_ps"]
+    text, probes, end, count = aperture_deck(env, clock_swing, low, swing, rx_edge,
+                                             "aperture.dat")
+    cpu = run_ngspice(workdir, "aperture", text, "aperture transient done")
+    data = load_waves(workdir, "aperture.dat", probes, end)
+    t = data["time"]
+    clock = data["v(ck)"] - data["v(ckb)"]
+    line = data["v(line)"] - data["v(vref)"]
+    output = data["v(q)"] - data["v(qb)"]
+    results = {1: ([], [], []), 0: ([], [], [])}
+    for index in range(count):
+        edge = (APERTURE_FIRST + index) * period
+        clock_time = first_crossing(t, clock, 0.0, edge - period / 4, edge + period / 4,
+                                    "sampler clock")
+        times, directions = crossings(t, line, 0.0, edge - period / 2, edge + period / 2)
+        if times.size != 1:
+            raise BlockError(f"data edge {index}: {times.size} crossings near the clock edge")
+        direction = 1 if directions[0] > 0 else 0
+        held = float(np.interp(clock_time + READ_AFTER_PS, t, output))
+        offsets, new, strength = results[direction]
+        offsets.append(float(times[0] - clock_time))
+        new.append((held > 0) == bool(direction))
+        strength.append(abs(held))
+    full = float(np.median(np.concatenate([results[1][2], results[0][2]])))
+    flips, weak = [], []
+    for direction in (1, 0):
+        offsets, new, strength = results[direction]
+        flips.append(flip_point(offsets, new))
+        weak += [o for o, s in zip(offsets, strength) if s < 0.5 * full]
+    width = (max(weak) - min(weak) + APERTURE_STEP) if weak else APERTURE_STEP
+    return {"aperture_ps": float(np.mean(flips)), "aperture_rise_ps": flips[0],
+            "aperture_fall_ps": flips[1], "aperture_width_ps": float(width),
+            "sampler_swing_v": full, "cpu_s": cpu}
+
+
+def offset_deck(env, clock_swing, seed, datafile):
+    vdd = env["vdd"]
+    vref = 0.75 * vdd
+    period = env["period_ps"]
+    steps_each = int(round(2 * OFFSET_RANGE_V / OFFSET_STEP_V))
+    first = APERTURE_FIRST
+    # the line moves half a period after each decision, one step a period
+    points = [(0.0, vref - OFFSET_RANGE_V)]
+    for k in range(2 * steps_each + 1):
+        position = k if k <= steps_each else 2 * steps_each - k
+        time = (first + k) * period + period / 2
+        value = vref - OFFSET_RANGE_V + position * OFFSET_STEP_V
+        points.append((time, points[-1][1]))
+        points.append((time + 2.0, value))
+    end = (first + 2 * steps_each + 3) * period
+    samplers, count = mismatch.apply(sampler_copies(env, OFFSET_SAMPLERS), seed,
+                                     env["vt_sigma_1fin"])
+    lines = header(env, f"sampler offset, mismatch seed {seed}", [env["netlist"]])
+    lines += [samplers, "",
+              "Vsamp vddsamp 0 {vdd}",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
+              f"Vdata line 0 PWL({pwl(points)})",
+              f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+    mid = vdd - clock_swing / 2
+    lines += [f"Vckp ck_src 0 SIN({mid:.4f} {clock_swing / 2:.4f} {1e3 / period:.6f}g)",
+              f"Vckn ckb_src 0 SIN({mid:.4f} {-clock_swing / 2:.4f} {1e3 / period:.6f}g)"]
+    probes = ["v(line)", "v(vref)"]
+    for index in range(OFFSET_SAMPLERS):
+        lines += [f"Rd{index} line d{index} 50",
+                  f"Rck{index} ck_src ck{index} 50", f"Rckb{index} ckb_src ckb{index} 50",
+                  f"Xsamp{index} vddsamp 0 vcm d{index} vref ck{index} ckb{index} "
+                  f"q{index} qb{index} cmlsamp{index}"]
+        probes += [f"v(q{index})", f"v(qb{index})"]
+    lines += [f".tran 1p {end:.1f}p 0 1p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes), "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo offset transient done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, end, steps_each, count
+
+
+def three_sigma(values):
+    """max(|mean + 3 sigma|, |mean - 3 sigma|), sigma of the sample."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise BlockError(f"need at least two finite values, got {values.tolist()}")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+
+
+def ramp_threshold(line, decisions):
+    """Input at which a ramped sampler changes its decision.
+
+    Decisions are 1 above the threshold whichever way the line ramps. The
+    count of ones places it, so a single stray decision moves it by one
+    step only.
+    """
+    decisions = np.asarray(decisions, dtype=bool)
+    line = np.asarray(line, dtype=float)
+    ones = int(np.count_nonzero(decisions))
+    if ones in (0, decisions.size):
+        return None
+    order = np.argsort(line)
+    below = order[decisions.size - ones - 1]
+    above = order[decisions.size - ones]
+    return float((line[below] + line[above]) / 2)
+
+
+def sampler_offset(env, workdir, clock_swing, seed=OFFSET_SEED):
+    """Input offsets of OFFSET_SAMPLERS samplers, each with its own draw."""
+    period = env["period_ps"]
+    text, probes, end, steps_each, devices = offset_deck(env, clock_swing, seed, "offset.dat")
+    cpu = run_ngspice(workdir, "offset", text, "offset transient done")
+    data = load_waves(workdir, "offset.dat", probes, end)
+    t = data["time"]
+    line = data["v(line)"] - data["v(vref)"]
+    first = APERTURE_FIRST
+    edges = [(first + k) * period for k in range(2 * steps_each + 1)]
+    inputs = np.interp(edges, t, line)
+    offsets, clipped = [], 0
+    for index in range(OFFSET_SAMPLERS):
+        output = data[f"v(q{index})"] - data[f"v(qb{index})"]
+        decisions = np.interp(np.array(edges) + READ_AFTER_PS, t, output) > 0
+        up = ramp_threshold(inputs[:steps_each + 1], decisions[:steps_each + 1])
+        down = ramp_threshold(inputs[steps_each:], decisions[steps_each:])
+        if up is None or down is None:
+            clipped += 1
+            level = OFFSET_RANGE_V if not decisions.any() else -OFFSET_RANGE_V
+            up = down = level
+        offsets.append((up + down) / 2)
+    return {"offsets_v": offsets, "offset_3sigma_v": three_sigma(offsets),
+            "offset_clipped": clipped, "offset_devices": devices,
+            "offset_sigma_device_v": env["vt_sigma_1fin"], "cpu_s": cpu}
+
+
+# ----------------------------------------------------------------------------
+# Clock path
+# ----------------------------------------------------------------------------
+
+def clock_figures(env, workdir):
+    """Code table and duty-cycle error from the clock path benches."""
+    try:
+        import clockbench
+    except ImportError as error:
+        raise BlockError(f"benches/clockbench.py cannot be imported: {error}") from error
+    for name in ("code_table", "duty_cycle_errors", "dcd_3sigma"):
+        if not hasattr(clockbench, name):
+            raise BlockError(f"benches/clockbench.py has no {name}() yet")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    table = clockbench.code_table(env, str(Path(workdir) / "codes"))
+    errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,
+                                          [DCD_CODE])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    delay = [float(value) for value in table.delay_ps]
+    swing = [float(value) for value in table.swing_v]
+    values = errors[DCD_CODE]
+    if len(delay) != CODES or len(swing) != CODES:
+        raise BlockError(f"code table holds {len(delay)} delays and {len(swing)} swings")
+    if len(values) != len(DCD_SEEDS):
+        raise BlockError(f"{len(values)} duty-cycle errors for {len(DCD_SEEDS)} seeds")
+    return {"delay_ps": delay, "clock_swing_v": swing,
+            "dcd_ps": [float(value) for value in values],
+            "dcd_3sigma_ps": float(clockbench.dcd_3sigma(values)),
+            "cpu_s": after.ru_utime - before.ru_utime}
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def write_params(path, env, figures, shifts=(0, 0), note=None):
+    """The model's parameter file, format 1."""
+    channel = figures["channel"]
+    sampler = figures["aperture"]
+    clock = figures["clock"]
+    offset = figures["offset"]
+    tau = grid()
+    first = note or (f"# generated by benches/model.py at corner {env['corner']}; do not edit")
+    lines = [first,
+             "format 1",
+             f"corner {env['corner']}"]
+    scalars = [("ui_ps", env["ui_ps"]), ("vdd_v", env["vdd"]),
+               ("vref_v", channel["vref_v"]), ("low_v", channel["low_v"]),
+               ("swing_v", channel["swing_v"]), ("edge_ps", channel["edge_ps"]),
+               ("aggressor_ui", env["aggressor_ui"]),
+               ("clock_skew_ps", channel["clock_skew_ps"]),
+               ("aperture_ps", sampler["aperture_ps"]),
+               ("aperture_width_ps", sampler["aperture_width_ps"]),
+               ("offset_3sigma_v", offset["offset_3sigma_v"]),
+               ("dcd_3sigma_ps", clock["dcd_3sigma_ps"]),
+               ("rj_rms_ps", env["rj_rms_ps"]), ("ber", BER),
+               ("step_ps", RESPONSE_STEP), ("start_ps", float(tau[0])),
+               ("samples", len(tau)), ("shift_a", shifts[0]), ("shift_b", shifts[1])]
+    width = max(len(name) for name, _ in scalars)
+    for name, value in scalars:
+        if isinstance(value, int):
+            lines.append(f"{name:<{width}} {value}")
+        else:
+            lines.append(f"{name:<{width}} {value:.6g}")
+    for key, values in (("victim_rise", channel["rise"]), ("victim_fall", channel["fall"]),
+                        ("fext_a", channel["fext_a"]), ("fext_b", channel["fext_b"])):
+        lines += [f"{key} {k} {v:.6e}" for k, v in enumerate(values)]
+    lines += [f"delay_ps {k} {v:.4f}" for k, v in enumerate(clock["delay_ps"])]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# All block benches at one corner
+# ----------------------------------------------------------------------------
+
+def run_blocks(env, workdir, clock=None):
+    """Every block bench at the corner. clock, if given, stands in for the
+    clock path benches (a dict as clock_figures returns)."""
+    workdir = Path(workdir)
+    figures = {"channel": channel_responses(env, workdir / "channel")}
+    figures["clock"] = clock if clock is not None else clock_figures(env, workdir / "clock")
+    swing = float(np.median(figures["clock"]["clock_swing_v"]))
+    channel = figures["channel"]
+    figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["low_v"],
+                                           channel["swing_v"], channel["rx_edge_ps"])
+    figures["offset"] = sampler_offset(env, workdir / "offset", swing)
+    figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("channel", "clock", "aperture",
+                                                         "offset"))
+    return figures

@@ -1,0 +1,243 @@
+// ----------------------------------------------------------------------------
+// lane_channel.sv  One physical lane, driver to sampler decisions
+// ----------------------------------------------------------------------------
+
+module lane_channel
+  import cerd2d_model_pkg::*;
+#(
+  parameter int LANE = 0
+) (
+  input  logic        clk,
+  input  logic [15:0] tx_word,
+  input  logic [5:0]  code,
+  output logic [15:0] rx_word
+);
+
+  localparam int HISTORY = 128;
+  localparam int WORD    = 16;
+  localparam int TAPS    = WINDOW;
+  localparam int OLDEST  = HISTORY - 3 * WORD;   // first slot of the word decided
+  localparam int GROUP   = 6;                    // transitions a table covers
+  localparam int GROUPS  = (TAPS + GROUP - 1) / GROUP;
+  localparam int ENTRIES = 1 << (GROUP + 1);
+  localparam real SETTLED_V = 1.0e-4;
+
+  function automatic real abs_v(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Bit 0 of a history is the oldest, the top bit the last one sent. The
+  // oldest word drops out as a new one is captured.
+  logic [HISTORY-WORD-1:0] kept;
+  logic [HISTORY-WORD-1:0] kept_a;
+  logic [HISTORY-WORD-1:0] kept_b;
+  int                      sent;      // bits sent, modulo the PRBS7 period
+
+  // ---- responses sampled at the even and odd instants
+  // Tap d of parity q is a transition d bits after the slot's own bit, seen
+  // at the slot's sampling instant. They are refreshed whenever the instant
+  // or the parameters change.
+  real tap_phase  [2];
+  int  tap_load   [2];
+  int  victim_min [2];
+  int  victim_max [2];
+  int  fext_min   [2];
+  int  fext_max   [2];
+  real rise_tap   [2][TAPS];
+  real fall_tap   [2][TAPS];
+  real fext_a_tap [2][TAPS];
+  real fext_b_tap [2][TAPS];
+
+  // Sums of GROUP consecutive taps for every pattern of the GROUP + 1 bits
+  // around them, so that a decision costs a few look-ups in Icarus.
+  int  victim_groups [2];
+  int  fext_groups   [2];
+  real victim_table  [2][GROUPS][ENTRIES];
+  real fext_a_table  [2][GROUPS][ENTRIES];
+  real fext_b_table  [2][GROUPS][ENTRIES];
+
+  function automatic int prbs7_position(int first, int shift);
+    return (first + shift) % PRBS_PERIOD;
+  endfunction
+
+  initial begin
+    rx_word = '0;
+    kept    = '0;
+    kept_a  = '0;
+    kept_b  = '0;
+    sent    = 0;
+    for (int q = 0; q < 2; q++) begin
+      tap_phase[q] = -1.0;
+      tap_load[q]  = -1;
+    end
+  end
+
+  function automatic void refresh_taps(bit parity, real phase);
+    real delay;
+    delay = aggressor_ui * ui_ps;
+    victim_min[parity] = settled_bit(phase);
+    victim_max[parity] = moving_bit(phase, 0.0);
+    fext_min[parity]   = settled_bit(phase - delay);
+    fext_max[parity]   = moving_bit(phase, delay);
+    assert (victim_max[parity] - victim_min[parity] < TAPS && fext_max[parity] - fext_min[parity] < TAPS)
+      else $fatal(1, "lane %0d: responses span more than %0d bits", LANE, TAPS);
+    assert (OLDEST + victim_min[parity] >= 0 && OLDEST + fext_min[parity] >= 0
+            && OLDEST + WORD - 1 + victim_max[parity] < HISTORY
+            && OLDEST + WORD - 1 + fext_max[parity] < HISTORY)
+      else $fatal(1, "lane %0d: sampling phase %g ps is outside the history", LANE, phase);
+    for (int d = victim_min[parity]; d <= victim_max[parity]; d++) begin
+      rise_tap[parity][d - victim_min[parity]] = curve(CURVE_RISE, phase - d * ui_ps);
+      fall_tap[parity][d - victim_min[parity]] = curve(CURVE_FALL, phase - d * ui_ps);
+    end
+    for (int d = fext_min[parity]; d <= fext_max[parity]; d++) begin
+      fext_a_tap[parity][d - fext_min[parity]] = curve(CURVE_FEXT_A, phase - delay - d * ui_ps);
+      fext_b_tap[parity][d - fext_min[parity]] = curve(CURVE_FEXT_B, phase - delay - d * ui_ps);
+    end
+
+    // Taps below a tenth of a millivolt are dropped to keep Icarus fast.
+    while (victim_max[parity] > victim_min[parity]
+           && abs_v(rise_tap[parity][victim_max[parity] - victim_min[parity]]) < SETTLED_V
+           && abs_v(fall_tap[parity][victim_max[parity] - victim_min[parity]]) < SETTLED_V)
+      victim_max[parity]--;
+    while (victim_min[parity] < victim_max[parity]
+           && abs_v(rise_tap[parity][1] - swing_v) < SETTLED_V
+           && abs_v(fall_tap[parity][1] + swing_v) < SETTLED_V) begin
+      for (int k = 0; k < TAPS - 1; k++) begin
+        rise_tap[parity][k] = rise_tap[parity][k + 1];
+        fall_tap[parity][k] = fall_tap[parity][k + 1];
+      end
+      victim_min[parity]++;
+    end
+    while (fext_max[parity] > fext_min[parity]
+           && abs_v(fext_a_tap[parity][fext_max[parity] - fext_min[parity]]) < SETTLED_V
+           && abs_v(fext_b_tap[parity][fext_max[parity] - fext_min[parity]]) < SETTLED_V)
+      fext_max[parity]--;
+    while (fext_min[parity] < fext_max[parity]
+           && abs_v(fext_a_tap[parity][1]) < SETTLED_V && abs_v(fext_b_tap[parity][1]) < SETTLED_V) begin
+      for (int k = 0; k < TAPS - 1; k++) begin
+        fext_a_tap[parity][k] = fext_a_tap[parity][k + 1];
+        fext_b_tap[parity][k] = fext_b_tap[parity][k + 1];
+      end
+      fext_min[parity]++;
+    end
+
+    build_tables(parity);
+    tap_phase[parity] = phase;
+    tap_load[parity]  = load_count;
+  endfunction
+
+  function automatic void build_tables(bit parity);
+    int  victim_taps;
+    int  fext_taps;
+    int  tap;
+    int  half;
+    real rise;
+    real fall;
+    real up_a;
+    real up_b;
+    victim_taps = victim_max[parity] - victim_min[parity];
+    fext_taps = fext_max[parity] - fext_min[parity];
+    victim_groups[parity] = (victim_taps + GROUP - 1) / GROUP;
+    fext_groups[parity] = (fext_taps + GROUP - 1) / GROUP;
+    assert (OLDEST + WORD - 1 + victim_min[parity] + GROUP * victim_groups[parity] < HISTORY
+            && OLDEST + WORD - 1 + fext_min[parity] + GROUP * fext_groups[parity] < HISTORY)
+      else $fatal(1, "lane %0d: tap tables run past the history", LANE);
+
+    // Each table grows one bit at a time: an entry of k + 1 bits is the
+    // entry of its lower k bits plus the transition into bit k.
+    for (int g = 0; g < victim_groups[parity] || g < fext_groups[parity]; g++) begin
+      victim_table[parity][g][0] = 0.0;
+      victim_table[parity][g][1] = 0.0;
+      fext_a_table[parity][g][0] = 0.0;
+      fext_a_table[parity][g][1] = 0.0;
+      fext_b_table[parity][g][0] = 0.0;
+      fext_b_table[parity][g][1] = 0.0;
+      for (int k = 1; k <= GROUP; k++) begin
+        tap = g * GROUP + k;
+        half = 1 << k;
+        rise = tap <= victim_taps ? rise_tap[parity][tap] : 0.0;
+        fall = tap <= victim_taps ? fall_tap[parity][tap] : 0.0;
+        up_a = tap <= fext_taps ? fext_a_tap[parity][tap] : 0.0;
+        up_b = tap <= fext_taps ? fext_b_tap[parity][tap] : 0.0;
+        for (int entry = 0; entry < half; entry++) begin
+          // bit k set: a rise where bit k - 1 is clear
+          if (entry[k - 1]) begin
+            victim_table[parity][g][half + entry] = victim_table[parity][g][entry];
+            fext_a_table[parity][g][half + entry] = fext_a_table[parity][g][entry];
+            fext_b_table[parity][g][half + entry] = fext_b_table[parity][g][entry];
+          end else begin
+            victim_table[parity][g][half + entry] = victim_table[parity][g][entry] + rise;
+            fext_a_table[parity][g][half + entry] = fext_a_table[parity][g][entry] + up_a;
+            fext_b_table[parity][g][half + entry] = fext_b_table[parity][g][entry] + up_b;
+          end
+          // bit k clear: a fall where bit k - 1 is set
+          if (entry[k - 1]) begin
+            victim_table[parity][g][entry] += fall;
+            fext_a_table[parity][g][entry] -= up_a;
+            fext_b_table[parity][g][entry] -= up_b;
+          end
+        end
+      end
+    end
+  endfunction
+
+  // ---- line voltage at one slot's instant
+  function automatic real line_voltage(logic [HISTORY-1:0] victim, logic [HISTORY-1:0] aggressor_a,
+                                       logic [HISTORY-1:0] aggressor_b, int position, bit parity);
+    real voltage;
+    int  first;
+
+    first = position + victim_min[parity];
+    voltage = low_v + (victim[first] ? swing_v : 0.0);
+    for (int g = 0; g < victim_groups[parity]; g++)
+      voltage += victim_table[parity][g][victim[first + g * GROUP +: GROUP + 1]];
+
+    first = position + fext_min[parity];
+    for (int g = 0; g < fext_groups[parity]; g++) begin
+      voltage += fext_a_table[parity][g][aggressor_a[first + g * GROUP +: GROUP + 1]];
+      voltage += fext_b_table[parity][g][aggressor_b[first + g * GROUP +: GROUP + 1]];
+    end
+    return voltage;
+  endfunction
+
+  // ---- word path
+  // The word captured at one clock edge is decided two edges later. A
+  // sampling phase of more than a UI decides a later bit in each slot, so
+  // the received word slips by whole bits.
+  always @(posedge clk) begin : word_path
+    logic [HISTORY-1:0] victim;
+    logic [HISTORY-1:0] aggressor_a;
+    logic [HISTORY-1:0] aggressor_b;
+    logic [WORD-1:0]    decided;
+    real                phase;
+    assert (loaded) else $fatal(1, "lane_channel %0d clocked before the model was loaded", LANE);
+
+    // aggressors carry PRBS7 at their shifts from the first bit sent
+    victim[HISTORY-WORD-1:0]      = kept;
+    aggressor_a[HISTORY-WORD-1:0] = kept_a;
+    aggressor_b[HISTORY-WORD-1:0] = kept_b;
+    for (int i = 0; i < WORD; i++) victim[HISTORY - WORD + i] = tx_word[i] === 1'b1;
+    aggressor_a[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_a) +: WORD];
+    aggressor_b[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_b) +: WORD];
+
+    for (int q = 0; q < 2; q++) begin
+      phase = sampling_phase_ps(lane_skew_ps[LANE], code, q[0]);
+      if (phase != tap_phase[q] || tap_load[q] != load_count) refresh_taps(q[0], phase);
+    end
+
+    for (int i = 0; i < WORD; i++)
+      case (lane_fault[LANE])
+        FAULT_OPEN, FAULT_STUCK1: decided[i] = 1'b1;
+        FAULT_STUCK0:             decided[i] = 1'b0;
+        default: decided[i] = line_voltage(victim, aggressor_a, aggressor_b, OLDEST + i, i[0])
+                              + lane_offset_v[LANE] > vref_v;
+      endcase
+
+    kept    <= victim[HISTORY-1:WORD];
+    kept_a  <= aggressor_a[HISTORY-1:WORD];
+    kept_b  <= aggressor_b[HISTORY-1:WORD];
+    sent    <= (sent + WORD) % PRBS_PERIOD;
+    rx_word <= decided;
+  end
+
+endmodule

@@ -1,0 +1,265 @@
+// ----------------------------------------------------------------------------
+// rx_sequencer.sv  Training sequence of the receive die
+// ----------------------------------------------------------------------------
+
+module rx_sequencer
+  import cerd2d_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  reset,
+
+  input  logic                  train,
+  input  logic                  restart,
+  input  logic [6:0]            ui_codes,
+  input  logic [5:0]            min_width,
+  input  logic [15:0]           step_timeout,
+  input  logic                  clock_ok,
+
+  // data path handshake
+  output logic                  op_request,
+  output logic [1:0]            op_code,
+  input  logic                  op_done,
+  input  logic [LANES-1:0]      op_fail,
+
+  // sideband
+  output logic                  sb_send,
+  output logic [15:0]           sb_message,
+  input  logic                  sb_busy,
+  input  logic                  sb_received,
+  // Acknowledgements leave the upper argument bits at zero.
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0]           sb_received_message,
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  output logic [3:0]            state,
+  output logic [3:0]            cause,
+  output logic [1:0]            remote_state,
+  output logic [11:0]           map,
+  output logic [LANES-1:0]      lane_failed,
+  output logic [LANES-1:0][5:0] lane_code,
+  output logic                  link_up
+);
+
+  logic                  done_sync;
+  logic                  op_busy;
+  logic                  issued;
+  logic [15:0]           timer;
+  logic                  timed_out;
+  logic [5:0]            sweep_code;
+  logic                  search_clear;
+  logic                  search_step;
+  logic [LANES-1:0][5:0] chosen;
+  logic [LANES-1:0]      found;
+  logic [4:0]            failed_count;
+  logic [11:0]           new_map;
+  logic                  acked;
+  logic [3:0]            expected_ack;
+  logic                  idle_sent;
+
+  sync_bit done_synchroniser (.clk(clk), .reset(reset), .level_in(op_done), .level_out(done_sync));
+
+  // An operation is pending from the request toggle until the data path
+  // toggles its done line back to the same level.
+  assign op_busy = op_request != done_sync;
+
+  deskew_search search (
+    .clk       (clk),
+    .reset     (reset),
+    .clear     (search_clear),
+    .step      (search_step),
+    .code      (sweep_code),
+    .fail      (op_fail),
+    .min_width (min_width),
+    .ui_codes  (ui_codes),
+    .chosen    (chosen),
+    .found     (found)
+  );
+
+  assign search_clear = state == RX_START_PRBS;
+  assign search_step  = state == RX_SEARCH && issued && !op_busy;
+  assign timed_out    = timer == step_timeout;
+  assign link_up      = state == RX_LINK_UP;
+
+  // ---- repair map from the lanes with no passing run
+  always_comb begin
+    failed_count = '0;
+    new_map      = '0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (!found[lane]) begin
+        if (failed_count == 0)
+          new_map[5:0] = {1'b1, 5'(lane)};
+        else if (failed_count == 1)
+          new_map[11:6] = {1'b1, 5'(lane)};
+        failed_count = failed_count + 5'd1;
+      end
+  end
+
+  // ---- acknowledgement of the last message sent
+  always_comb begin
+    case (state)
+      RX_START_PRBS, RX_START_VERIFY: expected_ack = MSG_PRBS;
+      RX_SEND_MAP:                    expected_ack = MSG_MAP;
+      RX_START_ALIGN:                 expected_ack = MSG_ALIGN;
+      default:                        expected_ack = MSG_LINK;
+    endcase
+  end
+
+  assign acked = issued && sb_received && sb_received_message[15:12] == MSG_ACK
+                 && sb_received_message[3:0] == expected_ack;
+
+  // ---- sequence
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      state       <= RX_IDLE;
+      cause       <= CAUSE_NONE;
+      issued      <= 1'b0;
+      timer       <= '0;
+      sweep_code  <= '0;
+      op_request  <= 1'b0;
+      op_code     <= OP_MEASURE;
+      sb_send     <= 1'b0;
+      sb_message  <= '0;
+      idle_sent   <= 1'b0;
+      map         <= '0;
+      lane_failed <= '0;
+      lane_code    <= '0;
+      remote_state <= TX_IDLE;
+    end else begin
+      sb_send <= 1'b0;
+      timer   <= timer + 16'd1;
+      if (sb_received && sb_received_message[15:12] == MSG_ACK)
+        remote_state <= sb_received_message[5:4];
+
+      if (restart) begin
+        state  <= RX_IDLE;
+        cause  <= CAUSE_NONE;
+        issued <= 1'b0;
+      end else if (state != RX_IDLE && state != RX_CLOCK_CHECK && state != RX_FAILED && !clock_ok) begin
+        // The data path stops with the forwarded clock, so its lanes are
+        // never waited for once the monitor has lost the clock.
+        state   <= RX_FAILED;
+        cause   <= CAUSE_CLOCK_LOST;
+        issued  <= 1'b0;
+      end else
+        case (state)
+          RX_IDLE: begin
+            timer     <= '0;
+            idle_sent <= 1'b0;
+            if (train) begin
+              map         <= '0;
+              lane_failed <= '0;
+              lane_code   <= '0;
+              state       <= RX_CLOCK_CHECK;
+            end
+          end
+
+          RX_CLOCK_CHECK:
+            if (clock_ok) begin
+              state <= RX_START_PRBS;
+              timer <= '0;
+            end else if (timed_out) begin
+              state <= RX_FAILED;
+              cause <= CAUSE_CLOCK_LOST;
+            end
+
+          // ---- messages that the transmit die must follow
+          RX_START_PRBS, RX_SEND_MAP, RX_START_ALIGN, RX_START_VERIFY, RX_START_LINK:
+            if (!issued) begin
+              if (!sb_busy) begin
+                sb_send <= 1'b1;
+                case (state)
+                  RX_SEND_MAP:    sb_message <= {MSG_MAP, map};
+                  RX_START_ALIGN: sb_message <= {MSG_ALIGN, 12'd0};
+                  RX_START_LINK:  sb_message <= {MSG_LINK, 12'd0};
+                  default:        sb_message <= {MSG_PRBS, 12'd0};
+                endcase
+                issued <= 1'b1;
+                timer  <= '0;
+              end
+            end else if (acked) begin
+              issued <= 1'b0;
+              timer  <= '0;
+              case (state)
+                RX_START_PRBS:   begin state <= RX_SEARCH; sweep_code <= '0; end
+                RX_SEND_MAP:     state <= RX_START_ALIGN;
+                RX_START_ALIGN:  state <= RX_ALIGN;
+                RX_START_VERIFY: state <= RX_VERIFY;
+                default:         state <= RX_LINK_UP;
+              endcase
+            end else if (timed_out) begin
+              state <= RX_FAILED;
+              cause <= CAUSE_SIDEBAND;
+            end
+
+          // ---- data path operations
+          RX_SEARCH, RX_ALIGN, RX_VERIFY: begin
+            if (state == RX_SEARCH)
+              lane_code <= {LANES{sweep_code}};
+            if (!issued) begin
+              if (!op_busy) begin
+                op_code    <= state == RX_SEARCH ? OP_MEASURE : state == RX_ALIGN ? OP_ALIGN : OP_VERIFY;
+                op_request <= ~op_request;
+                issued     <= 1'b1;
+                timer      <= '0;
+              end
+            end else if (!op_busy) begin
+              issued <= 1'b0;
+              timer  <= '0;
+              case (state)
+                RX_SEARCH:
+                  if (sweep_code == 6'(LAST_CODE))
+                    state <= RX_REPAIR;
+                  else
+                    sweep_code <= sweep_code + 6'd1;
+                RX_ALIGN:
+                  if (|op_fail) begin
+                    lane_failed <= op_fail;
+                    state       <= RX_FAILED;
+                    cause       <= CAUSE_ALIGN;
+                  end else
+                    state <= RX_START_VERIFY;
+                default:
+                  if (|op_fail) begin
+                    lane_failed <= op_fail;
+                    state       <= RX_FAILED;
+                    cause       <= CAUSE_VERIFY;
+                  end else
+                    state <= RX_START_LINK;
+              endcase
+            end else if (timed_out) begin
+              state <= RX_FAILED;
+              cause <= CAUSE_DATAPATH;
+            end
+          end
+
+          RX_REPAIR: begin
+            lane_code   <= chosen;
+            lane_failed <= ~found;
+            map         <= new_map;
+            timer       <= '0;
+            if (failed_count > 5'd2) begin
+              state <= RX_FAILED;
+              cause <= CAUSE_LANES;
+            end else
+              state <= RX_SEND_MAP;
+          end
+
+          RX_LINK_UP:
+            timer <= '0;
+
+          RX_FAILED: begin
+            timer  <= '0;
+            issued <= 1'b0;
+            if (!idle_sent && !sb_busy) begin
+              sb_send    <= 1'b1;
+              sb_message <= {MSG_IDLE, 12'd0};
+              idle_sent  <= 1'b1;
+            end
+          end
+
+          default:
+            state <= RX_IDLE;
+        endcase
+    end
+
+endmodule

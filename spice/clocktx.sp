@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* clocktx.sp  Forwarded clock transmitter, held selectors on the Q clock
+* ----------------------------------------------------------------------------
+
+* Each pad has the data transmitter's full-rate path without the 8:1
+* multiplexers. The selector's data gates are tied to the rails, the levels
+* that the multiplexers' CMOS outputs drive, so it passes its clock with the
+* data selector's own clock-to-output delay.
+
+.subckt clocktx vdd vss vcm ck ckb padp padn
+
+* ---- positive pad: even input high, odd input low
+xselp  vdd vss vcm vdd vss vss vdd ck ckb serp serpb cmlsel2
+xconvp vdd vss serp serpb cmosp cml2cmos
+xdrvp  vdd vss cmosp padp sstdrv
+
+* ---- negative pad: even input low, odd input high
+xseln  vdd vss vcm vss vdd vdd vss ck ckb sern sernb cmlsel2
+xconvn vdd vss sern sernb cmosn cml2cmos
+xdrvn  vdd vss cmosn padn sstdrv
+
+.ends clocktx
