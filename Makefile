@@ -41,3 +41,13 @@ lane: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- logic: lint and synthesis read of both die tops
+RTL := rtl/cerd2d_pkg.sv $(filter-out rtl/cerd2d_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+.PHONY: rtl-lint
+rtl-lint:
+	for top in cerd2d_rx cerd2d_tx; do \
+	  verilator --lint-only -Wall --top-module $$top $(RTL) || exit 1; \
+	  yosys -q -p "read_slang $(RTL); hierarchy -check -top $$top; synth -top $$top" || exit 1; \
+	done

@@ -12,24 +12,25 @@ import clockbench  # noqa: E402
 # threshold offset of sigma vt_sigma_1fin / sqrt(nfin) (SIGNOFF_VT_SIGMA_1FIN),
 # seeded, with no trim.
 SEEDS = range(1, 31)
-CODES = (0, 32, 63)
+CODES = (63, 32, 0)      # the slowest to settle first, from the start
 
 
 def main():
     env = clockbench.corner_env()
-    cpu = []
-    errors = clockbench.duty_cycle_errors(env, Path(env["dir"]), SEEDS, CODES, cpu)
+    cpu, drift = [], []
+    errors = clockbench.duty_cycle_errors(env, Path(env["dir"]), SEEDS, CODES, cpu, drift)
     figures = {code: clockbench.dcd_3sigma(values) for code, values in errors.items()}
     for code in CODES:
         values = errors[code]
         print(f"# code {code}: " + " ".join(f"{value:+.3f}" for value in values))
-    for code in CODES:
+    for code in sorted(CODES):
         print(f"dcd_3sigma_code{code}_ps = {figures[code]:.4f}")
     worst_code, worst_value = clockbench.worst(figures)
     print(f"dcd_3sigma_ps = {worst_value:.4f}")
     print(f"dcd_worst_code = {worst_code}")
     print(f"vt_sigma_1fin_v = {env['vt_sigma_1fin']:.4f}")
     print(f"seeds = {len(SEEDS)}")
+    print(f"dcd_drift_max_ps = {max(drift):.4f}")
     print(f"cpu_s = {sum(cpu):.1f}")
 
 

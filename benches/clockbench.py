@@ -39,12 +39,15 @@ TABLE_START  = 8         # periods before the first code change
 TABLE_DWELL  = 2         # periods a code
 LEAD_PS      = 40.0
 
-# Duty-cycle error: each transient starts at code 0, which settles fastest,
-# and steps the codes asked for. Every code change rings through the nine
-# AC-coupled stages for about a nanosecond before the duty cycle settles.
-DCD_START    = 8         # periods at code 0 from the start
-DCD_DWELL    = 12        # periods a later code
-DCD_READ     = 2         # settled periods read at the end of each code
+# Duty-cycle error. After the start and after every code change the clock's
+# common mode rings through the nine AC-coupled stages (each with a
+# common-mode gain near -3) for several nanoseconds, and the duty cycle with
+# it, so each code is held long and its last periods must have settled.
+DCD_FIRST    = 48        # periods of the first code, from the start
+DCD_LATER    = 20        # periods of each later code
+DCD_READ     = 2         # periods averaged at the end of each code
+DCD_SPAN     = 8         # periods over which the reading must have settled
+DCD_DRIFT_PS = 0.25      # largest drift over DCD_SPAN periods
 
 # Stage outputs along the path, in order, as differential pairs
 STAGES = ([("crxpadp", "crxpadn"), ("xpath.rx", "xpath.rxb"),
@@ -391,15 +394,16 @@ def table_from(data, schedule, period_ps):
     return delays, swings
 
 
-def duty_errors_from(t, difference, windows, period_ps, read=DCD_READ):
-    """Duty-cycle error at each window's end, in ps.
+def duty_errors_from(t, difference, windows, period_ps, read=DCD_READ, span=DCD_SPAN):
+    """Duty-cycle error at each window's end, in ps, and its drift.
 
-    For each of the last `read` rising crossings whose next falling
-    crossing lies in the window, the high time less half a period; the
-    mean over those is the window's figure, positive for a long high.
+    For each rising crossing whose next falling crossing lies in the window,
+    the high time less half a period. The figure is the mean over the last
+    `read` periods, positive for a long high; the drift is the spread of the
+    last `span` periods.
     """
     rising, falling = rising_and_falling(t, difference)
-    errors = []
+    errors, drifts = [], []
     for start, end in windows:
         start_s, end_s = start * 1e-12, end * 1e-12
         highs = []
@@ -407,15 +411,17 @@ def duty_errors_from(t, difference, windows, period_ps, read=DCD_READ):
             t_fall = first_after(falling, t_rise)
             if t_fall is not None and t_fall < end_s:
                 highs.append(t_fall - t_rise)
-        if len(highs) < read:
+        needed = max(read, span)
+        if len(highs) < needed:
             raise ClockError(f"window {start:.0f}-{end:.0f} ps holds {len(highs)} clock "
-                             f"periods, {read} needed")
-        highs = np.array(highs[-read:]) * 1e12
-        if np.any(np.abs(highs - period_ps / 2) > period_ps / 4):
-            raise ClockError(f"window {start:.0f}-{end:.0f} ps: high times {highs} ps "
-                             f"are far from half the {period_ps:.1f} ps period")
-        errors.append(float(np.mean(highs) - period_ps / 2))
-    return errors
+                             f"periods, {needed} needed")
+        highs = np.array(highs[-needed:]) * 1e12 - period_ps / 2
+        if np.any(np.abs(highs) > period_ps / 4):
+            raise ClockError(f"window {start:.0f}-{end:.0f} ps: high times off by {highs} ps "
+                             f"from half the {period_ps:.1f} ps period")
+        errors.append(float(np.mean(highs[-read:])))
+        drifts.append(float(np.ptp(highs[-span:])))
+    return errors, drifts
 
 
 def dcd_3sigma(values):
@@ -483,27 +489,25 @@ def write_cells(env, workdir, name, seed):
 
 
 def dcd_schedule(codes, period_ps):
-    """Code windows of one mismatch transient, as (start_ps, end_ps, code,
-    read), with a code 0 lead-in when the first code asked for is not 0."""
-    sequence = [(code, True) for code in codes]
-    if codes[0] != 0:
-        sequence.insert(0, (0, False))
+    """Code windows of one mismatch transient, as (start_ps, end_ps, code)."""
     windows = []
     start = 0.0
-    for index, (code, read) in enumerate(sequence):
-        length = (DCD_START if index == 0 else DCD_DWELL) * period_ps
-        windows.append((start, start + length, code, read))
+    for index, code in enumerate(codes):
+        length = (DCD_FIRST if index == 0 else DCD_LATER) * period_ps
+        windows.append((start, start + length, code))
         start += length
     return windows
 
 
-def duty_cycle_errors(env, workdir, seeds, codes, cpu=None):
+def duty_cycle_errors(env, workdir, seeds, codes, cpu=None, drift=None):
     """Duty-cycle error at the sampler pins for each code and seed.
 
-    Each seed is one transient that steps the codes in the order given,
-    after a lead-in at code 0 unless code 0 comes first. Every FinFET of the
-    clock path and of the four latches carries its own threshold draw. Returns {code: [dcd_ps for each seed]}. If cpu is a
-    list, the CPU seconds of each run are appended to it.
+    Each seed is one transient that steps the codes in the order given.
+    Every FinFET of the clock path and of the four latches carries its own
+    threshold draw. Returns {code: [dcd_ps for each seed]}. If cpu or drift
+    is a list, the CPU seconds of each run, or the largest settling drift of
+    each run in ps, are appended to it. A run whose reading drifts by more
+    than DCD_DRIFT_PS has not settled and fails.
     """
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes) or not all(
@@ -511,9 +515,8 @@ def duty_cycle_errors(env, workdir, seeds, codes, cpu=None):
         raise ClockError(f"codes must be distinct integers 0 to 63, got {codes}")
     period = env["period_ps"]
     windows = dcd_schedule(codes, period)
-    schedule = [(start, code) for start, _, code, _ in windows]
+    schedule = [(start, code) for start, _, code in windows]
     stop = windows[-1][1]
-    read = [(start, end) for start, end, _, wanted in windows if wanted]
     results = {code: [] for code in codes}
     for seed in seeds:
         name = f"dcd_seed{seed}"
@@ -524,8 +527,14 @@ def duty_cycle_errors(env, workdir, seeds, codes, cpu=None):
         if cpu is not None:
             cpu.append(seconds)
         data = load(workdir, f"{name}.dat", vectors, stop)
-        errors = duty_errors_from(data["time"], data[f"stage{len(STAGES) - 1}"],
-                                  read, period)
+        errors, drifts = duty_errors_from(data["time"], data[f"stage{len(STAGES) - 1}"],
+                                          [(start, end) for start, end, _ in windows],
+                                          period)
+        if drift is not None:
+            drift.append(max(drifts))
+        if max(drifts) > DCD_DRIFT_PS:
+            raise ClockError(f"seed {seed}: the duty-cycle error still drifts by "
+                             f"{max(drifts):.3f} ps at the end of a code")
         for code, error in zip(codes, errors):
             results[code].append(error)
         (Path(workdir) / f"{name}.dat").unlink()

@@ -23,9 +23,10 @@ ROOT = pathlib.Path.cwd()
 # ----------------------------------------------------------------------------
 
 WORD_BITS       = 16
-PROBE_WORDS     = 3          # words in the placement transient
-WORDS           = 12         # words in the lane transient
-SKIP_WORDS      = 2          # words sent while the lane settles, not compared
+PROBE_WORDS     = 2          # words in the placement transient
+WORDS           = 10         # words in the lane transient
+SKIP_WORDS      = 1          # words sent while the lane settles, not compared
+MAX_STEP_PS     = 2          # moves the eye at tt by 0.003 UI and 1 mV against 1 ps
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
 EDGE_PS         = 12         # bench edges
@@ -290,7 +291,7 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     # path. At -40 C 1 Gohm is too little for the operating point, and 300 Mohm
     # carries at most VDD / 300 Mohm (2.5 nA) against the 50 uA bench bias.
     lines += [f".option klu rshunt={SHUNT_OHM:g}",
-              f".tran 1p {tran_end * 1e12:.1f}p 0 1p",
+              f".tran 1p {tran_end * 1e12:.1f}p 0 {MAX_STEP_PS}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes),

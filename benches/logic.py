@@ -6,15 +6,15 @@ prints failures, cases and reset_unknown_bits with a line for each case.
 Every case that fails stays in the list and counts its failed checks.
 
 Verilator runs the cases because the model's real-number word path costs
-about 19 s of Icarus time per simulated microsecond, which would put the
-100 ppm case alone near 20 minutes. The reset test needs four-state values,
-so it runs in Icarus."""
+about 50 s of Icarus time per simulated microsecond, which would put the
+100 ppm case alone near an hour. The reset test needs four-state values, so
+it runs in Icarus."""
 
 import os
 import pathlib
 import re
 import resource
-import subprocess
+import shutil
 import sys
 import tempfile
 
@@ -38,6 +38,7 @@ CASES = [
     ("three_lanes_failed", TYPICAL),
     ("clock_absent",       TYPICAL),
     ("clock_lost_search",  TYPICAL),
+    ("sideband_cut",       TYPICAL),
     ("stuck_zero",         TYPICAL),
     ("stuck_one",          TYPICAL),
     ("skews_whole_ui",     FAST),
@@ -60,22 +61,6 @@ class LogicError(Exception):
 # ----------------------------------------------------------------------------
 # Builds
 # ----------------------------------------------------------------------------
-
-def compile_verilator(workdir):
-    build = pathlib.Path(workdir) / "verilator"
-    build.mkdir(parents=True, exist_ok=True)
-    command = ["verilator", "--binary", "-j", "1", "--timing", "--timescale", "1ps/1fs",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "link_bench",
-               "-Mdir", str(build), "-o", "link_bench"] + training.bench_sources()
-    try:
-        training.run(command, build, build / "verilator.log")
-    except training.TrainingError as error:
-        raise LogicError(str(error)) from error
-    binary = build / "link_bench"
-    if not binary.is_file():
-        raise LogicError("Verilator built no bench binary")
-    return binary
-
 
 def parameter_file(pattern):
     """The named file or, of several files of a corner, the one with the
@@ -146,14 +131,17 @@ def main():
     if not typical.is_file():
         raise LogicError(f"no parameter file {typical}")
 
-    binary = compile_verilator(workdir)
+    # a build left from an earlier run of the folder would hide source changes
+    for build in ("verilator", "icarus"):
+        shutil.rmtree(workdir / build, ignore_errors=True)
     try:
-        image = training.compile_icarus(workdir / "icarus")
+        verilator = training.compile_verilator(workdir)
+        icarus = training.compile_icarus(workdir / "icarus")
     except training.TrainingError as error:
         raise LogicError(str(error)) from error
 
     # ---- reset test in Icarus
-    results = [run_case("reset", ["vvp", "-n", str(image), "+case=reset", f"+params={typical}"],
+    results = [run_case("reset", icarus + ["+case=reset", f"+params={typical}"],
                         workdir / "icarus")]
     reset_unknown = results[0]["unknown"]
 
@@ -164,7 +152,7 @@ def main():
             results.append(missing_case(name, f"no parameter file tests/cases/{pattern}"))
             continue
         trace = workdir / f"{name}.trace"
-        command = [str(binary), f"+case={name}", f"+params={params}", f"+trace={trace}",
+        command = verilator + [f"+case={name}", f"+params={params}", f"+trace={trace}",
                    f"+codes={workdir / (name + '.codes')}"]
         result = run_case(name, command, workdir)
         result["params"] = params.name

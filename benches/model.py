@@ -101,8 +101,11 @@ def train(params, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
-                                   failed_lane=FAILED_LANE)
+    try:
+        result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
+                                       failed_lane=FAILED_LANE)
+    except Exception as error:
+        raise ModelError(f"training failed: {type(error).__name__}: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.get("status") != "LINKUP":
         raise ModelError(f"training ended in {result.get('status')}: {result.get('cause')}")
@@ -116,11 +119,21 @@ def train(params, workdir):
 # Model run
 # ----------------------------------------------------------------------------
 
+REQUIRED = ("corner", "header", "netlist", "vdd", "ui_ps", "period_ps", "aggressor_ui",
+            "rj_rms_ps", "vt_sigma_1fin")
+
+
 def run_model(env, workdir, clock=None, codes=None):
-    """Block benches, eye, training and margin at the corner of env.
+    """Block benches, eye, training and margin at the corner of env, a dict
+    from modelblocks.corner_env() (None reads the SIGNOFF_* variables).
 
     clock and codes stand in for the clock path benches and the training
     when given (a dict as modelblocks.clock_figures returns, a codes file)."""
+    if env is None:
+        env = modelblocks.corner_env()
+    missing = [key for key in REQUIRED if key not in env]
+    if missing:
+        raise ModelError(f"env lacks {', '.join(missing)}; build it with modelblocks.corner_env()")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     params = workdir / "model.params"
@@ -181,6 +194,8 @@ def main():
     print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
+    for name in ("channel", "aperture", "offset", "clock"):
+        print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
     print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
     print(f"# worst sampler: {result['worst_sampler']}; height-worst aggressor shifts: "

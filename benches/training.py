@@ -2,9 +2,13 @@
 # training.py  Link training of both dies around the lane model
 # ----------------------------------------------------------------------------
 """run_training() trains the transmit and receive die logic around the lane
-model in Icarus, with one lane open so that it is repaired, and returns the
-status, the codes and the lanes in use. It writes codes.txt in the work
-folder and, when asked, the sweep trace."""
+model, with one lane open so that it is repaired, and returns the status,
+the codes and the lanes in use. It writes codes.txt in the work folder and,
+when asked, the sweep trace.
+
+The run is compiled by Verilator unless Icarus is asked for. Icarus gives the
+same codes but spends about three minutes on the model's word path, where
+Verilator compiles in about 30 s and runs in under a second."""
 
 import pathlib
 import re
@@ -65,14 +69,43 @@ def run(command, cwd, log):
 
 
 def compile_icarus(workdir):
-    """Compile the bench once per work folder."""
+    """Compile the bench once per work folder; return the run command."""
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / "link_bench.vvp"
     if not image.is_file():
         run(["iverilog", "-g2012", "-o", str(image)] + bench_sources(),
             workdir, workdir / "iverilog.log")
-    return image
+    return ["vvp", "-n", str(image)]
+
+
+# The model's loops are left rolled and its functions called, not inlined:
+# unrolled, the 18 lane instances make about 50 MB of C++ and a compile of
+# over a minute, for no gain in a run of under a second.
+VERILATOR_OPTIONS = ["--binary", "-j", "1", "--timing", "--timescale", "1ps/1fs",
+                     "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "1",
+                     "--unroll-stmts", "1", "-fno-inline", "--top-module", "link_bench"]
+
+
+def compile_verilator(workdir):
+    """Compile the bench once per work folder; return the run command."""
+    build = pathlib.Path(workdir) / "verilator"
+    binary = build / "link_bench"
+    if not binary.is_file():
+        build.mkdir(parents=True, exist_ok=True)
+        run(["verilator"] + VERILATOR_OPTIONS + ["-Mdir", str(build), "-o", "link_bench"]
+            + bench_sources(), build, build / "verilator.log")
+        if not binary.is_file():
+            raise TrainingError("Verilator built no bench binary")
+    return [str(binary)]
+
+
+def compile_bench(workdir, simulator):
+    if simulator == "verilator":
+        return compile_verilator(workdir)
+    if simulator == "icarus":
+        return compile_icarus(workdir)
+    raise TrainingError(f"unknown simulator {simulator}")
 
 
 def parse_result(text, name):
@@ -127,7 +160,8 @@ def parse_codes(path):
 # Training run
 # ----------------------------------------------------------------------------
 
-def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None):
+def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
+                 simulator="verilator"):
     """Train both dies around the model with the parameter file and return
     status, cause, codes, in_use, skews_ps and the bench's failed checks."""
     params = pathlib.Path(params_file).resolve()
@@ -136,11 +170,11 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None):
     if not -1 <= int(failed_lane) < LANES:
         raise TrainingError(f"failed lane {failed_lane} is not a lane")
     workdir = pathlib.Path(workdir).resolve()
-    image = compile_icarus(workdir)
+    command = compile_bench(workdir, simulator)
     codes = workdir / "codes.txt"
     if codes.exists():
         codes.unlink()
-    command = ["vvp", "-n", str(image), "+case=training", f"+params={params}",
+    command += ["+case=training", f"+params={params}",
                f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}", f"+codes={codes}"]
     if trace_file is not None:
         command.append(f"+trace={pathlib.Path(trace_file).resolve()}")
@@ -154,9 +188,10 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None):
 
 if __name__ == "__main__":
     import sys
-    if len(sys.argv) != 3:
-        sys.exit("usage: training.py PARAMS WORKDIR")
-    result = run_training(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: training.py PARAMS WORKDIR [verilator|icarus]")
+    result = run_training(sys.argv[1], sys.argv[2],
+                          simulator=sys.argv[3] if len(sys.argv) == 4 else "verilator")
     print(result["status"], result["cause"])
     for lane in range(LANES):
         print(lane, result["codes"][lane], lane in result["in_use"], result["skews_ps"][lane])

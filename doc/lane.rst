@@ -19,38 +19,62 @@ transmitter, the clock channel, the clock receiver, the distribution buffer and
 the deskew chain. Each leaf cell is the netlist that make builds from its
 xschem schematic, with the wire load of the corner on every local net.
 
+The clock transmitter (spice/clocktx.sp) is the data transmitter's full-rate
+path without the 8:1 multiplexers. Each clock pad has its own cmlsel2,
+cml2cmos and sstdrv. The selector's data gates are tied to the supply rails
+through the cell's own ports, which are the levels that the multiplexers'
+CMOS outputs drive. The positive pad's selector holds its even input high and
+its odd input low, and the negative pad's holds them the other way round. Both
+selectors are clocked by the Q clock through their own copy of the transmit
+clock buffer, so each pad passes the Q clock with the data selector's
+clock-to-output delay. The forwarded clock therefore leaves the pads half a UI
+after the data edges, through the same selector, converter and driver as the
+data.
+
 Bench inputs enter through a real impedance with real edges. Words, transmit
 phases and receive phases are PWL sources behind kit inverters
 (INVx4_ASAP7_75t_R), static inputs come from kit tie cells, and the CML clocks
 and the aggressors come through 50 ohm. The bias current of each die is a
 bench current source of 50 uA.
 
+2. Transients
+=============
+
 The bench runs two transients at the corner that signoff gives.
 
-1. A placement transient of three PRBS7 words measures the transmit clock at
+1. A placement transient of two PRBS7 words measures the transmit clock at
    the selector against the even multiplexer's edges, the clock at the
-   samplers, and the victim's edges at the transmit pad. From these it shifts
-   the bench's I and Q clocks so that the selector passes each branch in the
-   middle of its stable window, places the receive phases on the sampling
-   edges, and places the aggressors on the victim's edges delayed by
-   aggressor_ui.
-2. The lane transient carries twelve PRBS7 words (192 bits). The first two
-   words settle the lane and are not compared. The words at the
-   demultiplexer outputs are read midway between their changes and compared
-   with the bits sent, with a search over latency and over the pairing of the
-   two demultiplexers (the word alignment that the logic will do).
+   samplers, and the victim's edges at the transmit pad, over the second
+   word. From these it shifts the bench's I and Q clocks together so that the
+   selector passes each branch in the middle of its stable window, places the
+   receive phases on the sampling edges, and places the aggressors on the
+   victim's edges delayed by aggressor_ui.
+2. The lane transient carries ten PRBS7 words. The first word settles the
+   lane and is not compared, which leaves 144 bits, of which 141 are compared
+   at the lane's latency. The words at the demultiplexer outputs are read
+   midway between their changes and compared with the bits sent, with a
+   search over latency and over the pairing of the two demultiplexers (the
+   word alignment that the logic does).
 
-The bench exits non-zero unless the transient reached its end, at least 127
-bits were compared and every sent transition crossed the reference at the
-sampler input.
+The I and Q clocks move together, so the placement changes neither the
+half-UI spacing of the data and clock edges at the transmit pads nor the
+sampling instant. The receive phases only choose when the demultiplexers
+capture the sampler decisions. For lane 0 the sampling instant of a bit,
+measured from that bit's crossing at the receive pad, is therefore half a UI
+plus the clock path's delay at the code, modulo the UI, as the model assumes.
 
-2. Figures
+Both transients use KLU, a maximum time step of 2 ps and a shunt of 300 Mohm
+from every node to ground (section 4). The bench exits non-zero unless both
+transients reached their end, at least 127 bits were compared and every sent
+transition crossed the reference at the sampler input.
+
+3. Figures
 ==========
 
 The bench prints the figures below. The eye is measured at the sampler input
 (the receive pad node, single-ended) against the mid-swing reference, over a
 window as long as the compared bits that starts one word after the settling
-words.
+word.
 
 .. list-table::
    :header-rows: 1
@@ -77,172 +101,59 @@ words.
        the bits sent
    * - missed_transitions
      - sent transitions without exactly one crossing of their direction
+   * - deskew_code, aggressor_shift_a, aggressor_shift_b
+     - the deskew code and the aggressors' PRBS7 shifts of the run
+   * - model_lane, model_eye_width_ui
+     - the model lane whose trained code the run uses (lane 0, no drawn
+       skew) and its model eye width at the same corner and aggressor phase
+   * - model_eye_error_pct
+     - 100 times the difference of the model and transistor eye widths over
+       the transistor eye width
+   * - cpu_s
+     - ngspice CPU time of both transients
 
-3. Operating conditions of the present figures
-==============================================
+4. Operating point
+==================
 
-The deskew code is fixed at 10 in the bench until the logic trains it on the
-model. It was chosen from the placement transient at typical, where the
-sampling edges at code 32 fell within 2 ps of the data crossings at the
-sampler input and the clock path's step is about 0.85 ps a code. The
-aggressors carry PRBS7 shifted by 31 and 77 bits, fixed until the model picks
-the worst shift.
+At -40 C the operating point of the lane deck needs a DC path at the stack
+nodes between two off FinFETs. With 1 Tohm from every node to ground, gmin
+stepping, source stepping and the built-in transient operating point all
+failed at ss_cold and ff_cold. With 1 Gohm the operating point was found at
+ff_cold and not at ss_cold. With 300 Mohm it was found by dynamic gmin
+stepping at all five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), in 4 to
+11 CPU seconds for the placement deck.
 
-4. Results at typical
-=====================
+A shunt carries the node voltage over 300 Mohm. The worst node sits at VDD, so
+the shunt current is at most 0.735 V / 300 Mohm = 2.5 nA at the fast corners,
+which is 5e-5 of the smallest bias current in the deck (the 50 uA bench bias).
+At tt the operating point with 300 Mohm moved the clock level at the samplers
+by 0.3 mV and each supply current by less than 0.1 % against 1 Tohm, and the
+lane run at tt gave the same eye, errors and bits (section 7).
 
-The run below is the lane bench at tt (0.7 V, 25 C, aggressor_ui = 0) on the
-schematic netlists of the leaf cells, pre-layout. It compared 157 bits. The
-transient is noiseless, so this shows that the lane carries data at typical
-and says nothing of its error rate.
+A transient operating point is no substitute here. The bias generator charges
+its 10 pF filter from the 50 uA bench current at about 5 mV/ns, so an
+operating-point transient of 3 ns (optran with 1 ps or 10 ps steps) ended with
+the common-mode level near zero, the clock buffers off and 75 uA in the
+receive clock path against 12.6 mA. Such a run starts from a state that is not
+an operating point.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
+5. Deskew code and aggressors
+=============================
 
-   * - Figure
-     - Value
-     - Limit of the specification
-   * - prbs_errors
-     - 0
-     - 0, with at least 127 bits
-   * - prbs_bits
-     - 157
-     - at least 127
-   * - eye_width_ui
-     - 0.814
-     - 0.55 at the slow corner (stretch 0.65)
-   * - eye_height_mv
-     - 221.5
-     - 90 at the slow corner
-   * - energy_pj_bit
-     - 0.985
-     - 1.2 at typical (stretch 0.8)
-   * - energy_clock_tx_pj_bit
-     - 0.257
-     - reported apart
-   * - pad_errors, missed_transitions
-     - 0, 0
-     - 0
-   * - clock shift from the placement transient
-     - 1.85 ps
-     - none
+The bench takes the deskew code from the logic trained on the model at the
+same corner (model lane 0, which has no drawn skew, as the slice has none),
+and the aggressors' PRBS7 shifts from the model's worst for the eye width. It
+calls run_model of benches/model.py and prints the code, the model lane and
+model_eye_error_pct. Where benches/model.py is absent the bench uses code 10
+and shifts of 31 and 77 bits and prints no model figures, so the model
+agreement row has no figure.
 
-The eye of this run is plotted in eye_tt.png (made by benches/eyeplot.py from
-the run's waveform file). The run took 1297 CPU seconds of ngspice, placement
-transient included, or about 7 CPU seconds a compared bit.
+6. Results at every corner
+==========================
 
-5. Figures of the whole sign-off run
-====================================
+RESULTS
 
-The whole sign-off (signoff run signoff/cerd2d.toml, from .ci/run on a clean
-clone) ran the lane at every corner of the locked limits and at each
-combination of aggressor_ui and wire_scale that a row asks for, 13 runs in
-all, on the schematic netlists. The figures of each run are given below. At
-ss_cold and ff_cold the operating point of the placement transient failed
-(gmin and source stepping), so the bench exited non-zero and gave no figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 11 9 11 11 11 13
-
-   * - Run
-     - prbs_errors
-     - prbs_bits
-     - eye_width_ui
-     - eye_height_mv
-     - energy_pj_bit
-     - clock shift (ps)
-   * - tt
-     - 0
-     - 157
-     - 0.814
-     - 221.5
-     - 0.985
-     - 1.85
-   * - ss_hot, aggressor_ui 0
-     - 0
-     - 157
-     - 0.667
-     - 181.2
-     - 0.780
-     - 9.86
-   * - ss_hot, aggressor_ui 0.5
-     - 0
-     - 157
-     - 0.778
-     - 106.8
-     - 0.780
-     - 9.86
-   * - ss_hot, aggressor_ui 0, wire_scale 2
-     - 0
-     - 157
-     - 0.679
-     - 175.1
-     - 0.783
-     - 15.07
-   * - ss_hot, aggressor_ui 0.5, wire_scale 2
-     - 0
-     - 157
-     - 0.781
-     - 121.6
-     - 0.783
-     - 15.07
-   * - ff_hot
-     - 0
-     - 157
-     - 0.832
-     - 231.6
-     - 1.171
-     - -0.72
-   * - ss_cold (5 runs), ff_cold
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-
-Aggressors at 0 UI put their far-end crosstalk on the victim's crossings and
-narrow the eye, and at 0.5 UI they put it at the eye centre and lower it, as
-the plan expects. The energy row is held at typical only, and the other
-corners' figures are given for information.
-
-6. CPU time
+7. CPU time
 ===========
 
-The table below gives each bench's time in that run, on 8 cores with up to 8
-runs at once. The lane's CPU time is ngspice's, both transients together, as
-the bench printed it (cpu_s). The runs that failed at the operating point gave
-no CPU figure, and their wall time is given instead.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Bench run
-     - ngspice CPU (s)
-     - wall time (s)
-   * - lane tt
-     - 1582
-     - 1592
-   * - lane ss_hot (each of 5 runs)
-     - 1486 to 1580
-     - 1493 to 1587
-   * - lane ff_hot
-     - 1637
-     - 1647
-   * - lane ss_cold (each of 5 runs), ff_cold
-     - not printed
-     - 71 to 118
-   * - pytest (make test: measurement, channel and block-bench tests)
-     - not measured
-     - 4
-
-The sign-off's spec check took 1647 s of wall time. The seven lane runs that
-reached their end used 10931 CPU seconds (182 CPU-minutes) of ngspice, against
-the 240 CPU-minutes of the plan's CI budget for every bench. A lane run costs
-about 10 CPU seconds a compared bit, against the one second a bit that the
-plan assumed, so six more full runs at the cold corners would take the lane
-alone to about 340 CPU-minutes, over the budget. The model, logic, flow, deskew and clkdcd benches are
-not built and are not in this table.
+CPU

@@ -24,31 +24,28 @@ package cerd2d_eye_pkg;
   real fext_a_wave [POINTS];
   real fext_b_wave [POINTS];
 
-  function automatic logic [WINDOW-1:0] pattern_window(int first_bit);
-    logic [WINDOW-1:0] bits;
-    for (int j = 0; j < WINDOW; j++) bits[j] = prbs7_bit(longint'(first_bit) + longint'(j));
-    return bits;
-  endfunction
-
   // The victim carries PRBS7 from bit 0 at 0 ps; an aggressor at shift s
   // carries bit n + s in the victim's bit n, so its crosstalk is the shift-0
   // wave read s UI later.
   function automatic void build_waves();
     int                first_bit;
+    int                k;
     real               t_ps;
     logic [WINDOW-1:0] bits;
     assert (loaded) else $fatal(1, "build_waves before the model was loaded");
     dt_ps = ui_ps / POINTS_PER_UI;
-    for (int k = 0; k < POINTS; k++) begin
-      t_ps = k * dt_ps;
-      first_bit = k / POINTS_PER_UI - LEAD_BITS;
-      bits = pattern_window(first_bit);
-      t_ps -= first_bit * ui_ps;
-      victim_wave[k] = victim_voltage(bits, t_ps);
-      fext_a_wave[k] = crosstalk(CURVE_FEXT_A, bits, t_ps);
-      fext_b_wave[k] = crosstalk(CURVE_FEXT_B, bits, t_ps);
-      assert (!is_nan(victim_wave[k]) && !is_nan(fext_a_wave[k]) && !is_nan(fext_b_wave[k]))
-        else $fatal(1, "line voltage at %g ps is not a number", k * dt_ps);
+    for (int n = 0; n < PRBS_PERIOD; n++) begin
+      first_bit = n - LEAD_BITS;
+      bits = PRBS7_TWICE[(first_bit + PRBS_PERIOD) % PRBS_PERIOD +: WINDOW];
+      for (int point = 0; point < POINTS_PER_UI; point++) begin
+        k = n * POINTS_PER_UI + point;
+        t_ps = LEAD_BITS * ui_ps + point * dt_ps;
+        victim_wave[k] = victim_voltage(bits, t_ps);
+        fext_a_wave[k] = crosstalk(CURVE_FEXT_A, bits, t_ps);
+        fext_b_wave[k] = crosstalk(CURVE_FEXT_B, bits, t_ps);
+        assert (!is_nan(victim_wave[k]) && !is_nan(fext_a_wave[k]) && !is_nan(fext_b_wave[k]))
+          else $fatal(1, "line voltage at %g ps is not a number", k * dt_ps);
+      end
     end
   endfunction
 

@@ -33,10 +33,11 @@ module rx_registers
 );
 
   // ---- reset values
-  // The UI in codes is one value for every corner. 47 codes balances the
-  // centring error of the typical corner (about 40 codes a UI) against the
-  // fast one (about 56).
-  localparam logic [6:0]  UI_CODES_RESET  = 7'd47;
+  // The UI in codes is one value for every corner. 56 codes balances the
+  // centring error of a cut-off eye at the typical corner (50 codes a UI,
+  // 0.8 ps a code) against the fast one (63 codes, 0.64 ps), about 2.3 ps
+  // at each.
+  localparam logic [6:0]  UI_CODES_RESET  = 7'd56;
   localparam logic [5:0]  MIN_WIDTH_RESET = 6'd8;
   localparam logic [15:0] TIMEOUT_RESET   = 16'd2048;
 

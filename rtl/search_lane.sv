@@ -23,10 +23,12 @@ module search_lane
   logic       best_bounded;
   logic [5:0] best_start;
   logic [5:0] best_end;
-  logic       low_valid;
+  logic       low_seen;
   logic [5:0] low_end;
-  logic       high_valid;
+  logic       high_seen;
   logic [5:0] high_start;
+  logic       low_valid;
+  logic       high_valid;
 
   logic       ends;
   logic [5:0] start;
@@ -82,15 +84,15 @@ module search_lane
       best_bounded <= 1'b0;
       best_start   <= '0;
       best_end     <= '0;
-      low_valid    <= 1'b0;
+      low_seen     <= 1'b0;
       low_end      <= '0;
-      high_valid   <= 1'b0;
+      high_seen    <= 1'b0;
       high_start   <= '0;
     end else if (clear) begin
       in_run     <= 1'b0;
       best_valid <= 1'b0;
-      low_valid  <= 1'b0;
-      high_valid <= 1'b0;
+      low_seen   <= 1'b0;
+      high_seen  <= 1'b0;
     end else if (step) begin
       if (pass && !in_run) begin
         in_run    <= 1'b1;
@@ -104,12 +106,12 @@ module search_lane
         best_start   <= start;
         best_end     <= finish;
       end
-      if (kept && start == 6'd0) begin
-        low_valid <= 1'b1;
-        low_end   <= finish;
+      if (ends && start == 6'd0) begin
+        low_seen <= 1'b1;
+        low_end  <= finish;
       end
-      if (kept && finish == 6'(LAST_CODE)) begin
-        high_valid <= 1'b1;
+      if (ends && finish == 6'(LAST_CODE)) begin
+        high_seen  <= 1'b1;
         high_start <= start;
       end
     end
@@ -118,6 +120,11 @@ module search_lane
   // With no bounded run the eye is placed half a UI from the centre of the
   // failing gap between the cut-off runs, on the side of the wider run. Its
   // own centre would sit near the cut, since the run's far edge is unseen.
+  // A run too narrow to be chosen still bounds the gap when it touches the
+  // end of the range, because it is the edge of the next eye.
+  assign low_valid  = low_seen && 7'(low_end) + 7'd1 >= 7'(min_width);
+  assign high_valid = high_seen && 7'd64 - 7'(high_start) >= 7'(min_width);
+
   always_comb begin
     logic [6:0] gap_low;
     logic [6:0] gap_high;
@@ -125,8 +132,8 @@ module search_lane
     logic [8:0] target;
     logic       use_high;
 
-    gap_low      = low_valid  ? 7'(low_end) + 7'd1 : 7'd0;
-    gap_high     = high_valid ? 7'(high_start) - 7'd1 : 7'(LAST_CODE);
+    gap_low      = low_seen  ? 7'(low_end) + 7'd1 : 7'd0;
+    gap_high     = high_seen ? 7'(high_start) - 7'd1 : 7'(LAST_CODE);
     twice_centre = 8'(gap_low) + 8'(gap_high);
     use_high     = high_valid && (!low_valid || 7'd64 - 7'(high_start) >= 7'(low_end) + 7'd1);
     target       = '0;

@@ -257,55 +257,70 @@ def test_deskew_figures_short_table_fails():
 
 @pytest.mark.parametrize("error", [1.5, -1.5, 0.0])
 def test_duty_error_sign_and_size(error):
-    t_ps = np.arange(0.0, 1000.0, STEP)
-    rises = np.arange(20.0, 1000.0, PERIOD)
+    t_ps = np.arange(0.0, 2000.0, STEP)
+    rises = np.arange(20.0, 2000.0, PERIOD)
     falls = rises + PERIOD / 2 + error
     plus, minus = pair(t_ps, rises, falls, 0.4)
-    errors = clockbench.duty_errors_from(t_ps * PS, plus - minus,
-                                         [(0.0, 500.0), (500.0, 990.0)], PERIOD)
+    errors, drifts = clockbench.duty_errors_from(t_ps * PS, plus - minus,
+                                                 [(0.0, 1000.0), (1000.0, 1990.0)], PERIOD)
     assert errors == pytest.approx([error, error], abs=0.01)
+    assert max(drifts) < 0.01
 
 
 def test_duty_error_reads_the_end_of_each_window():
-    t_ps = np.arange(0.0, 1000.0, STEP)
-    rises = np.arange(20.0, 1000.0, PERIOD)
-    falls = rises + PERIOD / 2 + np.where(rises < 300.0, 4.0, 1.0)
+    t_ps = np.arange(0.0, 2000.0, STEP)
+    rises = np.arange(20.0, 2000.0, PERIOD)
+    falls = rises + PERIOD / 2 + np.where(rises < 600.0, 4.0, 1.0)
     plus, minus = pair(t_ps, rises, falls, 0.4)
-    errors = clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 990.0)], PERIOD)
+    errors, drifts = clockbench.duty_errors_from(t_ps * PS, plus - minus,
+                                                 [(0.0, 1990.0)], PERIOD)
     assert errors == pytest.approx([1.0], abs=0.01)
+    assert drifts == pytest.approx([0.0], abs=0.01)
+
+
+def test_duty_error_drift_of_an_unsettled_window():
+    # the high time still falls by 0.05 ps a period at the end of the window
+    t_ps = np.arange(0.0, 2000.0, STEP)
+    rises = np.arange(20.0, 2000.0, PERIOD)
+    falls = rises + PERIOD / 2 + 2.0 - 0.05 * np.arange(len(rises))
+    plus, minus = pair(t_ps, rises, falls, 0.4)
+    errors, drifts = clockbench.duty_errors_from(t_ps * PS, plus - minus,
+                                                 [(0.0, 1990.0)], PERIOD)
+    periods = len(rises[rises + PERIOD / 2 < 1990.0])
+    assert errors[0] == pytest.approx(2.0 - 0.05 * (periods - 1.5), abs=0.02)
+    assert drifts[0] == pytest.approx(0.05 * (clockbench.DCD_SPAN - 1), abs=0.01)
 
 
 def test_duty_error_flat_input_fails():
-    t_ps = np.arange(0.0, 1000.0, STEP)
+    t_ps = np.arange(0.0, 2000.0, STEP)
     with pytest.raises(ClockError):
         clockbench.duty_errors_from(t_ps * PS, np.full_like(t_ps, 0.1),
-                                    [(0.0, 990.0)], PERIOD)
+                                    [(0.0, 1990.0)], PERIOD)
 
 
 def test_duty_error_too_few_periods_fails():
-    t_ps = np.arange(0.0, 1000.0, STEP)
-    rises = np.arange(20.0, 1000.0, PERIOD)
+    t_ps = np.arange(0.0, 2000.0, STEP)
+    rises = np.arange(20.0, 2000.0, PERIOD)
     plus, minus = pair(t_ps, rises, rises + PERIOD / 2, 0.4)
     with pytest.raises(ClockError):
-        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 90.0)], PERIOD)
+        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 500.0)], PERIOD)
 
 
 def test_duty_error_divided_clock_fails():
     # a clock at half the rate has high times of a whole period
-    t_ps = np.arange(0.0, 1500.0, STEP)
-    rises = np.arange(20.0, 1500.0, 2 * PERIOD)
+    t_ps = np.arange(0.0, 3000.0, STEP)
+    rises = np.arange(20.0, 3000.0, 2 * PERIOD)
     plus, minus = pair(t_ps, rises, rises + PERIOD, 0.4)
     with pytest.raises(ClockError):
-        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 1400.0)], PERIOD)
+        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 2990.0)], PERIOD)
 
 
-def test_dcd_schedule_lead_in():
-    windows = clockbench.dcd_schedule([63], PERIOD)
-    assert [(code, read) for _, _, code, read in windows] == [(0, False), (63, True)]
-    windows = clockbench.dcd_schedule([0, 32, 63], PERIOD)
-    assert [(code, read) for _, _, code, read in windows] == [
-        (0, True), (32, True), (63, True)]
+def test_dcd_schedule_holds_the_first_code_longest():
+    windows = clockbench.dcd_schedule([63, 32, 0], PERIOD)
+    assert [code for _, _, code in windows] == [63, 32, 0]
+    assert windows[0] == (0.0, clockbench.DCD_FIRST * PERIOD, 63)
     assert windows[1][0] == windows[0][1]
+    assert windows[2][1] - windows[2][0] == clockbench.DCD_LATER * PERIOD
 
 
 def test_dcd_3sigma_known_sample():
@@ -337,7 +352,7 @@ def test_worst_code_in_both_orders():
 
 
 def test_clkdcd_reads_three_codes():
-    assert tuple(clkdcd.CODES) == (0, 32, 63)
+    assert sorted(clkdcd.CODES) == [0, 32, 63]
     assert len(list(clkdcd.SEEDS)) == 30
 
 

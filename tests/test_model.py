@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -332,3 +333,21 @@ def model_prbs(n):
 def test_lane_faults(tmp_path, fault, level):
     bits = lane_run(tmp_path, fault)
     assert set(bits[16 * 3:]) == {level}
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_command_without_corner_fails(tmp_path):
+    environ = {key: value for key, value in os.environ.items()
+               if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT,
+                            env=environ, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_CORNER is not set" in result.stderr
+
+
+def test_run_model_rejects_a_foreign_env(tmp_path):
+    with pytest.raises(model.ModelError, match="env lacks"):
+        model.run_model({"corner": "tt", "ui": 4e-11}, tmp_path)

@@ -23,10 +23,7 @@ module link_bench;
   localparam int    LONG_WORDS      = 45000;     // 100 ppm run, over four words of drift
   localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
   localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
-  localparam real   WORD_PS         = 1280.0;
   localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
-  localparam int    UI_CODES        = 47;        // reset value of the UI register
-  localparam int    MIN_WIDTH       = 8;         // reset value of the width register
 
   typedef enum int {
     RESET,
@@ -36,6 +33,7 @@ module link_bench;
     THREE_FAILED,
     CLOCK_ABSENT,
     CLOCK_LOST,
+    SIDEBAND_CUT,
     STUCK_ZERO,
     STUCK_ONE,
     SKEWS_WHOLE_UI,
@@ -49,6 +47,8 @@ module link_bench;
 
   case_t which;
 
+  // Case names map to an enum once, because Icarus matched string case items
+  // wrongly here.
   function automatic case_t case_of(input string name);
     if (name == "reset") return RESET;
     if (name == "training") return TRAINING;
@@ -57,6 +57,7 @@ module link_bench;
     if (name == "three_lanes_failed") return THREE_FAILED;
     if (name == "clock_absent") return CLOCK_ABSENT;
     if (name == "clock_lost_search") return CLOCK_LOST;
+    if (name == "sideband_cut") return SIDEBAND_CUT;
     if (name == "stuck_zero") return STUCK_ZERO;
     if (name == "stuck_one") return STUCK_ONE;
     if (name == "skews_whole_ui") return SKEWS_WHOLE_UI;
@@ -132,6 +133,7 @@ module link_bench;
   logic                        sb_forward_data;
   logic                        sb_back_clock;
   logic                        sb_back_data;
+  logic                        sb_cut = 1'b0;
   logic [3:0]                  reg_address    = '0;
   logic                        reg_write      = 1'b0;
   logic [31:0]                 reg_write_data = '0;
@@ -165,7 +167,7 @@ module link_bench;
     .sb_clock_out    (sb_forward_clock),
     .sb_data_out     (sb_forward_data),
     .sb_clock_in     (sb_back_clock),
-    .sb_data_in      (sb_back_data),
+    .sb_data_in      (sb_back_data & !sb_cut),
     .reg_address     (reg_address),
     .reg_write       (reg_write),
     .reg_write_data  (reg_write_data),
@@ -339,7 +341,9 @@ module link_bench;
                tx_state, tx_timed_out, lane_code, rx_data, rx_valid, sb_forward_clock,
                sb_forward_data, reg_read_data, link_up, training_failed};
     count = 0;
-    for (int k = 0; k < 1 + 288 + 1 + 2 + 2 + 1 + 108 + 512 + 1 + 2 + 32 + 2; k++)
+    for (int k = 0; k < $bits(tx_ready) + $bits(tx_lane_word) + $bits(clock_lane_enable) + 2
+                        + $bits(tx_state) + $bits(tx_timed_out) + $bits(lane_code) + $bits(rx_data)
+                        + $bits(rx_valid) + 2 + $bits(reg_read_data) + 2; k++)
       if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1)
         count++;
     return count;
@@ -351,12 +355,18 @@ module link_bench;
   logic [31:0]           lane_fail;
   logic [LANES-1:0][5:0] codes_read;
   logic [LANES-1:0]      in_use;
+  int                    ui_codes_register;
+  int                    min_width_register;
 
   task automatic read_status();
     logic [31:0] value;
     read_register(4'd1, status);
     read_register(4'd2, repair);
     read_register(4'd3, lane_fail);
+    read_register(4'd4, value);
+    ui_codes_register = int'(value[6:0]);
+    read_register(4'd5, value);
+    min_width_register = int'(value[5:0]);
     for (int group = 0; group < 5; group++) begin
       read_register(4'(8 + group), value);
       for (int slot = 0; slot < 4; slot++)
@@ -411,35 +421,87 @@ module link_bench;
         run++;
         if (code == CODES - 1) run = 0;
       end else begin
-        if (run >= MIN_WIDTH && start > 0) return 1'b1;
+        if (run >= min_width_register && start > 0) return 1'b1;
         run = 0;
       end
     return 1'b0;
   endfunction
 
+  // deskew delay at a fractional code, held at the ends of the table
+  function automatic real delay_at(real code);
+    int  low;
+    real fraction;
+    if (code <= 0.0) return delay_ps[0];
+    if (code >= CODES - 1) return delay_ps[CODES - 1];
+    low      = $rtoi($floor(code));
+    fraction = code - low;
+    return delay_ps[low] + fraction * (delay_ps[low + 1] - delay_ps[low]);
+  endfunction
+
+  // Error that the UI register alone makes on a lane with no bounded run:
+  // the delay spanned by half the register's UI from the centre of the
+  // failing gap, toward the wider cut-off run, less half a UI.
+  function automatic real register_error(int lane);
+    int  low_width;
+    int  high_width;
+    bit  low_kept;
+    bit  high_kept;
+    real centre;
+    real target;
+    low_width  = 0;
+    high_width = 0;
+    while (low_width < CODES && sweep_pass[lane][low_width]) low_width++;
+    while (high_width < CODES && sweep_pass[lane][CODES - 1 - high_width]) high_width++;
+    low_kept  = low_width >= min_width_register;
+    high_kept = high_width >= min_width_register;
+    if (low_width == CODES || !(low_kept || high_kept)) return 0.0;
+    centre = (low_width + CODES - 1 - high_width) / 2.0;
+    target = high_kept && (!low_kept || high_width >= low_width) ? centre + ui_codes_register / 2.0
+                                                                 : centre - ui_codes_register / 2.0;
+    return abs_ps(abs_ps(delay_at(target) - delay_at(centre)) - ui_ps / 2.0);
+  endfunction
+
+  function automatic real abs_ps(real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // ---- codes against the model eye
   // A bounded run is centred within the budget. A cut-off eye carries the
-  // error of the fixed UI register as well, half the difference between its
-  // value and the UI in codes of this corner's table.
+  // error of the fixed UI register as well, which the table of the corner
+  // sets at each lane.
   task automatic check_codes();
-    real step_ps;
-    real ui_codes;
     real allowed;
     real error;
-    step_ps  = (delay_ps[CODES - 1] - delay_ps[0]) / (CODES - 1);
-    ui_codes = ui_ps / step_ps;
+    real worst;
+    int  worst_lane;
+    real largest;
+    int  largest_lane;
+    worst        = -1.0e9;
+    worst_lane   = 0;
+    largest      = -1.0;
+    largest_lane = 0;
     for (int lane = 0; lane < LANES; lane++)
       if (in_use[lane]) begin
         allowed = BUDGET_PS;
         if (!bounded_run(lane))
-          allowed += (ui_codes > UI_CODES ? ui_codes - UI_CODES : UI_CODES - ui_codes) / 2.0 * step_ps;
+          allowed += register_error(lane);
         error = distance(lane_phase(lane, codes_read[lane]), eye_centre_ps);
         check(sweep_pass[lane][codes_read[lane]],
               $sformatf("lane %0d code %0d failed in the sweep", lane, codes_read[lane]));
         check(error <= allowed,
               $sformatf("lane %0d code %0d is %.2f ps from the eye centre, allowed %.2f ps",
                         lane, codes_read[lane], error, allowed));
+        if (error - allowed > worst) begin
+          worst      = error - allowed;
+          worst_lane = lane;
+        end
+        if (error > largest) begin
+          largest      = error;
+          largest_lane = lane;
+        end
       end
+    $display("note %s: largest centring error %.2f ps (lane %0d), least headroom %.2f ps (lane %0d)",
+             case_name, largest, largest_lane, -worst, worst_lane);
   endtask
 
   task automatic check_link_up(input int words);
@@ -464,6 +526,7 @@ module link_bench;
     check(!in_use[lane], $sformatf("lane %0d still in use", lane));
     check(lane_fail[lane], $sformatf("lane %0d not marked failed", lane));
     check(status[14:10] == 5'd1, $sformatf("%0d failed lanes counted, expected 1", status[14:10]));
+    check(tx.map == {repair[13:8], repair[5:0]}, "transmit die holds another repair map");
   endtask
 
   task automatic check_failed(input logic [3:0] cause);
@@ -609,6 +672,7 @@ module link_bench;
     end
 
     fwd_run = which != CLOCK_ABSENT;
+    sb_cut  = which == SIDEBAND_CUT;
     apply_reset();
     check(clock_lane_enable, "clock lane not enabled after reset");
 
@@ -619,6 +683,8 @@ module link_bench;
       wait_training(STEP_TIMEOUT);
     end else if (which == CLOCK_ABSENT)
       wait_training(STEP_TIMEOUT + MONITOR_CYCLES);
+    else if (which == SIDEBAND_CUT)
+      wait_training(MONITOR_CYCLES + STEP_TIMEOUT + MONITOR_CYCLES);
     else
       wait_training(TRAIN_LIMIT);
     read_status();
@@ -639,9 +705,22 @@ module link_bench;
         // the idle message crosses the sideband first
         repeat (STEP_TIMEOUT) if (tx_state != cerd2d_pkg::TX_IDLE) @(posedge rx_clk);
         check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die not returned to idle");
+
+        // a restart through the control register trains and fails again
+        write_register(4'd0, 32'h3);
+        repeat (4) @(posedge rx_clk);
+        check(!training_failed, "restart left the failure standing");
+        sweep_steps = 0;
+        wait_training(TRAIN_LIMIT);
+        read_status();
+        check_failed(cerd2d_pkg::CAUSE_LANES);
       end
       CLOCK_ABSENT, CLOCK_LOST:
         check_failed(cerd2d_pkg::CAUSE_CLOCK_LOST);
+      SIDEBAND_CUT: begin
+        check_failed(cerd2d_pkg::CAUSE_SIDEBAND);
+        check(tx_state == cerd2d_pkg::TX_PRBS, "transmit die did not follow the first message");
+      end
       STUCK_ZERO: begin
         check_link_up(DATA_WORDS);
         check_repaired(3);
@@ -684,7 +763,7 @@ module link_bench;
 
     if (status[3:0] == cerd2d_pkg::RX_LINK_UP && which != TRAINING)
       check_codes();
-    if (which != CLOCK_ABSENT && which != CLOCK_LOST)
+    if (which != CLOCK_ABSENT && which != CLOCK_LOST && which != SIDEBAND_CUT)
       check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
 
     write_results();

@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# test_logic.py  Deskew search answers and logic bench parsing
+# ----------------------------------------------------------------------------
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+import training  # noqa: E402
+
+LANES = 18
+
+
+# ----------------------------------------------------------------------------
+# Codes file
+# ----------------------------------------------------------------------------
+
+def codes_text(status="status LINKUP none", skip=7):
+    lines = [status]
+    for lane in range(LANES):
+        in_use = 0 if lane in (skip, 17) else 1
+        lines.append(f"lane {lane} {lane + 10} {in_use} {lane * 2.125:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_codes_file_read(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(codes_text())
+    result = training.parse_codes(path)
+    assert result["status"] == "LINKUP" and result["cause"] == "none"
+    assert result["codes"][0] == 10 and result["codes"][17] == 27
+    assert result["in_use"] == [lane for lane in range(17) if lane != 7]
+    assert result["skews_ps"][4] == pytest.approx(8.5)
+
+
+def test_codes_file_failure_status(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text(codes_text("status FAIL lanes"))
+    result = training.parse_codes(path)
+    assert result["status"] == "FAIL" and result["cause"] == "lanes"
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("status LINKUP none", "status UP none"),
+    lambda text: text.replace("lane 3 13 1", "lane 3 thirteen 1"),
+    lambda text: text.replace("lane 5 15 1", "lane 5 75 1"),
+    lambda text: text.replace("lane 9 19 1", "lane 8 19 1"),
+    lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
+    lambda text: text.replace("lane 2 12 1", "lane 2 12 0"),
+    lambda text: "",
+])
+def test_codes_file_garbled(tmp_path, change):
+    path = tmp_path / "codes.txt"
+    path.write_text(change(codes_text()))
+    with pytest.raises(training.TrainingError):
+        training.parse_codes(path)
+
+
+def test_codes_file_missing(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.parse_codes(tmp_path / "codes.txt")
+
+
+def test_training_needs_parameter_file(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.run_training(tmp_path / "none.params", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Bench output
+# ----------------------------------------------------------------------------
+
+CASE_OUTPUT = """check lane_open: FAIL lane 3 code 20 failed in the sweep
+note lane_open: largest centring error 1.10 ps (lane 4), least headroom 0.40 ps (lane 2)
+case lane_open fail codes 1 2 status LINKUP cause none
+result lane_open checks 40 failures 1 unknown 0
+"""
+
+
+def test_case_output_read():
+    result = logic.parse_case(CASE_OUTPUT, "lane_open")
+    assert result["checks"] == 40 and result["failures"] == 1
+    assert result["verdict"] == "fail"
+    assert result["misses"] == ["lane 3 code 20 failed in the sweep"]
+    assert result["notes"] == ["largest centring error 1.10 ps (lane 4), least headroom 0.40 ps (lane 2)"]
+
+
+@pytest.mark.parametrize("text", [
+    CASE_OUTPUT.replace("result lane_open", "result all_good"),
+    CASE_OUTPUT.replace("failures 1", "failures 2"),
+    CASE_OUTPUT.replace("failures 1", "failures one"),
+    CASE_OUTPUT.replace("case lane_open fail", "case all_good fail"),
+    "\n".join(CASE_OUTPUT.splitlines()[:-1]),
+    CASE_OUTPUT + CASE_OUTPUT.splitlines()[-1] + "\n",
+    "",
+])
+def test_case_output_garbled(text):
+    with pytest.raises(logic.LogicError):
+        logic.parse_case(text, "lane_open")
+
+
+def test_fast_and_slow_files_chosen_by_range(tmp_path, monkeypatch):
+    for name, step in (("model_ff_hot.params", 0.70), ("model_ff_cold.params", 0.60),
+                       ("model_ss_hot.params", 1.30), ("model_ss_cold.params", 1.40)):
+        (tmp_path / name).write_text(
+            "".join(f"delay_ps {code} {30 + step * code:.3f}\n" for code in range(64)))
+    monkeypatch.setattr(logic, "CASES_DIR", tmp_path)
+    assert logic.parameter_file(logic.FAST).name == "model_ff_cold.params"
+    assert logic.parameter_file(logic.SLOW).name == "model_ss_cold.params"
+    assert logic.parameter_file("model_xx*.params") is None
+
+
+# ----------------------------------------------------------------------------
+# Search on hand-made maps, Icarus
+# ----------------------------------------------------------------------------
+
+def run_length_map(*runs):
+    passing = [0] * 64
+    for first, last in runs:
+        for code in range(first, last + 1):
+            passing[code] = 1
+    return "".join(map(str, passing))
+
+
+# (passing runs, UI register, expected code, found)
+MAPS = [
+    ([(5, 30), (45, 63)], 56, 17, 1),             # two windows, the bounded one wins
+    ([(0, 9), (20, 45), (56, 63)], 56, 32, 1),    # three windows
+    ([(3, 12), (40, 49)], 56, 44, 1),             # equal runs, tie toward the middle
+    ([(14, 23), (50, 59)], 56, 18, 1),            # the same tie, mirrored
+    ([(0, 11), (34, 63)], 47, 46, 1),             # cut-off eye, half a UI above the gap
+    ([(0, 11), (34, 63)], 56, 50, 1),             # the same with a longer UI
+    ([(0, 29), (52, 63)], 56, 12, 1),             # cut-off eye, half a UI below the gap
+    ([(0, 40)], 56, 24, 1),                       # one run cut off at code 0
+    ([(0, 11), (22, 23), (34, 63)], 47, 46, 1),   # a blip below the minimum width
+    ([(0, 5), (19, 63)], 56, 40, 1),              # a narrow run at code 0 bounds the gap
+    ([(0, 35), (45, 60)], 56, 52, 1),             # bounded beats a wider cut-off run
+    ([(10, 17)], 56, 13, 1),                      # exactly the minimum width
+    ([(10, 16)], 56, 0, 0),                       # one code short of it
+    ([], 56, 0, 0),                               # no passing code
+    ([(0, 63)], 56, 31, 1),                       # every code passes
+]
+
+
+@pytest.fixture(scope="module")
+def search_image(tmp_path_factory):
+    work = tmp_path_factory.mktemp("search")
+    image = work / "search.vvp"
+    sources = training.rtl_sources() + [str(ROOT / "benches/logic/search_bench.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
+    return image
+
+
+def run_search(image, workdir, maps, ui):
+    path = workdir / f"map_{ui}.txt"
+    lines = maps + [run_length_map()] * (LANES - len(maps))
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["vvp", "-n", str(image), f"+map={path}", f"+ui={ui}"],
+                          capture_output=True, text=True, check=True)
+    chosen = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "chosen":
+            chosen[int(fields[1])] = (int(fields[2]), int(fields[3]))
+    assert len(chosen) == LANES, done.stdout + done.stderr
+    return chosen
+
+
+@pytest.mark.parametrize("ui", [47, 56])
+def test_search_known_answers(search_image, tmp_path, ui):
+    cases = [case for case in MAPS if case[1] == ui]
+    chosen = run_search(search_image, tmp_path, [run_length_map(*runs) for runs, *_ in cases], ui)
+    for lane, (runs, _, code, found) in enumerate(cases):
+        assert chosen[lane] == (code, found), f"runs {runs}: got {chosen[lane]}"
+
+
+def test_search_rejects_garbled_map(search_image, tmp_path):
+    path = tmp_path / "map.txt"
+    path.write_text("\n".join([run_length_map((5, 30)).replace("1", "x", 1)] * LANES) + "\n")
+    done = subprocess.run(["vvp", "-n", str(search_image), f"+map={path}"],
+                          capture_output=True, text=True)
+    assert "chosen" not in done.stdout
+
+
+# ----------------------------------------------------------------------------
+# RTL read by the other tools
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("top", ["cerd2d_rx", "cerd2d_tx"])
+def test_rtl_lint_clean(top):
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top]
+                          + training.rtl_sources(), capture_output=True, text=True)
+    assert done.returncode == 0 and "%Warning" not in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("top", ["cerd2d_rx", "cerd2d_tx"])
+def test_rtl_read_by_yosys(top):
+    sources = " ".join(training.rtl_sources())
+    done = subprocess.run(["yosys", "-q", "-p", f"read_slang {sources}; hierarchy -check -top {top}"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
