@@ -296,6 +296,7 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes),
               "run",
+              "rusage traniter tranpoints rejected trantime loadtime",
               f"wrdata {datafile} " + " ".join(probes),
               "echo lane transient done",
               ".endc", ".end"]

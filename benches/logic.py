@@ -6,9 +6,9 @@ prints failures, cases and reset_unknown_bits with a line for each case.
 Every case that fails stays in the list and counts its failed checks.
 
 Verilator runs the cases because the model's real-number word path costs
-about 50 s of Icarus time per simulated microsecond, which would put the
-100 ppm case alone near an hour. The reset test needs four-state values, so
-it runs in Icarus."""
+about 20 s of Icarus time per simulated microsecond, which would put the
+100 ppm case alone near 20 minutes. The reset test needs four-state values,
+so it runs in Icarus."""
 
 import os
 import pathlib
@@ -47,6 +47,8 @@ CASES = [
     ("closed_all",         TYPICAL),
     ("closed_six",         TYPICAL),
     ("ppm_100",            TYPICAL),
+    ("seeds_typical",      TYPICAL),
+    ("seeds_fast",         FAST),
 ]
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail) (.*)$")

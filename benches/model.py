@@ -193,6 +193,7 @@ def main():
     print(f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}")
     print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
+    print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
     for name in ("channel", "aperture", "offset", "clock"):
         print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
@@ -200,6 +201,10 @@ def main():
     print(f"cpu_s = {result['cpu_s']:.1f}")
     print(f"# worst sampler: {result['worst_sampler']}; height-worst aggressor shifts: "
           f"{result['aggressor_height_shifts'][0]}, {result['aggressor_height_shifts'][1]}")
+    print(f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
+          f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
+          f"{env['vt_sigma_1fin'] * 1e3:.1f} mV / sqrt(nfin); duty-cycle error: seeds "
+          f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code {modelblocks.DCD_CODE}")
     print(f"# parameters: {result['params_file']}; codes: {result['codes_file']}")
 
 

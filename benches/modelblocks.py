@@ -196,13 +196,8 @@ def cmos_input(net, levels, times, vdd, start):
             f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
 
 
-def crossings(t, v, level, t_from, t_to):
-    times, directions = lanemeas.crossings(t, v, level, t_from, t_to)
-    return times, directions
-
-
 def first_crossing(t, v, level, t_from, t_to, what):
-    times, _ = crossings(t, v, level, t_from, t_to)
+    times, _ = lanemeas.crossings(t, v, level, t_from, t_to)
     if times.size == 0:
         raise BlockError(f"{what}: no crossing of {level:.4f} V in [{t_from:.1f}, "
                          f"{t_to:.1f}] ps")
@@ -249,7 +244,7 @@ def channel_deck(env, datafile):
               f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
               f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
               "",
-              "* victim: transistor driver, pads, channel, termination; quiet aggressors"]
+              "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
     lines += ["Xch_v qna_v txpad qnb_v qfa_v rxpad qfb_v chan6mm",
               "Xterm_v vddrx 0 rxpad rxterm"]
@@ -501,7 +496,8 @@ def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
         edge = (APERTURE_FIRST + index) * period
         clock_time = first_crossing(t, clock, 0.0, edge - period / 4, edge + period / 4,
                                     "sampler clock")
-        times, directions = crossings(t, line, 0.0, edge - period / 2, edge + period / 2)
+        times, directions = lanemeas.crossings(t, line, 0.0, edge - period / 2,
+                                               edge + period / 2)
         if times.size != 1:
             raise BlockError(f"data edge {index}: {times.size} crossings near the clock edge")
         direction = 1 if directions[0] > 0 else 0

@@ -74,7 +74,7 @@ def main():
     params, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     with tempfile.TemporaryDirectory(prefix="traceplot_") as work:
         trace = pathlib.Path(work) / "trace.txt"
-        result = training.run_training(params, work, trace_file=trace)
+        result = training.run_training(params, work, trace_file=trace, simulator="verilator")
         passing, chosen, in_use = read_trace(trace)
     title = (f"{params.stem}: training {result['status']}, lane 7 open, "
              f"skews from seed 1 (model, logic RTL)")

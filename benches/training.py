@@ -6,9 +6,9 @@ model, with one lane open so that it is repaired, and returns the status,
 the codes and the lanes in use. It writes codes.txt in the work folder and,
 when asked, the sweep trace.
 
-The run is compiled by Verilator unless Icarus is asked for. Icarus gives the
-same codes but spends about three minutes on the model's word path, where
-Verilator compiles in about 30 s and runs in under a second."""
+The run is compiled by Icarus unless Verilator is asked for. Both give the
+same codes. At the typical corner Icarus took 77 s, nearly all of it in the
+model's word path, and Verilator 38 s, nearly all of it compiling."""
 
 import pathlib
 import re
@@ -161,7 +161,7 @@ def parse_codes(path):
 # ----------------------------------------------------------------------------
 
 def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
-                 simulator="verilator"):
+                 simulator="icarus"):
     """Train both dies around the model with the parameter file and return
     status, cause, codes, in_use, skews_ps and the bench's failed checks."""
     params = pathlib.Path(params_file).resolve()
@@ -189,9 +189,9 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
 if __name__ == "__main__":
     import sys
     if len(sys.argv) not in (3, 4):
-        sys.exit("usage: training.py PARAMS WORKDIR [verilator|icarus]")
+        sys.exit("usage: training.py PARAMS WORKDIR [icarus|verilator]")
     result = run_training(sys.argv[1], sys.argv[2],
-                          simulator=sys.argv[3] if len(sys.argv) == 4 else "verilator")
+                          simulator=sys.argv[3] if len(sys.argv) == 4 else "icarus")
     print(result["status"], result["cause"])
     for lane in range(LANES):
         print(lane, result["codes"][lane], lane in result["in_use"], result["skews_ps"][lane])

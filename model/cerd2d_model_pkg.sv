@@ -36,7 +36,7 @@ package cerd2d_model_pkg;
   real   swing_v;             // settled high less settled low
   real   edge_ps;             // driver 20-80 % edge at the transmit pad
   real   aggressor_ui;
-  real   clock_skew_ps;       // forwarded clock's pad crossing later than UI/2
+  real   clock_skew_ps;       // clock pad crossing less the data crossing, beyond UI/2
   real   aperture_ps;         // decision instant after the clock pin crossing
   real   aperture_width_ps;
   real   offset_3sigma_v;

@@ -362,6 +362,9 @@ def test_clkdcd_reads_three_codes():
 
 def test_check_log_needs_the_end():
     clockbench.check_log(f"Circuit: x\n{clockbench.DONE}\n")
+    # gmin stepping warns of a singular matrix on its way and then completes
+    clockbench.check_log("Warning: singular matrix:  check node n.x#t\n"
+                         f"Note: Dynamic gmin stepping completed\n{clockbench.DONE}\n")
     with pytest.raises(ClockError):
         clockbench.check_log("Circuit: x\nNo. of Data Rows : 12\n")
 

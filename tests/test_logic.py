@@ -204,3 +204,40 @@ def test_rtl_read_by_yosys(top):
     done = subprocess.run(["yosys", "-q", "-p", f"read_slang {sources}; hierarchy -check -top {top}"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Trace file of a training run
+# ----------------------------------------------------------------------------
+
+def trace_text():
+    lines = ["# sweep lane code pass, then chosen lane code in_use"]
+    for lane in range(LANES):
+        for code in range(64):
+            lines.append(f"sweep {lane} {code} {int(10 <= code <= 40 + lane)}")
+    for lane in range(LANES):
+        lines.append(f"chosen {lane} {25 + lane // 2} {int(lane != 17)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_trace_read(tmp_path):
+    import traceplot
+    path = tmp_path / "trace.txt"
+    path.write_text(trace_text())
+    passing, chosen, in_use = traceplot.read_trace(path)
+    assert passing.shape == (LANES, 64)
+    assert passing[3, 9] == 0 and passing[3, 10] == 1 and passing[3, 43] == 1 and passing[3, 44] == 0
+    assert chosen[17] == 33 and not in_use[17] and in_use[0]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("sweep 4 20 1", "sweep 4 20 2"),
+    lambda text: text.replace("sweep 4 20 1\n", ""),
+    lambda text: text.replace("chosen 5 27 1\n", ""),
+])
+def test_trace_garbled(tmp_path, change):
+    import traceplot
+    path = tmp_path / "trace.txt"
+    path.write_text(change(trace_text()))
+    with pytest.raises(training.TrainingError):
+        traceplot.read_trace(path)

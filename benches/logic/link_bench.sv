@@ -21,6 +21,8 @@ module link_bench;
   localparam int    DATA_WORDS      = 1500;      // words checked after link up
   localparam int    TRAINING_WORDS  = 256;       // the same for a training run
   localparam int    LONG_WORDS      = 45000;     // 100 ppm run, over four words of drift
+  localparam int    SEED_COUNT      = 40;        // skew draws of a seeds case
+  localparam int    SEED_WORDS      = 200;       // words checked for each draw
   localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
   localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
   localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
@@ -42,6 +44,8 @@ module link_bench;
     CLOSED_ALL,
     CLOSED_SIX,
     PPM_100,
+    SEEDS_TYPICAL,
+    SEEDS_FAST,
     UNKNOWN
   } case_t;
 
@@ -66,6 +70,8 @@ module link_bench;
     if (name == "closed_all") return CLOSED_ALL;
     if (name == "closed_six") return CLOSED_SIX;
     if (name == "ppm_100") return PPM_100;
+    if (name == "seeds_typical") return SEEDS_TYPICAL;
+    if (name == "seeds_fast") return SEEDS_FAST;
     return UNKNOWN;
   endfunction
 
@@ -243,7 +249,9 @@ module link_bench;
   logic [31:0] last_index;
 
   always @(posedge fwd_clk32)
-    if (rx_valid) begin : receive_check
+    if (!rx_valid)
+      data_started = 1'b0;
+    else begin : receive_check
       logic [31:0] index;
       logic        bad;
       index = unscramble(rx_data[0] ^ lane_key(0));
@@ -278,6 +286,10 @@ module link_bench;
 
   real eye_centre_ps;
   real eye_width_ps;
+  int  closed_lanes;
+  real largest_error   = -1.0;
+  real least_headroom  = 1.0e9;
+  int  cut_off_lanes   = 0;
 
   // the widest gap between the line's crossings of the reference, with the
   // aggressors at the model's shifts
@@ -322,15 +334,16 @@ module link_bench;
   // Checks and report
   // ==========================================================================
 
-  int checks   = 0;
-  int failures = 0;
-  int unknown_bits = 0;
+  int    checks       = 0;
+  int    failures     = 0;
+  int    unknown_bits = 0;
+  string draw_label   = "";
 
   task automatic check(input bit good, input string what);
     checks++;
     if (!good) begin
       failures++;
-      $display("check %s: FAIL %s", case_name, what);
+      $display("check %s: FAIL %s%s", case_name, draw_label, what);
     end
   endtask
 
@@ -499,7 +512,13 @@ module link_bench;
           largest      = error;
           largest_lane = lane;
         end
+        if (!bounded_run(lane))
+          cut_off_lanes++;
       end
+    if (largest > largest_error) largest_error = largest;
+    if (-worst < least_headroom) least_headroom = -worst;
+    if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
+      return;
     $display("note %s: largest centring error %.2f ps (lane %0d), least headroom %.2f ps (lane %0d)",
              case_name, largest, largest_lane, -worst, worst_lane);
   endtask
@@ -588,93 +607,48 @@ module link_bench;
     end
   endtask
 
+  // ---- results of the case
+  task automatic report();
+    write_results();
+    $write("case %s %s codes", case_name, failures == 0 ? "pass" : "fail");
+    for (int lane = 0; lane < LANES; lane++)
+      $write(" %0d%s", codes_read[lane], in_use[lane] ? "" : "x");
+    $display(" status %s cause %s cycles %0d eye %.2f ps at %.2f ps", state_name(status[3:0]),
+             cause_name(status[7:4]), train_cycles, eye_width_ps, eye_centre_ps);
+    $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+  endtask
+
   // ==========================================================================
   // Cases
   // ==========================================================================
 
-  initial begin
-    int  closed_lanes;
-    int  two_windows;
-    int  three_windows;
-    int  cut_off;
-    real closed_phase;
-
-    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
-    which = case_of(case_name);
-    if (which == UNKNOWN) $fatal(1, "unknown case %s", case_name);
-    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
-    if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
-    if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
-    if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
-    ppm = which == PPM_100 ? 100.0 : 25.0;
-    rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
-
-    load(params_file);
-    clear_knobs();
-    draw_skews(seed);
-    if (which != RESET && which != TRAINING)
-      find_eye();
-    closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
-
-    // ---- knobs of the case
-    case (which)
-      TRAINING:
-        if (failed_lane >= 0)
-          lane_fault[failed_lane] = FAULT_OPEN;
-      LANE_OPEN:
-        lane_fault[5] = FAULT_OPEN;
-      THREE_FAILED: begin
-        lane_fault[2]  = FAULT_OPEN;
-        lane_fault[9]  = FAULT_OPEN;
-        lane_fault[14] = FAULT_OPEN;
+  // ---- one training for each skew draw
+  task automatic run_draws();
+    for (int draw = seed; draw < seed + SEED_COUNT; draw++) begin
+      draw_label = $sformatf("seed %0d: ", draw);
+      if (draw != seed) begin
+        clear_knobs();
+        draw_skews(draw);
+        apply_reset();
       end
-      STUCK_ZERO:
-        lane_fault[3] = FAULT_STUCK0;
-      STUCK_ONE:
-        lane_fault[11] = FAULT_STUCK1;
-      SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
-        for (int lane = 1; lane < LANES; lane++)
-          lane_skew_ps[lane] = ui_ps * lane / LANES;
-      CLOSED_ALL:
-        for (int lane = 0; lane < LANES; lane++)
-          lane_skew_ps[lane] = skew_for_phase(closed_phase);
-      // drawn lanes that happen to start closed move half a UI
-      CLOSED_SIX:
-        for (int lane = 0; lane < LANES; lane++)
-          if (lane % 3 == 1)
-            lane_skew_ps[lane] = skew_for_phase(closed_phase);
-          else if (closed_at(lane_phase(lane, 0)))
-            lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
-      default: ;
-    endcase
-
-    closed_lanes = 0;
-    if (which == CLOSED_ALL || which == CLOSED_SIX)
-      for (int lane = 0; lane < LANES; lane++)
-        if (closed_at(lane_phase(lane, 0)))
-          closed_lanes++;
-
-    // ---- reset
-    // The reset case resets once with the forwarded clock absent and once
-    // with it running. Every other case resets once.
-    if (which == RESET) begin
-      fwd_run = 1'b0;
-      apply_reset();
-      unknown_bits = count_unknown();
-      set_forwarded(1'b1);
-      apply_reset();
-      unknown_bits += count_unknown();
-      check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
-      $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
-      $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
-      $finish;
+      sweep_steps = 0;
+      wait_training(TRAIN_LIMIT);
+      read_status();
+      check_link_up(SEED_WORDS);
+      if (status[3:0] == cerd2d_pkg::RX_LINK_UP)
+        check_codes();
+      check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
     end
+    draw_label = "";
+    $display("note %s: seeds %0d to %0d, %0d lanes with no bounded run, largest centring error %.2f ps, least headroom %.2f ps",
+             case_name, seed, seed + SEED_COUNT - 1, cut_off_lanes, largest_error, least_headroom);
+  endtask
 
-    fwd_run = which != CLOCK_ABSENT;
-    sb_cut  = which == SIDEBAND_CUT;
-    apply_reset();
-    check(clock_lane_enable, "clock lane not enabled after reset");
+  // ---- one training and the checks of the case
+  task automatic run_single();
+    int two_windows;
+    int three_windows;
+    int cut_off;
 
     // ---- training
     if (which == CLOCK_LOST) begin
@@ -765,14 +739,91 @@ module link_bench;
       check_codes();
     if (which != CLOCK_ABSENT && which != CLOCK_LOST && which != SIDEBAND_CUT)
       check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
+  endtask
 
-    write_results();
-    $write("case %s %s codes", case_name, failures == 0 ? "pass" : "fail");
-    for (int lane = 0; lane < LANES; lane++)
-      $write(" %0d%s", codes_read[lane], in_use[lane] ? "" : "x");
-    $display(" status %s cause %s cycles %0d eye %.2f ps at %.2f ps", state_name(status[3:0]),
-             cause_name(status[7:4]), train_cycles, eye_width_ps, eye_centre_ps);
-    $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+  initial begin
+    real closed_phase;
+
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
+    which = case_of(case_name);
+    if (which == UNKNOWN) $fatal(1, "unknown case %s", case_name);
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
+    if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
+    if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
+    ppm = which == PPM_100 ? 100.0 : 25.0;
+    rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
+
+    load(params_file);
+    clear_knobs();
+    draw_skews(seed);
+    if (which != RESET && which != TRAINING)
+      find_eye();
+    closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
+
+    // ---- knobs of the case
+    case (which)
+      TRAINING:
+        if (failed_lane >= 0)
+          lane_fault[failed_lane] = FAULT_OPEN;
+      LANE_OPEN:
+        lane_fault[5] = FAULT_OPEN;
+      THREE_FAILED: begin
+        lane_fault[2]  = FAULT_OPEN;
+        lane_fault[9]  = FAULT_OPEN;
+        lane_fault[14] = FAULT_OPEN;
+      end
+      STUCK_ZERO:
+        lane_fault[3] = FAULT_STUCK0;
+      STUCK_ONE:
+        lane_fault[11] = FAULT_STUCK1;
+      SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
+        for (int lane = 1; lane < LANES; lane++)
+          lane_skew_ps[lane] = ui_ps * lane / LANES;
+      CLOSED_ALL:
+        for (int lane = 0; lane < LANES; lane++)
+          lane_skew_ps[lane] = skew_for_phase(closed_phase);
+      // drawn lanes that happen to start closed move half a UI
+      CLOSED_SIX:
+        for (int lane = 0; lane < LANES; lane++)
+          if (lane % 3 == 1)
+            lane_skew_ps[lane] = skew_for_phase(closed_phase);
+          else if (closed_at(lane_phase(lane, 0)))
+            lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
+      default: ;
+    endcase
+
+    closed_lanes = 0;
+    if (which == CLOSED_ALL || which == CLOSED_SIX)
+      for (int lane = 0; lane < LANES; lane++)
+        if (closed_at(lane_phase(lane, 0)))
+          closed_lanes++;
+
+    // ---- reset and the case
+    // The reset case resets once with the forwarded clock absent and once
+    // with it running. Every other case resets once.
+    if (which == RESET) begin
+      fwd_run = 1'b0;
+      apply_reset();
+      unknown_bits = count_unknown();
+      set_forwarded(1'b1);
+      apply_reset();
+      unknown_bits += count_unknown();
+      check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
+      $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
+      $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+    end else begin
+      fwd_run = which != CLOCK_ABSENT;
+      sb_cut  = which == SIDEBAND_CUT;
+      apply_reset();
+      check(clock_lane_enable, "clock lane not enabled after reset");
+      if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
+        run_draws();
+      else
+        run_single();
+      report();
+    end
     $finish;
   end
 
