@@ -41,9 +41,9 @@ TABLE_DWELL  = 3         # periods a code
 LEAD_PS      = 100.0
 
 # Duty-cycle error. After the start and after every code change the clock's
-# common mode rings through the nine AC-coupled stages (each with a
-# common-mode gain near -3) for several nanoseconds, and the duty cycle with
-# it, so each code is held long and its last periods must have settled.
+# common mode rings through the nine AC-coupled tail-less stages for several
+# nanoseconds, and the duty cycle with it, so each code is held long and its
+# last periods must have settled.
 DCD_FIRST    = 48        # periods of the first code, from the start
 DCD_LATER    = 20        # periods of each later code
 DCD_READ     = 2         # periods averaged at the end of each code
@@ -124,9 +124,9 @@ def clock_source(env, name, node, sign):
     lines = []
     node_from = "0"
     for order, (amplitude, phase) in sorted(HARMONICS.items()):
-        stretch = period / order
-        first = ((-phase / 360.0) % 1.0) * stretch
-        for half, (delay, turn) in enumerate(((first, 0), (first + stretch / 2, 180))):
+        cycle = period / order
+        first = ((-phase / 360.0) % 1.0) * cycle
+        for half, (delay, turn) in enumerate(((first, 0), (first + cycle / 2, 180))):
             node_to = f"{name}_h{order}{half}"
             offset = vdd / 2 if node_from == "0" else 0.0
             lines.append(f"V{name}_h{order}{half} {node_to} {node_from} "
@@ -210,8 +210,8 @@ def cell_text(env):
 def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title):
     """The clock path from its pads to the samplers' clock pins.
 
-    The samplers sit on a quiet line above the reference, so their latches
-    hold one state and load the clock as they do when tracking.
+    The samplers sit on a quiet line above the reference, so each latch
+    holds one state while its clock inputs load the pins.
     """
     vdd = env["vdd"]
     lines = [f"cerd2d clock path, {title}, corner {env['corner']}",
@@ -475,6 +475,7 @@ def code_table(env, workdir):
     cpu = run_deck(workdir, "table", text)
     data = load(workdir, "table.dat", vectors, stop)
     delays, swings = table_from(data, windows, period)
+    (Path(workdir) / "table.dat").unlink()
     return CodeTable(delays, swings, cpu)
 
 

@@ -37,7 +37,7 @@ SHUNT_OHM       = 3e8        # every node to ground, for the operating point
 AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts where the model bench is not built
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
 CLOCK_MID       = 0.50
-TX_CLOCK_UI     = 1.075      # I clock rising edge after phe0 rising, in UI
+TX_CLOCK_UI     = 1.225      # I clock rising crossing after phe0 starts to rise, in UI
 RX_PHASE_UI     = -0.375     # receive phase rising edge after the sampling edge, in UI
 
 INCLUDES = ["spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
@@ -173,20 +173,20 @@ def phases(first, count, ui):
     return result
 
 
-def clock_pair(name, plus, minus, first_rise, ui, end):
-    """A 12.5 GHz CML clock pair through 50 ohm sources."""
+def clock_pair(name, plus, minus, first_rise, ui):
+    """A 12.5 GHz CML clock pair through 50 ohm sources, rising through its
+    mid level at first_rise."""
     period = 2 * ui
-    high = CLOCK_MID + CLOCK_SWING
-    low = CLOCK_MID - CLOCK_SWING
-    delay = first_rise % period
-    edge = EDGE_PS * 1e-12
-    pulse = (f"PULSE({low:.3f} {high:.3f} {delay * 1e12:.3f}p {edge * 1e12:.1f}p "
-             f"{edge * 1e12:.1f}p {(ui - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
-    pulse_bar = (f"PULSE({high:.3f} {low:.3f} {delay * 1e12:.3f}p {edge * 1e12:.1f}p "
-                 f"{edge * 1e12:.1f}p {(ui - edge) * 1e12:.3f}p {period * 1e12:.3f}p)")
-    return [f"V{name}p {name}p_src 0 {pulse}",
+    phase = -360.0 * (first_rise % period) / period
+
+    # A sine has no corners, so it sets no breakpoints. The PULSE clocks it
+    # replaces cut the time step at four more instants a UI and cost 28 % more
+    # time points.
+    return [f"V{name}p {name}p_src 0 SIN({CLOCK_MID:.3f} {CLOCK_SWING:.3f} "
+            f"{1 / period:.6g} 0 0 {phase:.4f})",
             f"R{name}p {name}p_src {plus} 50",
-            f"V{name}n {name}n_src 0 {pulse_bar}",
+            f"V{name}n {name}n_src 0 SIN({CLOCK_MID:.3f} {-CLOCK_SWING:.3f} "
+            f"{1 / period:.6g} 0 0 {phase:.4f})",
             f"R{name}n {name}n_src {minus} 50"]
 
 
@@ -240,8 +240,8 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
 
     # I and Q clocks
     i_rise = start + TX_CLOCK_UI * ui + clock_shift
-    lines += clock_pair("cki", "cki", "ckib", i_rise, ui, tran_end)
-    lines += clock_pair("ckq", "ckq", "ckqb", i_rise + ui / 2, ui, tran_end)
+    lines += clock_pair("cki", "cki", "ckib", i_rise, ui)
+    lines += clock_pair("ckq", "ckq", "ckqb", i_rise + ui / 2, ui)
 
     # receive phases on the sampling edge
     rx_first = rx_sample_edge + RX_PHASE_UI * ui

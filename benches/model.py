@@ -192,6 +192,8 @@ def main():
     print(f"driver_edge_ps = {blocks['channel']['edge_ps']:.2f}")
     print(f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}")
     print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
+    print(f"aperture_split_ps = {blocks['aperture']['aperture_split_ps']:.2f}")
+    print(f"aperture_width_ps = {blocks['aperture']['aperture_width_ps']:.2f}")
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
     print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")

@@ -37,8 +37,10 @@ RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
 STEP_PERIODS    = 15         # clock periods between the two steps
 
-APERTURE_RANGE  = 14.0       # data crossings swept around the clock crossing, ps
-APERTURE_STEP   = 0.5
+APERTURE_EARLY  = -20.0      # data crossings swept against the clock crossing, ps
+APERTURE_LATE   = 40.0
+APERTURE_STEP   = 1.0
+APERTURE_WEAK   = 0.2        # held swing below this share of the full one is weak
 APERTURE_FIRST  = 8          # clock periods before the sweep
 READ_AFTER_PS   = 60.0       # slave output read after the rising clock crossing
 
@@ -434,7 +436,7 @@ def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
     vdd = env["vdd"]
     vref = 0.75 * vdd
     period = env["period_ps"]
-    offsets = np.arange(-APERTURE_RANGE, APERTURE_RANGE + APERTURE_STEP / 2, APERTURE_STEP)
+    offsets = np.arange(APERTURE_EARLY, APERTURE_LATE + APERTURE_STEP / 2, APERTURE_STEP)
     ramp = rx_edge / 0.6
     crossing_fraction = (vref - low) / swing
     levels, times = [], []
@@ -469,19 +471,28 @@ def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
             end, len(times))
 
 
-def flip_point(offsets, new):
-    """Offset at which decisions change from the new value to the old one."""
+def flip_point(offsets, held):
+    """Offset at which the held decision changes from the new value to the
+    old one: the zero crossing of held (positive for the new value) between
+    the last new decision and the first old one after it."""
     order = np.argsort(offsets)
-    offsets, new = np.asarray(offsets)[order], np.asarray(new)[order]
+    offsets, held = np.asarray(offsets, float)[order], np.asarray(held, float)[order]
+    new = held > 0
     if not new.any() or new.all():
-        raise BlockError("the sampler decision does not change over the sweep")
-    last_new = float(offsets[np.flatnonzero(new)[-1]])
-    first_old = float(offsets[np.flatnonzero(~new)[0]])
-    return (last_new + first_old) / 2
+        raise BlockError(f"the sampler decision does not change over the sweep from "
+                         f"{offsets[0]:.1f} to {offsets[-1]:.1f} ps")
+    after_new = ~new & (np.cumsum(new) > 0)
+    if not after_new.any():
+        raise BlockError("the sampler decides the old value before the new one in the sweep")
+    old = int(np.flatnonzero(after_new)[0])
+    last = old - 1
+    return float(offsets[last] + held[last] * (offsets[old] - offsets[last])
+                 / (held[last] - held[old]))
 
 
 def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
-    """Decision instant and width of the sampler's aperture against its clock."""
+    """Decision instants of the sampler for rising and falling data against
+    its clock, and the width of its weak decisions."""
     period = env["period_ps"]
     text, probes, end, count = aperture_deck(env, clock_swing, low, swing, rx_edge,
                                              "aperture.dat")
@@ -491,29 +502,29 @@ def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
     clock = data["v(ck)"] - data["v(ckb)"]
     line = data["v(line)"] - data["v(vref)"]
     output = data["v(q)"] - data["v(qb)"]
-    results = {1: ([], [], []), 0: ([], [], [])}
+    results = {1: ([], []), 0: ([], [])}
     for index in range(count):
         edge = (APERTURE_FIRST + index) * period
         clock_time = first_crossing(t, clock, 0.0, edge - period / 4, edge + period / 4,
                                     "sampler clock")
-        times, directions = lanemeas.crossings(t, line, 0.0, edge - period / 2,
-                                               edge + period / 2)
+        times, directions = lanemeas.crossings(t, line, 0.0, edge + APERTURE_EARLY - 5.0,
+                                               edge + APERTURE_LATE + 5.0)
         if times.size != 1:
             raise BlockError(f"data edge {index}: {times.size} crossings near the clock edge")
         direction = 1 if directions[0] > 0 else 0
         held = float(np.interp(clock_time + READ_AFTER_PS, t, output))
-        offsets, new, strength = results[direction]
+        offsets, signed = results[direction]
         offsets.append(float(times[0] - clock_time))
-        new.append((held > 0) == bool(direction))
-        strength.append(abs(held))
-    full = float(np.median(np.concatenate([results[1][2], results[0][2]])))
+        signed.append(held if direction else -held)
+    full = float(np.median(np.abs(np.concatenate([results[1][1], results[0][1]]))))
     flips, weak = [], []
     for direction in (1, 0):
-        offsets, new, strength = results[direction]
-        flips.append(flip_point(offsets, new))
-        weak += [o for o, s in zip(offsets, strength) if s < 0.5 * full]
+        offsets, signed = results[direction]
+        flips.append(flip_point(offsets, signed))
+        weak += [o for o, s in zip(offsets, signed) if abs(s) < APERTURE_WEAK * full]
     width = (max(weak) - min(weak) + APERTURE_STEP) if weak else APERTURE_STEP
-    return {"aperture_ps": float(np.mean(flips)), "aperture_rise_ps": flips[0],
+    return {"aperture_ps": float(np.mean(flips)),
+            "aperture_split_ps": float((flips[0] - flips[1]) / 2), "aperture_rise_ps": flips[0],
             "aperture_fall_ps": flips[1], "aperture_width_ps": float(width),
             "sampler_swing_v": full, "cpu_s": cpu}
 
@@ -665,6 +676,7 @@ def write_params(path, env, figures, shifts=(0, 0), note=None):
                ("aggressor_ui", env["aggressor_ui"]),
                ("clock_skew_ps", channel["clock_skew_ps"]),
                ("aperture_ps", sampler["aperture_ps"]),
+               ("aperture_split_ps", sampler["aperture_split_ps"]),
                ("aperture_width_ps", sampler["aperture_width_ps"]),
                ("offset_3sigma_v", offset["offset_3sigma_v"]),
                ("dcd_3sigma_ps", clock["dcd_3sigma_ps"]),

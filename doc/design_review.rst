@@ -198,3 +198,67 @@ its test runs.
        the even and odd instants by half of it in opposite directions,
        reporting the worse margin.
      - Model bench with the duty-cycle error from clkdcd at the same corner.
+
+3. Review of the changed plan
+=============================
+
+The clock lane's transmitter, the receive clocking, the search's rules, the
+model's duty-cycle error and the CPU budget changed after the first lane, and
+the changed plan was read once more against the specification. That reading
+gave four findings, R11 to R14. The plan carries the fix of each.
+
+The table below gives each finding with its failing case, severity, fix and
+covering test, and says whether that test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R11
+     - With the receive sequencer on the divided forwarded clock, an open
+       clock bump during the search stops it in SEARCH with a stale status,
+       so the cases of R7 fail again.
+     - serious
+     - Sequencer, time-outs, registers and sideband on the local clock, the
+       data path alone on the divided forwarded clock, and each code's result
+       crossing by a handshake.
+     - Logic bench cases clock_absent and clock_lost_search.
+     - EXISTS_R11
+   * - R12
+     - The code handed to the transistor lane came from a model lane with up
+       to a UI of drawn skew that the slice does not have, so the lane could
+       sample in the crossings with a sound circuit.
+     - serious
+     - Model lane 0 is the slice, with no drawn skew, and its trained code is
+       the one that the lane bench sets. The lane bench prints the code.
+     - The lane at every corner with the trained code.
+     - EXISTS_R12
+   * - R13
+     - The half-UI placement of a cut-off eye needs the UI in codes, which the
+       die does not know. A value taken from the model's table at each corner
+       hides the error that one stored value makes on a die.
+     - serious
+     - One register value (UI_CODES) serves every corner and the logic never
+       reads the model's table, so the error shows in the model's margin row.
+       The deskew range grows if the error costs more than 1.5 ps.
+     - The model's margin at ff_hot and ff_cold with skews across a whole UI;
+       logic cases skews_whole_ui and seeds_fast.
+     - EXISTS_R13
+   * - R14
+     - Eleven lane runs of about 1600 CPU seconds each cannot finish in
+       30 minutes on 8 cores, and a 30-seed duty-cycle loop in every model
+       and lane run adds hundreds of transients.
+     - serious
+     - The clock lane's transmitter without multiplexers, the lane transient's
+       time step, settling words and placement transient cut where the eye at
+       tt moves by less than 0.01 UI and 3 mV, the model's block benches at
+       most 3 CPU-minutes a corner with the duty-cycle error from 10 seeds at
+       code 63.
+     - The CPU and wall-time table of every bench from the whole CI run.
+     - EXISTS_R14

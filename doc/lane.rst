@@ -33,9 +33,11 @@ data.
 
 Bench inputs enter through a real impedance with real edges. Words, transmit
 phases and receive phases are PWL sources behind kit inverters
-(INVx4_ASAP7_75t_R), static inputs come from kit tie cells, and the CML clocks
-and the aggressors come through 50 ohm. The bias current of each die is a
-bench current source of 50 uA.
+(INVx4_ASAP7_75t_R), and static inputs come from kit tie cells. The I and Q
+clocks are 12.5 GHz sines of 0.2 V amplitude about 0.5 V on each side of the
+pair, and they and the aggressors come through 50 ohm. A sine sets no
+breakpoints in the transient, which the trapezoidal clocks did four times a UI
+(section 7). The bias current of each die is a bench current source of 50 uA.
 
 2. Transients
 =============
@@ -156,4 +158,111 @@ RESULTS
 7. CPU time
 ===========
 
-CPU
+The lane's CPU time is set by the number of Newton iterations, because
+every BSIM-CMG device is evaluated at every iteration whether it switches or
+not (the matrix load is 88 % of the transient time). Each corner of a PWL or
+PULSE source is a breakpoint, after which ngspice cuts the time step to about
+0.1 ps and doubles it back, so the bench's source corners set most of the
+time points.
+
+The table below gives the lane bench at tt (aggressor_ui 0) before and after
+the changes, and each change measured alone. Every run used the schematic
+netlists, with code 10 and aggressor shifts of 31 and 77 bits. The first row
+is the whole sign-off run that preceded the present clock transmitter, and the
+second is `signoff sim signoff/cerd2d.toml lane --corner tt --at
+aggressor_ui=0`. The other runs called the bench's main() with the corner's
+environment and header, with the one change listed. The machine carried five
+to eight busy cores from other work throughout, and the CPU time of identical
+decks drifted by about 10 % with the load (856 s and 938 s for the same
+20333 time points). The time points, which do not depend on the load, are
+therefore given too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 10 7 8 9 11 12
+
+   * - Run at tt
+     - eye width (UI)
+     - eye height (mV)
+     - bits
+     - errors
+     - cpu_s
+     - CPU s a bit
+     - time points
+   * - two transmitter copies as clock transmitter, 12 words, 1 ps
+     - 0.814
+     - 221.5
+     - 157
+     - 0
+     - 1297 to 1637
+     - 8.3 to 10.4
+     - not recorded
+   * - clock transmitter of section 1 (reference for the rows below)
+     - 0.8143
+     - 221.44
+     - 157
+     - 0
+     - 856
+     - 5.45
+     - 20333
+   * - maximum time step 2 ps instead of 1 ps
+     - 0.8174
+     - 222.47
+     - 157
+     - 0
+     - 692
+     - 4.41
+     - 14942
+   * - ten words with one settling word, instead of twelve and two
+     - 0.8143
+     - 221.44
+     - 141
+     - 0
+     - 869
+     - 6.16
+     - 18051
+   * - placement transient of two words instead of three
+     - 0.8144
+     - 221.40
+     - 157
+     - 0
+     - 916
+     - 5.83
+     - 19180
+   * - shunt of 300 Mohm instead of 1 Tohm (section 4)
+     - 0.8143
+     - 221.44
+     - 157
+     - 0
+     - 938
+     - 5.98
+     - 20333
+   * - the four changes above together
+     - 0.8194
+     - 222.39
+     - 141
+     - 0
+     - 726, 764
+     - 5.15, 5.42
+     - 12494
+   * - the four changes and sine bench clocks (the present bench)
+     - 0.8157
+     - 224.07
+     - 141
+     - 0
+     - 537
+     - 3.81
+     - 8946
+
+Every change moved the eye at tt by less than 0.01 UI and 3 mV against the
+run without it, so every change was kept. The present bench against the
+reference row moves the eye by 0.0014 UI and 2.6 mV. ASAP7 decks here are
+normally run at 1 ps or less, and the 2 ps step was kept on the figures of
+this table only. Ten words are the fewest that still compare 127 bits, since
+nine give 125 at the lane's latency. The sine bench clocks (section 1) were
+measured against the four other changes in the same hour, and took 537 CPU
+seconds against 764 s and 33118 Newton iterations against 43366.
+
+The present bench therefore meets the lane's budget of about 600 CPU seconds
+at tt, at 3.8 CPU seconds a compared bit against 8.3 to 10.4 before. The
+corner runs of section 6 took CPU_CORNERS.

@@ -94,8 +94,11 @@ package cerd2d_eye_pkg;
   int  crossing_count;
 
   // Every crossing of level over the period, as lanemeas.crossings counts
-  // them (a point exactly at the level counts as low).
-  function automatic void find_crossings(int shift_first, int shift_second, real level);
+  // them (a point exactly at the level counts as low). Rising crossings are
+  // moved split_ps earlier and falling ones later, which turns the crossings
+  // of the line into those that the sampler's two decision instants see.
+  function automatic void find_crossings(int shift_first, int shift_second, real level,
+                                         real split_ps);
     real here;
     real next;
     real t_ps;
@@ -106,7 +109,7 @@ package cerd2d_eye_pkg;
       if ((here > 0.0) != (next > 0.0)) begin
         assert (crossing_count < MAX_CROSSINGS)
           else $fatal(1, "more than %0d crossings of %g V in one period", MAX_CROSSINGS, level);
-        t_ps = (k + here / (here - next)) * dt_ps;
+        t_ps = (k + here / (here - next)) * dt_ps + (next > 0.0 ? -split_ps : split_ps);
         crossing_phase[crossing_count] = t_ps - $floor(t_ps / ui_ps) * ui_ps;
         crossing_count++;
       end

@@ -38,6 +38,7 @@ package cerd2d_model_pkg;
   real   aggressor_ui;
   real   clock_skew_ps;       // clock pad crossing less the data crossing, beyond UI/2
   real   aperture_ps;         // decision instant after the clock pin crossing
+  real   aperture_split_ps;   // rising data decided this much later, falling earlier
   real   aperture_width_ps;
   real   offset_3sigma_v;
   real   dcd_3sigma_ps;
@@ -95,7 +96,7 @@ package cerd2d_model_pkg;
   // File reading
   // ==========================================================================
 
-  localparam int SCALARS = 20;
+  localparam int SCALARS = 21;
   function automatic string scalar_key(int index);
     case (index)
       0:  return "ui_ps";
@@ -117,6 +118,7 @@ package cerd2d_model_pkg;
       16: return "samples";
       17: return "shift_a";
       18: return "shift_b";
+      19: return "aperture_split_ps";
       default: return "format";
     endcase
   endfunction
@@ -156,6 +158,7 @@ package cerd2d_model_pkg;
       16: samples           = $rtoi(value);
       17: shift_a           = $rtoi(value);
       18: shift_b           = $rtoi(value);
+      19: aperture_split_ps = value;
       default: ;
     endcase
   endfunction

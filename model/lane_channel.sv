@@ -33,28 +33,30 @@ module lane_channel
   logic [HISTORY-WORD-1:0] kept_b;
   int                      sent;      // bits sent, modulo the PRBS7 period
 
-  // ---- responses sampled at the even and odd instants
-  // Tap d of parity q is a transition d bits after the slot's own bit, seen
-  // at the slot's sampling instant. They are refreshed whenever the instant
-  // or the parameters change.
-  real tap_phase  [2];
-  int  tap_load   [2];
-  int  victim_min [2];
-  int  victim_max [2];
-  int  fext_min   [2];
-  int  fext_max   [2];
-  real rise_tap   [2][TAPS];
-  real fall_tap   [2][TAPS];
-  real fext_a_tap [2][TAPS];
-  real fext_b_tap [2][TAPS];
+  // ---- responses sampled at the decision instants
+  // The sampler decides rising data at its phase plus aperture_split_ps and
+  // falling data at its phase less it, so each parity has two instants,
+  // indexed {parity, falling}. Tap d of an instant is a transition d bits
+  // after the slot's own bit, seen at that instant. They are refreshed
+  // whenever the instant or the parameters change.
+  real tap_phase  [4];
+  int  tap_load   [4];
+  int  victim_min [4];
+  int  victim_max [4];
+  int  fext_min   [4];
+  int  fext_max   [4];
+  real rise_tap   [4][TAPS];
+  real fall_tap   [4][TAPS];
+  real fext_a_tap [4][TAPS];
+  real fext_b_tap [4][TAPS];
 
   // Sums of GROUP consecutive taps for every pattern of the GROUP + 1 bits
   // around them, so that a decision costs a few look-ups in Icarus.
-  int  victim_groups [2];
-  int  fext_groups   [2];
-  real victim_table  [2][GROUPS][ENTRIES];
-  real fext_a_table  [2][GROUPS][ENTRIES];
-  real fext_b_table  [2][GROUPS][ENTRIES];
+  int  victim_groups [4];
+  int  fext_groups   [4];
+  real victim_table  [4][GROUPS][ENTRIES];
+  real fext_a_table  [4][GROUPS][ENTRIES];
+  real fext_b_table  [4][GROUPS][ENTRIES];
 
   function automatic int prbs7_position(int first, int shift);
     return (first + shift) % PRBS_PERIOD;
@@ -66,13 +68,13 @@ module lane_channel
     kept_a  = '0;
     kept_b  = '0;
     sent    = 0;
-    for (int q = 0; q < 2; q++) begin
+    for (int q = 0; q < 4; q++) begin
       tap_phase[q] = -1.0;
       tap_load[q]  = -1;
     end
   end
 
-  function automatic void refresh_taps(bit parity, real phase);
+  function automatic void refresh_taps(logic [1:0] parity, real phase);
     real delay;
     delay = aggressor_ui * ui_ps;
     victim_min[parity] = settled_bit(phase);
@@ -126,7 +128,7 @@ module lane_channel
     tap_load[parity]  = load_count;
   endfunction
 
-  function automatic void build_tables(bit parity);
+  function automatic void build_tables(logic [1:0] parity);
     int  victim_taps;
     int  fext_taps;
     int  tap;
@@ -183,7 +185,8 @@ module lane_channel
 
   // ---- line voltage at one slot's instant
   function automatic real line_voltage(logic [HISTORY-1:0] victim, logic [HISTORY-1:0] aggressor_a,
-                                       logic [HISTORY-1:0] aggressor_b, int position, bit parity);
+                                       logic [HISTORY-1:0] aggressor_b, int position,
+                                       logic [1:0] parity);
     real voltage;
     int  first;
 
@@ -209,6 +212,8 @@ module lane_channel
     logic [HISTORY-1:0] aggressor_a;
     logic [HISTORY-1:0] aggressor_b;
     logic [WORD-1:0]    decided;
+    logic               rising;
+    logic               falling;
     real                phase;
     assert (loaded) else $fatal(1, "lane_channel %0d clocked before the model was loaded", LANE);
 
@@ -220,17 +225,26 @@ module lane_channel
     aggressor_a[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_a) +: WORD];
     aggressor_b[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_b) +: WORD];
 
-    for (int q = 0; q < 2; q++) begin
-      phase = sampling_phase_ps(lane_skew_ps[LANE], code, q[0]);
-      if (phase != tap_phase[q] || tap_load[q] != load_count) refresh_taps(q[0], phase);
+    for (int q = 0; q < 4; q++) begin
+      phase = sampling_phase_ps(lane_skew_ps[LANE], code, q[1])
+            + (q[0] ? -aperture_split_ps : aperture_split_ps);
+      if (phase != tap_phase[q] || tap_load[q] != load_count) refresh_taps(q[1:0], phase);
     end
 
+    // Rising data is taken if it crossed by the rising instant, falling data
+    // if it crossed by the falling one, so the later instant's decision
+    // stands only when it favours the level that the earlier one rejects.
     for (int i = 0; i < WORD; i++)
       case (lane_fault[LANE])
         FAULT_OPEN, FAULT_STUCK1: decided[i] = 1'b1;
         FAULT_STUCK0:             decided[i] = 1'b0;
-        default: decided[i] = line_voltage(victim, aggressor_a, aggressor_b, OLDEST + i, i[0])
-                              + lane_offset_v[LANE] > vref_v;
+        default: begin
+          rising = line_voltage(victim, aggressor_a, aggressor_b, OLDEST + i, {i[0], 1'b0})
+                   + lane_offset_v[LANE] > vref_v;
+          falling = line_voltage(victim, aggressor_a, aggressor_b, OLDEST + i, {i[0], 1'b1})
+                    + lane_offset_v[LANE] > vref_v;
+          decided[i] = aperture_split_ps >= 0.0 ? rising | falling : rising & falling;
+        end
       endcase
 
     kept    <= victim[HISTORY-1:WORD];

@@ -104,7 +104,7 @@ module margin_top;
 
     // ---- eye at the reference, worst aggressor shifts for width and height
     worst_width_shifts(width_first, width_second);
-    find_crossings(width_first, width_second, vref_v);
+    find_crossings(width_first, width_second, vref_v, 0.0);
     eye_edges(left, right);
     width_ui = (right - left) / ui_ps;
     centre = (left + right) / 2.0;
@@ -131,7 +131,7 @@ module margin_top;
       // ---- bathtub edges with the sampler offset at +3 and -3 sigma
       for (int side = 0; side < 2; side++) begin
         level = vref_v + (side == 0 ? -offset_3sigma_v : offset_3sigma_v);
-        find_crossings(width_first, width_second, level);
+        find_crossings(width_first, width_second, level, aperture_split_ps);
         eye_edges(left, right);
         bathtub(left, right, rj_rms_ps, ber, aperture_width_ps, open_left[side],
                 open_right[side]);

@@ -248,3 +248,21 @@ def test_clock_transmitter_holds_even_high_on_the_positive_pad():
             selectors[tokens[0]] = tokens[4:8]
     assert selectors == {"xselp": ["vdd", "vss", "vss", "vdd"],
                          "xseln": ["vss", "vdd", "vdd", "vss"]}
+
+
+# ---- bench clocks
+def sine_value(line, t):
+    arguments = line.split("SIN(")[1].rstrip(")").split()
+    offset, amplitude, frequency, _, _, phase = (float(x) for x in arguments)
+    return offset + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+
+
+@pytest.mark.parametrize("first_rise", [13e-12, 57e-12, 443e-12])
+def test_clock_pair_rises_through_its_mid_level_at_first_rise(first_rise):
+    lines = lane.clock_pair("cki", "cki", "ckib", first_rise, UI)
+    plus, minus = lines[0], lines[2]
+    difference = [sine_value(plus, t) - sine_value(minus, t)
+                  for t in (first_rise - 1e-12, first_rise, first_rise + 1e-12)]
+    assert difference[1] == pytest.approx(0.0, abs=1e-9)
+    assert difference[0] < -0.02 and difference[2] > 0.02
+    assert "R" in lines[1] and lines[1].split()[-1] == "50"

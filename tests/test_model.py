@@ -31,7 +31,7 @@ def ramp(t):
     return min(1.0, max(0.0, (t + RAMP) / (2 * RAMP)))
 
 
-def params_text(isi=0.0, offset=0.0, dcd=0.0, rj=0.5, aperture_width=0.0,
+def params_text(isi=0.0, offset=0.0, dcd=0.0, rj=0.5, aperture_width=0.0, split=0.0,
                 delay=lambda code: 100.0 + code, overrides=None, drop=(), fext=None):
     """A parameter file whose step is a clean ramp, with an optional part
     isi of it arriving one UI late."""
@@ -39,6 +39,7 @@ def params_text(isi=0.0, offset=0.0, dcd=0.0, rj=0.5, aperture_width=0.0,
     scalars = {"format": 1, "ui_ps": UI, "vdd_v": 0.7, "vref_v": LOW + SWING / 2,
                "low_v": LOW, "swing_v": SWING, "edge_ps": 12.0, "aggressor_ui": 0.0,
                "clock_skew_ps": 0.0, "aperture_ps": 0.0, "aperture_width_ps": aperture_width,
+               "aperture_split_ps": split,
                "offset_3sigma_v": offset, "dcd_3sigma_ps": dcd, "rj_rms_ps": rj,
                "ber": 1e-12, "step_ps": 1.0, "start_ps": start, "samples": samples,
                "shift_a": 0, "shift_b": 0}
@@ -170,6 +171,16 @@ def test_margin_known_dirac_and_sigma(tmp_path):
     assert figures["margin_ui"] == pytest.approx(figures["margin_odd_ui"], abs=1e-4)
 
 
+def test_split_decision_instants_narrow_the_eye(tmp_path):
+    # rising data decided 1.5 ps late, falling 1.5 ps early: the sampler sees
+    # rising crossings at -1.5 ps and falling ones at +1.5 ps
+    figures, text = run(tmp_path, params_text(dcd=2.0, split=1.5), codes_text({"default": 21}))
+    assert "crossings 1.500 to 38.500 ps" in text
+    assert figures["margin_even_ui"] == pytest.approx(2 * (20 - 1.5 - Q_1E12 * 0.5) / UI,
+                                                      abs=0.002)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.002)
+
+
 def test_margin_grows_without_jitter(tmp_path):
     # no duty-cycle error: both instants at 141 ps, 21 ps into their UI
     figures, _ = run(tmp_path, params_text(rj=0.0), codes_text({"default": 21}))
@@ -275,7 +286,7 @@ module lane_test;
   initial begin
     clear_knobs();
     load("PARAMS");
-    code = 6'd21;
+    code = 6'dCODE;
     lane_fault[4] = FAULT;
     repeat (12) begin
       @(negedge clk);
@@ -291,11 +302,12 @@ endmodule
 """
 
 
-def lane_run(tmp_path, fault):
+def lane_run(tmp_path, fault, code=21, split=0.0):
     params = tmp_path / "lane.params"
-    params.write_text(params_text())
+    params.write_text(params_text(split=split))
     bench = tmp_path / "lane_test.sv"
-    bench.write_text(LANE_BENCH.replace("PARAMS", str(params)).replace("FAULT", str(fault)))
+    bench.write_text(LANE_BENCH.replace("PARAMS", str(params)).replace("FAULT", str(fault))
+                     .replace("CODE", str(code)))
     image = tmp_path / "lane.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image),
                     str(ROOT / "model" / "cerd2d_model_pkg.sv"),
@@ -318,6 +330,17 @@ def test_lane_slips_by_whole_bits(tmp_path):
     # word 0 is captured at the second rising edge and decided two edges later
     for slot in range(16 * 3, 16 * 10):
         assert bits[slot] == prbs[slot - 48 + 3], slot
+
+
+def test_lane_late_rising_instant_takes_the_next_rise(tmp_path):
+    # code 30 puts the mean instant at 150 ps (30 ps into the bit); a split of
+    # 12 ps decides rising data 2 ps into the next bit, where a rising edge is
+    # 60 % done, and falling data at 18 ps, so a 0 before a 1 reads as 1
+    bits = lane_run(tmp_path, 0, code=30, split=12.0)
+    prbs = [model_prbs(n) for n in range(400)]
+    for slot in range(16 * 3, 16 * 10):
+        k = slot - 48 + 3
+        assert bits[slot] == prbs[k] | prbs[k + 1], slot
 
 
 def model_prbs(n):

@@ -17,21 +17,23 @@ import modelblocks  # noqa: E402
 # Aperture
 # ----------------------------------------------------------------------------
 
-def test_flip_point_between_last_new_and_first_old():
-    offsets = [-3.0, -2.5, -2.0, -1.5, -1.0]
-    new = [True, True, True, False, False]
-    assert modelblocks.flip_point(offsets, new) == pytest.approx(-1.75)
+def test_flip_point_at_the_zero_crossing_of_the_held_value():
+    offsets = [-3.0, -2.0, -1.0, 0.0, 1.0]
+    held = [0.3, 0.3, 0.1, -0.3, -0.3]   # crosses zero a quarter of the way to 0
+    assert modelblocks.flip_point(offsets, held) == pytest.approx(-0.75)
 
 
 def test_flip_point_ignores_sweep_order():
     offsets = [2.0, 1.0, 0.0, -1.0]
-    new = [False, False, True, True]
-    assert modelblocks.flip_point(offsets, new) == pytest.approx(0.5)
+    held = [-0.3, -0.2, 0.2, 0.3]
+    assert modelblocks.flip_point(offsets, held) == pytest.approx(0.5)
 
 
 def test_flip_point_needs_a_change():
     with pytest.raises(modelblocks.BlockError, match="does not change"):
-        modelblocks.flip_point([0.0, 1.0, 2.0], [True, True, True])
+        modelblocks.flip_point([0.0, 1.0, 2.0], [0.3, 0.2, 0.1])
+    with pytest.raises(modelblocks.BlockError, match="old value before the new one"):
+        modelblocks.flip_point([0.0, 1.0, 2.0], [-0.3, -0.2, 0.1])
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,883 @@
+..
+   ----------------------------------------------------------------------------
+   logic.rst  Link logic of both dies and its bench
+   ----------------------------------------------------------------------------
+
+======================
+cerd2d logic datasheet
+======================
+
+1. Design
+=========
+
+The link logic consists of two synthesisable SystemVerilog tops, cerd2d_tx on
+the transmit die and cerd2d_rx on the receive die. They share the package
+cerd2d_pkg, which holds the lane counts, the message, state and cause codes and
+the functions of the repair map. Each die has 18 physical lanes beside the
+forwarded clock lane. Physical lanes 0 to 15 carry the 16 logical data lanes
+and lanes 16 and 17 are the spares, until a repair moves the logical lanes.
+
+The logic works on 32-bit words at 781.25 MHz. A gearbox on every physical
+lane exchanges 16-bit words at 1.5625 GHz with the 8:1 multiplexers on the
+transmit die and the 1:8 demultiplexers on the receive die. Bit 0 of every
+word is sent and received first.
+
+The transmit die runs on its own word clock. The receive die's data path runs
+on the forwarded clock divided by 16, so a frequency offset between the dies
+moves no pointer in it (the design review, C1). The receive sequencer, its
+time-outs, the register block and the sideband run on a free-running local
+clock of 781.25 MHz, which also watches the forwarded clock. A dead or lost
+clock lane therefore ends training with a cause in the status register even
+though the data path has stopped (the design review, R7 and R11).
+
+Every flip-flop has an asynchronous reset, which is asserted at once and
+released through a two-flop synchroniser in each clock domain. The forwarded
+domains of the receive die stay in reset while their clock is absent, so
+their outputs are defined from reset on. The RTL contains no initial blocks.
+
+Verilator 5.046 with ``--lint-only -Wall`` is clean on both tops. Its only
+waivers are in the source with their reason (unused package constants,
+reserved write-data bits and reserved sideband argument bits). Yosys 0.69
+reads both tops with read_slang and synthesises them to generic cells, with
+no liberty and no warning. The receive die has 32.9 k cells with 5.2 k
+flip-flops and the transmit die 6.8 k cells with 1.3 k flip-flops.
+``make rtl-lint`` runs both tools on both tops.
+
+2. Clocks and domains
+=====================
+
+The logic has five clock domains, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Domain
+     - Clock
+     - Contents
+   * - transmit local
+     - clk, 781.25 MHz
+     - sideband, transmit sequencer, PRBS7 generator, alignment words, lane
+       steering
+   * - transmit 16-bit
+     - clk16, 1.5625 GHz, edges aligned with clk
+     - transmit gearboxes (32 to 16 bits)
+   * - receive local
+     - clk, 781.25 MHz, free running
+     - clock monitor, sideband, receive sequencer, deskew search, registers
+   * - receive forwarded /16
+     - fwd_clk32
+     - gearbox output, bit slip and word delay, PRBS7 checkers, operation
+       engine, receive word interface
+   * - receive forwarded /8
+     - fwd_clk16
+     - gearbox input pairs
+
+The transmit gearbox takes each word on every other clk16 edge, whichever
+phase its divider left reset in, so the path from clk is a full clk16 period.
+The receive gearbox pairs two 16-bit words on fwd_clk16 and hands the pair to
+fwd_clk32. The word boundary this leaves is found later by the bit slip
+(section 10).
+
+The receive sequencer starts each data path operation with a request toggle
+into the forwarded domain, and the data path answers with a done toggle. Both
+toggles cross through two-flop synchronisers. The operation code, the repair
+map and the lane codes change only when an operation is issued and are held
+while it is pending, so they cross without synchronisers. The link_up level
+is synchronised into the forwarded domain.
+
+The forwarded domain also divides fwd_clk32 into a toggle that changes every
+four of its cycles, which is the forwarded clock divided by 128. The clock
+monitor synchronises that toggle into the local domain and counts its changes
+over windows of 256 local cycles. A running clock gives about 64 changes a
+window, and the clock counts as present from 32. A lost clock is therefore
+seen within two windows (512 local cycles).
+
+3. Ports
+========
+
+The transmit top has the ports below. Arrays are packed with the lane index
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 14 42
+
+   * - Port
+     - Dir
+     - Width
+     - Domain
+     - Description
+   * - clk
+     - in
+     - 1
+     -
+     - transmit word clock, 781.25 MHz
+   * - clk16
+     - in
+     - 1
+     -
+     - 1.5625 GHz, edges aligned with clk
+   * - reset
+     - in
+     - 1
+     - async
+     - reset, active high
+   * - tx_data
+     - in
+     - 16 x 32
+     - clk
+     - user words of the logical lanes
+   * - tx_ready
+     - out
+     - 1
+     - clk
+     - link up, tx_data is being sent
+   * - lane_word
+     - out
+     - 18 x 16
+     - clk16
+     - words to the 8:1 multiplexers of each physical lane, bit 0 first
+   * - clock_lane_enable
+     - out
+     - 1
+     - clk
+     - forwarded clock on, from the release of reset
+   * - sb_clock_out, sb_data_out
+     - out
+     - 1 each
+     - clk
+     - sideband to the receive die
+   * - sb_clock_in, sb_data_in
+     - in
+     - 1 each
+     - async
+     - sideband from the receive die, synchronised inside
+   * - state
+     - out
+     - 2
+     - clk
+     - transmit training state (section 5.3)
+   * - timed_out
+     - out
+     - 1
+     - clk
+     - a training step timed out, cleared by the next PRBS message
+
+The receive top has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 14 42
+
+   * - Port
+     - Dir
+     - Width
+     - Domain
+     - Description
+   * - clk
+     - in
+     - 1
+     -
+     - local clock, 781.25 MHz, free running
+   * - reset
+     - in
+     - 1
+     - async
+     - reset, active high
+   * - fwd_clk16, fwd_clk32
+     - in
+     - 1 each
+     -
+     - forwarded clock divided by 8 and by 16, edges aligned
+   * - lane_word
+     - in
+     - 18 x 16
+     - fwd_clk16
+     - words from the 1:8 demultiplexers of each physical lane, bit 0 first
+   * - lane_code
+     - out
+     - 18 x 6
+     - clk
+     - deskew codes, the sweep code during the search and the chosen codes
+       after it, static while an operation is pending
+   * - rx_data
+     - out
+     - 16 x 32
+     - fwd_clk32
+     - received user words of the logical lanes
+   * - rx_valid
+     - out
+     - 1
+     - fwd_clk32
+     - rx_data is valid (link up)
+   * - sb_clock_out, sb_data_out
+     - out
+     - 1 each
+     - clk
+     - sideband to the transmit die
+   * - sb_clock_in, sb_data_in
+     - in
+     - 1 each
+     - async
+     - sideband from the transmit die, synchronised inside
+   * - reg_address
+     - in
+     - 4
+     - clk
+     - register word address
+   * - reg_write, reg_write_data
+     - in
+     - 1, 32
+     - clk
+     - register write strobe and data
+   * - reg_read_data
+     - out
+     - 32
+     - clk
+     - register read data, registered one cycle after the address
+   * - link_up
+     - out
+     - 1
+     - clk
+     - training reached link up
+   * - training_failed
+     - out
+     - 1
+     - clk
+     - training ended in FAILED
+
+4. Registers
+============
+
+The receive die's registers are 32-bit words on the local clock, addressed by
+word. Bits not listed read 0, and addresses 13 to 15 read 0. The table below
+gives the map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 68
+
+   * - Addr
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - CONTROL
+     - rw
+     - [0] train enable (reset 1), [1] restart (write 1, self-clearing, reads 0)
+   * - 1
+     - STATUS
+     - ro
+     - [3:0] state, [7:4] cause, [8] link up, [9] failed, [14:10] number of
+       failed lanes, [17:16] transmit die state from its last acknowledgement
+   * - 2
+     - REPAIR
+     - ro
+     - [4:0] lane A, [5] A valid, [12:8] lane B, [13] B valid (A below B)
+   * - 3
+     - LANE_FAIL
+     - ro
+     - [17:0] lanes with no run of at least MIN_WIDTH passing codes, or lanes
+       that failed alignment or verify
+   * - 4
+     - UI_CODES
+     - rw
+     - [6:0] one UI in deskew codes, reset 56 (section 8)
+   * - 5
+     - MIN_WIDTH
+     - rw
+     - [5:0] narrowest passing run that the search keeps, reset 8
+   * - 6
+     - TIMEOUT
+     - rw
+     - [15:0] local cycles allowed for every wait, reset 2048 (2.6 us)
+   * - 7
+     - CLOCK
+     - ro
+     - [8:0] toggle changes in the last monitor window, [16] clock present
+   * - 8 to 12
+     - CODES0 to CODES4
+     - ro
+     - deskew code of lane 4n + k in bits [8k+5:8k] of CODESn
+
+5. Training sequence
+====================
+
+5.1 Normal operation
+--------------------
+
+Train enable is set at reset, so the receive die starts training by itself.
+It waits until the clock monitor sees the forwarded clock, then asks the
+transmit die for PRBS7 on every lane and sweeps the deskew codes of all lanes
+together through the 64 codes, with one measure operation at each code. The
+search then chooses a code for every lane, and the repair step maps up to two
+lanes without an eye onto the spares. The map is sent to the transmit die,
+which then sends alignment words on the lanes in use while the receive die
+aligns every lane to them. The transmit die returns to PRBS7 for the verify
+operation at the trained codes, and a last message puts both dies in link up.
+From then on the transmit die sends user data and asserts tx_ready, and the
+receive die asserts rx_valid.
+
+Every step that the transmit die must follow waits for its acknowledgement on
+the sideband. The search is itself the lock test at every code, so no pattern
+lock comes before it, and a lane must lock only in verify at its trained code
+(the design review, R2). In the logic bench at tt, training took 2361 local
+cycles (3.0 us) from reset to link up.
+
+5.2 Receive states
+------------------
+
+Every wait is limited by the TIMEOUT register (reset 2048 local cycles),
+counted from the start of the wait. The table below lists the receive
+states with the event that moves each on and the cause that its time-out
+sets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 17 40 36
+
+   * - Code
+     - State
+     - Leaves on
+     - Time-out and cause
+   * - 0
+     - IDLE
+     - train enable
+     - none
+   * - 1
+     - CLOCK_CHECK
+     - clock present
+     - clock lost
+   * - 2
+     - START_PRBS
+     - acknowledgement of PRBS
+     - sideband
+   * - 3
+     - SEARCH
+     - 64 measure operations done
+     - data path, for each operation
+   * - 4
+     - REPAIR
+     - one cycle, FAILED with cause lanes if more than two lanes failed
+     - none
+   * - 5
+     - SEND_MAP
+     - acknowledgement of MAP
+     - sideband
+   * - 6
+     - START_ALIGN
+     - acknowledgement of ALIGN
+     - sideband
+   * - 7
+     - ALIGN
+     - alignment done, FAILED with cause align if a lane in use fails
+     - data path
+   * - 8
+     - START_VERIFY
+     - acknowledgement of PRBS
+     - sideband
+   * - 9
+     - VERIFY
+     - verify done, FAILED with cause verify if a lane in use fails
+     - data path
+   * - 10
+     - START_LINK
+     - acknowledgement of LINK
+     - sideband
+   * - 11
+     - LINK_UP
+     - loss of the forwarded clock
+     - none
+   * - 12
+     - FAILED
+     - restart
+     - none
+
+In every state after CLOCK_CHECK, link up included, a lost forwarded clock
+ends training in FAILED with cause clock lost. The data path stops with its
+clock, so its operations are never waited for once the monitor has lost the
+clock. On entering FAILED the receive die sends IDLE to the transmit die once.
+
+A write of restart returns any state to IDLE. Train enable is read only in
+IDLE, so clearing it stops no training in progress but holds the die in IDLE
+after the next restart.
+
+The causes in STATUS are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - Cause
+     - Name
+     - Set when
+   * - 0
+     - none
+     - training has not failed
+   * - 1
+     - clock lost
+     - the clock monitor finds no forwarded clock within the time-out of
+       CLOCK_CHECK, or loses it in a later state
+   * - 2
+     - sideband
+     - a message is not acknowledged within the time-out
+   * - 3
+     - data path
+     - a data path operation is not done within the time-out
+   * - 4
+     - lanes
+     - more than two lanes have no kept run after the search
+   * - 5
+     - align
+     - a lane in use fails word alignment
+   * - 6
+     - verify
+     - a lane in use fails verify
+
+5.3 Transmit states
+-------------------
+
+The transmit die follows the messages through the four states below, shown on
+its state output and, from its last acknowledgement, in STATUS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 40 38
+
+   * - Code
+     - State
+     - Physical lanes in use
+     - Other physical lanes
+   * - 0
+     - IDLE
+     - zeros
+     - zeros
+   * - 1
+     - PRBS
+     - PRBS7
+     - PRBS7
+   * - 2
+     - ALIGN
+     - alignment word
+     - PRBS7
+   * - 3
+     - LINK_UP
+     - user data of the logical lane that the map places there
+     - zeros
+
+In PRBS and ALIGN the transmit die returns to IDLE after 65536 of its cycles
+with no message, clears its map and sets timed_out. An IDLE message also
+returns it to IDLE with the map cleared. LINK_UP has no time-out.
+
+6. Sideband
+===========
+
+Each direction of the sideband has one clock wire and one data wire. The
+sideband clock is the local clock divided by 4 (195 MHz), and the data
+changes as it falls. A frame is a start bit of 1, the 16 message bits from bit
+0, and an idle bit of 0. The receiver synchronises both wires to its own clock
+and samples the data at the synchronised rising edge, so the dies need no
+common clock. A message carries its type in bits [15:12] and its argument in
+bits [11:0].
+
+The messages are listed below. The transmit die acknowledges every message
+except IDLE once it has taken the step, and the acknowledgement carries the
+state that it has reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 10 16 67
+
+   * - Type
+     - Message
+     - Direction
+     - Argument and meaning
+   * - 1
+     - PRBS
+     - receive to transmit
+     - no argument. PRBS7 on every lane, for the search and for verify
+   * - 2
+     - MAP
+     - receive to transmit
+     - the repair map {B valid, lane B, A valid, lane A}
+   * - 3
+     - ALIGN
+     - receive to transmit
+     - no argument. Alignment words on the lanes in use
+   * - 4
+     - LINK
+     - receive to transmit
+     - no argument. User data on the lanes in use
+   * - 5
+     - ACK
+     - transmit to receive
+     - [3:0] type acknowledged, [5:4] transmit state
+   * - 6
+     - IDLE
+     - receive to transmit
+     - no argument, not acknowledged. Sent once on entering FAILED
+
+7. PRBS7 and the checker
+========================
+
+The training pattern is PRBS7 (x^7 + x^6 + 1) from one parallel generator
+of 32 bits a word on the transmit die, seeded with 7F. All lanes carry the
+same word.
+
+The checker of each receive lane predicts every bit from the received bits six
+and seven back, so it locks to any phase of the sequence after seven bits. It
+counts the words that hold any error in an 8-bit counter that saturates, and
+it flags any run of seven zeros. PRBS7 never sends seven zeros, so a lane
+stuck at 0, which predicts itself without error, fails on the zero run (the
+design review, C3). A lane stuck at 1 fails on errors.
+
+A measure operation waits five word clocks after its request reaches the
+forwarded domain (a settle count of four, then the clear of the checkers) and
+then counts eight words (256 bits, just over two PRBS7 periods). A code passes
+a lane when the window holds no error word and no zero run.
+
+8. Deskew search
+================
+
+One search engine in the local domain steps the codes of all 18 lanes
+together from 0 to 63. At each code a measure operation runs, and a tracker
+for each lane records its runs of passing codes as they end. The rules below
+set the code of a lane (the design review, R1 and C4).
+
+1. A run narrower than MIN_WIDTH codes (reset 8) is not kept, so a short blip
+   of passing codes in the crossings is never taken for an eye.
+2. A run bounded by failing codes at both ends beats a run cut off at code 0
+   or code 63. Among runs of the same kind the wider run wins, and between
+   runs of equal width the one whose centre is nearer code 31.5 wins. On a
+   further tie the lower run stays.
+3. The code of a bounded run is floor((first + last) / 2).
+4. If all 64 codes pass, the code is 31.
+5. With no bounded run, the eye is placed half a UI (UI_CODES/2 codes) from
+   the centre of the failing gap, on the side of the wider kept cut-off run
+   (toward code 63 if both are equally wide). The result is clamped into that
+   run.
+6. A lane with no kept run has failed and goes to repair.
+
+The centre of a cut-off run would sit near the cut, because the run's far
+edge lies beyond the range. The failing gap, which holds the crossings, is
+seen whole, and the eye centre lies half a UI from its centre. The gap is
+taken between the runs that touch code 0 and code 63, whatever their width,
+because a narrow run at an end of the range is the edge of the next eye.
+
+The UI in codes comes from the single register UI_CODES, whose reset value
+serves at every corner. The logic never reads the model's code table, so the
+error that one value makes shows in the bench's centring figures (section
+11.3) and in the model's margin (the design review, R13). The clock path's
+tables give 50 codes a UI at tt (0.80 ps a code) and 63 at ff_hot (0.635 ps a
+code). The reset value 56 balances the error that the half-UI placement makes
+with the mean step at these two corners, about 2.3 ps at each. An earlier
+value of 47 came from the steps estimated in the architecture, section 3 (40
+codes a UI at typical and 56 at fast), and left cut-off lanes at tt 5 ps off
+centre.
+
+The search's answers on hand-made pass maps are tested in Icarus by
+tests/test_logic.py. The maps include two and three windows, ties on either
+side of the middle, cut-off eyes on either side of the gap, a narrow run at
+code 0, a run of exactly the minimum width and one a code short of it.
+
+9. Lane repair
+==============
+
+The repair step takes one cycle after the sweep. The lanes with no kept run
+are marked in LANE_FAIL, and the two lowest of them enter the repair map as
+lane A and lane B, with A below B. More than two failed lanes end training in
+FAILED with cause lanes.
+
+Logical lane i is carried by physical lane i, moved up by one past lane A and
+by one more past lane B, so the logical lanes fill the physical lanes in order
+and skip the failed ones. Physical lanes that carry no logical lane, the
+spares when no lane has failed, carry PRBS7 during alignment and zeros after
+link up. The transmit die takes the map from the MAP message and steers each
+logical lane onto its physical lane, and the receive word interface steers it
+back (the design review, C2).
+
+10. Word alignment and verify
+=============================
+
+A one-UI shift of the sampling phase swaps the even and odd samplers and
+slips the word, and the gearbox pairs leave the word boundary where reset put
+it. Every lane is therefore aligned to a known word at fixed latency before
+the link is used (the architecture, section 6).
+
+In ALIGN the transmit die sends on every lane in use an alignment word that
+holds the marker 27DD9F11 in bits [29:0] and a 2-bit word count, which steps
+every word, in bits [31:30]. The marker differs from every other 30-bit window
+of the repeating stream in at least six bits. Each receive lane selects 32
+bits from its last two words and moves the selection by one bit a word until
+the marker is in place, over at most 32 positions. The operation lasts 40
+words.
+
+The word count of each lane is then compared with that of the reference lane,
+the physical lane that carries logical lane 0. Lanes one word ahead are
+delayed by one word. If any lane is one word behind, the lanes level with the
+reference are delayed instead. A lane in use that found no marker, a spread of
+more than one word, or lanes both ahead and behind fail the alignment.
+
+The verify operation runs on PRBS7 at the trained codes. After the same five
+settling word clocks as a measure operation it counts 32 words. Every lane in
+use must be free of error words and zero runs and must equal the reference
+lane in every word, which checks the word delays.
+
+11. Logic bench
+===============
+
+11.1 Bench
+----------
+
+The logic bench (benches/logic/link_bench.sv, run by benches/logic.py) places
+both dies around the real-number model of the lanes. Each of the 18 physical
+lanes is one lane_channel instance of the model, clocked by the forwarded
+clock divided by 8. It takes the transmit die's 16-bit words and the receive
+die's deskew code and returns the sampler decisions of the model's eye at the
+lane's skew and code. The bench's forwarded clocks are gated copies of the
+transmit clocks, so a case can stop them, and the sideband wires are crossed
+between the dies. The register bus is driven by the bench, which reads the
+status, the repair map, the failed lanes and the codes through it. The user
+data is an invertible scramble of the word index keyed by lane, so every
+received word is checked for order and for lane identity. The receive die's
+local clock period is 25 ppm longer than the transmit word clock's in every
+case except ppm_100, where it is 100 ppm longer.
+
+In every case that reaches link up, the bench checks that each lane's code
+passed in the sweep. It also checks that the mean of the lane's even and odd
+sampling instants lies within 1.5 ps of the model's eye centre, which is the
+middle of the widest gap between the crossings. That is the budget for deskew
+quantisation and centring (the architecture, section 4). For a lane with no
+bounded run the allowance adds the error that the UI register alone makes at
+that lane, which is the delay spanned by UI_CODES/2 codes from the gap centre,
+less half a UI, from the corner's table.
+
+The cases run in Verilator and the reset test in Icarus. The model's word path
+cost 20 to 50 s of Icarus time per simulated microsecond, so the 100 ppm case
+(58 us) alone would take about 20 minutes in Icarus. The reset test needs
+four-state values. Verilator builds with ``--unroll-count 1 --unroll-stmts 1
+-fno-inline``, which cut the generated C++ from 53 MB to 4.6 MB and the
+compile from 80 s to 27 s, since the 18 copies of the model's word path were
+otherwise unrolled.
+
+The bench prints failures (failed checks over all cases), cases,
+reset_unknown_bits and cpu_s. A case that fails stays in the list and counts
+its failed checks. A case whose parameter file does not exist counts as one
+failure.
+
+11.2 Cases and results
+----------------------
+
+The results below come from the last run of the logic bench,
+``signoff sim signoff/cerd2d.toml logic``. It simulated the RTL around the
+real-number model with the parameter files model_tt.params and
+model_ff_hot.params in tests/cases as they stood at that run. No figure in
+this section comes from transistors. The run printed failures = 8, cases = 17,
+reset_unknown_bits = 0 and cpu_s = 63.9. The rows logic_cases and
+reset_unknown are met. The row logic_failures, which allows no failed check,
+is missed by eight listed misses, one in windows_three and seven in
+seeds_typical (section 11.3).
+
+The table gives each case with its parameters, what it expects and its
+result. The skews of a case are drawn from seed 1 unless it sets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 22 35 26
+
+   * - Case
+     - Parameters
+     - Expected
+     - Result
+   * - reset (Icarus)
+     - tt
+     - no unknown output bit after reset, forwarded clock absent and present
+     - pass, 0 bits
+   * - all_good
+     - tt
+     - link up, codes in passing runs and near the eye centre, 1500 words
+       without error
+     - pass
+   * - lane_open
+     - tt, lane 5 open
+     - link up, lane 5 repaired, the transmit die holds the same map, data
+       without error
+     - pass
+   * - three_lanes_failed
+     - tt, lanes 2, 9 and 14 open
+     - FAILED with cause lanes, LANE_FAIL = 04204, transmit die back in IDLE,
+       a restart fails again
+     - pass
+   * - clock_absent
+     - tt, no forwarded clock
+     - FAILED with cause clock lost within TIMEOUT + 512 cycles of reset
+     - pass (2049 cycles)
+   * - clock_lost_search
+     - tt, forwarded clock stopped at code 20 of the sweep
+     - FAILED with cause clock lost within TIMEOUT
+     - pass (224 cycles)
+   * - sideband_cut
+     - tt, transmit to receive data wire cut
+     - FAILED with cause sideband, transmit die followed PRBS
+     - pass
+   * - stuck_zero
+     - tt, lane 3 stuck at 0
+     - lane 3 repaired, link up
+     - pass
+   * - stuck_one
+     - tt, lane 11 stuck at 1
+     - lane 11 repaired, link up
+     - pass
+   * - skews_whole_ui
+     - ff_hot, lane k skewed by k/18 UI
+     - link up, some lane with no bounded run, codes near the centre
+     - pass, 14 lanes cut off
+   * - windows_two
+     - tt, lane k skewed by k/18 UI
+     - link up, some lane with two windows
+     - pass (17 lanes with two, 1 with three)
+   * - windows_three
+     - slow corner, no parameter file yet
+     - some lane with three windows
+     - listed miss, no model_ss*.params
+   * - closed_all
+     - tt, every lane closed at code 0
+     - link up
+     - pass
+   * - closed_six
+     - tt, six lanes closed at code 0
+     - exactly 6 closed, link up
+     - pass
+   * - ppm_100
+     - tt, receive local clock 100 ppm slow
+     - link up, 45000 words without error
+     - pass
+   * - seeds_typical
+     - tt, skews from seeds 1 to 40, one training each
+     - link up, 200 words, codes near the centre
+     - fail, 7 listed misses (seeds 8, 13, 19, 22, 32, 34 and 37), 1.53 to
+       1.78 ps against 1.5 ps
+   * - seeds_fast
+     - ff_hot, seeds 1 to 40
+     - as seeds_typical
+     - pass, 485 of 640 lanes cut off, largest error 2.97 ps
+
+The ppm_100 case runs 45000 words (58 us). At that offset an 8-word FIFO on
+the local clock would have overflowed or run empty after about 51 us (the
+design review, C1). The closed cases start every lane, or six lanes, at a
+closed sampling phase at code 0, which would defeat a pattern lock before the
+search (the design review, R2). The three_lanes_failed, clock_absent,
+clock_lost_search and sideband_cut cases are those in which training cannot
+succeed, and each must end in FAILED with its cause.
+
+11.3 Centring and the listed misses
+-----------------------------------
+
+The same run gave the centring figures below over the seeds cases, 40 draws of
+16 lanes in use at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Lanes with no bounded run
+     - Largest error, every lane
+     - Largest error, bounded runs
+   * - tt
+     - 351 of 640
+     - 5.57 ps (cut-off eyes)
+     - 1.78 ps
+   * - ff_hot
+     - 485 of 640
+     - 2.97 ps
+     - within 1.5 ps (no miss)
+
+The windows_three case needs the slow corner, where the deskew range is
+longest, and tests/cases holds no slow-corner parameter file yet. The case
+counts one failure until the model's slow-corner file exists.
+
+The seeds_typical case missed the 1.5 ps budget on one lane with a bounded run
+in each of seven draws, at 1.53 to 1.78 ps. The typical table has steps of 1.2
+to 1.3 ps between codes 11 and 12, 19 and 20, 27 and 28, and 35 and 36. A
+run's centre in codes can sit half such a step off the centre in time, and the
+budget assumed a step of about 1 ps. The model's reference centre itself can
+also be a few tenths of a ps off for a given lane, because the model lanes'
+crosstalk is aligned to the model's bit counter and not to the eye's shift-0
+pattern. These misses stand until the step of the clock path at tt or the
+budget for bounded runs is settled.
+
+Cut-off eyes at tt exceed the 1.5 ps budget by up to 4 ps. The bench allows
+them the UI register's own error at each lane, so they count as no miss,
+although they lie outside the budget. One register value (56 codes) meets a
+table whose steps run from 0.5 to 1.3 ps (mean 0.80 ps). At ff_hot the deskew
+range is 40.0 ps, exactly one UI, so most sweeps hold no bounded run. The
+remedy in the architecture, section 6, is a longer deskew range in the clock
+path, one UI plus the passing window plus two steps, so that every sweep holds
+a bounded run. Such a range is about 75 ps.
+
+11.4 Reset test
+---------------
+
+The reset test runs in Icarus, which keeps four-state values. It resets both
+dies once with the forwarded clock absent and once with it running, and after
+each reset it counts the output bits of both tops that are neither 0 nor 1.
+The bench's reset rises from unknown 1 ps into the run, so that every
+asynchronous reset sees an edge. The last run counted 0 unknown bits.
+
+11.5 Planted fault
+------------------
+
+The logic's planted fault, tests/faults/centre_first_last.patch, takes the
+code from the first and last passing codes of a sweep. Applied to a copy of
+the tree, it left benches/logic.py exiting 0 with failures = 332. The
+windows_two, all_good, closed_all and both seeds cases, among others, failed
+on centring, with lane codes up to 10.5 ps from the eye centre. This was run
+on the patched copy directly and not through the sign-off faults check.
+
+12. Training run for the model and lane benches
+===============================================
+
+The model and lane benches take their codes from benches/training.py.
+run_training() trains both dies around the model with a parameter file, a
+skew seed and one lane open so that one lane is repaired onto a spare. It
+returns the status, the cause, the code of each physical lane, the 16 lanes in
+use, the drawn skews and the number of failed checks of the bench, and it
+writes codes.txt in its work folder. When asked it also writes the sweep trace,
+with ``sweep lane code pass`` lines followed by ``chosen lane code in_use``
+lines. The training case checks 256 words of user data after link up.
+
+The model bench calls it with seed 1 and lane 7 open. The lane bench takes the
+code of model lane 0, which has no drawn skew, through the model bench. The
+run compiles in Icarus unless ``simulator="verilator"`` is given, and at tt
+both simulators gave identical codes.
+
+13. CPU time
+============
+
+The bench and test runs took the CPU times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Run
+     - CPU
+   * - benches/logic.py, whole (Verilator compile 27 s, Icarus compile, 17
+       cases)
+     - 64 s
+   * - of which seeds_typical
+     - 8.5 s
+   * - of which ppm_100
+     - 3.3 s
+   * - training.py, Icarus, tt
+     - 77 s
+   * - training.py, Icarus, ff_hot
+     - 69 s
+   * - training.py, Verilator, tt (mostly compile)
+     - 38 s
+   * - tests/test_logic.py (31 tests)
+     - 5 s
+   * - make rtl-lint
+     - 38 s
