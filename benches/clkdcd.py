@@ -18,7 +18,13 @@ CODES = (63, 32, 0)      # the slowest to settle first, from the start
 def main():
     env = clockbench.corner_env()
     cpu, drift = [], []
-    errors = clockbench.duty_cycle_errors(env, Path(env["dir"]), SEEDS, CODES, cpu, drift)
+
+    def report(seed, errors, spread):
+        values = " ".join(f"code {code} {value:+.3f}" for code, value in errors.items())
+        print(f"# seed {seed:2d}: {values} ps, drift {spread:.3f} ps", flush=True)
+
+    errors = clockbench.duty_cycle_errors(env, Path(env["dir"]), SEEDS, CODES, cpu, drift,
+                                          report)
     figures = {code: clockbench.dcd_3sigma(values) for code, values in errors.items()}
     for code in CODES:
         values = errors[code]

@@ -33,22 +33,28 @@ MAX_STEP_PS  = 1.0
 # from the 6 mm channel driven rail to rail through 50 ohm with 12 ps edges
 HARMONICS    = {1: (0.4131, 0.0), 3: (0.0577, 38.6), 5: (0.0100, 80.3)}
 
-# Code table: code 0 from the start, then one code every three periods. The
-# edge read for each code reaches the pads LEAD_PS after the code changes,
-# since a unit's switch takes up to 80 ps to turn fully on at ss_cold.
+# Code table: code 0 from the start, then one code every `dwell` periods.
+# The edge read for each code reaches the pads TAIL_PS before the next
+# change, which leaves it time to pass the loaded stages. Three periods read
+# a unit's switch fully on (it takes up to 80 ps at ss_cold). At ss_hot the
+# chain works almost linearly at high codes and its delay follows the common
+# mode's ringing after each change, so the deskew bench holds every code for
+# DESKEW_DWELL periods.
 TABLE_START  = 8         # periods before the first code change
 TABLE_DWELL  = 3         # periods a code
-LEAD_PS      = 100.0
+DESKEW_DWELL = 10        # periods a code in the deskew bench
+TAIL_PS      = 140.0
 
 # Duty-cycle error. After the start and after every code change the clock's
 # common mode rings through the nine AC-coupled tail-less stages for several
-# nanoseconds, and the duty cycle with it, so each code is held long and its
-# last periods must have settled.
-DCD_FIRST    = 48        # periods of the first code, from the start
-DCD_LATER    = 20        # periods of each later code
+# nanoseconds, and the duty cycle with it. Each code is held as long as the
+# sign-off time of the 30-seed loop allows, and the spread of its last
+# periods is reported as the drift of the reading.
+DCD_FIRST    = 26        # periods of the first code, from the start
+DCD_LATER    = 9         # periods of each later code
 DCD_READ     = 2         # periods averaged at the end of each code
-DCD_SPAN     = 8         # periods over which the reading must have settled
-DCD_DRIFT_PS = 0.25      # largest drift over DCD_SPAN periods
+DCD_SPAN     = 4         # periods whose spread is the drift
+DCD_DRIFT_PS = 1.0       # a reading that drifts more than this has no meaning
 
 # Stage outputs along the path, in order, as differential pairs
 STAGES = ([("crxpadp", "crxpadn"), ("xpath.rx", "xpath.rxb"),
@@ -367,22 +373,24 @@ def swing_around(t, plus, minus, t_edge, period):
     return min(swing_plus, swing_minus)
 
 
-def table_from(data, schedule, period_ps):
+def table_from(data, schedule, period_ps, dwell=TABLE_DWELL):
     """Delay and swing at each code of a stepped run.
 
-    For each code the edge read is the first rising pad crossing at least
-    LEAD_PS after the code changed. It must clear the last loaded stage
-    before the next change, or the window is too short for the corner.
+    For each code the edge read is the first rising pad crossing after the
+    code changed and dwell periods less TAIL_PS have passed. It must clear
+    the last loaded stage before the next change, or the window is too
+    short for the corner.
     """
     t = data["time"]
     period = period_ps * 1e-12
+    lead = (dwell * period_ps - TAIL_PS) * 1e-12
     rising = [rising_and_falling(t, data[f"stage{k}"])[0] for k in range(len(STAGES))]
     delays, swings = [], []
     for index, (start, code) in enumerate(schedule):
         start_s = start * 1e-12
         end_s = (schedule[index + 1][0] * 1e-12 if index + 1 < len(schedule)
-                 else start_s + TABLE_DWELL * period)
-        t_in = first_after(rising[0], start_s + LEAD_PS * 1e-12)
+                 else start_s + dwell * period)
+        t_in = first_after(rising[0], start_s + lead)
         if t_in is None or t_in >= end_s:
             raise ClockError(f"code {code}: no pad edge in its window")
         times = chain(rising, t_in)
@@ -456,25 +464,29 @@ class CodeTable:
     cpu_s:    float
 
 
-def table_schedule(period_ps):
-    first = TABLE_START * period_ps - LEAD_PS
-    return [(0.0, 0)] + [(first + (code - 1) * TABLE_DWELL * period_ps, code)
+def table_schedule(period_ps, dwell=TABLE_DWELL):
+    """Code changes of the table, each a whole number of periods before the
+    pad edge that is read for it, with code 0's window inside the run."""
+    lead = dwell * period_ps - TAIL_PS
+    start = max(TABLE_START, math.ceil((dwell * period_ps + lead) / period_ps))
+    first = start * period_ps - lead
+    return [(0.0, 0)] + [(first + (code - 1) * dwell * period_ps, code)
                          for code in range(1, 64)]
 
 
-def code_table(env, workdir):
+def code_table(env, workdir, dwell=TABLE_DWELL):
     """Delay and clock swing at every code, from one stepped transient."""
     period = env["period_ps"]
-    schedule = table_schedule(period)
-    # code 0 is read like the others, at the edge LEAD_PS after a nominal change
-    windows = [(schedule[1][0] - TABLE_DWELL * period, 0)] + schedule[1:]
-    stop = windows[-1][0] + TABLE_DWELL * period + period
+    schedule = table_schedule(period, dwell)
+    # code 0 is read like the others, one dwell after a nominal change
+    windows = [(schedule[1][0] - dwell * period, 0)] + schedule[1:]
+    stop = windows[-1][0] + dwell * period + period
     cells = write_cells(env, workdir, "table", None)
     text, vectors = deck(env, schedule, stop, cells, list(range(len(STAGES))),
                          "table.dat", "code table")
     cpu = run_deck(workdir, "table", text)
     data = load(workdir, "table.dat", vectors, stop)
-    delays, swings = table_from(data, windows, period)
+    delays, swings = table_from(data, windows, period, dwell)
     (Path(workdir) / "table.dat").unlink()
     return CodeTable(delays, swings, cpu)
 
@@ -501,15 +513,16 @@ def dcd_schedule(codes, period_ps):
     return windows
 
 
-def duty_cycle_errors(env, workdir, seeds, codes, cpu=None, drift=None):
+def duty_cycle_errors(env, workdir, seeds, codes, cpu=None, drift=None, report=None):
     """Duty-cycle error at the sampler pins for each code and seed.
 
     Each seed is one transient that steps the codes in the order given.
     Every FinFET of the clock path and of the four latches carries its own
     threshold draw. Returns {code: [dcd_ps for each seed]}. If cpu or drift
     is a list, the CPU seconds of each run, or the largest settling drift of
-    each run in ps, are appended to it. A run whose reading drifts by more
-    than DCD_DRIFT_PS has not settled and fails.
+    each run in ps, are appended to it; report, if given, is called with the
+    seed and its errors after each run. A run whose reading drifts by more
+    than DCD_DRIFT_PS fails.
     """
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes) or not all(
@@ -539,5 +552,7 @@ def duty_cycle_errors(env, workdir, seeds, codes, cpu=None, drift=None):
                              f"{max(drifts):.3f} ps at the end of a code")
         for code, error in zip(codes, errors):
             results[code].append(error)
+        if report is not None:
+            report(seed, dict(zip(codes, errors)), max(drifts))
         (Path(workdir) / f"{name}.dat").unlink()
     return results

@@ -85,9 +85,9 @@ def table_data(delay_of_code, swing_of_code, schedule, stop_ps, pad_offset=2.0):
     return data
 
 
-def windows_of(period):
-    schedule = clockbench.table_schedule(period)
-    return [(schedule[1][0] - clockbench.TABLE_DWELL * period, 0)] + schedule[1:]
+def windows_of(period, dwell=clockbench.TABLE_DWELL):
+    schedule = clockbench.table_schedule(period, dwell)
+    return [(schedule[1][0] - dwell * period, 0)] + schedule[1:]
 
 
 # ----------------------------------------------------------------------------
@@ -154,13 +154,14 @@ def test_chain_lost_edge_fails():
         clockbench.chain(rising, 80.0)
 
 
-def test_table_known_delays_and_swings():
-    windows = windows_of(PERIOD)
-    stop = windows[-1][0] + clockbench.TABLE_DWELL * PERIOD + PERIOD
+@pytest.mark.parametrize("dwell", [clockbench.TABLE_DWELL, clockbench.DESKEW_DWELL])
+def test_table_known_delays_and_swings(dwell):
+    windows = windows_of(PERIOD, dwell)
+    stop = windows[-1][0] + dwell * PERIOD + PERIOD
     delay = lambda code: 60.0 + 0.9 * code           # noqa: E731
     swing = lambda code: 0.45 - 0.002 * code         # noqa: E731
     data = table_data(delay, swing, windows, stop)
-    delays, swings = clockbench.table_from(data, windows, PERIOD)
+    delays, swings = clockbench.table_from(data, windows, PERIOD, dwell)
     assert len(delays) == 64
     assert np.allclose(delays, [delay(code) for code in range(64)], atol=0.02)
     assert np.allclose(swings, [swing(code) for code in range(64)], atol=1e-3)
@@ -303,7 +304,7 @@ def test_duty_error_too_few_periods_fails():
     rises = np.arange(20.0, 2000.0, PERIOD)
     plus, minus = pair(t_ps, rises, rises + PERIOD / 2, 0.4)
     with pytest.raises(ClockError):
-        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 500.0)], PERIOD)
+        clockbench.duty_errors_from(t_ps * PS, plus - minus, [(0.0, 250.0)], PERIOD)
 
 
 def test_duty_error_divided_clock_fails():

@@ -122,7 +122,7 @@ def test_params_file_layout(tmp_path):
         "channel": {"vref_v": 0.525, "low_v": 0.37, "swing_v": 0.3, "edge_ps": 6.0,
                     "clock_skew_ps": -1.0, "rise": step, "fall": -step,
                     "fext_a": np.zeros(samples), "fext_b": np.zeros(samples)},
-        "aperture": {"aperture_ps": -3.0, "aperture_width_ps": 0.5},
+        "aperture": {"aperture_ps": -3.0, "aperture_split_ps": 1.0, "aperture_width_ps": 0.5},
         "clock": {"delay_ps": [30.0 + k for k in range(64)], "dcd_3sigma_ps": 1.5},
         "offset": {"offset_3sigma_v": 0.012}}
     path = tmp_path / "model.params"
