@@ -4,7 +4,7 @@
 """python3 benches/eyeplot.py RUN_DIR OUT.png [TITLE]
 
 Reads lane.dat of a lane run (benches/lane.py) and folds the sampler input
-over two UI from the third word to the end of the data. Needs matplotlib,
+over two UI from the lane bench's eye window to two words before the end. Needs matplotlib,
 which only this plot uses."""
 
 import pathlib
@@ -13,10 +13,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lane  # noqa: E402
 import lanemeas as meas  # noqa: E402
 
 UI = 40e-12
-WORD = 16 * UI
+WORD = lane.WORD_BITS * UI
 
 
 def main(argv):
@@ -32,7 +33,8 @@ def main(argv):
     v = data["v(rxpad)"]
     reference = float(np.median(data["v(vref)"]))
 
-    start, end = 400e-12 + 3 * WORD, t[-1] - 2 * WORD
+    start = lane.START_PS * 1e-12 + (lane.SKIP_WORDS + 1) * WORD
+    end = t[-1] - 2 * WORD
     opening = meas.eye(t, v, reference, UI, start, end)
     inside = (t >= start) & (t < end)
     phase = np.mod(t[inside] - opening.centre_s + UI, 2 * UI)

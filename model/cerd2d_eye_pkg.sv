@@ -98,7 +98,7 @@ package cerd2d_eye_pkg;
   // moved split_ps earlier and falling ones later, which turns the crossings
   // of the line into those that the sampler's two decision instants see.
   function automatic void find_crossings(int shift_first, int shift_second, real level,
-                                         real split_ps);
+                                         real split_ps = 0.0);
     real here;
     real next;
     real t_ps;
