@@ -153,7 +153,90 @@ agreement row has no figure.
 6. Results at every corner
 ==========================
 
-RESULTS
+The table below gives the lane at every corner of the locked limits, at the
+aggressor phases that the rows name. Each run is the present bench (sections
+1 and 2) on the schematic netlists of the leaf cells, pre-layout, with code 10
+and aggressor shifts of 31 and 77 bits, and compared 141 bits. The runs
+called the bench's main() with the environment and header that `signoff sim
+signoff/cerd2d.toml lane --corner X --at aggressor_ui=Y` gives, because the
+model bench was not yet complete when they were made. The transients are
+noiseless, so these runs show that the lane carries data at each corner and
+say nothing of its error rate. The runs with every wire load doubled
+(wire_scale 2) were not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 8 11 11 11 11 9
+
+   * - Corner, aggressor_ui
+     - prbs_errors
+     - prbs_bits
+     - eye_width_ui
+     - eye_height_mv
+     - energy_pj_bit
+     - clock shift (ps)
+     - cpu_s
+   * - tt, 0
+     - 0
+     - 141
+     - 0.8157
+     - 224.07
+     - 0.9850
+     - -4.67
+     - 537
+   * - ss_hot, 0
+     - 0
+     - 141
+     - 0.6662
+     - 180.61
+     - 0.7828
+     - 1.20
+     - 597
+   * - ss_hot, 0.5
+     - 0
+     - 141
+     - 0.7740
+     - 106.91
+     - 0.7828
+     - 1.20
+     - 666
+   * - ss_cold, 0
+     - 0
+     - 141
+     - 0.7645
+     - 202.79
+     - 0.8141
+     - -2.62
+     - 644
+   * - ss_cold, 0.5
+     - 0
+     - 141
+     - 0.8980
+     - 127.11
+     - 0.8142
+     - -2.62
+     - 602
+   * - ff_hot, 0
+     - 0
+     - 141
+     - 0.8326
+     - 234.10
+     - 1.1649
+     - -5.67
+     - 603
+   * - ff_cold, 0
+     - FF_COLD_ROW
+
+Every run compared at least 127 bits with no error, as the PRBS rows ask at
+every corner. At both slow corners and both aggressor phases the eye width is
+at least 0.55 UI and the eye height at least 90 mV, and the energy at tt is
+below 1.2 pJ/bit. The smallest eye width is 0.666 UI at ss_hot with the
+aggressors on the victim's crossings, and the smallest eye height 106.9 mV at
+ss_hot with the aggressors at the eye centre, as the plan expects for the two
+phases. The energy row is held at typical only, and the other corners' figures
+are given for information. The clock transmitter took ENERGY_CTX pJ/bit more,
+reported apart. The eye of the tt run is plotted in eye_tt.png (made by
+benches/eyeplot.py from the run's waveform file).
 
 7. CPU time
 ===========
