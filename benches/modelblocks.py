@@ -174,20 +174,26 @@ def steps(levels, times, edge, start):
     return points
 
 
-def clock_pair(name, plus, minus, period, low, high, edge):
-    """A CML clock pair through 50 ohm whose rising crossings fall on whole
-    periods. The source starts at its mid level, so the operating point leaves
-    the coupling capacitors at the running mean."""
+def clock_sources(name, period, low, high, edge):
+    """A CML clock pair at nodes {name}p_src and {name}n_src whose rising
+    crossings fall on whole periods. The sources start at their mid level,
+    so the operating point leaves the coupling capacitors at the running
+    mean."""
     mid = (low + high) / 2
     lines = []
-    for suffix, node, rising in (("p", plus, True), ("n", minus, False)):
+    for suffix, rising in (("p", True), ("n", False)):
         top, bottom = (high, low) if rising else (low, high)
         points = [(0.0, mid), (edge / 2, top), (period / 2 - edge / 2, top),
                   (period / 2 + edge / 2, bottom), (period - edge / 2, bottom),
                   (period, mid)]
-        lines += [f"V{name}{suffix} {name}{suffix}_src 0 PWL({pwl(points)}) r=0",
-                  f"R{name}{suffix} {name}{suffix}_src {node} 50"]
+        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 PWL({pwl(points)}) r=0")
     return lines
+
+
+def clock_pair(name, plus, minus, period, low, high, edge):
+    """The same clock pair through 50 ohm into plus and minus."""
+    return clock_sources(name, period, low, high, edge) + [
+        f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
 
 
 def cmos_input(net, levels, times, vdd, start):
@@ -424,12 +430,9 @@ def sampler_copies(env, count):
 
 
 def sampler_clock(name, plus, minus, period, swing, vdd):
-    """A sine clock pair through 50 ohm at the sampler pins' swing, rising
-    crossings on whole periods."""
-    mid = vdd - swing / 2
-    return [f"V{name}p {name}p_src 0 SIN({mid:.4f} {swing / 2:.4f} {1e3 / period:.6f}g)",
-            f"V{name}n {name}n_src 0 SIN({mid:.4f} {-swing / 2:.4f} {1e3 / period:.6f}g)",
-            f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
+    """The sampler's clock pair through 50 ohm at the pins' swing, with the
+    bench's CML clock edges, rising crossings on whole periods."""
+    return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
 
 
 def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
@@ -552,13 +555,11 @@ def offset_deck(env, clock_swing, seed, datafile):
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
               f"Vdata line 0 PWL({pwl(points)})",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
-    mid = vdd - clock_swing / 2
-    lines += [f"Vckp ck_src 0 SIN({mid:.4f} {clock_swing / 2:.4f} {1e3 / period:.6f}g)",
-              f"Vckn ckb_src 0 SIN({mid:.4f} {-clock_swing / 2:.4f} {1e3 / period:.6f}g)"]
+    lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
     probes = ["v(line)", "v(vref)"]
     for index in range(OFFSET_SAMPLERS):
         lines += [f"Rd{index} line d{index} 50",
-                  f"Rck{index} ck_src ck{index} 50", f"Rckb{index} ckb_src ckb{index} 50",
+                  f"Rck{index} ckp_src ck{index} 50", f"Rckb{index} ckn_src ckb{index} 50",
                   f"Xsamp{index} vddsamp 0 vcm d{index} vref ck{index} ckb{index} "
                   f"q{index} qb{index} cmlsamp{index}"]
         probes += [f"v(q{index})", f"v(qb{index})"]

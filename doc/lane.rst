@@ -129,7 +129,7 @@ A shunt carries the node voltage over 300 Mohm. The worst node sits at VDD, so
 the shunt current is at most 0.735 V / 300 Mohm = 2.5 nA at the fast corners,
 which is 5e-5 of the smallest bias current in the deck (the 50 uA bench bias).
 At tt the operating point with 300 Mohm moved the clock level at the samplers
-by 0.3 mV and each supply current by less than 0.1 % against 1 Tohm, and the
+by 0.3 mV and each supply current by at most 0.2 % against 1 Tohm, and the
 lane run at tt gave the same eye, errors and bits (section 7).
 
 A transient operating point is no substitute here. The bias generator charges
@@ -149,6 +149,49 @@ calls run_model of benches/model.py and prints the code, the model lane and
 model_eye_error_pct. Where benches/model.py is absent the bench uses code 10
 and shifts of 31 and 77 bits and prints no model figures, so the model
 agreement row has no figure.
+
+The run below is `signoff sim signoff/cerd2d.toml lane --corner tt --at
+aggressor_ui=0` with the model in the loop, on the schematic netlists,
+pre-layout, with 141 bits compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit of the specification
+   * - deskew_code (model lane 0)
+     - 4
+     - none
+   * - aggressor shifts
+     - 95, 95
+     - none
+   * - prbs_errors, prbs_bits
+     - 0, 141
+     - 0, with at least 127
+   * - eye_width_ui
+     - 0.8049
+     - 0.55 at the slow corner
+   * - eye_height_mv
+     - 222.2
+     - 90 at the slow corner
+   * - energy_pj_bit
+     - 0.9873
+     - 1.2 at typical (stretch 0.8)
+   * - model_eye_width_ui
+     - 0.7876
+     - none
+   * - model_eye_error_pct
+     - 2.15
+     - 20
+   * - ngspice CPU of the lane transients, of the model bench
+     - 558 s, 849 s
+     - none
+
+The command took 1413 s of wall time, of which the model bench (block
+benches, eye, training and margin) took about 850 s. The model's worst shifts
+narrow the eye at tt by 0.011 UI against shifts of 31 and 77 bits.
 
 6. Results at every corner
 ==========================
@@ -225,7 +268,13 @@ say nothing of its error rate. The runs with every wire load doubled
      - -5.67
      - 603
    * - ff_cold, 0
-     - FF_COLD_ROW
+     - 0
+     - 141
+     - 0.8573
+     - 245.78
+     - 1.2834
+     - -8.06
+     - 626
 
 Every run compared at least 127 bits with no error, as the PRBS rows ask at
 every corner. At both slow corners and both aggressor phases the eye width is
@@ -234,7 +283,7 @@ below 1.2 pJ/bit. The smallest eye width is 0.666 UI at ss_hot with the
 aggressors on the victim's crossings, and the smallest eye height 106.9 mV at
 ss_hot with the aggressors at the eye centre, as the plan expects for the two
 phases. The energy row is held at typical only, and the other corners' figures
-are given for information. The clock transmitter took ENERGY_CTX pJ/bit more,
+are given for information. The clock transmitter took a further 0.258 pJ/bit at tt,
 reported apart. The eye of the tt run is plotted in eye_tt.png (made by
 benches/eyeplot.py from the run's waveform file).
 
@@ -348,4 +397,7 @@ seconds against 764 s and 33118 Newton iterations against 43366.
 
 The present bench therefore meets the lane's budget of about 600 CPU seconds
 at tt, at 3.8 CPU seconds a compared bit against 8.3 to 10.4 before. The
-corner runs of section 6 took CPU_CORNERS.
+corner runs of section 6 took 597 to 666 CPU seconds, 4.2 to 4.7 a compared
+bit, while the machine carried six to eight busy cores, and the sine clocks
+moved their eyes by at most 0.009 UI and 2.5 mV against the same runs with
+trapezoidal clocks.
