@@ -6,7 +6,6 @@ model's parameter file, finds the worst aggressor shifts on the model, trains
 the logic on it, and prints the model's timing margin after deskew."""
 
 import math
-import os
 import re
 import resource
 import subprocess
@@ -206,7 +205,8 @@ def main():
     print(f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
           f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
           f"{env['vt_sigma_1fin'] * 1e3:.1f} mV / sqrt(nfin); duty-cycle error: seeds "
-          f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code {modelblocks.DCD_CODE}")
+          f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code "
+          f"{modelblocks.DCD_CODE}")
     print(f"# parameters: {result['params_file']}; codes: {result['codes_file']}")
 
 

@@ -193,6 +193,60 @@ The command took 1413 s of wall time, of which the model bench (block
 benches, eye, training and margin) took about 850 s. The model's worst shifts
 narrow the eye at tt by 0.011 UI against shifts of 31 and 77 bits.
 
+The slow corners were also run with the model in the loop, for the rows that
+lie nearest their limits. These runs called the bench's main() with the
+corner's environment and header, on the schematic netlists, pre-layout. The
+table below gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 9 10 11 11 10 11 10
+
+   * - Corner, aggressor_ui
+     - code
+     - shifts
+     - model eye (UI)
+     - eye_width_ui
+     - eye_height_mv
+     - errors, bits
+     - model_eye_error_pct
+     - cpu_s
+   * - ss_hot, 0.5
+     - 35
+     - 7, 7
+     - 0.7589
+     - 0.7614
+     - 99.27
+     - 0, 142
+     - 0.33
+     - 512
+   * - ss_cold, 0.5
+     - 53
+     - 73, 73
+     - 0.8926
+     - 0.8797
+     - 113.48
+     - 0, 140
+     - 1.47
+     - 560
+   * - ss_hot, 0
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none
+
+At ss_hot with aggressor_ui 0 the training on the model ended in FAIL (cause
+"align"), so the model bench raised an error and the lane bench exited
+non-zero with no figure, as it must. The model's worst shifts for the eye
+width lower the eye height at ss_hot with the aggressors at the eye centre
+from 106.9 mV to 99.3 mV, 9.3 mV above the limit. The model bench also
+reports the shifts that are worst for the eye height, which the lane bench
+does not use.
+
 6. Results at every corner
 ==========================
 
@@ -300,7 +354,8 @@ time points.
 The table below gives the lane bench at tt (aggressor_ui 0) before and after
 the changes, and each change measured alone. Every run used the schematic
 netlists, with code 10 and aggressor shifts of 31 and 77 bits. The first row
-is the whole sign-off run that preceded the present clock transmitter, and the
+is the lane before the present clock transmitter, from a run at tt (1297 s)
+and the whole sign-off run that followed it (1486 to 1637 s a lane run). The
 second is `signoff sim signoff/cerd2d.toml lane --corner tt --at
 aggressor_ui=0`. The other runs called the bench's main() with the corner's
 environment and header, with the one change listed. The machine carried five

@@ -122,6 +122,10 @@ Xlo5 0 vddph qo5 nlo5 INVx1_ASAP7_75t_R
 Xlo6 0 vddph qo6 nlo6 INVx1_ASAP7_75t_R
 Xlo7 0 vddph qo7 nlo7 INVx1_ASAP7_75t_R
 
+* Nodes of the demultiplexers have no DC path at -40 C on slow devices, and
+* the operating point fails. Shunts of 1 Gohm on every node fix it and draw
+* under 0.74 nA each, against about 0.4 mA in each sampler latch.
+.option rshunt=1e9
 .tran 0.5p 9.2n
 
 * ----------------------------------------------------------------------------
