@@ -31,6 +31,7 @@ CASES_DIR = ROOT / "tests" / "cases"
 TYPICAL = "model_tt.params"
 FAST = "model_ff*.params"
 SLOW = "model_ss*.params"
+SLOW_HOT = "model_ss_hot.params"
 
 CASES = [
     ("all_good",           TYPICAL),
@@ -49,6 +50,7 @@ CASES = [
     ("ppm_100",            TYPICAL),
     ("seeds_typical",      TYPICAL),
     ("seeds_fast",         FAST),
+    ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
 ]
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail) (.*)$")
@@ -148,14 +150,14 @@ def main():
     reset_unknown = results[0]["unknown"]
 
     # ---- cases in Verilator
-    for name, pattern in CASES:
+    for name, pattern, *options in CASES:
         params = parameter_file(pattern)
         if params is None:
             results.append(missing_case(name, f"no parameter file tests/cases/{pattern}"))
             continue
         trace = workdir / f"{name}.trace"
         command = verilator + [f"+case={name}", f"+params={params}", f"+trace={trace}",
-                   f"+codes={workdir / (name + '.codes')}"]
+                   f"+codes={workdir / (name + '.codes')}"] + (options[0] if options else [])
         result = run_case(name, command, workdir)
         result["params"] = params.name
         results.append(result)

@@ -229,6 +229,15 @@ table below gives them.
      - 0, 140
      - 1.47
      - 560
+   * - ss_cold, 0
+     - 51
+     - 95, 95
+     - 0.7435
+     - 0.7544
+     - 200.17
+     - 0, 140
+     - 1.44
+     - 519
    * - ss_hot, 0
      - none
      - none

@@ -287,7 +287,7 @@ gives the map.
    * - 5
      - MIN_WIDTH
      - rw
-     - [5:0] narrowest passing run that the search keeps, reset 8
+     - [5:0] narrowest passing run that the search keeps, reset 4 (section 8)
    * - 6
      - TIMEOUT
      - rw
@@ -545,7 +545,7 @@ together from 0 to 63. At each code a measure operation runs, and a tracker
 for each lane records its runs of passing codes as they end. The rules below
 set the code of a lane (the design review, R1 and C4).
 
-1. A run narrower than MIN_WIDTH codes (reset 8) is not kept, so a short blip
+1. A run narrower than MIN_WIDTH codes (reset 4) is not kept, so a short blip
    of passing codes in the crossings is never taken for an eye.
 2. A run bounded by failing codes at both ends beats a run cut off at code 0
    or code 63. Among runs of the same kind the wider run wins, and between
@@ -556,14 +556,28 @@ set the code of a lane (the design review, R1 and C4).
 5. With no bounded run, the eye is placed half a UI (UI_CODES/2 codes) from
    the centre of the failing gap, on the side of the wider kept cut-off run
    (toward code 63 if both are equally wide). The result is clamped into that
-   run.
+   run, and no nearer the gap than the middle of the run.
 6. A lane with no kept run has failed and goes to repair.
 
 The centre of a cut-off run would sit near the cut, because the run's far
 edge lies beyond the range. The failing gap, which holds the crossings, is
 seen whole, and the eye centre lies half a UI from its centre. The gap is
 taken between the runs that touch code 0 and code 63, whatever their width,
-because a narrow run at an end of the range is the edge of the next eye.
+because a narrow run at an end of the range is the edge of the next eye. The
+eye centre cannot lie nearer the gap than the middle of the part of the run
+that is seen, so the code never sits on the eye's edge, even where the UI
+register is short for the corner or the gap has been misjudged.
+
+The minimum width must stay below the narrowest whole eye in codes at every
+corner. At ss_hot with the aggressors at 0 UI the model's sweep passes only
+7 to 10 codes for a whole eye, on a table with steps of up to 1.37 ps, while
+the eyes at tt, ff_hot and ss_cold pass 31 to 51 codes. With the earlier reset
+value of 8, training at ss_hot (seed 1, lane 7 open) dropped the whole eye of
+lane 8 (codes 10 to 16) and placed the lane on code 55, the first passing code
+of the next eye, where the lane missed its alignment marker and training
+ended in FAILED with cause align. The reset value 4 keeps such an eye and
+still drops a blip of three codes, about 2 ps at the fast corner (0.64 ps a
+code).
 
 The UI in codes comes from the single register UI_CODES, whose reset value
 serves at every corner. The logic never reads the model's code table, so the
@@ -577,9 +591,11 @@ codes a UI at typical and 56 at fast), and left cut-off lanes at tt 5 ps off
 centre.
 
 The search's answers on hand-made pass maps are tested in Icarus by
-tests/test_logic.py. The maps include two and three windows, ties on either
-side of the middle, cut-off eyes on either side of the gap, a narrow run at
-code 0, a run of exactly the minimum width and one a code short of it.
+tests/test_logic.py, at minimum widths of 8 and 4. The maps include two and
+three windows, ties on either side of the middle, cut-off eyes on either side
+of the gap, a narrow run at code 0, a run of exactly the minimum width and one
+a code short of it, the ss_hot sweeps of lanes 4 and 8, and cut-off runs whose
+placement is clamped to their middle.
 
 9. Lane repair
 ==============
@@ -671,13 +687,14 @@ failure.
 
 The results below come from the last run of the logic bench,
 ``signoff sim signoff/cerd2d.toml logic``. It simulated the RTL around the
-real-number model with the parameter files model_tt.params and
-model_ff_hot.params in tests/cases as they stood at that run. No figure in
-this section comes from transistors. The run printed failures = 8, cases = 17,
-reset_unknown_bits = 0 and cpu_s = 63.9. The rows logic_cases and
-reset_unknown are met. The row logic_failures, which allows no failed check,
-is missed by eight listed misses, one in windows_three and seven in
-seeds_typical (section 11.3).
+real-number model with the parameter files model_tt.params,
+model_ff_hot.params and model_ss_hot.params in tests/cases as they stood at
+that run. No figure in this section comes from transistors. The run printed
+failures = 84, cases = 18, reset_unknown_bits = 0 and cpu_s = 75.9. The rows
+logic_cases and reset_unknown are met. The row logic_failures, which allows
+no failed check, is missed by 84 listed misses. One is in windows_three and
+the other 83 are centring checks at tt (section 11.3). Every case that
+reached link up received its data without error.
 
 The table gives each case with its parameters, what it expects and its
 result. The skews of a case are drawn from seed 1 unless it sets them.
@@ -698,12 +715,12 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
      - tt
      - link up, codes in passing runs and near the eye centre, 1500 words
        without error
-     - pass
+     - fail, 5 cut-off lanes 0.03 to 0.30 ps over their allowance
    * - lane_open
      - tt, lane 5 open
      - link up, lane 5 repaired, the transmit die holds the same map, data
        without error
-     - pass
+     - fail, 6 cut-off lanes over their allowance, repair and data pass
    * - three_lanes_failed
      - tt, lanes 2, 9 and 14 open
      - FAILED with cause lanes, LANE_FAIL = 04204, transmit die back in IDLE,
@@ -724,44 +741,47 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - stuck_zero
      - tt, lane 3 stuck at 0
      - lane 3 repaired, link up
-     - pass
+     - fail, 6 cut-off lanes over their allowance, repair passes
    * - stuck_one
      - tt, lane 11 stuck at 1
      - lane 11 repaired, link up
-     - pass
+     - fail, 6 cut-off lanes over their allowance, repair passes
    * - skews_whole_ui
      - ff_hot, lane k skewed by k/18 UI
      - link up, some lane with no bounded run, codes near the centre
-     - pass, 14 lanes cut off
+     - pass, 15 lanes cut off, least headroom 0.93 ps
    * - windows_two
      - tt, lane k skewed by k/18 UI
      - link up, some lane with two windows
-     - pass (17 lanes with two, 1 with three)
+     - fail on centring (3 lanes), 17 lanes with two windows and 1 with three
    * - windows_three
-     - slow corner, no parameter file yet
-     - some lane with three windows
-     - listed miss, no model_ss*.params
+     - ss_hot, lane k skewed by k/18 UI
+     - link up, some lane with three windows
+     - listed miss, link up with 11 lanes with two windows and none with three
    * - closed_all
      - tt, every lane closed at code 0
      - link up
-     - pass
+     - fail, link up but all 16 lanes at 1.62 ps from the centre
    * - closed_six
      - tt, six lanes closed at code 0
      - exactly 6 closed, link up
-     - pass
+     - fail on centring (7 lanes), link up
    * - ppm_100
      - tt, receive local clock 100 ppm slow
      - link up, 45000 words without error
-     - pass
+     - fail on centring (5 cut-off lanes), 45000 words without error
    * - seeds_typical
      - tt, skews from seeds 1 to 40, one training each
      - link up, 200 words, codes near the centre
-     - fail, 7 listed misses (seeds 8, 13, 19, 22, 32, 34 and 37), 1.53 to
-       1.78 ps against 1.5 ps
+     - fail, 29 listed misses in 16 draws, every draw links up
    * - seeds_fast
      - ff_hot, seeds 1 to 40
      - as seeds_typical
-     - pass, 485 of 640 lanes cut off, largest error 2.97 ps
+     - pass, 518 of 640 lanes cut off, largest error 3.31 ps
+   * - training_slow
+     - ss_hot, aggressors at 0 UI, lane 7 open
+     - link up, 256 words without error
+     - pass
 
 The ppm_100 case runs 45000 words (58 us). At that offset an 8-word FIFO on
 the local clock would have overflowed or run empty after about 51 us (the
@@ -769,7 +789,9 @@ design review, C1). The closed cases start every lane, or six lanes, at a
 closed sampling phase at code 0, which would defeat a pattern lock before the
 search (the design review, R2). The three_lanes_failed, clock_absent,
 clock_lost_search and sideband_cut cases are those in which training cannot
-succeed, and each must end in FAILED with its cause.
+succeed, and each must end in FAILED with its cause. The training_slow case
+is the training that the model bench runs at ss_hot (seed 1, lane 7 open).
+With a minimum width of 8 it ended in FAILED with cause align (section 8).
 
 11.3 Centring and the listed misses
 -----------------------------------
@@ -786,36 +808,40 @@ The same run gave the centring figures below over the seeds cases, 40 draws of
      - Largest error, every lane
      - Largest error, bounded runs
    * - tt
-     - 351 of 640
-     - 5.57 ps (cut-off eyes)
-     - 1.78 ps
+     - 348 of 640
+     - 6.04 ps (cut-off eyes)
+     - 2.19 ps
    * - ff_hot
-     - 485 of 640
-     - 2.97 ps
+     - 518 of 640
+     - 3.31 ps
      - within 1.5 ps (no miss)
 
-The windows_three case needs the slow corner, where the deskew range is
-longest, and tests/cases holds no slow-corner parameter file yet. The case
-counts one failure until the model's slow-corner file exists.
+The centring misses at tt are of two kinds. Lanes with a bounded run missed
+the 1.5 ps budget at 1.54 to 2.19 ps, 24 of them in seeds_typical and every
+lane of closed_all at 1.62 ps. Their codes lie at 18 to 24 and 37 to 41.
+Lanes with no bounded run missed the allowance for the UI register by 0.03
+to 0.30 ps (5.66 to 6.04 ps from the centre). These misses came with the
+typical parameter file and the model as they stood at this run. The same
+bench run with the search as it stood before the change of section 8 gave
+the same misses in every tt case. The search's codes
+for a bounded run are the centre of the passing run, so a bounded-run miss
+of over a code's step means that the passing run's centre and the model's
+eye centre (the widest gap between the crossings) are more than 1.5 ps
+apart at tt. These misses stand until that offset and the budget for bounded
+runs are settled.
 
-The seeds_typical case missed the 1.5 ps budget on one lane with a bounded run
-in each of seven draws, at 1.53 to 1.78 ps. The typical table has steps of 1.2
-to 1.3 ps between codes 11 and 12, 19 and 20, 27 and 28, and 35 and 36. A
-run's centre in codes can sit half such a step off the centre in time, and the
-budget assumed a step of about 1 ps. The model's reference centre itself can
-also be a few tenths of a ps off for a given lane, because the model lanes'
-crosstalk is aligned to the model's bit counter and not to the eye's shift-0
-pattern. These misses stand until the step of the clock path at tt or the
-budget for bounded runs is settled.
+The windows_three case runs at the slow corner, which has the longest deskew
+range. At ss_hot with the aggressors at 0 UI, the passing run of a whole eye
+is only 7 to 10 codes and the failing gap between eyes is about 32 ps, so the
+54.8 ps range holds at most two windows and the case counts one failure.
 
-Cut-off eyes at tt exceed the 1.5 ps budget by up to 4 ps. The bench allows
-them the UI register's own error at each lane, so they count as no miss,
-although they lie outside the budget. One register value (56 codes) meets a
-table whose steps run from 0.5 to 1.3 ps (mean 0.80 ps). At ff_hot the deskew
-range is 40.0 ps, exactly one UI, so most sweeps hold no bounded run. The
-remedy in the architecture, section 6, is a longer deskew range in the clock
-path, one UI plus the passing window plus two steps, so that every sweep holds
-a bounded run. Such a range is about 75 ps.
+Cut-off eyes at tt exceed the 1.5 ps budget by up to 4.5 ps. The bench allows
+them the UI register's own error at each lane. One register value (56 codes)
+meets a table whose steps run from 0.6 to 1.04 ps (mean 0.80 ps). At ff_hot
+the deskew range is 40.0 ps, exactly one UI, so most sweeps hold no bounded
+run. The remedy in the architecture, section 6, is a longer deskew range in
+the clock path, one UI plus the passing window plus two steps, so that every
+sweep holds a bounded run. Such a range is about 75 ps.
 
 11.4 Reset test
 ---------------
@@ -831,10 +857,14 @@ asynchronous reset sees an edge. The last run counted 0 unknown bits.
 
 The logic's planted fault, tests/faults/centre_first_last.patch, takes the
 code from the first and last passing codes of a sweep. Applied to a copy of
-the tree, it left benches/logic.py exiting 0 with failures = 332. The
-windows_two, all_good, closed_all and both seeds cases, among others, failed
-on centring, with lane codes up to 10.5 ps from the eye centre. This was run
-on the patched copy directly and not through the sign-off faults check.
+the tree as it stood at the run of section 11.2, it left benches/logic.py
+exiting 0 with failures = 370, against 84 without it. The windows_two,
+all_good, closed_all and seeds_typical cases, among others, failed on
+centring, with lane codes up to 11.1 ps from the eye centre, and
+training_slow ended in FAILED with cause align. The seeds_fast and
+skews_whole_ui cases passed, since nearly all their lanes are cut off and
+the fault changes only the code of a bounded run. This was run on the
+patched copy directly and not through the sign-off faults check.
 
 12. Training run for the model and lane benches
 ===============================================

@@ -122,6 +122,9 @@ module search_lane
   // own centre would sit near the cut, since the run's far edge is unseen.
   // A run too narrow to be chosen still bounds the gap when it touches the
   // end of the range, because it is the edge of the next eye.
+  // The eye centre cannot lie nearer the gap than the middle of the part of
+  // the run that is seen, so the code is clamped to that middle. A short UI
+  // register or a misjudged gap would otherwise leave it on the eye's edge.
   assign low_valid  = low_seen && 7'(low_end) + 7'd1 >= 7'(min_width);
   assign high_valid = high_seen && 7'd64 - 7'(high_start) >= 7'(min_width);
 
@@ -131,11 +134,15 @@ module search_lane
     logic [7:0] twice_centre;
     logic [8:0] target;
     logic       use_high;
+    logic [5:0] high_middle;
+    logic [5:0] low_middle;
 
     gap_low      = low_seen  ? 7'(low_end) + 7'd1 : 7'd0;
     gap_high     = high_seen ? 7'(high_start) - 7'd1 : 7'(LAST_CODE);
     twice_centre = 8'(gap_low) + 8'(gap_high);
     use_high     = high_valid && (!low_valid || 7'd64 - 7'(high_start) >= 7'(low_end) + 7'd1);
+    high_middle  = 6'((7'(high_start) + 7'(LAST_CODE)) >> 1);
+    low_middle   = low_end >> 1;
     target       = '0;
     chosen       = '0;
 
@@ -145,8 +152,8 @@ module search_lane
       target = (9'(twice_centre) + 9'(ui_codes)) >> 1;
       if (target > 9'(LAST_CODE))
         chosen = 6'(LAST_CODE);
-      else if (target < 9'(high_start))
-        chosen = high_start;
+      else if (target < 9'(high_middle))
+        chosen = high_middle;
       else
         chosen = 6'(target);
     end else if (low_valid) begin
@@ -154,7 +161,7 @@ module search_lane
         chosen = '0;
       else begin
         target = (9'(twice_centre) - 9'(ui_codes)) >> 1;
-        chosen = target > 9'(low_end) ? low_end : 6'(target);
+        chosen = target > 9'(low_middle) ? low_middle : 6'(target);
       end
     end
   end

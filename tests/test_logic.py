@@ -127,25 +127,31 @@ def run_length_map(*runs):
     return "".join(map(str, passing))
 
 
-# (passing runs, UI register, expected code, found)
+# (passing runs, UI register, minimum width, expected code, found)
 MAPS = [
-    ([(5, 30), (45, 63)], 56, 17, 1),             # two windows, the bounded one wins
-    ([(0, 9), (20, 45), (56, 63)], 56, 32, 1),    # three windows
-    ([(3, 12), (40, 49)], 56, 44, 1),             # equal runs, tie toward the middle
-    ([(14, 23), (50, 59)], 56, 18, 1),            # the same tie, mirrored
-    ([(0, 11), (34, 63)], 47, 46, 1),             # cut-off eye, half a UI above the gap
-    ([(0, 11), (34, 63)], 56, 50, 1),             # the same with a longer UI
-    ([(0, 29), (52, 63)], 56, 12, 1),             # cut-off eye, half a UI below the gap
-    ([(0, 40)], 56, 24, 1),                       # one run cut off at code 0
-    ([(0, 11), (22, 23), (34, 63)], 47, 46, 1),   # a blip below the minimum width
-    ([(0, 5), (19, 63)], 56, 40, 1),              # a narrow run at code 0 bounds the gap
-    ([(0, 35), (45, 60)], 56, 52, 1),             # bounded beats a wider cut-off run
-    ([(10, 17)], 56, 13, 1),                      # exactly the minimum width
-    ([(10, 16)], 56, 0, 0),                       # one code short of it
-    ([], 56, 0, 0),                               # no passing code
-    ([(0, 63)], 56, 31, 1),                       # every code passes
+    ([(5, 30), (45, 63)], 56, 8, 17, 1),             # two windows, the bounded one wins
+    ([(0, 9), (20, 45), (56, 63)], 56, 8, 32, 1),    # three windows
+    ([(3, 12), (40, 49)], 56, 8, 44, 1),             # equal runs, tie toward the middle
+    ([(14, 23), (50, 59)], 56, 8, 18, 1),            # the same tie, mirrored
+    ([(0, 11), (34, 63)], 47, 8, 48, 1),             # cut-off eye, short UI: middle of the run
+    ([(0, 11), (34, 63)], 56, 8, 50, 1),             # the same with a longer UI
+    ([(0, 29), (52, 63)], 56, 8, 12, 1),             # cut-off eye, half a UI below the gap
+    ([(0, 40)], 56, 8, 20, 1),                       # one run cut off at code 0: its middle
+    ([(0, 11), (22, 23), (34, 63)], 47, 8, 48, 1),   # a blip below the minimum width
+    ([(0, 5), (19, 63)], 56, 8, 41, 1),              # a narrow run at code 0 bounds the gap
+    ([(0, 35), (45, 60)], 56, 8, 52, 1),             # bounded beats a wider cut-off run
+    ([(10, 17)], 56, 8, 13, 1),                      # exactly the minimum width
+    ([(10, 16)], 56, 8, 0, 0),                       # one code short of it
+    ([(10, 16), (55, 63)], 56, 8, 59, 1),            # whole eye too narrow: not the run's edge
+    ([], 56, 8, 0, 0),                               # no passing code
+    ([(0, 63)], 56, 8, 31, 1),                       # every code passes
+    ([(10, 16), (55, 63)], 56, 4, 13, 1),            # slow corner, a whole eye of 7 codes
+    ([(7, 13), (50, 63)], 56, 4, 10, 1),             # the same, beside a wider cut-off run
+    ([(20, 23)], 56, 4, 21, 1),                      # exactly the reset minimum width
+    ([(20, 22)], 56, 4, 0, 0),                       # one code short of it
+    ([(0, 1), (30, 32), (55, 63)], 56, 4, 59, 1),    # blips, cut-off eye at code 63
+    ([(0, 8)], 56, 4, 4, 1),                         # cut-off eye at code 0: its middle
 ]
-
 
 @pytest.fixture(scope="module")
 def search_image(tmp_path_factory):
@@ -156,12 +162,12 @@ def search_image(tmp_path_factory):
     return image
 
 
-def run_search(image, workdir, maps, ui):
-    path = workdir / f"map_{ui}.txt"
+def run_search(image, workdir, maps, ui, width):
+    path = workdir / f"map_{ui}_{width}.txt"
     lines = maps + [run_length_map()] * (LANES - len(maps))
     path.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["vvp", "-n", str(image), f"+map={path}", f"+ui={ui}"],
-                          capture_output=True, text=True, check=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+map={path}", f"+ui={ui}",
+                           f"+width={width}"], capture_output=True, text=True, check=True)
     chosen = {}
     for line in done.stdout.splitlines():
         fields = line.split()
@@ -171,11 +177,13 @@ def run_search(image, workdir, maps, ui):
     return chosen
 
 
-@pytest.mark.parametrize("ui", [47, 56])
-def test_search_known_answers(search_image, tmp_path, ui):
-    cases = [case for case in MAPS if case[1] == ui]
-    chosen = run_search(search_image, tmp_path, [run_length_map(*runs) for runs, *_ in cases], ui)
-    for lane, (runs, _, code, found) in enumerate(cases):
+@pytest.mark.parametrize("ui, width", [(47, 8), (56, 8), (56, 4)])
+def test_search_known_answers(search_image, tmp_path, ui, width):
+    cases = [case for case in MAPS if case[1:3] == (ui, width)]
+    assert 0 < len(cases) <= LANES
+    chosen = run_search(search_image, tmp_path, [run_length_map(*runs) for runs, *_ in cases],
+                        ui, width)
+    for lane, (runs, _, _, code, found) in enumerate(cases):
         assert chosen[lane] == (code, found), f"runs {runs}: got {chosen[lane]}"
 
 

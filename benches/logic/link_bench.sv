@@ -56,6 +56,7 @@ module link_bench;
   function automatic case_t case_of(input string name);
     if (name == "reset") return RESET;
     if (name == "training") return TRAINING;
+    if (name == "training_slow") return TRAINING;
     if (name == "all_good") return ALL_GOOD;
     if (name == "lane_open") return LANE_OPEN;
     if (name == "three_lanes_failed") return THREE_FAILED;

@@ -65,7 +65,7 @@ module search_bench;
     int    value;
     if (!$value$plusargs("map=%s", path)) $fatal(1, "no +map");
     ui_codes  = $value$plusargs("ui=%d", value) ? 7'(value) : 7'd56;
-    min_width = $value$plusargs("width=%d", value) ? 6'(value) : 6'd8;
+    min_width = $value$plusargs("width=%d", value) ? 6'(value) : 6'd4;
     read_map(path);
 
     #1 reset = 1'b1;
