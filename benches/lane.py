@@ -30,11 +30,10 @@ MAX_STEP_PS     = 2          # moves the eye at tt by 0.003 UI and 1 mV against 
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
 EDGE_PS         = 12         # bench edges
-DESKEW_CODE     = 10         # where the model bench is not built
 MODEL_LANE      = 0          # the model lane that the slice is
+HEIGHT_PHASE_UI = 0.25       # from this aggressor delay on, the height-worst shifts
 IBIAS_A         = 50e-6      # bench bias current, each die
 SHUNT_OHM       = 3e8        # every node to ground, for the operating point
-AGGRESSOR_SHIFT = (31, 77)   # PRBS7 shifts where the model bench is not built
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
 CLOCK_MID       = 0.50
 TX_CLOCK_UI     = 1.225      # I clock rising crossing after phe0 starts to rise, in UI
@@ -56,7 +55,7 @@ class LaneError(Exception):
 class Setting:
     code:        int
     shifts:      tuple
-    model_width: float    # model eye width of lane 0, None without the model
+    model_width: float    # model eye width of lane 0, None where not comparable
     source:      str
 
 
@@ -85,12 +84,19 @@ def corner():
 # Code and aggressors from the model
 # ----------------------------------------------------------------------------
 
-def setting_from_model(result):
+def setting_from_model(result, aggressor_ui=0.0):
     """Check the model bench's result for lane 0 and take its code, aggressor
-    shifts and eye width."""
+    shifts and eye width.
+
+    Aggressors delayed towards the eye centre get the shifts that close the
+    eye height most, the others those that close its width most. The model's
+    eye width belongs to the width-worst shifts, so it is compared with the
+    lane's only where the lane runs at those."""
+    height_run = aggressor_ui >= HEIGHT_PHASE_UI
+    key = "aggressor_height_shifts" if height_run else "aggressor_shifts"
     try:
         code = result["code_lane0"]
-        shifts = tuple(result["aggressor_shifts"])
+        shifts = tuple(result[key])
         width = result["eye_width_ui"]
     except (KeyError, TypeError) as error:
         raise LaneError(f"the model result lacks {error}") from error
@@ -102,20 +108,17 @@ def setting_from_model(result):
     if (isinstance(width, bool) or not isinstance(width, (int, float, np.floating))
             or not 0 < width <= 1):
         raise LaneError(f"model eye width {width!r} is not within (0, 1] UI")
-    return Setting(int(code), (int(shifts[0]), int(shifts[1])), float(width), "model")
+    compared = None if height_run else float(width)
+    return Setting(int(code), (int(shifts[0]), int(shifts[1])), compared, "model")
 
 
-def model_setting(workdir):
-    """The trained code of model lane 0 at the corner, or the bench's fixed
-    setting where the model bench is not built."""
-    path = pathlib.Path(__file__).resolve().parent / "model.py"
-    if not path.is_file():
-        return Setting(DESKEW_CODE, AGGRESSOR_SHIFT, None, "bench")
+def model_setting(workdir, aggressor_ui):
+    """The trained code of model lane 0 at the corner and the worst
+    aggressor shifts, from the model bench."""
     import model
-    if not hasattr(model, "run_model"):
-        raise LaneError(f"{path} has no run_model")
     import modelblocks
-    return setting_from_model(model.run_model(modelblocks.corner_env(), workdir / "model"))
+    return setting_from_model(model.run_model(modelblocks.corner_env(), workdir / "model"),
+                              aggressor_ui)
 
 
 def model_eye_error_pct(model_width, lane_width):
@@ -433,7 +436,7 @@ def main():
 
     # deskew code and aggressor shifts
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    setting = model_setting(workdir)
+    setting = model_setting(workdir, values["aggressor_ui"])
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # placement transient
@@ -516,7 +519,9 @@ def main():
               f"{model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
         print(f"model_cpu_s = {model_cpu:.1f}")
     else:
-        print("# deskew code and aggressor shifts fixed in the bench: no model bench")
+        print(f"model_lane = {MODEL_LANE}")
+        print("# height-worst aggressor shifts: the model eye width is not compared")
+        print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")

@@ -155,8 +155,8 @@ def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
 
 # ---- code and aggressors from the model
 def model_result(**changes):
-    result = {"code_lane0": 37, "aggressor_shifts": (12, 90), "eye_width_ui": 0.72,
-              "margin_ui": 0.25}
+    result = {"code_lane0": 37, "aggressor_shifts": (12, 90),
+              "aggressor_height_shifts": (40, 5), "eye_width_ui": 0.72, "margin_ui": 0.25}
     result.update(changes)
     return result
 
@@ -165,6 +165,13 @@ def test_setting_from_model_takes_code_shifts_and_width():
     setting = lane.setting_from_model(model_result())
     assert (setting.code, setting.shifts, setting.source) == (37, (12, 90), "model")
     assert setting.model_width == pytest.approx(0.72)
+
+
+def test_setting_from_model_takes_height_shifts_at_the_eye_centre():
+    setting = lane.setting_from_model(model_result(), 0.5)
+    assert setting.shifts == (40, 5)
+    assert setting.model_width is None
+    assert lane.setting_from_model(model_result(), 0.0).shifts == (12, 90)
 
 
 @pytest.mark.parametrize("changes", [{"code_lane0": 64}, {"code_lane0": -1},
@@ -180,12 +187,14 @@ def test_setting_from_model_rejects_garbled_values(changes):
         lane.setting_from_model(model_result(**changes))
 
 
-@pytest.mark.parametrize("missing", ["code_lane0", "aggressor_shifts", "eye_width_ui"])
-def test_setting_from_model_rejects_a_missing_key(missing):
+@pytest.mark.parametrize("missing, aggressor_ui",
+                         [("code_lane0", 0.0), ("aggressor_shifts", 0.0), ("eye_width_ui", 0.0),
+                          ("aggressor_height_shifts", 0.5)])
+def test_setting_from_model_rejects_a_missing_key(missing, aggressor_ui):
     result = model_result()
     del result[missing]
     with pytest.raises(lane.LaneError):
-        lane.setting_from_model(result)
+        lane.setting_from_model(result, aggressor_ui)
 
 
 def test_model_eye_error_known_answer_both_orders():
