@@ -74,14 +74,35 @@ within 2 ps of the data crossings at the sampler input (clock rising at
 10, about 19 ps earlier at the clock path's 0.85 ps a code, and the lane at
 typical then compared 157 bits with no error.
 
-2.6 No operating point at -40 C (open)
---------------------------------------
-In the whole sign-off run the placement transient at ss_cold and at ff_cold
-failed its operating point after gmin and source stepping, with a singular
-matrix reported at an internal node of a transmit multiplexer. The 1 Tohm
-shunt of the lane deck gives too little conductance at -40 C, where the
-block benches of the deskew chain needed 1 Gohm. The cold corners stay open
-until the corners are closed.
+2.6 No operating point at -40 C
+-------------------------------
+In the first whole sign-off run the placement transient at ss_cold and at
+ff_cold failed its operating point after gmin and source stepping, with a
+singular matrix reported at an internal node of a transmit multiplexer. At
+-40 C the off FinFETs leave the stack nodes of the CMOS gates with little
+more than the shunt's conductance, and 1 Tohm a node was too little. 1 Gohm
+was enough at ff_cold only. The lane deck now carries 300 Mohm on every node,
+and dynamic gmin stepping finds the operating point at all five corners in 4
+to 11 CPU seconds. Each shunt carries at most 0.735 V / 300 Mohm = 2.5 nA,
+5e-5 of the 50 uA bench bias, and the lane at tt gave the same figures as with
+1 Tohm.
+
+2.7 A transient operating point that is not one
+-----------------------------------------------
+A transient operating point (`optran 0 0 0 1p 3n 0`) reported success at
+ss_cold, but biasgen charges its 10 pF filter through 1 kohm from the 50 uA
+bench current at about 5 mV/ns, so after 3 ns the clock common mode was near
+zero, the clock buffers were off and the receive clock path drew 75 uA
+instead of 12.6 mA. The lane deck uses no transient operating point.
+
+2.8 Breakpoints set the lane's time step
+----------------------------------------
+Every corner of a PWL or PULSE source is a breakpoint, after which ngspice
+cuts the step to about 0.1 ps and doubles it back, and the lane deck had
+about ten a UI. Device evaluation is 88 % of the transient time, so the cost
+follows the accepted time points. The I and Q bench clocks are now sines
+through 50 ohm, which removed 28 % of the time points and moved the eye at tt
+by 0.004 UI and 1.7 mV.
 
 3. Leaf cells
 =============
@@ -126,13 +147,75 @@ Gate leakage through 20 kohm bias resistors lifted the clock buffers' gates
 about 30 mV above vcm in the clock path's sizing runs at tt. The bias
 resistors of the clock path went to 10 kohm.
 
-3.6 Deskew range short at ff_cold (open)
-----------------------------------------
-The deskew block bench (benches/blocks/deskew.sp) gave a range of 38.7 ps at
-ff_cold against the 40 ps
-limit, with steps of at most 0.68 ps and no non-monotonic step. About 10 to
-15 % more unit capacitance or load resistance should close it, and the swing
-at ss_cold (0.38 V) must be checked again after that. A hand sizing deck also
-showed the RVT stages' swing falling to about 0.1 V at code 63 at ss_hot,
-where the pair's gain falls below one at the fixed bench current. Both stay
-open until the deskew bench enters the sign-off with the corners.
+3.6 Deskew range short at ff_cold
+---------------------------------
+The deskew block bench gave a range of 38.7 ps at ff_cold against the 40 ps
+limit, because the load resistors and unit capacitors both scale to 0.85 of
+nominal there. The unit capacitors went from 3.2 to 3.6 fF, and the deskew
+bench gave 42.87 ps at ff_cold with a largest step of 1.49 ps at ss_hot.
+
+3.7 Clock swing collapses at slow devices and 125 C (open)
+-----------------------------------------------------------
+At ss_hot each loaded deskew stage has a gain of about 0.78 at 12.5 GHz, so
+the single-ended swing at the sampler pins falls to 0.062 V at code 63 (deskew
+bench, ss_hot). The receiver block deck failed with 0.25 V of clock at slow
+devices and 125 C, so the samplers stop deciding at high codes there. A trial
+with LVT pairs, 330 ohm loads and 4.9 fF units doubled the stage current but
+not its gain (gm R stays about 1.4) and gave 0.012 V, so it was dropped. The
+row deskew_swing of the project's own configuration holds this open. A mend
+needs more gain per stage within the energy limit.
+
+3.8 Clock common mode rings after every code change (open)
+-----------------------------------------------------------
+Each tail-less, AC-coupled clock stage has a common-mode gain of about -3, so
+the nine-stage chain rings in common mode for several nanoseconds after
+start-up and after each code change (about +-70 mV at ck, 5 ns to settle at
+ss_cold). The duty-cycle error follows the ringing. Halving the bias
+resistors settled it twice as fast but cost 11 % of the ff_cold range and a
+non-monotonic step at ss_hot, so it was reverted. The deskew bench holds each
+code for 10 periods and reads the edge 140 ps before the next change, and
+clkdcd fails a seed whose reading still drifts by more than 1 ps. The mend is
+common-mode degeneration or feedback in the deskew stages.
+
+3.9 Sampler aperture differs for rising and falling data
+--------------------------------------------------------
+At ss_hot the sampler decided rising data up to about +20 ps after its clock
+crossing but falling data only up to about -1.5 ps. A rising input pulls its
+output down through the pair, while a falling one lets it rise through the
+1 kohm load, which is slow at ss_hot. The model takes separate rising and
+falling decision instants, which widens the sampler's crossing spread by
+twice their split.
+
+3.10 Receiver operating point at slow devices and -40 C
+--------------------------------------------------------
+The receiver block deck found no operating point at slow devices, -40 C and
+passives at 0.85 (a crossed corner), failing once both demux8 were added. The
+demultiplexer's clocked latches most likely leave stack nodes without a DC
+path. The deck now carries 1 Gohm on every node. A transmission-gate latch in
+demux8, as in txmux8, was not tried.
+
+4. Benches and model
+====================
+
+4.1 Code table read too early after a code change
+-------------------------------------------------
+Switch devices driven by one-fin decoder gates take up to about 80 ps to turn
+a unit fully on, so reading the edge 40 ps after a code change under-read the
+delay by 0.3 to 0.6 ps at ss_cold and showed a false step of -0.32 ps at
+ss_hot. The code table now reads the edge 100 ps after the change and the
+deskew bench holds each code for 10 periods.
+
+4.2 Training failed in word alignment at ss_hot
+-----------------------------------------------
+With the aggressors at 0 UI at ss_hot, the training on the model ended in
+FAIL with cause align, so the lane bench got no code and exited 1. The cause
+and the fix are given in the logic's datasheet.
+
+4.3 Simulator limits
+--------------------
+Icarus 13 ran the model's word path at 20 to 50 s a simulated microsecond, so
+the logic bench's cases run in Verilator and only the reset test, which needs
+four-state values, runs in Icarus. Icarus matched string case items wrongly,
+so case names are mapped to an enum. Verilator's $sscanf returns -1 where
+Icarus returns the count so far, so the model reads its files with its own
+tokenizer.

@@ -690,7 +690,7 @@ The results below come from the last run of the logic bench,
 real-number model with the parameter files model_tt.params,
 model_ff_hot.params and model_ss_hot.params in tests/cases as they stood at
 that run. No figure in this section comes from transistors. The run printed
-failures = 84, cases = 18, reset_unknown_bits = 0 and cpu_s = 75.9. The rows
+failures = 84, cases = 18, reset_unknown_bits = 0 and cpu_s = 76.3. The rows
 logic_cases and reset_unknown are met. The row logic_failures, which allows
 no failed check, is missed by 84 listed misses. One is in windows_three and
 the other 83 are centring checks at tt (section 11.3). Every case that
@@ -749,7 +749,7 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - skews_whole_ui
      - ff_hot, lane k skewed by k/18 UI
      - link up, some lane with no bounded run, codes near the centre
-     - pass, 15 lanes cut off, least headroom 0.93 ps
+     - pass, 15 lanes cut off, least headroom 0.38 ps
    * - windows_two
      - tt, lane k skewed by k/18 UI
      - link up, some lane with two windows
@@ -777,7 +777,7 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - seeds_fast
      - ff_hot, seeds 1 to 40
      - as seeds_typical
-     - pass, 518 of 640 lanes cut off, largest error 3.31 ps
+     - pass, 513 of 640 lanes cut off, largest error 3.57 ps
    * - training_slow
      - ss_hot, aggressors at 0 UI, lane 7 open
      - link up, 256 words without error
@@ -812,8 +812,8 @@ The same run gave the centring figures below over the seeds cases, 40 draws of
      - 6.04 ps (cut-off eyes)
      - 2.19 ps
    * - ff_hot
-     - 518 of 640
-     - 3.31 ps
+     - 513 of 640
+     - 3.57 ps
      - within 1.5 ps (no miss)
 
 The centring misses at tt are of two kinds. Lanes with a bounded run missed
@@ -880,8 +880,48 @@ lines. The training case checks 256 words of user data after link up.
 
 The model bench calls it with seed 1 and lane 7 open. The lane bench takes the
 code of model lane 0, which has no drawn skew, through the model bench. The
-run compiles in Icarus unless ``simulator="verilator"`` is given, and at tt
-both simulators gave identical codes.
+run compiles in Icarus unless ``simulator="verilator"`` is given. Both
+simulators gave identical codes with every parameter file in the table below.
+
+The table gives the training runs in Icarus with seed 1 and lane 7 open,
+from the model, with the parameter files in tests/cases and with files that
+benches/model.py wrote at ss_hot with the aggressors at 0.5 UI and at
+ss_cold with the aggressors at 0.5 UI. The ss_hot file with the aggressors at
+0 UI is tests/cases/model_ss_hot.params.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameters
+     - Status
+     - Lane 0 code
+     - CPU
+   * - tt
+     - link up
+     - 6
+     - 107 s
+   * - ff_hot
+     - link up
+     - 24
+     - 102 s
+   * - ss_hot, aggressors at 0 UI
+     - link up
+     - 34
+     - 90 s
+   * - ss_hot, aggressors at 0.5 UI
+     - link up
+     - 35
+     - 113 s
+   * - ss_cold, aggressors at 0.5 UI
+     - link up
+     - 53
+     - 93 s
+
+Before the changes of section 8, the ss_hot run with the aggressors at 0 UI
+ended in FAILED with cause align, and lane 0 at ff_hot took code 28. Its
+sweep at ff_hot passes codes 0 to 49 and code 63, a whole eye from code 0,
+so the clamp to the middle of the run moved it to 24.
 
 13. CPU time
 ============
@@ -894,20 +934,17 @@ The bench and test runs took the CPU times below.
 
    * - Run
      - CPU
-   * - benches/logic.py, whole (Verilator compile 27 s, Icarus compile, 17
-       cases)
-     - 64 s
-   * - of which seeds_typical
-     - 8.5 s
-   * - of which ppm_100
-     - 3.3 s
+   * - benches/logic.py, whole (Verilator and Icarus compiles, 18 cases)
+     - 76 s
    * - training.py, Icarus, tt
-     - 77 s
+     - 107 s
    * - training.py, Icarus, ff_hot
-     - 69 s
+     - 102 s
+   * - training.py, Icarus, ss_hot, aggressors at 0 UI
+     - 90 s
    * - training.py, Verilator, tt (mostly compile)
      - 38 s
-   * - tests/test_logic.py (31 tests)
-     - 5 s
+   * - tests/test_logic.py (32 tests)
+     - 4.4 s
    * - make rtl-lint
-     - 38 s
+     - 30 s
