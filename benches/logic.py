@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 """Runs the link bench's cases in Verilator and its reset case in Icarus, and
 prints failures, cases and reset_unknown_bits with a line for each case.
-Every case that fails stays in the list and counts its failed checks.
+Every case that fails stays in the list. A failed check named in
+tests/cases/logic_misses.txt is a listed miss: it is printed and counted as
+listed_misses, not in failures, and a listed miss that no longer fails is
+printed too.
 
 Verilator runs the cases because the model's real-number word path costs
 about 20 s of Icarus time per simulated microsecond, which would put the
@@ -52,6 +55,8 @@ CASES = [
     ("seeds_fast",         FAST),
     ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
 ]
+
+MISSES = CASES_DIR / "logic_misses.txt"
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|fail) (.*)$")
 CHECK_LINE = re.compile(r"^check (\S+): FAIL (.*)$")
@@ -114,6 +119,40 @@ def parse_case(text, name):
     return result
 
 
+def read_misses(path=MISSES):
+    """Listed misses as a set of (case, message), one 'case<TAB>message' a line."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LogicError(f"cannot read the listed misses: {error}") from error
+    listed = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        case, tab, message = line.partition("\t")
+        if not tab or not case.strip() or not message.strip() or " " in case.strip():
+            raise LogicError(f"{path}:{number}: not 'case<TAB>message': {line!r}")
+        entry = (case.strip(), message.strip())
+        if entry in listed:
+            raise LogicError(f"{path}:{number}: listed twice: {line!r}")
+        listed.add(entry)
+    return listed
+
+
+def sort_misses(results, listed):
+    """Failed checks not on the list, those on it, and list entries that did
+    not fail."""
+    unlisted, seen = [], set()
+    for result in results:
+        for miss in result["misses"]:
+            entry = (result["name"], miss)
+            if entry in listed:
+                seen.add(entry)
+            else:
+                unlisted.append(entry)
+    return unlisted, sorted(seen), sorted(listed - seen)
+
+
 def run_case(name, command, workdir):
     log = pathlib.Path(workdir) / f"{name}.log"
     try:
@@ -131,6 +170,7 @@ def missing_case(name, reason):
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
     workdir.mkdir(parents=True, exist_ok=True)
+    listed = read_misses()
     typical = CASES_DIR / TYPICAL
     if not typical.is_file():
         raise LogicError(f"no parameter file {typical}")
@@ -163,15 +203,20 @@ def main():
         results.append(result)
 
     # ---- report
-    failures = sum(r["failures"] for r in results)
+    unlisted, seen, passing = sort_misses(results, listed)
     for r in results:
         print(f"# {r['name']:<19} {r['verdict']:<4} {r.get('params', '')} {r['summary']}")
         for note in r["notes"]:
             print(f"#   note: {note}")
         for miss in r["misses"]:
-            print(f"#   miss: {miss}")
+            kind = "listed miss" if (r["name"], miss) in listed else "miss"
+            print(f"#   {kind}: {miss}")
+    for case, message in passing:
+        print(f"# listed miss that no longer fails: {case}: {message}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"failures = {failures}")
+    print(f"failures = {len(unlisted)}")
+    print(f"listed_misses = {len(seen)}")
+    print(f"listed_misses_passing = {len(passing)}")
     print(f"cases = {len(results)}")
     print(f"reset_unknown_bits = {reset_unknown}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -7,7 +7,7 @@ the codes and the lanes in use. It writes codes.txt in the work folder and,
 when asked, the sweep trace.
 
 The run is compiled by Icarus unless Verilator is asked for. Both give the
-same codes. Icarus took 90 to 113 s at each corner tried, nearly all of
+same codes. Icarus took 90 to 128 s at each corner tried, nearly all of
 it in the model's word path, and Verilator 38 s, nearly all of it compiling."""
 
 import pathlib

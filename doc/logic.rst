@@ -904,7 +904,7 @@ ss_cold with the aggressors at 0.5 UI. The ss_hot file with the aggressors at
    * - ff_hot
      - link up
      - 24
-     - 102 s
+     - 128 s
    * - ss_hot, aggressors at 0 UI
      - link up
      - 34
@@ -919,9 +919,11 @@ ss_cold with the aggressors at 0.5 UI. The ss_hot file with the aggressors at
      - 93 s
 
 Before the changes of section 8, the ss_hot run with the aggressors at 0 UI
-ended in FAILED with cause align, and lane 0 at ff_hot took code 28. Its
-sweep at ff_hot passes codes 0 to 49 and code 63, a whole eye from code 0,
-so the clamp to the middle of the run moved it to 24.
+ended in FAILED with cause align, and lane 0 at ff_hot took code 27. Its
+sweep at ff_hot passes codes 0 to 48 and codes 62 and 63, nearly a whole eye
+from code 0, so the clamp to the middle of the run moved it to 24. With the
+earlier search the seeds_fast case also missed once (seed 34, lane 12, 2.94
+ps from the centre against 2.85 ps allowed), and it passes with the clamp.
 
 13. CPU time
 ============
@@ -939,7 +941,7 @@ The bench and test runs took the CPU times below.
    * - training.py, Icarus, tt
      - 107 s
    * - training.py, Icarus, ff_hot
-     - 102 s
+     - 128 s
    * - training.py, Icarus, ss_hot, aggressors at 0 UI
      - 90 s
    * - training.py, Verilator, tt (mostly compile)

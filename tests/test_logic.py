@@ -104,6 +104,43 @@ def test_case_output_garbled(text):
         logic.parse_case(text, "lane_open")
 
 
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+
+def test_listed_misses_read(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# known\nclosed_all\tlane 3 code 22 is 1.62 ps from the eye centre\n"
+                    "windows_three\t11 lanes with two windows\n")
+    assert logic.read_misses(path) == {("closed_all", "lane 3 code 22 is 1.62 ps from the eye centre"),
+                                       ("windows_three", "11 lanes with two windows")}
+
+
+@pytest.mark.parametrize("text", ["closed_all lane 3 off\n", "\tno case\n", "closed_all\t\n",
+                                  "two words\tmessage\n", "a\tm\na\tm\n"])
+def test_listed_misses_garbled(tmp_path, text):
+    path = tmp_path / "misses.txt"
+    path.write_text(text)
+    with pytest.raises(logic.LogicError):
+        logic.read_misses(path)
+
+
+def test_listed_misses_missing(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.read_misses(tmp_path / "none.txt")
+
+
+def test_misses_sorted_against_the_list():
+    results = [{"name": "closed_all", "misses": ["off by 1.6 ps", "off by 1.7 ps"]},
+               {"name": "all_good", "misses": ["off by 1.6 ps"]},
+               {"name": "ppm_100", "misses": []}]
+    listed = {("closed_all", "off by 1.6 ps"), ("ppm_100", "word lost")}
+    unlisted, seen, passing = logic.sort_misses(results, listed)
+    assert unlisted == [("closed_all", "off by 1.7 ps"), ("all_good", "off by 1.6 ps")]
+    assert seen == [("closed_all", "off by 1.6 ps")]
+    assert passing == [("ppm_100", "word lost")]
+
+
 def test_fast_and_slow_files_chosen_by_range(tmp_path, monkeypatch):
     for name, step in (("model_ff_hot.params", 0.70), ("model_ff_cold.params", 0.60),
                        ("model_ss_hot.params", 1.30), ("model_ss_cold.params", 1.40)):
