@@ -27,6 +27,10 @@ IBIAS_A      = 50e-6     # bench bias current into biasgen
 DATA_HIGH_V  = 0.10      # sampler data input above the reference
 DRIVER       = "INVx2_ASAP7_75t_R"
 MAX_STEP_PS  = 1.0
+# The duty-cycle runs take 2 ps: in a trial at tt it gave the same error
+# within 0.001 ps as 1 ps, in two thirds of the CPU. The code table keeps 1 ps,
+# where 2 ps moved the delays by up to 0.4 ps (steps by 0.06 ps) at tt.
+DCD_MAX_STEP_PS = 2.0
 
 # Odd harmonics of the open-circuit clock at the channel's receive end, as
 # (amplitude in vdd, phase in degrees against the fundamental's rising zero),
@@ -213,7 +217,8 @@ def cell_text(env):
     return text[:latch.start()] + "".join(copies) + text[latch.end():]
 
 
-def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title):
+def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
+         max_step_ps=MAX_STEP_PS):
     """The clock path from its pads to the samplers' clock pins.
 
     The samplers sit on a quiet line above the reference, so each latch
@@ -255,7 +260,7 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title):
     # 1 Gohm shunt on every node fixes it and draws under 1 nA, against the
     # 50 uA bias current.
     lines += [".option rshunt=1e9",
-              f".tran 1p {stop_ps:.1f}p 0 {MAX_STEP_PS}p",
+              f".tran 1p {stop_ps:.1f}p 0 {max_step_ps}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(f"v({node})" for index in stages for node in STAGES[index]),
@@ -537,7 +542,7 @@ def duty_cycle_errors(env, workdir, seeds, codes, cpu=None, drift=None, report=N
         name = f"dcd_seed{seed}"
         cells = write_cells(env, workdir, name, seed)
         text, vectors = deck(env, schedule, stop, cells, [len(STAGES) - 1],
-                             f"{name}.dat", f"duty cycle, seed {seed}")
+                             f"{name}.dat", f"duty cycle, seed {seed}", DCD_MAX_STEP_PS)
         seconds = run_deck(workdir, name, text)
         if cpu is not None:
             cpu.append(seconds)
