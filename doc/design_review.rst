@@ -43,7 +43,7 @@ not built, and each stands in signoff/pending until it is.
      - Logic bench cases with two and three windows, windows cut off at code 0
        and at code 63, and a lane with no eye; the lane at ss_hot and ss_cold
        with the trained code.
-     - no (logic not built)
+     - yes
    * - R2
      - A pattern lock before the search fails for the lanes that reset into a
        closed phase, about 43 % of them, which is more than two spares.
@@ -52,7 +52,7 @@ not built, and each stands in signoff/pending until it is.
        Lock is required only in verify, at the trained code.
      - Logic bench cases with every lane, and with six lanes, starting in a
        closed phase.
-     - no (logic not built)
+     - yes
    * - R3
      - One loaded buffer adds at most a quarter period, and less when its swing
        must stay above 0.3 V at ss, so a single deskew stage cannot reach
@@ -63,7 +63,7 @@ not built, and each stands in signoff/pending until it is.
        drives the samplers.
      - Deskew bench at ff_cold for the range and at ss_cold for the clock swing
        at the sampler pins at code 63.
-     - no (deskew bench not built; ckdeskew is built as planned)
+     - yes
    * - R4
      - Three of the four planned faults could not be caught: crossed
        thermometer lines change nothing, a sampler load of R/10 crashes the
@@ -74,7 +74,7 @@ not built, and each stands in signoff/pending until it is.
        left out of the flow's SDC. Block benches report finite worst values.
      - The sign-off faults check, each fault failing its row while its bench
        exits 0.
-     - no (faults come with the parts they test)
+     - three of four (the flow's fault comes with the flow)
    * - R5
      - Duty-cycle error grows with the deskew code, because the slope between
        loaded stages falls at code 63. Ten stages with 8-fin pairs give about
@@ -83,7 +83,7 @@ not built, and each stands in signoff/pending until it is.
      - Budget the error stage by stage at code 63, AC-couple the clock stages
        so that offsets do not accumulate, and measure at codes 0, 32 and 63.
      - clkdcd at every corner at the three codes, worst printed.
-     - no (clkdcd not built; the clock stages are AC-coupled)
+     - yes (missed at ss_hot)
    * - R6
      - ngspice can abort with exit code 0, and with no crossings an eye width
        reads as a full UI, so a cut-off or stuck lane run would print an open
@@ -104,7 +104,7 @@ not built, and each stands in signoff/pending until it is.
        clock, and forwarded-clock edges counted in that domain.
      - Logic bench cases with the forwarded clock absent from reset and lost
        during the search, ending in FAIL with cause "clock lost".
-     - no (logic not built)
+     - yes
    * - R8
      - Sampler offset was missing from the timing budget and the model. A
        30 mV offset at 10.8 mV/ps takes 5.6 ps from the eye.
@@ -112,7 +112,7 @@ not built, and each stands in signoff/pending until it is.
      - The model takes the 3-sigma sampler offset from a seeded mismatch loop
        and computes the margin at plus and minus 3 sigma.
      - Model bench with the offset at +3 and -3 sigma.
-     - no (model not built)
+     - yes
    * - R9
      - Aggressors aligned with the victim put their crosstalk on the crossings
        and leave the eye centre clean, so the eye height reads up to 40 mV
@@ -123,7 +123,7 @@ not built, and each stands in signoff/pending until it is.
      - The lane bench aligns the aggressors to the victim's measured pad edges
        and delays them by aggressor_ui; a model sweep of the phase comes with
        the model.
-     - partly (lane yes, model sweep no)
+     - yes
    * - R10
      - Benches share no results, so repeating the 64-code clock table in every
        lane and model run would take CI to about 270 CPU-minutes against 240.
@@ -131,16 +131,17 @@ not built, and each stands in signoff/pending until it is.
      - The code table is one transient stepping the code, the flow runs in the
        build, and every bench's CPU time is tabled from the first whole run.
      - The CPU table in the lane datasheet, from the whole CI run.
-     - yes (lane only)
+     - yes
 
 2. Cases from the second review
 ===============================
 
 A second reading of the plan gave five more cases, numbered C1 to C5. Each
-case was checked against the plan as written, and each held for it. The parts they concern (the
-logic and the model) are not built yet, so the rule of each fix is written
-into the plan of that part below and the case stands in signoff/pending until
-its test runs.
+case was checked against the plan as written, and each held for it. The
+covering test of every case now exists: the logic bench's cases ppm_100,
+lane_open (with separate transmit and receive dies), stuck_zero, stuck_one,
+skews_whole_ui and seeds_fast, and the model bench's margin of both
+samplers.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +186,8 @@ its test runs.
        samples near the eye edge with 0.12 UI of margin.
      - serious
      - Runs shorter than a minimum width are ignored. For a cut-off eye the
-       code is set half a UI from the centre of the failing gap, with a
-       codes-per-UI value from the clock table.
+       code is set half a UI from the centre of the failing gap, with the UI
+       in codes from one register (R13).
      - Logic cases with initial skews across a whole UI at the ff range.
    * - C5
      - Both samplers share one deskew code, so the clock's duty-cycle error
@@ -229,7 +230,7 @@ covering test, and says whether that test exists in the project now.
        data path alone on the divided forwarded clock, and each code's result
        crossing by a handshake.
      - Logic bench cases clock_absent and clock_lost_search.
-     - EXISTS_R11
+     - yes
    * - R12
      - The code handed to the transistor lane came from a model lane with up
        to a UI of drawn skew that the slice does not have, so the lane could
@@ -238,7 +239,7 @@ covering test, and says whether that test exists in the project now.
      - Model lane 0 is the slice, with no drawn skew, and its trained code is
        the one that the lane bench sets. The lane bench prints the code.
      - The lane at every corner with the trained code.
-     - EXISTS_R12
+     - yes
    * - R13
      - The half-UI placement of a cut-off eye needs the UI in codes, which the
        die does not know. A value taken from the model's table at each corner
@@ -249,7 +250,7 @@ covering test, and says whether that test exists in the project now.
        The deskew range grows if the error costs more than 1.5 ps.
      - The model's margin at ff_hot and ff_cold with skews across a whole UI;
        logic cases skews_whole_ui and seeds_fast.
-     - EXISTS_R13
+     - yes
    * - R14
      - Eleven lane runs of about 1600 CPU seconds each cannot finish in
        30 minutes on 8 cores, and a 30-seed duty-cycle loop in every model
@@ -261,4 +262,4 @@ covering test, and says whether that test exists in the project now.
        most 3 CPU-minutes a corner with the duty-cycle error from 10 seeds at
        code 63.
      - The CPU and wall-time table of every bench from the whole CI run.
-     - EXISTS_R14
+     - yes (budget missed, in signoff/pending)

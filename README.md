@@ -34,41 +34,36 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
                    cmlsel2 ==> cml2cmos --> sstdrv --pad--[ chan6mm ]--pad-- rxterm -+--> cmlsamp (even) => cml2cmos --> demux8 --> 8 b
   txmux8 (odd)  --/                          victim + 2 aggressors                   +--> cmlsamp (odd)  => cml2cmos --> demux8 --> 8 b
                                                                                            ^^ ck/ckb
- clock lane: same transmitter, 1010 on Q --> 2 pads --[ chan6mm ]-- clkrx ==> ckbuf (18-lane load) ==> ckdeskew (dsk[5:0]) ==+
+ clock lane: Q clock --> cmlsel2 (inputs held) ==> cml2cmos --> sstdrv, one a pad --[ chan6mm ]-- clkrx ==> ckbuf (18-lane load) ==> ckdeskew (dsk[5:0]) ==+
 ```
 
 ## 2. Results
 
-The figures below come from one run of the lane bench (benches/lane.py) at
-the typical corner (tt, 0.7 V, 25 C, aggressors at 0 UI) on the schematic
-netlists of the leaf cells, pre-layout, with no extracted parasitics. ngspice's
-devices are noiseless in transient, so the bit count proves no low error rate.
+Every figure below comes from the whole sign-off run of .ci/run on a clean
+clone (RESULTS_RUN), from `spec/values.csv` of that run. Transistor figures
+are from the schematic netlists of the leaf cells, pre-layout, with no
+extracted parasitics. ngspice's devices are noiseless in transient, so a bit
+count proves no low error rate. The margin is the model's estimate at 1e-12,
+which assumes 0.5 ps rms random jitter and no other noise.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| PRBS7 errors at 25 Gb/s | 0 of 157 bits | 0 of at least 127 | lane, tt, transistors |
-| Eye width at the sampler input | 0.81 UI | 0.55 UI at ss (stretch 0.65) | lane, tt, transistors |
-| Eye height at the sampler input | 222 mV | 90 mV at ss | lane, tt, transistors |
-| Energy, data path and receive clock path | 0.99 pJ/bit | 1.2 pJ/bit (stretch 0.8) | lane, tt, transistors |
-| Energy of the clock transmitter, apart | 0.26 pJ/bit | none | lane, tt, transistors |
-| Channel loss at 12.5 GHz | -3.0 dB | -3 +-0.3 dB | channel/check_channel.py, ngspice .ac of the generated channel netlist |
-| Far-end crosstalk at 12.5 GHz, each aggressor | -25.0 dB | about -25 dB | channel/check_channel.py, ngspice .ac of the generated channel netlist |
+The table gives each row of the specification and of the project's own
+configuration at every corner that it is held at.
 
-The whole sign-off run also carried the lane at ss_hot (0.665 V, 125 C) and
-ff_hot (0.735 V, 125 C) with no error in 157 bits. At ss_hot the eye at the
-sampler input was 0.667 UI and 181 mV with the aggressors at 0 UI, and
-0.778 UI and 107 mV with them at 0.5 UI. At ss_cold and ff_cold the lane's
-operating point does not solve yet, so those rows stand open. doc/lane.rst
-gives every run's figures and CPU time.
+RESULTS_TABLE
 
-The eye at typical is plotted in doc/eye_tt.png, and the channel's loss and
-crosstalk in doc/channel_loss.png. The lane runs with a fixed deskew code
-(10) until the logic trains it on the model. The slow and fast corners, the
-model, the logic, the flow, the deskew and duty-cycle benches and the planted
-faults are not done yet, and each stands in signoff/pending with its reason.
-doc/lane.rst describes the lane bench and its figures, doc/design_review.rst
-the review findings and their tests, and doc/design_failures.rst the failures
-met so far.
+The lane's deskew code at each corner is the code of model lane 0 after the
+logic's training on the model at the same corner, and its aggressors carry the
+PRBS7 shifts that the model found worst. The eye at typical is plotted in
+doc/eye_tt.png, a training trace in doc/training_tt.png, and the channel's
+loss and crosstalk in doc/channel_loss.png. What is not met stands in
+signoff/pending with its reason, which CI prints.
+
+The documents in doc/ describe each part: lane.rst the transistor lane and
+its CPU, clock.rst the clock path with the deskew and duty-cycle benches,
+model.rst the real-number model and its margin, logic.rst the logic and its
+bench, crossed_corners.rst the block benches at crossed corners,
+design_review.rst the review findings with their tests, and
+design_failures.rst the failures met, with cause and fix.
 
 ## 3. Use
 
@@ -79,8 +74,9 @@ prints its figures:
 make lane
 ```
 
-The tests build everything from source and pass the measurement and channel
-tests:
+The tests build everything from source and pass the measurement, channel,
+clock, model and logic tests (the logic's lint in Verilator and its read by
+Yosys among them):
 
 ```
 make test
@@ -88,13 +84,17 @@ make test
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
-sign-off, and prints signoff/pending.
+sign-off, and prints signoff/pending. One bench at one corner runs as
+`signoff sim signoff/cerd2d.toml BENCH --corner tt` (lane, model, deskew,
+clkdcd, logic).
 
 ## 4. Tools
 
 The project needs these tools on the path: ngspice 45 with the BSIM-CMG OSDI
-model of the ASAP7 kit in `$PDK_ROOT/asap7`, xschem, GNU make, Python 3 with
-numpy and pytest, and `signoff`, the project's sign-off command. The last line
+model of the ASAP7 kit in `$PDK_ROOT/asap7`, xschem, Icarus Verilog 13,
+Verilator 5, Yosys with read_slang, GNU make, Python 3 with the packages of
+requirements.txt (numpy, pytest, matplotlib), and `signoff`, the project's
+sign-off command. The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
@@ -105,9 +105,11 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells, one a file, and the device symbols in cells/sym/ |
-| spice/ | hand-written SPICE levels: transmitter, sampler, receiver, clock path, slice |
+| spice/ | hand-written SPICE levels: transmitter, clock transmitter, sampler, receiver, clock path, slice |
+| rtl/ | SystemVerilog logic: transmit and receive die tops, search, repair, sideband, registers |
+| model/ | SystemVerilog real-number model of the lane, its eye and margin |
 | channel/ | the channel generator, its generated model, pads and the channel check |
-| benches/ | the lane bench, its measurement library and the block benches |
+| benches/ | the lane, model, deskew, clkdcd and logic benches, their measurement code and the block benches |
 | tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for planted bugs |
