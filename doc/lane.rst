@@ -144,11 +144,18 @@ an operating point.
 
 The bench takes the deskew code from the logic trained on the model at the
 same corner (model lane 0, which has no drawn skew, as the slice has none),
-and the aggressors' PRBS7 shifts from the model's worst for the eye width. It
-calls run_model of benches/model.py and prints the code, the model lane and
-model_eye_error_pct. Where benches/model.py is absent the bench uses code 10
-and shifts of 31 and 77 bits and prints no model figures, so the model
-agreement row has no figure.
+and the aggressors' PRBS7 shifts from the model's worst. With the aggressors
+at 0 UI it takes the shifts that close the eye width most, and from 0.25 UI on
+those that close the eye height most. It calls run_model of benches/model.py
+and prints the code, the model lane and, at the width-worst shifts,
+model_eye_error_pct. A missing or failed model bench stops the lane bench, so
+no fixed code remains.
+
+At ss_hot with the aggressors at 0.5 UI, code 35 and the model's height-worst
+shifts (90, 90), the lane gave 0 errors in 142 bits, an eye of 0.7448 UI and
+98.97 mV, against 0.7614 UI and 99.27 mV at the width-worst shifts (7, 7)
+(the bench's main() run with the corner's environment and header, schematic
+netlists, pre-layout).
 
 The run below is `signoff sim signoff/cerd2d.toml lane --corner tt --at
 aggressor_ui=0` with the model in the loop, on the schematic netlists,
@@ -248,13 +255,12 @@ table below gives them.
      - none
      - none
 
-At ss_hot with aggressor_ui 0 the training on the model ended in FAIL (cause
-"align"), so the model bench raised an error and the lane bench exited
-non-zero with no figure, as it must. The model's worst shifts for the eye
-width lower the eye height at ss_hot with the aggressors at the eye centre
-from 106.9 mV to 99.3 mV, 9.3 mV above the limit. The model bench also
-reports the shifts that are worst for the eye height, which the lane bench
-does not use.
+At ss_hot with aggressor_ui 0 the training on the model first ended in FAIL
+(cause "align"), so the model bench raised an error and the lane bench exited
+non-zero with no figure, as it must. One lane's whole eye was narrower than
+the search's minimum width, and its cut-off placement landed on the next
+eye's edge. The search was mended (the logic's datasheet gives the rules),
+and the same parameters then trained to link up with lane 0 at code 34.
 
 6. Results at every corner
 ==========================
