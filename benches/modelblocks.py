@@ -16,8 +16,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lanemeas   # noqa: E402
-import mismatch   # noqa: E402
+import clockbench  # noqa: E402
+import lanemeas    # noqa: E402
+import mismatch    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -54,9 +55,6 @@ DCD_CODE        = 63
 CODES           = 64
 BER             = 1e-12
 
-CORNER_TEXT = ("CORNER", "PROCESS", "DIR", "HEADER", "NETLIST")
-CORNER_NUMBERS = ("VDD", "TEMP", "RES_SCALE", "CAP_SCALE", "WIRE_CAP", "WIRE_SCALE",
-                  "VT_SIGMA_1FIN", "RJ_RMS_PS", "RATE_GBPS", "AGGRESSOR_UI")
 
 # ngspice can exit 0 after any of these
 ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
@@ -72,34 +70,16 @@ class BlockError(Exception):
 # ----------------------------------------------------------------------------
 
 def corner_env(environ=None):
-    """The corner from the SIGNOFF_* variables, keyed by lower-case names."""
-    environ = os.environ if environ is None else environ
-    env = {}
-    for name in CORNER_TEXT:
-        value = environ.get(f"SIGNOFF_{name}", "")
-        if not value:
-            raise BlockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
-        env[name.lower()] = value
-    for name in CORNER_NUMBERS:
-        value = environ.get(f"SIGNOFF_{name}", "")
-        if not value:
-            raise BlockError(f"SIGNOFF_{name} is not set; run the bench through signoff")
-        try:
-            number = float(value)
-        except ValueError:
-            raise BlockError(f"SIGNOFF_{name} is not a number: '{value}'") from None
-        if not math.isfinite(number):
-            raise BlockError(f"SIGNOFF_{name} is not finite: '{value}'")
-        env[name.lower()] = number
-    for name in ("vdd", "rate_gbps"):
-        if env[name] <= 0:
-            raise BlockError(f"SIGNOFF_{name.upper()} must be positive")
+    """The corner from the SIGNOFF_* variables, keyed by lower-case names.
+
+    The clock benches read the same variables, so their reader serves here,
+    with the mismatch sigma held positive because the offset loop needs it."""
+    try:
+        env = clockbench.corner_env(environ)
+    except clockbench.ClockError as error:
+        raise BlockError(str(error)) from error
     if env["vt_sigma_1fin"] <= 0:
         raise BlockError("SIGNOFF_VT_SIGMA_1FIN must be positive")
-    env["seed"] = environ.get("SIGNOFF_SEED", "")
-    for path in (env["header"], env["netlist"]):
-        if not os.path.isfile(path):
-            raise BlockError(f"{path}: no such file")
     env["ui_ps"] = 1e3 / env["rate_gbps"]
     env["period_ps"] = 2 * env["ui_ps"]
     return env
@@ -631,13 +611,6 @@ def sampler_offset(env, workdir, clock_swing, seed=OFFSET_SEED):
 
 def clock_figures(env, workdir):
     """Code table and duty-cycle error from the clock path benches."""
-    try:
-        import clockbench
-    except ImportError as error:
-        raise BlockError(f"benches/clockbench.py cannot be imported: {error}") from error
-    for name in ("code_table", "duty_cycle_errors", "dcd_3sigma"):
-        if not hasattr(clockbench, name):
-            raise BlockError(f"benches/clockbench.py has no {name}() yet")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = clockbench.code_table(env, str(Path(workdir) / "codes"))
     errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,

@@ -1,0 +1,801 @@
+..
+   ----------------------------------------------------------------------------
+   model.rst  Real-number lane model and its margin bench
+   ----------------------------------------------------------------------------
+
+======================
+cerd2d model datasheet
+======================
+
+1. Design
+=========
+
+The model is a real-number model of one lane in SystemVerilog, read alike by
+Icarus 13 and Verilator 5. It covers the SST driver, the pads, the 6 mm
+channel with its two aggressors, the 50 ohm termination, the sampler and the
+receive clock path. Every parameter comes from short transistor benches run
+at the corner that signoff gives, so the model follows the circuits at each
+corner.
+
+The model represents each block by what it does to the sampling decision.
+
+* The driver, pads, channel and termination are the victim's rising and
+  falling step responses at the receive pad. A bit's pulse is the sum of one
+  rising and one falling step.
+* Each aggressor is its far-end crosstalk step response at the victim's
+  receive pad.
+* The sampler is a decision instant after its clock crossing, split into a
+  rising and a falling instant, a window of weak decisions and a 3-sigma
+  input offset.
+* The clock path is its delay at each of the 64 deskew codes and its 3-sigma
+  duty-cycle error.
+
+The model's files are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Contents
+   * - model/cerd2d_model_pkg.sv
+     - parameter file reader with its assertions, response interpolation,
+       victim and crosstalk superposition, sampling instant, skew draw, PRBS7
+   * - model/cerd2d_eye_pkg.sv
+     - periodic PRBS7 eye, worst aggressor shifts, dual-Dirac bathtub, margin
+   * - model/margin_top.sv
+     - top of the model bench, which prints the eye and, given the trained
+       codes, the margin of the lanes in use
+   * - model/lane_channel.sv
+     - one physical lane for the logic bench, a word in and the decided word
+       out
+
+The model bench (benches/model.py) runs the block benches
+(benches/modelblocks.py), writes the parameter file, finds the worst
+aggressor shifts on the model, trains the logic on the model and prints the
+margin of the trained lanes. Verilator 5 with ``--lint-only -Wall`` is clean
+on the two packages and lane_channel, with no waiver.
+
+2. Line voltage
+===============
+
+The voltage at the receive pad is the settled level of the bit history plus
+the step response of every transition in it. A rising transition adds the
+rising response and a falling one the falling response, each as a deviation
+from the level before it. Each aggressor adds its far-end crosstalk response,
+with a positive sign for a rising and a negative sign for a falling aggressor
+edge. The aggressors carry PRBS7 at their own shifts (shift_a, shift_b) and are
+delayed by aggressor_ui against the victim.
+
+A shift s means that an aggressor carries PRBS7 bit n + s while the victim's
+bit n is on the line, with both crossing the transmit pad together at
+aggressor_ui 0. Every response is held on a 1 ps grid from -80 ps to
++1120 ps about the victim's rising crossing of the reference at the receive
+pad, and it is interpolated linearly between samples. Before its first sample
+a response is at rest and after its last it is settled. One sum looks at a
+window of 64 bits.
+
+The reference is 0.75 VDD, the mid-swing level that the lane bench uses.
+
+3. Sampling instant
+===================
+
+The forwarded clock leaves the transmit pads half a UI after the data edges.
+At the receiver the data goes straight from its pad to the samplers' data
+gates, and the clock passes the clock receiver, the distribution buffer and
+the lane's deskew chain to the samplers' clock pins. The sampling instant of
+a bit, measured from that bit's crossing of the reference at the receive pad,
+is therefore the sum below.
+
+::
+
+    phase = UI/2 + clock_skew_ps + delay_ps[code] + aperture_ps + skew
+            -/+ dcd_3sigma_ps/2
+
+The terms are the following.
+
+* clock_skew_ps is the forwarded clock's differential crossing at its receive
+  pads less the data's crossing at its receive pad, for the same launch.
+* delay_ps[code] is the clock path's delay from the clock pads to the sampler
+  clock pins at the lane's deskew code.
+* aperture_ps is the sampler's decision instant after the differential
+  crossing at its clock pins.
+* skew is the lane's drawn skew, which is zero for lane 0.
+* The even sampler takes the minus sign and the odd sampler the plus sign.
+
+Both samplers share one deskew code, so no code can correct the duty-cycle
+error. The model moves the even and odd instants apart by the 3-sigma error,
+half each way, and reports the worse sampler (the design review, C5).
+
+The sampler decides rising data at phase + aperture_split_ps and falling data
+at phase - aperture_split_ps. In the eye this appears as rising crossings
+moved earlier by the split and falling crossings moved later, which widens
+the crossing spread by twice the split.
+
+Each lane's skew is drawn from a seeded xorshift32 generator, uniform over
+one UI, which gives the same skews in Icarus and Verilator. Lane 0 is the
+transistor slice and has no drawn skew, so its trained code is the one that
+the lane bench sets on the transistors (the design review, R12). Whole UIs of
+phase slip bits and swap the even and odd samplers, which the logic's word
+alignment absorbs.
+
+4. Eye and worst aggressor shifts
+=================================
+
+The eye is built over one period of PRBS7 by superposition. The victim's line
+and each aggressor's crosstalk at shift 0 are computed once on a grid of
+UI/40, and an aggressor at shift s is the shift-0 wave read s UI later. Eye
+width is the widest gap between the crossing phases of the reference on the
+circle of one UI, as the lane bench measures it. Eye height is the lowest high
+bit less the highest low bit at the centre of that gap, at the height-worst
+shifts.
+
+The aggressor shifts are searched exhaustively over all 127 x 127 pairs, once
+for width and once for height.
+
+* Width-worst shifts. Each victim transition's crossing is moved by the
+  crosstalk at that instant over the victim's slope there, to first order, and
+  the pair that spreads the crossings most is kept. The eye is then found
+  exactly at that pair.
+* Height-worst shifts. The pair that gives the smallest opening at the eye
+  centre is kept.
+
+At tt and ff_hot an exact search of every pair, written apart from the model
+in Python, found the same width-worst pair and the same eye width to four
+digits.
+
+The eye figures that the model bench prints (model_eye_width_ui and
+model_eye_height_mv) are taken at the reference with no split, offset or
+jitter.
+
+5. Bathtub and margin
+=====================
+
+The bathtub is a dual-Dirac extrapolation to 1e-12 with rj_rms_ps of random
+jitter. Each extreme crossing carries a Gaussian of rj_rms_ps, and each eye
+edge moves in to where that tail falls to the error rate. The transition
+density and the Dirac weight are taken as one, which is conservative. Each
+edge of the crossings moves in by the distance below.
+
+::
+
+    reach = Q(1e-12) x rj_rms_ps + aperture_width_ps/2,    Q(1e-12) = 7.0345
+
+The model computes Q by Simpson's rule and bisection and prints it as
+tail_multiple. The crossings are taken at the reference moved down and up by
+offset_3sigma_v, with the rising and falling split applied, at the
+width-worst shifts.
+
+The margin of one sampler of one lane is twice the smaller distance from its
+sampling instant to the two bathtub edges, in UI. The instant is first moved
+by whole UIs to lie nearest the eye centre. The margin_ui figure is the worst
+over the following.
+
+* Both offset levels, +3 sigma and -3 sigma.
+* Both samplers, even and odd.
+* The 16 lanes in use after training with one lane repaired onto a spare.
+
+The training runs benches/training.py in Icarus with skew seed 1 and lane 7
+open, so lane 7 is repaired. The margin run requires lane 0 among the lanes
+in use.
+
+6. Block benches
+================
+
+Each block bench is a plain ngspice deck, written by benches/modelblocks.py,
+that includes the corner's header and the leaf cells' schematic netlists. Bench
+sources enter through 50 ohm or kit cells with 12 ps edges, as in the lane
+bench. Every deck echoes an end marker, and a log without it, or with an
+abort message, stops the bench even when ngspice exits 0.
+
+The benches are given in the table below. The CPU range covers the five
+corners of section 10 (one core, machine shared with other runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 38 34 16
+
+   * - Bench
+     - Measures
+     - Cells
+     - CPU
+   * - channel
+     - victim step responses, low level, swing, driver edge, crosstalk of
+       each aggressor, clock_skew_ps
+     - cmlsel2, cml2cmos, sstdrv, rxterm, clkrx, biasgen, pads and chan6mm
+       models, kit inverters and tie cells
+     - 21 to 27 s
+   * - aperture
+     - rising and falling decision instants, weak-decision window
+     - one cmlsamp (two cmllatch), biasgen
+     - 4 to 6 s
+   * - offset
+     - input offsets of 16 samplers, 3 sigma
+     - 16 cmlsamp with their own latch copies, biasgen
+     - 39 to 53 s
+   * - clock
+     - delay and clock swing at every code, duty-cycle error at code 63
+     - clkrx, ckbuf with its spine and 17-lane load, ckdeskew, loaded by
+       four cmllatch
+     - 426 to 506 s
+
+6.1 Channel
+-----------
+
+The victim is driven by cmlsel2, cml2cmos and sstdrv as in the transmitter,
+with one rising and one falling step 15 clock periods apart, each launched by
+a selector clock edge. The channel is the 6 mm coupled model with a pad on
+every end, rxterm at the victim's far end and 50 ohm to VDD on the quiet
+lines. Each aggressor runs in its own copy of the channel beside a victim held
+by a static sstdrv. It is a bench source with 50 ohm and 12 ps edges whose
+edge is placed on the victim's transmit pad crossing, as the lane bench places
+it. The forwarded clock lane has one transmitter copy a pad, the negative
+pad's inverted, its own channel and clkrx, and gives clock_skew_ps.
+
+6.2 Aperture
+------------
+
+One cmlsamp with its common mode from biasgen is clocked by a 12.5 GHz
+trapezoid pair through 50 ohm with 12 ps edges, at the median single-ended
+clock swing of the code table. Data ramps at the receive edge rate between
+the receive levels, and its crossing of the reference sweeps from -20 ps to
++40 ps about the clock crossing in 1 ps steps, rising and falling. The held
+output is read 60 ps after each clock edge. The decision instant of each
+direction is the zero crossing of the held output between the last new and
+the first old decision. The weak-decision window spans the sweep points whose
+held swing is below 20 % of the full one, plus one step, or one step where
+there are none.
+
+6.3 Offset
+----------
+
+Sixteen cmlsamp, each with renamed latch copies and so its own draws, carry a
+threshold mismatch from benches/mismatch.py with seed 1 (192 FinFETs, sigma
+12 mV over the square root of the fin count). The clock is the same as in the
+aperture bench. The data ramps from 30 mV below the reference to 30 mV above
+it and back in 1 mV steps, one step a clock period. Each offset is the mean of
+the up and down thresholds, and the figure is the larger of the mean plus and
+the mean minus three sample sigmas, in magnitude.
+
+6.4 Clock path
+--------------
+
+The clock path figures come from benches/clockbench.py. Its code_table runs
+one transient that steps all 64 codes, three clock periods a code, and gives
+the delay from the differential crossing at the clock pads to that at the
+sampler clock pins, rising edges, with the smallest single-ended swing at the
+pins. The pad clock is a bench source of the first, third and fifth harmonics
+that the channel delivers, through 50 ohm. Its duty_cycle_errors runs ten
+seeds at code 63, each with its own threshold draw on every FinFET of the
+clock path and of the samplers' four latches. The error is the high time at
+the pins less half a period. dcd_3sigma takes the larger of the mean plus and
+the mean minus three sample sigmas, in magnitude, as the clkdcd bench does.
+
+6.5 CPU time
+------------
+
+The architecture, section 4, allows the block benches 3 CPU-minutes a corner.
+That is not met. They took 511 to 573 s a corner, of which the clock path
+benches took 426 to 506 s, and the channel, aperture and offset benches took
+67 to 85 s together. The table below gives each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_cold
+     - ff_cold
+   * - channel
+     - 24 s
+     - 27 s
+     - 27 s
+     - 26 s
+     - 21 s
+   * - aperture
+     - 4 s
+     - 5 s
+     - 4 s
+     - 6 s
+     - 5 s
+   * - offset, 16 samplers
+     - 39 s
+     - 43 s
+     - 41 s
+     - 53 s
+     - 50 s
+   * - clock, code table and 10 seeds
+     - 506 s
+     - 461 s
+     - 470 s
+     - 426 s
+     - 490 s
+   * - all block benches
+     - 573 s
+     - 536 s
+     - 542 s
+     - 511 s
+     - 566 s
+   * - model bench, with two model runs and the training in Icarus
+     - 717 s
+     - 659 s
+     - 664 s
+     - 634 s
+     - 706 s
+
+7. Parameter file
+=================
+
+The parameter file is text with one entry a line. A line that starts with #
+is a comment. A scalar is written as ``key value`` and an array entry as
+``key index value``. Every key must appear exactly once, and every index of
+an array exactly once. The model bench writes the file in its run folder and
+says so in the first line. The logic bench reads committed files of the same
+format in tests/cases.
+
+The keys of format 1 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 48 20
+
+   * - Key
+     - Unit
+     - Meaning
+     - Set by
+   * - format
+     -
+     - 1
+     -
+   * - corner
+     -
+     - corner name
+     - SIGNOFF_CORNER
+   * - ui_ps, vdd_v
+     - ps, V
+     - unit interval, supply
+     - SIGNOFF_RATE_GBPS, SIGNOFF_VDD
+   * - vref_v
+     - V
+     - decision reference, 0.75 VDD
+     - channel bench
+   * - low_v, swing_v
+     - V
+     - settled low level, and high less low, at the receive pad
+     - channel bench
+   * - edge_ps
+     - ps
+     - driver 20-80 % rise at the transmit pad, recorded and not used
+     - channel bench
+   * - aggressor_ui
+     - UI
+     - aggressor delay against the victim
+     - SIGNOFF_AGGRESSOR_UI
+   * - clock_skew_ps
+     - ps
+     - clock crossing at its receive pads less the data crossing, same
+       launch
+     - channel bench
+   * - aperture_ps
+     - ps
+     - decision instant after the clock pins' crossing, mean of rising and
+       falling data
+     - aperture bench
+   * - aperture_split_ps
+     - ps
+     - half the rising instant less the falling one
+     - aperture bench
+   * - aperture_width_ps
+     - ps
+     - window of weak decisions
+     - aperture bench
+   * - offset_3sigma_v
+     - V
+     - 3-sigma input offset of the samplers
+     - offset bench
+   * - dcd_3sigma_ps
+     - ps
+     - 3-sigma duty-cycle error at code 63, 10 seeds
+     - clock bench
+   * - rj_rms_ps, ber
+     - ps, none
+     - random jitter and error rate of the bathtub (1e-12)
+     - SIGNOFF_RJ_RMS_PS
+   * - step_ps, start_ps, samples
+     - ps, ps, none
+     - response grid, 1, -80 and 1201
+     - model bench
+   * - shift_a, shift_b
+     - bits
+     - aggressor PRBS7 shifts, width-worst
+     - model eye run
+   * - victim_rise, victim_fall
+     - V
+     - step responses at the receive pad, as deviations from the level
+       before
+     - channel bench
+   * - fext_a, fext_b
+     - V
+     - far-end crosstalk at the victim's receive pad for a 0 to VDD
+       aggressor step
+     - channel bench
+   * - delay_ps 0 to 63
+     - ps
+     - clock path delay, clock pads to sampler pins, at every code
+     - clock bench
+
+The model bench writes the file twice. The first copy carries shifts of 0,
+from which the eye run finds the width-worst pair, and the second carries that
+pair for the training and the margin run.
+
+8. Assertions
+=============
+
+The model checks its inputs and results with immediate assertions, each of
+which ends the run with $fatal and a message. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - The run stops when
+   * - reading
+     - the file cannot be opened, a key is unknown, a line has the wrong
+       number of fields, a value is not a finite number, a key or an index
+       is given twice, a key or a response sample is missing, a code has no
+       delay, or the format is not 1
+   * - plausibility
+     - ui_ps lies outside 10 to 1000 ps, vdd_v outside 0.3 to 1.5 V, the
+       swing is not positive, the levels lie outside the supply, the
+       reference lies outside the swing, edge_ps or step_ps is not positive,
+       aggressor_ui lies outside 0 to 1 UI, a width, offset, duty-cycle error
+       or jitter is negative, ber lies outside 0 to 0.5, the grid does not
+       start within 4 UI before the crossing or is longer than 48 UI, or a
+       shift lies outside one PRBS7 period
+   * - responses
+     - a step response does not start within 5 % of the swing of rest, or
+       does not end within 5 % of the swing
+   * - code table
+     - a delay is not positive, or the delay falls from one code to the next
+   * - eye
+     - a line voltage is not a number, a victim transition does not cross the
+       reference within half a UI, a period holds fewer than 16 crossings, the
+       eye width lies outside 0 to 1 UI, or every bit centre lies on one side
+       of the reference
+   * - codes
+     - training did not link up, a lane line is missing, repeated or out of
+       range, fewer or more than 16 lanes are in use, lane 0 is not in use,
+       or lane 0 carries a skew
+   * - margin
+     - a margin is not a number
+
+The model bench also fails when Icarus exits non-zero or prints FATAL, when
+the run does not print its last line, or when a figure is missing, repeated or
+not finite. A block bench that does not reach its end, or a training that
+does not link up, stops it in the same way. In every such case the bench
+exits 1 and prints no figure.
+
+9. Model bench and its users
+============================
+
+9.1 Figures
+-----------
+
+The model bench (``python3 benches/model.py``, the bench named model in the
+sign-off configuration) prints the figures below as ``name = number`` lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Figure
+     - Definition
+   * - margin_ui
+     - timing margin at an estimated 1e-12 (section 5)
+   * - margin_even_ui, margin_odd_ui
+     - the same for each sampler alone
+   * - code_lane0, worst_lane
+     - trained code of lane 0, lane with the smallest margin
+   * - aggressor_shift_a, aggressor_shift_b
+     - width-worst aggressor shifts
+   * - model_eye_width_ui, model_eye_height_mv
+     - eye width at the width-worst shifts and eye height at the
+       height-worst shifts (section 4)
+   * - swing_mv, driver_edge_ps, clock_skew_ps
+     - from the channel bench
+   * - aperture_ps, aperture_split_ps, aperture_width_ps
+     - from the aperture bench
+   * - offset_3sigma_mv, offset_samplers
+     - from the offset bench
+   * - dcd_3sigma_ps
+     - from the clock path benches
+   * - channel_cpu_s, aperture_cpu_s, offset_cpu_s, clock_cpu_s,
+       block_cpu_s, cpu_s
+     - CPU seconds of each block bench, of all of them, and of the whole
+       bench
+
+A comment line names the worse sampler and the height-worst shifts.
+
+9.2 Lane bench
+--------------
+
+The lane bench calls the model bench at its corner and takes three things
+from it.
+
+* The deskew code of lane 0, which has no drawn skew, as the slice has none.
+* The aggressor shifts. Below aggressor_ui 0.25 it takes the width-worst
+  pair, so the runs at 0 UI use it. From 0.25 UI on it takes the height-worst
+  pair, so the runs at 0.5 UI use it.
+* The model eye width, which it compares with the transistor eye width as
+  model_eye_error_pct. The model's width belongs to the width-worst pair, so
+  it is compared only in runs at that pair.
+
+The specification's agreement row holds model_eye_error_pct to 20 % at
+aggressor_ui 0. The lane datasheet, section 5, gives the runs with the model
+in the loop.
+
+9.3 Logic bench
+---------------
+
+The logic bench places one lane_channel on each of the 18 physical lanes.
+Its ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Dir
+     - Width
+     - Description
+   * - LANE
+     - param
+     - int
+     - physical lane, which selects its skew, fault and offset
+   * - clk
+     - in
+     - 1
+     - word clock, the forwarded clock divided by 8
+   * - tx_word
+     - in
+     - 16
+     - word sent, bit 0 first
+   * - code
+     - in
+     - 6
+     - deskew code
+   * - rx_word
+     - out
+     - 16
+     - sampler decisions of the word sent two clk cycles earlier, slipped by
+       whole bits of sampling phase
+
+Before the first edge the bench clears the knobs, loads a parameter file and
+draws the skews, and it may then set a fault (open, stuck at 0, stuck at 1) or
+a sampler offset on any lane. Each decision is taken from the line voltage at
+the rising and the falling decision instant of its slot. With a positive
+split the decision is 1 if either instant is above the reference, and with a
+negative split only if both are. An open pad and a lane stuck at 1 give all
+ones and a lane stuck at 0 all zeros. The lane model adds no noise, so every
+decision is deterministic. It costs about 1 ms of Icarus CPU a lane and word
+at a fixed code, plus a few ms a lane at each code change.
+
+10. Figures at the corners
+==========================
+
+The figures below come from ``python3 benches/model.py`` run by hand at each
+corner, with the SIGNOFF_* variables of the corner (wire_scale 1,
+aggressor_ui 0) and a header written as signoff writes it. The tt header was
+copied from a run of ``signoff sim signoff/cerd2d.toml model --corner tt``,
+and the other corners' headers were edited from it (model file, temperature,
+supply, res_scale and cap_scale). Each column is one uninterrupted run of the
+present benches. The parameters come from the block benches on the schematic
+netlists of the leaf cells, pre-layout. The training ran in Icarus with seed 1
+and lane 7 open.
+
+The margin is a model estimate at 1e-12 that assumes 0.5 ps rms of random
+jitter and no other noise. No error rate was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_hot
+     - ss_cold
+     - ff_cold
+   * - margin_ui
+     - 0.2493
+     - 0.2193
+     - 0.4239
+     - 0.2128
+     - 0.3864
+   * - worst lane, sampler
+     - 1, even
+     - 0, odd
+     - 3, even
+     - 0, odd
+     - 10, even
+   * - margin_even_ui
+     - 0.2493
+     - 0.3046
+     - 0.4239
+     - 0.2634
+     - 0.3864
+   * - margin_odd_ui
+     - 0.2836
+     - 0.2193
+     - 0.4637
+     - 0.2128
+     - 0.4133
+   * - code_lane0
+     - 6
+     - 49
+     - 24
+     - 51
+     - 26
+   * - width-worst shifts
+     - 95, 95
+     - 112, 112
+     - 35, 35
+     - 95, 95
+     - 51, 51
+   * - height-worst shifts
+     - 30, 30
+     - 73, 73
+     - 30, 30
+     - 30, 30
+     - 93, 93
+   * - model_eye_width_ui
+     - 0.7876
+     - 0.6576
+     - 0.7987
+     - 0.7435
+     - 0.8318
+   * - model_eye_height_mv
+     - 211.45
+     - 172.41
+     - 220.78
+     - 191.86
+     - 232.58
+   * - receive swing (mV)
+     - 330.5
+     - 295.4
+     - 338.3
+     - 315.7
+     - 356.9
+   * - driver 20-80 % edge (ps)
+     - 6.18
+     - 10.25
+     - 4.83
+     - 8.61
+     - 3.91
+   * - clock_skew_ps
+     - -1.33
+     - +0.72
+     - -1.04
+     - -1.36
+     - -2.15
+   * - aperture_ps
+     - -1.65
+     - -0.60
+     - -1.65
+     - -1.65
+     - -1.67
+   * - aperture_split_ps
+     - -1.06
+     - -1.04
+     - -1.06
+     - -1.04
+     - -1.09
+   * - aperture_width_ps
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+   * - offset 3 sigma (mV)
+     - 14.63
+     - 18.16
+     - 19.78
+     - 12.64
+     - 12.75
+   * - dcd 3 sigma (ps)
+     - 0.686
+     - 2.910
+     - 0.796
+     - 1.012
+     - 0.538
+   * - delay at code 0 and 63 (ps)
+     - 31.7, 82.0
+     - 37.2, 92.1
+     - 26.6, 66.6
+     - 35.9, 94.2
+     - not recorded
+   * - exit status
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every corner meets the specification's margin of 0.20 UI in these runs, the
+nearest being ss_cold at 0.2128 UI. The runs with every wire load doubled
+(the margin_wire2x row) were not made.
+
+At tt the margin is set by the logic's placement of eyes cut off at code 0
+rather than by the eye. With every code placed by hand at the eye centre, as
+a stand-in for training, the tt margin was 0.488 UI in a run with the earlier
+aperture bench, so the placement costs about 0.23 UI at tt. The cut-off lanes
+there (lanes 0, 2, 11, 12 and 13, with skews of 0 to 5 ps) get codes 4 to 9,
+which sample about 5 ps left of the eye centre. The cause is the half-UI rule
+with one UI-in-codes value against a code table of about 0.8 ps a code at tt
+(the logic datasheet, section 11.3).
+
+The committed tests/cases/model_ss_hot.params does not hold the ss_hot
+figures above. Its sampler figures (aperture_ps 6.50, aperture_split_ps 8.04,
+aperture_width_ps 2.0, offset 15.5 mV) differ from this run, and training on
+it gives lane 0 code 34 (the logic datasheet, section 12) against 49 here.
+The tt, ff_hot and ss_cold files in tests/cases hold the same sampler,
+offset, duty-cycle error, clock skew and shift figures as the runs above.
+
+11. Planted fault
+=================
+
+The planted fault tests/faults/rxterm_100ohm.patch sizes rxterm at 100 ohm,
+the differential value. At tt it raised the receive swing to 457 mV with a low
+level of 239 mV, which puts the 0.75 VDD reference 57 mV below mid-swing. The
+model eye narrowed to 0.638 UI against 0.788 UI, and the margin fell to
+0.1079 UI against 0.2493 UI, worst at lane 2, even sampler. With every code
+at the eye centre as a stand-in for training, the faulty margin was 0.348 UI,
+so the row fails through the trained placement together with the narrower
+eye.
+
+These figures come from a patched copy of the tree, pieced together from
+several runs. The block benches and the eye ran with the earlier aperture
+bench, and the aperture bench was then run again alone with the present
+bench. The offset, duty-cycle error and code table, which contain no rxterm,
+were taken from the clean tt run of section 10, and the training and the
+margin run were repeated with the bench's own functions. No uninterrupted run
+of the bench on the patched copy was made, so its exit status under the fault
+is not recorded, and the fault was not run through the sign-off faults check.
+
+12. Limits of the model
+=======================
+
+The model takes the sampler as deciding at every code. The samplers stop
+deciding at about 0.25 V of single-ended clock swing or less at slow devices
+and 125 C (the block benches at crossed corners, section 3.3). The clock path
+gives less than that at ss_hot above about code 40, and 0.062 V at code 63
+(the design failure notes, section 3.7). The trained code of lane 0 at
+ss_hot is 49, so the ss_hot margin rests on decisions that the samplers may
+not make. The least swing at which the samplers still decide is not known,
+since no swing between 0.25 V and 0.4 V was tried.
+
+The sampler's decision instants are measured once, at the median clock swing
+of the code table with the bench's 12 ps clock edges, and serve every code.
+At ss_hot they depend strongly on the clock edge at the pins. In the aperture
+bench alone at 0.36 V of clock, edges of 12 ps and 20 ps gave instants within
+about 2 ps of the clock crossing, while 30 ps edges or a sine moved the rising
+instant to +15.8 to +20.4 ps. The clock's slope at the pins falls with the
+code (102, 70 and 37 mV/ps at low codes, mid codes and code 63 in an early
+code table run at tt), so at ss_hot and high codes the sampler is near that
+cliff and the model does not follow it.
+
+The model has no noise but the assumed random jitter. Supply noise, thermal
+noise of the devices, and jitter added by the clock path are left out, and
+the duty-cycle error and offset enter only as their 3-sigma values from ten
+and sixteen draws.
+
+The block benches take the leaf cells with the corner's wire load on every
+net inside a cell, but the nets between cells carry none. The channel, pads
+and termination enter only through their step responses at the victim's
+receive pad, taken with one rising and one falling step, so the model
+assumes that each transition's response does not depend on the bits before
+it.
