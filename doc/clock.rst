@@ -158,8 +158,8 @@ datasheet, section 4).
 
 Each deck runs in ngspice in batch mode on one thread, with the kit's
 BSIM-CMG models. ngspice can exit 0 after an aborted analysis, so the bench
-fails unless the log holds no abort message and ends with the deck's closing
-line, and unless the waveforms cover the whole transient.
+fails unless the log holds no abort message and shows the deck's closing
+message, and unless the waveforms cover the whole transient.
 
 3. Deskew bench
 ===============
@@ -248,16 +248,15 @@ environment variables and header lines of a signoff run at the corner and the
 five cells' netlists, each in a run folder of its own, so that two corners
 could run at once.
 
-========= ======== =========== ============ ============= =========== ===== ==========
-Corner    range_ps max_step_ps nonmonotonic swing_code63  swing_min   cpu_s Run
-                               _steps       _v            _v
-========= ======== =========== ============ ============= =========== ===== ==========
-tt        54.15    1.092       0            0.325         0.325       687   signoff sim
-ss_hot    57.05    1.493       0            0.062         0.062       812   by hand
-ss_cold   61.52    1.480       0            0.310         0.310       735   by hand
-ff_hot    43.79    0.841       0            0.241         0.241       654   signoff sim
-ff_cold   42.87    0.757       0            0.432         0.432       746   by hand
-========= ======== =========== ============ ============= =========== ===== ==========
+======= ======== =========== ================== ============== =========== ===== ===========
+Corner  range_ps max_step_ps nonmonotonic_steps swing_code63_v swing_min_v cpu_s Run
+======= ======== =========== ================== ============== =========== ===== ===========
+tt      54.15    1.092       0                  0.325          0.325       687   signoff sim
+ss_hot  57.05    1.493       0                  0.062          0.062       812   by hand
+ss_cold 61.52    1.480       0                  0.310          0.310       735   by hand
+ff_hot  43.79    0.841       0                  0.241          0.241       654   signoff sim
+ff_cold 42.87    0.757       0                  0.432          0.432       746   by hand
+======= ======== =========== ================== ============== =========== ===== ===========
 
 The three deskew rows of the specification are met at every corner. The range
 is smallest at the fast corners, 42.9 ps at ff_cold and 43.8 ps at ff_hot. At
@@ -268,7 +267,8 @@ missed (section 6.1). At ss_hot the steps fall smoothly from 1.49 ps at code
 1 to 0.52 ps at code 63.
 
 A range of about 66 ps at the fast corners would give every sweep of the
-search a bounded run of passing codes (design review table, R13). It was not
+search a bounded run of passing codes (cerd2d design review of the
+architecture, R13). It was not
 pursued, because the largest step at the slow corners would pass its 2.5 ps
 limit well before the fast corners reached that range.
 
@@ -293,7 +293,7 @@ Units  Bench                                           range_ps   Run
 ====== =============================================== ========== ============
 
 The larger units lower the swing at high codes at the slow, hot corner. In the
-first form of the bench the swing at ss_hot code 63 fell from 0.098 V with
+runs of the bench's first form the swing at ss_hot code 63 fell from 0.098 V with
 3.2 fF units to 0.059 V with 3.6 fF units.
 
 3.4 Swing at ss_hot
@@ -321,8 +321,9 @@ The stage's DC gain gm R is only about 1.4 at ss_hot, and its unloaded gain at
 12.5 GHz about 1.2, so the stage is not limited by its own capacitance. The
 LVT pairs raised the current but not gm R, and they pushed the outputs further
 into the pair's triode region. The attempt was dropped without a run at
-ff_cold, and the schematic keeps the design of attempt 1. The non-monotonic
-step of both columns comes from the short reading of that bench (section 6.2).
+ff_cold, and the schematic keeps the design of attempt 1. The present
+design's non-monotonic step in that bench came from its short reading (section
+6.2), and the present bench shows none.
 
 3.5 Planted fault
 -----------------
@@ -331,21 +332,22 @@ The planted fault deskew_crossed crosses dsk0 and dsk1 where they enter the
 decoder, so code 1 turns on two units and code 2 one. On a patched copy of the
 project, after make cells, the deskew bench at tt (by hand, present bench)
 exited 0 with range_ps 54.149, max_step_ps 2.084 and nonmonotonic_steps 16,
-one for every step from code 4k + 1 to 4k + 2. It took 672 CPU seconds. The
-fault therefore fails the row deskew_monotonic while the bench exits 0.
+one for every step from code 4k + 1 to 4k + 2, in 672 CPU seconds. The fault
+therefore fails the row deskew_monotonic while the bench exits 0.
 
 3.6 Code table of the model
 ---------------------------
 
 The model bench reads the clock path's delay and swing at every code from the
 same deck and measurement, with three periods a code (a transient of about
-16 ns). The edge for each code is read 100 ps after the change, and code 0
-is read after at least 8 periods from the start. An earlier read 40 ps after
+16 ns). The edge for each code is read 100 ps after the change. An earlier
+read 40 ps after
 the change fell 0.33 ps short after the change from code 0 to 1 at ss_cold
 and 0.6 ps short after 2 to 3, because the switches were not yet fully on. It
 raised the largest step at ss_cold to 2.02 ps against 1.46 ps and showed only
 12 of the planted fault's 16 crossed steps. Code 0 read at 320 ps gave
-31.79 ps at tt against 31.63 ps settled. After a unit turns on, the delay
+31.79 ps at tt against 31.63 ps settled, so the table now holds code 0 for
+eight periods before the first change. After a unit turns on, the delay
 still creeps by about 0.02 ps a period for some 0.5 ns (about 0.1 ps in all),
 alike at every code.
 
@@ -373,8 +375,8 @@ a reading has no meaning. The bench also fails if a high time is off by more
 than a quarter period.
 
 For each code the 30 errors give the 3-sigma figure
-dcd_3sigma = max(\|mean + 3 sigma\|, \|mean - 3 sigma\|), with sigma the sample
-standard deviation. The bench prints the figures below, and the row clock_dcd
+``max(|mean + 3 sigma|, |mean - 3 sigma|)``, with sigma the sample standard
+deviation. The bench prints the figures below, and the row clock_dcd
 of the specification holds dcd_3sigma_ps to at most 2.0 ps at every corner.
 
 .. list-table::
@@ -497,8 +499,9 @@ every stage is AC-coupled through 24 fF into 10 kohm (240 ps). The nine-stage
 chain is therefore a band-pass common-mode amplifier, and it rings after the
 start and after every code change. At ss_cold, code 63, the common mode at ck
 swings by +-70 mV with a period of about 1.6 ns after the start and decays
-over several nanoseconds, and the duty-cycle error follows it (seed 2: +0.62
-then -0.14 ps, still moving at 3 ns). At tt, seed 2, code 63, the error comes
+over several nanoseconds. The duty-cycle error follows it, and for seed 2 it
+read +0.62 ps and then -0.14 ps on later periods and was still moving at
+3 ns. At tt, seed 2, code 63, the error comes
 within 0.01 ps of its final -0.317 ps only after about 2.6 ns.
 
 At ss_hot the chain works almost linearly at high codes, so its delay follows
@@ -551,8 +554,8 @@ code table of the model (16 ns)  199     231          247     251     244
 one duty-cycle seed at code 63   30-45
 ================================ ======= ============ ======= ======= =======
 
-The clkdcd figures were made at the 1 ps step, and the 2 ps step of section 5
-should take about a third off them. The ringing of section 6.2 sets the
+The clkdcd figures were made at the 1 ps step. The 2 ps step of section 5
+took about two thirds of the CPU time in its trial at tt. The ringing of section 6.2 sets the
 length of every clkdcd transient and of every deskew code. The code table
 alone takes more than the 3 CPU-minutes that the plan gives all of the
 model's block benches at a corner (cerd2d architecture, section 4).
