@@ -44,7 +44,7 @@ HARMONICS    = {1: (0.4131, 0.0), 3: (0.0577, 38.6), 5: (0.0100, 80.3)}
 # chain works almost linearly at high codes and its delay follows the common
 # mode's ringing after each change, so the deskew bench holds every code for
 # DESKEW_DWELL periods.
-TABLE_START  = 8         # periods before the first code change
+TABLE_START  = 8         # periods before the pad edge read for code 1
 TABLE_DWELL  = 3         # periods a code
 DESKEW_DWELL = 10        # periods a code in the deskew bench
 TAIL_PS      = 140.0

@@ -100,24 +100,25 @@ The decoder is static CMOS of 1-fin LVT devices. It turns the binary code
 into 63 thermometer lines, line k being therm(8h + l) = high(h + 1) or
 (high(h) and low(l)) with k = 8h + l, and each line drives both switches of
 one unit. Code c therefore turns on units 1 to c, and the delay grows with the
-code by construction. The small decoder gates take up to about 80 ps to turn
-a switch fully on at ss_cold, which is harmless because the code changes
-slowly, but the benches must read each code late enough (section 3.1).
+code by construction. The code changes slowly in operation, so 1-fin gates
+are enough. They take up to about 80 ps to turn a switch fully on at ss_cold,
+and the benches read each code late enough for that (section 3.6).
 
 2. Bench decks
 ==============
 
 Both benches build their decks with benches/clockbench.py from the leaf-cell
 netlists of the corner that signoff gives. These are the netlists that make
-builds from the xschem schematics, so every figure of this datasheet is from
-the schematic, pre-layout, with no extracted parasitics. A deck holds
+builds from the xschem schematics, so the figures of this datasheet are from
+the schematics, pre-layout, with no extracted parasitics. Attempt 2 (section
+3.4) was run on an edited copy of a netlist. A deck holds
 spice/clockpath.sp, the pad model, the kit's standard cells and the two
 samplers of spice/cmlsamp.sp, and contains the following bench parts.
 
 1. The clock. Each pad is driven through 50 ohm by a source that carries the
    odd harmonics of the open-circuit clock at the receive end of the 6 mm
-   channel. They were taken from a linear run of the channel model driven
-   rail to rail through 50 ohm with 12 ps edges. Each harmonic starts at a
+   channel. The harmonics were taken from a linear run of the channel model
+   driven rail to rail through 50 ohm with 12 ps edges. Each harmonic starts at a
    zero crossing of its own, at half its amplitude for its first half cycle,
    so the coupling capacitors of the path take no charge offset at the start.
 2. The pads. Each pad carries 120 fF times cap_scale.
@@ -268,9 +269,9 @@ missed (section 6.1). At ss_hot the steps fall smoothly from 1.49 ps at code
 
 A range of about 66 ps at the fast corners would give every sweep of the
 search a bounded run of passing codes (cerd2d design review of the
-architecture, R13). It was not
-pursued, because the largest step at the slow corners would pass its 2.5 ps
-limit well before the fast corners reached that range.
+architecture, R13). It was not pursued, because the largest step at the slow
+corners would pass its 2.5 ps limit well before the fast corners reached that
+range.
 
 3.3 Range at ff_cold
 --------------------
@@ -292,9 +293,9 @@ Units  Bench                                           range_ps   Run
 3.6 fF present, ten periods a code                     42.87      by hand
 ====== =============================================== ========== ============
 
-The larger units lower the swing at high codes at the slow, hot corner. In the
-runs of the bench's first form the swing at ss_hot code 63 fell from 0.098 V with
-3.2 fF units to 0.059 V with 3.6 fF units.
+The larger units lower the swing at high codes at the slow, hot corner. In
+the runs of the bench's first form the swing at ss_hot code 63 fell from
+0.098 V with 3.2 fF units to 0.059 V with 3.6 fF units.
 
 3.4 Swing at ss_hot
 -------------------
@@ -341,15 +342,13 @@ therefore fails the row deskew_monotonic while the bench exits 0.
 The model bench reads the clock path's delay and swing at every code from the
 same deck and measurement, with three periods a code (a transient of about
 16 ns). The edge for each code is read 100 ps after the change. An earlier
-read 40 ps after
-the change fell 0.33 ps short after the change from code 0 to 1 at ss_cold
-and 0.6 ps short after 2 to 3, because the switches were not yet fully on. It
-raised the largest step at ss_cold to 2.02 ps against 1.46 ps and showed only
-12 of the planted fault's 16 crossed steps. Code 0 read at 320 ps gave
-31.79 ps at tt against 31.63 ps settled, so the table now holds code 0 for
-eight periods before the first change. After a unit turns on, the delay
-still creeps by about 0.02 ps a period for some 0.5 ns (about 0.1 ps in all),
-alike at every code.
+read 40 ps after the change fell 0.33 ps short after the change from code 0
+to 1 at ss_cold and 0.6 ps short after 2 to 3, because the switches were not
+yet fully on. It raised the largest step at ss_cold to 2.02 ps against
+1.46 ps and showed only 12 of the planted fault's 16 crossed steps. Code 0
+read at 320 ps gave 31.79 ps at tt against 31.63 ps settled, so the first
+change now comes later. After a unit turns on, the delay still creeps by about
+0.02 ps a period for some 0.5 ns (about 0.1 ps in all), alike at every code.
 
 4. Duty-cycle bench
 ===================
@@ -376,8 +375,8 @@ than a quarter period.
 
 For each code the 30 errors give the 3-sigma figure
 ``max(|mean + 3 sigma|, |mean - 3 sigma|)``, with sigma the sample standard
-deviation. The bench prints the figures below, and the row clock_dcd
-of the specification holds dcd_3sigma_ps to at most 2.0 ps at every corner.
+deviation. The bench prints the figures below, and the row clock_dcd of the
+specification holds dcd_3sigma_ps to at most 2.0 ps at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -414,17 +413,17 @@ seeds at code 63, and moves the even and odd sampling instants apart by it
 
 The runs of this section were made at a time step of 1 ps, before the
 duty-cycle runs moved to 2 ps (section 5). The table below gives the bench at
-each corner where it was run.
+every corner, with the 3-sigma figure of each code in ps.
 
-========= ========== ========== ========= ============== ================ ======= ===========
-Corner    code 63    code 32    code 0    dcd_3sigma_ps  dcd_drift_max_ps cpu_s   Run
-========= ========== ========== ========= ============== ================ ======= ===========
-tt        0.910      0.461      0.184     0.910          0.115            1643    signoff sim
-ss_cold   1.424      0.545      0.198     1.424          0.969            1357    signoff sim
-ss_hot    none       none       none      none           1.105 at seed 4  182     by hand
-ff_hot    not run
-ff_cold   not run
-========= ========== ========== ========= ============== ================ ======= ===========
+======= ======= ======= ======= ============= ================ ===== ===========
+Corner  code 63 code 32 code 0  dcd_3sigma_ps dcd_drift_max_ps cpu_s Run
+======= ======= ======= ======= ============= ================ ===== ===========
+tt      0.910   0.461   0.184   0.910         0.115            1643  signoff sim
+ss_cold 1.424   0.545   0.198   1.424         0.969            1357  signoff sim
+ss_hot  none    none    none    none          1.105 at seed 4  182   by hand
+ff_hot  not run
+ff_cold not run
+======= ======= ======= ======= ============= ================ ===== ===========
 
 The runs marked signoff sim are `signoff sim signoff/cerd2d.toml clkdcd
 --corner X`. The run at tt took 28 minutes of wall time. The spread of the
@@ -453,7 +452,8 @@ had read +0.221, -1.327 and +0.260 ps at code 63 with drifts of 0.41 to
 0.57 ps. To see where the error settles, seeds 1 to 5 were run by hand with
 code 63 alone held for 75 periods (6 ns), after which the drift was 0.000 ps.
 They read -0.237, -1.583, +0.085, -0.274 and -1.207 ps, a mean of -0.643 ps
-and a sample sigma of 0.713 ps, which is about 2.8 ps at 3 sigma. This is an
+and a sample sigma of 0.713 ps, which is about 2.8 ps at 3 sigma. Each seed
+took 62 to 72 CPU seconds. This is an
 estimate from five seeds, not the row's figure, and it shows that clock_dcd
 is likely missed at ss_hot (section 6.3).
 
@@ -476,8 +476,8 @@ as 1 ps, in about two thirds of the CPU time.
 -----------------------------------
 
 At ss_hot the clock swing at the sampler pins falls with the code, to 0.062 V
-at code 63. At ss_hot code 63 the amplitude falls by a factor of about 0.78 at
-each loaded stage, from 0.24 V at the spine to 0.047 V after stage 8. Each
+at code 63. At that code the amplitude falls by a factor of about 0.78 at each
+loaded stage, from 0.24 V at the spine to 0.047 V after stage 8. Each
 loaded stage's gain at 12.5 GHz is gm R / sqrt(1 + (w R C)^2), below one with
 eight units on, and even the unloaded gain is only about 1.2 at ss_hot. The
 deskew rows still pass there, but the latches get less than 0.3 V of clock
@@ -501,8 +501,8 @@ start and after every code change. At ss_cold, code 63, the common mode at ck
 swings by +-70 mV with a period of about 1.6 ns after the start and decays
 over several nanoseconds. The duty-cycle error follows it, and for seed 2 it
 read +0.62 ps and then -0.14 ps on later periods and was still moving at
-3 ns. At tt, seed 2, code 63, the error comes
-within 0.01 ps of its final -0.317 ps only after about 2.6 ns.
+3 ns. At tt, seed 2, code 63, the error comes within 0.01 ps of its final
+-0.317 ps only after about 2.6 ns.
 
 At ss_hot the chain works almost linearly at high codes, so its delay follows
 the ringing too. In the bench of three periods a code, started at code 56, the
@@ -545,17 +545,18 @@ to six ngspice runs at once, so some figures are inflated by contention. The
 code table of the model is the form of section 3.6, and the single seed is a
 duty-cycle run of code 63 alone for 26 periods, as the model uses it.
 
-================================ ======= ============ ======= ======= =======
-Bench                            tt      ss_hot       ss_cold ff_hot  ff_cold
-================================ ======= ============ ======= ======= =======
-deskew (51 ns, ten periods)      687     812          735     654     746
-clkdcd (30 seeds of 3.5 ns)      1643    182, failed  1357    not run not run
-code table of the model (16 ns)  199     231          247     251     244
-one duty-cycle seed at code 63   30-45
-================================ ======= ============ ======= ======= =======
+================================ ========= =========== ======= ======= =======
+Bench                            tt        ss_hot      ss_cold ff_hot  ff_cold
+================================ ========= =========== ======= ======= =======
+deskew (51 ns, ten periods)      687       812         735     654     746
+clkdcd (30 seeds of 3.5 ns)      1643      182, failed 1357    not run not run
+code table of the model (16 ns)  199       231         247     251     244
+one duty-cycle seed at code 63   30 to 45
+================================ ========= =========== ======= ======= =======
 
 The clkdcd figures were made at the 1 ps step. The 2 ps step of section 5
-took about two thirds of the CPU time in its trial at tt. The ringing of section 6.2 sets the
-length of every clkdcd transient and of every deskew code. The code table
-alone takes more than the 3 CPU-minutes that the plan gives all of the
-model's block benches at a corner (cerd2d architecture, section 4).
+took about two thirds of the CPU time in its trial at tt. The ringing of
+section 6.2 sets the length of every clkdcd transient and of every deskew
+code. The code table alone takes more than the 3 CPU-minutes that the plan
+gives all of the model's block benches at a corner (cerd2d architecture,
+section 4).
