@@ -472,3 +472,63 @@ corner runs of section 6 took 597 to 666 CPU seconds, 4.2 to 4.7 a compared
 bit, while the machine carried six to eight busy cores, and the sine clocks
 moved their eyes by at most 0.009 UI and 2.5 mV against the same runs with
 trapezoidal clocks.
+
+8. CPU and wall time of the whole sign-off run
+==============================================
+
+The whole sign-off of .ci/run on a clean clone at commit dd336b3 ran eight
+bench runs at once on 8 cores. Its spec check took 3210 s of wall time. The
+table below gives each bench run's CPU seconds as the bench printed them
+(cpu_s, ngspice or the simulators) and its wall time (from the start of the
+command to the end of its log). A lane run's CPU is given as the transistor
+lane plus its model bench. The runs at ss_hot stopped in the model bench, on
+the code table's monotonic assertion, and printed no CPU figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench run
+     - CPU (s)
+     - wall (s)
+   * - lane tt
+     - 561 + 668
+     - 1254
+   * - lane ss_cold, aggressors 0 and 0.5 UI
+     - 558 + 646, 555 + 646
+     - 1229, 1228
+   * - lane ss_cold, doubled wires, 0 and 0.5 UI
+     - 520 + 622, 520 + 623
+     - 1152, 1153
+   * - lane ff_hot, ff_cold
+     - 580 + 641, 641 + 700
+     - 1245, 1366
+   * - lane ss_hot (four runs, stopped in the model)
+     - not printed
+     - 474 to 528
+   * - model tt, ss_cold, ff_hot, ff_cold
+     - 606, 633, 615, 683
+     - 608, 636, 616, 685
+   * - model with doubled wires, same corners
+     - 631, 606, 582, 636
+     - 634, 608, 585, 639
+   * - model ss_hot, and with doubled wires (stopped)
+     - not printed
+     - 452, 462
+   * - deskew tt, ss_hot, ss_cold, ff_hot, ff_cold
+     - 699, 686, 702, 710, 749
+     - 701 to 751
+   * - clkdcd tt, ss_cold, ff_hot, ff_cold
+     - 814, 842, 805, 889
+     - 808 to 896
+   * - clkdcd ss_hot (stopped at seed 4 on the drift check)
+     - not printed
+     - 105
+   * - logic
+     - 94
+     - 95
+
+A lane run with its model therefore takes about 20 to 23 minutes of wall time
+against the plan's 12, and the model bench alone about 10 minutes against its
+3 CPU-minute budget for the block benches, most of it in the clock path's
+code table and duty-cycle seeds. Both stand in signoff/pending.
