@@ -208,10 +208,32 @@ deskew bench holds each code for 10 periods.
 4.2 Training failed in word alignment at ss_hot
 -----------------------------------------------
 With the aggressors at 0 UI at ss_hot, the training on the model ended in
-FAIL with cause align, so the lane bench got no code and exited 1. The cause
-and the fix are given in the logic's datasheet.
+FAIL with cause align, so the lane bench got no code and exited 1. At ss_hot
+one lane's whole eye passed only 7 codes, below the search's minimum width of
+8, so the search took its other run, cut off at code 63, and placed the code
+at that run's first code, on the edge of the next eye. The minimum width went
+to 4 and a cut-off eye's code is now clamped no nearer the gap than the middle
+of its visible run. The logic bench's case training_slow keeps that training.
 
-4.3 Simulator limits
+4.3 Code table falls at ss_hot in the whole sign-off run (open)
+---------------------------------------------------------------
+The model's code table holds each code for three periods. At ss_hot it read
+the delay falling from code 56 (90.72 ps) to code 57 (90.40 ps), because the
+clock's common mode still rings after each code change (note 3.8), so the
+model stopped on its assertion that the delay grows with the code. Every lane
+and model run at ss_hot then gave no figure. The deskew bench, at ten periods
+a code, reads the same chain monotonic. A settled table within the model's
+CPU budget, or common-mode damping in ckdeskew, is needed.
+
+4.4 Margin at tt after the search's mend (open)
+-----------------------------------------------
+After the mend of note 4.2, the model's margin at tt fell to 0.0997 UI in the
+whole sign-off run. Lane 1 (skew 34.9 ps), whose eye is cut off at code 0, got
+code 8, 2.4 ps inside the bathtub's left edge. A run before the mend placed it
+at code 12 and gave 0.2493 UI. Which of the two rule changes moved it has not
+been traced yet.
+
+4.5 Simulator limits
 --------------------
 Icarus 13 ran the model's word path at 20 to 50 s a simulated microsecond, so
 the logic bench's cases run in Verilator and only the reset test, which needs
