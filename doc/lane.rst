@@ -477,7 +477,9 @@ trapezoidal clocks.
 ==============================================
 
 The whole sign-off of .ci/run on a clean clone at commit dd336b3 ran eight
-bench runs at once on 8 cores. Its spec check took 3210 s of wall time. The
+bench runs at once on 8 cores. Its spec check took 3210 s of wall time and
+its faults check 2117 s, and the whole .ci/run about 94 minutes, against the
+plan's 30 and CI's limit of 120. The
 table below gives each bench run's CPU seconds as the bench printed them
 (cpu_s, ngspice or the simulators) and its wall time (from the start of the
 command to the end of its log). A lane run's CPU is given as the transistor
