@@ -597,6 +597,14 @@ present benches. The parameters come from the block benches on the schematic
 netlists of the leaf cells, pre-layout. The training ran in Icarus with seed 1
 and lane 7 open.
 
+These runs came before the search's mend for the ss_hot training (the
+logic's datasheet, section 8). The whole sign-off run of .ci/run at commit
+dd336b3, with the mended search, gave margin_ui 0.0997 at tt, 0.1988 at
+ss_cold, 0.4592 at ff_hot and 0.4857 at ff_cold, and 0.1570, 0.1695, 0.4193
+and 0.4740 with doubled wires. Its model stopped at ss_hot on the assertion
+that the code table's delay grows with the code (the design failure notes,
+4.3 and 4.4).
+
 The margin is a model estimate at 1e-12 that assumes 0.5 ps rms of random
 jitter and no other noise. No error rate was measured.
 
