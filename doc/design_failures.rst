@@ -225,13 +225,27 @@ and model run at ss_hot then gave no figure. The deskew bench, at ten periods
 a code, reads the same chain monotonic. A settled table within the model's
 CPU budget, or common-mode damping in ckdeskew, is needed.
 
-4.4 Margin at tt after the search's mend (open)
------------------------------------------------
-After the mend of note 4.2, the model's margin at tt fell to 0.0997 UI in the
-whole sign-off run. Lane 1 (skew 34.9 ps), whose eye is cut off at code 0, got
-code 8, 2.4 ps inside the bathtub's left edge. A run before the mend placed it
-at code 12 and gave 0.2493 UI. Which of the two rule changes moved it has not
-been traced yet.
+4.4 Margin at tt and ss_cold from the UI register
+-------------------------------------------------
+The whole sign-off run gave the model's margin as 0.0997 UI at tt and 0.1988
+UI at ss_cold. At tt lane 1 (skew 34.9 ps) passed codes 0 to 31 and 42 to 63,
+so its eye was cut off, and the search placed it 28 codes (half of UI_CODES,
+then 56) below the gap's centre at code 36.5, on code 8. Its even sampler sat
+2.0 ps inside the bathtub's left edge. Neither change of note 4.2 moved it.
+The search from before that mend also gives code 8 on this sweep, and the
+present search gives code 12 on the older tt parameter file, whose gap lay at
+codes 36 to 45. The cause was the clock path's code table. Its steps below
+the gap are about 1.0 ps at tt, so the 28 codes spanned 27.3 ps instead of
+half a UI (20 ps), and the best code for the lane was 16. At ss_cold lane 16
+was placed 28 codes above its gap, on code 54, 25.8 ps from the gap's centre.
+One register value cannot fit both ends of a table whose steps fall from 1.25
+to 0.5 ps along the range, and 56 had been set from the mean steps at tt and
+ff_hot. The reset value of UI_CODES went to 48, which balances the margin at
+tt, ss_cold and ff_hot. The model bench, run alone at each corner, then gave
+0.3032 UI at tt (lane 1 on code 12), 0.3442 UI at ss_cold (lane 16 on code
+50), 0.3978 UI at ff_hot and 0.3620 UI at ff_cold, and 0.3300, 0.2992, 0.3026
+and 0.3650 UI with doubled wires. The longer deskew range of the
+architecture, section 6, is still what would remove this error.
 
 4.5 Simulator limits
 --------------------

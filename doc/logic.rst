@@ -283,7 +283,7 @@ gives the map.
    * - 4
      - UI_CODES
      - rw
-     - [6:0] one UI in deskew codes, reset 56 (section 8)
+     - [6:0] one UI in deskew codes, reset 48 (section 8)
    * - 5
      - MIN_WIDTH
      - rw
@@ -582,20 +582,57 @@ code).
 The UI in codes comes from the single register UI_CODES, whose reset value
 serves at every corner. The logic never reads the model's code table, so the
 error that one value makes shows in the bench's centring figures (section
-11.3) and in the model's margin (the design review, R13). The clock path's
-tables give 50 codes a UI at tt (0.80 ps a code) and 63 at ff_hot (0.635 ps a
-code). The reset value 56 balances the error that the half-UI placement makes
-with the mean step at these two corners, about 2.3 ps at each. An earlier
-value of 47 came from the steps estimated in the architecture, section 3 (40
-codes a UI at typical and 56 at fast), and left cut-off lanes at tt 5 ps off
-centre.
+11.3) and in the model's margin (the design review, R13).
+
+The half UI of a cut-off eye is counted from the gap toward an end of the
+range, and the clock path's steps are not even along the table. At tt they
+shrink from about 1.0 ps near code 0 to 0.6 ps near code 63, and at ss_cold
+from 1.25 ps to 0.5 ps. A UI below the gap therefore spans fewer codes than
+the table's mean gives, and a UI above it more. The table below gives, for
+every cut-off lane in the training sweeps of skew seeds 1 to 40, the UI in
+codes that would have placed the lane on its best code. The tt and ss_cold
+tables are those that the model bench wrote in its runs at those corners
+with the present clock path, and the ff_hot table is that of
+tests/cases/model_ff_hot.params.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - Eye below the gap
+     - Eye above the gap
+   * - tt
+     - 38 to 42 codes
+     - 43 to 55 codes
+   * - ss_cold
+     - 31 to 34 codes
+     - 39 to 47 codes
+   * - ff_hot
+     - 58 to 63 codes
+     - 60 to 65 codes
+
+The reset value 48 balances the margin that the error leaves at the three
+corners. It was chosen by applying the rules of this section to those sweeps,
+with a script outside the project, for the even values from 30 to 64 and
+every value from 44 to 52, and taking the value whose worst lane over the 40
+seeds had the most margin at its worst corner (0.26 UI at ff_hot, 0.26 UI at
+ss_cold and 0.28 UI at tt). In the same sweeps at ff_hot, where the register
+is short, the clamp of rule 5 set the code of 300 of the 640 lanes and raised
+each one's margin by 0.03 to 0.23 UI. The model bench's own runs with 48 are
+given in section 12. The earlier value of 56 balanced the two corners' mean
+steps (50 codes a UI at tt and 63 at ff_hot) and placed every eye below the
+gap at tt about 8 codes too low (the design failure notes, 4.4). An earlier
+value still, 47, came from the steps estimated in the architecture, section
+3.
 
 The search's answers on hand-made pass maps are tested in Icarus by
-tests/test_logic.py, at minimum widths of 8 and 4. The maps include two and
-three windows, ties on either side of the middle, cut-off eyes on either side
-of the gap, a narrow run at code 0, a run of exactly the minimum width and one
-a code short of it, the ss_hot sweeps of lanes 4 and 8, and cut-off runs whose
-placement is clamped to their middle.
+tests/test_logic.py, at minimum widths of 8 and 4 and at the reset values.
+The maps include two and three windows, ties on either side of the middle,
+cut-off eyes on either side of the gap, a narrow run at code 0, a run of
+exactly the minimum width and one a code short of it, the ss_hot sweeps of lanes 4 and 8, the tt sweep of lane 1
+and the ss_cold sweep of lane 16 of the model bench's training, and cut-off
+runs whose placement is clamped to their middle.
 
 9. Lane repair
 ==============
@@ -690,13 +727,13 @@ The results below come from the last run of the logic bench,
 real-number model with the parameter files model_tt.params,
 model_ff_hot.params, model_ss_hot.params and model_ss_cold.params in
 tests/cases. No figure in this section comes from transistors. The run printed
-failures = 0, listed_misses = 86, cases = 18, reset_unknown_bits = 0 and
-cpu_s = 69.2, so the rows logic_failures, logic_cases and reset_unknown are
-met. Every case that reached link up received its data without error.
+failures = 0, listed_misses = 103, cases = 18, reset_unknown_bits = 0 and
+cpu_s = 133.7 (beside two model runs on the same machine), so the rows
+logic_failures, logic_cases and reset_unknown are met. Every case that reached link up received its data without error.
 
 A failed check named in tests/cases/logic_misses.txt is a listed miss. The
 bench prints it and counts it as listed_misses rather than in failures, and
-prints a listed miss that no longer fails. All 86 listed misses are centring
+prints a listed miss that no longer fails. All 103 listed misses are centring
 checks (section 11.3), and signoff/pending carries them with their cause. Any
 other failed check counts in failures. The ss_hot file was written by
 benches/model.py before its aperture bench took the 12 ps bench clock, and it
@@ -721,12 +758,12 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
      - tt
      - link up, codes in passing runs and near the eye centre, 1500 words
        without error
-     - fail, 5 cut-off lanes 0.03 to 0.30 ps over their allowance
+     - fail, 7 cut-off lanes 0.01 to 0.49 ps over their allowance
    * - lane_open
      - tt, lane 5 open
      - link up, lane 5 repaired, the transmit die holds the same map, data
        without error
-     - fail, 6 cut-off lanes over their allowance, repair and data pass
+     - fail, 8 cut-off lanes over their allowance, repair and data pass
    * - three_lanes_failed
      - tt, lanes 2, 9 and 14 open
      - FAILED with cause lanes, LANE_FAIL = 04204, transmit die back in IDLE,
@@ -747,19 +784,19 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - stuck_zero
      - tt, lane 3 stuck at 0
      - lane 3 repaired, link up
-     - fail, 6 cut-off lanes over their allowance, repair passes
+     - fail, 8 cut-off lanes over their allowance, repair passes
    * - stuck_one
      - tt, lane 11 stuck at 1
      - lane 11 repaired, link up
-     - fail, 6 cut-off lanes over their allowance, repair passes
+     - fail, 8 cut-off lanes over their allowance, repair passes
    * - skews_whole_ui
      - ff_hot, lane k skewed by k/18 UI
      - link up, some lane with no bounded run, codes near the centre
-     - pass, 15 lanes cut off, least headroom 0.38 ps
+     - pass, 15 lanes cut off, least headroom 0.37 ps
    * - windows_two
      - tt, lane k skewed by k/18 UI
      - link up, some lane with two windows
-     - fail on centring (3 lanes), 17 lanes with two windows and 1 with three
+     - fail on centring (5 lanes), 17 lanes with two windows and 1 with three
    * - windows_three
      - ss_cold (the slow file with the longest range), lane k skewed by k/18 UI
      - link up, some lane with three windows
@@ -772,19 +809,19 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - closed_six
      - tt, six lanes closed at code 0
      - exactly 6 closed, link up
-     - fail on centring (7 lanes), link up
+     - fail on centring (9 lanes), link up
    * - ppm_100
      - tt, receive local clock 100 ppm slow
      - link up, 45000 words without error
-     - fail on centring (5 cut-off lanes), 45000 words without error
+     - fail on centring (7 cut-off lanes), 45000 words without error
    * - seeds_typical
      - tt, skews from seeds 1 to 40, one training each
      - link up, 200 words, codes near the centre
-     - fail, 29 listed misses in 16 draws, every draw links up
+     - fail, 31 listed misses in 16 draws, every draw links up
    * - seeds_fast
      - ff_hot, seeds 1 to 40
      - as seeds_typical
-     - pass, 513 of 640 lanes cut off, largest error 3.57 ps
+     - pass, 513 of 640 lanes cut off, largest error 5.89 ps
    * - training_slow
      - ss_hot, aggressors at 0 UI, lane 7 open
      - link up, 256 words without error
@@ -816,39 +853,42 @@ The same run gave the centring figures below over the seeds cases, 40 draws of
      - Largest error, bounded runs
    * - tt
      - 348 of 640
-     - 6.04 ps (cut-off eyes)
+     - 3.09 ps (cut-off eyes)
      - 2.19 ps
    * - ff_hot
      - 513 of 640
-     - 3.57 ps
+     - 5.89 ps (cut-off eyes)
      - within 1.5 ps (no miss)
 
 The centring misses at tt are of two kinds. Lanes with a bounded run missed
 the 1.5 ps budget at 1.54 to 2.19 ps, 24 of them in seeds_typical and every
 lane of closed_all at 1.62 ps. Their codes lie at 18 to 24 and 37 to 41.
-Lanes with no bounded run missed the allowance for the UI register by 0.03
-to 0.30 ps (5.66 to 6.04 ps from the centre). These misses came with the
-typical parameter file and the model as they stood at this run. The same
-bench run with the search as it stood before the change of section 8 gave
-the same misses in every tt case. The search's codes
-for a bounded run are the centre of the passing run, so a bounded-run miss
-of over a code's step means that the passing run's centre and the model's
-eye centre (the widest gap between the crossings) are more than 1.5 ps
-apart at tt. These misses stand until that offset and the budget for bounded
+Lanes with no bounded run missed the allowance for the UI register by 0.01
+to 0.49 ps (1.76 to 3.09 ps from the centre). These misses came with the
+typical parameter file and the model as they stood at this run. With the
+earlier UI_CODES reset value of 56 the cut-off lanes at tt lay 5.66 to 6.04
+ps from the centre. The search's codes for a bounded run are the centre of
+the passing run, so a bounded-run miss of over a code's step means that the
+passing run's centre and the model's eye centre (the widest gap between the
+crossings) are more than 1.5 ps apart at tt. These misses stand until that offset and the budget for bounded
 runs are settled.
 
 The windows_three case runs at the slow corner, which has the longest deskew
 range. At ss_hot with the aggressors at 0 UI, the passing run of a whole eye
 is only 7 to 10 codes and the failing gap between eyes is about 32 ps, so the
 54.8 ps range holds at most two windows and the case counts one failure.
+In this run the case took model_ss_cold.params, the slow file with the
+longest range. One cut-off lane, placed below its gap where the steps are
+about 1.2 ps, lies 7.50 ps from the centre (0.02 ps over its allowance), and
+three bounded runs miss the budget at 1.89 to 1.95 ps.
 
-Cut-off eyes at tt exceed the 1.5 ps budget by up to 4.5 ps. The bench allows
-them the UI register's own error at each lane. One register value (56 codes)
-meets a table whose steps run from 0.6 to 1.04 ps (mean 0.80 ps). At ff_hot
-the deskew range is 40.0 ps, exactly one UI, so most sweeps hold no bounded
-run. The remedy in the architecture, section 6, is a longer deskew range in
-the clock path, one UI plus the passing window plus two steps, so that every
-sweep holds a bounded run. Such a range is about 75 ps.
+Cut-off eyes exceed the 1.5 ps budget by up to 1.6 ps at tt and 4.4 ps at
+ff_hot. The bench allows them the UI register's own error at each lane. One
+register value (48 codes) meets tables whose steps run from 0.5 to 1.25 ps
+along the range (section 8). At ff_hot the deskew range is 40.0 ps, exactly
+one UI, so most sweeps hold no bounded run. The remedy in the architecture,
+section 6, is a longer deskew range in the clock path, one UI plus the
+passing window plus two steps, so that every sweep holds a bounded run. Such a range is about 75 ps.
 
 11.4 Reset test
 ---------------
@@ -864,14 +904,15 @@ asynchronous reset sees an edge. The last run counted 0 unknown bits.
 
 The logic's planted fault, tests/faults/centre_first_last.patch, takes the
 code from the first and last passing codes of a sweep. Applied to a copy of
-the tree as it stood at the run of section 11.2, it left benches/logic.py
-exiting 0 with failures = 370, against 84 without it. The windows_two,
-all_good, closed_all and seeds_typical cases, among others, failed on
-centring, with lane codes up to 11.1 ps from the eye centre, and
-training_slow ended in FAILED with cause align. The seeds_fast and
+the tree as it stood at the run of section 11.2, listed misses included, it
+left ``signoff sim signoff/cerd2d.toml logic`` with failures = 333, against 0
+without it, so the row logic_failures was missed. The windows_two, all_good,
+closed_all and seeds_typical cases, among others, failed on centring, with
+lane codes up to 11.1 ps from the eye centre, and training_slow and
+windows_three ended in FAILED with cause align. The seeds_fast and
 skews_whole_ui cases passed, since nearly all their lanes are cut off and
 the fault changes only the code of a bounded run. This was run on the
-patched copy directly and not through the sign-off faults check.
+patched copy and not through the sign-off faults check.
 
 12. Training run for the model and lane benches
 ===============================================
@@ -931,6 +972,13 @@ sweep at ff_hot passes codes 0 to 48 and codes 62 and 63, nearly a whole eye
 from code 0, so the clamp to the middle of the run moved it to 24. With the
 earlier search the seeds_fast case also missed once (seed 34, lane 12, 2.94
 ps from the centre against 2.85 ps allowed), and it passes with the clamp.
+
+The runs in the table came before UI_CODES was reset to 48. With 48 the tt
+file of tests/cases gives lane 0 code 10 in the logic bench, and the ff_hot
+and ss_hot (0 UI) files keep codes 24 and 34. The ss_hot and ss_cold files
+with the aggressors at 0.5 UI were not run again. In the model bench's runs
+with 48 (the model's datasheet, section 10), lane 0 took code 55 at tt and 42
+at ss_cold.
 
 13. CPU time
 ============

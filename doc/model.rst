@@ -605,6 +605,43 @@ and 0.4740 with doubled wires. Its model stopped at ss_hot on the assertion
 that the code table's delay grows with the code (the design failure notes,
 4.3 and 4.4).
 
+After that run the reset value of UI_CODES went from 56 to 48 (the logic's
+datasheet, section 8). Single runs of ``signoff sim signoff/cerd2d.toml model
+--corner C`` with 48 gave the figures in the table below. Runs of the same
+bench with 56, made just before from identical tt and ss_cold parameter
+files, gave 0.0997 at tt and 0.1988 at ss_cold, as the whole run did. ss_hot
+was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - margin_ui
+     - worst lane, sampler, code
+     - margin_ui, doubled wires
+     - worst lane, sampler, code
+   * - tt
+     - 0.3032
+     - 1, even, 12
+     - 0.3300
+     - 1, even, 9
+   * - ss_cold
+     - 0.3442
+     - 16, odd, 50
+     - 0.2992
+     - 16, odd, 48
+   * - ff_hot
+     - 0.3978
+     - 3, even, 44
+     - 0.3026
+     - 14, even, 54
+   * - ff_cold
+     - 0.3620
+     - 3, even, 46
+     - 0.3650
+     - 15, odd, 16
+
 The margin is a model estimate at 1e-12 that assumes 0.5 ps rms of random
 jitter and no other noise. No error rate was measured.
 

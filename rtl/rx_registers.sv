@@ -33,14 +33,15 @@ module rx_registers
 );
 
   // ---- reset values
-  // The UI in codes is one value for every corner. 56 codes balances the
-  // centring error of a cut-off eye at the typical corner (50 codes a UI,
-  // 0.8 ps a code) against the fast one (63 codes, 0.64 ps), about 2.3 ps
-  // at each. The minimum width must stay below the narrowest whole eye in
-  // codes. At ss_hot with the aggressors on the crossings a whole eye passed
-  // only 7 codes of up to 1.37 ps, so 4 is used, which still drops a blip of
-  // three codes (about 2 ps at the fast corner).
-  localparam logic [6:0]  UI_CODES_RESET  = 7'd56;
+  // The UI in codes is one value for every corner. A cut-off eye is placed
+  // from the gap toward an end of the range, where the steps are not the
+  // table's mean, and a UI there spans 31 to 47 codes at ss_cold, 38 to 55
+  // at tt and 58 to 65 at ff_hot. 48 balances the margin left at the three.
+  // The minimum width must stay below the narrowest whole eye in codes. At
+  // ss_hot with the aggressors on the crossings a whole eye passed only 7
+  // codes of up to 1.37 ps, so 4 is used, which still drops a blip of three
+  // codes (about 2 ps at the fast corner).
+  localparam logic [6:0]  UI_CODES_RESET  = 7'd48;
   localparam logic [5:0]  MIN_WIDTH_RESET = 6'd4;
   localparam logic [15:0] TIMEOUT_RESET   = 16'd2048;
 
