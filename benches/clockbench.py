@@ -5,8 +5,6 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas   # noqa: E402
 import mismatch   # noqa: E402
+import spicerun   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -71,9 +70,6 @@ CORNER_TEXT = ("CORNER", "PROCESS", "DIR", "HEADER", "NETLIST")
 CORNER_NUMBERS = ("VDD", "TEMP", "RES_SCALE", "CAP_SCALE", "WIRE_CAP", "WIRE_SCALE",
                   "VT_SIGMA_1FIN", "RJ_RMS_PS", "RATE_GBPS", "AGGRESSOR_UI")
 
-# ngspice can exit 0 after any of these
-ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
-          r"simulation\(s\) aborted", r"doAnalyses: .*failed")
 DONE = "clock path transient done"
 
 
@@ -283,37 +279,12 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
 
 def check_log(text, where="log"):
     """Fail unless the log reached its end and shows no abort."""
-    for pattern in ABORTS:
-        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
-        if found:
-            raise ClockError(f"ngspice reported '{found.group(0).strip()}'; see {where}")
-    if not re.search(rf"^\s*{re.escape(DONE)}\s*$", text, re.MULTILINE):
-        raise ClockError(f"no '{DONE}' line, so the transient did not end; see {where}")
+    spicerun.check_log(text, DONE, where, ClockError)
 
 
 def run_deck(workdir, name, text):
     """Run one deck in workdir; returns the CPU seconds that ngspice took."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    if not osdi.is_file():
-        raise ClockError(f"{osdi}: no such file")
-    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    deckfile = workdir / f"{name}.sp"
-    deckfile.write_text(text)
-    log = workdir / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError as error:
-        raise ClockError(f"cannot start ngspice: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise ClockError(f"ngspice exited {result.returncode}; see {log}")
-    check_log(log.read_text(errors="replace"), log)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return spicerun.run_text(workdir, name, text, DONE, ClockError)[1]
 
 
 def load(workdir, datafile, vectors, stop_ps):

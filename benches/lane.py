@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lanemeas as meas  # noqa: E402
+import spicerun          # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 
@@ -307,26 +308,7 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
 
 
 def run_ngspice(workdir, name, text):
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
-    deckfile = workdir / f"{name}.sp"
-    deckfile.write_text(text)
-    log = workdir / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LaneError(f"ngspice exited {result.returncode}; see {log}")
-    if "lane transient done" not in text:
-        raise LaneError(f"ngspice did not finish the transient; see {log}")
-    for pattern in (r"^Error", r"timestep too small", r"simulation aborted"):
-        if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
-            raise LaneError(f"ngspice reported '{pattern}'; see {log}")
-    return after.ru_utime - before.ru_utime
+    return spicerun.run_text(workdir, name, text, "lane transient done", LaneError)[1]
 
 
 def load(workdir, datafile, probes, tran_end):

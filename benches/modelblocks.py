@@ -6,10 +6,8 @@ ngspice deck written here, and the parameter file that the SystemVerilog
 model reads (format 1, one "key value" or "key index value" a line)."""
 
 import math
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockbench  # noqa: E402
 import lanemeas    # noqa: E402
 import mismatch    # noqa: E402
+import spicerun    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -56,11 +55,6 @@ CODES           = 64
 BER             = 1e-12
 
 
-# ngspice can exit 0 after any of these
-ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
-          r"simulation\(s\) aborted", r"doAnalyses: .*failed", r"singular matrix")
-
-
 class BlockError(Exception):
     """A block bench that did not run to its end or cannot be read."""
 
@@ -90,36 +84,8 @@ def corner_env(environ=None):
 # ----------------------------------------------------------------------------
 
 def run_ngspice(workdir, name, text, marker):
-    """Run one deck in workdir; returns the CPU seconds it took.
-
-    ngspice can exit 0 after an abort, so the log must reach marker and hold
-    none of the abort messages.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
-    (workdir / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    log = workdir / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError as error:
-        raise BlockError(f"cannot start ngspice: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BlockError(f"ngspice exited {result.returncode}; see {log}")
-    for pattern in ABORTS:
-        found = re.search(pattern, report, re.MULTILINE | re.IGNORECASE)
-        if found:
-            raise BlockError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
-    if not re.search(rf"^\s*{re.escape(marker)}\s*$", report, re.MULTILINE):
-        raise BlockError(f"no '{marker}' line, so the analysis did not end; see {log}")
-    return after.ru_utime - before.ru_utime
+    """Run one deck in workdir; returns the CPU seconds it took."""
+    return spicerun.run_text(workdir, name, text, marker, BlockError)[1]
 
 
 def load_waves(workdir, datafile, names, end_ps):

@@ -11,14 +11,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lanemeas  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN_DIR = ROOT / "build" / "blocks"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-# ngspice can exit 0 after any of these
-ABORTS = (r"^\s*error", r"timestep too small", r"simulation aborted",
-          r"simulation\(s\) aborted", r"doAnalyses: .*failed")
 
 
 class BenchError(Exception):
@@ -99,28 +96,12 @@ def run_deck(deck, run_dir, marker):
     The deck writes its data files into the working folder, so they land in
     run_dir beside the log.
     """
-    log = run_dir / (Path(deck).stem + ".log")
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())],
-                                    cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    except FileNotFoundError as error:
-        raise BenchError(f"cannot start ngspice: {error}") from error
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
-    check_log(text, marker, log)
-    return text
+    return spicerun.run(run_dir, deck, marker, BenchError)[0]
 
 
 def check_log(text, marker, where="log"):
     """Fail unless the log reached marker and shows no abort."""
-    for pattern in ABORTS:
-        found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
-        if found:
-            raise BenchError(f"ngspice reported '{found.group(0).strip()}'; see {where}")
-    if not re.search(rf"^\s*{re.escape(marker)}\s*$", text, re.MULTILINE):
-        raise BenchError(f"no '{marker}' line, so the analysis did not end; see {where}")
+    spicerun.check_log(text, marker, where, BenchError)
 
 
 # ----------------------------------------------------------------------------
