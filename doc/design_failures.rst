@@ -165,6 +165,21 @@ not its gain (gm R stays about 1.4) and gave 0.012 V, so it was dropped. The
 row deskew_swing of the project's own configuration holds this open. A mend
 needs more gain per stage within the energy limit.
 
+A second attempt made the chain limit. With eight units on, a stage's gain is
+close to gm / (omega C), and gm R is held near 1.7 by the drop across the
+load, so a wider pair on a lower load adds current but no gain. The loaded
+stages took 650 ohm loads and 96-fin RVT pairs over a 50 ohm source resistor
+shared by each pair, the clean stage 144 fins, the coupling 48 fF with 3.5
+kohm of gate bias, and 3.5 fF units. In single runs (schematic, not the whole
+sign-off run) a variant with 3.2 fF units and 5 kohm gave a swing of 0.440 V
+at ss_hot, code 63, with ranges of 53.8, 57.9, 41.8 and 41.6 ps at ss_hot,
+ss_cold, ff_cold and ff_hot, and the final sizes gave 43.4 ps, a largest step
+of 0.89 ps and 0.578 V at ff_cold. The clock path's supply current at tt rose
+from 21.87 to 22.64 mA. The deskew bench was not run on the final sizes at
+tt, ss_hot, ss_cold and ff_hot, and no lane or model run was made with them,
+so they are not in the design yet. The swing inside the chain at ss_hot stays
+about 0.21 to 0.24 V, above the samplers' need but below 0.3 V.
+
 3.8 Clock common mode rings after every code change (open)
 -----------------------------------------------------------
 Each tail-less, AC-coupled clock stage has a common-mode gain of about -3, so
@@ -176,6 +191,16 @@ non-monotonic step at ss_hot, so it was reverted. The deskew bench holds each
 code for 10 periods and reads the edge 140 ps before the next change, and
 clkdcd fails a seed whose reading still drifts by more than 1 ps. The mend is
 common-mode degeneration or feedback in the deskew stages.
+
+With the limiting stages of note 3.7 and 5 kohm of gate bias, clkdcd gave
+0.788 ps at ss_hot but stopped at seed 4 at ss_cold (drift 1.022 ps). The slow
+tail there came from the coupling capacitors recharging to each stage's
+offset-shifted duty cycle, not from the common mode: 80 ohm of source
+resistance made it worse (1.89 ps) and 3.5 kohm of gate bias (170 ps) brought
+seed 4 to about 0.2 ps. With the final sizes clkdcd gave 0.714 ps at ss_hot and
+0.687 ps at ss_cold, with drifts of at most 0.51 ps (single runs, 30 seeds).
+A scratch run of the model's code table at three periods a code on the 3.2 fF
+variant was monotonic at ss_hot, with its smallest step 0.415 ps at code 57.
 
 3.9 Sampler aperture differs for rising and falling data
 --------------------------------------------------------
