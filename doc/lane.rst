@@ -534,3 +534,12 @@ A lane run with its model therefore takes about 20 to 23 minutes of wall time
 against the plan's 12, and the model bench alone about 10 minutes against its
 3 CPU-minute budget for the block benches, most of it in the clock path's
 code table and duty-cycle seeds. Both stand in signoff/pending.
+
+The whole sign-off run at commit ac1f9aa took 4959 s of wall time for its
+spec check. For its first 40 minutes the machine also carried five other
+bench runs at the lowest priority, so the 8 cores were oversubscribed, and
+each bench printed 30 to 80 % more CPU seconds than at dd336b3 for the same
+work: lane runs 670 to 857 s for the transistor lane (1693 to 2004 s of wall
+time with the model), model runs 897 to 1058 s, deskew runs 1088 to 1189 s,
+clkdcd runs 1271 to 1516 s and the logic bench 116 s. These figures are not a
+measure of the benches' cost; the dd336b3 table above is.

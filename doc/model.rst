@@ -610,7 +610,11 @@ datasheet, section 8). Single runs of ``signoff sim signoff/cerd2d.toml model
 --corner C`` with 48 gave the figures in the table below. Runs of the same
 bench with 56, made just before from identical tt and ss_cold parameter
 files, gave 0.0997 at tt and 0.1988 at ss_cold, as the whole run did. ss_hot
-was not run.
+was not run. The whole sign-off run of .ci/run at commit ac1f9aa gave the
+same eight margins to the last printed digit, and its model stopped at ss_hot
+on the code table's assertion as before. With the termination fault planted
+(rxterm at 100 ohm) a single run at tt gave 0.1598 UI, and 0.1941 UI with
+doubled wires, so the fault takes the margin row below 0.20 UI at tt.
 
 .. list-table::
    :header-rows: 1

@@ -40,7 +40,7 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 ## 2. Results
 
 Every figure below comes from the whole sign-off run of .ci/run on a clean
-clone at commit dd336b3, from the bench logs of that run. Transistor figures
+clone at commit ac1f9aa, from the bench logs of that run. Transistor figures
 are from the schematic netlists of the leaf cells, pre-layout, with no
 extracted parasitics. ngspice's devices are noiseless in transient, so a bit
 count proves no low error rate. The margin is the model's estimate at 1e-12,
@@ -54,21 +54,21 @@ configuration at every corner that it is held at.
 | prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors |
 | prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141; ss_hot no figure (pending) | transistors |
 | prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_cold 0 in 142 (0 UI), 0 in 140 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_width | at least 0.55 UI | ss_cold 0.7552 (0 UI), 0.8876 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_height | at least 90 mV | ss_cold 199.80 (0 UI), 121.30 (0.5 UI); ss_hot no figure (pending) | transistors |
+| eye_width | at least 0.55 UI | ss_cold 0.7552 (0 UI), 0.8913 (0.5 UI); ss_hot no figure (pending) | transistors |
+| eye_height | at least 90 mV | ss_cold 199.80 (0 UI), 121.93 (0.5 UI); ss_hot no figure (pending) | transistors |
 | eye_width_wire2x | at least 0.55 UI | ss_cold 0.7423 (0 UI), 0.8847 (0.5 UI); ss_hot no figure (pending) | transistors |
 | eye_height_wire2x | at least 90 mV | ss_cold 197.09 (0 UI), 120.40 (0.5 UI); ss_hot no figure (pending) | transistors |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_cold 0 in 140 at both phases; ss_hot no figure (pending) | transistors |
-| energy | at most 1.2 pJ/bit | tt 0.9313 (stretch 0.8 missed) | transistors |
+| energy | at most 1.2 pJ/bit | tt 0.9364 (stretch 0.8 missed) | transistors |
 | deskew_range | at least 40 ps | tt 54.15; ss_hot 57.05; ss_cold 61.52; ff_hot 43.79; ff_cold 42.87 | transistors |
 | deskew_step | at most 2.5 ps | tt 1.09; ss_hot 1.49; ss_cold 1.48; ff_hot 0.84; ff_cold 0.76 | transistors |
 | deskew_monotonic | 0 steps | 0 at every corner | transistors |
 | deskew_swing (own row) | at least 0.3 V | tt 0.325; ss_hot 0.062; ss_cold 0.310; ff_hot 0.241; ff_cold 0.432 (pending) | transistors |
 | clock_dcd | at most 2.0 ps | tt 0.912; ss_cold 1.436; ff_hot 1.012; ff_cold 0.695; ss_hot no figure (pending) | transistors |
-| margin | at least 0.20 UI | tt 0.0997; ss_cold 0.1988; ff_hot 0.4592; ff_cold 0.4857; ss_hot no figure (pending) | model |
-| margin_wire2x | at least 0.20 UI | tt 0.1570; ss_cold 0.1695; ff_hot 0.4193; ff_cold 0.4740; ss_hot no figure (pending) | model |
-| model_agreement | at most 20 % | tt 2.48; ss_cold 1.55; ff_hot 3.39; ff_cold 0.81; ss_hot no figure (pending) | model and transistors |
-| logic_failures | 0 checks | 0, with 86 listed misses | RTL and model |
+| margin | at least 0.20 UI | tt 0.3032; ss_cold 0.3442; ff_hot 0.3978; ff_cold 0.3620; ss_hot no figure (pending) | model |
+| margin_wire2x | at least 0.20 UI | tt 0.3300; ss_cold 0.2992; ff_hot 0.3026; ff_cold 0.3650; ss_hot no figure (pending) | model |
+| model_agreement | at most 20 % | tt 2.27; ss_cold 1.55; ff_hot 3.39; ff_cold 0.81; ss_hot no figure (pending) | model and transistors |
+| logic_failures | 0 checks | 0, with 103 listed misses | RTL and model |
 | logic_cases | at least 5 | 18 | RTL and model |
 | reset_unknown | 0 bits | 0 | RTL, Icarus |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
