@@ -74,7 +74,10 @@ not built, and each stands in signoff/pending until it is.
        left out of the flow's SDC. Block benches report finite worst values.
      - The sign-off faults check, each fault failing its row while its bench
        exits 0.
-     - three of four (the flow's fault comes with the flow)
+     - three of four planted (the flow's fault comes with the flow); the
+       deskew and search faults are caught, and the termination fault moves
+       the margin at tt from 0.3032 to 0.1598 UI but shows no catch while the
+       margin row has no figure at ss_hot
    * - R5
      - Duty-cycle error grows with the deskew code, because the slope between
        loaded stages falls at code 63. Ten stages with 8-fin pairs give about
