@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import stat
 import sys
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import rxstim                                          # noqa: E402
 import txstim                                          # noqa: E402
 from blockbench import BenchError                      # noqa: E402
 from lanemeas import MeasureError                      # noqa: E402
+from test_spicerun import fake_ngspice                  # noqa: E402
 
 PS    = 1e-12
 UI    = txstim.UI
@@ -286,15 +286,6 @@ def test_rx_check_missing_log(tmp_path):
 # ----------------------------------------------------------------------------
 # Runner, with a stand-in for ngspice
 # ----------------------------------------------------------------------------
-
-def fake_ngspice(folder, output, code):
-    folder.mkdir(exist_ok=True)
-    (folder / "output").write_text(output)
-    script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{folder / 'output'}'\nexit {code}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return str(folder)
-
 
 @pytest.mark.parametrize("output, code", [
     ("tx transient done\n", 1),
