@@ -5,9 +5,7 @@
 import math
 import os
 import pathlib
-import re
 import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 

@@ -54,6 +54,9 @@ DCD_CODE        = 63
 CODES           = 64
 BER             = 1e-12
 
+# ngspice can exit 0 after these too, besides the runner's own list
+ABORTS = (r"singular matrix",)
+
 
 class BlockError(Exception):
     """A block bench that did not run to its end or cannot be read."""
@@ -85,7 +88,7 @@ def corner_env(environ=None):
 
 def run_ngspice(workdir, name, text, marker):
     """Run one deck in workdir; returns the CPU seconds it took."""
-    return spicerun.run_text(workdir, name, text, marker, BlockError)[1]
+    return spicerun.run_text(workdir, name, text, marker, BlockError, ABORTS)[1]
 
 
 def load_waves(workdir, datafile, names, end_ps):

@@ -25,9 +25,10 @@ def write_init(workdir, error=RuntimeError):
     Path(workdir, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def check_log(text, marker, where="log", error=RuntimeError):
-    """Fail unless the log reached marker and shows no abort."""
-    for pattern in ABORTS:
+def check_log(text, marker, where="log", error=RuntimeError, aborts=()):
+    """Fail unless the log reached marker and shows no abort, of ABORTS or
+    of the caller's own aborts."""
+    for pattern in ABORTS + tuple(aborts):
         found = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
         if found:
             raise error(f"ngspice reported '{found.group(0).strip()}'; see {where}")
@@ -35,7 +36,7 @@ def check_log(text, marker, where="log", error=RuntimeError):
         raise error(f"no '{marker}' line, so the analysis did not end; see {where}")
 
 
-def run(workdir, deck, marker, error=RuntimeError):
+def run(workdir, deck, marker, error=RuntimeError, aborts=()):
     """Run ngspice in batch mode on deck inside workdir.
 
     Returns the log text and the CPU seconds (user and system) of the run.
@@ -53,16 +54,16 @@ def run(workdir, deck, marker, error=RuntimeError):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise error(f"ngspice exited {result.returncode}; see {log}")
-    check_log(text, marker, log, error)
+    check_log(text, marker, log, error, aborts)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return text, cpu
 
 
-def run_text(workdir, name, text, marker, error=RuntimeError):
+def run_text(workdir, name, text, marker, error=RuntimeError, aborts=()):
     """Write the deck text as name.sp in workdir with its .spiceinit, then run it."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_init(workdir, error)
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
-    return run(workdir, deck, marker, error)
+    return run(workdir, deck, marker, error, aborts)

@@ -82,3 +82,10 @@ def test_run_text_without_model(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(DeckError):
         spicerun.run_text(tmp_path / "run", "bench", "title\n.end\n", MARKER, DeckError)
+
+
+def test_check_log_caller_aborts():
+    text = "singular matrix: check node x\n" + MARKER + "\n"
+    spicerun.check_log(text, MARKER, "log", DeckError)
+    with pytest.raises(DeckError):
+        spicerun.check_log(text, MARKER, "log", DeckError, (r"singular matrix",))
