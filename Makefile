@@ -3,17 +3,20 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := txmux8 cmlsel2 cml2cmos sstdrv rxterm cmllatch demux8 \
-           clkrx ckbuf ckdeskew biasgen
+           clkrx ckbuf ckdeskew dskdec biasgen
 BUILD   := build
 PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
             INVx8_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
+RTL     := rtl/cerd2d_pkg.sv $(filter-out rtl/cerd2d_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/lane_channel.sv \
+           $(RTL) benches/logic/link_bench.sv
 
 # ---- leaf cells
-.PHONY: all cells kit test signoff lane clean
-all: cells kit
+.PHONY: all cells kit linkbench test signoff lane clean
+all: cells kit linkbench
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -29,6 +32,15 @@ $(BUILD)/kit/stdcells.sp: tools/kitcells.py
 	@mkdir -p $(BUILD)/kit
 	$(PYTHON) tools/kitcells.py $(KITSP) $@ $(KITCELLS)
 
+# ---- link bench in Verilator for every training run
+# The digest holds the sources by content, so a run in a copied tree can
+# trust the binary without mtimes. A touched source with the same content
+# keeps the binary and renews only the digest's mtime.
+linkbench: $(BUILD)/logic/link_bench.digest
+
+$(BUILD)/logic/link_bench.digest: $(LINKSRC) benches/training.py
+	$(PYTHON) benches/training.py --build $(BUILD)/logic
+
 # ---- tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -43,8 +55,6 @@ clean:
 	rm -rf $(BUILD)
 
 # ---- logic: lint and synthesis read of both die tops
-RTL := rtl/cerd2d_pkg.sv $(filter-out rtl/cerd2d_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-
 .PHONY: rtl-lint
 rtl-lint:
 	for top in cerd2d_rx cerd2d_tx; do \

@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 IBIAS_A      = 50e-6     # bench bias current into biasgen
 DATA_HIGH_V  = 0.10      # sampler data input above the reference
-DRIVER       = "INVx2_ASAP7_75t_R"
+THERM_LINES  = 63        # deskew chain's thermometer lines, one a code step
 MAX_STEP_PS  = 1.0
 # The duty-cycle runs take 2 ps: in a trial at tt it gave the same error
 # within 0.001 ps as 1 ps, in two thirds of the CPU. The code table keeps 1 ps,
@@ -38,14 +38,10 @@ HARMONICS    = {1: (0.4131, 0.0), 3: (0.0577, 38.6), 5: (0.0100, 80.3)}
 
 # Code table: code 0 from the start, then one code every `dwell` periods.
 # The edge read for each code reaches the pads TAIL_PS before the next
-# change, which leaves it time to pass the loaded stages. Three periods read
-# a unit's switch fully on (it takes up to 80 ps at ss_cold). At ss_hot the
-# chain works almost linearly at high codes and its delay follows the common
-# mode's ringing after each change, so the deskew bench holds every code for
-# DESKEW_DWELL periods.
+# change, which leaves it time to pass the loaded stages. The deskew bench
+# and the model read the same table.
 TABLE_START  = 8         # periods before the pad edge read for code 1
 TABLE_DWELL  = 3         # periods a code
-DESKEW_DWELL = 10        # periods a code in the deskew bench
 TAIL_PS      = 140.0
 
 # Duty-cycle error. After the start and after every code change the clock's
@@ -144,26 +140,26 @@ def clock_source(env, name, node, sign):
 
 
 def code_sources(env, schedule):
-    """Deskew code lines through kit inverters.
+    """Thermometer lines of the deskew chain for a code schedule.
 
-    schedule is a list of (time_ps, code), the first at time 0. Each PWL
-    carries the complement of its bit, since the inverter turns it over.
+    schedule is a list of (time_ps, code), the first at time 0. Line k is
+    at vdd while the code is k or more, and moves in 10 ps at each change,
+    as the decoder's output would.
     """
     vdd = env["vdd"]
     lines = []
-    for bit in range(6):
+    for line in range(1, THERM_LINES + 1):
         points = []
         level = None
         for time, code in schedule:
-            wanted = 0.0 if (code >> bit) & 1 else vdd
+            wanted = vdd if code >= line else 0.0
             if level is None:
                 points.append((0.0, wanted))
             elif wanted != level:
                 points += [(time, level), (time + 10.0, wanted)]
             level = wanted
         text = " ".join(f"{t:.3f}p {v:.4f}" for t, v in points)
-        lines += [f"Vnb{bit} nb{bit} 0 PWL({text})",
-                  f"Xinv{bit} 0 vddbench nb{bit} dsk{bit} {DRIVER}"]
+        lines.append(f"Vtherm{line} therm{line} 0 PWL({text})")
     return lines
 
 
@@ -226,12 +222,10 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
              f".include {netlist_file}",
              f".include {ROOT / 'spice' / 'clockpath.sp'}",
              f".include {ROOT / 'channel' / 'pads.sp'}",
-             f".include {ROOT / 'build' / 'kit' / 'stdcells.sp'}",
              sampler_text(),
              "* supplies and bias",
              "Vpath vddpath 0 {vdd}",
              "Vsamp vddsamp 0 {vdd}",
-             "Vbench vddbench 0 {vdd}",
              f"Ibias vddpath ibias {IBIAS_A}",
              "",
              "* forwarded clock at the pads"]
@@ -241,8 +235,9 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
     lines += code_sources(env, schedule)
     lines += ["",
               "* clock path and samplers",
-              "Xpath vddpath 0 ibias crxpadp crxpadn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb "
-              "vcm clockpath",
+              "Xpath vddpath 0 ibias crxpadp crxpadn "
+              + " ".join(f"therm{line}" for line in range(1, THERM_LINES + 1))
+              + " ck ckb vcm clockchain",
               f"Vline line_src 0 {0.75 * vdd + DATA_HIGH_V:.4f}",
               "Rline line_src line 50",
               f"Vref vref_src 0 {0.75 * vdd:.4f}",
@@ -252,9 +247,11 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
               "Xodd vddsamp 0 vcm line vref ckb ck qo qob cmlsamp_odd",
               ""]
     names = [f"stage{index}" for index in stages]
-    # Stacked decoder nodes float at -40 C and stop the operating point. A
-    # 1 Gohm shunt on every node fixes it and draws under 1 nA, against the
-    # 50 uA bias current.
+    # A 1 Gohm shunt on every node draws under 1 nA, against the 50 uA bias
+    # current. It came in for the decoder's stacked nodes, which floated at
+    # -40 C. Without the decoder the deskew decks solved at ss_cold and
+    # ff_cold with no shunt, but the mismatch seeds were not tried so, and the
+    # shunt stays.
     lines += [".option rshunt=1e9",
               f".tran 1p {stop_ps:.1f}p 0 {max_step_ps}p",
               ".control",

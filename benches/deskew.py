@@ -26,7 +26,7 @@ def figures(delays, swings):
 
 def main():
     env = clockbench.corner_env()
-    table = clockbench.code_table(env, Path(env["dir"]), clockbench.DESKEW_DWELL)
+    table = clockbench.code_table(env, Path(env["dir"]))
     for code, (delay, swing) in enumerate(zip(table.delay_ps, table.swing_v)):
         print(f"# code {code:2d}  delay {delay:8.3f} ps  swing {swing:.4f} V")
     for name, value in figures(table.delay_ps, table.swing_v).items():

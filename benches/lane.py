@@ -43,6 +43,7 @@ INCLUDES = ["spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
             "channel/chan6mm.sp", "channel/pads.sp", "build/kit/stdcells.sp"]
 
 DRIVER = "INVx4_ASAP7_75t_R"
+THERM_LINES = 63
 LOAD = "INVx1_ASAP7_75t_R"
 
 
@@ -156,12 +157,6 @@ def cmos_input(net, levels, times, vdd, edge, initial):
     return [source, gate]
 
 
-def cmos_constant(net, high):
-    """A static CMOS input from a kit tie cell."""
-    cell = "TIEHIx1_ASAP7_75t_R" if high else "TIELOx1_ASAP7_75t_R"
-    return [f"Xtie_{net} 0 vddbench {net} {cell}"]
-
-
 def phases(first, count, ui):
     """Rise and fall times of eight one-hot phases, 2 UI wide, a word apart."""
     result = []
@@ -236,9 +231,10 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
         levels = [vdd * bits[n * WORD_BITS + j] for n in range(words)]
         lines += cmos_input(f"wd{j}", levels, times, vdd, edge, levels[0])
 
-    # deskew code
-    for k in range(6):
-        lines += cmos_constant(f"dsk{k}", (setting.code >> k) & 1)
+    # deskew code on the chain's thermometer lines, as the decoder holds them
+    for line in range(1, THERM_LINES + 1):
+        level = vdd if setting.code >= line else 0.0
+        lines.append(f"Vtherm{line} therm{line} 0 {level:.4f}")
 
     # I and Q clocks
     i_rise = start + TX_CLOCK_UI * ui + clock_shift
@@ -263,10 +259,10 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
              + [f"tphe{k}" for k in range(8)] + [f"tpho{k}" for k in range(8)]
              + ["cki", "ckib", "ckq", "ckqb", "txpad", "ctxpadp", "ctxpadn",
                 "rxpad", "crxpadp", "crxpadn", "vref"]
-             + [f"dsk{k}" for k in range(6)]
+             + [f"therm{line}" for line in range(1, THERM_LINES + 1)]
              + [f"rphe{k}" for k in range(8)] + [f"rpho{k}" for k in range(8)]
              + [f"qe{k}" for k in range(8)] + [f"qo{k}" for k in range(8)])
-    lines.append("Xslice " + " ".join(ports) + " slice")
+    lines.append("Xslice " + " ".join(ports) + " slicecore")
 
     # pads and channels: data with two aggressors, clock pair with a quiet line
     lines += ["Xpad_tx txpad chanpad", "Xpad_rx rxpad chanpad",

@@ -179,10 +179,11 @@ def main():
     for build in ("verilator", "icarus"):
         shutil.rmtree(workdir / build, ignore_errors=True)
     try:
-        verilator = training.compile_verilator(workdir)
+        verilator, bench = training.verilator_bench(workdir)
         icarus = training.compile_icarus(workdir / "icarus")
     except training.TrainingError as error:
         raise LogicError(str(error)) from error
+    print(f"# {bench}")
 
     # ---- reset test in Icarus
     results = [run_case("reset", icarus + ["+case=reset", f"+params={typical}"],

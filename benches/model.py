@@ -102,7 +102,7 @@ def train(params, workdir):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
-                                       failed_lane=FAILED_LANE)
+                                       failed_lane=FAILED_LANE, simulator="verilator")
     except Exception as error:
         raise ModelError(f"training failed: {type(error).__name__}: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -6,17 +6,26 @@ model, with one lane open so that it is repaired, and returns the status,
 the codes and the lanes in use. It writes codes.txt in the work folder and,
 when asked, the sweep trace.
 
-The run is compiled by Icarus unless Verilator is asked for. Both give the
-same codes. Icarus took 90 to 128 s at each corner tried, nearly all of
-it in the model's word path, and Verilator 38 s, nearly all of it compiling."""
+The run uses the Verilator bench that make builds in build/logic when the
+digest beside it matches the present sources, the Verilator version and the
+options. Any other digest, a garbled one included, is not trusted, and the
+bench is then compiled in the work folder, which costs about 60 s. The first
+line of training.log names the bench used. Icarus can still be asked for and
+gives the same codes, but it takes 90 to 130 s a run, nearly all of it in the
+model's word path."""
 
+import hashlib
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ["model/cerd2d_model_pkg.sv", "model/cerd2d_eye_pkg.sv", "model/lane_channel.sv"]
 BENCH = "benches/logic/link_bench.sv"
+PREBUILT = ROOT / "build" / "logic"
+BINARY = "link_bench"
+DIGEST = "link_bench.digest"
 LANES = 18
 DATA_LANES = 16
 
@@ -55,13 +64,14 @@ def bench_sources(root=ROOT):
     return files
 
 
-def run(command, cwd, log):
+def run(command, cwd, log, note=None):
     """Run a tool, keep its output in log, raise unless it exits 0."""
     try:
         done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     except OSError as error:
         raise TrainingError(f"{command[0]}: {error}") from error
-    pathlib.Path(log).write_text(done.stdout + done.stderr)
+    header = f"{note}\n" if note else ""
+    pathlib.Path(log).write_text(header + done.stdout + done.stderr)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
         raise TrainingError(f"{command[0]} exited {done.returncode}: " + " | ".join(tail))
@@ -90,21 +100,124 @@ VERILATOR_OPTIONS = ["--binary", "-j", "1", "--timing", "--timescale", "1ps/1fs"
 def compile_verilator(workdir):
     """Compile the bench once per work folder; return the run command."""
     build = pathlib.Path(workdir) / "verilator"
-    binary = build / "link_bench"
+    binary = build / BINARY
     if not binary.is_file():
         build.mkdir(parents=True, exist_ok=True)
-        run(["verilator"] + VERILATOR_OPTIONS + ["-Mdir", str(build), "-o", "link_bench"]
+        run(["verilator"] + VERILATOR_OPTIONS + ["-Mdir", str(build), "-o", BINARY]
             + bench_sources(), build, build / "verilator.log")
         if not binary.is_file():
             raise TrainingError("Verilator built no bench binary")
     return [str(binary)]
 
 
+# ----------------------------------------------------------------------------
+# Prebuilt bench
+# ----------------------------------------------------------------------------
+
+DIGEST_LINE = re.compile(r"^(verilator|options) \S.*$|^(source|binary) [0-9a-f]{64} \S+$")
+
+
+def file_hash(path):
+    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
+
+
+def verilator_version():
+    try:
+        done = subprocess.run(["verilator", "--version"], capture_output=True, text=True)
+    except OSError as error:
+        raise TrainingError(f"verilator: {error}") from error
+    version = done.stdout.strip()
+    if done.returncode != 0 or not version.startswith("Verilator "):
+        raise TrainingError(f"verilator --version gave '{version}'")
+    return version
+
+
+def source_digest(root=None):
+    """Digest lines of the bench sources by content, with the tool and options."""
+    root = pathlib.Path(root or ROOT).resolve()
+    lines = [f"verilator {verilator_version()}", "options " + " ".join(VERILATOR_OPTIONS)]
+    for name in bench_sources(root):
+        path = pathlib.Path(name)
+        lines.append(f"source {file_hash(path)} {path.relative_to(root).as_posix()}")
+    return lines
+
+
+def expected_digest(folder, root=None):
+    """Digest lines of the sources and of the binary now in folder."""
+    binary = pathlib.Path(folder) / BINARY
+    return source_digest(root) + [f"binary {file_hash(binary)} {BINARY}"]
+
+
+def prebuilt_bench(folder=None, root=None):
+    """The prebuilt binary and None when its digest matches, else None and
+    the reason."""
+    folder = pathlib.Path(folder or PREBUILT)
+    binary, digest = folder / BINARY, folder / DIGEST
+    if not binary.is_file():
+        return None, f"no prebuilt {binary}"
+    try:
+        found = digest.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        return None, f"digest {digest} unreadable: {error}"
+    for number, line in enumerate(found, 1):
+        if not DIGEST_LINE.match(line):
+            return None, f"digest {digest} garbled at line {number}"
+    expected = expected_digest(folder, root)
+    if found != expected:
+        stale = [line for line in expected if line not in found]
+        first = stale[0] if stale else "lines out of order or repeated"
+        return None, f"digest {digest} does not match ({first})"
+    return binary, None
+
+
+def build_prebuilt(folder=None, root=None):
+    """Build the bench into folder with its digest, unless the digest there
+    already matches the sources; make calls this."""
+    folder = pathlib.Path(folder or PREBUILT).resolve()
+    binary, reason = prebuilt_bench(folder, root)
+    if binary is not None:
+        (folder / DIGEST).touch()
+        return f"prebuilt {binary} matches its sources, kept"
+
+    # the old digest goes first, so a failed build leaves nothing to trust
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DIGEST).unlink(missing_ok=True)
+    (folder / BINARY).unlink(missing_ok=True)
+    objects = folder / "obj"
+    shutil.rmtree(objects, ignore_errors=True)
+    objects.mkdir()
+    before = source_digest(root)
+    root = pathlib.Path(root or ROOT).resolve()
+    run(["verilator"] + VERILATOR_OPTIONS + ["-Mdir", str(objects), "-o", BINARY]
+        + bench_sources(root), objects, folder / "verilator.log")
+    if not (objects / BINARY).is_file():
+        raise TrainingError("Verilator built no bench binary")
+    if source_digest(root) != before:
+        raise TrainingError("bench sources changed during the build, run make again")
+
+    # Keep only the binary, because the objects take about 150 MB and
+    # signoff copies the build folder for every planted fault.
+    shutil.move(str(objects / BINARY), str(folder / BINARY))
+    shutil.rmtree(objects)
+    (folder / DIGEST).write_text("\n".join(expected_digest(folder, root)) + "\n")
+    return f"built {folder / BINARY} ({reason})"
+
+
+def verilator_bench(workdir):
+    """The prebuilt bench when its digest matches, else a build in workdir;
+    returns the run command and a line naming the bench used."""
+    binary, reason = prebuilt_bench()
+    if binary is not None:
+        return [str(binary)], f"bench: prebuilt {binary}, digest matches"
+    command = compile_verilator(workdir)
+    return command, f"bench: compiled in {pathlib.Path(workdir) / 'verilator'}, {reason}"
+
+
 def compile_bench(workdir, simulator):
     if simulator == "verilator":
-        return compile_verilator(workdir)
+        return verilator_bench(workdir)
     if simulator == "icarus":
-        return compile_icarus(workdir)
+        return compile_icarus(workdir), "bench: Icarus, compiled in the work folder"
     raise TrainingError(f"unknown simulator {simulator}")
 
 
@@ -161,7 +274,7 @@ def parse_codes(path):
 # ----------------------------------------------------------------------------
 
 def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
-                 simulator="icarus"):
+                 simulator="verilator"):
     """Train both dies around the model with the parameter file and return
     status, cause, codes, in_use, skews_ps and the bench's failed checks."""
     params = pathlib.Path(params_file).resolve()
@@ -170,7 +283,8 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
     if not -1 <= int(failed_lane) < LANES:
         raise TrainingError(f"failed lane {failed_lane} is not a lane")
     workdir = pathlib.Path(workdir).resolve()
-    command = compile_bench(workdir, simulator)
+    workdir.mkdir(parents=True, exist_ok=True)
+    command, bench = compile_bench(workdir, simulator)
     codes = workdir / "codes.txt"
     if codes.exists():
         codes.unlink()
@@ -178,20 +292,29 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
                f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}", f"+codes={codes}"]
     if trace_file is not None:
         command.append(f"+trace={pathlib.Path(trace_file).resolve()}")
-    text = run(command, workdir, workdir / "training.log")
+    text = run(command, workdir, workdir / "training.log", note=bench)
     if "fatal" in text.lower():
         raise TrainingError("the bench stopped on a fatal error, see training.log")
     result = parse_codes(codes)
     result["failed_checks"] = parse_result(text, "training")["failures"]
+    result["bench"] = bench
     return result
 
 
 if __name__ == "__main__":
     import sys
+    if len(sys.argv) == 3 and sys.argv[1] == "--build":
+        try:
+            print(build_prebuilt(sys.argv[2]))
+        except TrainingError as error:
+            sys.exit(f"training: {error}")
+        sys.exit(0)
     if len(sys.argv) not in (3, 4):
-        sys.exit("usage: training.py PARAMS WORKDIR [icarus|verilator]")
+        sys.exit("usage: training.py PARAMS WORKDIR [verilator|icarus]\n"
+                 "       training.py --build FOLDER")
     result = run_training(sys.argv[1], sys.argv[2],
-                          simulator=sys.argv[3] if len(sys.argv) == 4 else "icarus")
+                          simulator=sys.argv[3] if len(sys.argv) == 4 else "verilator")
+    print(result["bench"])
     print(result["status"], result["cause"])
     for lane in range(LANES):
         print(lane, result["codes"][lane], lane in result["in_use"], result["skews_ps"][lane])

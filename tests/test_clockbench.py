@@ -154,7 +154,7 @@ def test_chain_lost_edge_fails():
         clockbench.chain(rising, 80.0)
 
 
-@pytest.mark.parametrize("dwell", [clockbench.TABLE_DWELL, clockbench.DESKEW_DWELL])
+@pytest.mark.parametrize("dwell", [clockbench.TABLE_DWELL, 10])
 def test_table_known_delays_and_swings(dwell):
     windows = windows_of(PERIOD, dwell)
     stop = windows[-1][0] + dwell * PERIOD + PERIOD
@@ -420,14 +420,18 @@ def test_cell_text_gives_every_latch_its_own_subckt(tmp_path):
     assert path.read_text().count("delvtrand=") == 9
 
 
-def test_code_sources_drive_the_complement():
+def test_code_sources_set_the_thermometer_lines():
     env = {"vdd": 0.7}
-    lines = clockbench.code_sources(env, [(0.0, 5), (100.0, 6)])
-    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
-    # bit 0 of code 5 is high, so its inverter input starts low and rises at 100 ps
-    assert "PWL(0.000p 0.0000 100.000p 0.0000 110.000p 0.7000)" in sources["Vnb0"]
-    assert "PWL(0.000p 0.0000)" in sources["Vnb2"]
-    assert "PWL(0.000p 0.7000 100.000p 0.7000 110.000p 0.0000)" in sources["Vnb1"]
+    lines = clockbench.code_sources(env, [(0.0, 5), (100.0, 6), (200.0, 4)])
+    sources = {line.split()[0]: line for line in lines}
+    assert len(sources) == 63
+    # line 6 rises when the code reaches 6 and falls when it drops to 4
+    assert sources["Vtherm6"].endswith(
+        "PWL(0.000p 0.0000 100.000p 0.0000 110.000p 0.7000 200.000p 0.7000 210.000p 0.0000)")
+    assert sources["Vtherm5"].endswith("PWL(0.000p 0.7000 200.000p 0.7000 210.000p 0.0000)")
+    assert sources["Vtherm1"].endswith("PWL(0.000p 0.7000)")
+    assert sources["Vtherm7"].endswith("PWL(0.000p 0.0000)")
+    assert sources["Vtherm6"].split()[1] == "therm6"
 
 
 def test_clock_source_sums_to_the_harmonics():

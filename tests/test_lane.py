@@ -218,13 +218,16 @@ def lane_deck(code=37, shifts=(12, 90)):
     return lane.deck(values, setting, bits, 3, 0.0, 0.4e-9, 0.4e-9, 2.32e-9, "probe.dat")[0]
 
 
-def test_deck_sets_the_code_bit_by_bit():
+def test_deck_sets_the_code_on_the_thermometer_lines():
     text = lane_deck(code=37)
-    ties = {line.split()[3]: line.split()[4] for line in text.splitlines()
-            if line.startswith("Xtie_dsk")}
-    expected = {f"dsk{k}": "TIEHIx1_ASAP7_75t_R" if (37 >> k) & 1 else "TIELOx1_ASAP7_75t_R"
-                for k in range(6)}
-    assert ties == expected
+    levels = {line.split()[1]: float(line.split()[3]) for line in text.splitlines()
+              if line.startswith("Vtherm")}
+    assert len(levels) == 63
+    assert all(levels[f"therm{k}"] > 0.6 for k in range(1, 38))
+    assert all(levels[f"therm{k}"] == 0.0 for k in range(38, 64))
+    slice_line = [line for line in text.splitlines() if line.startswith("Xslice ")][0]
+    assert slice_line.split()[-1] == "slicecore"
+    assert "therm37" in slice_line.split() and "dsk0" not in slice_line.split()
 
 
 def aggressor_patterns(text):

@@ -12,8 +12,21 @@ import sys
 SUPPLIES = {"vdd", "vss", "0"}
 
 
+def joined(text):
+    """Netlist lines with every '+' continuation joined to its line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.startswith("*+") and lines:
+            lines[-1] += " " + line[2:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def add_wire_caps(text):
-    lines = text.splitlines()
+    lines = joined(text)
     subckt = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt")]
     ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(subckt) != 1 or len(ends) != 1 or ends[0] < subckt[0]:

@@ -14,6 +14,7 @@ cerd2d clock path bench, pads to the samplers' clock at codes 0, 32 and 63
 .include ../../build/cells/clkrx.spice
 .include ../../build/cells/ckbuf.spice
 .include ../../build/cells/ckdeskew.spice
+.include ../../build/cells/dskdec.spice
 .include ../../spice/clockpath.sp
 
 * ----------------------------------------------------------------------------

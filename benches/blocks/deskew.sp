@@ -12,6 +12,7 @@ cerd2d deskew chain bench, all 64 codes in one transient
 .include ../../build/kit/stdcells.sp
 .include ../../build/cells/biasgen.spice
 .include ../../build/cells/ckdeskew.spice
+.include ../../build/cells/dskdec.spice
 
 * ----------------------------------------------------------------------------
 * Timing
@@ -55,9 +56,24 @@ xinv4 vss vdk nb4 dsk4 INVx2_ASAP7_75t_R
 xinv5 vss vdk nb5 dsk5 INVx2_ASAP7_75t_R
 
 * ----------------------------------------------------------------------------
-* Deskew chain and the samplers' clock inputs
+* Code decoder, deskew chain and the samplers' clock inputs
 * ----------------------------------------------------------------------------
-xdsk vdd vss vcm a ab dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 q qb ckdeskew
+xdec vdd vss dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 therm1 therm2 therm3 therm4 therm5
++ therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
++ therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33
++ therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42
++ therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
++ therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
++ therm61 therm62 therm63 dskdec
+xdsk vdd vss vcm a ab therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17
++ therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26
++ therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35
++ therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44
++ therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53
++ therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62
++ therm63 q qb ckdeskew
 cq   q   vss  {sampler_cap*cap_scale}
 cqb  qb  vss  {sampler_cap*cap_scale}
 

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------------
+# test_wirecap.py  Wire loads on leaf-cell netlists
+# ----------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import wirecap  # noqa: E402
+
+CELL = """** sch_path: cell.sch
+.subckt cell vdd vss a
++ b q
+*.PININFO vdd:B vss:B a:B
+*+ b:B q:B
+N1 q a mid vss nmos_rvt nfin=2
+N2 mid b vss vss nmos_rvt nfin=2
+R1 vdd q {res_scale* 1k }
+.ends
+"""
+
+
+def test_every_net_but_the_supplies_gets_one_load():
+    text, count = wirecap.add_wire_caps(CELL)
+    loads = [line.split()[1] for line in text.splitlines() if line.startswith("Cwire_")]
+    assert loads == ["a", "b", "q", "mid"]
+    assert count == 4
+
+
+def test_continued_ports_stay_on_the_subckt_line():
+    text, _ = wirecap.add_wire_caps(CELL)
+    subckt = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert subckt == [".subckt cell vdd vss a b q"]
+    assert not any(line.startswith("+") for line in text.splitlines())
+
+
+def test_an_unknown_element_fails():
+    with pytest.raises(ValueError):
+        wirecap.add_wire_caps(CELL.replace("R1 vdd q", "L1 vdd q"))
+
+
+def test_two_subckts_fail():
+    with pytest.raises(ValueError):
+        wirecap.add_wire_caps(CELL + CELL)
