@@ -188,10 +188,14 @@ MAPS = [
     ([(20, 22)], 56, 4, 0, 0),                       # one code short of it
     ([(0, 1), (30, 32), (55, 63)], 56, 4, 59, 1),    # blips, cut-off eye at code 63
     ([(0, 8)], 56, 4, 4, 1),                         # cut-off eye at code 0: its middle
-    ([(0, 31), (42, 63)], 48, 4, 12, 1),             # reset values, tt sweep of lane 1
-    ([(0, 21), (31, 63)], 48, 4, 50, 1),             # reset values, ss_cold sweep of lane 16
-    ([(0, 24), (37, 63)], 48, 4, 54, 1),             # reset values, fast corner, above the gap
-    ([(0, 40), (60, 63)], 48, 4, 20, 1),             # reset values, clamped to the run's middle
+    ([(0, 31), (42, 63)], 48, 4, 12, 1),             # UI of 48, tt sweep of lane 1
+    ([(0, 21), (31, 63)], 48, 4, 50, 1),             # UI of 48, ss_cold sweep of lane 16
+    ([(0, 24), (37, 63)], 48, 4, 54, 1),             # UI of 48, fast corner, above the gap
+    ([(0, 40), (60, 63)], 48, 4, 20, 1),             # UI of 48, clamped to the run's middle
+    ([(0, 31), (42, 63)], 44, 4, 14, 1),             # reset values, 22 codes below the gap
+    ([(0, 21), (31, 63)], 44, 4, 48, 1),             # reset values, 22 codes above the gap
+    ([(0, 24), (37, 63)], 44, 4, 52, 1),             # reset values, fast corner, above the gap
+    ([(0, 40), (60, 63)], 44, 4, 20, 1),             # reset values, clamped to the run's middle
 ]
 
 @pytest.fixture(scope="module")
@@ -218,7 +222,7 @@ def run_search(image, workdir, maps, ui, width):
     return chosen
 
 
-@pytest.mark.parametrize("ui, width", [(47, 8), (56, 8), (56, 4), (48, 4)])
+@pytest.mark.parametrize("ui, width", [(47, 8), (56, 8), (56, 4), (48, 4), (44, 4)])
 def test_search_known_answers(search_image, tmp_path, ui, width):
     cases = [case for case in MAPS if case[1:3] == (ui, width)]
     assert 0 < len(cases) <= LANES
