@@ -104,6 +104,21 @@ follows the accepted time points. The I and Q bench clocks are now sines
 through 50 ohm, which removed 28 % of the time points and moved the eye at tt
 by 0.004 UI and 1.7 mV.
 
+2.9 Whole sign-off run over CI's time limit
+------------------------------------------
+The whole CI run at ac1f9aa took 4466 s for the spec check and about 2800 s
+for the planted faults, past CI's limit of 7200 s, and it would have taken
+longer with figures at ss_hot. Two costs stood out. The deskew decoder's 390
+static devices sat in every clock path deck and took about two thirds of each
+time step, while they only hold rail levels, and the model and lane benches
+compiled the link bench in Icarus, 90 to 200 CPU seconds a run. The decoder
+is now its own leaf cell (dskdec), checked at every code by its own bench,
+and the clock, model and lane benches drive the chain's thermometer lines
+from ideal sources. The deskew bench at tt then took 73 CPU seconds against
+368 s with the decoder, with every code's delay within 0.20 ps of the other
+run. Training runs on a Verilator build that make prepares once, in about 1 s
+a run.
+
 3. Leaf cells
 =============
 
@@ -154,53 +169,47 @@ limit, because the load resistors and unit capacitors both scale to 0.85 of
 nominal there. The unit capacitors went from 3.2 to 3.6 fF, and the deskew
 bench gave 42.87 ps at ff_cold with a largest step of 1.49 ps at ss_hot.
 
-3.7 Clock swing collapses at slow devices and 125 C (open)
------------------------------------------------------------
-At ss_hot each loaded deskew stage has a gain of about 0.78 at 12.5 GHz, so
-the single-ended swing at the sampler pins falls to 0.062 V at code 63 (deskew
-bench, ss_hot). The receiver block deck failed with 0.25 V of clock at slow
-devices and 125 C, so the samplers stop deciding at high codes there. A trial
-with LVT pairs, 330 ohm loads and 4.9 fF units doubled the stage current but
-not its gain (gm R stays about 1.4) and gave 0.012 V, so it was dropped. The
-row deskew_swing of the project's own configuration holds this open. A mend
-needs more gain per stage within the energy limit.
+3.7 Clock swing collapses at slow devices and 125 C
+---------------------------------------------------
+At ss_hot each loaded deskew stage of the first chain (450 ohm, 56 RVT fins,
+24 fF into 10 kohm) had a gain of about 0.78 at 12.5 GHz, so the single-ended
+swing at the sampler pins fell to 0.062 V at code 63, and the receiver block
+deck failed with 0.25 V of clock at slow devices and 125 C. A trial with LVT
+pairs, 330 ohm loads and 4.9 fF units doubled the stage current but not its
+gain (gm R stayed about 1.4) and gave 0.012 V, so it was dropped.
 
-A second attempt made the chain limit. With eight units on, a stage's gain is
-close to gm / (omega C), and gm R is held near 1.7 by the drop across the
-load, so a wider pair on a lower load adds current but no gain. The loaded
-stages took 650 ohm loads and 96-fin RVT pairs over a 50 ohm source resistor
-shared by each pair, the clean stage 144 fins, the coupling 48 fF with 3.5
-kohm of gate bias, and 3.5 fF units. In single runs (schematic, not the whole
-sign-off run) a variant with 3.2 fF units and 5 kohm gave a swing of 0.440 V
-at ss_hot, code 63, with ranges of 53.8, 57.9, 41.8 and 41.6 ps at ss_hot,
-ss_cold, ff_cold and ff_hot, and the final sizes gave 43.4 ps, a largest step
-of 0.89 ps and 0.578 V at ff_cold. The clock path's supply current at tt rose
-from 21.87 to 22.64 mA. The deskew bench was not run on the final sizes at
-tt, ss_hot, ss_cold and ff_hot, and no lane or model run was made with them,
-so they are not in the design yet. The swing inside the chain at ss_hot stays
-about 0.21 to 0.24 V, above the samplers' need but below 0.3 V.
+The fix makes the chain limit. With eight units on, a stage's gain is close
+to gm / (omega C), and gm R is held near 1.7 by the drop across the load, so a
+wider pair on a lower load adds current but no gain. The loaded stages now
+have 650 ohm loads and 96-fin RVT pairs over a 50 ohm source resistor shared
+by each pair, the clean stage 144 fins, the coupling 48 fF with 3.5 kohm of
+gate bias, and the units 3.5 fF. The deskew bench gave a smallest swing of
+0.410 V at ss_hot and at least 0.50 V at the other corners, with ranges of
+43.6 ps and more (single runs of each corner, schematic). The clock path's
+supply current at tt rose from 21.87 to 22.64 mA. The swing inside the chain
+at ss_hot stays about 0.21 to 0.24 V, which the samplers do not see.
 
-3.8 Clock common mode rings after every code change (open)
------------------------------------------------------------
-Each tail-less, AC-coupled clock stage has a common-mode gain of about -3, so
-the nine-stage chain rings in common mode for several nanoseconds after
-start-up and after each code change (about +-70 mV at ck, 5 ns to settle at
-ss_cold). The duty-cycle error follows the ringing. Halving the bias
-resistors settled it twice as fast but cost 11 % of the ff_cold range and a
-non-monotonic step at ss_hot, so it was reverted. The deskew bench holds each
-code for 10 periods and reads the edge 140 ps before the next change, and
-clkdcd fails a seed whose reading still drifts by more than 1 ps. The mend is
-common-mode degeneration or feedback in the deskew stages.
+3.8 Clock common mode rings after every code change
+---------------------------------------------------
+Each tail-less, AC-coupled clock stage of the first chain had a common-mode
+gain of about -3, so the nine-stage chain rang in common mode for several
+nanoseconds after start-up and after each code change (about +-70 mV at ck,
+5 ns to settle at ss_cold). The duty-cycle error and, at ss_hot, the delay
+followed the ringing. Halving the bias resistors settled it twice as fast but
+cost 11 % of the ff_cold range and a non-monotonic step at ss_hot, so it was
+reverted at the time.
 
-With the limiting stages of note 3.7 and 5 kohm of gate bias, clkdcd gave
-0.788 ps at ss_hot but stopped at seed 4 at ss_cold (drift 1.022 ps). The slow
-tail there came from the coupling capacitors recharging to each stage's
-offset-shifted duty cycle, not from the common mode: 80 ohm of source
-resistance made it worse (1.89 ps) and 3.5 kohm of gate bias (170 ps) brought
-seed 4 to about 0.2 ps. With the final sizes clkdcd gave 0.714 ps at ss_hot and
-0.687 ps at ss_cold, with drifts of at most 0.51 ps (single runs, 30 seeds).
-A scratch run of the model's code table at three periods a code on the 3.2 fF
-variant was monotonic at ss_hot, with its smallest step 0.415 ps at code 57.
+The 50 ohm source resistor of the limiting chain (note 3.7) brings each
+stage's common-mode gain near 2 against a differential gain of 3 at ss_hot.
+With 5 kohm of gate bias, clkdcd then stopped at seed 4 at ss_cold on a
+drift of 1.022 ps. That slow tail came from the coupling capacitors
+recharging to each stage's offset-shifted duty cycle, not from the common
+mode: 80 ohm of source resistance made it worse (1.89 ps) and 3.5 kohm of
+gate bias (170 ps) brought seed 4 to about 0.2 ps. With the final sizes
+clkdcd gives 0.7207 ps at ss_hot with a largest drift of 0.56 ps (single run,
+30 seeds), and a run of seed 4 with long windows settles within 0.02 ps in 6
+to 8 periods after each code change. The start-up still rings for about 28
+periods, so the first code of a duty-cycle run stays 26 periods long.
 
 3.9 Sampler aperture differs for rising and falling data
 --------------------------------------------------------
@@ -227,8 +236,9 @@ demux8, as in txmux8, was not tried.
 Switch devices driven by one-fin decoder gates take up to about 80 ps to turn
 a unit fully on, so reading the edge 40 ps after a code change under-read the
 delay by 0.3 to 0.6 ps at ss_cold and showed a false step of -0.32 ps at
-ss_hot. The code table now reads the edge 100 ps after the change and the
-deskew bench holds each code for 10 periods.
+ss_hot. The code table now reads the edge 100 ps after the change. The clock
+benches have since driven the thermometer lines directly (note 2.9), with
+10 ps edges.
 
 4.2 Training failed in word alignment at ss_hot
 -----------------------------------------------
@@ -240,15 +250,16 @@ at that run's first code, on the edge of the next eye. The minimum width went
 to 4 and a cut-off eye's code is now clamped no nearer the gap than the middle
 of its visible run. The logic bench's case training_slow keeps that training.
 
-4.3 Code table falls at ss_hot in the whole sign-off run (open)
----------------------------------------------------------------
-The model's code table holds each code for three periods. At ss_hot it read
-the delay falling from code 56 (90.72 ps) to code 57 (90.40 ps), because the
-clock's common mode still rings after each code change (note 3.8), so the
-model stopped on its assertion that the delay grows with the code. Every lane
-and model run at ss_hot then gave no figure. The deskew bench, at ten periods
-a code, reads the same chain monotonic. A settled table within the model's
-CPU budget, or common-mode damping in ckdeskew, is needed.
+4.3 Code table falls at ss_hot in the whole sign-off run
+--------------------------------------------------------
+The model's code table holds each code for three periods. On the first chain
+it read the delay falling from code 56 (90.72 ps) to code 57 (90.40 ps) at
+ss_hot, because the clock's common mode still rang after each code change
+(note 3.8), so the model stopped on its assertion that the delay grows with
+the code and every lane and model run at ss_hot gave no figure. The deskew
+bench had to hold each code for ten periods. With the limiting chain the
+three-period table is monotonic at every corner, and the deskew bench now
+reads the same table as the model.
 
 4.4 Margin at tt and ss_cold from the UI register
 -------------------------------------------------
@@ -280,3 +291,32 @@ four-state values, runs in Icarus. Icarus matched string case items wrongly,
 so case names are mapped to an enum. Verilator's $sscanf returns -1 where
 Icarus returns the count so far, so the model reads its files with its own
 tokenizer.
+
+4.6 Margin at the slow corners on the limiting chain
+----------------------------------------------------
+On the limiting chain the model's margin with UI_CODES at 48 fell to 0.1320
+UI at ss_hot (lane 3 on code 8) and 0.1235 UI at ss_cold (lane 8), while tt,
+ff_hot and ff_cold kept 0.3523, 0.3244 and 0.3737 UI (models of the lane runs
+of one spec run, schematic). Both worst lanes were cut-off eyes placed 24
+codes from their gap, and the new table's steps near the ends of the range
+differ from the first chain's. The training and margin were run again on the
+same parameter files with the reset value set to each of 40 to 52, giving the
+margins in UI below.
+
+========= ======== ======== ======== ======== ======== ==================
+UI_CODES  tt       ss_hot   ss_cold  ff_hot   ff_cold  ss_hot, wires 2x
+========= ======== ======== ======== ======== ======== ==================
+40        0.3475   0.1566   0.3537   0.1846   0.2300   0.1385
+42        0.3475   0.1887   0.2974   0.2197   0.2670   0.1784
+44        0.3816   0.2238   0.2400   0.2558   0.3029   0.2154
+46        0.3985   0.1930   0.1844   0.2908   0.3375   0.2446
+48        0.3523   0.1320   0.1235   0.3244   0.3737   0.2775
+52        0.2538   0.0488   0.0292   0.3868   0.4337   0.3435
+========= ======== ======== ======== ======== ======== ==================
+
+Only 44 keeps every corner above 0.20 UI, and the reset value went to 44.
+The slow corners want fewer codes a UI and the fast corners more, so the one
+register leaves about 0.02 UI of room at ss_hot. Lane 0's trained code moved
+only at the fast corners (11 to 13 at ff_hot, 12 to 14 at ff_cold). The logic
+bench's listed misses were rebuilt for the new value (103 to 59, all
+centring checks, 0 failures).

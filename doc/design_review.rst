@@ -17,9 +17,8 @@ was eased.
 
 The table below gives each finding with its failing case, severity, fix and the
 test or run that covers it. The last column says whether that test exists in
-the project now. Only the lane bench and the measurement tests exist so far.
-The logic, the model, the deskew and clkdcd benches and the planted faults are
-not built, and each stands in signoff/pending until it is.
+the project now. The logic's flow and its planted fault are not built yet,
+and both stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -61,23 +60,27 @@ not built, and each stands in signoff/pending until it is.
      - fatal
      - About eight loaded CML stages share the 63 units, and one unloaded stage
        drives the samplers.
-     - Deskew bench at ff_cold for the range and at ss_cold for the clock swing
-       at the sampler pins at code 63.
+     - Deskew bench at every corner for the range and for the clock swing at
+       the sampler pins over every code (the project's row deskew_swing).
      - yes
    * - R4
      - Three of the four planned faults could not be caught: crossed
        thermometer lines change nothing, a sampler load of R/10 crashes the
        bench, and dropping the slow corner only changes optimisation.
      - fatal
-     - Plant dsk[0] and dsk[1] crossed at the decoder input, rxterm at 100 ohm,
-       the centre taken from the first and last passing codes, and the derate
-       left out of the flow's SDC. Block benches report finite worst values.
+     - Plant dsk[0] and dsk[1] crossed at the input of the code decoder
+       (dskdec), rxterm at 100 ohm, the centre taken from the first and last
+       passing codes, and the derate left out of the flow's SDC. Block
+       benches report finite worst values.
      - The sign-off faults check, each fault failing its row while its bench
-       exits 0.
-     - three of four planted (the flow's fault comes with the flow); the
-       deskew and search faults are caught, and the termination fault moves
-       the margin at tt from 0.3032 to 0.1598 UI but shows no catch while the
-       margin row has no figure at ss_hot
+       exits 0. The crossed code bits fail the decoder bench's row
+       decoder_errors.
+     - three of four planted (the flow's fault comes with the flow). In
+       single runs on patched copies the crossed bits gave 32 lines off in
+       the decoder bench at tt, the search fault 333 logic failures, and the
+       termination fault a margin of 0.1123, 0.1913 and 0.1171 UI at
+       ss_hot, ss_cold and ff_hot with UI_CODES 44. The faults check has
+       not been run on the present tree
    * - R5
      - Duty-cycle error grows with the deskew code, because the slope between
        loaded stages falls at code 63. Ten stages with 8-fin pairs give about
@@ -86,7 +89,7 @@ not built, and each stands in signoff/pending until it is.
      - Budget the error stage by stage at code 63, AC-couple the clock stages
        so that offsets do not accumulate, and measure at codes 0, 32 and 63.
      - clkdcd at every corner at the three codes, worst printed.
-     - yes (missed at ss_hot)
+     - yes (met at every corner, worst 0.736 ps at ss_cold)
    * - R6
      - ngspice can abort with exit code 0, and with no crossings an eye width
        reads as a full UI, so a cut-off or stuck lane run would print an open
@@ -133,7 +136,7 @@ not built, and each stands in signoff/pending until it is.
      - serious
      - The code table is one transient stepping the code, the flow runs in the
        build, and every bench's CPU time is tabled from the first whole run.
-     - The CPU table in the lane datasheet, from the whole CI run.
+     - The CPU table in the lane datasheet, from the spec run.
      - yes
 
 2. Cases from the second review
@@ -253,7 +256,8 @@ covering test, and says whether that test exists in the project now.
        The deskew range grows if the error costs more than 1.5 ps.
      - The model's margin at ff_hot and ff_cold with skews across a whole UI;
        logic cases skews_whole_ui and seeds_fast.
-     - yes
+     - yes (reset value 44, the only value from 40 to 52 that keeps the
+       margin at every corner)
    * - R14
      - Eleven lane runs of about 1600 CPU seconds each cannot finish in
        30 minutes on 8 cores, and a 30-seed duty-cycle loop in every model
@@ -264,5 +268,7 @@ covering test, and says whether that test exists in the project now.
        tt moves by less than 0.01 UI and 3 mV, the model's block benches at
        most 3 CPU-minutes a corner with the duty-cycle error from 10 seeds at
        code 63.
-     - The CPU and wall-time table of every bench from the whole CI run.
-     - yes (budget missed, in signoff/pending)
+     - The CPU and wall-time table of every bench from the spec run.
+     - yes (budgets missed: a lane run with its model takes 17 to 25
+       minutes of wall time against 12, and the model's block benches 237
+       to 337 CPU seconds against 180)

@@ -31,13 +31,22 @@ clock-to-output delay. The forwarded clock therefore leaves the pads half a UI
 after the data edges, through the same selector, converter and driver as the
 data.
 
+The deck places slicecore of spice/slice.sp, the slice without the deskew code
+decoder, and holds the chain's 63 thermometer lines at DC from ideal sources,
+line k at VDD while the code is k or more and at 0 V otherwise. The decoder's
+390 static devices only hold rail levels, yet they took about two thirds of
+every time step of a clock path deck (the clock path datasheet, section 2.1).
+The decoder bench checks those levels at every code and corner (the clock path
+datasheet, section 2.2). The subcircuit slice places dskdec in front of
+slicecore on the receive clock supply and takes the binary code.
+
 Bench inputs enter through a real impedance with real edges. Words, transmit
 phases and receive phases are PWL sources behind kit inverters
-(INVx4_ASAP7_75t_R), and static inputs come from kit tie cells. The I and Q
-clocks are 12.5 GHz sines of 0.2 V amplitude about 0.5 V on each side of the
-pair, and they and the aggressors come through 50 ohm. A sine sets no
-breakpoints in the transient, which the trapezoidal clocks did four times a UI
-(section 7). The bias current of each die is a bench current source of 50 uA.
+(INVx4_ASAP7_75t_R). The I and Q clocks are 12.5 GHz sines of 0.2 V amplitude
+about 0.5 V on each side of the pair, and they and the aggressors come through
+50 ohm. A sine sets no breakpoints in the transient, which the trapezoidal
+clocks did four times a UI (section 7). The bias current of each die is a
+bench current source of 50 uA.
 
 2. Transients
 =============
@@ -52,11 +61,11 @@ The bench runs two transients at the corner that signoff gives.
    receive phases on the sampling edges, and places the aggressors on the
    victim's edges delayed by aggressor_ui.
 2. The lane transient carries ten PRBS7 words. The first word settles the
-   lane and is not compared, which leaves 144 bits, of which 141 are compared
-   at the lane's latency. The words at the demultiplexer outputs are read
-   midway between their changes and compared with the bits sent, with a
-   search over latency and over the pairing of the two demultiplexers (the
-   word alignment that the logic does).
+   lane and is not compared, which leaves 144 bits, of which 140 to 142 are
+   compared at the lane's latency. The words at the demultiplexer outputs
+   are read midway between their changes and compared with the bits sent,
+   with a search over latency and over the pairing of the two
+   demultiplexers (the word alignment that the logic does).
 
 The I and Q clocks move together, so the placement changes neither the
 half-UI spacing of the data and clock edges at the transmit pads nor the
@@ -98,6 +107,8 @@ word.
        whole PRBS7 periods, times VDD, per bit
    * - energy_clock_tx_pj_bit
      - the same for the clock transmitter, reported apart
+   * - latency_bits
+     - latency of the compared bits
    * - pad_errors
      - bits decided at the sampler input at the eye centre that differ from
        the bits sent
@@ -111,8 +122,14 @@ word.
    * - model_eye_error_pct
      - 100 times the difference of the model and transistor eye widths over
        the transistor eye width
+   * - model_cpu_s
+     - CPU time of the model bench that the run called
+   * - clock_shift_ps
+     - shift of the bench's I and Q clocks found by the placement transient
    * - cpu_s
      - ngspice CPU time of both transients
+
+The decoder is not in the deck, so its leakage is not in energy_pj_bit.
 
 4. Operating point
 ==================
@@ -151,210 +168,229 @@ and prints the code, the model lane and, at the width-worst shifts,
 model_eye_error_pct. A missing or failed model bench stops the lane bench, so
 no fixed code remains.
 
-At ss_hot with the aggressors at 0.5 UI, code 35 and the model's height-worst
-shifts (90, 90), the lane gave 0 errors in 142 bits, an eye of 0.7448 UI and
-98.97 mV, against 0.7614 UI and 99.27 mV at the width-worst shifts (7, 7)
-(the bench's main() run with the corner's environment and header, schematic
-netlists, pre-layout).
-
-The run below is `signoff sim signoff/cerd2d.toml lane --corner tt --at
-aggressor_ui=0` with the model in the loop, on the schematic netlists,
-pre-layout, with 141 bits compared.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 25 25
-
-   * - Figure
-     - Value
-     - Limit of the specification
-   * - deskew_code (model lane 0)
-     - 4
-     - none
-   * - aggressor shifts
-     - 95, 95
-     - none
-   * - prbs_errors, prbs_bits
-     - 0, 141
-     - 0, with at least 127
-   * - eye_width_ui
-     - 0.8049
-     - 0.55 at the slow corner
-   * - eye_height_mv
-     - 222.2
-     - 90 at the slow corner
-   * - energy_pj_bit
-     - 0.9873
-     - 1.2 at typical (stretch 0.8)
-   * - model_eye_width_ui
-     - 0.7876
-     - none
-   * - model_eye_error_pct
-     - 2.15
-     - 20
-   * - ngspice CPU of the lane transients, of the model bench
-     - 558 s, 849 s
-     - none
-
-The command took 1413 s of wall time, of which the model bench (block
-benches, eye, training and margin) took about 850 s. The model's worst shifts
-narrow the eye at tt by 0.011 UI against shifts of 31 and 77 bits.
-
-The slow corners were also run with the model in the loop, for the rows that
-lie nearest their limits. These runs called the bench's main() with the
-corner's environment and header, on the schematic netlists, pre-layout. The
-table below gives them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 8 9 10 11 11 10 11 10
-
-   * - Corner, aggressor_ui
-     - code
-     - shifts
-     - model eye (UI)
-     - eye_width_ui
-     - eye_height_mv
-     - errors, bits
-     - model_eye_error_pct
-     - cpu_s
-   * - ss_hot, 0.5
-     - 35
-     - 7, 7
-     - 0.7589
-     - 0.7614
-     - 99.27
-     - 0, 142
-     - 0.33
-     - 512
-   * - ss_cold, 0.5
-     - 53
-     - 73, 73
-     - 0.8926
-     - 0.8797
-     - 113.48
-     - 0, 140
-     - 1.47
-     - 560
-   * - ss_cold, 0
-     - 51
-     - 95, 95
-     - 0.7435
-     - 0.7544
-     - 200.17
-     - 0, 140
-     - 1.44
-     - 519
-   * - ss_hot, 0
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-     - none
-
-At ss_hot with aggressor_ui 0 the training on the model first ended in FAIL
+At ss_hot with aggressor_ui 0 the training on the model once ended in FAIL
 (cause "align"), so the model bench raised an error and the lane bench exited
 non-zero with no figure, as it must. One lane's whole eye was narrower than
 the search's minimum width, and its cut-off placement landed on the next
-eye's edge. The search was mended (the logic's datasheet gives the rules),
-and the same parameters then trained to link up with lane 0 at code 34.
+eye's edge. The search was mended (the logic datasheet, section 8). The lane
+figures with the model in the loop are given in section 6.
 
 6. Results at every corner
 ==========================
 
-The table below gives the lane at every corner of the locked limits, at the
-aggressor phases that the rows name. Each run is the present bench (sections
-1 and 2) on the schematic netlists of the leaf cells, pre-layout, with code 10
-and aggressor shifts of 31 and 77 bits, and compared 141 bits. The runs
-called the bench's main() with the environment and header that `signoff sim
-signoff/cerd2d.toml lane --corner X --at aggressor_ui=Y` gives, because the
-model bench was not yet complete when they were made. The transients are
+The tables below give the lane at every corner, aggressor phase and wire
+scale that the rows name, from the spec run of the pre-merge tree (``signoff
+run signoff/cerd2d.toml --only spec``), with the model in the loop, on the
+schematic netlists of the leaf cells, pre-layout. That tree held UI_CODES at
+48, so each code is lane 0's trained code with 48. With the present value 44
+lane 0 keeps the same code in every run except ff_hot (13 against 11) and
+ff_cold (14 against 12), so the figures at those two corners come from codes
+11 and 12. No lane run at codes 13 and 14 has been made. The transients are
 noiseless, so these runs show that the lane carries data at each corner and
-say nothing of its error rate. The runs with every wire load doubled
-(wire_scale 2) were not made.
+say nothing of its error rate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 9 8 11 11 11 11 9
+   :widths: 26 8 10 11 11 11 11
 
-   * - Corner, aggressor_ui
-     - prbs_errors
-     - prbs_bits
+   * - Corner, aggressor_ui, wire_scale
+     - code
+     - shifts
+     - errors, bits
      - eye_width_ui
      - eye_height_mv
      - energy_pj_bit
+   * - tt, 0, 1
+     - 44
+     - 95, 95
+     - 0, 142
+     - 0.8076
+     - 223.12
+     - 0.9701
+   * - ss_hot, 0, 1
+     - 34
+     - 112, 112
+     - 0, 140
+     - 0.6573
+     - 185.40
+     - 0.7854
+   * - ss_hot, 0.5, 1
+     - 35
+     - 90, 90
+     - 0, 140
+     - 0.7465
+     - 98.81
+     - 0.7853
+   * - ss_cold, 0, 1
+     - 34
+     - 95, 95
+     - 0, 142
+     - 0.7550
+     - 200.01
+     - 0.7981
+   * - ss_cold, 0.5, 1
+     - 33
+     - 90, 90
+     - 0, 142
+     - 0.8869
+     - 121.44
+     - 0.7981
+   * - ff_hot, 0, 1
+     - 11
+     - 35, 35
+     - 0, 141
+     - 0.8270
+     - 239.57
+     - 1.1852
+   * - ff_cold, 0, 1
+     - 12
+     - 51, 51
+     - 0, 141
+     - 0.8349
+     - 244.11
+     - 1.2488
+   * - ss_hot, 0, 2
+     - 31
+     - 112, 112
+     - 0, 140
+     - 0.6567
+     - 185.49
+     - 0.7887
+   * - ss_hot, 0.5, 2
+     - 32
+     - 90, 90
+     - 0, 140
+     - 0.7427
+     - 98.68
+     - 0.7889
+   * - ss_cold, 0, 2
+     - 31
+     - 14, 14
+     - 0, 140
+     - 0.7425
+     - 197.44
+     - 0.8011
+   * - ss_cold, 0.5, 2
+     - 31
+     - 90, 90
+     - 0, 140
+     - 0.8840
+     - 120.26
+     - 0.8012
+
+Every run compared at least 127 bits with no error, as the PRBS rows ask. At
+both slow corners, both phases and both wire scales the eye width is at least
+0.55 UI and the eye height at least 90 mV. The smallest eye width is 0.6567 UI
+at ss_hot with doubled wires and the aggressors on the victim's crossings,
+and the smallest eye height 98.68 mV at ss_hot with doubled wires and the
+aggressors at the eye centre, as the plan expects for the two phases. The
+width also meets the stretch of 0.65 UI. The energy at tt, 0.9701 pJ/bit, is
+below 1.2 pJ/bit and misses the stretch of 0.8 pJ/bit. The energy row is held
+at typical only, and the other corners' figures are given for information.
+The clock transmitter took a further 0.2584 pJ/bit at tt, reported apart.
+
+The model comparison and the run costs of the same runs are given below. The
+model's eye width is compared only at the width-worst shifts, so the runs at
+0.5 UI carry no comparison. Wall time runs from the start of the command to
+the end of its log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 12
+
+   * - Corner, aggressor_ui, wire_scale
+     - model eye (UI)
+     - model_eye_error_pct
      - clock shift (ps)
      - cpu_s
-   * - tt, 0
-     - 0
-     - 141
-     - 0.8157
-     - 224.07
-     - 0.9850
-     - -4.67
-     - 537
-   * - ss_hot, 0
-     - 0
-     - 141
-     - 0.6662
-     - 180.61
-     - 0.7828
+     - model_cpu_s
+     - wall (s)
+   * - tt, 0, 1
+     - 0.7876
+     - 2.48
+     - -4.68
+     - 621.4
+     - 338.9
+     - 1502
+   * - ss_hot, 0, 1
+     - 0.6576
+     - 0.04
      - 1.20
-     - 597
-   * - ss_hot, 0.5
-     - 0
-     - 141
-     - 0.7740
-     - 106.91
-     - 0.7828
+     - 573.7
+     - 315.5
+     - 1398
+   * - ss_hot, 0.5, 1
+     - not compared
+     -
      - 1.20
-     - 666
-   * - ss_cold, 0
-     - 0
-     - 141
-     - 0.7645
-     - 202.79
-     - 0.8141
-     - -2.62
-     - 644
-   * - ss_cold, 0.5
-     - 0
-     - 141
-     - 0.8980
-     - 127.11
-     - 0.8142
-     - -2.62
-     - 602
-   * - ff_hot, 0
-     - 0
-     - 141
-     - 0.8326
-     - 234.10
-     - 1.1649
-     - -5.67
-     - 603
-   * - ff_cold, 0
-     - 0
-     - 141
-     - 0.8573
-     - 245.78
-     - 1.2834
+     - 569.6
+     - 311.8
+     - 1396
+   * - ss_cold, 0, 1
+     - 0.7435
+     - 1.52
+     - -2.61
+     - 563.9
+     - 331.9
+     - 1393
+   * - ss_cold, 0.5, 1
+     - not compared
+     -
+     - -2.61
+     - 552.8
+     - 334.3
+     - 1394
+   * - ff_hot, 0, 1
+     - 0.7987
+     - 3.42
+     - -5.68
+     - 601.7
+     - 331.0
+     - 1465
+   * - ff_cold, 0, 1
+     - 0.8318
+     - 0.37
      - -8.06
-     - 626
+     - 641.2
+     - 342.9
+     - 1520
+   * - ss_hot, 0, 2
+     - 0.6674
+     - 1.63
+     - 5.60
+     - 547.4
+     - 303.9
+     - 1345
+   * - ss_hot, 0.5, 2
+     - not compared
+     -
+     - 5.60
+     - 518.0
+     - 268.3
+     - 1038
+   * - ss_cold, 0, 2
+     - 0.7445
+     - 0.27
+     - 1.08
+     - 611.9
+     - 301.4
+     - 1273
+   * - ss_cold, 0.5, 2
+     - not compared
+     -
+     - 1.08
+     - 624.8
+     - 304.8
+     - 1275
 
-Every run compared at least 127 bits with no error, as the PRBS rows ask at
-every corner. At both slow corners and both aggressor phases the eye width is
-at least 0.55 UI and the eye height at least 90 mV, and the energy at tt is
-below 1.2 pJ/bit. The smallest eye width is 0.666 UI at ss_hot with the
-aggressors on the victim's crossings, and the smallest eye height 106.9 mV at
-ss_hot with the aggressors at the eye centre, as the plan expects for the two
-phases. The energy row is held at typical only, and the other corners' figures
-are given for information. The clock transmitter took a further 0.258 pJ/bit at tt,
-reported apart. The eye of the tt run is plotted in eye_tt.png (made by
-benches/eyeplot.py from the run's waveform file).
+The model's eye width lies within 3.42 % of the transistor lane's at every
+corner, against the 20 % of the agreement row. At ss_hot with the aggressors
+at 0.5 UI the model's margin is negative (-0.2642 UI with 44), while the run
+above at the same code carries data with a 0.7465 UI eye. The cause is not
+found (the model datasheet, section 5).
+
+The eye of the tt run is plotted in eye_tt.png (made by benches/eyeplot.py
+from the run's waveform file).
 
 7. CPU time
 ===========
@@ -368,16 +404,17 @@ time points.
 
 The table below gives the lane bench at tt (aggressor_ui 0) before and after
 the changes, and each change measured alone. Every run used the schematic
-netlists, with code 10 and aggressor shifts of 31 and 77 bits. The first row
-is the lane before the present clock transmitter, from a run at tt (1297 s)
-and the whole sign-off run that followed it (1486 to 1637 s a lane run). The
-second is `signoff sim signoff/cerd2d.toml lane --corner tt --at
+netlists of the first deskew chain, with the decoder in the deck, its code
+bits from kit tie cells, code 10 and aggressor shifts of 31 and 77 bits. The
+first row is the lane before the present clock transmitter, from a run at tt
+(1297 s) and the whole sign-off run that followed it (1486 to 1637 s a lane
+run). The second is `signoff sim signoff/cerd2d.toml lane --corner tt --at
 aggressor_ui=0`. The other runs called the bench's main() with the corner's
 environment and header, with the one change listed. The machine carried five
 to eight busy cores from other work throughout, and the CPU time of identical
-decks drifted by about 10 % with the load (856 s and 938 s for the same
-20333 time points). The time points, which do not depend on the load, are
-therefore given too.
+decks drifted by about 10 % with the load (856 s and 938 s for the same 20333
+time points). The time points, which do not depend on the load, are therefore
+given too.
 
 .. list-table::
    :header-rows: 1
@@ -456,90 +493,68 @@ therefore given too.
      - 3.81
      - 8946
 
-Every change moved the eye at tt by less than 0.01 UI and 3 mV against the
-run without it, so every change was kept. The present bench against the
-reference row moves the eye by 0.0014 UI and 2.6 mV. The tool notes of the
-project (section 2) ask for a time step of 1 ps or less on ASAP7. At 2 ps
-every lane run of this datasheet reached its end at every corner, and the eye
-at tt moved only as the table shows. Ten words are the fewest that still compare 127 bits, since
-nine give 125 at the lane's latency. The sine bench clocks (section 1) were
-measured against the four other changes in the same hour, and took 537 CPU
-seconds against 764 s and 33118 Newton iterations against 43366.
+Every change moved the eye at tt by less than 0.01 UI and 3 mV against the run
+without it, so every change was kept. The present bench against the reference
+row moves the eye by 0.0014 UI and 2.6 mV. The tool notes of the project
+(section 2) ask for a time step of 1 ps or less on ASAP7. At 2 ps every lane
+run of this datasheet reached its end at every corner, and the eye at tt moved
+only as the table shows. Ten words are the fewest that still compare 127 bits,
+since nine give 125 at the lane's latency. The sine bench clocks (section 1)
+were measured against the four other changes in the same hour, and took 537
+CPU seconds against 764 s and 33118 Newton iterations against 43366.
 
-The present bench therefore meets the lane's budget of about 600 CPU seconds
-at tt, at 3.8 CPU seconds a compared bit against 8.3 to 10.4 before. The
-corner runs of section 6 took 597 to 666 CPU seconds, 4.2 to 4.7 a compared
-bit, while the machine carried six to eight busy cores, and the sine clocks
-moved their eyes by at most 0.009 UI and 2.5 mV against the same runs with
-trapezoidal clocks.
+These changes brought the bench at tt to 3.8 CPU seconds a compared bit
+against 8.3 to 10.4 before. In the spec run of section 6, with the limiting
+chain and the thermometer lines at DC, the lane transients took 518 to 641
+CPU seconds, 621 s at tt (4.4 a compared bit), on 8 cores shared with other
+jobs. That is close to the lane's budget of about 600 CPU seconds at tt, and
+the model bench that each run calls adds 268 to 343 s.
 
-8. CPU and wall time of the whole sign-off run
-==============================================
+8. CPU and wall time of the sign-off
+=====================================
 
-The whole sign-off of .ci/run on a clean clone at commit dd336b3 ran eight
-bench runs at once on 8 cores. Its spec check took 3210 s of wall time and
-its faults check 2117 s, and the whole .ci/run about 94 minutes, against the
-plan's 30 and CI's limit of 120. The
-table below gives each bench run's CPU seconds as the bench printed them
-(cpu_s, ngspice or the simulators) and its wall time (from the start of the
-command to the end of its log). A lane run's CPU is given as the transistor
-lane plus its model bench. The runs at ss_hot stopped in the model bench, on
-the code table's monotonic assertion, and printed no CPU figure.
+The whole CI run at commit ac1f9aa took 4466 s for its spec check and
+2807 s for its planted faults, beyond CI's limit of 7200 s, and it would have
+taken longer with figures at ss_hot. The changes that followed took the
+decoder out of the clock and lane decks, let the deskew bench read the same
+three-period code table as the model, and moved the training to a prebuilt
+Verilator link bench (the design failure notes, 2.9).
+
+The spec run of the pre-merge tree took 2985 s of wall time on 8 cores shared
+with up to three other jobs, against the plan's 30 minutes. The table below
+gives each bench run's CPU seconds as the bench printed them (cpu_s, one
+thread a run) and its wall time from the start of the command to the end of
+its log. A lane run's CPU is given as the transistor lane plus its model
+bench.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Bench run
+   * - Bench runs
      - CPU (s)
      - wall (s)
-   * - lane tt
-     - 561 + 668
-     - 1254
-   * - lane ss_cold, aggressors 0 and 0.5 UI
-     - 558 + 646, 555 + 646
-     - 1229, 1228
-   * - lane ss_cold, doubled wires, 0 and 0.5 UI
-     - 520 + 622, 520 + 623
-     - 1152, 1153
-   * - lane ff_hot, ff_cold
-     - 580 + 641, 641 + 700
-     - 1245, 1366
-   * - lane ss_hot (four runs, stopped in the model)
-     - not printed
-     - 474 to 528
-   * - model tt, ss_cold, ff_hot, ff_cold
-     - 606, 633, 615, 683
-     - 608, 636, 616, 685
-   * - model with doubled wires, same corners
-     - 631, 606, 582, 636
-     - 634, 608, 585, 639
-   * - model ss_hot, and with doubled wires (stopped)
-     - not printed
-     - 452, 462
-   * - deskew tt, ss_hot, ss_cold, ff_hot, ff_cold
-     - 699, 686, 702, 710, 749
-     - 701 to 751
-   * - clkdcd tt, ss_cold, ff_hot, ff_cold
-     - 814, 842, 805, 889
-     - 808 to 896
-   * - clkdcd ss_hot (stopped at seed 4 on the drift check)
-     - not printed
-     - 105
+   * - lane, 11 runs
+     - 518 to 641 + 268 to 343
+     - 1038 to 1520
+   * - model, 10 runs
+     - 280 to 382
+     - 348 to 537
+   * - deskew, 5 corners
+     - 80 to 123
+     - 117 to 201
+   * - decoder, 5 corners
+     - 38 to 40
+     - 54 to 70
+   * - clkdcd, 5 corners
+     - 315 to 371
+     - 402 to 517
    * - logic
-     - 94
-     - 95
+     - 90
+     - 141
 
-A lane run with its model therefore takes about 20 to 23 minutes of wall time
-against the plan's 12, and the model bench alone about 10 minutes against its
-3 CPU-minute budget for the block benches, most of it in the clock path's
-code table and duty-cycle seeds. Both stand in signoff/pending.
-
-The whole sign-off run at commit ac1f9aa took 4959 s of wall time for its
-spec check. For its first 40 minutes the machine also carried five other
-bench runs at the lowest priority, so the 8 cores were oversubscribed, and
-each bench printed 30 to 80 % more CPU seconds than at dd336b3 for the same
-work: lane runs 670 to 857 s for the transistor lane (1693 to 2004 s of wall
-time with the model), model runs 897 to 1058 s, deskew runs 1088 to 1189 s,
-clkdcd runs 1271 to 1516 s and the logic bench 116 s. These figures are not a
-measure of the benches' cost; the dd336b3 table above is.
+A lane run with its model therefore takes 17 to 25 minutes of wall time
+against the plan's 12, and the model's block benches take 237 to 337 CPU
+seconds a corner against their 3 CPU-minute budget (the model datasheet,
+section 6.5). No whole CI run has been made on the present tree, so its
+faults check has no time yet.

@@ -283,7 +283,7 @@ gives the map.
    * - 4
      - UI_CODES
      - rw
-     - [6:0] one UI in deskew codes, reset 48 (section 8)
+     - [6:0] one UI in deskew codes, reset 44 (section 8)
    * - 5
      - MIN_WIDTH
      - rw
@@ -585,15 +585,14 @@ error that one value makes shows in the bench's centring figures (section
 11.3) and in the model's margin (the design review, R13).
 
 The half UI of a cut-off eye is counted from the gap toward an end of the
-range, and the clock path's steps are not even along the table. At tt they
-shrink from about 1.0 ps near code 0 to 0.6 ps near code 63, and at ss_cold
-from 1.25 ps to 0.5 ps. A UI below the gap therefore spans fewer codes than
-the table's mean gives, and a UI above it more. The table below gives, for
-every cut-off lane in the training sweeps of skew seeds 1 to 40, the UI in
-codes that would have placed the lane on its best code. The tt and ss_cold
-tables are those that the model bench wrote in its runs at those corners
-with the present clock path, and the ff_hot table is that of
-tests/cases/model_ff_hot.params.
+range, and the clock path's steps are not even along the table. A UI below
+the gap therefore spans fewer codes than the table's mean gives, and a UI
+above it more. The table below gives, for every cut-off lane in the training
+sweeps of skew seeds 1 to 40, the UI in codes that would have placed the lane
+on its best code. It was taken on the first deskew chain, whose steps shrank
+from about 1.0 ps near code 0 to 0.6 ps near code 63 at tt and from 1.25 ps
+to 0.5 ps at ss_cold, with the tt and ss_cold tables of the model bench and
+that of tests/cases/model_ff_hot.params.
 
 .. list-table::
    :header-rows: 1
@@ -612,27 +611,33 @@ tests/cases/model_ff_hot.params.
      - 58 to 63 codes
      - 60 to 65 codes
 
-The reset value 48 balances the margin that the error leaves at the three
-corners. It was chosen by applying the rules of this section to those sweeps,
-with a script outside the project, for the even values from 30 to 64 and
-every value from 44 to 52, and taking the value whose worst lane over the 40
-seeds had the most margin at its worst corner (0.26 UI at ff_hot, 0.26 UI at
-ss_cold and 0.28 UI at tt). In the same sweeps at ff_hot, where the register
-is short, the clamp of rule 5 set the code of 300 of the 640 lanes and raised
-each one's margin by 0.03 to 0.23 UI. The model bench's own runs with 48 are
-given in section 12. The earlier value of 56 balanced the two corners' mean
-steps (50 codes a UI at tt and 63 at ff_hot) and placed every eye below the
-gap at tt about 8 codes too low (the design failure notes, 4.4). An earlier
-value still, 47, came from the steps estimated in the architecture, section
-3.
+The reset value is 44. On the limiting deskew chain the training (seed 1, lane
+7 open) and the model's margin were run with each of the values 40 to 52 on
+the parameter files that the model benches wrote in the spec run of the
+pre-merge tree (the design failure notes, 4.6). Only 44 keeps the margin above
+the specification's 0.20 UI at all five corners, and with 44 the margins with
+doubled wires meet it too. The slow corners want fewer codes a UI and the fast
+corners more, so 44 leaves about 0.02 UI of room at ss_hot. The margins with
+44 are given in the model datasheet, section 10.
+
+Earlier values were 47, from the steps estimated in the architecture,
+section 3, then 56, which balanced the mean steps at tt and ff_hot and placed
+every eye below the gap at tt about 8 codes too low (the design failure
+notes, 4.4), then 48, which balanced the margin at tt, ss_cold and ff_hot on
+the first chain's sweeps. On the limiting chain 48 left 0.1320 UI at ss_hot
+and 0.1235 UI at ss_cold.
 
 The search's answers on hand-made pass maps are tested in Icarus by
-tests/test_logic.py, at minimum widths of 8 and 4 and at the reset values.
-The maps include two and three windows, ties on either side of the middle,
-cut-off eyes on either side of the gap, a narrow run at code 0, a run of
-exactly the minimum width and one a code short of it, the ss_hot sweeps of lanes 4 and 8, the tt sweep of lane 1
-and the ss_cold sweep of lane 16 of the model bench's training, and cut-off
-runs whose placement is clamped to their middle.
+tests/test_logic.py, at minimum widths of 8 and 4, with UI_CODES at 47, 56 and
+48 and at the reset values (44 and 4). The maps include two and three windows,
+ties on either side of the middle, cut-off eyes on either side of the gap, a
+narrow run at code 0, a run of exactly the minimum width and one a code short
+of it, the ss_hot sweeps of lanes 4 and 8, the tt sweep of lane 1 and the
+ss_cold sweep of lane 16 of the model bench's training, and cut-off runs whose
+placement is clamped to their middle. With the reset values the tt sweep of
+lane 1 (passing codes 0 to 31 and 42 to 63) gives code 14, 22 codes below the
+gap, and the ss_cold sweep of lane 16 (0 to 21 and 31 to 63) gives code 48, 22
+codes above it.
 
 9. Lane repair
 ==============
@@ -712,7 +717,9 @@ cost 20 to 50 s of Icarus time per simulated microsecond, so the 100 ppm case
 four-state values. Verilator builds with ``--unroll-count 1 --unroll-stmts 1
 -fno-inline``, which cut the generated C++ from 53 MB to 4.6 MB and the
 compile from 80 s to 27 s, since the 18 copies of the model's word path were
-otherwise unrolled.
+otherwise unrolled. The cases run on the link bench that make builds when its
+digest matches the present sources, and otherwise on a bench compiled in the
+run folder (section 12.1). The bench prints a comment line naming the one used.
 
 The bench prints failures (failed checks over all cases), cases,
 reset_unknown_bits and cpu_s. A case that fails stays in the list and counts
@@ -723,19 +730,22 @@ failure.
 ----------------------
 
 The results below come from the last run of the logic bench,
-``signoff sim signoff/cerd2d.toml logic``. It simulated the RTL around the
+``signoff sim signoff/cerd2d.toml logic``, on the present tree with UI_CODES
+at 44 and the prebuilt link bench. It simulated the RTL around the
 real-number model with the parameter files model_tt.params,
 model_ff_hot.params, model_ss_hot.params and model_ss_cold.params in
-tests/cases. No figure in this section comes from transistors. The run printed
-failures = 0, listed_misses = 103, cases = 18, reset_unknown_bits = 0 and
-cpu_s = 133.7 (beside two model runs on the same machine), so the rows
-logic_failures, logic_cases and reset_unknown are met. Every case that reached link up received its data without error.
+tests/cases, which the model bench wrote on the first deskew chain. No figure
+in this section comes from transistors. The run printed failures = 0,
+listed_misses = 59, cases = 18, reset_unknown_bits = 0 and cpu_s = 61.5, so
+the rows logic_failures, logic_cases and reset_unknown are met. Every case
+that reached link up received its data without error.
 
 A failed check named in tests/cases/logic_misses.txt is a listed miss. The
 bench prints it and counts it as listed_misses rather than in failures, and
-prints a listed miss that no longer fails. All 103 listed misses are centring
-checks (section 11.3), and signoff/pending carries them with their cause. Any
-other failed check counts in failures. The ss_hot file was written by
+prints a listed miss that no longer fails. All 59 listed misses are centring
+checks (section 11.3), and signoff/pending carries them with their cause. The
+list was rebuilt for the reset value 44, which took it from 103 misses to 59.
+Any other failed check counts in failures. The ss_hot file was written by
 benches/model.py before its aperture bench took the 12 ps bench clock, and it
 is kept because it reproduces the failed training of section 8.
 
@@ -758,12 +768,12 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
      - tt
      - link up, codes in passing runs and near the eye centre, 1500 words
        without error
-     - fail, 7 cut-off lanes 0.01 to 0.49 ps over their allowance
+     - fail, cut-off lane 15 0.27 ps over its allowance
    * - lane_open
      - tt, lane 5 open
      - link up, lane 5 repaired, the transmit die holds the same map, data
        without error
-     - fail, 8 cut-off lanes over their allowance, repair and data pass
+     - fail, cut-off lane 15 over its allowance, repair and data pass
    * - three_lanes_failed
      - tt, lanes 2, 9 and 14 open
      - FAILED with cause lanes, LANE_FAIL = 04204, transmit die back in IDLE,
@@ -784,24 +794,24 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - stuck_zero
      - tt, lane 3 stuck at 0
      - lane 3 repaired, link up
-     - fail, 8 cut-off lanes over their allowance, repair passes
+     - fail, cut-off lane 15 over its allowance, repair passes
    * - stuck_one
      - tt, lane 11 stuck at 1
      - lane 11 repaired, link up
-     - fail, 8 cut-off lanes over their allowance, repair passes
+     - fail, cut-off lane 15 over its allowance, repair passes
    * - skews_whole_ui
      - ff_hot, lane k skewed by k/18 UI
      - link up, some lane with no bounded run, codes near the centre
-     - pass, 15 lanes cut off, least headroom 0.37 ps
+     - pass, 15 lanes cut off, least headroom 0.33 ps
    * - windows_two
      - tt, lane k skewed by k/18 UI
      - link up, some lane with two windows
-     - fail on centring (5 lanes), 17 lanes with two windows and 1 with three
+     - fail on centring (4 lanes), 17 lanes with two windows and 1 with three
    * - windows_three
      - ss_cold (the slow file with the longest range), lane k skewed by k/18 UI
      - link up, some lane with three windows
-     - link up with 15 lanes with two windows and 3 with three; listed
-       misses on centring
+     - fail on centring (3 lanes), link up with 15 lanes with two windows
+       and 3 with three
    * - closed_all
      - tt, every lane closed at code 0
      - link up
@@ -809,19 +819,19 @@ result. The skews of a case are drawn from seed 1 unless it sets them.
    * - closed_six
      - tt, six lanes closed at code 0
      - exactly 6 closed, link up
-     - fail on centring (9 lanes), link up
+     - fail on centring (6 lanes), link up
    * - ppm_100
      - tt, receive local clock 100 ppm slow
      - link up, 45000 words without error
-     - fail on centring (7 cut-off lanes), 45000 words without error
+     - fail on centring (cut-off lane 15), 45000 words without error
    * - seeds_typical
      - tt, skews from seeds 1 to 40, one training each
      - link up, 200 words, codes near the centre
-     - fail, 31 listed misses in 16 draws, every draw links up
+     - fail, 25 listed misses in 16 draws, every draw links up
    * - seeds_fast
      - ff_hot, seeds 1 to 40
      - as seeds_typical
-     - pass, 513 of 640 lanes cut off, largest error 5.89 ps
+     - pass, 513 of 640 lanes cut off, largest error 7.12 ps
    * - training_slow
      - ss_hot, aggressors at 0 UI, lane 7 open
      - link up, 256 words without error
@@ -853,42 +863,44 @@ The same run gave the centring figures below over the seeds cases, 40 draws of
      - Largest error, bounded runs
    * - tt
      - 348 of 640
-     - 3.09 ps (cut-off eyes)
+     - 3.67 ps (cut-off eyes)
      - 2.19 ps
    * - ff_hot
      - 513 of 640
-     - 5.89 ps (cut-off eyes)
+     - 7.12 ps (cut-off eyes)
      - within 1.5 ps (no miss)
 
 The centring misses at tt are of two kinds. Lanes with a bounded run missed
-the 1.5 ps budget at 1.54 to 2.19 ps, 24 of them in seeds_typical and every
-lane of closed_all at 1.62 ps. Their codes lie at 18 to 24 and 37 to 41.
-Lanes with no bounded run missed the allowance for the UI register by 0.01
-to 0.49 ps (1.76 to 3.09 ps from the centre). These misses came with the
-typical parameter file and the model as they stood at this run. With the
-earlier UI_CODES reset value of 56 the cut-off lanes at tt lay 5.66 to 6.04
-ps from the centre. The search's codes for a bounded run are the centre of
-the passing run, so a bounded-run miss of over a code's step means that the
-passing run's centre and the model's eye centre (the widest gap between the
-crossings) are more than 1.5 ps apart at tt. These misses stand until that offset and the budget for bounded
-runs are settled.
+the 1.5 ps budget at 1.54 to 2.19 ps, 24 of them in seeds_typical, two in
+windows_two and every lane of closed_all at 1.62 ps. Their codes lie at 18 to
+24 and 37 to 41. Lanes with no bounded run missed the allowance for the UI
+register by 0.27 to 0.41 ps: lane 15 of skew seed 1 (code 48, 3.54 ps from
+the centre), which recurs in every case with those skews, and lanes 1 and 3
+of windows_two (4.50 and 3.65 ps). With the reset value 48 the cut-off lanes
+at tt missed by 0.01 to 0.49 ps, in 103 listed misses. The search's codes for
+a bounded run are the centre of the passing run, so a bounded-run miss of
+over a code's step means that the passing run's centre and the model's eye
+centre (the widest gap between the crossings) are more than 1.5 ps apart at
+tt. These misses stand until that offset and the budget for bounded runs are
+settled.
 
 The windows_three case runs at the slow corner, which has the longest deskew
 range. At ss_hot with the aggressors at 0 UI, the passing run of a whole eye
 is only 7 to 10 codes and the failing gap between eyes is about 32 ps, so the
 54.8 ps range holds at most two windows and the case counts one failure.
-In this run the case took model_ss_cold.params, the slow file with the
-longest range. One cut-off lane, placed below its gap where the steps are
-about 1.2 ps, lies 7.50 ps from the centre (0.02 ps over its allowance), and
-three bounded runs miss the budget at 1.89 to 1.95 ps.
+The case therefore takes model_ss_cold.params, the slow file with the
+longest range. Three bounded runs miss the budget at 1.89 to 1.95 ps, and the
+largest error, 5.05 ps at a cut-off lane, stays within its allowance.
 
-Cut-off eyes exceed the 1.5 ps budget by up to 1.6 ps at tt and 4.4 ps at
-ff_hot. The bench allows them the UI register's own error at each lane. One
-register value (48 codes) meets tables whose steps run from 0.5 to 1.25 ps
-along the range (section 8). At ff_hot the deskew range is 40.0 ps, exactly
-one UI, so most sweeps hold no bounded run. The remedy in the architecture,
-section 6, is a longer deskew range in the clock path, one UI plus the
-passing window plus two steps, so that every sweep holds a bounded run. Such a range is about 75 ps.
+Cut-off eyes exceed the 1.5 ps budget by up to 3.0 ps at tt (windows_two) and
+5.6 ps at ff_hot. The bench allows them the UI register's own error at each
+lane. One register value (44 codes) meets tables whose steps run from 0.5 to
+1.25 ps along the range (section 8). At ff_hot the deskew range in the file of
+tests/cases is 40.0 ps, exactly one UI, so most sweeps hold no bounded run.
+The limiting chain gives 43.59 ps there (the clock path datasheet, section
+3.2). The remedy in the architecture, section 6, is a longer deskew range in
+the clock path, one UI plus the passing window plus two steps, so that every
+sweep holds a bounded run. Such a range is about 75 ps.
 
 11.4 Reset test
 ---------------
@@ -904,15 +916,16 @@ asynchronous reset sees an edge. The last run counted 0 unknown bits.
 
 The logic's planted fault, tests/faults/centre_first_last.patch, takes the
 code from the first and last passing codes of a sweep. Applied to a copy of
-the tree as it stood at the run of section 11.2, listed misses included, it
-left ``signoff sim signoff/cerd2d.toml logic`` with failures = 333, against 0
-without it, so the row logic_failures was missed. The windows_two, all_good,
-closed_all and seeds_typical cases, among others, failed on centring, with
-lane codes up to 11.1 ps from the eye centre, and training_slow and
-windows_three ended in FAILED with cause align. The seeds_fast and
-skews_whole_ui cases passed, since nearly all their lanes are cut off and
-the fault changes only the code of a bounded run. This was run on the
-patched copy and not through the sign-off faults check.
+the present tree, with UI_CODES at 44 and the 59 listed misses, it left
+``signoff sim signoff/cerd2d.toml logic`` with failures = 333, against 0
+without it, so the row logic_failures was missed. The bench compiled its own
+link bench, since the patched source no longer matched the digest. The
+windows_two, all_good, closed_all and seeds_typical cases, among others,
+failed on centring, with lane codes up to 11.08 ps from the eye centre, and
+training_slow and windows_three ended in FAILED with cause align. The
+seeds_fast and skews_whole_ui cases passed, since nearly all their lanes are
+cut off and the fault changes only the code of a bounded run. This was run on
+the patched copy and not through the sign-off faults check.
 
 12. Training run for the model and lane benches
 ===============================================
@@ -928,7 +941,7 @@ lines. The training case checks 256 words of user data after link up.
 
 The model bench calls it with seed 1 and lane 7 open. The lane bench takes the
 code of model lane 0, which has no drawn skew, through the model bench. The
-run compiles in Icarus unless ``simulator="verilator"`` is given. Both
+run uses Verilator (section 12.1) unless ``simulator="icarus"`` is given. Both
 simulators gave identical codes with every parameter file in the table below.
 
 The table gives the training runs in Icarus with seed 1 and lane 7 open,
@@ -973,12 +986,57 @@ from code 0, so the clamp to the middle of the run moved it to 24. With the
 earlier search the seeds_fast case also missed once (seed 34, lane 12, 2.94
 ps from the centre against 2.85 ps allowed), and it passes with the clamp.
 
-The runs in the table came before UI_CODES was reset to 48. With 48 the tt
-file of tests/cases gives lane 0 code 10 in the logic bench, and the ff_hot
-and ss_hot (0 UI) files keep codes 24 and 34. The ss_hot and ss_cold files
-with the aggressors at 0.5 UI were not run again. In the model bench's runs
-with 48 (the model's datasheet, section 10), lane 0 took code 55 at tt and 42
-at ss_cold.
+The runs in the table came before UI_CODES was reset to 48 and then to 44.
+With 44 the tt file of tests/cases gives lane 0 code 12 in the logic bench,
+and the ss_hot (0 UI) file keeps code 34. The ss_hot and ss_cold files with
+the aggressors at 0.5 UI were not run again. On the limiting chain, lane 0's
+trained codes in the model bench are given in the model datasheet, section
+10.
+
+12.1 Prebuilt bench
+-------------------
+
+make builds the link bench in Verilator once, as the target linkbench of
+``make all``, into build/logic with the options of training.VERILATOR_OPTIONS.
+It writes link_bench.digest beside the binary. A training run uses that binary
+only when the digest equals the one computed from the present files, so the
+check rests on content and holds in the copies that signoff makes for planted
+faults, where file times cannot be trusted. A missing binary, a missing or
+unreadable digest, a line of unknown form or any difference makes the run
+compile its own bench in the work folder, at a cost of about 60 s of CPU. The
+first line of training.log names the bench used and, for a compile, the
+reason.
+
+The digest holds the lines below, in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Line
+     - Contents
+   * - ``verilator VERSION``
+     - the answer of ``verilator --version``
+   * - ``options OPTIONS``
+     - the Verilator options of the build
+   * - ``source SHA256 PATH``
+     - one for each bench source in compile order, with its path from the
+       project root
+   * - ``binary SHA256 link_bench``
+     - the binary built from them
+
+make runs the build when a bench source or benches/training.py is newer than
+the digest. If the digest still matches, the binary is kept and only the
+digest's time is renewed. The build removes the old digest and binary before
+it starts, so a failed or interrupted build leaves nothing that a run would
+trust. Only the binary (0.9 MB) is kept of the 150 MB of objects, because
+signoff copies the build folder for every planted fault.
+
+The prebuilt bench and Icarus wrote identical codes.txt files with each of
+the four parameter files in tests/cases (tt, ff_hot, ss_cold, ss_hot), in one
+run of ``python3 benches/training.py`` each with seed 1 and lane 7 open. No
+test compares the two, because the Icarus run at tt alone took 231 s of CPU
+on a loaded host.
 
 13. CPU time
 ============
@@ -991,8 +1049,14 @@ The bench and test runs took the CPU times below.
 
    * - Run
      - CPU
-   * - benches/logic.py, whole (Verilator and Icarus compiles, 18 cases)
-     - 76 s
+   * - benches/logic.py, whole (prebuilt Verilator bench, Icarus compile,
+       18 cases)
+     - 61.5 s
+   * - benches/logic.py, whole, in the spec run of the pre-merge tree
+     - 90 s
+   * - benches/logic.py, whole, compiling its own Verilator bench (planted
+       fault of section 11.5)
+     - 101 s
    * - training.py, Icarus, tt
      - 107 s
    * - training.py, Icarus, ff_hot
@@ -1001,7 +1065,13 @@ The bench and test runs took the CPU times below.
      - 90 s
    * - training.py, Verilator, tt (mostly compile)
      - 38 s
+   * - make linkbench, one compile of the link bench on a loaded host
+     - 65 s
+   * - training.py, prebuilt Verilator bench, tt
+     - 1.3 s
    * - tests/test_logic.py (32 tests)
      - 4.4 s
+   * - tests/test_training.py (25 tests)
+     - 9 s
    * - make rtl-lint
      - 30 s

@@ -175,9 +175,19 @@ over the following.
 * Both samplers, even and odd.
 * The 16 lanes in use after training with one lane repaired onto a spare.
 
-The training runs benches/training.py in Icarus with skew seed 1 and lane 7
+The training runs benches/training.py in Verilator with skew seed 1 and lane 7
 open, so lane 7 is repaired. The margin run requires lane 0 among the lanes
-in use.
+in use. The training uses the link bench that make builds in build/logic when
+its digest matches the present sources, and otherwise compiles its own copy
+in the run folder (the logic datasheet, section 12).
+
+The margin rows hold the model at aggressor_ui 0 only. At ss_hot with the
+aggressors at 0.5 UI the model gives a margin of -0.2642 UI with UI_CODES at 44
+(lane 8, even sampler), and lane 0 on code 35 gives -0.0492 UI, while the
+transistor lane at the same corner, phase and code carries 140 bits of PRBS7
+with no error and an eye of 0.7465 UI and 98.81 mV (the lane datasheet,
+section 6). The cause of the difference has not been found, and it stands in
+signoff/pending as model-half-ui.
 
 6. Block benches
 ================
@@ -188,8 +198,9 @@ sources enter through 50 ohm or kit cells with 12 ps edges, as in the lane
 bench. Every deck echoes an end marker, and a log without it, or with an
 abort message, stops the bench even when ngspice exits 0.
 
-The benches are given in the table below. The CPU range covers the five
-corners of section 10 (one core, machine shared with other runs).
+The benches are given in the table below. The CPU range covers the model
+benches of the spec run of section 10 at the five corners, at wire_scale 1
+and 2 (one core a run, on 8 cores shared with other jobs).
 
 .. list-table::
    :header-rows: 1
@@ -204,20 +215,20 @@ corners of section 10 (one core, machine shared with other runs).
        each aggressor, clock_skew_ps
      - cmlsel2, cml2cmos, sstdrv, rxterm, clkrx, biasgen, pads and chan6mm
        models, kit inverters and tie cells
-     - 21 to 27 s
+     - 40 to 66 s
    * - aperture
      - rising and falling decision instants, weak-decision window
      - one cmlsamp (two cmllatch), biasgen
-     - 4 to 6 s
+     - 6 to 9 s
    * - offset
      - input offsets of 16 samplers, 3 sigma
      - 16 cmlsamp with their own latch copies, biasgen
-     - 39 to 53 s
+     - 59 to 79 s
    * - clock
      - delay and clock swing at every code, duty-cycle error at code 63
-     - clkrx, ckbuf with its spine and 17-lane load, ckdeskew, loaded by
-       four cmllatch
-     - 426 to 506 s
+     - clkrx, ckbuf with its spine and 17-lane load, ckdeskew with its
+       thermometer lines from ideal sources, loaded by four cmllatch
+     - 110 to 197 s
 
 6.1 Channel
 -----------
@@ -265,7 +276,9 @@ one transient that steps all 64 codes, three clock periods a code, and gives
 the delay from the differential crossing at the clock pads to that at the
 sampler clock pins, rising edges, with the smallest single-ended swing at the
 pins. The pad clock is a bench source of the first, third and fifth harmonics
-that the channel delivers, through 50 ohm. Its duty_cycle_errors runs ten
+that the channel delivers, through 50 ohm. The chain's 63 thermometer lines
+come from ideal sources, as in the deskew bench, so the decoder is not in the
+deck (the clock path datasheet, section 2.1). Its duty_cycle_errors runs ten
 seeds at code 63, each with its own threshold draw on every FinFET of the
 clock path and of the samplers' four latches. The error is the high time at
 the pins less half a period. dcd_3sigma takes the larger of the mean plus and
@@ -275,9 +288,11 @@ the mean minus three sample sigmas, in magnitude, as the clkdcd bench does.
 ------------
 
 The architecture, section 4, allows the block benches 3 CPU-minutes a corner.
-That is not met. They took 511 to 573 s a corner, of which the clock path
-benches took 426 to 506 s, and the channel, aperture and offset benches took
-67 to 85 s together. The table below gives each corner.
+That is not met. In the spec run of section 10 they took 302 to 337 s a corner
+at wire_scale 1 and 237 to 297 s at wire_scale 2, of which the clock path
+benches took 110 to 197 s. The run shared 8 cores with other jobs, so the
+figures carry contention. The table below gives each corner at wire_scale 1,
+as the bench printed them.
 
 .. list-table::
    :header-rows: 1
@@ -290,41 +305,48 @@ benches took 426 to 506 s, and the channel, aperture and offset benches took
      - ss_cold
      - ff_cold
    * - channel
-     - 24 s
-     - 27 s
-     - 27 s
-     - 26 s
-     - 21 s
+     - 61.5 s
+     - 63.7 s
+     - 58.4 s
+     - 66.0 s
+     - 64.3 s
    * - aperture
-     - 4 s
-     - 5 s
-     - 4 s
-     - 6 s
-     - 5 s
+     - 7.4 s
+     - 8.2 s
+     - 7.4 s
+     - 6.4 s
+     - 7.5 s
    * - offset, 16 samplers
-     - 39 s
-     - 43 s
-     - 41 s
-     - 53 s
-     - 50 s
+     - 65.4 s
+     - 59.4 s
+     - 65.6 s
+     - 79.0 s
+     - 73.1 s
    * - clock, code table and 10 seeds
-     - 506 s
-     - 461 s
-     - 470 s
-     - 426 s
-     - 490 s
+     - 197.2 s
+     - 170.9 s
+     - 170.5 s
+     - 185.6 s
+     - 191.6 s
    * - all block benches
-     - 573 s
-     - 536 s
-     - 542 s
-     - 511 s
-     - 566 s
-   * - model bench, with two model runs and the training in Icarus
-     - 717 s
-     - 659 s
-     - 664 s
-     - 634 s
-     - 706 s
+     - 331.4 s
+     - 302.2 s
+     - 301.9 s
+     - 336.9 s
+     - 336.5 s
+   * - model bench, with the eye, training and margin runs
+     - 380.5 s
+     - 348.2 s
+     - 344.0 s
+     - 382.0 s
+     - 379.1 s
+
+At wire_scale 2 the whole model bench took 280 to 342 s. One run of
+``signoff sim signoff/cerd2d.toml model --corner tt`` on the present tree took
+227.5 s for the block benches and 263.6 s in all. On the first chain, with the
+decoder in the deck, the clock blocks alone took 426 to 506 s a corner. The
+training runs on the prebuilt Verilator link bench in about 1 s of CPU, in
+place of 90 to 130 s in Icarus.
 
 7. Parameter file
 =================
@@ -535,7 +557,7 @@ from it.
   it is compared only in runs at that pair.
 
 The specification's agreement row holds model_eye_error_pct to 20 % at
-aggressor_ui 0. The lane datasheet, section 5, gives the runs with the model
+aggressor_ui 0. The lane datasheet, section 6, gives the runs with the model
 in the loop.
 
 9.3 Logic bench
@@ -587,67 +609,15 @@ at a fixed code, plus a few ms a lane at each code change.
 10. Figures at the corners
 ==========================
 
-The figures below come from ``python3 benches/model.py`` run by hand at each
-corner, with the SIGNOFF_* variables of the corner (wire_scale 1,
-aggressor_ui 0) and a header written as signoff writes it. The tt header was
-copied from a run of ``signoff sim signoff/cerd2d.toml model --corner tt``,
-and the other corners' headers were edited from it (model file, temperature,
-supply, res_scale and cap_scale). Each column is one uninterrupted run of the
-present benches. The parameters come from the block benches on the schematic
-netlists of the leaf cells, pre-layout. The training ran in Icarus with seed 1
-and lane 7 open.
-
-These runs came before the search's mend for the ss_hot training (the
-logic's datasheet, section 8). The whole sign-off run of .ci/run at commit
-dd336b3, with the mended search, gave margin_ui 0.0997 at tt, 0.1988 at
-ss_cold, 0.4592 at ff_hot and 0.4857 at ff_cold, and 0.1570, 0.1695, 0.4193
-and 0.4740 with doubled wires. Its model stopped at ss_hot on the assertion
-that the code table's delay grows with the code (the design failure notes,
-4.3 and 4.4).
-
-After that run the reset value of UI_CODES went from 56 to 48 (the logic's
-datasheet, section 8). Single runs of ``signoff sim signoff/cerd2d.toml model
---corner C`` with 48 gave the figures in the table below. Runs of the same
-bench with 56, made just before from identical tt and ss_cold parameter
-files, gave 0.0997 at tt and 0.1988 at ss_cold, as the whole run did. ss_hot
-was not run. The whole sign-off run of .ci/run at commit ac1f9aa gave the
-same eight margins to the last printed digit, and its model stopped at ss_hot
-on the code table's assertion as before. With the termination fault planted
-(rxterm at 100 ohm) a single run at tt gave 0.1598 UI, and 0.1941 UI with
-doubled wires, below the 0.20 UI limit at tt (section 11).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Corner
-     - margin_ui
-     - worst lane, sampler, code
-     - margin_ui, doubled wires
-     - worst lane, sampler, code
-   * - tt
-     - 0.3032
-     - 1, even, 12
-     - 0.3300
-     - 1, even, 9
-   * - ss_cold
-     - 0.3442
-     - 16, odd, 50
-     - 0.2992
-     - 16, odd, 48
-   * - ff_hot
-     - 0.3978
-     - 3, even, 44
-     - 0.3026
-     - 14, even, 54
-   * - ff_cold
-     - 0.3620
-     - 3, even, 46
-     - 0.3650
-     - 15, odd, 16
-
-The margin is a model estimate at 1e-12 that assumes 0.5 ps rms of random
-jitter and no other noise. No error rate was measured.
+The figures below come from the model benches of the spec run of the
+pre-merge tree (``signoff run signoff/cerd2d.toml --only spec``), with
+aggressor_ui 0, on the schematic netlists of the leaf cells, pre-layout. That
+tree held UI_CODES at 48. The reset value then went to 44 (the logic
+datasheet, section 8), and the training (seed 1, lane 7 open) and the margin
+run were made again with 44 on the parameter files that those model benches
+wrote. The block benches do not depend on the register and were not run
+again. One run of ``signoff sim signoff/cerd2d.toml model --corner tt`` on the
+present tree gave the same block figures, 0.3816 UI and lane 0 on code 44.
 
 .. list-table::
    :header-rows: 1
@@ -659,36 +629,48 @@ jitter and no other noise. No error rate was measured.
      - ff_hot
      - ss_cold
      - ff_cold
-   * - margin_ui
-     - 0.2493
-     - 0.2193
-     - 0.4239
-     - 0.2128
-     - 0.3864
-   * - worst lane, sampler
-     - 1, even
-     - 0, odd
-     - 3, even
-     - 0, odd
-     - 10, even
-   * - margin_even_ui
-     - 0.2493
-     - 0.3046
-     - 0.4239
-     - 0.2634
-     - 0.3864
-   * - margin_odd_ui
-     - 0.2836
-     - 0.2193
-     - 0.4637
-     - 0.2128
-     - 0.4133
-   * - code_lane0
-     - 6
-     - 49
-     - 24
-     - 51
-     - 26
+   * - margin_ui, UI_CODES 44
+     - 0.3816
+     - 0.2238
+     - 0.2558
+     - 0.2400
+     - 0.3029
+   * - worst lane, sampler, with 44
+     - 16, even
+     - 8, even
+     - 2, even
+     - 8, even
+     - 2, even
+   * - margin_odd_ui, with 44
+     - 0.4013
+     - 0.2573
+     - 0.2727
+     - 0.2752
+     - 0.3186
+   * - code_lane0, with 44
+     - 44
+     - 34
+     - 13
+     - 34
+     - 14
+   * - margin_ui, UI_CODES 48 (spec run)
+     - 0.3523
+     - 0.1320
+     - 0.3244
+     - 0.1235
+     - 0.3737
+   * - worst lane, with 48
+     - 10
+     - 3
+     - 2
+     - 8
+     - 2
+   * - code_lane0, with 48
+     - 44
+     - 34
+     - 11
+     - 34
+     - 12
    * - width-worst shifts
      - 95, 95
      - 112, 112
@@ -732,17 +714,17 @@ jitter and no other noise. No error rate was measured.
      - -1.36
      - -2.15
    * - aperture_ps
-     - -1.65
-     - -0.60
-     - -1.65
-     - -1.65
-     - -1.67
+     - -1.16
+     - -0.62
+     - -1.17
+     - -1.16
+     - -1.66
    * - aperture_split_ps
-     - -1.06
-     - -1.04
-     - -1.06
-     - -1.04
-     - -1.09
+     - -1.56
+     - -1.05
+     - -1.57
+     - +1.43
+     - -1.10
    * - aperture_width_ps
      - 1.0
      - 1.0
@@ -750,99 +732,154 @@ jitter and no other noise. No error rate was measured.
      - 1.0
      - 1.0
    * - offset 3 sigma (mV)
-     - 14.63
-     - 18.16
-     - 19.78
-     - 12.64
-     - 12.75
+     - 14.89
+     - 21.85
+     - 30.23
+     - 13.07
+     - 12.37
    * - dcd 3 sigma (ps)
-     - 0.686
-     - 2.910
-     - 0.796
-     - 1.012
-     - 0.538
+     - 0.394
+     - 0.671
+     - 0.337
+     - 0.704
+     - 0.313
    * - delay at code 0 and 63 (ps)
-     - 31.7, 82.0
-     - 37.2, 92.1
-     - 26.6, 66.6
-     - 35.9, 94.2
+     - 42.1, 95.6
+     - 47.6, 102.4
+     - 36.3, 79.9
+     - 46.7, 106.5
+     - 35.7, 80.3
+
+The runs with every wire load doubled (the margin_wire2x row) are given in
+the table below in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - margin_ui, UI_CODES 44
+     - worst lane, code_lane0, with 44
+     - margin_ui, UI_CODES 48 (spec run)
+     - code_lane0, with 48
+   * - tt
+     - 0.3724
      - not recorded
-   * - exit status
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.4317
+     - 42
+   * - ss_hot
+     - 0.2154
+     - 3, 31
+     - 0.2775
+     - 31
+   * - ss_cold
+     - 0.3588
+     - 10, 31
+     - 0.3588
+     - 31
+   * - ff_hot
+     - 0.2180
+     - 2, 11
+     - 0.2848
+     - 9
+   * - ff_cold
+     - 0.2515
+     - 12, 12
+     - 0.3191
+     - 10
 
-Every corner meets the specification's margin of 0.20 UI in these runs, the
-nearest being ss_cold at 0.2128 UI. The runs with every wire load doubled
-(the margin_wire2x row) were not made.
+With 44 every corner meets the specification's margin of 0.20 UI, with and
+without doubled wires, the nearest being ss_hot with doubled wires at
+0.2154 UI. With 48 the spec run missed it at ss_hot and ss_cold. The margin
+is a model estimate at 1e-12 that assumes 0.5 ps rms of random jitter and no
+other noise. No error rate was measured.
 
-At tt the margin is set by the logic's placement of eyes cut off at code 0
-rather than by the eye. With every code placed by hand at the eye centre, as
-a stand-in for training, the tt margin was 0.488 UI in a run with the earlier
-aperture bench, so the placement costs about 0.23 UI at tt. The cut-off lanes
-there (lanes 0, 2, 11, 12 and 13, with skews of 0 to 5 ps) get codes 4 to 9,
-which sample about 5 ps left of the eye centre. The cause is the half-UI rule
-with one UI-in-codes value against a code table of about 0.8 ps a code at tt
-(the logic datasheet, section 11.3).
+The margin depends on the logic's placement of cut-off eyes, which takes half
+a UI as UI_CODES/2 codes from the failing gap. With 48 the worst lanes at
+ss_hot and ss_cold were cut-off eyes placed 24 codes from their gap. One
+register value serves code tables whose steps differ along the range and from
+corner to corner, the slow corners wanting fewer codes a UI and the fast
+corners more, so 44 leaves about 0.02 UI of room at ss_hot. The margins for every value from 40 to 52 are given in the
+design failure notes, 4.6.
 
-The committed tests/cases/model_ss_hot.params does not hold the ss_hot
-figures above. Its sampler figures (aperture_ps 6.50, aperture_split_ps 8.04,
-aperture_width_ps 2.0, offset 15.5 mV) differ from this run, and training on
-it gives lane 0 code 34 (the logic datasheet, section 12) against 49 here.
-The tt, ff_hot and ss_cold files in tests/cases hold the same sampler,
-offset, duty-cycle error, clock skew and shift figures as the runs above.
+On the first deskew chain the whole sign-off run at commit ac1f9aa gave 0.3032
+UI at tt, 0.3442 at ss_cold, 0.3978 at ff_hot and 0.3620 at ff_cold with 48,
+and no figure at ss_hot, where the model stopped on its code table assertion
+(the design failure notes, 4.3 and 4.4).
+
+The parameter files in tests/cases, which the logic bench reads, were written
+by the model bench on the first deskew chain and do not hold the figures
+above.
 
 11. Planted fault
 =================
 
 The planted fault tests/faults/rxterm_100ohm.patch sizes rxterm at 100 ohm,
-the differential value. At tt it raised the receive swing to 457 mV with a low
-level of 239 mV, which puts the 0.75 VDD reference 57 mV below mid-swing. The
-model eye narrowed to 0.638 UI against 0.788 UI, and the margin fell to
-0.1079 UI against 0.2493 UI, worst at lane 2, even sampler. With every code
-at the eye centre as a stand-in for training, the faulty margin was 0.348 UI,
-so the row fails through the trained placement together with the narrower
-eye.
+the differential value. The receive swing grows and its low level falls, so
+the 0.75 VDD reference sits below mid-swing, and the model eye narrows. Single
+runs of ``signoff sim signoff/cerd2d.toml model --corner C`` on a patched copy
+of the present tree (UI_CODES 44) gave the figures below, against the clean
+figures of section 10.
 
-These figures come from a patched copy of the tree, pieced together from
-several runs. The block benches and the eye ran with the earlier aperture
-bench, and the aperture bench was then run again alone with the present
-bench. The offset, duty-cycle error and code table, which contain no rxterm,
-were taken from the clean tt run of section 10, and the training and the
-margin run were repeated with the bench's own functions. No uninterrupted run
-of the bench on the patched copy was made, so its exit status under the fault
-is not recorded.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
 
-The sign-off faults check of the whole run at commit ac1f9aa ran the model
-bench on the patched copy at every corner. At tt the margin fell from 0.3032
-to 0.1598 UI and the bench exited 0. The check still reported no catch,
-because it judges the margin row as a whole and the row fails without the
-fault, the model giving no figure at ss_hot. The fault stands in
-signoff/pending until ss_hot has a figure.
+   * - Corner
+     - margin_ui, clean
+     - margin_ui, fault
+     - model eye width, fault (UI)
+     - receive swing, fault (mV)
+   * - tt
+     - 0.3816
+     - 0.2327
+     - 0.6378
+     - 457.4
+   * - ss_hot
+     - 0.2238
+     - 0.1123
+     - 0.5516
+     - 420.3
+   * - ss_cold
+     - 0.2400
+     - 0.1913
+     - 0.5547
+     - 437.7
+   * - ff_hot
+     - 0.2558
+     - 0.1171
+     - 0.7069
+     - 470.6
+
+Under the fault the margin falls below 0.20 UI at ss_hot, ss_cold and ff_hot,
+so the margin row fails, while the clean margins of section 10 meet it at
+every corner. ff_cold was not run with the fault, and the sign-off faults
+check has not been run on the present tree. On the first chain the faults
+check at commit ac1f9aa moved the margin at tt from 0.3032 to 0.1598 UI but
+showed no catch, because the row failed without the fault for want of a
+figure at ss_hot.
 
 12. Limits of the model
 =======================
 
-The model takes the sampler as deciding at every code. The samplers stop
-deciding at about 0.25 V of single-ended clock swing or less at slow devices
-and 125 C (the block benches at crossed corners, section 3.3). The clock path
-gives less than that at ss_hot above about code 40, and 0.062 V at code 63
-(the design failure notes, section 3.7). The trained code of lane 0 at
-ss_hot is 49, so the ss_hot margin rests on decisions that the samplers may
-not make. The least swing at which the samplers still decide is not known,
-since no swing between 0.25 V and 0.4 V was tried.
+The model takes the sampler as deciding at every code. The samplers stopped
+deciding at 0.25 V of single-ended clock swing at slow devices and 125 C (the
+block benches at crossed corners, section 3.3). On the limiting deskew chain
+the smallest swing at the sampler pins is 0.410 V, at ss_hot and code 63, and
+at least 0.504 V at the other corners (the clock path datasheet, section
+3.2). No swing between 0.25 V and 0.4 V was tried at the samplers, so the
+room that 0.410 V leaves is not known.
 
 The sampler's decision instants are measured once, at the median clock swing
 of the code table with the bench's 12 ps clock edges, and serve every code.
 At ss_hot they depend strongly on the clock edge at the pins. In the aperture
 bench alone at 0.36 V of clock, edges of 12 ps and 20 ps gave instants within
 about 2 ps of the clock crossing, while 30 ps edges or a sine moved the rising
-instant to +15.8 to +20.4 ps. The clock's slope at the pins falls with the
-code (102, 70 and 37 mV/ps at low codes, mid codes and code 63 in an early
-code table run at tt), so at ss_hot and high codes the sampler is near that
-cliff and the model does not follow it.
+instant to +15.8 to +20.4 ps. On the first chain the clock's slope at the
+pins fell with the code (102, 70 and 37 mV/ps at low codes, mid codes and
+code 63 in an early code table run at tt), which put the sampler near that
+cliff at ss_hot and high codes. The slope on the limiting chain has not been
+measured, so the model may still not follow the sampler there.
 
 The model has no noise but the assumed random jitter. Supply noise, thermal
 noise of the devices, and jitter added by the clock path are left out, and

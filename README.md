@@ -17,7 +17,8 @@ trace. The receiver terminates the line in 50 ohm to VDD and samples it with
 two half-rate CML samplers against a mid-swing reference. Two CMOS 1:8
 demultiplexers return 16 bits at 1.5625 GHz. A 12.5 GHz clock is forwarded on
 its own lane and reaches the samplers through a clock receiver, a
-distribution buffer and a per-lane deskew chain with switched loads.
+distribution buffer and a per-lane deskew chain with switched loads, which a
+code decoder sets through 63 thermometer lines.
 
 The selector and the four sampler latches use the current-source-free CML
 latch: the clock pair sits at the sources of the data pairs, with no tail
@@ -34,58 +35,92 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
                    cmlsel2 ==> cml2cmos --> sstdrv --pad--[ chan6mm ]--pad-- rxterm -+--> cmlsamp (even) => cml2cmos --> demux8 --> 8 b
   txmux8 (odd)  --/                          victim + 2 aggressors                   +--> cmlsamp (odd)  => cml2cmos --> demux8 --> 8 b
                                                                                            ^^ ck/ckb
- clock lane: Q clock --> cmlsel2 (inputs held) ==> cml2cmos --> sstdrv, one a pad --[ chan6mm ]-- clkrx ==> ckbuf (18-lane load) ==> ckdeskew (dsk[5:0]) ==+
+ clock lane: Q clock --> cmlsel2 (inputs held) ==> cml2cmos --> sstdrv, one a pad --[ chan6mm ]-- clkrx ==> ckbuf (18-lane load) ==> ckdeskew ==+
+                                                                                                   dsk[5:0] --> dskdec --> therm[63:1] --^
 ```
 
 ## 2. Results
 
-Every figure below comes from the whole sign-off run of .ci/run on a clean
-clone at commit ac1f9aa, from the bench logs of that run. Transistor figures
+The transistor figures below come from the spec run of the pre-merge tree
+(`signoff run signoff/cerd2d.toml --only spec`), which held the limiting
+deskew chain, the decoder as its own cell and the prebuilt link bench, with
+the UI register's reset value (UI_CODES) still at 48. That run took 2985 s of
+wall time on 8 cores shared with up to three other jobs. Transistor figures
 are from the schematic netlists of the leaf cells, pre-layout, with no
 extracted parasitics. ngspice's devices are noiseless in transient, so a bit
-count proves no low error rate. The margin is the model's estimate at 1e-12,
-which assumes 0.5 ps rms random jitter and no other noise.
+count proves no low error rate.
+
+In that run the model's margin with 48 missed 0.20 UI at both slow corners,
+and the reset value then went to 44 (the design failure notes, 4.6). The
+margin rows below are therefore the model's training and margin run again with
+44 on the parameter files that the spec run's model benches wrote. One model
+bench run at tt on the present tree (`signoff sim signoff/cerd2d.toml model
+--corner tt`) gave the same 0.3816 UI and lane 0 on code 44. The margin is the
+model's estimate at 1e-12, which assumes 0.5 ps rms random jitter and no other
+noise. The logic rows come from one run of `signoff sim signoff/cerd2d.toml
+logic` on the present tree. No whole sign-off run of the present tree has been
+made.
 
 The table gives each row of the specification and of the project's own
 configuration at every corner that it is held at.
 
 | Row | Limit | Figures by corner (aggressor phase, wire scale) | Source |
 |---|---|---|---|
-| prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors |
-| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141; ss_hot no figure (pending) | transistors |
-| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_cold 0 in 142 (0 UI), 0 in 140 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_width | at least 0.55 UI | ss_cold 0.7552 (0 UI), 0.8913 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_height | at least 90 mV | ss_cold 199.80 (0 UI), 121.93 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_width_wire2x | at least 0.55 UI | ss_cold 0.7423 (0 UI), 0.8847 (0.5 UI); ss_hot no figure (pending) | transistors |
-| eye_height_wire2x | at least 90 mV | ss_cold 197.09 (0 UI), 120.40 (0.5 UI); ss_hot no figure (pending) | transistors |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_cold 0 in 140 at both phases; ss_hot no figure (pending) | transistors |
-| energy | at most 1.2 pJ/bit | tt 0.9364 (stretch 0.8 missed) | transistors |
-| deskew_range | at least 40 ps | tt 54.15; ss_hot 57.05; ss_cold 61.52; ff_hot 43.79; ff_cold 42.87 | transistors |
-| deskew_step | at most 2.5 ps | tt 1.09; ss_hot 1.49; ss_cold 1.48; ff_hot 0.84; ff_cold 0.76 | transistors |
-| deskew_monotonic | 0 steps | 0 at every corner | transistors |
-| deskew_swing (own row) | at least 0.3 V | tt 0.325; ss_hot 0.062; ss_cold 0.310; ff_hot 0.241; ff_cold 0.432 (pending) | transistors |
-| clock_dcd | at most 2.0 ps | tt 0.912; ss_cold 1.436; ff_hot 1.012; ff_cold 0.695; ss_hot no figure (pending) | transistors |
-| margin | at least 0.20 UI | tt 0.3032; ss_cold 0.3442; ff_hot 0.3978; ff_cold 0.3620; ss_hot no figure (pending) | model |
-| margin_wire2x | at least 0.20 UI | tt 0.3300; ss_cold 0.2992; ff_hot 0.3026; ff_cold 0.3650; ss_hot no figure (pending) | model |
-| model_agreement | at most 20 % | tt 2.27; ss_cold 1.55; ff_hot 3.39; ff_cold 0.81; ss_hot no figure (pending) | model and transistors |
-| logic_failures | 0 checks | 0, with 103 listed misses | RTL and model |
-| logic_cases | at least 5 | 18 | RTL and model |
-| reset_unknown | 0 bits | 0 | RTL, Icarus |
+| prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, spec run |
+| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, spec run |
+| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 at both phases; ss_cold 0 in 142 at both phases | transistors, spec run |
+| eye_width | at least 0.55 UI | ss_hot 0.6573 (0 UI), 0.7465 (0.5 UI); ss_cold 0.7550 (0 UI), 0.8869 (0.5 UI) | transistors, spec run |
+| eye_width_stretch | at least 0.65 UI (stretch) | met, least 0.6573 at ss_hot (0 UI) | transistors, spec run |
+| eye_height | at least 90 mV | ss_hot 185.40 (0 UI), 98.81 (0.5 UI); ss_cold 200.01 (0 UI), 121.44 (0.5 UI) | transistors, spec run |
+| eye_width_wire2x | at least 0.55 UI | ss_hot 0.6567 (0 UI), 0.7427 (0.5 UI); ss_cold 0.7425 (0 UI), 0.8840 (0.5 UI) | transistors, spec run |
+| eye_height_wire2x | at least 90 mV | ss_hot 185.49 (0 UI), 98.68 (0.5 UI); ss_cold 197.44 (0 UI), 120.26 (0.5 UI) | transistors, spec run |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, spec run |
+| energy | at most 1.2 pJ/bit | tt 0.9701 (stretch 0.8 missed) | transistors, spec run |
+| deskew_range | at least 40 ps | tt 53.51; ss_hot 54.86; ss_cold 59.71; ff_hot 43.59; ff_cold 44.59 | transistors, spec run |
+| deskew_step | at most 2.5 ps | tt 1.029; ss_hot 1.255; ss_cold 1.218; ff_hot 0.808; ff_cold 0.783 | transistors, spec run |
+| deskew_monotonic | 0 steps | 0 at every corner | transistors, spec run |
+| deskew_swing (own row) | at least 0.3 V | tt 0.528; ss_hot 0.410; ss_cold 0.504; ff_hot 0.541; ff_cold 0.574 | transistors, spec run |
+| decoder_errors (own row) | 0 lines | 0 at every corner | transistors, spec run |
+| clock_dcd | at most 2.0 ps | tt 0.350; ss_hot 0.721; ss_cold 0.736; ff_hot 0.282; ff_cold 0.268 | transistors, spec run |
+| margin | at least 0.20 UI | tt 0.3816; ss_hot 0.2238; ss_cold 0.2400; ff_hot 0.2558; ff_cold 0.3029 | model, spec run's parameters trained again with UI_CODES 44 |
+| margin_wire2x | at least 0.20 UI | tt 0.3724; ss_hot 0.2154; ss_cold 0.3588; ff_hot 0.2180; ff_cold 0.2515 | model, spec run's parameters trained again with UI_CODES 44 |
+| model_agreement | at most 20 % | tt 2.48; ss_hot 0.04; ss_cold 1.52; ff_hot 3.42; ff_cold 0.37 | model and transistors, spec run |
+| logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, logic bench on the present tree |
+| logic_cases | at least 5 | 18 | RTL and model, logic bench on the present tree |
+| reset_unknown | 0 bits | 0 | RTL in Icarus, logic bench on the present tree |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
+
+The spec run itself printed the margin with 48 as tt 0.3523, ss_hot 0.1320,
+ss_cold 0.1235, ff_hot 0.3244 and ff_cold 0.3737 UI, and with doubled wires
+0.4317, 0.2775, 0.3588, 0.2848 and 0.3191 UI, so its margin row was missed at
+both slow corners.
 
 The lane's deskew code at each corner is the code of model lane 0 after the
 logic's training on the model at the same corner, and its aggressors carry the
-PRBS7 shifts that the model found worst. The eye at typical is plotted in
-doc/eye_tt.png, the model's bathtub at tt with lane 0's sampling phases in
-doc/bathtub_tt.png (benches/bathtubplot.py on the tt model run of that
-sign-off), a training trace in doc/training_tt.png, and the channel's
-loss and crosstalk in doc/channel_loss.png. What is not met stands in
-signoff/pending with its reason, which CI prints.
+PRBS7 shifts that the model found worst. The spec run trained with 48. With 44
+lane 0 keeps its code at every run except ff_hot (13 against 11) and ff_cold
+(14 against 12), so the transistor figures at those two corners come from
+codes 11 and 12, and no lane run at codes 13 and 14 has been made.
+
+At ss_hot with the aggressors at 0.5 UI, a phase at which no row holds the
+model, the model's margin is -0.2642 UI with 44, while the transistor lane at
+the same corner, phase and code carries PRBS7 with no error in 140 bits. The
+cause is not found, and the finding stands in signoff/pending as
+model-half-ui. The 59 listed misses of the logic bench are centring checks on
+the parameter files of tests/cases, which come from the first deskew chain,
+and they stand in signoff/pending as logic-misses.
+
+The eye of the spec run's lane at tt (code 44) is plotted in doc/eye_tt.png.
+The model's bathtub at tt with lane 0's sampling phases (doc/bathtub_tt.png,
+made by benches/bathtubplot.py) and a training trace (doc/training_tt.png) are
+from the model at tt with UI_CODES 44, and the channel's loss and crosstalk
+are in doc/channel_loss.png. What is not met stands in signoff/pending with
+its reason, which CI prints.
 
 The documents in doc/ describe each part: lane.rst the transistor lane and
-its CPU, clock.rst the clock path with the deskew and duty-cycle benches,
-model.rst the real-number model and its margin, logic.rst the logic and its
-bench, crossed_corners.rst the block benches at crossed corners,
+its CPU, clock.rst the clock path with the deskew, decoder and duty-cycle
+benches, model.rst the real-number model and its margin, logic.rst the logic
+and its bench, crossed_corners.rst the block benches at crossed corners,
 design_review.rst the review findings with their tests, and
 design_failures.rst the failures met, with cause and fix.
 
@@ -99,18 +134,23 @@ make lane
 ```
 
 The tests build everything from source and pass the measurement, channel,
-clock, model and logic tests (the logic's lint in Verilator and its read by
-Yosys among them):
+clock, decoder, model, training and logic tests (the logic's lint in
+Verilator and its read by Yosys among them):
 
 ```
 make test
 ```
 
+`make all` also builds the Verilator link bench in build/logic. The model and
+lane benches train the logic on it and the logic bench runs its cases on it. A
+run whose sources differ from those of that build compiles its own copy (the
+logic datasheet, section 12.1).
+
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
 sign-off, and prints signoff/pending. One bench at one corner runs as
 `signoff sim signoff/cerd2d.toml BENCH --corner tt` (lane, model, deskew,
-clkdcd, logic).
+decoder, clkdcd, logic).
 
 ## 4. Tools
 
@@ -133,7 +173,7 @@ The folders hold the following.
 | rtl/ | SystemVerilog logic: transmit and receive die tops, search, repair, sideband, registers |
 | model/ | SystemVerilog real-number model of the lane, its eye and margin |
 | channel/ | the channel generator, its generated model, pads and the channel check |
-| benches/ | the lane, model, deskew, clkdcd and logic benches, their measurement code and the block benches |
+| benches/ | the lane, model, deskew, decoder, clkdcd and logic benches, their measurement code and the block benches |
 | tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for planted bugs |
