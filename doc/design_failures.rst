@@ -105,7 +105,7 @@ through 50 ohm, which removed 28 % of the time points and moved the eye at tt
 by 0.004 UI and 1.7 mV.
 
 2.9 Whole sign-off run over CI's time limit
-------------------------------------------
+-------------------------------------------
 The whole CI run at ac1f9aa took 4466 s for the spec check and about 2800 s
 for the planted faults, past CI's limit of 7200 s, and it would have taken
 longer with figures at ss_hot. Two costs stood out. The deskew decoder's 390
@@ -320,3 +320,24 @@ register leaves about 0.02 UI of room at ss_hot. Lane 0's trained code moved
 only at the fast corners (11 to 13 at ff_hot, 12 to 14 at ff_cold). The logic
 bench's listed misses were rebuilt for the new value (103 to 59, all
 centring checks, 0 failures).
+
+4.7 Channel bench without an operating point under the termination fault (open)
+--------------------------------------------------------------------------------
+The whole CI run at ad5b145 met every row but the flow's, and its faults
+check failed. Under the planted fault rxterm_100ohm the model's channel bench
+found no operating point at ff_cold ("Timestep too small; initial timepoint:
+trouble with node ibiastx"), so the margin row had no figure there and the
+faults check saw an error, not a catch, though the margin fell to 0.1123 UI
+at ss_hot, 0.1171 UI at ff_hot and 0.1913 UI at ss_cold. The stack nodes of
+the transmit multiplexers leave the cold operating point on a knife edge.
+The 15 channel decks of that run (ten clean, five under the fault) were run
+again by hand with a shunt on every node, and each value failed some deck:
+300 Mohm, 1 Gohm and 10 Gohm the clean deck at ss_cold, 100 Gohm passed all
+15 but with singular-matrix warnings at ss_hot, on which the block benches
+stop, 300 Gohm the clean decks at ss_cold and 1 Tohm the fault decks at
+ff_cold and ss_cold. A transient operating point (optran, 1 ps steps over
+3 ns) solved the fault deck but settled the transmitter of every clean deck
+with its pad stuck at VDD, the trap of note 2.7. None was kept, and the fault
+stands in signoff/pending. A mend of the transmit multiplexers' stacks, or an
+operating point found for the deck in another way (a stored operating point
+of the clean deck, for example), is still to be tried.

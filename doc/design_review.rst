@@ -79,8 +79,11 @@ and both stand in signoff/pending.
        single runs on patched copies the crossed bits gave 32 lines off in
        the decoder bench at tt, the search fault 333 logic failures, and the
        termination fault a margin of 0.1123, 0.1913 and 0.1171 UI at
-       ss_hot, ss_cold and ff_hot with UI_CODES 44. The faults check has
-       not been run on the present tree
+       ss_hot, ss_cold and ff_hot with UI_CODES 44. The faults check of
+       the CI run at ad5b145 caught the crossed bits and the search fault;
+       the termination fault showed no catch because the channel bench found
+       no operating point at ff_cold under it (design failure note 4.7), so
+       it stands in signoff/pending
    * - R5
      - Duty-cycle error grows with the deskew code, because the slope between
        loaded stages falls at code 63. Ten stages with 8-fin pairs give about

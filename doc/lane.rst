@@ -556,5 +556,41 @@ bench.
 A lane run with its model therefore takes 17 to 25 minutes of wall time
 against the plan's 12, and the model's block benches take 237 to 337 CPU
 seconds a corner against their 3 CPU-minute budget (the model datasheet,
-section 6.5). No whole CI run has been made on the present tree, so its
-faults check has no time yet.
+section 6.5).
+
+The whole CI run at commit ad5b145 (``.ci/run`` on a clean clone with a fresh
+Python environment, nothing else on the machine) took about 52 minutes from
+start to end: 151.5 s for the 384 tests, 2041 s for the spec check and 606 s
+for the planted faults. Its faults check failed, because the model's channel
+bench found no operating point at ff_cold under the termination fault (the
+design failure notes, 4.7). The table below gives its bench runs, in the same
+form as the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Bench runs
+     - CPU (s)
+     - wall (s)
+   * - lane, 11 runs
+     - 461 to 663 + 302 to 388
+     - 767 to 1034
+   * - model, 10 runs
+     - 286 to 342
+     - 288 to 344
+   * - deskew, 5 corners
+     - 70 to 90
+     - 70 to 91
+   * - decoder, 5 corners
+     - 27 to 37
+     - 27 to 38
+   * - clkdcd, 5 corners
+     - 266 to 322
+     - 268 to 324
+   * - logic
+     - 68
+     - 69
+
+A lane run with its model took 13 to 17 minutes of wall time there, still
+above the plan's 12, and the spec check 34 minutes against the plan's 30.

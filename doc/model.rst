@@ -852,12 +852,14 @@ figures of section 10.
      - 470.6
 
 Under the fault the margin falls below 0.20 UI at ss_hot, ss_cold and ff_hot,
-so the margin row fails, while the clean margins of section 10 meet it at
-every corner. ff_cold was not run with the fault, and the sign-off faults
-check has not been run on the present tree. On the first chain the faults
-check at commit ac1f9aa moved the margin at tt from 0.3032 to 0.1598 UI but
-showed no catch, because the row failed without the fault for want of a
-figure at ss_hot.
+while the clean margins of section 10 meet it at every corner. The faults
+check of the whole CI run at ad5b145 gave the same four figures but saw no
+catch, because under the fault the channel bench found no operating point at
+ff_cold and the row had no figure there (the design failure notes, 4.7). The
+fault stands in signoff/pending. On the first chain the faults check at
+commit ac1f9aa moved the margin at tt from 0.3032 to 0.1598 UI but showed no
+catch either, because the row failed without the fault for want of a figure
+at ss_hot.
 
 12. Limits of the model
 =======================

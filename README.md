@@ -41,66 +41,52 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 
 ## 2. Results
 
-The transistor figures below come from the spec run of the pre-merge tree
-(`signoff run signoff/cerd2d.toml --only spec`), which held the limiting
-deskew chain, the decoder as its own cell and the prebuilt link bench, with
-the UI register's reset value (UI_CODES) still at 48. That run took 2985 s of
-wall time on 8 cores shared with up to three other jobs. Transistor figures
-are from the schematic netlists of the leaf cells, pre-layout, with no
-extracted parasitics. ngspice's devices are noiseless in transient, so a bit
-count proves no low error rate.
-
-In that run the model's margin with 48 missed 0.20 UI at both slow corners,
-and the reset value then went to 44 (the design failure notes, 4.6). The
-margin rows below are therefore the model's training and margin run again with
-44 on the parameter files that the spec run's model benches wrote. One model
-bench run at tt on the present tree (`signoff sim signoff/cerd2d.toml model
---corner tt`) gave the same 0.3816 UI and lane 0 on code 44. The margin is the
-model's estimate at 1e-12, which assumes 0.5 ps rms random jitter and no other
-noise. The logic rows come from one run of `signoff sim signoff/cerd2d.toml
-logic` on the present tree. No whole sign-off run of the present tree has been
-made.
+Every figure below comes from the whole CI run at commit ad5b145 (`.ci/run`
+on a clean clone with a fresh Python environment), from the bench logs of its
+spec check, which every row but the flow's met. Transistor figures are from
+the schematic netlists of the leaf cells, pre-layout, with no extracted
+parasitics. ngspice's devices are noiseless in transient, so a bit count
+proves no low error rate. The margin is the model's estimate at 1e-12, which
+assumes 0.5 ps rms random jitter and no other noise. The faults check of that
+run failed on the termination fault at ff_cold, where the model's channel
+bench found no operating point (the design failure notes, 4.7). That fault
+stands in signoff/pending.
 
 The table gives each row of the specification and of the project's own
 configuration at every corner that it is held at.
 
 | Row | Limit | Figures by corner (aggressor phase, wire scale) | Source |
 |---|---|---|---|
-| prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, spec run |
-| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, spec run |
-| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 at both phases; ss_cold 0 in 142 at both phases | transistors, spec run |
-| eye_width | at least 0.55 UI | ss_hot 0.6573 (0 UI), 0.7465 (0.5 UI); ss_cold 0.7550 (0 UI), 0.8869 (0.5 UI) | transistors, spec run |
-| eye_width_stretch | at least 0.65 UI (stretch) | met, least 0.6573 at ss_hot (0 UI) | transistors, spec run |
-| eye_height | at least 90 mV | ss_hot 185.40 (0 UI), 98.81 (0.5 UI); ss_cold 200.01 (0 UI), 121.44 (0.5 UI) | transistors, spec run |
-| eye_width_wire2x | at least 0.55 UI | ss_hot 0.6567 (0 UI), 0.7427 (0.5 UI); ss_cold 0.7425 (0 UI), 0.8840 (0.5 UI) | transistors, spec run |
-| eye_height_wire2x | at least 90 mV | ss_hot 185.49 (0 UI), 98.68 (0.5 UI); ss_cold 197.44 (0 UI), 120.26 (0.5 UI) | transistors, spec run |
-| prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, spec run |
-| energy | at most 1.2 pJ/bit | tt 0.9701 (stretch 0.8 missed) | transistors, spec run |
-| deskew_range | at least 40 ps | tt 53.51; ss_hot 54.86; ss_cold 59.71; ff_hot 43.59; ff_cold 44.59 | transistors, spec run |
-| deskew_step | at most 2.5 ps | tt 1.029; ss_hot 1.255; ss_cold 1.218; ff_hot 0.808; ff_cold 0.783 | transistors, spec run |
-| deskew_monotonic | 0 steps | 0 at every corner | transistors, spec run |
-| deskew_swing (own row) | at least 0.3 V | tt 0.528; ss_hot 0.410; ss_cold 0.504; ff_hot 0.541; ff_cold 0.574 | transistors, spec run |
-| decoder_errors (own row) | 0 lines | 0 at every corner | transistors, spec run |
-| clock_dcd | at most 2.0 ps | tt 0.350; ss_hot 0.721; ss_cold 0.736; ff_hot 0.282; ff_cold 0.268 | transistors, spec run |
-| margin | at least 0.20 UI | tt 0.3816; ss_hot 0.2238; ss_cold 0.2400; ff_hot 0.2558; ff_cold 0.3029 | model, spec run's parameters trained again with UI_CODES 44 |
-| margin_wire2x | at least 0.20 UI | tt 0.3724; ss_hot 0.2154; ss_cold 0.3588; ff_hot 0.2180; ff_cold 0.2515 | model, spec run's parameters trained again with UI_CODES 44 |
-| model_agreement | at most 20 % | tt 2.48; ss_hot 0.04; ss_cold 1.52; ff_hot 3.42; ff_cold 0.37 | model and transistors, spec run |
-| logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, logic bench on the present tree |
-| logic_cases | at least 5 | 18 | RTL and model, logic bench on the present tree |
-| reset_unknown | 0 bits | 0 | RTL in Icarus, logic bench on the present tree |
+| prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, CI run |
+| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, CI run |
+| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 at both phases; ss_cold 0 in 142 at both phases | transistors, CI run |
+| eye_width | at least 0.55 UI | ss_hot 0.6573 (0 UI), 0.7465 (0.5 UI); ss_cold 0.7550 (0 UI), 0.8869 (0.5 UI) | transistors, CI run |
+| eye_width_stretch | at least 0.65 UI (stretch) | met, least 0.6573 at ss_hot (0 UI) | transistors, CI run |
+| eye_height | at least 90 mV | ss_hot 185.40 (0 UI), 98.81 (0.5 UI); ss_cold 200.01 (0 UI), 121.44 (0.5 UI) | transistors, CI run |
+| eye_width_wire2x | at least 0.55 UI | ss_hot 0.6567 (0 UI), 0.7427 (0.5 UI); ss_cold 0.7425 (0 UI), 0.8840 (0.5 UI) | transistors, CI run |
+| eye_height_wire2x | at least 90 mV | ss_hot 185.49 (0 UI), 98.68 (0.5 UI); ss_cold 197.44 (0 UI), 120.26 (0.5 UI) | transistors, CI run |
+| prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
+| energy | at most 1.2 pJ/bit | tt 0.9701 (stretch 0.8 missed) | transistors, CI run |
+| deskew_range | at least 40 ps | tt 53.51; ss_hot 54.86; ss_cold 59.71; ff_hot 43.59; ff_cold 44.59 | transistors, CI run |
+| deskew_step | at most 2.5 ps | tt 1.029; ss_hot 1.255; ss_cold 1.218; ff_hot 0.808; ff_cold 0.783 | transistors, CI run |
+| deskew_monotonic | 0 steps | 0 at every corner | transistors, CI run |
+| deskew_swing (own row) | at least 0.3 V | tt 0.528; ss_hot 0.410; ss_cold 0.504; ff_hot 0.541; ff_cold 0.574 | transistors, CI run |
+| decoder_errors (own row) | 0 lines | 0 at every corner | transistors, CI run |
+| clock_dcd | at most 2.0 ps | tt 0.350; ss_hot 0.721; ss_cold 0.736; ff_hot 0.282; ff_cold 0.268 | transistors, CI run |
+| margin | at least 0.20 UI | tt 0.3816; ss_hot 0.2238; ss_cold 0.2400; ff_hot 0.2558; ff_cold 0.3029 | model, CI run |
+| margin_wire2x | at least 0.20 UI | tt 0.3724; ss_hot 0.2154; ss_cold 0.3588; ff_hot 0.2180; ff_cold 0.2515 | model, CI run |
+| model_agreement | at most 20 % | tt 2.48; ss_hot 0.04; ss_cold 1.52; ff_hot 3.58; ff_cold 0.44 | model and transistors, CI run |
+| logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, CI run |
+| logic_cases | at least 5 | 18 | RTL and model, CI run |
+| reset_unknown | 0 bits | 0 | RTL in Icarus, CI run |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
 
-The spec run itself printed the margin with 48 as tt 0.3523, ss_hot 0.1320,
-ss_cold 0.1235, ff_hot 0.3244 and ff_cold 0.3737 UI, and with doubled wires
-0.4317, 0.2775, 0.3588, 0.2848 and 0.3191 UI, so its margin row was missed at
-both slow corners.
-
 The lane's deskew code at each corner is the code of model lane 0 after the
-logic's training on the model at the same corner, and its aggressors carry the
-PRBS7 shifts that the model found worst. The spec run trained with 48. With 44
-lane 0 keeps its code at every run except ff_hot (13 against 11) and ff_cold
-(14 against 12), so the transistor figures at those two corners come from
-codes 11 and 12, and no lane run at codes 13 and 14 has been made.
+logic's training on the model at the same corner (44 at tt, 34 at ss_hot, 34
+at ss_cold, 13 at ff_hot and 14 at ff_cold with the aggressors at 0 UI), and
+its aggressors carry the PRBS7 shifts that the model found worst. The spec run
+of the tree before UI_CODES went from 48 to 44 gave the margin with 48 as
+0.1320 UI at ss_hot and 0.1235 UI at ss_cold (the design failure notes, 4.6).
 
 At ss_hot with the aggressors at 0.5 UI, a phase at which no row holds the
 model, the model's margin is -0.2642 UI with 44, while the transistor lane at
@@ -110,7 +96,8 @@ model-half-ui. The 59 listed misses of the logic bench are centring checks on
 the parameter files of tests/cases, which come from the first deskew chain,
 and they stand in signoff/pending as logic-misses.
 
-The eye of the spec run's lane at tt (code 44) is plotted in doc/eye_tt.png.
+The eye of the lane at tt (code 44) in the spec run of the tree before that change is
+plotted in doc/eye_tt.png.
 The model's bathtub at tt with lane 0's sampling phases (doc/bathtub_tt.png,
 made by benches/bathtubplot.py) and a training trace (doc/training_tt.png) are
 from the model at tt with UI_CODES 44, and the channel's loss and crosstalk
