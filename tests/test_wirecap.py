@@ -44,3 +44,10 @@ def test_an_unknown_element_fails():
 def test_two_subckts_fail():
     with pytest.raises(ValueError):
         wirecap.add_wire_caps(CELL + CELL)
+
+
+def test_a_comment_continuation_never_joins_a_device_line():
+    cell = CELL.replace("R1 vdd q {res_scale* 1k }", "R1 vdd q {res_scale* 1k }\n*+ stray note")
+    text, _ = wirecap.add_wire_caps(cell)
+    assert "R1 vdd q {res_scale* 1k }" in text.splitlines()
+    assert "*+ stray note" in text.splitlines()

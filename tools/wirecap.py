@@ -13,12 +13,13 @@ SUPPLIES = {"vdd", "vss", "0"}
 
 
 def joined(text):
-    """Netlist lines with every '+' continuation joined to its line."""
+    """Netlist lines with every '+' continuation joined to its line, and every
+    '*+' continuation to the comment before it."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
-        elif line.startswith("*+") and lines:
+        elif line.startswith("*+") and lines and lines[-1].startswith("*"):
             lines[-1] += " " + line[2:].strip()
         else:
             lines.append(line)
