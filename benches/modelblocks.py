@@ -30,6 +30,7 @@ EDGE_PS         = 12.0       # bench edges, as in the lane
 CLOCK_LOW       = 0.30       # bench CML clock into the selectors, as in the lane
 CLOCK_HIGH      = 0.70
 DRIVER          = "INVx4_ASAP7_75t_R"
+BIAS_GUESS_V    = 0.40       # first guess of the biasgen nodes (about 0.42 V at tt)
 
 RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossing
 RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
@@ -200,6 +201,11 @@ def channel_deck(env, datafile):
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
               f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
               f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
+              "* the operating point's first pass holds the bias nodes here, then frees them;",
+              "* with a 100 ohm termination no operating point was found at ff_cold without",
+              "* it (design failure note 4.7)",
+              ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
+                                     for node in ("ibiastx", "vcmtx", "ibiasrx", "vcmrx")),
               "",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)

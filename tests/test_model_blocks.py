@@ -132,3 +132,21 @@ def test_params_file_layout(tmp_path):
     assert "shift_a           31" in lines and "shift_b           77" in lines
     assert sum(line.startswith("victim_rise ") for line in lines) == samples
     assert sum(line.startswith("delay_ps ") for line in lines) == 64
+
+
+# ----------------------------------------------------------------------------
+# Channel deck
+# ----------------------------------------------------------------------------
+
+def test_channel_deck_guesses_every_bias_node(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text = modelblocks.channel_deck(env, "channel.dat")[0]
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 1
+    biased = [line.split()[3:5] for line in text.splitlines()
+              if line.startswith("X") and line.split()[-1] == "biasgen"]
+    assert len(biased) == 2
+    for pair in biased:
+        for node in pair:
+            assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
