@@ -4,6 +4,8 @@
 
 CELLS   := txmux8 cmlsel2 cml2cmos sstdrv rxterm cmllatch demux8 \
            clkrx ckbuf ckdeskew dskdec biasgen
+UNITS   := $(filter-out $(CELLS:%=cells/%.sch) $(CELLS:%=cells/%.sym),\
+             $(wildcard cells/*.sch cells/*.sym))
 BUILD   := build
 PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
@@ -20,7 +22,8 @@ all: cells kit linkbench
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
-$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym tools/wirecap.py
+# a cell drawn from repeated units takes them from cells/ as its subcircuits
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym $(UNITS) tools/wirecap.py
 	@mkdir -p $(BUILD)/cells/raw $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/cells/raw -N $*.spice $<
 	$(PYTHON) tools/wirecap.py $(BUILD)/cells/raw/$*.spice $@

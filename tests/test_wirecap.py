@@ -41,7 +41,7 @@ def test_an_unknown_element_fails():
         wirecap.add_wire_caps(CELL.replace("R1 vdd q", "L1 vdd q"))
 
 
-def test_two_subckts_fail():
+def test_two_subckts_of_one_name_fail():
     with pytest.raises(ValueError):
         wirecap.add_wire_caps(CELL + CELL)
 
@@ -51,3 +51,30 @@ def test_a_comment_continuation_never_joins_a_device_line():
     text, _ = wirecap.add_wire_caps(cell)
     assert "R1 vdd q {res_scale* 1k }" in text.splitlines()
     assert "*+ stray note" in text.splitlines()
+
+
+UNITS = """.subckt unit vdd vss a y
+N1 y a m vss nmos_rvt nfin=2
+N2 m a vss vss nmos_rvt nfin=2
+.ends
+.subckt cell vdd vss in out
+X1 vdd vss in mid unit
+X2 vdd vss mid out unit
+.ends
+"""
+
+
+def test_a_unit_loads_only_its_inner_nets_and_the_cell_all_its_own():
+    text, count = wirecap.add_wire_caps(UNITS)
+    blocks = text.split(".ends")
+    unit = [line.split()[1] for line in blocks[0].splitlines() if line.startswith("Cwire_")]
+    cell = [line.split()[1] for line in blocks[1].splitlines() if line.startswith("Cwire_")]
+    assert unit == ["m"]
+    assert cell == ["in", "out", "mid"]
+    assert count == 4
+
+
+def test_two_top_subckts_fail():
+    with pytest.raises(ValueError):
+        wirecap.add_wire_caps(UNITS.replace("X2 vdd vss mid out unit", "")
+                              + ".subckt other vdd vss a\nR1 a vss 1k\n.ends\n")
