@@ -321,15 +321,17 @@ only at the fast corners (11 to 13 at ff_hot, 12 to 14 at ff_cold). The logic
 bench's listed misses were rebuilt for the new value (103 to 59, all
 centring checks, 0 failures).
 
-4.7 Channel bench without an operating point under the termination fault (open)
---------------------------------------------------------------------------------
+4.7 Channel bench without an operating point under the termination fault
+-------------------------------------------------------------------------
 The whole CI run at ad5b145 met every row but the flow's, and its faults
 check failed. Under the planted fault rxterm_100ohm the model's channel bench
 found no operating point at ff_cold ("Timestep too small; initial timepoint:
 trouble with node ibiastx"), so the margin row had no figure there and the
 faults check saw an error, not a catch, though the margin fell to 0.1123 UI
-at ss_hot, 0.1171 UI at ff_hot and 0.1913 UI at ss_cold. The stack nodes of
-the transmit multiplexers leave the cold operating point on a knife edge.
+at ss_hot, 0.1171 UI at ff_hot and 0.1913 UI at ss_cold. Every node of the
+failed deck read NaN after the first Newton pass, and gmin stepping, source
+stepping and the transient operating point all failed from there.
+
 The 15 channel decks of that run (ten clean, five under the fault) were run
 again by hand with a shunt on every node, and each value failed some deck:
 300 Mohm, 1 Gohm and 10 Gohm the clean deck at ss_cold, 100 Gohm passed all
@@ -337,7 +339,16 @@ again by hand with a shunt on every node, and each value failed some deck:
 stop, 300 Gohm the clean decks at ss_cold and 1 Tohm the fault decks at
 ff_cold and ss_cold. A transient operating point (optran, 1 ps steps over
 3 ns) solved the fault deck but settled the transmitter of every clean deck
-with its pad stuck at VDD, the trap of note 2.7. None was kept, and the fault
-stands in signoff/pending. A mend of the transmit multiplexers' stacks, or an
-operating point found for the deck in another way (a stored operating point
-of the clean deck, for example), is still to be tried.
+with its pad stuck at VDD, the trap of note 2.7. More iterations (itl1 500
+and 1000, 200 gmin and source steps), noopiter, gmin 1e-14 and KLU each
+failed the fault deck at ff_cold again.
+
+A .nodeset of 0.40 V on the four bias nodes (each biasgen's diode node and
+vcm, about 0.42 V at tt) found the operating point of all 15 decks. A nodeset
+only holds the nodes for the first solve and then frees them, so the
+operating point stays the circuit's own: every waveform of the ten clean
+decks matched that CI run's within 2.4 uV. The channel deck now carries the
+nodeset. Under the fault the model bench at ff_cold then ran to its end with
+a margin of 0.1707 UI (0.1164 UI with doubled wires), below the 0.20 UI limit,
+so the fault is caught there too (spot run of the model bench on a patched
+copy, schematic).
