@@ -85,3 +85,42 @@ def test_zero_fins_fails():
 def test_netlist_without_finfets_fails():
     with pytest.raises(MismatchError):
         mismatch.apply("R1 a b 1k\nC1 a 0 1f\n", 1, 0.012)
+
+
+UNITS = """.subckt stage vdd vss a y
+N1 y a vss vss nmos_rvt nfin=4
+.ends
+.subckt pair vdd vss a y
+X1 vdd vss a m stage
+X2 vdd vss m y stage
+.ends
+.subckt chain vdd vss a y
+Xa vdd vss a m pair
+Xb vdd vss m n pair
+Xinv vss vdd n y INVx1_ASAP7_75t_R
+.ends chain
+"""
+
+
+def test_every_instance_of_a_unit_draws_its_own_offset():
+    text, count = mismatch.apply(UNITS, 7, 0.012)
+    copies = re.findall(r"^\.subckt (stage__\S+)", text, re.MULTILINE)
+    assert sorted(copies) == ["stage__pair__X1", "stage__pair__X2",
+                              "stage__pair__chain__Xa__X1", "stage__pair__chain__Xa__X2",
+                              "stage__pair__chain__Xb__X1", "stage__pair__chain__Xb__X2"]
+    draws = re.findall(r"delvtrand=(\S+)", text)
+    assert count == len(draws) == 7
+    assert len(set(draws)) == 7
+    assert "Xa vdd vss a m pair__chain__Xa" in text
+    assert "Xinv vss vdd n y INVx1_ASAP7_75t_R" in text
+
+
+def test_a_netlist_without_units_keeps_its_draws():
+    flat = mismatch.apply(NETLIST, 7, 0.012)[0]
+    assert mismatch.per_instance(NETLIST) == NETLIST
+    assert offsets(flat) == offsets(mismatch.apply(NETLIST, 7, 0.012)[0])
+
+
+def test_a_unit_without_ends_fails():
+    with pytest.raises(MismatchError):
+        mismatch.apply(UNITS.replace(".ends chain\n", ""), 7, 0.012)
