@@ -1,0 +1,22 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+B 5 17.5 -42.5 22.5 -37.5 {name=vdd dir=inout}
+T {vdd} 12 -36 0 0 0.15 0.15 {}
+B 5 17.5 37.5 22.5 42.5 {name=vss dir=inout}
+T {vss} 12 26 0 0 0.15 0.15 {}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=thisb dir=inout}
+T {thisb} -34 -36 0 0 0.15 0.15 {}
+B 5 57.5 -2.5 62.5 2.5 {name=y dir=inout}
+T {y} 54 -5 0 1 0.15 0.15 {}
+T {INV} -12 -12 0 0 0.2 0.2 {}
+T {@name} -10 10 0 0 0.15 0.15 {}
