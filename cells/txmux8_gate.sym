@@ -1,0 +1,28 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+T {vdd} -10 -57 0 0 0.2 0.2 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {vss} -10 43 0 0 0.2 0.2 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=ph dir=inout}
+T {ph} -55 -47 0 0 0.2 0.2 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=x dir=inout}
+T {x} -55 -7 0 0 0.2 0.2 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=xb dir=inout}
+T {xb} -55 33 0 0 0.2 0.2 {}
+B 5 57.5 -22.5 62.5 -17.5 {name=t dir=inout}
+T {t} 55 -27 0 1 0.2 0.2 {}
+B 5 57.5 17.5 62.5 22.5 {name=c dir=inout}
+T {c} 55 13 0 1 0.2 0.2 {}
+T {@name} -25 -30 0 0 0.25 0.25 {}
+T {@symname} -34 12 0 0 0.18 0.18 {}
