@@ -38,7 +38,7 @@ CLOCK_MID       = 0.50
 TX_CLOCK_UI     = 1.225      # I clock rising crossing after phe0 starts to rise, in UI
 RX_PHASE_UI     = -0.375     # receive phase rising edge after the sampling edge, in UI
 
-INCLUDES = ["spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
+INCLUDES = ["spice/wires.sp", "spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
             "spice/receiver.sp", "spice/clockpath.sp", "spice/slice.sp",
             "channel/chan6mm.sp", "channel/pads.sp", "build/kit/stdcells.sp"]
 

@@ -103,7 +103,8 @@ def load_waves(workdir, datafile, names, end_ps):
 
 def header(env, title, includes):
     lines = [f"cerd2d model block bench, {title}, corner {env['corner']}",
-             f".include {env['header']}"]
+             f".include {env['header']}",
+             f".include {ROOT / 'spice' / 'wires.sp'}"]
     lines += [f".include {path}" for path in includes]
     return lines
 
@@ -166,6 +167,11 @@ def first_crossing(t, v, level, t_from, t_to, what):
 # Driver, pads, channel and termination
 # ----------------------------------------------------------------------------
 
+def wire(net, length):
+    """A net between cells with its floorplan load, as in spice/wires.sp."""
+    return f"Cw_{net} {net} 0 {{{length}*wire_cap_um*wire_scale*cap_scale}}"
+
+
 def transmit_chain(name, pad, vdd, period, first, second, swapped):
     """cmlsel2, cml2cmos and sstdrv as in the transmitter, each selector with
     its own bench clock. The selector's data inputs step so that its output
@@ -183,6 +189,10 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped):
               f"ck_{name} ckb_{name} ser_{name} serb_{name} cmlsel2",
               f"Xconv_{name} vddtx 0 ser_{name} serb_{name} cmos_{name} cml2cmos",
               f"Xdrv_{name} vddtx 0 cmos_{name} {pad} sstdrv"]
+    lines += [wire(f"{net}_{name}", "len_mux_sel") for net in ("de", "deb", "do", "dob")]
+    lines += [wire(f"{net}_{name}", "len_txclk") for net in ("ck", "ckb")]
+    lines += [wire(f"{net}_{name}", "len_sel_conv") for net in ("ser", "serb")]
+    lines += [wire(f"cmos_{name}", "len_conv_drv"), wire(pad, "len_txpad")]
     return lines
 
 
@@ -210,7 +220,7 @@ def channel_deck(env, datafile):
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
     lines += ["Xch_v qna_v txpad qnb_v qfa_v rxpad qfb_v chan6mm",
-              "Xterm_v vddrx 0 rxpad rxterm"]
+              "Xterm_v vddrx 0 rxpad rxterm", wire("rxpad", "len_rxpad")]
     for node in ("txpad", "rxpad", "qna_v", "qnb_v", "qfa_v", "qfb_v"):
         lines.append(f"Xpad_{node} {node} chanpad")
     lines += [f"R{node} {node} vddbench 50" for node in ("qna_v", "qnb_v", "qfa_v", "qfb_v")]
@@ -230,7 +240,8 @@ def channel_deck(env, datafile):
                   f"Ragg_{name} agg_{name}_src agn_{name} 50",
                   f"Ragf_{name} agf_{name} vddbench 50",
                   f"Rqn_{name} qn_{name} vddbench 50",
-                  f"Rqf_{name} qf_{name} vddbench 50"]
+                  f"Rqf_{name} qf_{name} vddbench 50",
+                  wire(f"vpad_{name}", "len_txpad"), wire(f"xrx_{name}", "len_rxpad")]
         for node in (f"agn_{name}", f"qn_{name}", f"agf_{name}", f"qf_{name}",
                      f"vpad_{name}", f"xrx_{name}"):
             lines.append(f"Xpad_{node} {node} chanpad")
@@ -241,7 +252,9 @@ def channel_deck(env, datafile):
     lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True)
     lines += ["Xch_c ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50",
-              "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx"]
+              "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx",
+              wire("crxpadp", "len_ckpad"), wire("crxpadn", "len_ckpad"),
+              wire("crx", "len_rx_dist"), wire("crxb", "len_rx_dist")]
     for node in ("ctxpadp", "ctxpadn", "crxpadp", "crxpadn"):
         lines.append(f"Xpad_{node} {node} chanpad")
 

@@ -228,6 +228,22 @@ demultiplexer's clocked latches most likely leave stack nodes without a DC
 path. The deck now carries 1 Gohm on every node. A transmission-gate latch in
 demux8, as in txmux8, was not tried.
 
+3.11 A 900 um clock spine left the duty-cycle error unsettled
+--------------------------------------------------------------
+The first floorplan gave each lane 50 um of die edge, so the clock spine
+along the 18 lanes was 900 um, 166.5 fF a side at wire_scale 1. The deskew
+bench still met its rows (ss_hot 55.3 ps of range and 0.388 V of swing,
+ff_hot 44.1 ps), and the model met its margin at ss_hot (0.2806 UI). With
+doubled wires (333 fF a side) the model bench at ss_hot stopped in its
+duty-cycle runs, because seed 2's error still drifted by 1.18 ps at the end
+of a code against the 1.0 ps that the bench accepts. The distribution buffer's
+110 ohm loads then set a time constant of about 50 ps on the spine, most of a
+80 ps clock period. The lane now takes 30 um of edge (a bump array about
+eight rows deep), so the spine is 540 um, 99.9 fF a side, and the same run
+met its margin with doubled wires (0.3154 UI, duty-cycle error 1.492 ps).
+Repeaters along the spine or a second buffer would allow the longer spine at
+the cost of clock power, and were not tried.
+
 4. Benches and model
 ====================
 

@@ -10,7 +10,8 @@
 
 * The distribution buffer drives the spine of all 18 lanes. The 17 other
 * lanes' deskew inputs are lumped as capacitors of one ckdeskew input each
-* (coupling capacitor in series with the first pair's gate, plus its wire).
+* (coupling capacitor in series with the first pair's gate), and the spine's
+* wire as one capacitor of its whole length (spice/wires.sp).
 
 .subckt clockchain vdd vss ibias padp padn therm1 therm2 therm3 therm4 therm5
 + therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
@@ -20,7 +21,7 @@
 + therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
 + therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
 + therm61 therm62 therm63 ck ckb vcm
-.param deskew_input_cap=6.8f spine_cap=75f other_lanes=17
+.param deskew_input_cap=6.8f other_lanes=17
 
 * ---- bias and clock receiver
 xbias vdd vss ibias vcm biasgen
@@ -28,8 +29,8 @@ xrx   vdd vss vcm padp padn rx rxb clkrx
 
 * ---- distribution buffer and the spine
 xdist vdd vss vcm rx rxb spine spineb ckbuf
-cspine   spine  vss {spine_cap*cap_scale}
-cspineb  spineb vss {spine_cap*cap_scale}
+cspine   spine  vss {len_spine*wire_cap_um*wire_scale*cap_scale}
+cspineb  spineb vss {len_spine*wire_cap_um*wire_scale*cap_scale}
 clanes   spine  vss {other_lanes*deskew_input_cap*cap_scale}
 clanesb  spineb vss {other_lanes*deskew_input_cap*cap_scale}
 
@@ -42,6 +43,14 @@ xdsk vdd vss vcm spine spineb therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52
 + therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61
 + therm62 therm63 ck ckb ckdeskew
+
+* ---- wires between the cells (spice/wires.sp)
+cwpadp   padp   vss {len_ckpad*wire_cap_um*wire_scale*cap_scale}
+cwpadn   padn   vss {len_ckpad*wire_cap_um*wire_scale*cap_scale}
+cwrx     rx     vss {len_rx_dist*wire_cap_um*wire_scale*cap_scale}
+cwrxb    rxb    vss {len_rx_dist*wire_cap_um*wire_scale*cap_scale}
+cwck     ck     vss {len_ck_samp*wire_cap_um*wire_scale*cap_scale}
+cwckb    ckb    vss {len_ck_samp*wire_cap_um*wire_scale*cap_scale}
 
 .ends clockchain
 

@@ -19,4 +19,16 @@ xseln  vdd vss vcm vss vdd vdd vss ck ckb sern sernb cmlsel2
 xconvn vdd vss sern sernb cmosn cml2cmos
 xdrvn  vdd vss cmosn padn sstdrv
 
+* ---- wires between the cells (spice/wires.sp)
+cwck    ck    vss {len_txclk*wire_cap_um*wire_scale*cap_scale}
+cwckb   ckb   vss {len_txclk*wire_cap_um*wire_scale*cap_scale}
+cwserp  serp  vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwserpb serpb vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwsern  sern  vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwsernb sernb vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwcmosp cmosp vss {len_conv_drv*wire_cap_um*wire_scale*cap_scale}
+cwcmosn cmosn vss {len_conv_drv*wire_cap_um*wire_scale*cap_scale}
+cwpadp  padp  vss {len_txpad*wire_cap_um*wire_scale*cap_scale}
+cwpadn  padn  vss {len_txpad*wire_cap_um*wire_scale*cap_scale}
+
 .ends clocktx

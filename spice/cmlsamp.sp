@@ -8,4 +8,6 @@
 .subckt cmlsamp vdd vss vcm d db ck ckb q qb
 Xmaster vdd vss vcm d      db      ckb ck  master masterb cmllatch
 Xslave  vdd vss vcm master masterb ck  ckb q      qb      cmllatch
+cwm     master  vss {len_samp_int*wire_cap_um*wire_scale*cap_scale}
+cwmb    masterb vss {len_samp_int*wire_cap_um*wire_scale*cap_scale}
 .ends

@@ -21,4 +21,13 @@ Xsampodd  vdd vss vcm pad vref ckb ck  so sob cmlsamp
 Xconvodd  vdd vss so sob do cml2cmos
 Xdmxodd   vdd vss do pho0 pho1 pho2 pho3 pho4 pho5 pho6 pho7
 +         qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7 demux8
+
+* wires between the cells (spice/wires.sp)
+cwpad pad vss {len_rxpad*wire_cap_um*wire_scale*cap_scale}
+cwse  se  vss {len_samp_conv*wire_cap_um*wire_scale*cap_scale}
+cwseb seb vss {len_samp_conv*wire_cap_um*wire_scale*cap_scale}
+cwso  so  vss {len_samp_conv*wire_cap_um*wire_scale*cap_scale}
+cwsob sob vss {len_samp_conv*wire_cap_um*wire_scale*cap_scale}
+cwde  de  vss {len_conv_dmx*wire_cap_um*wire_scale*cap_scale}
+cwdo  do  vss {len_conv_dmx*wire_cap_um*wire_scale*cap_scale}
 .ends

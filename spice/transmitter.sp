@@ -17,4 +17,16 @@ xsel  vdd vss vcm ee eeb oo oob ck ckb ser serb cmlsel2
 xconv vdd vss ser serb cmos cml2cmos
 xdrv  vdd vss cmos pad sstdrv
 
+* wires between the cells (spice/wires.sp)
+cwee   ee   vss {len_mux_sel*wire_cap_um*wire_scale*cap_scale}
+cweeb  eeb  vss {len_mux_sel*wire_cap_um*wire_scale*cap_scale}
+cwoo   oo   vss {len_mux_sel*wire_cap_um*wire_scale*cap_scale}
+cwoob  oob  vss {len_mux_sel*wire_cap_um*wire_scale*cap_scale}
+cwck   ck   vss {len_txclk*wire_cap_um*wire_scale*cap_scale}
+cwckb  ckb  vss {len_txclk*wire_cap_um*wire_scale*cap_scale}
+cwser  ser  vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwserb serb vss {len_sel_conv*wire_cap_um*wire_scale*cap_scale}
+cwcmos cmos vss {len_conv_drv*wire_cap_um*wire_scale*cap_scale}
+cwpad  pad  vss {len_txpad*wire_cap_um*wire_scale*cap_scale}
+
 .ends transmitter

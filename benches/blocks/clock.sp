@@ -10,6 +10,7 @@ cerd2d clock path bench, pads to the samplers' clock at codes 0, 32 and 63
 .include ../../build/blocks/corner.inc
 
 .include ../../build/kit/stdcells.sp
+.include ../../spice/wires.sp
 .include ../../build/cells/biasgen.spice
 .include ../../build/cells/clkrx.spice
 .include ../../build/cells/ckbuf.spice

@@ -12,6 +12,7 @@ cerd2d receiver: PRBS7 at 25 Gb/s through both samplers and demultiplexers
 .include ../../build/blocks/corner.inc
 
 .include ../../build/kit/stdcells.sp
+.include ../../spice/wires.sp
 .include ../../build/cells/rxterm.spice
 .include ../../build/cells/cmllatch.spice
 .include ../../build/cells/cml2cmos.spice

@@ -12,6 +12,7 @@ cerd2d transmitter block bench, PRBS7 at 25 Gb/s into the 6 mm channel
 .param vcm_level=0.45 ck_delay=43p ck_swing=0.4 pad_cap=120f
 
 .include ../../build/kit/stdcells.sp
+.include ../../spice/wires.sp
 .include ../../build/cells/txmux8.spice
 .include ../../build/cells/cmlsel2.spice
 .include ../../build/cells/cml2cmos.spice

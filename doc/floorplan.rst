@@ -1,0 +1,158 @@
+..
+   ----------------------------------------------------------------------------
+   floorplan.rst  Slice floorplan and the wires between its cells
+   ----------------------------------------------------------------------------
+
+==========================
+cerd2d floorplan and wires
+==========================
+
+1. Floorplan
+============
+
+No analog cell of cerd2d is drawn on ASAP7 yet, so the slice's floorplan is a
+plan of places and wire lengths, not a layout. One lane takes 30 um of die
+edge on each die. The link's bumps sit at about 110 um pitch in an array about
+eight rows deep, and each lane needs its signal bump and about one return
+bump, so the 16 data lanes, 2 spares and the forwarded clock of one link fill
+about 0.6 mm of edge. Each lane's cells sit in a column under its bump, with
+the data flowing away from the die edge.
+
+The table below gives each block's place in the lane's column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Block
+     - Place
+   * - transmit
+     - sstdrv and its ESD
+     - under the lane's bump, at the die edge
+   * - transmit
+     - cml2cmos, cmlsel2
+     - abutted to the driver, in that order away from the edge
+   * - transmit
+     - txmux8, even and odd
+     - one each side of the selector
+   * - transmit
+     - ckbuf (transmit clock)
+     - beside the selector, fed by the transmit clock spine
+   * - receive
+     - rxterm
+     - at the bump's landing
+   * - receive
+     - two cmlsamp
+     - side by side, 40 um in from the bump
+   * - receive
+     - two cml2cmos, two demux8
+     - behind the samplers, one branch each
+   * - receive
+     - ckdeskew
+     - beside the samplers, its last stage facing their clock pins
+   * - receive, shared
+     - clkrx, ckbuf (distribution), biasgen
+     - under the clock bumps in the middle of the link, driving the spine
+       along all 18 lanes
+
+2. Wires between the cells
+==========================
+
+Every net that the SPICE levels join between two cells gets one capacitor to
+vss of its length times 0.185 fF/um times wire_scale and cap_scale. The nets
+inside a leaf cell keep their own load (wire_cap on every net). The lengths and
+the load per um are in spice/wires.sp, which every bench includes, and the
+model's channel bench puts the same loads on its own copies of these nets.
+
+The load per um is the larger of the two lower routing layers, M2 (0.185 fF/um)
+and M3 (0.154 fF/um), in the layer RC table of the kit's OpenROAD platform for
+ASAP7 (its correlated set_layer_rc figures). The table below lists the nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Length (um)
+     - Load at wire_scale 1 (fF)
+     - Reason
+   * - ee, eeb, oo, oob
+     - txmux8 outputs to the selector's data gates
+     - 20
+     - 3.7
+     - one multiplexer each side of the selector
+   * - transmit ck, ckb
+     - transmit clock buffer to the selector
+     - 20
+     - 3.7
+     - buffer beside the selector
+   * - ser, serb
+     - selector to converter
+     - 5
+     - 0.9
+     - abutted
+   * - cmos
+     - converter to driver
+     - 5
+     - 0.9
+     - abutted
+   * - transmit pad
+     - driver's resistor to the bump, through the ESD
+     - 30
+     - 5.6
+     - driver under its bump
+   * - receive pad
+     - bump to the termination and both samplers
+     - 40
+     - 7.4
+     - samplers 40 um in from the bump
+   * - master, masterb
+     - master latch to slave latch
+     - 5
+     - 0.9
+     - abutted
+   * - se, seb, so, sob
+     - sampler to its converter
+     - 5
+     - 0.9
+     - abutted
+   * - de, do
+     - converter to its demultiplexer
+     - 15
+     - 2.8
+     - demultiplexer behind the converter
+   * - clock pads
+     - clock bumps to the clock receiver
+     - 30
+     - 5.6
+     - receiver under its bumps
+   * - rx, rxb
+     - clock receiver to the distribution buffer
+     - 10
+     - 1.9
+     - adjacent
+   * - spine, spineb
+     - distribution buffer to the 18 deskew chains
+     - 540
+     - 99.9
+     - 18 lanes at 30 um, buffer in the middle
+   * - receive ck, ckb
+     - deskew chain's last stage to the four latches
+     - 30
+     - 5.6
+     - chain beside the two samplers
+
+The clock transmitter's pads, selectors and converters carry the same loads as
+the data transmitter's. The 17 other lanes' deskew inputs stay lumped on the
+spine as 6.8 fF a side each.
+
+3. What the wire model leaves out
+=================================
+
+The wire model is a capacitance to ground and nothing else. It leaves out the
+wires' resistance (about 46 ohm/um on M2 and 36 ohm/um on M3 in the same
+table, so the spine and the receive pad net would need wider or higher metal
+in a layout), the coupling between neighbouring wires (the clock to the data
+line in particular), and the wires of nets that the bench drives (the words,
+the transmit and receive phases, the bias and the reference). Doubled wires
+(wire_scale 2) double every local and inter-cell load together.
