@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import pytest
-from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)", re.MULTILINE)
