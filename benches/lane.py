@@ -43,6 +43,12 @@ INCLUDES = ["spice/wires.sp", "spice/transmitter.sp", "spice/clocktx.sp", "spice
             "channel/chan6mm.sp", "channel/pads.sp", "build/kit/stdcells.sp"]
 
 DRIVER = "INVx4_ASAP7_75t_R"
+
+# supply meters of the receive clock path's blocks (spice/clockpath.sp)
+CLOCK_METERS = {"clock_receiver": "i(v.xslice.xckpath.vmrx)",
+                "clock_distribution": "i(v.xslice.xckpath.vmdist)",
+                "clock_deskew": "i(v.xslice.xckpath.vmdsk)",
+                "clock_bias": "i(v.xslice.xckpath.vmbias)"}
 THERM_LINES = 63
 LOAD = "INVx1_ASAP7_75t_R"
 
@@ -282,7 +288,7 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     # analysis
     probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(xslice.ckrx)", "v(xslice.ckrxb)",
               "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
-              "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"]
+              "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"] + list(CLOCK_METERS.values())
     probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
     # KLU factors this deck several times faster than the default solver. The
     # shunt on every node gives the stack nodes between two off FinFETs a DC
@@ -475,6 +481,10 @@ def main():
     energy = sum(meas.energy_per_bit(t, -data[name], vdd, window_start, energy_end, nbits)
                  for name in ("i(vtx)", "i(vrx)", "i(vrxck)"))
     clock_tx = meas.energy_per_bit(t, -data["i(vctx)"], vdd, window_start, energy_end, nbits)
+    groups = {"tx": -data["i(vtx)"], "rx": -data["i(vrx)"], "rxclock": -data["i(vrxck)"]}
+    groups.update({name: data[probe] for name, probe in CLOCK_METERS.items()})
+    group_energy = {name: meas.energy_per_bit(t, current, vdd, window_start, energy_end, nbits)
+                    for name, current in groups.items()}
 
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {compared}")
@@ -482,6 +492,8 @@ def main():
     print(f"eye_height_mv = {opening.height_v * 1e3:.2f}")
     print(f"energy_pj_bit = {energy * 1e12:.4f}")
     print(f"energy_clock_tx_pj_bit = {clock_tx * 1e12:.4f}")
+    for name, value in group_energy.items():
+        print(f"energy_{name}_pj_bit = {value * 1e12:.4f}")
     print(f"latency_bits = {latency}")
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")

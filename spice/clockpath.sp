@@ -23,19 +23,25 @@
 + therm61 therm62 therm63 ck ckb vcm
 .param deskew_input_cap=6.8f other_lanes=17
 
+* ---- supply meters, one a block, for the energy by block
+vmbias vdd vddbias 0
+vmrx   vdd vddrx   0
+vmdist vdd vdddist 0
+vmdsk  vdd vdddsk  0
+
 * ---- bias and clock receiver
-xbias vdd vss ibias vcm biasgen
-xrx   vdd vss vcm padp padn rx rxb clkrx
+xbias vddbias vss ibias vcm biasgen
+xrx   vddrx vss vcm padp padn rx rxb clkrx
 
 * ---- distribution buffer and the spine
-xdist vdd vss vcm rx rxb spine spineb ckbuf
+xdist vdddist vss vcm rx rxb spine spineb ckbuf
 cspine   spine  vss {len_spine*wire_cap_um*wire_scale*cap_scale}
 cspineb  spineb vss {len_spine*wire_cap_um*wire_scale*cap_scale}
 clanes   spine  vss {other_lanes*deskew_input_cap*cap_scale}
 clanesb  spineb vss {other_lanes*deskew_input_cap*cap_scale}
 
 * ---- this lane's deskew chain
-xdsk vdd vss vcm spine spineb therm1 therm2 therm3 therm4 therm5 therm6 therm7
+xdsk vdddsk vss vcm spine spineb therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16
 + therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25
 + therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34
