@@ -44,6 +44,18 @@ linkbench: $(BUILD)/logic/link_bench.digest
 $(BUILD)/logic/link_bench.digest: $(LINKSRC) benches/training.py
 	$(PYTHON) benches/training.py --build $(BUILD)/logic
 
+# ---- drawn latch for the documents
+# xschem prints the sheet's area with the light colour scheme, and magick
+# trims it and cuts it to 16 colours.
+doc/cmllatch.png: cells/cmllatch.sch cells/sym/nfet.sym cells/sym/res.sym cells/sym/cap.sym
+	@mkdir -p $(BUILD)/png $(HOME)/.xschem
+	printf 'xschem print svg %s 1500 820 -700 -500 1000 260\nexit\n' \
+	  $(abspath $(BUILD))/png/cmllatch.svg > $(BUILD)/png/cmllatch.tcl
+	xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0' \
+	  --script $(abspath $(BUILD))/png/cmllatch.tcl $<
+	magick -font DejaVu-Sans -density 96 $(BUILD)/png/cmllatch.svg -background white \
+	  -flatten -trim -bordercolor white -border 10 -resize 1100x -colors 16 $@
+
 # ---- tests and sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
