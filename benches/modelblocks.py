@@ -30,7 +30,7 @@ EDGE_PS         = 12.0       # bench edges, as in the lane
 CLOCK_LOW       = 0.30       # bench CML clock into the selectors, as in the lane
 CLOCK_HIGH      = 0.70
 DRIVER          = "INVx4_ASAP7_75t_R"
-BIAS_GUESS_V    = 0.40       # first guess of the biasgen nodes (about 0.42 V at tt)
+OPTRAN          = "optran 0 0 0 200p 400n 0"   # channel bench's transient operating point
 
 RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossing
 RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
@@ -211,11 +211,6 @@ def channel_deck(env, datafile):
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
               f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
               f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
-              "* the operating point's first pass holds the bias nodes here, then frees them;",
-              "* with a 100 ohm termination no operating point was found at ff_cold without",
-              "* it (design failure note 4.7)",
-              ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
-                                     for node in ("ibiastx", "vcmtx", "ibiasrx", "vcmrx")),
               "",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
@@ -264,6 +259,10 @@ def channel_deck(env, datafile):
               f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "* Newton alone, then a transient operating point: gmin and source stepping",
+              "* found none at ff_cold, and 400 ns lets biasgen's 10 pF filter charge",
+              "* (design failure notes 2.7 and 4.7)",
+              OPTRAN,
               "save " + " ".join(probes),
               "run",
               f"wrdata {datafile} " + " ".join(probes),

@@ -360,11 +360,23 @@ and 1000, 200 gmin and source steps), noopiter, gmin 1e-14 and KLU each
 failed the fault deck at ff_cold again.
 
 A .nodeset of 0.40 V on the four bias nodes (each biasgen's diode node and
-vcm, about 0.42 V at tt) found the operating point of all 15 decks. A nodeset
-only holds the nodes for the first solve and then frees them, so the
-operating point stays the circuit's own: every waveform of the ten clean
-decks matched that CI run's within 2.4 uV. The channel deck now carries the
-nodeset. Under the fault the model bench at ff_cold then ran to its end with
-a margin of 0.1707 UI (0.1164 UI with doubled wires), below the 0.20 UI limit,
-so the fault is caught there too (spot run of the model bench on a patched
-copy, schematic).
+vcm, about 0.42 V at tt) then found the operating point of all 15 decks, and
+every waveform of the ten clean decks matched that CI run's within 2.4 uV.
+Under the fault the model bench at ff_cold ran to its end with a margin of
+0.1707 UI (0.1164 UI with doubled wires), a catch (spot run on a patched copy,
+schematic). The nodeset did not last: with the drawn sheets, whose netlists
+order the same devices differently, and the wires between the cells, the
+ff_cold decks failed again (a singular matrix at the clock receiver's gate,
+then NaN on every node). A 1 Tohm shunt saved the clean decks but not the
+fault deck, and taking the victim's selector out of the fault deck let gmin
+stepping finish, so the deck sits on a knife edge rather than holding a
+node without a DC path.
+
+The channel bench now finds its operating point by Newton alone and then a
+transient operating point over 400 ns in 200 ps steps (optran), with gmin and
+source stepping left out. Unlike the 3 ns one of note 2.7, 400 ns lets
+biasgen's 10 pF filter charge. All 15 decks on the drawn netlists (ten clean
+at five corners and two wire scales, five under the fault) ran to their ends.
+Where the plain operating point converged, the waveforms matched within
+37 uV, and the fault deck at ff_cold gave the same receive swing as before
+(0.244 to 0.731 V). Each deck costs about 65 CPU seconds, as before.
