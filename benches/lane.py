@@ -36,7 +36,7 @@ SHUNT_OHM       = 3e8        # every node to ground, for the operating point
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
 CLOCK_MID       = 0.50
 TX_CLOCK_UI     = 1.225      # I clock rising crossing after phe0 starts to rise, in UI
-RX_PHASE_UI     = -0.375     # receive phase rising edge after the sampling edge, in UI
+RX_PHASE_UI     = 0.125      # receive phase rising edge after the sampling edge, in UI
 
 INCLUDES = ["spice/wires.sp", "spice/transmitter.sp", "spice/clocktx.sp", "spice/cmlsamp.sp",
             "spice/receiver.sp", "spice/clockpath.sp", "spice/slice.sp",

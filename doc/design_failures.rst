@@ -244,6 +244,22 @@ met its margin with doubled wires (0.3154 UI, duty-cycle error 1.492 ps).
 Repeaters along the spine or a second buffer would allow the longer spine at
 the cost of clock power, and were not tried.
 
+3.12 Demultiplexer capture too late in its window with doubled wires
+----------------------------------------------------------------------
+With the wires between the cells, the lane at ss_hot with doubled wires
+returned 27 and 28 wrong bits of 140 at the two aggressor phases, although
+its eye was open (0.7096 and 0.5975 UI) and every sampler decision matched
+the pad (0 of 130 wrong, probed by hand). The converter's output, now loaded
+by 5.6 fF of wire, crossed mid-rail about 43 ps after the sampling clock edge
+and was still settling when the capture latch closed, 22 to 28 ps later, so
+latches 2 to 7 sometimes held the old bit (latch 3 never flipped). The
+receive phases started 0.375 UI before the sampling edge. They now start
+0.125 UI after it, which puts the capture latch's closing edge about 45 ps
+after the converter's crossing and 35 ps before the next one. The same run
+then carried PRBS7 with no error at both phases (140 bits each). The phases
+are the bench's stand-in for the divided forwarded clock, so the divider's
+phase must be set the same way in the receive clocking.
+
 4. Benches and model
 ====================
 
