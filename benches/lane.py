@@ -290,11 +290,12 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
               "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
               "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"] + list(CLOCK_METERS.values())
     probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
-    # KLU factors this deck several times faster than the default solver. The
-    # shunt on every node gives the stack nodes between two off FinFETs a DC
-    # path. At -40 C 1 Gohm is too little for the operating point, and 300 Mohm
-    # carries at most VDD / 300 Mohm (2.5 nA) against the 50 uA bench bias.
-    lines += [f".option klu rshunt={SHUNT_OHM:g}",
+    # The default sparse solver, not KLU, which stopped the tt deck on the
+    # drawn multiplexer's device order (design failure note 4.8). The shunt on
+    # every node gives the stack nodes between two off FinFETs a DC path. At
+    # -40 C 1 Gohm is too little for the operating point, and 300 Mohm carries
+    # at most VDD / 300 Mohm (2.5 nA) against the 50 uA bench bias.
+    lines += [f".option rshunt={SHUNT_OHM:g}",
               f".tran 1p {tran_end * 1e12:.1f}p 0 {MAX_STEP_PS}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

@@ -396,3 +396,17 @@ at five corners and two wire scales, five under the fault) ran to their ends.
 Where the plain operating point converged, the waveforms matched within
 37 uV, and the fault deck at ff_cold gave the same receive swing as before
 (0.244 to 0.731 V). Each deck costs about 65 CPU seconds, as before.
+
+4.8 KLU stopped the lane at tt on the drawn multiplexer
+--------------------------------------------------------
+With the drawn txmux8, the lane's placement transient at tt stopped at
+539 ps ("Timestep too small ... trouble with node xdrv_tpho0...") after
+626 CPU seconds, against about 113 s for the whole 1.68 ns before. The drawn
+cell is the same circuit: its flattened netlist matches the former one device
+by device, and the two cells alone gave the same outputs within 19 nV over
+5 ns of 8:1 multiplexing at tt. Only the order of the devices, and with it
+KLU's pivoting, differs. Flattening the drawn cell in its own order failed
+the same way, and the former cell in the same deck ran to its end. Gear
+integration, a 1 Gohm shunt and a tighter reltol each failed with KLU. The
+default sparse solver ran the same deck to its end in 129 CPU seconds, so
+the lane deck no longer asks for KLU.
