@@ -156,3 +156,40 @@ in a layout), the coupling between neighbouring wires (the clock to the data
 line in particular), and the wires of nets that the bench drives (the words,
 the transmit and receive phases, the bias and the reference). Doubled wires
 (wire_scale 2) double every local and inter-cell load together.
+
+4. Deskew chain with doubled wires
+==================================
+
+The deskew bench runs with doubled wires in CI at ss_hot and ff_hot only
+(rows deskew_range_wire2x, deskew_step_wire2x and deskew_swing_wire2x). It was
+run once outside CI at the other three corners, on the drawn cells with the
+wires of section 2 (``signoff sim signoff/cerd2d.toml deskew --corner
+tt,ss_cold,ff_cold --at wire_scale=2``, schematic). The table below gives
+those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range (ps)
+     - Largest step (ps)
+     - Least swing at the samplers (V)
+     - Non-monotonic steps
+   * - tt
+     - 51.135
+     - 1.0257
+     - 0.5065
+     - 0
+   * - ss_cold
+     - 56.033
+     - 1.175
+     - 0.4681
+     - 0
+   * - ff_cold
+     - 43.524
+     - 0.8272
+     - 0.5632
+     - 0
+
+Every figure meets the rows' limits (40 ps, 2.5 ps, 0.3 V, 0 steps). The
+range at ff_cold is the least, 3.5 ps above its limit.
