@@ -58,8 +58,9 @@ The bench runs two transients at the corner that signoff gives.
    samplers, and the victim's edges at the transmit pad, over the second
    word. From these it shifts the bench's I and Q clocks together so that the
    selector passes each branch in the middle of its stable window, places the
-   receive phases on the sampling edges, and places the aggressors on the
-   victim's edges delayed by aggressor_ui.
+   receive phases on the sampling edges (each phase rises 0.125 UI after
+   its sampling edge, design failure note 3.12), and places the aggressors
+   on the victim's edges delayed by aggressor_ui.
 2. The lane transient carries ten PRBS7 words. The first word settles the
    lane and is not compared, which leaves 144 bits, of which 140 to 142 are
    compared at the lane's latency. The words at the demultiplexer outputs
@@ -74,7 +75,9 @@ capture the sampler decisions. For lane 0 the sampling instant of a bit,
 measured from that bit's crossing at the receive pad, is therefore half a UI
 plus the clock path's delay at the code, modulo the UI, as the model assumes.
 
-Both transients use KLU, a maximum time step of 2 ps and a shunt of 300 Mohm
+Both transients use ngspice's default sparse solver (KLU stopped the tt deck
+on the drawn multiplexer, design failure note 4.8), a maximum time step of
+2 ps and a shunt of 300 Mohm
 from every node to ground (section 4). The bench exits non-zero unless both
 transients reached their end, at least 127 bits were compared and every sent
 transition crossed the reference at the sampler input.
@@ -107,6 +110,15 @@ word.
        whole PRBS7 periods, times VDD, per bit
    * - energy_clock_tx_pj_bit
      - the same for the clock transmitter, reported apart
+   * - energy_tx_pj_bit, energy_rx_pj_bit, energy_rxclock_pj_bit
+     - energy_pj_bit by group: the data transmitter, the receiver and the
+       receive clock path
+   * - energy_clock_receiver_pj_bit, energy_clock_distribution_pj_bit,
+       energy_clock_deskew_pj_bit, energy_clock_bias_pj_bit
+     - the receive clock path by block, from 0 V meters on each block's
+       supply in spice/clockpath.sp (clkrx with the clock pads'
+       terminations, the distribution buffer, the lane's deskew chain, and
+       biasgen, whose current the bench's source gives)
    * - latency_bits
      - latency of the compared bits
    * - pad_errors
