@@ -31,6 +31,7 @@ CLOCK_LOW       = 0.30       # bench CML clock into the selectors, as in the lan
 CLOCK_HIGH      = 0.70
 DRIVER          = "INVx4_ASAP7_75t_R"
 OPTRAN          = "optran 0 0 0 200p 400n 0"   # channel bench's transient operating point
+BIAS_GUESS_V    = 0.40       # first guess of the biasgen nodes (about 0.42 V at tt)
 
 RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossing
 RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
@@ -211,6 +212,9 @@ def channel_deck(env, datafile):
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
               f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
               f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
+              "* the operating point's first pass holds the bias nodes here, then frees them",
+              ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
+                                     for node in ("ibiastx", "vcmtx", "ibiasrx", "vcmrx")),
               "",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
@@ -259,9 +263,9 @@ def channel_deck(env, datafile):
               f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "* Newton alone, then a transient operating point: gmin and source stepping",
-              "* found none at ff_cold, and 400 ns lets biasgen's 10 pF filter charge",
-              "* (design failure notes 2.7 and 4.7)",
+              "* Newton from the nodeset, then a transient operating point: gmin and",
+              "* source stepping found none at ff_cold, and 400 ns lets biasgen's 10 pF",
+              "* filter charge (design failure notes 2.7 and 4.7); neither alone served",
               OPTRAN,
               "save " + " ".join(probes),
               "run",

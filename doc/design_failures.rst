@@ -388,14 +388,18 @@ fault deck, and taking the victim's selector out of the fault deck let gmin
 stepping finish, so the deck sits on a knife edge rather than holding a
 node without a DC path.
 
-The channel bench now finds its operating point by Newton alone and then a
-transient operating point over 400 ns in 200 ps steps (optran), with gmin and
-source stepping left out. Unlike the 3 ns one of note 2.7, 400 ns lets
-biasgen's 10 pF filter charge. All 15 decks on the drawn netlists (ten clean
-at five corners and two wire scales, five under the fault) ran to their ends.
-Where the plain operating point converged, the waveforms matched within
-37 uV, and the fault deck at ff_cold gave the same receive swing as before
-(0.244 to 0.731 V). Each deck costs about 65 CPU seconds, as before.
+The channel bench now keeps the nodeset and adds a transient operating point
+over 400 ns in 200 ps steps (optran), with gmin and source stepping left out:
+Newton starts from the nodeset, and where it fails the transient operating
+point takes over. Unlike the 3 ns one of note 2.7, 400 ns lets biasgen's
+10 pF filter charge. All 15 decks on the drawn netlists (ten clean at five
+corners and two wire scales, five under the fault) ran to their ends with
+both, and where the plain operating point converged the waveforms matched
+within 37 uV. The fault deck at ff_cold gave the same receive swing as
+before (0.244 to 0.731 V). Neither alone served: the transient operating
+point without the nodeset failed the lane's own model decks at tt, ss_cold
+and ff_cold ("Timestep too small" at ibiastx), and all three ran with both.
+Each deck costs about 65 to 75 CPU seconds.
 
 4.8 KLU stopped the lane at tt on the drawn multiplexer
 --------------------------------------------------------

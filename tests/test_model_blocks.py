@@ -149,3 +149,17 @@ def test_channel_deck_settles_its_bias_in_the_operating_point(tmp_path):
     # biasgen: 10 pF through about 3 kohm, so at least ten time constants
     assert stop.endswith("n") and float(stop[:-1]) >= 10 * 10e-12 * 3e3 * 1e9
     assert step.endswith("p") and float(step[:-1]) <= 1000
+
+
+def test_channel_deck_guesses_every_bias_node(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text = modelblocks.channel_deck(env, "channel.dat")[0]
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 1
+    biased = [line.split()[3:5] for line in text.splitlines()
+              if line.startswith("X") and line.split()[-1] == "biasgen"]
+    assert len(biased) == 2
+    for pair in biased:
+        for node in pair:
+            assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
