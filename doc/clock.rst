@@ -64,9 +64,11 @@ following table shows.
 
 The receiver gives about 0.45 V out from the pad's 0.35 V at about 1 mA. The
 buffer drives the spine and the 18 deskew inputs at about 5.5 mA. The spine
-wire carries 75 fF a side, and each of the 17 other lanes' deskew inputs is
-lumped as 6.8 fF a side (deskew_input_cap), the first deskew stage's 48 fF in
-series with its pair's gate, plus its wire. Both loads scale with cap_scale.
+wire is 540 um long and carries 99.9 fF a side at wire_scale 1 (the
+floorplan's wires between the cells), and each of the 17 other lanes' deskew
+inputs is lumped as 6.8 fF a side (deskew_input_cap), the first deskew
+stage's 48 fF in series with its pair's gate. Both loads scale with
+cap_scale, and the spine's also with wire_scale.
 
 spice/clockpath.sp holds two subcircuits. clockchain is the analog path with
 the thermometer lines as ports, and clockpath places the decoder in front of
