@@ -193,3 +193,101 @@ those runs.
 
 Every figure meets the rows' limits (40 ps, 2.5 ps, 0.3 V, 0 steps). The
 range at ff_cold is the least, 3.5 ps above its limit.
+
+5. Margins at wire_scale 1 and 2
+================================
+
+The table below sets each margin with the wires as drawn in section 2
+(wire_scale 1) beside the same with every local and inter-cell wire load
+doubled (wire_scale 2), at every corner where it is run. Every figure is from
+the whole CI run at commit 40389e1 (schematic, pre-layout), except the deskew
+figures at tt, ss_cold and ff_cold with doubled wires, which are from the run
+of section 4. The margin, aperture, offset and duty-cycle figures come from
+the model's block benches; the margin is the model's estimate at 1e-12 with
+0.5 ps rms random jitter. The duty-cycle error here is the model bench's
+(10 seeds at code 63), not the 30-seed clkdcd bench of the clock_dcd row. The
+eye figures come from the transistor lane, at the slow corners only, with
+the aggressors at 0 UI and 0.5 UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin (wire_scale 1 / 2)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - margin (UI)
+     - 0.3677 / 0.3087
+     - 0.2023 / 0.2898
+     - 0.4005 / 0.2568
+     - 0.2589 / 0.2484
+     - 0.2939 / 0.2684
+   * - eye width, 0 UI (UI)
+     - 
+     - 0.6305 / 0.7094
+     - 0.7400 / 0.6947
+     - 
+     - 
+   * - eye width, 0.5 UI (UI)
+     - 
+     - 0.7198 / 0.5977
+     - 0.8801 / 0.8254
+     - 
+     - 
+   * - eye height, 0 UI (mV)
+     - 
+     - 183.61 / 136.31
+     - 196.41 / 195.59
+     - 
+     - 
+   * - eye height, 0.5 UI (mV)
+     - 
+     - 99.62 / 146.14
+     - 119.84 / 128.57
+     - 
+     - 
+   * - sampler aperture width (ps)
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+     - 1.00 / 1.00
+   * - sampler offset, 3 sigma (mV)
+     - 21.17 / 21.71
+     - 27.35 / 26.96
+     - 19.53 / 19.48
+     - 29.78 / 29.87
+     - 19.77 / 19.97
+   * - duty-cycle error, 3 sigma (ps)
+     - 0.465 / 0.491
+     - 0.925 / 1.493
+     - 0.747 / 1.057
+     - 0.379 / 0.401
+     - 0.383 / 0.419
+   * - deskew range (ps)
+     - 53.80 / 51.14
+     - 55.28 / 51.73
+     - 59.98 / 56.03
+     - 43.90 / 42.33
+     - 44.89 / 43.52
+   * - largest deskew step (ps)
+     - 1.058 / 1.026
+     - 1.279 / 1.201
+     - 1.234 / 1.175
+     - 0.832 / 0.833
+     - 0.805 / 0.827
+   * - clock swing at the sampler pins (V)
+     - 0.522 / 0.507
+     - 0.393 / 0.354
+     - 0.493 / 0.468
+     - 0.537 / 0.528
+     - 0.570 / 0.563
+
+The aperture width is the bench's 1 ps sweep step at every corner, so the
+aperture is narrower than the figure shows. The offset misses the plan's
+15 mV budget at every corner and both wire scales, while the margin, which
+takes the measured offset, stays above 0.20 UI. The lane's code is trained at
+each wire scale on its own, so the eye rows at the two wire scales sample the
+same channel with different codes and aggressor shifts.
