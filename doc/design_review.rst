@@ -80,10 +80,14 @@ and both stand in signoff/pending.
        the decoder bench at tt, the search fault 333 logic failures, and the
        termination fault a margin of 0.1123, 0.1913 and 0.1171 UI at
        ss_hot, ss_cold and ff_hot with UI_CODES 44. The faults check of
-       the CI run at ad5b145 caught the crossed bits and the search fault;
-       the termination fault showed no catch because the channel bench found
-       no operating point at ff_cold under it (design failure note 4.7), so
-       it stands in signoff/pending
+       the CI run at ad5b145 caught the crossed bits and the search fault,
+       but the channel bench found no operating point at ff_cold under the
+       termination fault (design failure note 4.7). With the channel bench's
+       nodeset and transient operating point, the faults check of the whole
+       CI run at 40389e1 caught all three: 32 decoder lines off at every
+       corner, 333 logic failures, and a margin of 0.2240, 0.0602, 0.1559,
+       0.0904 and 0.1246 UI at tt, ss_hot, ss_cold, ff_hot and ff_cold under
+       the termination fault
    * - R5
      - Duty-cycle error grows with the deskew code, because the slope between
        loaded stages falls at code 63. Ten stages with 8-fin pairs give about

@@ -855,8 +855,12 @@ Under the fault the margin falls below 0.20 UI at ss_hot, ss_cold and ff_hot,
 while the clean margins of section 10 meet it at every corner. The faults
 check of the whole CI run at ad5b145 gave the same four figures but saw no
 catch, because under the fault the channel bench found no operating point at
-ff_cold and the row had no figure there (the design failure notes, 4.7). The
-fault stands in signoff/pending. On the first chain the faults check at
+ff_cold and the row had no figure there (the design failure notes, 4.7). With
+the nodeset and the transient operating point of that note, on the drawn
+cells with the wires between them, the faults check of the whole CI run at
+40389e1 caught the fault, with margins of 0.2240 (tt), 0.0602 (ss_hot),
+0.1559 (ss_cold), 0.0904 (ff_hot) and 0.1246 UI (ff_cold) against clean
+margins of 0.3677, 0.2023, 0.4005, 0.2589 and 0.2939 UI in the same run. On the first chain the faults check at
 commit ac1f9aa moved the margin at tt from 0.3032 to 0.1598 UI but showed no
 catch either, because the row failed without the fault for want of a figure
 at ss_hot.

@@ -41,16 +41,15 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 
 ## 2. Results
 
-Every figure below comes from the whole CI run at commit ad5b145 (`.ci/run`
+Every figure below comes from the whole CI run at commit 40389e1 (`.ci/run`
 on a clean clone with a fresh Python environment), from the bench logs of its
-spec check, which every row but the flow's met. Transistor figures are from
-the schematic netlists of the leaf cells, pre-layout, with no extracted
-parasitics. ngspice's devices are noiseless in transient, so a bit count
-proves no low error rate. The margin is the model's estimate at 1e-12, which
-assumes 0.5 ps rms random jitter and no other noise. The faults check of that
-run failed on the termination fault at ff_cold, where the model's channel
-bench found no operating point (the design failure notes, 4.7). That fault
-stands in signoff/pending.
+spec check, which every row but the flow's and offset_wire2x met.
+Transistor figures are from the schematic netlists of the drawn leaf cells,
+with the floorplan's wire loads between the cells (doc/floorplan.rst),
+pre-layout, with no extracted parasitics. ngspice's devices are noiseless in
+transient, so a bit count proves no low error rate. The margin is the
+model's estimate at 1e-12, which assumes 0.5 ps rms random jitter and no
+other noise.
 
 The table gives each row of the specification and of the project's own
 configuration at every corner that it is held at.
@@ -58,51 +57,55 @@ configuration at every corner that it is held at.
 | Row | Limit | Figures by corner (aggressor phase, wire scale) | Source |
 |---|---|---|---|
 | prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, CI run |
-| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 142; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, CI run |
-| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 at both phases; ss_cold 0 in 142 at both phases | transistors, CI run |
-| eye_width | at least 0.55 UI | ss_hot 0.6573 (0 UI), 0.7465 (0.5 UI); ss_cold 0.7550 (0 UI), 0.8869 (0.5 UI) | transistors, CI run |
-| eye_width_stretch | at least 0.65 UI (stretch) | met, least 0.6573 at ss_hot (0 UI) | transistors, CI run |
-| eye_height | at least 90 mV | ss_hot 185.40 (0 UI), 98.81 (0.5 UI); ss_cold 200.01 (0 UI), 121.44 (0.5 UI) | transistors, CI run |
-| eye_width_wire2x | at least 0.55 UI | ss_hot 0.6567 (0 UI), 0.7427 (0.5 UI); ss_cold 0.7425 (0 UI), 0.8840 (0.5 UI) | transistors, CI run |
-| eye_height_wire2x | at least 90 mV | ss_hot 185.49 (0 UI), 98.68 (0.5 UI); ss_cold 197.44 (0 UI), 120.26 (0.5 UI) | transistors, CI run |
+| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 140; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, CI run |
+| prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
+| eye_width | at least 0.55 UI | ss_hot 0.6305 (0 UI), 0.7198 (0.5 UI); ss_cold 0.7400 (0 UI), 0.8801 (0.5 UI) | transistors, CI run |
+| eye_width_stretch | at least 0.65 UI (stretch) | missed at ss_hot (0 UI), 0.6305; met elsewhere | transistors, CI run |
+| eye_height | at least 90 mV | ss_hot 183.61 (0 UI), 99.62 (0.5 UI); ss_cold 196.41 (0 UI), 119.84 (0.5 UI) | transistors, CI run |
+| eye_width_wire2x | at least 0.55 UI | ss_hot 0.7094 (0 UI), 0.5977 (0.5 UI); ss_cold 0.6947 (0 UI), 0.8254 (0.5 UI) | transistors, CI run |
+| eye_height_wire2x | at least 90 mV | ss_hot 136.31 (0 UI), 146.14 (0.5 UI); ss_cold 195.59 (0 UI), 128.57 (0.5 UI) | transistors, CI run |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
-| energy | at most 1.2 pJ/bit | tt 0.9701 (stretch 0.8 missed) | transistors, CI run |
-| deskew_range | at least 40 ps | tt 53.51; ss_hot 54.86; ss_cold 59.71; ff_hot 43.59; ff_cold 44.59 | transistors, CI run |
-| deskew_step | at most 2.5 ps | tt 1.029; ss_hot 1.255; ss_cold 1.218; ff_hot 0.808; ff_cold 0.783 | transistors, CI run |
+| energy | at most 1.2 pJ/bit | tt 0.9720 (stretch 0.8 missed): transmitter 0.1866, receiver 0.1622, receive clock path 0.6231 (clock receiver 0.2212, distribution 0.1455, deskew 0.2550); clock transmitter 0.2597 apart | transistors, CI run |
+| deskew_range | at least 40 ps | tt 53.80; ss_hot 55.28; ss_cold 59.98; ff_hot 43.90; ff_cold 44.89 | transistors, CI run |
+| deskew_step | at most 2.5 ps | tt 1.058; ss_hot 1.279; ss_cold 1.234; ff_hot 0.832; ff_cold 0.805 | transistors, CI run |
 | deskew_monotonic | 0 steps | 0 at every corner | transistors, CI run |
-| deskew_swing (own row) | at least 0.3 V | tt 0.528; ss_hot 0.410; ss_cold 0.504; ff_hot 0.541; ff_cold 0.574 | transistors, CI run |
+| deskew_swing (own row) | at least 0.3 V | tt 0.522; ss_hot 0.393; ss_cold 0.493; ff_hot 0.537; ff_cold 0.570 | transistors, CI run |
+| deskew_range/step/swing_wire2x (own rows) | 40 ps, 2.5 ps, 0.3 V | ss_hot 51.73, 1.201, 0.354; ff_hot 42.33, 0.833, 0.528 | transistors, CI run |
 | decoder_errors (own row) | 0 lines | 0 at every corner | transistors, CI run |
-| clock_dcd | at most 2.0 ps | tt 0.350; ss_hot 0.721; ss_cold 0.736; ff_hot 0.282; ff_cold 0.268 | transistors, CI run |
-| margin | at least 0.20 UI | tt 0.3816; ss_hot 0.2238; ss_cold 0.2400; ff_hot 0.2558; ff_cold 0.3029 | model, CI run |
-| margin_wire2x | at least 0.20 UI | tt 0.3724; ss_hot 0.2154; ss_cold 0.3588; ff_hot 0.2180; ff_cold 0.2515 | model, CI run |
-| model_agreement | at most 20 % | tt 2.48; ss_hot 0.04; ss_cold 1.52; ff_hot 3.58; ff_cold 0.44 | model and transistors, CI run |
+| clock_dcd | at most 2.0 ps | tt 0.439; ss_hot 0.823; ss_cold 0.742; ff_hot 0.367; ff_cold 0.381 | transistors, CI run |
+| aperture_wire2x (own row) | at most 3.0 ps | 1.00 (the sweep step) at every corner | transistors, CI run |
+| offset_wire2x (own row) | at most 15 mV | tt 21.71; ss_hot 26.96; ss_cold 19.48; ff_hot 29.87; ff_cold 19.97 (missed, pending) | transistors, CI run |
+| dcd_wire2x (own row) | at most 2.0 ps | tt 0.491; ss_hot 1.493; ss_cold 1.057; ff_hot 0.401; ff_cold 0.419 | transistors, CI run |
+| margin | at least 0.20 UI | tt 0.3677; ss_hot 0.2023; ss_cold 0.4005; ff_hot 0.2589; ff_cold 0.2939 | model, CI run |
+| margin_wire2x | at least 0.20 UI | tt 0.3087; ss_hot 0.2898; ss_cold 0.2568; ff_hot 0.2484; ff_cold 0.2684 | model, CI run |
+| model_agreement | at most 20 % | tt 1.99; ss_hot 4.37; ss_cold 0.28; ff_hot 3.56; ff_cold 0.38 | model and transistors, CI run |
 | logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, CI run |
 | logic_cases | at least 5 | 18 | RTL and model, CI run |
 | reset_unknown | 0 bits | 0 | RTL in Icarus, CI run |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
 
 The lane's deskew code at each corner is the code of model lane 0 after the
-logic's training on the model at the same corner (44 at tt, 34 at ss_hot, 34
-at ss_cold, 13 at ff_hot and 14 at ff_cold with the aggressors at 0 UI), and
-its aggressors carry the PRBS7 shifts that the model found worst. The spec run
-of the tree before UI_CODES went from 48 to 44 gave the margin with 48 as
-0.1320 UI at ss_hot and 0.1235 UI at ss_cold (the design failure notes, 4.6).
+logic's training on the model at the same corner and wire scale (41 at tt,
+31 at ss_hot, 30 at ss_cold, 11 at ff_hot and 11 at ff_cold with the
+aggressors at 0 UI and the wires as drawn), and its aggressors carry the
+PRBS7 shifts that the model found worst. The margin at ss_hot, 0.2023 UI, is
+thin.
 
-At ss_hot with the aggressors at 0.5 UI, a phase at which no row holds the
-model, the model's margin is -0.2642 UI with 44, while the transistor lane at
-the same corner, phase and code carries PRBS7 with no error in 140 bits. The
-cause is not found, and the finding stands in signoff/pending as
-model-half-ui. The 59 listed misses of the logic bench are centring checks on
-the parameter files of tests/cases, which come from the first deskew chain,
-and they stand in signoff/pending as logic-misses.
+In the whole CI run at ad5b145, before the drawn cells and the wires between
+them, the model's margin at ss_hot with the aggressors at 0.5 UI (a phase at
+which no row holds the model) was -0.2642 UI, while the transistor lane at
+the same corner, phase and code carried PRBS7 with no error in 140 bits. The
+cause is not found, it was not rerun here, and the finding stands in
+signoff/pending as model-half-ui. The 59 listed misses of the logic bench are
+centring checks on the parameter files of tests/cases, which come from the
+first deskew chain, and they stand in signoff/pending as logic-misses.
 
-The eye of the lane at tt (code 44) in the spec run of the tree before that change is
-plotted in doc/eye_tt.png.
-The model's bathtub at tt with lane 0's sampling phases (doc/bathtub_tt.png,
-made by benches/bathtubplot.py) and a training trace (doc/training_tt.png) are
-from the model at tt with UI_CODES 44, and the channel's loss and crosstalk
-are in doc/channel_loss.png. What is not met stands in signoff/pending with
-its reason, which CI prints.
+The eye of the lane at tt (doc/eye_tt.png), the model's bathtub at tt with
+lane 0's sampling phases (doc/bathtub_tt.png, made by benches/bathtubplot.py)
+and a training trace (doc/training_tt.png) are from runs before the drawn
+cells and the wires between them, and the channel's loss and crosstalk are
+in doc/channel_loss.png. The drawn sampler latch is doc/cmllatch.png. What is
+not met stands in signoff/pending with its reason, which CI prints.
 
 The documents in doc/ describe each part: lane.rst the transistor lane and
 its CPU, clock.rst the clock path with the deskew, decoder and duty-cycle
