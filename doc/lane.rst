@@ -570,6 +570,32 @@ against the plan's 12, and the model's block benches take 237 to 337 CPU
 seconds a corner against their 3 CPU-minute budget (the model datasheet,
 section 6.5).
 
+The whole CI run at commit 40389e1, on the drawn cells with the wires between
+them, the sparse solver and the channel bench's transient operating point
+(``.ci/run`` on a clean clone with a fresh Python environment, nothing else
+on the machine), took 63.5 minutes from start to end: 161 s for the 418
+tests, 2632 s for the spec check and 933 s for the planted faults, all three
+caught. Its benches took the CPU seconds below, as each printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Bench runs
+     - CPU (s)
+   * - lane, 11 runs (transistor lane + its model)
+     - 738 to 924 + 315 to 420
+   * - model, 10 runs
+     - 352 to 440
+   * - deskew, 7 runs (5 corners and 2 with doubled wires)
+     - 93 to 107
+   * - decoder, 5 corners
+     - 37 to 40
+   * - clkdcd, 5 corners
+     - 396 to 450
+   * - logic
+     - 88
+
 The whole CI run at commit ad5b145 (``.ci/run`` on a clean clone with a fresh
 Python environment, nothing else on the machine) took about 52 minutes from
 start to end: 151.5 s for the 384 tests, 2041 s for the spec check and 606 s
