@@ -79,7 +79,12 @@ units.
 Each instance of a unit shares one subcircuit in the netlist. The mismatch
 benches therefore give every instance its own renamed copy before they draw
 threshold offsets, so that no two stages of the deskew chain share a draw
-(benches/mismatch.py).
+(benches/mismatch.py). The model's offset bench builds its 16 samplers from
+renamed latch copies that its sampler subcircuits instance, so the same rule
+now moves each seed's draws onto new copies there too. With the same seed,
+the 3-sigma offset estimate went from 12.4 to 30.2 mV over the corners (CI
+run at ad5b145) to 19.5 to 29.8 mV (CI run at 40389e1). The circuit is the
+same, so the change shows the spread of an estimate from 16 samplers.
 
 3. Equivalence with the former netlists
 =======================================
