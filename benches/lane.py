@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import lanemeas as meas  # noqa: E402
+import reference as refnet  # noqa: E402
 import spicerun          # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -51,6 +52,7 @@ CLOCK_METERS = {"clock_receiver": "i(v.xslice.xckpath.vmrx)",
                 "clock_bias": "i(v.xslice.xckpath.vmbias)"}
 THERM_LINES = 63
 LOAD = "INVx1_ASAP7_75t_R"
+SAMPLERS = 2             # on the reference in this deck
 
 
 class LaneError(Exception):
@@ -63,6 +65,7 @@ class Setting:
     shifts:      tuple
     model_width: float    # model eye width of lane 0, None where not comparable
     source:      str
+    vref:        float    # decision level, the measured mid-swing at the receive pad
 
 
 # ----------------------------------------------------------------------------
@@ -92,7 +95,7 @@ def corner():
 
 def setting_from_model(result, aggressor_ui=0.0):
     """Check the model bench's result for lane 0 and take its code, aggressor
-    shifts and eye width.
+    shifts and eye width, and the mid-swing reference of its channel bench.
 
     Aggressors delayed towards the eye centre get the shifts that close the
     eye height most, the others those that close its width most. The model's
@@ -104,6 +107,7 @@ def setting_from_model(result, aggressor_ui=0.0):
         code = result["code_lane0"]
         shifts = tuple(result[key])
         width = result["eye_width_ui"]
+        vref = result["blocks"]["channel"]["vref_v"]
     except (KeyError, TypeError) as error:
         raise LaneError(f"the model result lacks {error}") from error
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
@@ -114,8 +118,11 @@ def setting_from_model(result, aggressor_ui=0.0):
     if (isinstance(width, bool) or not isinstance(width, (int, float, np.floating))
             or not 0 < width <= 1):
         raise LaneError(f"model eye width {width!r} is not within (0, 1] UI")
+    if (isinstance(vref, bool) or not isinstance(vref, (int, float, np.floating))
+            or not 0 < vref < 1.5):
+        raise LaneError(f"model reference {vref!r} V is not a receive level")
     compared = None if height_run else float(width)
-    return Setting(int(code), (int(shifts[0]), int(shifts[1])), compared, "model")
+    return Setting(int(code), (int(shifts[0]), int(shifts[1])), compared, "model", float(vref))
 
 
 def model_setting(workdir, aggressor_ui):
@@ -221,8 +228,8 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
               "Vrxck vddrxck 0 {vdd}", "Vbench vddbench 0 {vdd}",
               f"Ibtx vddtx ibiastx {IBIAS_A}", f"Ibrx vddrxck ibiasrx {IBIAS_A}"]
 
-    # mid-swing reference through a real impedance
-    lines += ["Vref vref_src 0 {0.75*vdd}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+    # mid-swing reference, this lane's share of the die's reference network
+    lines += refnet.lines(setting.vref, SAMPLERS)
 
     # transmit phases, even then odd a UI later
     for branch, offset in (("tphe", 0.0), ("tpho", ui)):
@@ -342,10 +349,10 @@ def mean_phase(times, period):
     return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * period)
 
 
-def pad_phase(data, vdd, ui, t_from):
+def pad_phase(data, level, ui, t_from):
     """Phase of the victim's edges at the transmit pad, modulo one UI."""
     t = data["time"]
-    times, _ = meas.crossings(t, data["v(txpad)"], 0.75 * vdd, t_from, t[-1])
+    times, _ = meas.crossings(t, data["v(txpad)"], level, t_from, t[-1])
     if times.size < 4:
         raise LaneError("the transmit pad does not toggle")
     return mean_phase(times, ui)
@@ -433,7 +440,7 @@ def main():
     edges = clock_edges(data, settle)
     shift = selector_shift(data, vdd, ui, settle)
     sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui) + shift
-    victim_phase = pad_phase(data, vdd, ui, settle) + shift
+    victim_phase = pad_phase(data, setting.vref, ui, settle) + shift
     aggressor_first = (start - np.mod(start - victim_phase, ui)
                        + values["aggressor_ui"] * ui - EDGE_PS * 0.5e-12)
 
@@ -466,6 +473,7 @@ def main():
     window_start = start + (SKIP_WORDS + 1) * word
     window_end = min(t[-1] - word, window_start + compared * ui)
     opening = meas.eye(t, rx, reference, ui, window_start, window_end)
+    kickback = refnet.kickback(t, reference, setting.vref, window_start, window_end)
     analog_first = window_start + np.mod(opening.centre_s - window_start, ui)
     count = int((window_end - analog_first) / ui) - 1
     analog_bits = meas.sample_bits(t, rx, reference, analog_first, ui, count)
@@ -495,6 +503,8 @@ def main():
     print(f"energy_clock_tx_pj_bit = {clock_tx * 1e12:.4f}")
     for name, value in group_energy.items():
         print(f"energy_{name}_pj_bit = {value * 1e12:.4f}")
+    print(f"vref_v = {setting.vref:.4f}")
+    print(f"vref_kickback_mv = {kickback * 1e3:.3f}")
     print(f"latency_bits = {latency}")
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")
@@ -524,6 +534,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, meas.MeasureError) as error:
+    except (LaneError, meas.MeasureError, refnet.ReferenceError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockbench  # noqa: E402
 import lanemeas    # noqa: E402
 import mismatch    # noqa: E402
+import reference as refnet  # noqa: E402
 import spicerun    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -283,7 +284,6 @@ def grid():
 def channel_responses(env, workdir):
     """Victim step responses, crosstalk step responses and timing at the corner."""
     vdd = env["vdd"]
-    vref = 0.75 * vdd
     period = env["period_ps"]
     text, probes, end, first, second, aggressor = channel_deck(env, "channel.dat")
     cpu = run_ngspice(workdir, "channel", text, "channel transient done")
@@ -303,6 +303,14 @@ def channel_responses(env, workdir):
     else:
         raise BlockError(f"the receive pad does not step up and down "
                          f"({before} V before, {after} V after the launches)")
+
+    # decision level halfway between the settled levels before the launches
+    settled_low = before[launches.index(rise_launch)]
+    settled_high = before[launches.index(fall_launch)]
+    try:
+        vref = refnet.mid_swing(settled_high, settled_low)
+    except refnet.ReferenceError as error:
+        raise BlockError(f"receive levels: {error}") from error
 
     # victim crossings
     rise_cross = first_crossing(t, rx, vref, rise_launch, rise_launch + 4 * period,
@@ -357,6 +365,7 @@ def channel_responses(env, workdir):
 
     return {"rise": rise, "fall": fall, "fext_a": fext["a"], "fext_b": fext["b"],
             "low_v": low, "swing_v": swing, "vref_v": vref,
+            "settled_low_v": settled_low, "settled_high_v": settled_high,
             "edge_ps": t80 - t20, "rx_edge_ps": r80 - r20,
             "tx_swing_v": tx_high - tx_low, "delay_ps": delay,
             "fall_cross_ps": fall_cross - fall_launch - delay,
@@ -406,9 +415,8 @@ def sampler_clock(name, plus, minus, period, swing, vdd):
     return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
 
 
-def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
+def aperture_deck(env, clock_swing, vref, low, swing, rx_edge, datafile):
     vdd = env["vdd"]
-    vref = 0.75 * vdd
     period = env["period_ps"]
     offsets = np.arange(APERTURE_EARLY, APERTURE_LATE + APERTURE_STEP / 2, APERTURE_STEP)
     ramp = rx_edge / 0.6
@@ -432,8 +440,8 @@ def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
-              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
-              f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
+    lines += refnet.lines(vref, 1)
     lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
     lines += ["Xsamp vddsamp 0 vcm line vref ck ckb q qb cmlsamp0",
               f".tran 0.5p {end:.1f}p 0 0.5p",
@@ -464,11 +472,11 @@ def flip_point(offsets, held):
                  / (held[last] - held[old]))
 
 
-def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
+def sampler_aperture(env, workdir, clock_swing, vref, low, swing, rx_edge):
     """Decision instants of the sampler for rising and falling data against
     its clock, and the width of its weak decisions."""
     period = env["period_ps"]
-    text, probes, end, count = aperture_deck(env, clock_swing, low, swing, rx_edge,
+    text, probes, end, count = aperture_deck(env, clock_swing, vref, low, swing, rx_edge,
                                              "aperture.dat")
     cpu = run_ngspice(workdir, "aperture", text, "aperture transient done")
     data = load_waves(workdir, "aperture.dat", probes, end)
@@ -503,9 +511,8 @@ def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
             "sampler_swing_v": full, "cpu_s": cpu}
 
 
-def offset_deck(env, clock_swing, seed, datafile):
+def offset_deck(env, clock_swing, vref, seed, datafile):
     vdd = env["vdd"]
-    vref = 0.75 * vdd
     period = env["period_ps"]
     steps_each = int(round(2 * OFFSET_RANGE_V / OFFSET_STEP_V))
     first = APERTURE_FIRST
@@ -524,8 +531,8 @@ def offset_deck(env, clock_swing, seed, datafile):
     lines += [samplers, "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
-              f"Vdata line 0 PWL({pwl(points)})",
-              f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+              f"Vdata line 0 PWL({pwl(points)})"]
+    lines += refnet.lines(vref, OFFSET_SAMPLERS)
     lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
     probes = ["v(line)", "v(vref)"]
     for index in range(OFFSET_SAMPLERS):
@@ -569,10 +576,11 @@ def ramp_threshold(line, decisions):
     return float((line[below] + line[above]) / 2)
 
 
-def sampler_offset(env, workdir, clock_swing, seed=OFFSET_SEED):
+def sampler_offset(env, workdir, clock_swing, vref, seed=OFFSET_SEED):
     """Input offsets of OFFSET_SAMPLERS samplers, each with its own draw."""
     period = env["period_ps"]
-    text, probes, end, steps_each, devices = offset_deck(env, clock_swing, seed, "offset.dat")
+    text, probes, end, steps_each, devices = offset_deck(env, clock_swing, vref, seed,
+                                                         "offset.dat")
     cpu = run_ngspice(workdir, "offset", text, "offset transient done")
     data = load_waves(workdir, "offset.dat", probes, end)
     t = data["time"]
@@ -673,9 +681,10 @@ def run_blocks(env, workdir, clock=None):
     figures["clock"] = clock if clock is not None else clock_figures(env, workdir / "clock")
     swing = float(np.median(figures["clock"]["clock_swing_v"]))
     channel = figures["channel"]
-    figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["low_v"],
-                                           channel["swing_v"], channel["rx_edge_ps"])
-    figures["offset"] = sampler_offset(env, workdir / "offset", swing)
+    figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["vref_v"],
+                                           channel["low_v"], channel["swing_v"],
+                                           channel["rx_edge_ps"])
+    figures["offset"] = sampler_offset(env, workdir / "offset", swing, channel["vref_v"])
     figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("channel", "clock", "aperture",
                                                          "offset"))
     return figures

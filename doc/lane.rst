@@ -48,6 +48,18 @@ about 0.5 V on each side of the pair, and they and the aggressors come through
 clocks did four times a UI (section 7). The bias current of each die is a
 bench current source of 50 uA.
 
+The samplers decide against the measured mid-swing at the corner, half the
+sum of the settled high and low levels at the receive pad in the model's
+channel bench (vref_v), which the lane bench runs first. On the receive die one
+reference generator serves the 36 samplers of 18 lanes. Its output impedance
+is taken as 20 ohm and the decoupling as 90 pF, 5 pF at each lane's tap
+(benches/reference.py). The deck holds one lane's share of that network, 360
+ohm and 5 pF, which gives its two samplers the same ripple as the whole
+network gives all 36 when every sampler kicks back on the same edge, the worst
+case. The kickback must move the reference by less than 1 mV
+(vref_kickback_mv). The 1 kohm and 1 pF source of the first lane bench moved it
+by 3.5 mV.
+
 2. Transients
 =============
 
@@ -119,6 +131,11 @@ word.
        supply in spice/clockpath.sp (clkrx with the clock pads'
        terminations, the distribution buffer, the lane's deskew chain, and
        biasgen, whose current the bench's source gives)
+   * - vref_v
+     - the samplers' reference, the measured mid-swing of the model's channel
+       bench at the same corner and wire scale
+   * - vref_kickback_mv
+     - largest move of the reference from vref_v over the compared window
    * - latency_bits
      - latency of the compared bits
    * - pad_errors

@@ -75,7 +75,13 @@ pad, and it is interpolated linearly between samples. Before its first sample
 a response is at rest and after its last it is settled. One sum looks at a
 window of 64 bits.
 
-The reference is 0.75 VDD, the mid-swing level that the lane bench uses.
+The reference is the measured mid-swing at the corner, half the sum of the
+settled high and low levels at the receive pad, each read just before the
+channel bench's launch that leaves it. The lane bench sets the same value
+(vref_v). The driver's pull-down and the channel's DC resistance lift the low
+level above VDD/2, so 0.75 VDD would sit below mid-swing (by 15.9 mV at
+ss_hot in a run of the model bench at ss_hot on the schematic before the
+driver was calibrated).
 
 3. Sampling instant
 ===================
@@ -382,7 +388,7 @@ The keys of format 1 are given in the table below.
      - SIGNOFF_RATE_GBPS, SIGNOFF_VDD
    * - vref_v
      - V
-     - decision reference, 0.75 VDD
+     - decision reference, the measured mid-swing
      - channel bench
    * - low_v, swing_v
      - V

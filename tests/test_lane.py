@@ -88,7 +88,7 @@ def test_pad_phase_known_answer():
     bits = meas.prbs7(60)
     index = np.clip(np.floor((t - 13e-12) / UI).astype(int) + 1, 0, 59)
     pad = VDD / 2 + VDD / 2 * bits[index]
-    phase = lane.pad_phase({"time": t, "v(txpad)": pad}, VDD, UI, 0.1e-9)
+    phase = lane.pad_phase({"time": t, "v(txpad)": pad}, 0.75 * VDD, UI, 0.1e-9)
     assert phase == pytest.approx(13e-12, abs=0.3e-12)
 
 
@@ -156,7 +156,8 @@ def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
 # ---- code and aggressors from the model
 def model_result(**changes):
     result = {"code_lane0": 37, "aggressor_shifts": (12, 90),
-              "aggressor_height_shifts": (40, 5), "eye_width_ui": 0.72, "margin_ui": 0.25}
+              "aggressor_height_shifts": (40, 5), "eye_width_ui": 0.72, "margin_ui": 0.25,
+              "blocks": {"channel": {"vref_v": 0.5412}}}
     result.update(changes)
     return result
 
@@ -165,6 +166,7 @@ def test_setting_from_model_takes_code_shifts_and_width():
     setting = lane.setting_from_model(model_result())
     assert (setting.code, setting.shifts, setting.source) == (37, (12, 90), "model")
     assert setting.model_width == pytest.approx(0.72)
+    assert setting.vref == pytest.approx(0.5412)
 
 
 def test_setting_from_model_takes_height_shifts_at_the_eye_centre():
@@ -181,7 +183,10 @@ def test_setting_from_model_takes_height_shifts_at_the_eye_centre():
                                      {"aggressor_shifts": (12, "90")},
                                      {"eye_width_ui": 0.0}, {"eye_width_ui": 1.2},
                                      {"eye_width_ui": float("nan")},
-                                     {"eye_width_ui": "0.7"}])
+                                     {"eye_width_ui": "0.7"},
+                                     {"blocks": {"channel": {"vref_v": 0.0}}},
+                                     {"blocks": {"channel": {"vref_v": "0.54"}}},
+                                     {"blocks": {"channel": {}}}, {"blocks": None}])
 def test_setting_from_model_rejects_garbled_values(changes):
     with pytest.raises(lane.LaneError):
         lane.setting_from_model(model_result(**changes))
@@ -189,7 +194,7 @@ def test_setting_from_model_rejects_garbled_values(changes):
 
 @pytest.mark.parametrize("missing, aggressor_ui",
                          [("code_lane0", 0.0), ("aggressor_shifts", 0.0), ("eye_width_ui", 0.0),
-                          ("aggressor_height_shifts", 0.5)])
+                          ("aggressor_height_shifts", 0.5), ("blocks", 0.0)])
 def test_setting_from_model_rejects_a_missing_key(missing, aggressor_ui):
     result = model_result()
     del result[missing]
@@ -213,7 +218,7 @@ def test_model_eye_error_rejects_bad_widths(model_width, lane_width):
 def lane_deck(code=37, shifts=(12, 90)):
     values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
               "netlist": "cells.spice"}
-    setting = lane.Setting(code, shifts, None, "bench")
+    setting = lane.Setting(code, shifts, None, "bench", 0.5412)
     bits = list(meas.prbs7(3 * 16))
     return lane.deck(values, setting, bits, 3, 0.0, 0.4e-9, 0.4e-9, 2.32e-9, "probe.dat")[0]
 
@@ -278,3 +283,11 @@ def test_clock_pair_rises_through_its_mid_level_at_first_rise(first_rise):
     assert difference[1] == pytest.approx(0.0, abs=1e-9)
     assert difference[0] < -0.02 and difference[2] > 0.02
     assert "R" in lines[1] and lines[1].split()[-1] == "50"
+
+
+def test_deck_holds_the_measured_reference_behind_the_lane_share():
+    lines = [line.split() for line in lane_deck().splitlines() if line.startswith(("Vref", "Rref", "Cref"))]
+    values = {fields[0]: fields[3] for fields in lines}
+    assert float(values["Vref"]) == pytest.approx(0.5412)
+    assert float(values["Rref"]) == pytest.approx(360.0)
+    assert float(values["Cref"]) == pytest.approx(5e-12)
