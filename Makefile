@@ -2,7 +2,7 @@
 # Makefile  Build, test and sign-off targets for cerd2d
 # ----------------------------------------------------------------------------
 
-CELLS   := txmux8 cmlsel2 cml2cmos sstdrv rxterm cmllatch demux8 \
+CELLS   := txmux8 cmlsel2 cml2cmos sstdrv rxterm cmllatch cmlmaster demux8 \
            clkrx ckbuf ckdeskew dskdec biasgen
 UNITS   := $(filter-out $(CELLS:%=cells/%.sch) $(CELLS:%=cells/%.sym),\
              $(wildcard cells/*.sch cells/*.sym))

@@ -163,50 +163,65 @@ def code_sources(env, schedule):
     return lines
 
 
+def latch_cells():
+    """{role: cell} of the master and slave latch in spice/cmlsamp.sp."""
+    source = (ROOT / "spice" / "cmlsamp.sp").read_text()
+    cells = {}
+    for role in ("master", "slave"):
+        found = re.findall(rf"^X{role}\b[^\n]*$", source, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise ClockError("spice/cmlsamp.sp: expected one master and one slave latch")
+        cells[role] = found[0].split()[-1]
+    return cells
+
+
 def sampler_text():
     """The two samplers of spice/cmlsamp.sp, each latch its own subckt.
 
     A subckt is shared by its instances, so each latch gets a renamed copy
-    of cmllatch to carry its own mismatch draw.
+    of its cell ({cell}_{side}_{role}) to carry its own mismatch draw.
     """
     source = (ROOT / "spice" / "cmlsamp.sp").read_text()
     body = re.search(r"^\.subckt\s+cmlsamp\b.*?^\.ends\b[^\n]*\n", source,
                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if body is None:
         raise ClockError("spice/cmlsamp.sp holds no cmlsamp subckt")
+    cells = latch_cells()
     copies = []
     for side in ("even", "odd"):
         text = re.sub(r"^(\.subckt\s+)cmlsamp\b", rf"\1cmlsamp_{side}", body.group(0),
                       flags=re.MULTILINE | re.IGNORECASE)
-        text, masters = re.subn(r"^(Xmaster\b.*\s)cmllatch\s*$",
-                                rf"\1cmllatch_{side}_master", text,
-                                flags=re.MULTILINE | re.IGNORECASE)
-        text, slaves = re.subn(r"^(Xslave\b.*\s)cmllatch\s*$",
-                               rf"\1cmllatch_{side}_slave", text,
-                               flags=re.MULTILINE | re.IGNORECASE)
-        if masters != 1 or slaves != 1:
-            raise ClockError("spice/cmlsamp.sp: expected one master and one slave latch")
+        for role, cell in cells.items():
+            text, count = re.subn(rf"^(X{role}\b.*\s){re.escape(cell)}\s*$",
+                                  rf"\g<1>{cell}_{side}_{role}", text,
+                                  flags=re.MULTILINE | re.IGNORECASE)
+            if count != 1:
+                raise ClockError("spice/cmlsamp.sp: expected one master and one slave latch")
         copies.append(text)
     return "\n".join(copies)
 
 
 def cell_text(env):
-    """The corner's leaf cells with four renamed copies of cmllatch."""
+    """The corner's leaf cells with a renamed copy of the latch cell for
+    each latch of the two samplers."""
     text = Path(env["netlist"]).read_text()
-    latch = re.search(r"^\.subckt\s+cmllatch\b.*?^\.ends\b[^\n]*\n", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if latch is None:
-        raise ClockError(f"{env['netlist']}: no cmllatch subckt")
-    copies = []
-    for side in ("even", "odd"):
-        for role in ("master", "slave"):
-            name = f"cmllatch_{side}_{role}"
-            copy = re.sub(r"^(\.subckt\s+)cmllatch\b", rf"\1{name}", latch.group(0),
-                          flags=re.MULTILINE | re.IGNORECASE)
-            copy = re.sub(r"^(\.ends\s+)cmllatch\b", rf"\1{name}", copy,
-                          flags=re.MULTILINE | re.IGNORECASE)
-            copies.append(copy)
-    return text[:latch.start()] + "".join(copies) + text[latch.end():]
+    cells = latch_cells()
+    for cell in sorted(set(cells.values())):
+        latch = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n", text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if latch is None:
+            raise ClockError(f"{env['netlist']}: no {cell} subckt")
+        copies = []
+        for side in ("even", "odd"):
+            for role in (role for role, name in cells.items() if name == cell):
+                name = f"{cell}_{side}_{role}"
+                copy = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{name}",
+                              latch.group(0), flags=re.MULTILINE | re.IGNORECASE)
+                copy = re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{name}", copy,
+                              flags=re.MULTILINE | re.IGNORECASE)
+                copies.append(copy)
+        text = text[:latch.start()] + "".join(copies) + text[latch.end():]
+    return text
 
 
 def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
@@ -238,14 +253,14 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
               "* clock path and samplers",
               "Xpath vddpath 0 ibias crxpadp crxpadn "
               + " ".join(f"therm{line}" for line in range(1, THERM_LINES + 1))
-              + " ck ckb vcm clockchain",
+              + " ck ckb vcm vlatch clockchain",
               f"Vline line_src 0 {0.75 * vdd + DATA_HIGH_V:.4f}",
               "Rline line_src line 50",
               f"Vref vref_src 0 {0.75 * vdd:.4f}",
               "Rref vref_src vref 1k",
               "Cref vref 0 1p",
-              "Xeven vddsamp 0 vcm line vref ck ckb qe qeb cmlsamp_even",
-              "Xodd vddsamp 0 vcm line vref ckb ck qo qob cmlsamp_odd",
+              "Xeven vddsamp 0 vlatch line vref ck ckb qe qeb cmlsamp_even",
+              "Xodd vddsamp 0 vlatch line vref ckb ck qo qob cmlsamp_odd",
               ""]
     names = [f"stage{index}" for index in stages]
     # A 1 Gohm shunt on every node draws under 1 nA, against the 50 uA bias

@@ -98,16 +98,27 @@ def per_instance(text):
     return "\n".join(result) + "\n"
 
 
-def apply(text, seed, sigma_1fin):
+def apply(text, seed, sigma_1fin, keep=None):
     """Return text with a delvtrand on each FinFET line and the count of
-    devices that got one."""
+    devices that got one.
+
+    keep(subckt, instance), if given, picks the devices that take their
+    draw. Every device still draws in netlist order, so a kept device gets
+    the same offset as with no keep."""
     if not sigma_1fin > 0 or not math.isfinite(sigma_1fin):
         raise MismatchError(f"sigma {sigma_1fin} is not a positive number")
     generator = np.random.default_rng(seed)
     text = per_instance(text)
     lines = []
     count = 0
+    drawn = 0
+    subckt = ""
     for line in text.splitlines():
+        head = SUBCKT.match(line)
+        if head:
+            subckt = head.group(1)
+        elif ENDS.match(line):
+            subckt = ""
         found = INSTANCE.match(line)
         if found and not line.lstrip().startswith("*"):
             if re.search(r"\bdelvtrand\s*=", line, re.IGNORECASE):
@@ -116,9 +127,13 @@ def apply(text, seed, sigma_1fin):
             if nfin <= 0:
                 raise MismatchError(f"instance with nfin {nfin}: {line.strip()}")
             offset = generator.normal(0.0, sigma_1fin / math.sqrt(nfin))
-            line = f"{found.group(1)} delvtrand={offset:.6e}{found.group(3)}"
-            count += 1
+            drawn += 1
+            if keep is None or keep(subckt, line.split()[0]):
+                line = f"{found.group(1)} delvtrand={offset:.6e}{found.group(3)}"
+                count += 1
         lines.append(line)
-    if count == 0:
+    if drawn == 0:
         raise MismatchError("no FinFET instance found")
+    if count == 0:
+        raise MismatchError(f"none of the {drawn} FinFET instances is kept")
     return "\n".join(lines) + "\n", count

@@ -193,10 +193,11 @@ def main():
     print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
     print(f"aperture_split_ps = {blocks['aperture']['aperture_split_ps']:.2f}")
     print(f"aperture_width_ps = {blocks['aperture']['aperture_width_ps']:.2f}")
+    print(f"latch_swing_v = {blocks['latch']['latch_swing_v']:.4f}")
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
     print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
-    for name in ("channel", "aperture", "offset", "clock"):
+    for name in ("channel", "aperture", "latch", "offset", "clock"):
         print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
     print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")

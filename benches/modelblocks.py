@@ -51,6 +51,17 @@ OFFSET_SEED     = 1
 OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
 OFFSET_STEP_V   = 0.001      # ramp change a clock period
 
+# offset breakdown: latch role and device names in the sampler's copies
+OFFSET_GROUPS   = {"input_pair":        ("master", ("N1", "N2")),
+                   "regenerating_pair": ("master", ("N3", "N4")),
+                   "clock_devices":     ("master", ("N5", "N6")),
+                   "slave":             ("slave", None)}
+
+LATCH_BITS      = (0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1)
+LATCH_FIRST     = 8          # clock periods before the first bit read
+LATCH_EDGE      = 0.15       # data edge after the rising clock crossing, in periods
+LATCH_READ      = 0.42       # master outputs read after the rising crossing, in periods
+
 DCD_SEEDS       = list(range(1, 11))
 DCD_CODE        = 63
 CODES           = 64
@@ -210,11 +221,12 @@ def channel_deck(env, datafile):
     lines += ["",
               "* supplies and bias",
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
-              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
-              f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx biasgen",
+              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx vlatchtx biasgen",
+              f"Ibrx vddrx ibiasrx {IBIAS_A}", "Xbiasrx vddrx 0 ibiasrx vcmrx vlatchrx biasgen",
               "* the operating point's first pass holds the bias nodes here, then frees them",
               ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
-                                     for node in ("ibiastx", "vcmtx", "ibiasrx", "vcmrx")),
+                                     for node in ("ibiastx", "vcmtx", "vlatchtx", "ibiasrx",
+                                                  "vcmrx", "vlatchrx")),
               "",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
@@ -368,34 +380,40 @@ def channel_responses(env, workdir):
 # Sampler
 # ----------------------------------------------------------------------------
 
-def sampler_copies(env, count):
-    """count cmlsamp subckts, each with its own renamed pair of cmllatch."""
-    cells = Path(env["netlist"]).read_text()
-    latch = re.search(r"^\.subckt\s+cmllatch\b.*?^\.ends\b[^\n]*\n", cells,
+def subckt_text(text, name, where):
+    """The .subckt name ... .ends block of text."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n", text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if latch is None:
-        raise BlockError(f"{env['netlist']}: no cmllatch subckt")
-    sampler = (ROOT / "spice" / "cmlsamp.sp").read_text()
-    body = re.search(r"^\.subckt\s+cmlsamp\b.*?^\.ends\b[^\n]*\n", sampler,
-                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if body is None:
-        raise BlockError("spice/cmlsamp.sp holds no cmlsamp subckt")
+    if found is None:
+        raise BlockError(f"{where}: no {name} subckt")
+    return found.group(0)
+
+
+def renamed(text, old, new):
+    """A subckt block with its .subckt and .ends names changed."""
+    copy = re.sub(rf"^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(rf"^(\.ends\s*){re.escape(old)}\b", rf"\g<1>{new}", copy,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+
+def sampler_copies(env, count):
+    """count cmlsamp subckts, each with its own renamed master and slave
+    latch ({cell}_master{index}, {cell}_slave{index})."""
+    cells = Path(env["netlist"]).read_text()
+    body = subckt_text((ROOT / "spice" / "cmlsamp.sp").read_text(), "cmlsamp",
+                       "spice/cmlsamp.sp")
     texts = []
     for index in range(count):
+        copy = renamed(body, "cmlsamp", f"cmlsamp{index}")
         for role in ("master", "slave"):
-            name = f"cmllatch_{role}{index}"
-            copy = re.sub(r"^(\.subckt\s+)cmllatch\b", rf"\1{name}", latch.group(0),
-                          flags=re.MULTILINE | re.IGNORECASE)
-            texts.append(re.sub(r"^(\.ends\s*)cmllatch\b", rf"\1{name}", copy,
-                                flags=re.MULTILINE | re.IGNORECASE))
-        copy = re.sub(r"^(\.subckt\s+)cmlsamp\b", rf"\1cmlsamp{index}", body.group(0),
-                      flags=re.MULTILINE | re.IGNORECASE)
-        copy, masters = re.subn(r"^(Xmaster\b.*\s)cmllatch\s*$", rf"\1cmllatch_master{index}",
-                                copy, flags=re.MULTILINE | re.IGNORECASE)
-        copy, slaves = re.subn(r"^(Xslave\b.*\s)cmllatch\s*$", rf"\1cmllatch_slave{index}",
-                               copy, flags=re.MULTILINE | re.IGNORECASE)
-        if masters != 1 or slaves != 1:
-            raise BlockError("spice/cmlsamp.sp: expected one master and one slave latch")
+            found = re.findall(rf"^X{role}\b[^\n]*$", copy, re.MULTILINE | re.IGNORECASE)
+            if len(found) != 1:
+                raise BlockError("spice/cmlsamp.sp: expected one master and one slave latch")
+            words = found[0].split()
+            name = f"{words[-1]}_{role}{index}"
+            texts.append(renamed(subckt_text(cells, words[-1], env["netlist"]), words[-1], name))
+            copy = copy.replace(found[0], " ".join(words[:-1] + [name]))
         texts.append(copy)
     return "".join(texts)
 
@@ -431,11 +449,11 @@ def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
     lines = header(env, "sampler aperture", [env["netlist"]])
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
               f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
     lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
-    lines += ["Xsamp vddsamp 0 vcm line vref ck ckb q qb cmlsamp0",
+    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
               f".tran 0.5p {end:.1f}p 0 0.5p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save v(line) v(vref) v(ck) v(ckb) v(q) v(qb)", "run",
@@ -503,7 +521,103 @@ def sampler_aperture(env, workdir, clock_swing, low, swing, rx_edge):
             "sampler_swing_v": full, "cpu_s": cpu}
 
 
-def offset_deck(env, clock_swing, seed, datafile):
+def latch_deck(env, clock_swing, low, swing, datafile):
+    """One sampler whose line carries LATCH_BITS, a bit a clock period, each
+    settled before the master tracks it."""
+    vdd = env["vdd"]
+    vref = 0.75 * vdd
+    period = env["period_ps"]
+    edges = [(LATCH_FIRST + k) * period for k in range(len(LATCH_BITS))]
+    levels = [low + swing * bit for bit in LATCH_BITS]
+    times = [edge - (1 - LATCH_EDGE) * period for edge in edges]
+    points = steps(levels, times, EDGE_PS, levels[0])
+    end = edges[-1] + period
+    probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(xsamp.master)", "v(xsamp.masterb)"]
+    lines = header(env, "master latch swing", [env["netlist"]])
+    lines += [sampler_copies(env, 1), "",
+              "Vsamp vddsamp 0 {vdd}",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
+              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
+              f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
+    lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
+    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
+              f".tran 0.5p {end:.1f}p 0 0.5p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes), "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo latch transient done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, end, edges
+
+
+def held_swing(t, clock, master, masterb, bits, edges, period):
+    """Smallest single-ended swing of the master's outputs while they hold.
+
+    Each output is read LATCH_READ periods after each rising clock crossing
+    near edges. Its swing is its lowest high level less its highest low
+    level, where master is high for a 1 and masterb for a 0."""
+    arrays = [np.asarray(values, dtype=float) for values in (t, clock, master, masterb)]
+    if len({array.size for array in arrays}) != 1 or arrays[0].size < 2:
+        raise BlockError("latch waveforms are empty or of unequal length")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise BlockError("latch waveforms hold a value that is not finite")
+    bits = [int(bit) for bit in bits]
+    if len(bits) != len(edges) or set(bits) != {0, 1}:
+        raise BlockError(f"need both bit values, one an edge; got {bits} for {len(edges)} edges")
+    t, clock, master, masterb = arrays
+    if edges[0] - period / 4 < t[0] or edges[-1] + LATCH_READ * period + period / 4 > t[-1]:
+        raise BlockError(f"latch waveforms from {t[0]:.1f} to {t[-1]:.1f} ps do not cover "
+                         f"the reads of the edges at {edges[0]:.1f} to {edges[-1]:.1f} ps")
+    reads = []
+    for edge in edges:
+        times, directions = lanemeas.crossings(t, clock, 0.0, edge - period / 4,
+                                               edge + period / 4)
+        rising = times[directions > 0]
+        if rising.size == 0:
+            raise BlockError(f"latch clock: no rising crossing within a quarter period "
+                             f"of {edge:.1f} ps")
+        reads.append(float(rising[0]) + LATCH_READ * period)
+    high = np.interp(reads, t, master)
+    low = np.interp(reads, t, masterb)
+    ones = np.array(bits) == 1
+    wrong = [k for k, bit in enumerate(bits) if (high[k] > low[k]) != bool(bit)]
+    if wrong:
+        raise BlockError(f"the master holds the wrong value for bits {wrong}")
+    swings = {"master": float(high[ones].min() - high[~ones].max()),
+              "masterb": float(low[~ones].min() - low[ones].max())}
+    return {"latch_swing_v": min(swings.values()), "latch_swing_master_v": swings["master"],
+            "latch_swing_masterb_v": swings["masterb"]}
+
+
+def latch_swing(env, workdir, clock_swing, low, swing):
+    """The master latch's held single-ended swing at the pins' clock swing."""
+    text, probes, end, edges = latch_deck(env, clock_swing, low, swing, "latch.dat")
+    cpu = run_ngspice(workdir, "latch", text, "latch transient done")
+    data = load_waves(workdir, "latch.dat", probes, end)
+    figures = held_swing(data["time"], data["v(ck)"] - data["v(ckb)"], data["v(xsamp.master)"],
+                         data["v(xsamp.masterb)"], LATCH_BITS, edges, env["period_ps"])
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def group_keep(group):
+    """The mismatch.apply keep function that draws on one OFFSET_GROUPS
+    entry alone, None for every device."""
+    if group is None:
+        return None
+    if group not in OFFSET_GROUPS:
+        raise BlockError(f"no offset group {group}; groups are {', '.join(OFFSET_GROUPS)}")
+    role, devices = OFFSET_GROUPS[group]
+
+    # the samplers instance mismatch.apply's copies ({latch}__{sampler}__X{role}),
+    # not the renamed latches that they are copied from
+    def keep(subckt, instance):
+        if not re.search(rf"_{role}\d+__cmlsamp\d+__X{role}$", subckt, re.IGNORECASE):
+            return False
+        return devices is None or instance.upper() in devices
+    return keep
+
+
+def offset_deck(env, clock_swing, seed, datafile, group=None):
     vdd = env["vdd"]
     vref = 0.75 * vdd
     period = env["period_ps"]
@@ -519,11 +633,12 @@ def offset_deck(env, clock_swing, seed, datafile):
         points.append((time + 2.0, value))
     end = (first + 2 * steps_each + 3) * period
     samplers, count = mismatch.apply(sampler_copies(env, OFFSET_SAMPLERS), seed,
-                                     env["vt_sigma_1fin"])
-    lines = header(env, f"sampler offset, mismatch seed {seed}", [env["netlist"]])
+                                     env["vt_sigma_1fin"], keep=group_keep(group))
+    drawn = f", {group} alone" if group else ""
+    lines = header(env, f"sampler offset, mismatch seed {seed}{drawn}", [env["netlist"]])
     lines += [samplers, "",
               "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm biasgen",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
               f"Vdata line 0 PWL({pwl(points)})",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
     lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
@@ -531,7 +646,7 @@ def offset_deck(env, clock_swing, seed, datafile):
     for index in range(OFFSET_SAMPLERS):
         lines += [f"Rd{index} line d{index} 50",
                   f"Rck{index} ckp_src ck{index} 50", f"Rckb{index} ckn_src ckb{index} 50",
-                  f"Xsamp{index} vddsamp 0 vcm d{index} vref ck{index} ckb{index} "
+                  f"Xsamp{index} vddsamp 0 vlatch d{index} vref ck{index} ckb{index} "
                   f"q{index} qb{index} cmlsamp{index}"]
         probes += [f"v(q{index})", f"v(qb{index})"]
     lines += [f".tran 1p {end:.1f}p 0 1p",
@@ -569,10 +684,12 @@ def ramp_threshold(line, decisions):
     return float((line[below] + line[above]) / 2)
 
 
-def sampler_offset(env, workdir, clock_swing, seed=OFFSET_SEED):
-    """Input offsets of OFFSET_SAMPLERS samplers, each with its own draw."""
+def sampler_offset(env, workdir, clock_swing, seed=OFFSET_SEED, group=None):
+    """Input offsets of OFFSET_SAMPLERS samplers, each with its own draw, on
+    every device or on one OFFSET_GROUPS entry."""
     period = env["period_ps"]
-    text, probes, end, steps_each, devices = offset_deck(env, clock_swing, seed, "offset.dat")
+    text, probes, end, steps_each, devices = offset_deck(env, clock_swing, seed, "offset.dat",
+                                                         group)
     cpu = run_ngspice(workdir, "offset", text, "offset transient done")
     data = load_waves(workdir, "offset.dat", probes, end)
     t = data["time"]
@@ -675,7 +792,9 @@ def run_blocks(env, workdir, clock=None):
     channel = figures["channel"]
     figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["low_v"],
                                            channel["swing_v"], channel["rx_edge_ps"])
+    figures["latch"] = latch_swing(env, workdir / "latch", swing, channel["low_v"],
+                                   channel["swing_v"])
     figures["offset"] = sampler_offset(env, workdir / "offset", swing)
     figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("channel", "clock", "aperture",
-                                                         "offset"))
+                                                         "latch", "offset"))
     return figures

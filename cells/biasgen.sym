@@ -16,5 +16,7 @@ B 5 -62.5 17.5 -57.5 22.5 {name=ibias dir=inout}
 T {ibias} -55 15 0 0 0.15 0.15 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=vcm dir=inout}
 T {vcm} 55 -25 0 1 0.15 0.15 {}
+B 5 57.5 17.5 62.5 22.5 {name=vlatch dir=inout}
+T {vlatch} 55 15 0 1 0.15 0.15 {}
 T {@symname} -25 45 0 0 0.2 0.2 {}
 T {@name} -25 -60 0 0 0.2 0.2 {}

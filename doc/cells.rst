@@ -32,7 +32,7 @@ The figure is made by ``make doc/cmllatch.png`` from the sheet.
 =================
 
 Cells that repeat a unit draw it once as its own xschem cell, named after the
-cell, and instance it. The sign-off lists only the twelve leaf cells, and each
+cell, and instance it. The sign-off lists only the thirteen leaf cells, and each
 built netlist carries its units as subcircuits. The table below lists the
 units.
 
@@ -100,3 +100,104 @@ out1b to out8b), which the clock benches probe by name and keep their labels.
 The deskew bench at tt and the decoder bench at tt gave the same figures on
 the drawn cells as before (range 53.511 ps, step 1.0288 ps, swing 0.5283 V;
 0 decoder errors).
+
+The forms are generated files and are rewritten by tools/flatnet.py whenever
+a sheet changes on purpose. Those of biasgen (the latch bias of section 4.2)
+and of cmlmaster, drawn after the comparison, come from their own builds.
+
+4. Sampler master and latch bias
+================================
+
+4.1 Master latch
+----------------
+
+The sampler's master is cmlmaster, a cmllatch drawn at four times its fins
+and current, with the latching pair at eight times. The master's two pairs
+set the sampler's input offset, and a threshold step on the latching pair
+moves the input offset 1.2 to 1.9 times as far as one on the input pair. The
+slave decides on the master's regenerated output and stays a cmllatch. Loads,
+coupling capacitors and gate bias resistors scale with the current, so the
+swing, the load time constant and the clock-gate corner of cmllatch are kept.
+The sizes are given in the following table, with each reason beside its
+device on the sheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Device
+     - cmllatch
+     - cmlmaster
+     - Reason
+   * - N1, N2 input pair (SLVT)
+     - 20 fins
+     - 80 fins
+     - offset of 12 mV / sqrt(nfin) a device, halved
+   * - N3, N4 latching pair (SLVT)
+     - 20 fins
+     - 160 fins
+     - larger share of the offset, and full steering at the lower current
+       density, which raised the held swing at ss_hot
+   * - N5, N6 clock devices (RVT)
+     - 24, 40 fins
+     - 96, 160 fins
+     - four times the current at the same drop
+   * - R1, R2 loads
+     - 1 kohm
+     - 250 ohm
+     - the same swing at four times the current
+   * - C1, C2 coupling
+     - 20 fF
+     - 80 fF
+     - the same share of the clock swing at the larger gates
+   * - R3, R4 gate bias
+     - 20 kohm
+     - 5 kohm
+     - the same 0.4 GHz corner with the coupling capacitor
+
+A 120-fin latching pair held 0.321 V and a 160-fin one 0.334 V at ss_hot
+with doubled wires and 0.354 V of clock, against 0.273 V with 80 fins
+(master latch swing deck of section 4.3, run outside CI on branch sampler,
+schematic).
+
+4.2 Latch bias
+--------------
+
+The latches' clock gates are biased from vlatch, a second output of biasgen,
+and no longer from vcm. A mirror of the bench current (N4, with N2 and N3)
+feeds an 8-fin RVT diode (N5) behind its own 1 kohm and 10 pF filter. The
+diode runs at 6.25 uA a fin, the density of cmllatch's clock devices when the
+clock crosses (its 0.4 mA over 64 fins) and of cmlmaster's (1.6 mA over 256),
+so vlatch follows the clock devices' RVT threshold. The clock receiver, the
+distribution buffer, the deskew stages and the transmit selector keep vcm
+from the 4-fin LVT diode. The table below gives both levels from biasgen's
+operating point with 50 uA at each corner (schematic, run outside CI on
+branch sampler). biasgen draws about 90 uA more for the mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Level
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - vcm (V)
+     - 0.424
+     - 0.458
+     - 0.458
+     - 0.385
+     - 0.396
+   * - vlatch (V)
+     - 0.410
+     - 0.404
+     - 0.433
+     - 0.379
+     - 0.405
+
+At ss_hot vlatch sits 54 mV below vcm, which lowers the off clock device's
+gate by as much. The latch swing deck gave the held swing within 0.01 V of
+its best over a vlatch sweep of 0.38 to 0.46 V at ss_hot, so the bias alone
+did not reach 0.3 V of swing there. The latching pair of section 4.1 did.

@@ -18,7 +18,9 @@ delays the clock by the code and drives the clock pins of both samplers. The
 chain takes the code as 63 thermometer lines from the code decoder (dskdec),
 which is a leaf cell of its own (section 1.2). The bias generator (biasgen)
 turns the bench's 50 uA into the common-mode level vcm, near 0.42 V at tt,
-through a 4-fin LVT diode with a 1 kohm and 10 pF filter.
+through a 4-fin LVT diode with a 1 kohm and 10 pF filter. Its second output,
+vlatch, biases the samplers' clock gates from an RVT replica of their clock
+devices (leaf cell sheets, section 4.2).
 
 Every stage is resistor-loaded CML with no tail device. Every stage input is
 AC-coupled, with its gates held at vcm through a resistor, so that the offset
@@ -110,7 +112,11 @@ it and takes the binary code. Their ports are listed below.
    * - vcm
      - out
      - both
-     - clock common-mode level, also used by the samplers
+     - clock common-mode level
+   * - vlatch
+     - out
+     - both
+     - bias of the samplers' clock gates
 
 spice/slice.sp is split in the same way. slicecore takes the thermometer
 lines, and slice adds the decoder on the receive clock supply and takes the
@@ -197,10 +203,10 @@ contains the following bench parts.
 3. The samplers. Both samplers sit on a quiet data line 0.1 V above the
    reference (through 50 ohm), with the reference at 0.75 VDD through
    1 kohm and 1 pF, and their outputs unloaded. Each latch then holds one
-   state while its clock inputs load the pins. The four latches are renamed
-   copies of cmllatch (even and odd, master and slave), because a subcircuit
-   is shared by its instances and each latch must carry its own mismatch
-   draw.
+   state while its clock inputs load the pins, with the clock gates on
+   vlatch. The four latches are renamed copies of cmlmaster and cmllatch
+   (even and odd, master and slave), because a subcircuit is shared by its
+   instances and each latch must carry its own mismatch draw.
 4. The thermometer lines. One PWL source a line holds line k at VDD while the
    code is k or more and at 0 V otherwise, and moves it in 10 ps at each code
    change, as the decoder's output would move.

@@ -260,6 +260,28 @@ then carried PRBS7 with no error at both phases (140 bits each). The phases
 are the bench's stand-in for the divided forwarded clock, so the divider's
 phase must be set the same way in the receive clocking.
 
+3.13 Master held too little swing at ss_hot
+--------------------------------------------
+The first larger master was cmllatch at four times its fins and current, and
+with doubled wires and 0.354 V of clock at ss_hot it held 0.273 V on its
+outputs against the 0.3 V that the samplers need. Its bias did not help: over
+a sweep of the clock-gate bias from 0.38 to 0.46 V the held swing stayed
+between 0.257 and 0.274 V, and cmllatch itself gave at most 0.270 V. The high
+output sat about 60 mV below VDD because the latching pair, at 80 fins, did
+not steer its current fully. At 120 fins the master held 0.321 V and at
+160 fins 0.334 V, so cmlmaster's latching pair has 160 fins, twice the input
+pair (master latch swing deck, runs outside CI on branch sampler, schematic).
+
+3.14 The larger master took clock swing from the pins
+-----------------------------------------------------
+cmlmaster raised the samplers' clock load from 8.7 to 19.4 fF a side (small
+signal at 12.5 GHz, tt), and the deskew bench's smallest swing at the sampler
+pins at ss_hot with doubled wires fell from 0.354 to 0.311 V against the
+0.3 V row. Master clock devices of 64 and 120 fins instead of 96 and 160 held
+0.319 V against 0.330 V of latch swing at 0.31 V of clock (ss_hot, doubled
+wires), so the clock devices stay at four times cmllatch's and the swing
+rows are held with the margins that section 4 of the leaf cell sheets gives.
+
 4. Benches and model
 ====================
 
@@ -414,3 +436,13 @@ the same way, and the former cell in the same deck ran to its end. Gear
 integration, a 1 Gohm shunt and a tighter reltol each failed with KLU. The
 default sparse solver ran the same deck to its end in 129 CPU seconds, so
 the lane deck no longer asks for KLU.
+
+4.9 Group draws on latch copies that no sampler instances
+---------------------------------------------------------
+The first offset run by device group drew on the renamed latches of the
+offset deck (cmllatch_master0 and the like), and every sampler read the same
+-1.0 mV at ff_hot. mismatch.py copies each latch again for its instance
+(cmllatch_master0__cmlsamp0__Xmaster), and only those copies are instanced,
+so the draws had no effect. The group filter now picks the instanced copies
+alone, and a test checks it on both names. The whole-deck draw was never
+affected, because it draws on every device of the deck.

@@ -218,16 +218,21 @@ and 2 (one core a run, on 8 cores shared with other jobs).
      - 40 to 66 s
    * - aperture
      - rising and falling decision instants, weak-decision window
-     - one cmlsamp (two cmllatch), biasgen
-     - 6 to 9 s
+     - one cmlsamp (cmlmaster and cmllatch), biasgen
+     - 6 to 10 s
+   * - latch
+     - held single-ended swing of the master's outputs
+     - one cmlsamp, biasgen
+     - about 2 s
    * - offset
      - input offsets of 16 samplers, 3 sigma
      - 16 cmlsamp with their own latch copies, biasgen
-     - 59 to 79 s
+     - 58 to 79 s
    * - clock
      - delay and clock swing at every code, duty-cycle error at code 63
      - clkrx, ckbuf with its spine and 17-lane load, ckdeskew with its
-       thermometer lines from ideal sources, loaded by four cmllatch
+       thermometer lines from ideal sources, loaded by both samplers'
+       latches
      - 110 to 197 s
 
 6.1 Channel
@@ -257,7 +262,19 @@ the first old decision. The weak-decision window spans the sweep points whose
 held swing is below 20 % of the full one, plus one step, or one step where
 there are none.
 
-6.3 Offset
+6.3 Master latch swing
+----------------------
+
+One cmlsamp is clocked as in the aperture bench, with its clock gates biased
+from biasgen's vlatch. The line carries 16 bits, one a clock period, between
+the receive levels, and each bit's edge is centred half a UI after the rising
+clock crossing, while the master holds, as the line's transitions fall in
+the lane. The master's outputs are read 0.42 periods after each rising
+crossing, just before the clock leaves its high level. latch_swing_v is the
+smaller over both outputs of the lowest high level less the highest low
+level. A read that holds the wrong value stops the bench.
+
+6.4 Offset
 ----------
 
 Sixteen cmlsamp, each with renamed latch copies and so its own draws, carry a
@@ -268,7 +285,7 @@ it and back in 1 mV steps, one step a clock period. Each offset is the mean of
 the up and down thresholds, and the figure is the larger of the mean plus and
 the mean minus three sample sigmas, in magnitude.
 
-6.4 Clock path
+6.5 Clock path
 --------------
 
 The clock path figures come from benches/clockbench.py. Its code_table runs
@@ -284,7 +301,7 @@ clock path and of the samplers' four latches. The error is the high time at
 the pins less half a period. dcd_3sigma takes the larger of the mean plus and
 the mean minus three sample sigmas, in magnitude, as the clkdcd bench does.
 
-6.5 CPU time
+6.6 CPU time
 ------------
 
 The architecture, section 4, allows the block benches 3 CPU-minutes a corner.

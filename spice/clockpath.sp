@@ -20,7 +20,7 @@
 + therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42
 + therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
 + therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
-+ therm61 therm62 therm63 ck ckb vcm
++ therm61 therm62 therm63 ck ckb vcm vlatch
 .param deskew_input_cap=6.8f other_lanes=17
 
 * ---- supply meters, one a block, for the energy by block
@@ -29,8 +29,8 @@ vmrx   vdd vddrx   0
 vmdist vdd vdddist 0
 vmdsk  vdd vdddsk  0
 
-* ---- bias and clock receiver
-xbias vddbias vss ibias vcm biasgen
+* ---- bias and clock receiver, vlatch for the samplers' clock gates
+xbias vddbias vss ibias vcm vlatch biasgen
 xrx   vddrx vss vcm padp padn rx rxb clkrx
 
 * ---- distribution buffer and the spine
@@ -62,7 +62,7 @@ cwckb    ckb    vss {len_ck_samp*wire_cap_um*wire_scale*cap_scale}
 
 * ---- the receive clock path with its code decoder
 .subckt clockpath vdd vss ibias padp padn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb
-+ vcm
++ vcm vlatch
 xdec vdd vss dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 therm1 therm2 therm3 therm4 therm5
 + therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
@@ -78,5 +78,5 @@ xchain vdd vss ibias padp padn therm1 therm2 therm3 therm4 therm5 therm6
 + therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43
 + therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52
 + therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61
-+ therm62 therm63 ck ckb vcm clockchain
++ therm62 therm63 ck ckb vcm vlatch clockchain
 .ends clockpath

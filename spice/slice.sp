@@ -25,7 +25,7 @@
 + rpho6 rpho7 qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7 qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7
 
 * ---- transmit die: bias and clock buffers
-xbiastx vddtx vss ibiastx vcmtx biasgen
+xbiastx vddtx vss ibiastx vcmtx vlatchtx biasgen
 xckbuftx vddtx vss vcmtx cki ckib cktx cktxb ckbuf
 xckbufctx vddctx vss vcmtx ckq ckqb ckctx ckctxb ckbuf
 
@@ -48,11 +48,11 @@ xckpath vddrxck vss ibiasrx crxpadp crxpadn therm1 therm2 therm3 therm4 therm5
 + therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42
 + therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
 + therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
-+ therm61 therm62 therm63 ckrx ckrxb vcmrx clockchain
++ therm61 therm62 therm63 ckrx ckrxb vcmrx vlatchrx clockchain
 
 * ---- receiver
 
-xrx vddrx vss vcmrx rxpad vref ckrx ckrxb rphe0 rphe1 rphe2 rphe3 rphe4 rphe5
+xrx vddrx vss vlatchrx rxpad vref ckrx ckrxb rphe0 rphe1 rphe2 rphe3 rphe4 rphe5
 + rphe6 rphe7 rpho0 rpho1 rpho2 rpho3 rpho4 rpho5 rpho6 rpho7 qe0 qe1 qe2 qe3
 + qe4 qe5 qe6 qe7 qo0 qo1 qo2 qo3 qo4 qo5 qo6 qo7 receiver
 .ends slicecore

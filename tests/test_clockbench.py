@@ -403,21 +403,35 @@ N2 q db track vss nmos_slvt nfin=20
 .ends
 """
 
+MASTER = """.subckt cmlmaster vdd vss vcm d db ck ckb q qb
+N1 qb d track vss nmos_slvt nfin=80
+N2 q db track vss nmos_slvt nfin=80
+.ends
+"""
+
 
 def test_cell_text_gives_every_latch_its_own_subckt(tmp_path):
     environ = corner(tmp_path)
     Path(environ["SIGNOFF_NETLIST"]).write_text(".subckt biasgen a b\nN1 a a b b nmos_lvt "
-                                                "nfin=4\n.ends\n" + LATCH)
+                                                "nfin=4\n.ends\n" + LATCH + MASTER)
     env = clockbench.corner_env(environ)
     text = clockbench.cell_text(env)
     for side in ("even", "odd"):
-        for role in ("master", "slave"):
-            assert f".subckt cmllatch_{side}_{role} " in text
-    assert ".subckt cmllatch " not in text
+        assert f".subckt cmlmaster_{side}_master " in text
+        assert f".subckt cmllatch_{side}_slave " in text
+        assert f".subckt cmllatch_{side}_master " not in text
+    assert ".subckt cmllatch " not in text and ".subckt cmlmaster " not in text
     samplers = clockbench.sampler_text()
-    assert "cmllatch_even_master" in samplers and "cmllatch_odd_slave" in samplers
+    assert "cmlmaster_even_master" in samplers and "cmllatch_odd_slave" in samplers
     path = clockbench.write_cells(env, tmp_path, "seed", 3)
     assert path.read_text().count("delvtrand=") == 9
+
+
+def test_cell_text_needs_the_master_cell(tmp_path):
+    environ = corner(tmp_path)
+    Path(environ["SIGNOFF_NETLIST"]).write_text(LATCH)
+    with pytest.raises(ClockError, match="no cmlmaster subckt"):
+        clockbench.cell_text(clockbench.corner_env(environ))
 
 
 def test_code_sources_set_the_thermometer_lines():

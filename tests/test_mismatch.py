@@ -124,3 +124,22 @@ def test_a_netlist_without_units_keeps_its_draws():
 def test_a_unit_without_ends_fails():
     with pytest.raises(MismatchError):
         mismatch.apply(UNITS.replace(".ends chain\n", ""), 7, 0.012)
+
+
+def test_keep_draws_on_the_kept_devices_alone_with_the_same_offsets():
+    full, _ = mismatch.apply(NETLIST, 7, 0.012)
+    kept, count = mismatch.apply(NETLIST, 7, 0.012, keep=lambda subckt, name: name == "N2")
+    assert count == 1
+    assert offsets(kept) == {"N2": offsets(full)["N2"]}
+
+
+def test_keep_sees_the_subckt_of_each_device():
+    seen = []
+    mismatch.apply(NETLIST + "N9 d g s b nmos_lvt nfin=2\n", 7, 0.012,
+                   keep=lambda subckt, name: seen.append((subckt, name)) or True)
+    assert seen == [("stage", "N1"), ("stage", "N2"), ("stage", "N3"), ("", "N9")]
+
+
+def test_keep_of_no_device_fails():
+    with pytest.raises(MismatchError, match="none of the 3"):
+        mismatch.apply(NETLIST, 7, 0.012, keep=lambda subckt, name: False)

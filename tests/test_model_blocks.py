@@ -2,6 +2,7 @@
 # test_model_blocks.py  Measurements of the model's block benches
 # ----------------------------------------------------------------------------
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -80,6 +81,155 @@ def test_three_sigma_rejects_bad_input():
         modelblocks.three_sigma([1.0])
     with pytest.raises(modelblocks.BlockError):
         modelblocks.three_sigma([1.0, float("nan")])
+
+
+def test_group_keep_picks_the_instanced_copies_of_one_group():
+    keep = modelblocks.group_keep("regenerating_pair")
+    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "N3")
+    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "n4")
+    assert not keep("cmlmaster_master3__cmlsamp3__Xmaster", "N1")
+    assert not keep("cmlmaster_master3", "N3")
+    assert not keep("cmllatch_slave3__cmlsamp3__Xslave", "N3")
+    slave = modelblocks.group_keep("slave")
+    assert slave("cmllatch_slave0__cmlsamp0__Xslave", "N6")
+    assert not slave("cmlmaster_master0__cmlsamp0__Xmaster", "N6")
+    assert modelblocks.group_keep(None) is None
+
+
+def test_group_keep_rejects_an_unknown_group():
+    with pytest.raises(modelblocks.BlockError, match="no offset group"):
+        modelblocks.group_keep("tail")
+
+
+SAMPLER_CELLS = """.subckt cmllatch vdd vss vcm d db ck ckb q qb
+N1 qb d track vss nmos_slvt nfin=20
+N2 q db track vss nmos_slvt nfin=20
+N3 qb q hold vss nmos_slvt nfin=20
+N4 q qb hold vss nmos_slvt nfin=20
+N5 track ckg vss vss nmos_rvt nfin=24
+N6 hold ckbg vss vss nmos_rvt nfin=40
+.ends
+.subckt cmlmaster vdd vss vcm d db ck ckb q qb
+N1 qb d track vss nmos_slvt nfin=80
+N2 q db track vss nmos_slvt nfin=80
+N3 qb q hold vss nmos_slvt nfin=160
+N4 q qb hold vss nmos_slvt nfin=160
+N5 track ckg vss vss nmos_rvt nfin=96
+N6 hold ckbg vss vss nmos_rvt nfin=160
+.ends
+"""
+
+
+def test_sampler_copies_rename_master_and_slave_cells(tmp_path):
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 2)
+    for index in range(2):
+        assert f".subckt cmlmaster_master{index} " in text
+        assert f".subckt cmllatch_slave{index} " in text
+        assert f"cmlmaster_master{index}\n" in text and f"cmllatch_slave{index}\n" in text
+    assert "nfin=160" in text and ".subckt cmllatch_master" not in text
+
+
+def test_sampler_copies_need_the_master_cell(tmp_path):
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS.split(".subckt cmlmaster")[0])
+    with pytest.raises(modelblocks.BlockError, match="no cmlmaster subckt"):
+        modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 1)
+
+
+@pytest.mark.parametrize("group, devices", [("input_pair", 2), ("regenerating_pair", 2),
+                                            ("clock_devices", 2), ("slave", 6), (None, 24)])
+def test_each_group_draws_on_its_own_devices(tmp_path, group, devices):
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 1)
+    drawn, count = modelblocks.mismatch.apply(text, 1, 0.012, keep=modelblocks.group_keep(group))
+    assert count == devices
+
+
+# ----------------------------------------------------------------------------
+# Master latch swing
+# ----------------------------------------------------------------------------
+
+def latch_waves(high, low, bits, period=80.0, hold_low=None):
+    """A master that holds high or low on master (masterb the other way)
+    from each rising clock crossing on whole periods, and tracks towards
+    the middle in between."""
+    t = np.arange(0.0, (len(bits) + 2) * period, 0.5)
+    clock = np.sin(2 * np.pi * t / period)
+    phase = np.mod(t, period)
+    index = np.clip((t // period).astype(int) - 1, 0, len(bits) - 1)
+    holding = (phase < period / 2) & (t >= period)
+    decided = np.array(bits)[index]
+    middle = (high + low) / 2
+    master = np.where(holding, np.where(decided == 1, high, low), middle)
+    masterb = np.where(holding, np.where(decided == 1, low if hold_low is None else hold_low,
+                                         high), middle)
+    edges = [period * (k + 1) for k in range(len(bits))]
+    return t, clock, master, masterb, edges
+
+
+BITS = (0, 1, 1, 0, 1, 0)
+
+
+def test_held_swing_known_levels():
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS)
+    result = modelblocks.held_swing(t, clock, master, masterb, BITS, edges, 80.0)
+    assert result["latch_swing_v"] == pytest.approx(0.32, abs=1e-6)
+
+
+def test_held_swing_takes_the_smaller_output_in_either_order():
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS, hold_low=0.40)
+    result = modelblocks.held_swing(t, clock, master, masterb, BITS, edges, 80.0)
+    assert result["latch_swing_masterb_v"] == pytest.approx(0.22, abs=1e-6)
+    assert result["latch_swing_v"] == pytest.approx(0.22, abs=1e-6)
+    flipped = [1 - bit for bit in BITS]
+    result = modelblocks.held_swing(t, clock, masterb, master, flipped, edges, 80.0)
+    assert result["latch_swing_master_v"] == pytest.approx(0.22, abs=1e-6)
+    assert result["latch_swing_v"] == pytest.approx(0.22, abs=1e-6)
+
+
+def test_held_swing_one_weak_hold_sets_the_figure():
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS)
+    # the third bit (a 1) holds only 0.5 V on master
+    weak = (t >= edges[2]) & (t < edges[2] + 40.0)
+    master = np.where(weak, 0.50, master)
+    result = modelblocks.held_swing(t, clock, master, masterb, BITS, edges, 80.0)
+    assert result["latch_swing_v"] == pytest.approx(0.20, abs=1e-6)
+
+
+def test_held_swing_reads_after_the_rising_clock_only():
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS)
+    with pytest.raises(modelblocks.BlockError, match="no rising crossing"):
+        modelblocks.held_swing(t, -clock, master, masterb, BITS, edges, 80.0)
+    # half a period late, the reads fall in the track phase, where nothing is held
+    late = [edge + 40.0 for edge in edges]
+    with pytest.raises(modelblocks.BlockError, match="no rising crossing"):
+        modelblocks.held_swing(t, clock, master, masterb, BITS, late, 80.0)
+
+
+def test_held_swing_wrong_decision_fails():
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS)
+    with pytest.raises(modelblocks.BlockError, match="wrong value"):
+        modelblocks.held_swing(t, clock, masterb, master, BITS, edges, 80.0)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "empty", "one_value", "late"])
+def test_held_swing_garbled_input_fails(change):
+    t, clock, master, masterb, edges = latch_waves(0.62, 0.30, BITS)
+    bits = BITS
+    if change == "nan":
+        master = master.copy()
+        master[100] = np.nan
+    elif change == "short":
+        masterb = masterb[:-10]
+    elif change == "empty":
+        t, clock, master, masterb = [], [], [], []
+    elif change == "one_value":
+        bits = (1,) * len(BITS)
+    elif change == "late":
+        edges = edges + [edges[-1] + 160.0]
+        bits = BITS + (1,)
+    with pytest.raises(modelblocks.BlockError):
+        modelblocks.held_swing(t, clock, master, masterb, bits, edges, 80.0)
 
 
 # ----------------------------------------------------------------------------
@@ -163,3 +313,30 @@ def test_channel_deck_guesses_every_bias_node(tmp_path):
     for pair in biased:
         for node in pair:
             assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
+
+
+# ----------------------------------------------------------------------------
+# Offset by device group
+# ----------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "benches"))
+import offsetgroups  # noqa: E402
+
+
+def test_offsetgroups_reads_swing_and_groups():
+    assert offsetgroups.parse(["0.35", "slave"]) == (0.35, ["slave"])
+    assert offsetgroups.parse(["0.35"]) == (0.35, list(modelblocks.OFFSET_GROUPS))
+
+
+@pytest.mark.parametrize("arguments", [[], ["x"], ["3.5"], ["0.35", "tail"]])
+def test_offsetgroups_rejects_bad_arguments(arguments):
+    with pytest.raises(modelblocks.BlockError):
+        offsetgroups.parse(arguments)
+
+
+def test_offsetgroups_without_corner_fails():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "offsetgroups.py"), "0.35"],
+                            capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "SIGNOFF_" in result.stderr

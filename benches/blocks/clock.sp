@@ -59,7 +59,7 @@ xinv5 vss vdk nb5  dsk5 INVx2_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Clock path and the samplers' clock inputs
 * ----------------------------------------------------------------------------
-xpath vdd vss ibias padp padn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb vcm clockpath
+xpath vdd vss ibias padp padn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb vcm vlatch clockpath
 cck  ck  vss {sampler_cap*cap_scale}
 cckb ckb vss {sampler_cap*cap_scale}
 

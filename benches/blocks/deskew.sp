@@ -28,7 +28,7 @@ vdsk  vdd  0  {vdd}
 vkit  vdk  0  {vdd}
 vss   vss  0  0
 ibias 0    ibias  50u
-xbias vdd vss ibias vcm biasgen
+xbias vdd vss ibias vcm vlatch biasgen
 
 * ----------------------------------------------------------------------------
 * Input clock, 12.5 GHz through 50 ohm, ckbuf levels

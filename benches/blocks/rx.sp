@@ -15,6 +15,7 @@ cerd2d receiver: PRBS7 at 25 Gb/s through both samplers and demultiplexers
 .include ../../spice/wires.sp
 .include ../../build/cells/rxterm.spice
 .include ../../build/cells/cmllatch.spice
+.include ../../build/cells/cmlmaster.spice
 .include ../../build/cells/cml2cmos.spice
 .include ../../build/cells/demux8.spice
 .include ../../spice/cmlsamp.sp
