@@ -67,6 +67,12 @@ DCD_CODE        = 63
 CODES           = 64
 BER             = 1e-12
 
+# The sampler decks start Newton at the bias levels: from zero, biasgen's
+# replica branch left the clock gates without a solution at ff_cold ("singular
+# matrix" before gmin stepping, which the decks count as an abort).
+SAMPLER_NODESET = (".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}" for node in
+                                          ("ibias", "vcm", "vlatch", "xbias.rep")))
+
 # ngspice can exit 0 after these too, besides the runner's own list
 ABORTS = (r"singular matrix",)
 
@@ -449,7 +455,7 @@ def aperture_deck(env, clock_swing, low, swing, rx_edge, datafile):
     lines = header(env, "sampler aperture", [env["netlist"]])
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
               f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
     lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
@@ -536,7 +542,7 @@ def latch_deck(env, clock_swing, low, swing, datafile):
     lines = header(env, "master latch swing", [env["netlist"]])
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
               f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
     lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
@@ -638,7 +644,7 @@ def offset_deck(env, clock_swing, seed, datafile, group=None):
     lines = header(env, f"sampler offset, mismatch seed {seed}{drawn}", [env["netlist"]])
     lines += [samplers, "",
               "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
               f"Vdata line 0 PWL({pwl(points)})",
               f"Vref vref_src 0 {vref:.4f}", "Rref vref_src vref 1k", "Cref vref 0 1p"]
     lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)

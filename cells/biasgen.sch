@@ -25,8 +25,8 @@ N 20 30 20 140 {lab=vss}
 N -160 140 320 140 {lab=vss}
 N 320 30 320 140 {lab=vss}
 T {4 fins at 50 uA: vcm near 0.42 V
-at tt, same flavour as the
-latches' clock pairs} 80 20 0 0 0.2 0.2 {}
+at tt for the clock buffers' and
+the selector's clock gates} 80 20 0 0 0.2 0.2 {}
 T {1 kohm filter keeps clock kickback
 on vcm off the diode node} 100 -140 0 0 0.2 0.2 {}
 T {10 pF: 2.5 ohm at 12.5 GHz against
@@ -46,7 +46,7 @@ T {8 fins RVT at 50 uA, 6.25 uA a fin: cmllatch's
 0.4 mA (0.42 V on 1 kohm at tt) over its 64 clock
 fins when the clock crosses, and cmlmaster's 1.6 mA
 over 256, so vlatch tracks the clock FETs' RVT
-threshold, not the LVT one} 250 420 0 0 0.2 0.2 {}
+threshold, not the LVT one} 250 500 0 0 0.2 0.2 {}
 T {vlatch biases the latches' clock gates;
 the clock buffers and the selector keep vcm} 360 240 0 0 0.2 0.2 {}
 N 20 200 20 230 {lab=vdd}

@@ -340,3 +340,21 @@ def test_offsetgroups_without_corner_fails():
                             env={"PATH": "/usr/bin:/bin"})
     assert result.returncode == 1
     assert "SIGNOFF_" in result.stderr
+
+
+@pytest.mark.parametrize("deck", ["aperture", "latch", "offset"])
+def test_sampler_decks_start_at_the_bias_levels(tmp_path, deck):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    if deck == "aperture":
+        text = modelblocks.aperture_deck(env, 0.4, 0.37, 0.3, 10.0, "a.dat")[0]
+    elif deck == "latch":
+        text = modelblocks.latch_deck(env, 0.4, 0.37, 0.3, "l.dat")[0]
+    else:
+        text = modelblocks.offset_deck(env, 0.4, 1, "o.dat")[0]
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 1
+    for node in ("ibias", "vcm", "vlatch", "xbias.rep"):
+        assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
+    samplers = [line.split() for line in text.splitlines() if line.startswith("Xsamp")]
+    assert samplers and all(words[3] == "vlatch" for words in samplers)

@@ -21,7 +21,8 @@ cerd2d clock path bench, pads to the samplers' clock at codes 0, 32 and 63
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-.param period=80p edge=15p pad_cap=120f sampler_cap=12f
+* sampler_cap: both samplers' clock pins, 19.4 fF a side small-signal at tt
+.param period=80p edge=15p pad_cap=120f sampler_cap=20f
 .param code32_at=5n code63_at=6n stop=7n window=400p
 
 * ----------------------------------------------------------------------------

@@ -19,7 +19,8 @@ cerd2d deskew chain bench, all 64 codes in one transient
 * ----------------------------------------------------------------------------
 .param period=80p edge=20p
 .param start=1.2n dwell=400p settle=240p
-.param sampler_cap=12f ck_low=0.25 ck_high=0.65
+* sampler_cap: both samplers' clock pins, 19.4 fF a side small-signal at tt
+.param sampler_cap=20f ck_low=0.25 ck_high=0.65
 
 * ----------------------------------------------------------------------------
 * Supplies and bias

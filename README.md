@@ -91,6 +91,14 @@ aggressors at 0 UI and the wires as drawn), and its aggressors carry the
 PRBS7 shifts that the model found worst. The margin at ss_hot, 0.2023 UI, is
 thin.
 
+Since that run the samplers' master latch is cmlmaster, four times cmllatch
+with an eight-times latching pair, and the latches' clock gates are biased
+from an RVT replica (vlatch). Runs outside CI on branch sampler, on the
+schematic with doubled wires, gave offset_wire2x within 15 mV at every corner
+(10.10 to 13.04 mV) and a held master swing of at least 0.321 V. The leaf cell
+sheets (doc/cells.rst, section 4) give those runs and the clock rows that the larger
+master moved. The table above was not rerun.
+
 In the whole CI run at ad5b145, before the drawn cells and the wires between
 them, the model's margin at ss_hot with the aggressors at 0.5 UI (a phase at
 which no row holds the model) was -0.2642 UI, while the transistor lane at
