@@ -157,8 +157,8 @@ device on the sheet.
 
 A 120-fin latching pair held 0.321 V and a 160-fin one 0.334 V at ss_hot
 with doubled wires and 0.354 V of clock, against 0.273 V with 80 fins
-(master latch swing deck of section 4.3, run outside CI on branch sampler,
-schematic).
+(master latch swing deck of the model datasheet, section 6.3, runs outside
+CI on branch sampler, schematic).
 
 4.2 Latch bias
 --------------
@@ -172,7 +172,8 @@ so vlatch follows the clock devices' RVT threshold. The clock receiver, the
 distribution buffer, the deskew stages and the transmit selector keep vcm
 from the 4-fin LVT diode. The table below gives both levels from biasgen's
 operating point with 50 uA at each corner (schematic, run outside CI on
-branch sampler). biasgen draws about 90 uA more for the mirror.
+branch sampler). The mirror's two branches draw 77 to 96 uA more, so the
+replica runs at 38 to 48 uA, a little below its 50 uA design point.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +198,210 @@ branch sampler). biasgen draws about 90 uA more for the mirror.
      - 0.379
      - 0.405
 
-At ss_hot vlatch sits 54 mV below vcm, which lowers the off clock device's
-gate by as much. The latch swing deck gave the held swing within 0.01 V of
-its best over a vlatch sweep of 0.38 to 0.46 V at ss_hot, so the bias alone
-did not reach 0.3 V of swing there. The latching pair of section 4.1 did.
+At ss_hot vlatch sits 54 mV below vcm, and the off clock device's gate with
+it. In the master latch swing deck at ss_hot with doubled wires and 0.31 V of
+clock, cmlmaster's tracking device carried 30 to 56 uA while the master held
+(gate low at 0.254 V) on vlatch, against 101 to 134 uA (0.310 V) on vcm, and
+the master held 0.330 V against 0.317 V (runs outside CI on branch sampler,
+schematic). The bias alone did not give the swing: with an 80-fin latching
+pair the held swing stayed between 0.257 and 0.274 V over a vlatch sweep of
+0.38 to 0.46 V (design failure notes, 3.13).
+
+4.3 Held swing and offset at the corners
+----------------------------------------
+
+The model bench prints latch_swing_v, the master's held single-ended swing
+from its own deck (model datasheet, section 6.3), beside the 3-sigma offset.
+Both are taken at the median clock swing of the code table. The table below
+gives them with doubled wires at every corner, with the offset of the CI run
+at 40389e1 beside them. The ss_hot and ff_hot figures are from the model
+bench (signoff sim with wire_scale 2) at e43e45b. Those of the other
+corners, and the clock swing and mean at ss_hot and ff_hot, are from a driver
+outside signoff that ran the same code table, latch and offset decks from
+benches/ at the corner's header with wire_scale 2, at c20f8b7, whose decks
+start Newton at the bias levels (the netlists are those of e43e45b, and the
+offset at ss_hot came out the same, 10.67 mV). All ran outside CI on branch
+sampler, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 16 18 18
+
+   * - Corner
+     - Clock swing (V)
+     - latch_swing_v (V)
+     - Offset (mV)
+     - Offset mean (mV)
+     - Offset before (mV)
+   * - tt
+     - 0.479
+     - 0.362
+     - 11.49
+     - -3.60
+     - 21.71
+   * - ss_hot
+     - 0.402
+     - 0.337
+     - 10.67
+     - -1.85
+     - 26.96
+   * - ss_cold
+     - 0.444
+     - 0.381
+     - 10.10
+     - -2.71
+     - 19.48
+   * - ff_hot
+     - 0.502
+     - 0.321
+     - 12.99
+     - -4.40
+     - 29.87
+   * - ff_cold
+     - 0.528
+     - 0.356
+     - 13.04
+     - -6.17
+     - 19.97
+
+The 16 samplers share a common offset of -1.9 to -6.2 mV, on which three
+sample sigmas of 2.3 to 2.9 mV add, so the common part is a third of the
+figure at ff_hot and almost half at ff_cold. With 20-fin pairs it was about
+-1 mV. It is not the reference's kickback: at ff_hot with doubled wires, two
+samplers with mismatch on their clock devices alone (which move no sampler
+by a step) read -3.0 mV, and -3.05 mV with the reference behind 50 ohm
+instead of 1 kohm, against -4.5 mV for sixteen samplers (runs outside CI on
+branch sampler). Its cause in the master has not been found.
+
+4.4 Offset by device group
+--------------------------
+
+benches/offsetgroups.py runs the offset deck once with every device drawn and
+once for each group of modelblocks.OFFSET_GROUPS: the master's input pair
+(N1, N2), its latching pair (N3, N4), its clock devices (N5, N6) and the
+slave. A group run draws every device in the same order with the same seed,
+so a group's devices keep the offsets of the whole draw, and the others get
+none. The table below gives the 3-sigma figure with the mean and the sample
+sigma of the 16 samplers, with doubled wires, at ff_hot, the corner with the
+largest offset, for both masters, and at ss_hot for cmlmaster. The cmllatch
+master (the design of the CI run at 40389e1) ran at 0.53 V of clock and
+cmlmaster at 0.50 V at ff_hot (0.502 V for its whole draw, the model
+bench's), near each design's code table median, and at
+the code table's median of 0.402 V at ss_hot. Both masters' whole draws at
+ff_hot are those of the table in section 4.3 and of the CI run's design at
+0.53 V. All are runs outside CI on branch sampler with seed 1, on the
+schematic, cmlmaster with the netlists of e43e45b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 23 23 23 15
+
+   * - Group drawn
+     - cmllatch master, ff_hot, mV
+     - cmlmaster, ff_hot, mV
+     - cmlmaster, ss_hot, mV
+     - Devices a sampler
+   * - input pair
+     - 11.73 (-1.11, 3.55)
+     - 9.79 (-4.76, 1.68)
+     - 7.90 (-2.25, 1.89)
+     - 2
+   * - latching pair
+     - 23.72 (0.81, 7.64)
+     - 9.32 (-4.23, 1.68)
+     - 7.45 (-1.76, 1.90)
+     - 2
+   * - clock devices
+     - 0.95 (-1.00, 0.00)
+     - 4.51 (-4.50, 0.00)
+     - 2.16 (-2.16, 0.00)
+     - 2
+   * - slave
+     - 1.66 (-1.03, 0.22)
+     - 4.51 (-4.50, 0.00)
+     - 2.16 (-2.16, 0.00)
+     - 6
+   * - every device
+     - 29.23 (0.90, 9.45)
+     - 12.99 (-4.40, 2.86)
+     - 10.67 (-1.85, 2.94)
+     - 12
+
+The latching pair's sigma fell by 4.5 for eight times the fins, more than the
+square root of 8, because the master regenerates harder. The clock devices
+and the slave move no sampler by the 1 mV step of the ramp, so their rows show
+the common offset alone. The two pairs now share the offset about equally.
+The offset deck costs 54 to 94 CPU seconds a run, so a breakdown of four
+groups and the whole draw costs about 5 to 7 CPU minutes a corner.
+
+4.5 Clock load and energy
+-------------------------
+
+cmlmaster raises the clock load of both samplers from 8.7 to 19.4 fF a side
+at the sampler pins (small signal at 12.5 GHz on a 0.45 V level at tt, both
+samplers with their gates on vlatch and the data above the reference, run
+outside CI on branch sampler). One sampler draws 2.39 mA against 0.88 mA with
+a cmllatch master at tt in the master latch swing deck (vlatch bias on both).
+The two samplers therefore cost 2.12 mW more, 0.085 pJ/bit at 25 Gb/s, and
+draw 3.35 mW against the 3.0 mW that the architecture, section 4, gives two
+samplers. Added to the energy row's 0.9720 pJ/bit of the CI run at 40389e1,
+that gives about 1.06 pJ/bit against the 1.2 pJ/bit limit, an estimate that
+no lane run has confirmed.
+
+The clock load moved the clock rows as the table below gives, each from a
+single run of its bench outside CI on branch sampler (schematic), beside the
+CI run at 40389e1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row, corner, wire scale
+     - Limit
+     - Before
+     - cmlmaster
+   * - deskew_swing, ss_hot, 1
+     - at least 0.3 V
+     - 0.393
+     - 0.349
+   * - deskew_swing_wire2x, ss_hot, 2
+     - at least 0.3 V
+     - 0.354
+     - 0.311
+   * - deskew_swing_wire2x, ff_hot, 2
+     - at least 0.3 V
+     - 0.528
+     - 0.479
+   * - deskew_range_wire2x, ff_hot, 2
+     - at least 40 ps
+     - 42.33
+     - 42.57
+   * - dcd_wire2x, ss_hot, 2
+     - at most 2.0 ps
+     - 1.493
+     - 1.681
+   * - dcd_wire2x, ff_hot, 2
+     - at most 2.0 ps
+     - 0.401
+     - 0.444
+   * - clock_dcd, ss_hot, 1
+     - at most 2.0 ps
+     - 0.823
+     - 0.883
+   * - aperture_wire2x, ss_hot and ff_hot, 2
+     - at most 3.0 ps
+     - 1.00
+     - 1.00
+   * - margin_wire2x, ss_hot, 2
+     - at least 0.20 UI
+     - 0.2898
+     - 0.3106
+   * - margin_wire2x, ff_hot, 2
+     - at least 0.20 UI
+     - 0.2484
+     - 0.2679
+
+The deskew runs took 68 to 99 CPU seconds, clkdcd at ss_hot 269 s, and the
+model bench 222 s at ss_hot and 298 s at ff_hot, of which the latch deck took
+1.4 and 2.1 s. The model's margin rows rose at both corners, because the
+offset that the model takes fell.

@@ -279,8 +279,9 @@ signal at 12.5 GHz, tt), and the deskew bench's smallest swing at the sampler
 pins at ss_hot with doubled wires fell from 0.354 to 0.311 V against the
 0.3 V row. Master clock devices of 64 and 120 fins instead of 96 and 160 held
 0.319 V against 0.330 V of latch swing at 0.31 V of clock (ss_hot, doubled
-wires), so the clock devices stay at four times cmllatch's and the swing
-rows are held with the margins that section 4 of the leaf cell sheets gives.
+wires), so the clock devices stay at four times cmllatch's. The pins keep
+0.311 V at ss_hot with doubled wires, and the master holds 0.337 V there at
+the code table's median clock (leaf cell sheets, section 4).
 
 4. Benches and model
 ====================
