@@ -267,11 +267,14 @@ sampler, on the schematic.
 The 16 samplers share a common offset of -1.9 to -6.2 mV, on which three
 sample sigmas of 2.3 to 2.9 mV add, so the common part is a third of the
 figure at ff_hot and almost half at ff_cold. With 20-fin pairs it was about
--1 mV. It is not the reference's kickback: at ff_hot with doubled wires, two
-samplers with mismatch on their clock devices alone (which move no sampler
-by a step) read -3.0 mV, and -3.05 mV with the reference behind 50 ohm
-instead of 1 kohm, against -4.5 mV for sixteen samplers (runs outside CI on
-branch sampler). Its cause in the master has not been found.
+-1 mV. It is the master input pair's kickback into the data input, which
+the offset deck drives through 50 ohm while the reference sits on 1 pF. At
+ff_hot with doubled wires, two samplers with mismatch on their clock devices
+alone (which move no sampler by a step) read -3.0 mV, -3.05 mV with the
+reference behind 50 ohm instead of 1 kohm, and 0.01 mV with the data source
+behind 1 ohm instead of 50 ohm, against -4.5 mV for sixteen samplers (runs
+outside CI on branch sampler). In the lane the receive pad sits at about
+25 ohm with 120 fF of pad, and the deck was left as it is.
 
 4.4 Offset by device group
 --------------------------

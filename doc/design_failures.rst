@@ -283,6 +283,17 @@ wires), so the clock devices stay at four times cmllatch's. The pins keep
 0.311 V at ss_hot with doubled wires, and the master holds 0.337 V there at
 the code table's median clock (leaf cell sheets, section 4).
 
+3.15 Common offset from the master's kickback
+---------------------------------------------
+With cmlmaster every sampler of the offset deck reads a common offset of
+-1.9 to -6.2 mV over the corners (about -1 mV before), up to half of the
+3-sigma figure at ff_cold. The input pair, four times larger, kicks charge
+into its data input at each clock edge, which the deck drives through 50 ohm,
+while the reference sits on 1 pF. With the data source behind 1 ohm, two
+samplers at ff_hot with doubled wires read 0.01 mV against -3.0 mV (runs
+outside CI on branch sampler, schematic). The offset row is met with it, so
+the deck's data source was not changed.
+
 4. Benches and model
 ====================
 
