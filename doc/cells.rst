@@ -214,13 +214,13 @@ The model bench prints latch_swing_v, the master's held single-ended swing
 from its own deck (model datasheet, section 6.3), beside the 3-sigma offset.
 Both are taken at the median clock swing of the code table. The table below
 gives them with doubled wires at every corner, with the offset of the CI run
-at 40389e1 beside them. The ss_hot and ff_hot figures are from the model
-bench (signoff sim with wire_scale 2) at e43e45b. Those of the other
-corners, and the clock swing and mean at ss_hot and ff_hot, are from a driver
-outside signoff that ran the same code table, latch and offset decks from
-benches/ at the corner's header with wire_scale 2, at c20f8b7, whose decks
-start Newton at the bias levels (the netlists are those of e43e45b, and the
-offset at ss_hot came out the same, 10.67 mV). All ran outside CI on branch
+at 40389e1 beside them. The swing and offset figures are from the model
+bench (signoff sim with wire_scale 2), at ss_hot and ff_hot with the
+netlists of e43e45b and at the other corners at c20f8b7, whose sampler decks
+start Newton at the bias levels and whose netlists are the same. The clock
+swing and the mean are from a driver outside signoff that ran the same code
+table, latch and offset decks from benches/ at the corner's header, which
+gave the same swing and offset figures. All ran outside CI on branch
 sampler, on the schematic.
 
 .. list-table::
@@ -379,32 +379,57 @@ CI run at 40389e1.
      - at least 40 ps
      - 42.33
      - 42.57
+   * - dcd_wire2x, tt, 2
+     - at most 2.0 ps
+     - 0.491
+     - 0.550
    * - dcd_wire2x, ss_hot, 2
      - at most 2.0 ps
      - 1.493
      - 1.681
+   * - dcd_wire2x, ss_cold, 2
+     - at most 2.0 ps
+     - 1.057
+     - 1.132
    * - dcd_wire2x, ff_hot, 2
      - at most 2.0 ps
      - 0.401
      - 0.444
+   * - dcd_wire2x, ff_cold, 2
+     - at most 2.0 ps
+     - 0.419
+     - 0.437
    * - clock_dcd, ss_hot, 1
      - at most 2.0 ps
      - 0.823
      - 0.883
-   * - aperture_wire2x, ss_hot and ff_hot, 2
+   * - aperture_wire2x, every corner, 2
      - at most 3.0 ps
      - 1.00
      - 1.00
+   * - margin_wire2x, tt, 2
+     - at least 0.20 UI
+     - 0.3087
+     - 0.3555
    * - margin_wire2x, ss_hot, 2
      - at least 0.20 UI
      - 0.2898
      - 0.3106
+   * - margin_wire2x, ss_cold, 2
+     - at least 0.20 UI
+     - 0.2568
+     - 0.3254
    * - margin_wire2x, ff_hot, 2
      - at least 0.20 UI
      - 0.2484
      - 0.2679
+   * - margin_wire2x, ff_cold, 2
+     - at least 0.20 UI
+     - 0.2684
+     - 0.3031
 
 The deskew runs took 68 to 99 CPU seconds, clkdcd at ss_hot 269 s, and the
-model bench 222 s at ss_hot and 298 s at ff_hot, of which the latch deck took
-1.4 and 2.1 s. The model's margin rows rose at both corners, because the
-offset that the model takes fell.
+model bench 222 to 325 s a corner, of which the latch deck took 1.3 to 2.5 s.
+The model's margin rows rose at every corner, because the offset that the
+model takes fell. The duty-cycle error grew by 0.02 to 0.19 ps with the
+clock load.

@@ -458,3 +458,14 @@ offset deck (cmllatch_master0 and the like), and every sampler read the same
 so the draws had no effect. The group filter now picks the instanced copies
 alone, and a test checks it on both names. The whole-deck draw was never
 affected, because it draws on every device of the deck.
+
+4.10 Singular matrix in the sampler decks at ff_cold
+-----------------------------------------------------
+With biasgen's replica branch the offset deck at ff_cold with doubled wires
+stopped on "singular matrix" at a master's clock gate before gmin stepping
+found the operating point, and the model's block benches count that message
+as an abort. The aperture, latch and offset decks now start Newton at
+0.40 V on ibias, vcm, vlatch and the replica's diode node, as the channel
+bench does for its bias nodes, and the deck ran to its end. The offset at
+ss_hot with doubled wires came out the same with the nodeset as without,
+10.67 mV (runs outside CI on branch sampler, schematic).
