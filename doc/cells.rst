@@ -428,6 +428,12 @@ CI run at 40389e1.
      - 0.2684
      - 0.3031
 
+The deskew bench ran at every corner with both wire scales as well. Its
+smallest swing at wire_scale 1 was 0.473 V at tt, 0.442 V at ss_cold,
+0.491 V at ff_hot and 0.525 V at ff_cold (0.522, 0.493, 0.537 and 0.570 V
+in the CI run at 40389e1), its range 44.18 ps and more (ff_hot), and its
+largest step 1.296 ps (ss_hot), with no non-monotonic step.
+
 The deskew runs took 68 to 99 CPU seconds, clkdcd at ss_hot 269 s, and the
 model bench 222 to 325 s a corner, of which the latch deck took 1.3 to 2.5 s.
 The model's margin rows rose at every corner, because the offset that the
