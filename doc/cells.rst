@@ -32,7 +32,7 @@ The figure is made by ``make doc/cmllatch.png`` from the sheet.
 =================
 
 Cells that repeat a unit draw it once as its own xschem cell, named after the
-cell, and instance it. The sign-off lists only the twelve leaf cells, and each
+cell, and instance it. The sign-off lists only the thirteen leaf cells, and each
 built netlist carries its units as subcircuits. The table below lists the
 units.
 
@@ -100,3 +100,346 @@ out1b to out8b), which the clock benches probe by name and keep their labels.
 The deskew bench at tt and the decoder bench at tt gave the same figures on
 the drawn cells as before (range 53.511 ps, step 1.0288 ps, swing 0.5283 V;
 0 decoder errors).
+
+The forms are generated files and are rewritten by tools/flatnet.py whenever
+a sheet changes on purpose. Those of biasgen (the latch bias of section 4.2)
+and of cmlmaster, drawn after the comparison, come from their own builds.
+
+4. Sampler master and latch bias
+================================
+
+4.1 Master latch
+----------------
+
+The sampler's master is cmlmaster, a cmllatch drawn at four times its fins
+and current, with the latching pair at eight times. The master's two pairs
+set the sampler's input offset, and a threshold step on the latching pair
+moves the input offset 1.2 to 1.9 times as far as one on the input pair. The
+slave decides on the master's regenerated output and stays a cmllatch. Loads,
+coupling capacitors and gate bias resistors scale with the current, so the
+swing, the load time constant and the clock-gate corner of cmllatch are kept.
+The sizes are given in the following table, with each reason beside its
+device on the sheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 50
+
+   * - Device
+     - cmllatch
+     - cmlmaster
+     - Reason
+   * - N1, N2 input pair (SLVT)
+     - 20 fins
+     - 80 fins
+     - offset of 12 mV / sqrt(nfin) a device, halved
+   * - N3, N4 latching pair (SLVT)
+     - 20 fins
+     - 160 fins
+     - larger share of the offset, and full steering at the lower current
+       density, which raised the held swing at ss_hot
+   * - N5, N6 clock devices (RVT)
+     - 24, 40 fins
+     - 96, 160 fins
+     - four times the current at the same drop
+   * - R1, R2 loads
+     - 1 kohm
+     - 250 ohm
+     - the same swing at four times the current
+   * - C1, C2 coupling
+     - 20 fF
+     - 80 fF
+     - the same share of the clock swing at the larger gates
+   * - R3, R4 gate bias
+     - 20 kohm
+     - 5 kohm
+     - the same 0.4 GHz corner with the coupling capacitor
+
+A 120-fin latching pair held 0.321 V and a 160-fin one 0.334 V at ss_hot
+with doubled wires and 0.354 V of clock, against 0.273 V with 80 fins
+(master latch swing deck of the model datasheet, section 6.3, runs outside
+CI on branch sampler, schematic).
+
+4.2 Latch bias
+--------------
+
+The latches' clock gates are biased from vlatch, a second output of biasgen,
+and no longer from vcm. A mirror of the bench current (N4, with N2 and N3)
+feeds an 8-fin RVT diode (N5) behind its own 1 kohm and 10 pF filter. The
+diode runs at 6.25 uA a fin, the density of cmllatch's clock devices when the
+clock crosses (its 0.4 mA over 64 fins) and of cmlmaster's (1.6 mA over 256),
+so vlatch follows the clock devices' RVT threshold. The clock receiver, the
+distribution buffer, the deskew stages and the transmit selector keep vcm
+from the 4-fin LVT diode. The table below gives both levels from biasgen's
+operating point with 50 uA at each corner (schematic, run outside CI on
+branch sampler). The mirror's two branches draw 77 to 96 uA more, so the
+replica runs at 38 to 48 uA, a little below its 50 uA design point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Level
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - vcm (V)
+     - 0.424
+     - 0.458
+     - 0.458
+     - 0.385
+     - 0.396
+   * - vlatch (V)
+     - 0.410
+     - 0.404
+     - 0.433
+     - 0.379
+     - 0.405
+
+At ss_hot vlatch sits 54 mV below vcm, and the off clock device's gate with
+it. In the master latch swing deck at ss_hot with doubled wires and 0.31 V of
+clock, cmlmaster's tracking device carried 30 to 56 uA while the master held
+(gate low at 0.254 V) on vlatch, against 101 to 134 uA (0.310 V) on vcm, and
+the master held 0.330 V against 0.317 V (runs outside CI on branch sampler,
+schematic). The bias alone did not give the swing: with an 80-fin latching
+pair the held swing stayed between 0.257 and 0.274 V over a vlatch sweep of
+0.38 to 0.46 V (design failure notes, 3.13).
+
+4.3 Held swing and offset at the corners
+----------------------------------------
+
+The model bench prints latch_swing_v, the master's held single-ended swing
+from its own deck (model datasheet, section 6.3), beside the 3-sigma offset.
+Both are taken at the median clock swing of the code table. The table below
+gives them with doubled wires at every corner, with the offset of the CI run
+at 40389e1 beside them. The swing and offset figures are from the model
+bench (signoff sim with wire_scale 2), at ss_hot and ff_hot with the
+netlists of e43e45b and at the other corners at c20f8b7, whose sampler decks
+start Newton at the bias levels and whose netlists are the same. The clock
+swing and the mean are from a driver outside signoff that ran the same code
+table, latch and offset decks from benches/ at the corner's header, which
+gave the same swing and offset figures. All ran outside CI on branch
+sampler, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 16 16 18 18
+
+   * - Corner
+     - Clock swing (V)
+     - latch_swing_v (V)
+     - Offset (mV)
+     - Offset mean (mV)
+     - Offset before (mV)
+   * - tt
+     - 0.479
+     - 0.362
+     - 11.49
+     - -3.60
+     - 21.71
+   * - ss_hot
+     - 0.402
+     - 0.337
+     - 10.67
+     - -1.85
+     - 26.96
+   * - ss_cold
+     - 0.444
+     - 0.381
+     - 10.10
+     - -2.71
+     - 19.48
+   * - ff_hot
+     - 0.502
+     - 0.321
+     - 12.99
+     - -4.40
+     - 29.87
+   * - ff_cold
+     - 0.528
+     - 0.356
+     - 13.04
+     - -6.17
+     - 19.97
+
+The 16 samplers share a common offset of -1.9 to -6.2 mV, on which three
+sample sigmas of 2.3 to 2.9 mV add, so the common part is a third of the
+figure at ff_hot and almost half at ff_cold. With 20-fin pairs it was about
+-1 mV. It is the master input pair's kickback into the data input, which
+the offset deck drives through 50 ohm while the reference sits on 1 pF. At
+ff_hot with doubled wires, two samplers with mismatch on their clock devices
+alone (which move no sampler by a step) read -3.0 mV, -3.05 mV with the
+reference behind 50 ohm instead of 1 kohm, and 0.01 mV with the data source
+behind 1 ohm instead of 50 ohm, against -4.5 mV for sixteen samplers (runs
+outside CI on branch sampler). In the lane the receive pad sits at about
+25 ohm with 120 fF of pad, and the deck was left as it is.
+
+4.4 Offset by device group
+--------------------------
+
+benches/offsetgroups.py runs the offset deck once with every device drawn and
+once for each group of modelblocks.OFFSET_GROUPS: the master's input pair
+(N1, N2), its latching pair (N3, N4), its clock devices (N5, N6) and the
+slave. A group run draws every device in the same order with the same seed,
+so a group's devices keep the offsets of the whole draw, and the others get
+none. The table below gives the 3-sigma figure with the mean and the sample
+sigma of the 16 samplers, with doubled wires, at ff_hot, the corner with the
+largest offset, for both masters, and at ss_hot for cmlmaster. The cmllatch
+master (the design of the CI run at 40389e1) ran at 0.53 V of clock and
+cmlmaster at 0.50 V at ff_hot (0.502 V for its whole draw, the model
+bench's), near each design's code table median, and at
+the code table's median of 0.402 V at ss_hot. Both masters' whole draws at
+ff_hot are those of the table in section 4.3 and of the CI run's design at
+0.53 V. All are runs outside CI on branch sampler with seed 1, on the
+schematic, cmlmaster with the netlists of e43e45b. Those runs held the
+reference at 0.75 VDD behind 1 kohm and 1 pF. The bench now takes the
+reference as its second argument (the model bench's vref_v), behind the
+offset deck's share of the receive die's reference network, and the table was
+not run again that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 23 23 23 15
+
+   * - Group drawn
+     - cmllatch master, ff_hot, mV
+     - cmlmaster, ff_hot, mV
+     - cmlmaster, ss_hot, mV
+     - Devices a sampler
+   * - input pair
+     - 11.73 (-1.11, 3.55)
+     - 9.79 (-4.76, 1.68)
+     - 7.90 (-2.25, 1.89)
+     - 2
+   * - latching pair
+     - 23.72 (0.81, 7.64)
+     - 9.32 (-4.23, 1.68)
+     - 7.45 (-1.76, 1.90)
+     - 2
+   * - clock devices
+     - 0.95 (-1.00, 0.00)
+     - 4.51 (-4.50, 0.00)
+     - 2.16 (-2.16, 0.00)
+     - 2
+   * - slave
+     - 1.66 (-1.03, 0.22)
+     - 4.51 (-4.50, 0.00)
+     - 2.16 (-2.16, 0.00)
+     - 6
+   * - every device
+     - 29.23 (0.90, 9.45)
+     - 12.99 (-4.40, 2.86)
+     - 10.67 (-1.85, 2.94)
+     - 12
+
+The latching pair's sigma fell by 4.5 for eight times the fins, more than the
+square root of 8, because the master regenerates harder. The clock devices
+and the slave move no sampler by the 1 mV step of the ramp, so their rows show
+the common offset alone. The two pairs now share the offset about equally.
+The offset deck costs 54 to 94 CPU seconds a run, so a breakdown of four
+groups and the whole draw costs about 5 to 7 CPU minutes a corner.
+
+4.5 Clock load and energy
+-------------------------
+
+cmlmaster raises the clock load of both samplers from 8.7 to 19.4 fF a side
+at the sampler pins (small signal at 12.5 GHz on a 0.45 V level at tt, both
+samplers with their gates on vlatch and the data above the reference, run
+outside CI on branch sampler). One sampler draws 2.39 mA against 0.88 mA with
+a cmllatch master at tt in the master latch swing deck (vlatch bias on both).
+The two samplers therefore cost 2.12 mW more, 0.085 pJ/bit at 25 Gb/s, and
+draw 3.35 mW against the 3.0 mW that the architecture, section 4, gives two
+samplers. Added to the energy row's 0.9720 pJ/bit of the CI run at 40389e1,
+that gives about 1.06 pJ/bit against the 1.2 pJ/bit limit, an estimate that
+no lane run has confirmed.
+
+The clock load moved the clock rows as the table below gives, each from a
+single run of its bench outside CI on branch sampler (schematic), beside the
+CI run at 40389e1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row, corner, wire scale
+     - Limit
+     - Before
+     - cmlmaster
+   * - deskew_swing, ss_hot, 1
+     - at least 0.3 V
+     - 0.393
+     - 0.349
+   * - deskew_swing_wire2x, ss_hot, 2
+     - at least 0.3 V
+     - 0.354
+     - 0.311
+   * - deskew_swing_wire2x, ff_hot, 2
+     - at least 0.3 V
+     - 0.528
+     - 0.479
+   * - deskew_range_wire2x, ff_hot, 2
+     - at least 40 ps
+     - 42.33
+     - 42.57
+   * - dcd_wire2x, tt, 2
+     - at most 2.0 ps
+     - 0.491
+     - 0.550
+   * - dcd_wire2x, ss_hot, 2
+     - at most 2.0 ps
+     - 1.493
+     - 1.681
+   * - dcd_wire2x, ss_cold, 2
+     - at most 2.0 ps
+     - 1.057
+     - 1.132
+   * - dcd_wire2x, ff_hot, 2
+     - at most 2.0 ps
+     - 0.401
+     - 0.444
+   * - dcd_wire2x, ff_cold, 2
+     - at most 2.0 ps
+     - 0.419
+     - 0.437
+   * - clock_dcd, ss_hot, 1
+     - at most 2.0 ps
+     - 0.823
+     - 0.883
+   * - aperture_wire2x, every corner, 2
+     - at most 3.0 ps
+     - 1.00
+     - 1.00
+   * - margin_wire2x, tt, 2
+     - at least 0.20 UI
+     - 0.3087
+     - 0.3555
+   * - margin_wire2x, ss_hot, 2
+     - at least 0.20 UI
+     - 0.2898
+     - 0.3106
+   * - margin_wire2x, ss_cold, 2
+     - at least 0.20 UI
+     - 0.2568
+     - 0.3254
+   * - margin_wire2x, ff_hot, 2
+     - at least 0.20 UI
+     - 0.2484
+     - 0.2679
+   * - margin_wire2x, ff_cold, 2
+     - at least 0.20 UI
+     - 0.2684
+     - 0.3031
+
+The deskew bench ran at every corner with both wire scales as well. Its
+smallest swing at wire_scale 1 was 0.473 V at tt, 0.442 V at ss_cold,
+0.491 V at ff_hot and 0.525 V at ff_cold (0.522, 0.493, 0.537 and 0.570 V
+in the CI run at 40389e1), its range 44.18 ps and more (ff_hot), and its
+largest step 1.296 ps (ss_hot), with no non-monotonic step.
+
+The deskew runs took 68 to 99 CPU seconds, clkdcd at ss_hot 269 s, and the
+model bench 222 to 325 s a corner, of which the latch deck took 1.3 to 2.5 s.
+The model's margin rows rose at every corner, because the offset that the
+model takes fell. The duty-cycle error grew by 0.02 to 0.19 ps with the
+clock load.

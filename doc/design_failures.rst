@@ -260,6 +260,40 @@ then carried PRBS7 with no error at both phases (140 bits each). The phases
 are the bench's stand-in for the divided forwarded clock, so the divider's
 phase must be set the same way in the receive clocking.
 
+3.13 Master held too little swing at ss_hot
+--------------------------------------------
+The first larger master was cmllatch at four times its fins and current, and
+with doubled wires and 0.354 V of clock at ss_hot it held 0.273 V on its
+outputs against the 0.3 V that the samplers need. Its bias did not help: over
+a sweep of the clock-gate bias from 0.38 to 0.46 V the held swing stayed
+between 0.257 and 0.274 V, and cmllatch itself gave at most 0.270 V. The high
+output sat about 60 mV below VDD because the latching pair, at 80 fins, did
+not steer its current fully. At 120 fins the master held 0.321 V and at
+160 fins 0.334 V, so cmlmaster's latching pair has 160 fins, twice the input
+pair (master latch swing deck, runs outside CI on branch sampler, schematic).
+
+3.14 The larger master took clock swing from the pins
+-----------------------------------------------------
+cmlmaster raised the samplers' clock load from 8.7 to 19.4 fF a side (small
+signal at 12.5 GHz, tt), and the deskew bench's smallest swing at the sampler
+pins at ss_hot with doubled wires fell from 0.354 to 0.311 V against the
+0.3 V row. Master clock devices of 64 and 120 fins instead of 96 and 160 held
+0.319 V against 0.330 V of latch swing at 0.31 V of clock (ss_hot, doubled
+wires), so the clock devices stay at four times cmllatch's. The pins keep
+0.311 V at ss_hot with doubled wires, and the master holds 0.337 V there at
+the code table's median clock (leaf cell sheets, section 4).
+
+3.15 Common offset from the master's kickback
+---------------------------------------------
+With cmlmaster every sampler of the offset deck reads a common offset of
+-1.9 to -6.2 mV over the corners (about -1 mV before), up to half of the
+3-sigma figure at ff_cold. The input pair, four times larger, kicks charge
+into its data input at each clock edge, which the deck drives through 50 ohm,
+while the reference sits on 1 pF. With the data source behind 1 ohm, two
+samplers at ff_hot with doubled wires read 0.01 mV against -3.0 mV (runs
+outside CI on branch sampler, schematic). The offset row is met with it, so
+the deck's data source was not changed.
+
 4. Benches and model
 ====================
 
@@ -414,3 +448,24 @@ the same way, and the former cell in the same deck ran to its end. Gear
 integration, a 1 Gohm shunt and a tighter reltol each failed with KLU. The
 default sparse solver ran the same deck to its end in 129 CPU seconds, so
 the lane deck no longer asks for KLU.
+
+4.9 Group draws on latch copies that no sampler instances
+---------------------------------------------------------
+The first offset run by device group drew on the renamed latches of the
+offset deck (cmllatch_master0 and the like), and every sampler read the same
+-1.0 mV at ff_hot. mismatch.py copies each latch again for its instance
+(cmllatch_master0__cmlsamp0__Xmaster), and only those copies are instanced,
+so the draws had no effect. The group filter now picks the instanced copies
+alone, and a test checks it on both names. The whole-deck draw was never
+affected, because it draws on every device of the deck.
+
+4.10 Singular matrix in the sampler decks at ff_cold
+-----------------------------------------------------
+With biasgen's replica branch the offset deck at ff_cold with doubled wires
+stopped on "singular matrix" at a master's clock gate before gmin stepping
+found the operating point, and the model's block benches count that message
+as an abort. The aperture, latch and offset decks now start Newton at
+0.40 V on ibias, vcm, vlatch and the replica's diode node, as the channel
+bench does for its bias nodes, and the deck ran to its end. The offset at
+ss_hot with doubled wires came out the same with the nodeset as without,
+10.67 mV (runs outside CI on branch sampler, schematic).

@@ -21,7 +21,8 @@ cerd2d clock path bench, pads to the samplers' clock at codes 0, 32 and 63
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-.param period=80p edge=15p pad_cap=120f sampler_cap=12f
+* sampler_cap: both samplers' clock pins, 19.4 fF a side small-signal at tt
+.param period=80p edge=15p pad_cap=120f sampler_cap=20f
 .param code32_at=5n code63_at=6n stop=7n window=400p
 
 * ----------------------------------------------------------------------------
@@ -59,7 +60,7 @@ xinv5 vss vdk nb5  dsk5 INVx2_ASAP7_75t_R
 * ----------------------------------------------------------------------------
 * Clock path and the samplers' clock inputs
 * ----------------------------------------------------------------------------
-xpath vdd vss ibias padp padn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb vcm clockpath
+xpath vdd vss ibias padp padn dsk0 dsk1 dsk2 dsk3 dsk4 dsk5 ck ckb vcm vlatch clockpath
 cck  ck  vss {sampler_cap*cap_scale}
 cckb ckb vss {sampler_cap*cap_scale}
 
