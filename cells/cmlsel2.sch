@@ -20,9 +20,10 @@ N -340 -480 20 -480 {lab=vdd}
 N 20 -480 220 -480 {lab=vdd}
 N 20 -480 20 -450 {lab=vdd}
 N 220 -480 220 -450 {lab=vdd}
-C {res.sym} 20 -420 0 0 {name=R2 value=450}
-C {res.sym} 220 -420 0 0 {name=R1 value=450}
-T {450 ohm: 0.3 V swing at vcm 0.45 V} 260 -440 0 0 0.2 0.2 {}
+C {res.sym} 20 -420 0 0 {name=R2 value=650}
+C {res.sym} 220 -420 0 0 {name=R1 value=650}
+T {650 ohm: 0.33 V swing at ss_hot; lowest
+level 0.24 V at ss_cold} 260 -450 0 0 0.2 0.2 {}
 N 20 -390 20 -300 {lab=qb}
 N 20 -300 20 -230 {lab=qb}
 N 20 -300 580 -300 {lab=qb}
@@ -33,16 +34,16 @@ N 220 -340 220 -230 {lab=q}
 N 220 -340 780 -340 {lab=q}
 N 780 -340 940 -340 {lab=q}
 N 780 -230 780 -340 {lab=q}
-C {nfet.sym} 0 -200 0 0 {name=N1 model=nmos_slvt nfin=24}
-C {nfet.sym} 240 -200 0 1 {name=N2 model=nmos_slvt nfin=24}
+C {nfet.sym} 0 -200 0 0 {name=N1 model=nmos_slvt nfin=40}
+C {nfet.sym} 240 -200 0 1 {name=N2 model=nmos_slvt nfin=40}
 C {lab_pin.sym} 20 -200 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 220 -200 0 0 {name=l2 lab=vss}
 N -340 -200 -20 -200 {lab=de}
 N 260 -200 320 -200 {lab=deb}
-T {24 fins SLVT: half the clock fins,
-little VDS taken from the clock FET} 260 -285 0 0 0.2 0.2 {}
-C {nfet.sym} 560 -200 0 0 {name=N3 model=nmos_slvt nfin=24}
-C {nfet.sym} 800 -200 0 1 {name=N4 model=nmos_slvt nfin=24}
+T {40 fins SLVT: a smaller VGS leaves the clock
+FET out of deep triode at ss_hot (0.15 V VDS)} 260 -285 0 0 0.2 0.2 {}
+C {nfet.sym} 560 -200 0 0 {name=N3 model=nmos_slvt nfin=40}
+C {nfet.sym} 800 -200 0 1 {name=N4 model=nmos_slvt nfin=40}
 C {lab_pin.sym} 580 -200 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 780 -200 0 0 {name=l4 lab=vss}
 N 480 -200 540 -200 {lab=do}
@@ -53,9 +54,10 @@ N 120 -170 120 -110 {lab=net1}
 N 580 -170 680 -170 {lab=net2}
 N 680 -170 780 -170 {lab=net2}
 N 680 -170 680 -110 {lab=net2}
-C {nfet.sym} 100 -80 0 0 {name=N5 model=nmos_lvt nfin=48}
-C {nfet.sym} 700 -80 0 1 {name=N6 model=nmos_lvt nfin=48}
-T {48 fins LVT: about 1 mA at vcm 0.45 V and 0.4 V clock} 200 -40 0 0 0.2 0.2 {}
+C {nfet.sym} 100 -80 0 0 {name=N5 model=nmos_lvt nfin=32}
+C {nfet.sym} 700 -80 0 1 {name=N6 model=nmos_lvt nfin=32}
+T {32 fins LVT: less current on the off side at the low
+clock level; wider clock FETs lower the swing} 200 -50 0 0 0.2 0.2 {}
 N 120 -50 120 70 {lab=vss}
 N 120 -80 160 -80 {lab=vss}
 N 160 -80 160 70 {lab=vss}
@@ -68,8 +70,8 @@ N 160 70 640 70 {lab=vss}
 N 640 70 680 70 {lab=vss}
 C {cap.sym} -60 -110 0 0 {name=C1 value=20f}
 C {res.sym} -60 -20 0 0 {name=R3 value=20k}
-T {20 fF against about 3 fF of gate:
-0.87 of the clock reaches it} -300 -125 0 0 0.2 0.2 {}
+T {20 fF against the 32-fin gate:
+0.94 of the clock reaches it} -300 -125 0 0 0.2 0.2 {}
 T {20 kohm with the 20 fF cap:
 0.4 GHz high-pass corner} -300 -40 0 0 0.2 0.2 {}
 N -340 -140 -60 -140 {lab=ck}
