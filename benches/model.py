@@ -196,7 +196,9 @@ def main():
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
     print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
-    for name in ("channel", "aperture", "offset", "clock"):
+    print(f"selector_swing_v = {blocks['selector']['selector_swing_v']:.4f}")
+    print(f"selector_current_ma = {blocks['selector']['selector_current_a'] * 1e3:.3f}")
+    for name in ("channel", "aperture", "offset", "clock", "selector"):
         print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
     print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")

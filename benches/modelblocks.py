@@ -51,6 +51,9 @@ OFFSET_SEED     = 1
 OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
 OFFSET_STEP_V   = 0.001      # ramp change a clock period
 
+SELECTOR_SPAN   = 10         # selector deck's clock periods
+SELECTOR_READ   = 4          # last periods measured
+
 DCD_SEEDS       = list(range(1, 11))
 DCD_CODE        = 63
 CODES           = 64
@@ -365,6 +368,86 @@ def channel_responses(env, workdir):
 
 
 # ----------------------------------------------------------------------------
+# Selector
+# ----------------------------------------------------------------------------
+
+def selector_deck(env, datafile):
+    """The clock transmitter's selector on the bench clock: data inputs held
+    at the rails, so q and qb carry 1010 at the full rate into cml2cmos."""
+    period = env["period_ps"]
+    end = SELECTOR_SPAN * period
+    lines = header(env, "selector swing on held inputs", [env["netlist"]])
+    lines += ["",
+              "* supplies and bias; the selector has its own supply for its current",
+              "Vtx vddtx 0 {vdd}", "Vsel vddsel 0 {vdd}",
+              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
+              ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
+                                     for node in ("ibiastx", "vcmtx")),
+              "",
+              "* selector as in the clock transmitter, even input high, odd input low"]
+    lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS)
+    lines += ["Xsel vddsel 0 vcmtx vddtx 0 0 vddtx ck ckb q qb cmlsel2",
+              "Xconv vddtx 0 q qb cmos cml2cmos",
+              wire("ck", "len_txclk"), wire("ckb", "len_txclk"),
+              wire("q", "len_sel_conv"), wire("qb", "len_sel_conv"),
+              wire("cmos", "len_conv_drv")]
+    probes = ["v(ck)", "v(ckb)", "v(q)", "v(qb)", "i(vsel)"]
+    lines += ["",
+              f".tran 1p {end:.1f}p 0 1p",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes), "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo selector transient done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, end
+
+
+def settled_swing(t, q, qb, period, start, count):
+    """Smallest single-ended swing of q and qb over count whole periods from
+    start, each period's swing its highest level less its lowest. The two
+    outputs must cross exactly twice in every period (a 1010 pattern)."""
+    t, q, qb = (np.asarray(values, dtype=float) for values in (t, q, qb))
+    if not (t.size == q.size == qb.size) or t.size < 2:
+        raise BlockError(f"selector waves of {t.size}, {q.size} and {qb.size} samples")
+    if not np.all(np.isfinite(q)) or not np.all(np.isfinite(qb)):
+        raise BlockError("selector waves hold NaN or infinite values")
+    if count < 1 or t[0] > start or t[-1] < start + count * period - 1e-6 * period:
+        raise BlockError(f"selector waves span {t[0]:.1f} to {t[-1]:.1f} ps, not "
+                         f"{count} periods from {start:.1f} ps")
+    swings = {"q": [], "qb": []}
+    for k in range(count):
+        begin, stop = start + k * period, start + (k + 1) * period
+        inside = (t >= begin) & (t <= stop)
+        if np.count_nonzero(inside) < 8:
+            raise BlockError(f"period {k} of the selector window holds too few samples")
+        times, _ = lanemeas.crossings(t, q - qb, 0.0, begin, stop)
+        if times.size != 2:
+            raise BlockError(f"q and qb cross {times.size} times in period {k} of the "
+                             f"selector window, not twice")
+        for name, wave in (("q", q), ("qb", qb)):
+            swings[name].append(float(np.max(wave[inside]) - np.min(wave[inside])))
+    swing_q, swing_qb = min(swings["q"]), min(swings["qb"])
+    return {"swing_q_v": swing_q, "swing_qb_v": swing_qb,
+            "selector_swing_v": min(swing_q, swing_qb),
+            "common_mode_v": float(np.mean((q + qb)[(t >= start)]) / 2)}
+
+
+def selector_swing(env, workdir):
+    """Single-ended output swing of the selector and its supply current."""
+    period = env["period_ps"]
+    text, probes, end = selector_deck(env, "selector.dat")
+    cpu = run_ngspice(workdir, "selector", text, "selector transient done")
+    data = load_waves(workdir, "selector.dat", probes, end)
+    t = data["time"]
+    start = (SELECTOR_SPAN - SELECTOR_READ) * period
+    result = settled_swing(t, data["v(q)"], data["v(qb)"], period, start, SELECTOR_READ)
+    window = t >= start
+    current = -float(np.trapezoid(data["i(vsel)"][window], t[window]) / (t[window][-1] - start))
+    result.update({"selector_current_a": current, "cpu_s": cpu})
+    return result
+
+
+# ----------------------------------------------------------------------------
 # Sampler
 # ----------------------------------------------------------------------------
 
@@ -676,6 +759,7 @@ def run_blocks(env, workdir, clock=None):
     figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["low_v"],
                                            channel["swing_v"], channel["rx_edge_ps"])
     figures["offset"] = sampler_offset(env, workdir / "offset", swing)
+    figures["selector"] = selector_swing(env, workdir / "selector")
     figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("channel", "clock", "aperture",
-                                                         "offset"))
+                                                         "offset", "selector"))
     return figures

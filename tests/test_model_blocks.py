@@ -163,3 +163,130 @@ def test_channel_deck_guesses_every_bias_node(tmp_path):
     for pair in biased:
         for node in pair:
             assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
+
+
+# ----------------------------------------------------------------------------
+# Selector
+# ----------------------------------------------------------------------------
+
+PERIOD = 80.0
+
+
+def square(t, delay=12.0, edge=10.0):
+    """+1 in the first half of each period after delay, -1 in the second,
+    with linear edges."""
+    phase = np.mod(t - delay, PERIOD)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - PERIOD / 2) / edge, 0, 1)
+    return 2 * (rise - fall) - 1
+
+
+def selector_waves(q_swing, qb_swing, periods=10):
+    t = np.arange(0.0, periods * PERIOD + 0.5, 1.0)
+    s = square(t)
+    return t, 0.45 + q_swing / 2 * s, 0.45 - qb_swing / 2 * s
+
+
+def test_selector_swing_known_answer():
+    t, q, qb = selector_waves(0.30, 0.25)
+    result = modelblocks.settled_swing(t, q, qb, PERIOD, 6 * PERIOD, 4)
+    assert result["swing_q_v"] == pytest.approx(0.30, abs=1e-9)
+    assert result["swing_qb_v"] == pytest.approx(0.25, abs=1e-9)
+    assert result["selector_swing_v"] == pytest.approx(0.25, abs=1e-9)
+    assert result["common_mode_v"] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_selector_swing_takes_the_smaller_output_in_either_order():
+    t, q, qb = selector_waves(0.30, 0.25)
+    assert modelblocks.settled_swing(t, qb, q, PERIOD, 6 * PERIOD, 4)[
+        "selector_swing_v"] == pytest.approx(0.25, abs=1e-9)
+    t, q, qb = selector_waves(0.22, 0.31)
+    assert modelblocks.settled_swing(t, q, qb, PERIOD, 6 * PERIOD, 4)[
+        "selector_swing_v"] == pytest.approx(0.22, abs=1e-9)
+
+
+@pytest.mark.parametrize("weak", [6, 9])
+def test_selector_swing_takes_the_smallest_period(weak):
+    t, q, qb = selector_waves(0.30, 0.30)
+    period = (t >= weak * PERIOD) & (t <= (weak + 1) * PERIOD)
+    q[period] = 0.45 + (q[period] - 0.45) * 0.6
+    result = modelblocks.settled_swing(t, q, qb, PERIOD, 6 * PERIOD, 4)
+    assert result["swing_q_v"] == pytest.approx(0.18, abs=1e-9)
+    assert result["swing_qb_v"] == pytest.approx(0.30, abs=1e-9)
+
+
+def test_selector_swing_needs_a_full_rate_pattern():
+    t, q, qb = selector_waves(0.30, 0.30)
+    slow = 0.45 + 0.15 * square(t / 2)
+    with pytest.raises(modelblocks.BlockError, match="not twice"):
+        modelblocks.settled_swing(t, slow, 0.9 - slow, PERIOD, 6 * PERIOD, 4)
+    with pytest.raises(modelblocks.BlockError, match="not twice"):
+        modelblocks.settled_swing(t, q + 0.5, qb, PERIOD, 6 * PERIOD, 4)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "lengths", "late"])
+def test_selector_swing_rejects_garbled_waves(garble):
+    t, q, qb = selector_waves(0.30, 0.30)
+    start = 6 * PERIOD
+    if garble == "nan":
+        q[700] = np.nan
+    elif garble == "short":
+        t, q, qb = t[:700], q[:700], qb[:700]
+    elif garble == "lengths":
+        qb = qb[:-1]
+    elif garble == "late":
+        start = 9 * PERIOD
+    with pytest.raises(modelblocks.BlockError):
+        modelblocks.settled_swing(t, q, qb, PERIOD, start, 4)
+
+
+def fake_selector_run(tmp_path, monkeypatch, rows):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+
+    def write(workdir, name, text, marker):
+        if rows is not None:
+            Path(workdir).mkdir(parents=True, exist_ok=True)
+            Path(workdir, "selector.dat").write_text(rows)
+        return 0.5
+
+    monkeypatch.setattr(modelblocks, "run_ngspice", write)
+    return modelblocks.selector_swing(env, tmp_path / "selector")
+
+
+def wrdata_rows(q_swing, qb_swing, current=-0.7e-3):
+    t, q, qb = selector_waves(q_swing, qb_swing)
+    ck = 0.5 + 0.2 * square(t, delay=0.0, edge=12.0)
+    lines = ["time v(ck) v(ckb) v(q) v(qb) i(vsel)"]
+    lines += [f"{a * 1e-12:.6e} {b:.6f} {1 - b:.6f} {c:.6f} {d:.6f} {current:.6e}"
+              for a, b, c, d in zip(t, ck, q, qb)]
+    return "\n".join(lines) + "\n"
+
+
+def test_selector_bench_reads_its_data_file(tmp_path, monkeypatch):
+    result = fake_selector_run(tmp_path, monkeypatch, wrdata_rows(0.34, 0.32))
+    assert result["selector_swing_v"] == pytest.approx(0.32, abs=1e-4)
+    assert result["selector_current_a"] == pytest.approx(0.7e-3, rel=1e-3)
+    assert result["cpu_s"] == 0.5
+
+
+@pytest.mark.parametrize("rows", [None, "", "time v(q) v(qb)\n0 0.1 0.2\n1e-12 0.1 0.2\n",
+                                  "garbled"])
+def test_selector_bench_fails_without_its_data(tmp_path, monkeypatch, rows):
+    if rows == "garbled":
+        rows = wrdata_rows(0.34, 0.32).replace("\n5.", "\n5.x", 1)
+    with pytest.raises((modelblocks.BlockError, modelblocks.lanemeas.MeasureError)):
+        fake_selector_run(tmp_path, monkeypatch, rows)
+
+
+def test_selector_deck_holds_the_inputs_of_the_clock_transmitter(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    text = modelblocks.selector_deck(env, "selector.dat")[0]
+    deck = [line.split() for line in text.splitlines()
+            if line.startswith("X") and line.split()[-1] == "cmlsel2"]
+    clocktx = [line.split() for line in (ROOT / "spice" / "clocktx.sp").read_text().splitlines()
+               if line.startswith("xselp ")]
+    assert len(deck) == 1 and len(clocktx) == 1
+    rails = {"vdd": "high", "vddtx": "high", "vss": "low", "0": "low"}
+    assert [rails[pin] for pin in deck[0][4:8]] == [rails[pin] for pin in clocktx[0][4:8]]
+    assert "Rckp ckp_src ck 50" in text and "Rckn ckn_src ckb 50" in text
+    assert "Xconv vddtx 0 q qb cmos cml2cmos" in text
