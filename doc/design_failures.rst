@@ -260,6 +260,25 @@ then carried PRBS7 with no error at both phases (140 bits each). The phases
 are the bench's stand-in for the divided forwarded clock, so the divider's
 phase must be set the same way in the receive clocking.
 
+3.13 Selector swing short at slow devices and 125 C
+---------------------------------------------------
+The selector deck of the model bench gave 0.2265 V of single-ended swing at
+ss_hot (0.2239 V with doubled wires) against the 0.3 V that the tail-less CML
+stages need, with the data inputs held as in the clock transmitter. The 24-fin
+data pair needed about 0.57 V of VGS for its current, which left the on clock
+FET at 0.095 V of VDS, deep in triode, and the off clock FET still drew about
+0.1 mA at the low clock level, which held the high level 54 mV below VDD. With
+doubled wires, wider clock FETs made it worse (0.2155 V at 64 fins, 0.1747 V
+at 96), as did SLVT clock FETs (0.1624 V) and LVT data pairs (0.1966 V),
+because each raised the off side's current or the pair's VGS. A 40 fF coupling
+capacitor gave 0.2341 V. Larger loads alone reached 0.2995 V at 750 ohm, with
+the output common mode down to 0.395 V.
+
+The data pairs went to 40 fins, the clock FETs to 32 fins and the loads to
+650 ohm. The on clock FET now keeps 0.15 V of VDS, and the deck gives
+0.3338 V at ss_hot with doubled wires, at less current than before (all runs
+of the selector deck outside CI on branch selector, schematic).
+
 4. Benches and model
 ====================
 
@@ -414,3 +433,22 @@ the same way, and the former cell in the same deck ran to its end. Gear
 integration, a 1 Gohm shunt and a tighter reltol each failed with KLU. The
 default sparse solver ran the same deck to its end in 129 CPU seconds, so
 the lane deck no longer asks for KLU.
+
+4.9 Margin with doubled wires at ff_hot follows the aggressor shift
+--------------------------------------------------------------------
+With the resized selector (note 3.13), the model bench at ff_hot with doubled
+wires gave a margin of 0.1593 UI against 0.2484 UI before, although the
+model's eye widened from 0.7987 to 0.8068 UI. The eye search named 95 as the
+width-worst aggressor shift instead of 35. With shift 95, the training put
+lanes 1 and 16 (drawn skews 34.9 and 34.3 ps) both on code 53 instead of codes
+10 and 11, which places their sampling instants 7.1 to 7.7 ps before the
+bathtub's centre instead of about 3.5 ps after it. The training and margin run
+alone on the former parameter file with only the shift set to 95 gave 0.1858
+UI (lane 1 on code 53), and on the new file with the shift set to 35 gave
+0.2392 UI, so the shift, not the selector's own timing, decides the row. Three
+other selector sizings that reach 0.3 V at ss_hot all gave shift 95 and 0.1573
+to 0.1608 UI (data pair, clock FET and load of 40 fins, 32 fins and 600 ohm,
+of 48 fins, 32 fins and 550 ohm, and of 36 fins, 48 fins and 550 ohm). All
+runs were made outside CI on branch selector, on the schematic. Which eye the
+training takes for lanes with a skew of about 0.87 UI, this one or the next,
+is the open point.

@@ -568,7 +568,7 @@ bench.
 A lane run with its model therefore takes 17 to 25 minutes of wall time
 against the plan's 12, and the model's block benches take 237 to 337 CPU
 seconds a corner against their 3 CPU-minute budget (the model datasheet,
-section 6.5).
+section 6.6).
 
 The whole CI run at commit 40389e1, on the drawn cells with the wires between
 them, the sparse solver and the channel bench's transient operating point

@@ -229,6 +229,10 @@ and 2 (one core a run, on 8 cores shared with other jobs).
      - clkrx, ckbuf with its spine and 17-lane load, ckdeskew with its
        thermometer lines from ideal sources, loaded by four cmllatch
      - 110 to 197 s
+   * - selector
+     - single-ended output swing on a 1010 pattern, supply current
+     - cmlsel2, cml2cmos, biasgen
+     - 0.4 to 0.9 s (6.5)
 
 6.1 Channel
 -----------
@@ -284,7 +288,22 @@ clock path and of the samplers' four latches. The error is the high time at
 the pins less half a period. dcd_3sigma takes the larger of the mean plus and
 the mean minus three sample sigmas, in magnitude, as the clkdcd bench does.
 
-6.5 CPU time
+6.5 Selector
+------------
+
+The selector deck drives cmlsel2 with the bench's CML clock (0.30 to 0.70 V,
+12 ps edges) through 50 ohm. Its data inputs are tied to the rails as in the
+clock transmitter, so q and qb carry 1010 at 25 Gb/s, into cml2cmos and the
+floorplan's wires. The selector has its own supply, and its common mode comes
+from biasgen at the bench's 50 uA. The deck runs ten clock periods. In each of
+the last four, the swing of each output is its highest level less its lowest,
+and selector_swing_v is the smallest of the eight. The outputs must cross
+exactly twice in every measured period, or the bench stops. The supply
+current is the mean over the same four periods. In the model bench runs at
+the five corners outside CI on branch selector at commit 606a995, the deck
+took 0.4 to 0.9 CPU seconds.
+
+6.6 CPU time
 ------------
 
 The architecture, section 4, allows the block benches 3 CPU-minutes a corner.
@@ -535,8 +554,10 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
      - from the offset bench
    * - dcd_3sigma_ps
      - from the clock path benches
+   * - selector_swing_v, selector_current_ma
+     - from the selector bench
    * - channel_cpu_s, aperture_cpu_s, offset_cpu_s, clock_cpu_s,
-       block_cpu_s, cpu_s
+       selector_cpu_s, block_cpu_s, cpu_s
      - CPU seconds of each block bench, of all of them, and of the whole
        bench
 
