@@ -74,8 +74,10 @@ BER             = 1e-12
 # The sampler decks start Newton at the bias levels: from zero, biasgen's
 # replica branch left the clock gates without a solution at ff_cold ("singular
 # matrix" before gmin stepping, which the decks count as an abort).
+MIRROR_GUESS_V  = 0.25       # biasgen's PMOS mirror gate, 0.19 to 0.32 V over the corners
 SAMPLER_NODESET = (".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}" for node in
-                                          ("ibias", "vcm", "vlatch", "xbias.rep")))
+                                          ("ibias", "vcm", "vlatch", "xbias.rep"))
+                   + f" v(xbias.pm)={MIRROR_GUESS_V}")
 
 # ngspice can exit 0 after these too, besides the runner's own list
 ABORTS = (r"singular matrix",)
@@ -407,9 +409,10 @@ def selector_deck(env, datafile):
     lines += ["",
               "* supplies and bias; the selector has its own supply for its current",
               "Vtx vddtx 0 {vdd}", "Vsel vddsel 0 {vdd}",
-              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx biasgen",
+              f"Ibtx vddtx ibiastx {IBIAS_A}", "Xbiastx vddtx 0 ibiastx vcmtx vlatchtx biasgen",
               ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
-                                     for node in ("ibiastx", "vcmtx")),
+                                     for node in ("ibiastx", "vcmtx", "vlatchtx", "xbiastx.rep"))
+              + f" v(xbiastx.pm)={MIRROR_GUESS_V}",
               "",
               "* selector as in the clock transmitter, even input high, odd input low"]
     lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS)
