@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import drivercal          # noqa: E402
 import lanemeas as meas  # noqa: E402
 import spicerun          # noqa: E402
 
@@ -242,6 +243,9 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
         level = vdd if setting.code >= line else 0.0
         lines.append(f"Vtherm{line} therm{line} 0 {level:.4f}")
 
+    # driver impedance code, as the transmit die's calibration holds it
+    lines += drivercal.code_sources(values["driver_code"], "drvcal", "vdd")
+
     # I and Q clocks
     i_rise = start + TX_CLOCK_UI * ui + clock_shift
     lines += clock_pair("cki", "cki", "ckib", i_rise, ui)
@@ -267,7 +271,8 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
                 "rxpad", "crxpadp", "crxpadn", "vref"]
              + [f"therm{line}" for line in range(1, THERM_LINES + 1)]
              + [f"rphe{k}" for k in range(8)] + [f"rpho{k}" for k in range(8)]
-             + [f"qe{k}" for k in range(8)] + [f"qo{k}" for k in range(8)])
+             + [f"qe{k}" for k in range(8)] + [f"qo{k}" for k in range(8)]
+             + [f"drvcal{bit}" for bit in range(drivercal.CODE_BITS)])
     lines.append("Xslice " + " ".join(ports) + " slicecore")
 
     # pads and channels: data with two aggressors, clock pair with a quiet line
@@ -422,6 +427,11 @@ def main():
     setting = model_setting(workdir, values["aggressor_ui"])
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
+    # driver impedance code at the corner
+    calibration = drivercal.calibrate(values["header"], [values["netlist"]], vdd,
+                                      workdir / "driver")
+    values["driver_code"] = calibration["code"]
+
     # placement transient
     probe_bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
     probe_end = start + PROBE_WORDS * word
@@ -499,6 +509,9 @@ def main():
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")
     print(f"deskew_code = {setting.code}")
+    print(f"driver_code = {calibration['code']}")
+    print(f"driver_low_mv = {calibration['low_v'] * 1e3:.2f}")
+    print(f"driver_cpu_s = {calibration['cpu_s']:.1f}")
     print(f"aggressor_shift_a = {setting.shifts[0]}")
     print(f"aggressor_shift_b = {setting.shifts[1]}")
     if setting.model_width is not None:
@@ -524,6 +537,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, meas.MeasureError) as error:
+    except (LaneError, meas.MeasureError, drivercal.CalibrationError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

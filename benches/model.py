@@ -188,6 +188,12 @@ def main():
     print(f"model_eye_width_ui = {result['eye_width_ui']:.4f}")
     print(f"model_eye_height_mv = {result['eye_height_mv']:.2f}")
     print(f"swing_mv = {blocks['channel']['swing_v'] * 1e3:.2f}")
+    print(f"low_mv = {blocks['channel']['low_v'] * 1e3:.2f}")
+    print(f"driver_code = {blocks['driver']['code']}")
+    print(f"driver_low_mv = {blocks['driver']['low_v'] * 1e3:.2f}")
+    print(f"driver_pulldown_ohm = {blocks['driver']['pulldown_ohm']:.2f}")
+    print(f"driver_pullup_ohm = {blocks['driver']['pullup_ohm']:.2f}")
+    print(f"channel_dc_ohm = {blocks['driver']['channel_ohm']:.3f}")
     print(f"driver_edge_ps = {blocks['channel']['edge_ps']:.2f}")
     print(f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}")
     print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
@@ -196,7 +202,7 @@ def main():
     print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
     print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
     print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
-    for name in ("channel", "aperture", "offset", "clock"):
+    for name in ("driver", "channel", "aperture", "offset", "clock"):
         print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
     print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")

@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockbench  # noqa: E402
+import drivercal   # noqa: E402
 import lanemeas    # noqa: E402
 import mismatch    # noqa: E402
 import spicerun    # noqa: E402
@@ -30,6 +31,7 @@ EDGE_PS         = 12.0       # bench edges, as in the lane
 CLOCK_LOW       = 0.30       # bench CML clock into the selectors, as in the lane
 CLOCK_HIGH      = 0.70
 DRIVER          = "INVx4_ASAP7_75t_R"
+CAL_NETS        = "cal0 cal1 cal2 cal3"   # sstdrv's code lines, held by the channel bench
 OPTRAN          = "optran 0 0 0 200p 400n 0"   # channel bench's transient operating point
 BIAS_GUESS_V    = 0.40       # first guess of the biasgen nodes (about 0.42 V at tt)
 
@@ -189,7 +191,7 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped):
     lines += [f"Xsel_{name} vddtx 0 vcmtx de_{name} deb_{name} do_{name} dob_{name} "
               f"ck_{name} ckb_{name} ser_{name} serb_{name} cmlsel2",
               f"Xconv_{name} vddtx 0 ser_{name} serb_{name} cmos_{name} cml2cmos",
-              f"Xdrv_{name} vddtx 0 cmos_{name} {pad} sstdrv"]
+              f"Xdrv_{name} vddtx 0 cmos_{name} {pad} {CAL_NETS} sstdrv"]
     lines += [wire(f"{net}_{name}", "len_mux_sel") for net in ("de", "deb", "do", "dob")]
     lines += [wire(f"{net}_{name}", "len_txclk") for net in ("ck", "ckb")]
     lines += [wire(f"{net}_{name}", "len_sel_conv") for net in ("ser", "serb")]
@@ -197,7 +199,7 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped):
     return lines
 
 
-def channel_deck(env, datafile):
+def channel_deck(env, datafile, code):
     vdd = env["vdd"]
     period = env["period_ps"]
     first = FIRST_LAUNCH
@@ -216,6 +218,9 @@ def channel_deck(env, datafile):
               ".nodeset " + " ".join(f"v({node})={BIAS_GUESS_V}"
                                      for node in ("ibiastx", "vcmtx", "ibiasrx", "vcmrx")),
               "",
+              "* driver impedance code from the calibration, every sstdrv"]
+    lines += drivercal.code_sources(code, "cal", "vdd")
+    lines += ["",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
     lines += ["Xch_v qna_v txpad qnb_v qfa_v rxpad qfb_v chan6mm",
@@ -232,7 +237,7 @@ def channel_deck(env, datafile):
         lines += ["",
                   f"* aggressor {name} from a bench source with the driver's impedance",
                   f"Xtie_{name} 0 vddbench vin_{name} TIELOx1_ASAP7_75t_R",
-                  f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} sstdrv",
+                  f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} {CAL_NETS} sstdrv",
                   f"Xch_{name} {near_a} vpad_{name} {near_b} {far_a} xrx_{name} {far_b} chan6mm",
                   f"Xterm_{name} vddrx 0 xrx_{name} rxterm",
                   f"Vagg_{name} agg_{name}_src 0 PWL({pwl(points)})",
@@ -280,12 +285,13 @@ def grid():
     return RESPONSE_START + RESPONSE_STEP * np.arange(count)
 
 
-def channel_responses(env, workdir):
-    """Victim step responses, crosstalk step responses and timing at the corner."""
+def channel_responses(env, workdir, code):
+    """Victim step responses, crosstalk step responses and timing at the corner,
+    every driver at the impedance code."""
     vdd = env["vdd"]
     vref = 0.75 * vdd
     period = env["period_ps"]
-    text, probes, end, first, second, aggressor = channel_deck(env, "channel.dat")
+    text, probes, end, first, second, aggressor = channel_deck(env, "channel.dat", code)
     cpu = run_ngspice(workdir, "channel", text, "channel transient done")
     data = load_waves(workdir, "channel.dat", probes, end)
     t = data["time"]
@@ -669,13 +675,19 @@ def run_blocks(env, workdir, clock=None):
     """Every block bench at the corner. clock, if given, stands in for the
     clock path benches (a dict as clock_figures returns)."""
     workdir = Path(workdir)
-    figures = {"channel": channel_responses(env, workdir / "channel")}
+    try:
+        driver = drivercal.calibrate(env["header"], [env["netlist"]], env["vdd"],
+                                     workdir / "driver")
+    except drivercal.CalibrationError as error:
+        raise BlockError(f"driver calibration: {error}") from error
+    figures = {"driver": driver,
+               "channel": channel_responses(env, workdir / "channel", driver["code"])}
     figures["clock"] = clock if clock is not None else clock_figures(env, workdir / "clock")
     swing = float(np.median(figures["clock"]["clock_swing_v"]))
     channel = figures["channel"]
     figures["aperture"] = sampler_aperture(env, workdir / "aperture", swing, channel["low_v"],
                                            channel["swing_v"], channel["rx_edge_ps"])
     figures["offset"] = sampler_offset(env, workdir / "offset", swing)
-    figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("channel", "clock", "aperture",
-                                                         "offset"))
+    figures["cpu_s"] = sum(figures[k]["cpu_s"] for k in ("driver", "channel", "clock",
+                                                         "aperture", "offset"))
     return figures

@@ -527,15 +527,20 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
    * - model_eye_width_ui, model_eye_height_mv
      - eye width at the width-worst shifts and eye height at the
        height-worst shifts (section 4)
-   * - swing_mv, driver_edge_ps, clock_skew_ps
-     - from the channel bench
+   * - swing_mv, low_mv, driver_edge_ps, clock_skew_ps
+     - from the channel bench (low_mv is the settled low level at the
+       receive pad)
+   * - driver_code, driver_low_mv, driver_pulldown_ohm, driver_pullup_ohm,
+       channel_dc_ohm
+     - from the driver calibration, which runs before the channel bench and
+       sets the code of every driver in it (SST driver datasheet, section 2)
    * - aperture_ps, aperture_split_ps, aperture_width_ps
      - from the aperture bench
    * - offset_3sigma_mv, offset_samplers
      - from the offset bench
    * - dcd_3sigma_ps
      - from the clock path benches
-   * - channel_cpu_s, aperture_cpu_s, offset_cpu_s, clock_cpu_s,
+   * - driver_cpu_s, channel_cpu_s, aperture_cpu_s, offset_cpu_s, clock_cpu_s,
        block_cpu_s, cpu_s
      - CPU seconds of each block bench, of all of them, and of the whole
        bench

@@ -7,17 +7,17 @@
 * that the multiplexers' CMOS outputs drive, so it passes its clock with the
 * data selector's own clock-to-output delay.
 
-.subckt clocktx vdd vss vcm ck ckb padp padn
+.subckt clocktx vdd vss vcm ck ckb padp padn cal0 cal1 cal2 cal3
 
 * ---- positive pad: even input high, odd input low
 xselp  vdd vss vcm vdd vss vss vdd ck ckb serp serpb cmlsel2
 xconvp vdd vss serp serpb cmosp cml2cmos
-xdrvp  vdd vss cmosp padp sstdrv
+xdrvp  vdd vss cmosp padp cal0 cal1 cal2 cal3 sstdrv
 
 * ---- negative pad: even input low, odd input high
 xseln  vdd vss vcm vss vdd vdd vss ck ckb sern sernb cmlsel2
 xconvn vdd vss sern sernb cmosn cml2cmos
-xdrvn  vdd vss cmosn padn sstdrv
+xdrvn  vdd vss cmosn padn cal0 cal1 cal2 cal3 sstdrv
 
 * ---- wires between the cells (spice/wires.sp)
 cwck    ck    vss {len_txclk*wire_cap_um*wire_scale*cap_scale}

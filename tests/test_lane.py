@@ -210,9 +210,9 @@ def test_model_eye_error_rejects_bad_widths(model_width, lane_width):
 
 
 # ---- deck
-def lane_deck(code=37, shifts=(12, 90)):
+def lane_deck(code=37, shifts=(12, 90), driver_code=6):
     values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
-              "netlist": "cells.spice"}
+              "netlist": "cells.spice", "driver_code": driver_code}
     setting = lane.Setting(code, shifts, None, "bench")
     bits = list(meas.prbs7(3 * 16))
     return lane.deck(values, setting, bits, 3, 0.0, 0.4e-9, 0.4e-9, 2.32e-9, "probe.dat")[0]
@@ -228,6 +228,22 @@ def test_deck_sets_the_code_on_the_thermometer_lines():
     slice_line = [line for line in text.splitlines() if line.startswith("Xslice ")][0]
     assert slice_line.split()[-1] == "slicecore"
     assert "therm37" in slice_line.split() and "dsk0" not in slice_line.split()
+
+
+def test_deck_holds_the_driver_code_on_the_slice():
+    for driver_code, levels in ((6, ["0", "{vdd}", "{vdd}", "0"]),
+                                (9, ["{vdd}", "0", "0", "{vdd}"])):
+        text = lane_deck(driver_code=driver_code)
+        sources = {line.split()[1]: line.split()[3] for line in text.splitlines()
+                   if line.startswith("Vdrvcal")}
+        assert sources == {f"drvcal{bit}": level for bit, level in enumerate(levels)}
+        slice_line = [line for line in text.splitlines() if line.startswith("Xslice ")][0]
+        assert slice_line.split()[-5:-1] == ["drvcal0", "drvcal1", "drvcal2", "drvcal3"]
+
+
+def test_deck_refuses_a_driver_code_out_of_range():
+    with pytest.raises(lane.drivercal.CalibrationError):
+        lane_deck(driver_code=16)
 
 
 def aggressor_patterns(text):

@@ -141,7 +141,7 @@ def test_params_file_layout(tmp_path):
 def test_channel_deck_settles_its_bias_in_the_operating_point(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    lines = modelblocks.channel_deck(env, "channel.dat")[0].splitlines()
+    lines = modelblocks.channel_deck(env, "channel.dat", 6)[0].splitlines()
     optran = [line.split() for line in lines if line.startswith("optran")]
     assert len(optran) == 1
     assert lines.index(" ".join(optran[0])) < lines.index("run")
@@ -154,7 +154,7 @@ def test_channel_deck_settles_its_bias_in_the_operating_point(tmp_path):
 def test_channel_deck_guesses_every_bias_node(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    text = modelblocks.channel_deck(env, "channel.dat")[0]
+    text = modelblocks.channel_deck(env, "channel.dat", 6)[0]
     nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
     assert len(nodesets) == 1
     biased = [line.split()[3:5] for line in text.splitlines()
@@ -163,3 +163,14 @@ def test_channel_deck_guesses_every_bias_node(tmp_path):
     for pair in biased:
         for node in pair:
             assert f"v({node})={modelblocks.BIAS_GUESS_V}" in nodesets[0]
+
+
+def test_channel_deck_holds_every_driver_at_the_code(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    lines = modelblocks.channel_deck(env, "channel.dat", 9)[0].splitlines()
+    drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "sstdrv"]
+    assert len(drivers) == 5     # victim, two clock pads, two aggressors' own lines
+    assert all(tokens[-5:-1] == ["cal0", "cal1", "cal2", "cal3"] for tokens in drivers)
+    sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcal")}
+    assert sources == {"cal0": "{vdd}", "cal1": "0", "cal2": "0", "cal3": "{vdd}"}

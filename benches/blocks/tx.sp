@@ -20,6 +20,7 @@ cerd2d transmitter block bench, PRBS7 at 25 Gb/s into the 6 mm channel
 .include ../../spice/transmitter.sp
 .include ../../channel/chan6mm.sp
 .include ../../build/blocks/txstim.inc
+.include ../../build/blocks/txcode.inc
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -83,7 +84,7 @@ xtx vdd vss vcm de0 de1 de2 de3 de4 de5 de6 de7
 + do0 do1 do2 do3 do4 do5 do6 do7
 + phe0 phe1 phe2 phe3 phe4 phe5 phe6 phe7
 + pho0 pho1 pho2 pho3 pho4 pho5 pho6 pho7
-+ ck ckb pad transmitter
++ ck ckb pad cal0 cal1 cal2 cal3 transmitter
 
 cpad  pad  0  {cap_scale*pad_cap}
 xch   qa pad qb fara far farb chan6mm
