@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # drivercal.py  SST driver impedance code at the corner
 # ----------------------------------------------------------------------------
-"""The bench's stand-in for the driver's power-up calibration. One operating
-point holds a copy of sstdrv at every code, each pulling its pad low through
-the channel into rxterm, and another copy at every code pulling high into the
-termination's value to ground. The code whose receive low level lies nearest
-VDD/2 is the driver's code."""
+"""The bench's stand-in for the driver's power-up calibration. One deck holds
+a copy of sstdrv pulling its pad low through the channel into rxterm and a
+copy pulling high into the termination's value to ground, and runs one
+operating point a code. The code whose receive low level lies nearest VDD/2
+is the driver's code, unless it would take the pull-down and channel below
+the line's impedance."""
 
 import math
 import re
@@ -20,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CODE_BITS       = 4
 CODES           = 1 << CODE_BITS
 TERMINATION     = 50.0        # rxterm's value before res_scale
+LINE_OHM        = 50.0        # the channel's impedance, which the source should not undercut
 QUIET_OHM       = 50.0        # the channel's neighbours held high at both ends
 MARKER          = "driver calibration done"
 
@@ -138,6 +140,7 @@ def leg_figures(code, vdd, pad_low, far_low, current_low, pad_high, far_high, cu
             "pulldown_ohm": pad_low / sink,
             "pullup_ohm": (vdd - pad_high) / current_high,
             "channel_ohm": (far_low - pad_low) / sink,
+            "source_ohm": far_low / sink,
             "high_far_v": far_high}
 
 
@@ -146,32 +149,48 @@ def leg_figures(code, vdd, pad_low, far_low, current_low, pad_high, far_high, cu
 # ----------------------------------------------------------------------------
 
 def pick_code(levels, vdd):
-    """The code whose receive low level lies nearest VDD/2, the lower code on a
-    tie. levels holds one dict with code and low_v for every code, in any
-    order. The low level must fall as the code rises, since each code adds
+    """The weaker of candidate_codes()."""
+    return min(candidate_codes(levels, vdd))
+
+
+def candidate_codes(levels, vdd):
+    """Two codes: the one whose receive low level lies nearest
+    VDD/2 and the one whose pull-down with the channel lies nearest the line's
+    impedance, the lower code on a tie. Where the termination is below 50 ohm
+    (fast corners) a low level at VDD/2 would need a source below the line's
+    impedance, so the line's impedance bounds the code there.
+
+    levels holds one dict with code, low_v and source_ohm for every code, in
+    any order. Both must fall as the code rises, since each code adds
     pull-down fins; anything else is a miswired code or a garbled run."""
-    if not isinstance(vdd, (int, float)) or not vdd > 0:
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
         raise CalibrationError(f"supply {vdd!r} is not positive")
-    by_code = {}
+    lows, sources = {}, {}
     for level in levels:
-        code, low = level.get("code"), level.get("low_v")
+        code, low, source = level.get("code"), level.get("low_v"), level.get("source_ohm")
         code_bits(code)
-        if code in by_code:
+        if code in lows:
             raise CalibrationError(f"code {code} appears twice")
-        if not isinstance(low, (int, float)) or not 0 < low < vdd:
+        if isinstance(low, bool) or not isinstance(low, (int, float)) or not 0 < low < vdd:
             raise CalibrationError(f"code {code}: low level {low!r} V is not within the supply")
-        by_code[code] = low
-    if sorted(by_code) != list(range(CODES)):
-        missing = sorted(set(range(CODES)) - set(by_code))
+        if (isinstance(source, bool) or not isinstance(source, (int, float))
+                or not 0 < source < math.inf):
+            raise CalibrationError(f"code {code}: source resistance {source!r} ohm is not "
+                                   f"positive")
+        lows[code], sources[code] = low, source
+    if sorted(lows) != list(range(CODES)):
+        missing = sorted(set(range(CODES)) - set(lows))
         raise CalibrationError(f"codes {missing} have no low level")
-    ordered = [by_code[code] for code in range(CODES)]
     for code in range(1, CODES):
-        if not ordered[code] < ordered[code - 1]:
+        if not lows[code] < lows[code - 1]:
             raise CalibrationError(f"the low level does not fall from code {code - 1} "
-                                   f"({ordered[code - 1]:.4f} V) to {code} "
-                                   f"({ordered[code]:.4f} V)")
-    target = vdd / 2
-    return min(range(CODES), key=lambda code: (abs(ordered[code] - target), code))
+                                   f"({lows[code - 1]:.4f} V) to {code} ({lows[code]:.4f} V)")
+        if not sources[code] < sources[code - 1]:
+            raise CalibrationError(f"the source resistance does not fall from code "
+                                   f"{code - 1} to {code}")
+    half = min(range(CODES), key=lambda code: (abs(lows[code] - vdd / 2), code))
+    line = min(range(CODES), key=lambda code: (abs(sources[code] - LINE_OHM), code))
+    return half, line
 
 
 # ----------------------------------------------------------------------------
@@ -187,7 +206,8 @@ def calibrate(header, netlists, vdd, workdir):
     if abs(supply - vdd) > 1e-3:
         raise CalibrationError(f"the deck's supply is {supply:.4f} V, the code lines "
                                f"were set for {vdd:.4f} V")
-    code = pick_code(levels, supply)
-    result = dict(levels[code])
-    result.update({"vdd": supply, "codes": levels, "cpu_s": cpu})
+    half, line = candidate_codes(levels, supply)
+    result = dict(levels[min(half, line)])
+    result.update({"vdd": supply, "half_code": half, "line_code": line, "codes": levels,
+                   "cpu_s": cpu})
     return result

@@ -190,6 +190,8 @@ def main():
     print(f"swing_mv = {blocks['channel']['swing_v'] * 1e3:.2f}")
     print(f"low_mv = {blocks['channel']['low_v'] * 1e3:.2f}")
     print(f"driver_code = {blocks['driver']['code']}")
+    print(f"driver_half_code = {blocks['driver']['half_code']}")
+    print(f"driver_line_code = {blocks['driver']['line_code']}")
     print(f"driver_low_mv = {blocks['driver']['low_v'] * 1e3:.2f}")
     print(f"driver_pulldown_ohm = {blocks['driver']['pulldown_ohm']:.2f}")
     print(f"driver_pullup_ohm = {blocks['driver']['pullup_ohm']:.2f}")

@@ -14,8 +14,12 @@ import drivercal  # noqa: E402
 VDD = 0.7
 
 
-def falling_levels(first=0.371, step=0.0026):
-    return [{"code": code, "low_v": first - step * code} for code in range(drivercal.CODES)]
+def falling_levels(first=0.371, step=0.0026, source_first=80.0, source_step=1.0):
+    """Low levels and source resistances that fall with the code; by default
+    every source stays above the line's 50 ohm, so VDD/2 alone sets the code."""
+    return [{"code": code, "low_v": first - step * code,
+             "source_ohm": source_first - source_step * code}
+            for code in range(drivercal.CODES)]
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +82,43 @@ def test_pick_code_takes_the_lower_code_on_a_tie():
     levels = falling_levels(first=0.5 + 3.5 / 32, step=1 / 32)
     assert drivercal.pick_code(levels, 1.0) == 3
     assert drivercal.pick_code(list(reversed(levels)), 1.0) == 3
+
+
+def test_pick_code_bounded_by_the_line_impedance():
+    # VDD/2 at code 8, but the source passes 50 ohm between codes 4 (50.5) and 5 (48.5)
+    levels = falling_levels(source_first=58.5, source_step=2.0)
+    assert drivercal.pick_code(levels, VDD) == 4
+    assert drivercal.pick_code(list(reversed(levels)), VDD) == 4
+    assert drivercal.candidate_codes(levels, VDD) == (8, 4)
+
+
+def test_pick_code_line_bound_unequal_neighbours_both_ways():
+    # 50 ohm lies 0.4 ohm from code 6 and 1.6 from code 7, then the reverse
+    levels = falling_levels(source_first=50.4 + 6 * 2.0, source_step=2.0)
+    assert drivercal.pick_code(levels, VDD) == 6
+    levels = falling_levels(source_first=51.6 + 6 * 2.0, source_step=2.0)
+    assert drivercal.pick_code(levels, VDD) == 7
+
+
+def test_pick_code_line_bound_only_when_weaker():
+    # the line's impedance falls at code 12, after VDD/2 at code 8
+    levels = falling_levels(source_first=50.0 + 12 * 1.0, source_step=1.0)
+    assert drivercal.pick_code(levels, VDD) == 8
+
+
+def test_pick_code_refuses_a_source_that_rises_with_the_code():
+    levels = falling_levels()
+    levels[9]["source_ohm"] = levels[8]["source_ohm"] + 0.1
+    with pytest.raises(drivercal.CalibrationError, match="source resistance does not fall"):
+        drivercal.pick_code(levels, VDD)
+
+
+@pytest.mark.parametrize("bad", [None, 0.0, -3.0, float("nan"), float("inf"), True])
+def test_pick_code_refuses_a_garbled_source(bad):
+    levels = falling_levels()
+    levels[2]["source_ohm"] = bad
+    with pytest.raises(drivercal.CalibrationError):
+        drivercal.pick_code(levels, VDD)
 
 
 def test_pick_code_refuses_a_missing_code():
@@ -143,6 +184,7 @@ def test_read_levels_known_impedances():
     assert levels[4]["channel_ohm"] == pytest.approx(3.0, rel=1e-4)
     assert levels[4]["pullup_ohm"] == pytest.approx(45.0, rel=1e-5)
     assert levels[4]["low_v"] == pytest.approx(53.0 * 0.0044, rel=1e-6)
+    assert levels[4]["source_ohm"] == pytest.approx(53.0, rel=1e-5)
 
 
 def test_read_levels_refuses_a_missing_value():
@@ -209,7 +251,9 @@ def test_calibration_of_the_built_driver_at_typical(tmp_path):
                                  VDD, tmp_path / "run")
     # the channel file's DC resistance is 20 segments of 0.15 ohm
     assert result["channel_ohm"] == pytest.approx(3.0, abs=0.01)
+    # at typical the termination is 50 ohm, so VDD/2 and the line agree
     assert result["low_v"] == pytest.approx(VDD / 2, abs=0.003)
+    assert result["source_ohm"] == pytest.approx(50.0, abs=1.5)
     assert result["pulldown_ohm"] + result["channel_ohm"] == pytest.approx(50.0, abs=1.5)
     assert 40.0 < result["pullup_ohm"] < 55.0
     lows = [level["low_v"] for level in result["codes"]]
