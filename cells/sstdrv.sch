@@ -20,7 +20,8 @@ weakest corner's need (245 fins at ff_cold),
 N7p 280 the pull-up at code 0} 680 -520 0 0 0.25 0.25 {}
 T {25 ohm tracks the termination over corners;
 the pull-down is trimmed so that it and
-the channel's 3 ohm match the termination} 790 -140 0 0 0.25 0.25 {}
+the channel's 3 ohm match the termination,
+but not below the line's 50 ohm} 790 -140 0 0 0.25 0.25 {}
 C {iopin.sym} -120 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -120 -60 0 1 {name=p2 lab=vss}
 C {iopin.sym} -120 -230 0 1 {name=p3 lab=a}

@@ -93,10 +93,12 @@ The drawn sheets replaced sheets that placed devices on a grid joined only by
 net labels. tests/test_flatnet.py flattens each built cell (tools/flatnet.py),
 names its inner nets by what they join, and compares the sorted device lines
 with the form of the former netlist in tests/cases/flat/. Every one of the
-twelve cells matches: the same devices, models, fin counts, values,
+twelve cells matched: the same devices, models, fin counts, values,
 connections and wire loads. Inner net names changed where a sheet no longer
 labels a net, except the deskew chain's stage outputs (out1 to out8 and
 out1b to out8b), which the clock benches probe by name and keep their labels.
+The form of sstdrv was made again from its build when the driver's trim
+segments were added (SST driver datasheet).
 The deskew bench at tt and the decoder bench at tt gave the same figures on
 the drawn cells as before (range 53.511 ps, step 1.0288 ps, swing 0.5283 V;
 0 decoder errors).

@@ -414,3 +414,41 @@ the same way, and the former cell in the same deck ran to its end. Gear
 integration, a 1 Gohm shunt and a tighter reltol each failed with KLU. The
 default sparse solver ran the same deck to its end in 129 CPU seconds, so
 the lane deck no longer asks for KLU.
+
+5. Driver calibration
+=====================
+
+5.1 One operating point over every code was slow
+------------------------------------------------
+The first calibration deck held 32 copies of sstdrv, each with its own
+channel and termination (16 codes, pulled low and pulled high), and solved
+them in one operating point. At tt it took 43.8 CPU seconds, most of them in
+gmin stepping, against 8.1 s for the whole deck now. The deck now holds one
+copy pulled low and one pulled high, and its control section alters the four
+code sources and runs one operating point a code. The chosen code and the
+low level of every code were the same (code 6, low level 0.3501 V, run
+outside CI on branch driver).
+
+5.2 Matched low level at the fast corners cost the margin
+---------------------------------------------------------
+With the code chosen for a low level at VDD/2 at every corner, the model
+bench at ff_hot took code 9 (pull-down 39.6 ohm) and gave margins of 0.2166
+UI and, with doubled wires, 0.1414 UI (limit 0.20), against 0.2589 and
+0.2484 UI with the fixed driver at 134f439. The eye at the reference grew
+(0.8253 against 0.7987 UI with doubled wires), but the sampling phase of
+every lane moved about 1 ps earlier against its eye (clock_skew_ps -2.20
+against -1.25 ps), because the data's rising crossing of the 0.75 VDD
+reference comes later once the low level falls, while the clock lane's
+crossing is differential. The training kept each lane's code, so each lost
+0.02 to 0.04 UI, and lane 1 (34.9 ps of skew) moved from code 10 (0.2851 UI)
+to the next eye at code 53 (0.1414 UI).
+
+Three targets were run at ff_hot with doubled wires, each on the schematic,
+outside CI on branch driver: the low level at VDD/2 (code 9, 39.6 ohm),
+0.1414 UI; a reference of half the termination's kind and half precision
+resistor (code 4, 43.1 ohm), 0.1832 UI; and the line's 50 ohm less the
+channel (code 0, 47.1 ohm), 0.2512 UI (0.2617 UI at wire_scale 1). The code
+is now the weaker of the VDD/2 code and the line's code, so the fast corners
+keep a source at or above the line's impedance and their low level stays
+above VDD/2 (ff_hot 0.3976 V, ff_cold 0.3779 V, against 0.3675 V), while tt
+and the slow corners are matched.

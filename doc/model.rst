@@ -241,7 +241,9 @@ lines. Each aggressor runs in its own copy of the channel beside a victim held
 by a static sstdrv. It is a bench source with 50 ohm and 12 ps edges whose
 edge is placed on the victim's transmit pad crossing, as the lane bench places
 it. The forwarded clock lane has one transmitter copy a pad, the negative
-pad's inverted, its own channel and clkrx, and gives clock_skew_ps.
+pad's inverted, its own channel and clkrx, and gives clock_skew_ps. Every
+sstdrv of the deck is held at the code that the driver calibration found at
+the corner just before.
 
 6.2 Aperture
 ------------
@@ -530,8 +532,8 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
    * - swing_mv, low_mv, driver_edge_ps, clock_skew_ps
      - from the channel bench (low_mv is the settled low level at the
        receive pad)
-   * - driver_code, driver_low_mv, driver_pulldown_ohm, driver_pullup_ohm,
-       channel_dc_ohm
+   * - driver_code, driver_half_code, driver_line_code, driver_low_mv,
+       driver_pulldown_ohm, driver_pullup_ohm, channel_dc_ohm
      - from the driver calibration, which runs before the channel bench and
        sets the code of every driver in it (SST driver datasheet, section 2)
    * - aperture_ps, aperture_split_ps, aperture_width_ps

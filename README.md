@@ -110,7 +110,8 @@ not met stands in signoff/pending with its reason, which CI prints.
 The documents in doc/ describe each part: lane.rst the transistor lane and
 its CPU, clock.rst the clock path with the deskew, decoder and duty-cycle
 benches, model.rst the real-number model and its margin, logic.rst the logic
-and its bench, cells.rst the drawn leaf cells and their units,
+and its bench, cells.rst the drawn leaf cells and their units, driver.rst
+the SST driver with its impedance code and calibration,
 floorplan.rst the slice's floorplan and the wires between the cells,
 crossed_corners.rst the block benches at crossed corners,
 design_review.rst the review findings with their tests, and
