@@ -41,11 +41,6 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(CODE_BITS)]
 
 
-def code_nets(code, high, low):
-    """The nets that hold cal0 to cal3 at the code."""
-    return [high if bit else low for bit in code_bits(code)]
-
-
 def code_sources(code, prefix, level):
     """Ideal-level sources on nets {prefix}0 to {prefix}3 at the code, as the
     lane holds its static lines; level is the high level's expression."""

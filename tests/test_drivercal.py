@@ -45,10 +45,6 @@ def test_code_sources_hold_each_line_at_its_bit():
                      "Vcal3 cal3 0 {vdd}"]
 
 
-def test_code_nets_tie_to_the_rails():
-    assert drivercal.code_nets(6, "vdd", "0") == ["0", "vdd", "vdd", "0"]
-
-
 # ----------------------------------------------------------------------------
 # Code search
 # ----------------------------------------------------------------------------
