@@ -104,7 +104,9 @@ C {iopin.sym} -120 200 0 1 {name=p5 lab=cal0}
 C {iopin.sym} -120 240 0 1 {name=p6 lab=cal1}
 C {iopin.sym} -120 280 0 1 {name=p7 lab=cal2}
 C {iopin.sym} -120 320 0 1 {name=p8 lab=cal3}
-T {Segment 0: 8 and 14 fins} 60 220 0 0 0.25 0.25 {}
+T {Segment 0: N13n 8 and N13p 14 fins, one code step
+(about 3 mV of low level). NOR2 P pair 3 each (stage 3
+drive, doubled in series), N 1; NAND2 N pair 3 each, P 2} 60 160 0 0 0.25 0.25 {}
 C {pfet.sym} 60 300 2 1 {name=N10p model=pmos_slvt nfin=1}
 C {nfet.sym} 60 400 0 0 {name=N10n model=nmos_slvt nfin=1}
 C {lab_pin.sym} 40 300 0 0 {name=l10 lab=cal0}
@@ -163,7 +165,8 @@ N 480 640 480 670 {lab=gp0}
 C {lab_pin.sym} 520 610 0 1 {name=l33 lab=vdd}
 N 520 610 520 640 {lab=vdd}
 C {lab_pin.sym} 520 670 0 1 {name=l34 lab=drain}
-T {Segment 1: 16 and 28 fins} 660 220 0 0 0.25 0.25 {}
+T {Segment 1: N23n 16 and N23p 28 fins, twice segment 0.
+NOR2 P pair 6 each, N 2; NAND2 N pair 7 each, P 5} 660 180 0 0 0.25 0.25 {}
 C {pfet.sym} 660 300 2 1 {name=N20p model=pmos_slvt nfin=1}
 C {nfet.sym} 660 400 0 0 {name=N20n model=nmos_slvt nfin=1}
 C {lab_pin.sym} 640 300 0 0 {name=l40 lab=cal1}
@@ -222,7 +225,8 @@ N 1080 640 1080 670 {lab=gp1}
 C {lab_pin.sym} 1120 610 0 1 {name=l63 lab=vdd}
 N 1120 610 1120 640 {lab=vdd}
 C {lab_pin.sym} 1120 670 0 1 {name=l64 lab=drain}
-T {Segment 2: 32 and 56 fins} 1260 220 0 0 0.25 0.25 {}
+T {Segment 2: N33n 32 and N33p 56 fins, four times segment 0.
+NOR2 P pair 11 each, N 4; NAND2 N pair 13 each, P 10} 1260 180 0 0 0.25 0.25 {}
 C {pfet.sym} 1260 300 2 1 {name=N30p model=pmos_slvt nfin=1}
 C {nfet.sym} 1260 400 0 0 {name=N30n model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1240 300 0 0 {name=l70 lab=cal2}
@@ -281,7 +285,8 @@ N 1680 640 1680 670 {lab=gp2}
 C {lab_pin.sym} 1720 610 0 1 {name=l93 lab=vdd}
 N 1720 610 1720 640 {lab=vdd}
 C {lab_pin.sym} 1720 670 0 1 {name=l94 lab=drain}
-T {Segment 3: 64 and 112 fins} 1860 220 0 0 0.25 0.25 {}
+T {Segment 3: N43n 64 and N43p 112 fins, eight times segment 0.
+NOR2 P pair 22 each, N 8; NAND2 N pair 26 each, P 19} 1860 180 0 0 0.25 0.25 {}
 C {pfet.sym} 1860 300 2 1 {name=N40p model=pmos_slvt nfin=1}
 C {nfet.sym} 1860 400 0 0 {name=N40n model=nmos_slvt nfin=1}
 C {lab_pin.sym} 1840 300 0 0 {name=l100 lab=cal3}

@@ -73,9 +73,9 @@ below gives the output devices.
      - 12, 40, 88
      - taper about 3.8, stage 2 doubled for the trim gates' 142 input fins
 
-The pull-up's step of 14 fins is the ratio of the extra fins that the pull-up
-and the pull-down each need between ff_cold and ss_hot for the same impedance
-(about 125 against 70). Each segment's pull-down device is driven by a NOR2 of
+The pull-up's step of 14 fins follows the extra fins that the pull-up and the
+pull-down each need between ff_cold and ss_hot for the same impedance (about
+125 against 70). Each segment's pull-down device is driven by a NOR2 of
 the second pre-driver stage and the inverted code bit, and its pull-up device
 by a NAND2 of the same stage and the code bit. Both gates are sized at the
 third stage's drive per output fin, with the series pair doubled, so an
@@ -113,10 +113,10 @@ pads of the forwarded clock (spice/slice.sp, port drvcal0 to drvcal3).
 ==============
 
 On the die the code is found at power-up in the way of a DRAM ZQ
-calibration. A replica of the pull-down (one segment set at a fixed fraction
-of the driver, with its share of the series resistor) pulls a node against a
-resistor of the termination's kind scaled to the same fraction, plus the
-channel's 3 ohm, tied to VDD. A comparator checks that node against VDD/2 from
+calibration. A replica of the pull-down, scaled down by a fixed ratio with
+its share of the series resistor and trimmed by the same code, pulls a node
+against a resistor of the termination's kind tied to VDD, with the channel's
+3 ohm added, both scaled by the same ratio. A comparator checks that node against VDD/2 from
 a matched divider, and a successive-approximation register steps the code
 until the replica's node crosses. A second pass against a precision resistor
 (the line's 50 ohm less the channel, off the die or trimmed) gives the line's
@@ -142,8 +142,9 @@ code on every driver of that deck (the victim, both clock pads and the
 aggressors' own lines). The lane bench runs it before its placement
 transient and holds the code on the slice's drvcal lines, and the
 transmitter block deck (benches/blocks/tx.sp) runs it before its transient.
-Each holds the code lines with ideal level sources, as it holds the deskew
-chain's thermometer lines.
+Each holds the code lines with ideal level sources, as the lane holds the
+deskew chain's thermometer lines. At tt the transmitter block deck took code 6
+and passed 154 bits with no error (outside CI on branch driver at b955054).
 
 3. Characteristics
 ==================
