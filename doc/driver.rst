@@ -284,46 +284,65 @@ fault.
 5. Energy
 =========
 
-The lane's energy was not run with the trimmed driver, so the cost is an
-estimate. The CI run at 40389e1 gave 0.9720 pJ/bit at tt (limit 1.2). A
-transient of the driver alone at tt, driven from a kit inverter with 127 bits
-of PRBS7 into the channel and rxterm, gave the energy below over one PRBS7
-period (schematic, wire_scale 1, outside CI on branch driver, the fixed
-driver of 134f439 against code 6 of b955054).
+The lane bench at tt (``signoff sim signoff/cerd2d.toml lane --corner tt``,
+the row at aggressor_ui 0, schematic, wire_scale 1, outside CI on branch
+driver at 35b49ac) took code 6 and gave the energy below against the CI run
+at 40389e1 with the fixed driver. The run at aggressor_ui 0.5 was stopped
+unfinished, and its rows hold no energy.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Supply
-     - Before (pJ/bit)
-     - After (pJ/bit)
+   * - Group (pJ/bit)
+     - Before
+     - After
      - Change
-   * - driver (pre-driver and output stage)
-     - 0.0103
-     - 0.0148
-     - +0.0044
-   * - termination (line current)
-     - 0.0936
-     - 0.0984
+   * - energy_pj_bit (limit 1.2)
+     - 0.9720
+     - 0.9935
+     - +0.0215
+   * - transmitter
+     - 0.1866
+     - 0.1912
+     - +0.0046
+   * - receiver, with the data termination
+     - 0.1622
+     - 0.1670
      - +0.0048
-   * - total
-     - 0.1039
-     - 0.1131
-     - +0.0092
+   * - receive clock path
+     - 0.6231
+     - 0.6353
+     - +0.0122
+   * - of which the clock receiver, with the clock terminations
+     - 0.2212
+     - 0.2319
+     - +0.0107
+   * - clock transmitter, reported apart
+     - 0.2597
+     - 0.2788
+     - +0.0191
 
-The lane's energy at tt is therefore estimated at 0.981 pJ/bit, within the
-limit. The stretch limit of 0.8 pJ/bit was missed before and still is. The
-line current follows the low level (0.3695 V before, 0.3501 V after, so a low
-bit's termination current rises from 6.61 to 7.00 mA). The clock
-transmitter, reported apart, has two such drivers that switch every bit, so
-its energy is estimated to rise by about 0.027 pJ/bit.
+The energy stays within its limit, and the stretch limit of 0.8 pJ/bit was
+missed before and still is. The data line's current follows the low level
+(0.3695 V before, 0.3501 V after at tt), and the clock pads' terminations,
+which the clock receiver's group counts, draw more for the same reason. A
+transient of the driver alone at tt, driven from a kit inverter with 127 bits
+of PRBS7 into the channel and rxterm, splits the data driver's share: 0.0044
+pJ/bit more in its own supply (the pre-driver's added gate load) and 0.0048
+pJ/bit more in the termination (schematic, outside CI on branch driver). The
+same lane run passed 142 bits with no error, with an eye of 0.7951 UI and
+235.43 mV at the sampler input.
 
 6. Simulation cost
 ==================
 
 Each driver now holds 56 FinFETs against 8. The model's channel bench, with
 five drivers, took 75 to 87 CPU seconds at ss_hot and ss_cold against 42 and
-54 before, and the calibration adds 6 to 14 CPU seconds to the model bench and
-to the lane bench. The lane's three drivers add 144 FinFETs to its deck; its
-CPU was not measured with the trimmed driver.
+54 before, and the calibration adds 6 to 14 CPU seconds to the model bench
+and to the lane bench. The lane's three drivers add 144 FinFETs to its deck,
+and its two transients at tt took 828.7 CPU seconds against 621 in the spec
+run of the lane datasheet (section 7), on a machine shared with other jobs in
+both runs. The lane's CPU budget is already exceeded, so the trim segments'
+share of it should be cut, for example with complementary code lines in place
+of the four inverters, or with fewer segments once the code range is known.
