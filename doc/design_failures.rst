@@ -436,19 +436,21 @@ bench at ff_hot took code 9 (pull-down 39.6 ohm) and gave margins of 0.2166
 UI and, with doubled wires, 0.1414 UI (limit 0.20), against 0.2589 and
 0.2484 UI with the fixed driver at 134f439. The eye at the reference grew
 (0.8253 against 0.7987 UI with doubled wires), but the sampling phase of
-every lane moved about 1 ps earlier against its eye (clock_skew_ps -2.20
+every lane moved about 1 ps earlier (clock_skew_ps -2.20
 against -1.25 ps), because the data's rising crossing of the 0.75 VDD
 reference comes later once the low level falls, while the clock lane's
-crossing is differential. The training kept each lane's code, so each lost
-0.02 to 0.04 UI, and lane 1 (34.9 ps of skew) moved from code 10 (0.2851 UI)
+crossing is differential. The training kept most lanes' codes, so most lost
+0.01 to 0.05 UI, and lane 1 (34.9 ps of skew) moved from code 10 (0.2851 UI)
 to the next eye at code 53 (0.1414 UI).
 
-Three targets were run at ff_hot with doubled wires, each on the schematic,
-outside CI on branch driver: the low level at VDD/2 (code 9, 39.6 ohm),
-0.1414 UI; a reference of half the termination's kind and half precision
-resistor (code 4, 43.1 ohm), 0.1832 UI; and the line's 50 ohm less the
-channel (code 0, 47.1 ohm), 0.2512 UI (0.2617 UI at wire_scale 1). The code
-is now the weaker of the VDD/2 code and the line's code, so the fast corners
-keep a source at or above the line's impedance and their low level stays
-above VDD/2 (ff_hot 0.3976 V, ff_cold 0.3779 V, against 0.3675 V), while tt
-and the slow corners are matched.
+Three targets were run at ff_hot with doubled wires, each on the schematic
+and outside CI: the low level at VDD/2 on branch driver at 1bdd71a (code 9,
+39.6 ohm), 0.1414 UI, and on copies of it with the target changed, a
+reference of half the termination's kind and half precision resistor (code
+4, 43.1 ohm), 0.1832 UI, and the line's 50 ohm less the channel (code 0, 47.1
+ohm), 0.2512 UI (0.2617 UI at wire_scale 1). The code is now the weaker of
+the VDD/2 code and the line's code. The fast corners keep the source as near
+the line's impedance as the code allows (50.1 ohm at ff_hot, 45.0 ohm at
+ff_cold, both at code 0), and their low level stays above VDD/2 (ff_hot
+0.3976 V, ff_cold 0.3779 V, against 0.3675 V), while tt and the slow corners
+are matched.
