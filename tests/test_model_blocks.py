@@ -291,7 +291,7 @@ def test_params_file_layout(tmp_path):
 def test_channel_deck_settles_its_bias_in_the_operating_point(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    lines = modelblocks.channel_deck(env, "channel.dat")[0].splitlines()
+    lines = modelblocks.channel_deck(env, "channel.dat", 6)[0].splitlines()
     optran = [line.split() for line in lines if line.startswith("optran")]
     assert len(optran) == 1
     assert lines.index(" ".join(optran[0])) < lines.index("run")
@@ -304,7 +304,7 @@ def test_channel_deck_settles_its_bias_in_the_operating_point(tmp_path):
 def test_channel_deck_guesses_every_bias_node(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    text = modelblocks.channel_deck(env, "channel.dat")[0]
+    text = modelblocks.channel_deck(env, "channel.dat", 6)[0]
     nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
     assert len(nodesets) == 1
     biased = [line.split()[3:5] for line in text.splitlines()
@@ -502,3 +502,14 @@ def test_selector_deck_holds_the_inputs_of_the_clock_transmitter(tmp_path):
     assert [rails[pin] for pin in deck[0][4:8]] == [rails[pin] for pin in clocktx[0][4:8]]
     assert "Rckp ckp_src ck 50" in text and "Rckn ckn_src ckb 50" in text
     assert "Xconv vddtx 0 q qb cmos cml2cmos" in text
+
+
+def test_channel_deck_holds_every_driver_at_the_code(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    lines = modelblocks.channel_deck(env, "channel.dat", 9)[0].splitlines()
+    drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "sstdrv"]
+    assert len(drivers) == 5     # victim, two clock pads, two aggressors' own lines
+    assert all(tokens[-5:-1] == ["cal0", "cal1", "cal2", "cal3"] for tokens in drivers)
+    sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcal")}
+    assert sources == {"cal0": "{vdd}", "cal1": "0", "cal2": "0", "cal3": "{vdd}"}
