@@ -531,8 +531,27 @@ def sampler_clock(name, plus, minus, period, swing, vdd):
     return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
 
 
+def one_sampler_deck(env, title, points, vref, clock_swing, end, probes, datafile, marker):
+    """One sampler on its bias, its line driven through 50 ohm by the PWL
+    points, the reference and the pins' clock, in 0.5 ps steps to end."""
+    lines = header(env, title, [env["netlist"]])
+    lines += [sampler_copies(env, 1), "",
+              "Vsamp vddsamp 0 {vdd}",
+              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
+              SAMPLER_NODESET,
+              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
+    lines += refnet.lines(vref, 1)
+    lines += sampler_clock("ck", "ck", "ckb", env["period_ps"], clock_swing, env["vdd"])
+    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
+              f".tran 0.5p {end:.1f}p 0 0.5p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes), "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              f"echo {marker}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def aperture_deck(env, clock_swing, vref, low, swing, rx_edge, datafile):
-    vdd = env["vdd"]
     period = env["period_ps"]
     offsets = np.arange(APERTURE_EARLY, APERTURE_LATE + APERTURE_STEP / 2, APERTURE_STEP)
     ramp = rx_edge / 0.6
@@ -552,21 +571,10 @@ def aperture_deck(env, clock_swing, vref, low, swing, rx_edge, datafile):
     for time, target in zip(times, levels):
         points += [(time, current), (time + ramp, target)]
         current = target
-    lines = header(env, "sampler aperture", [env["netlist"]])
-    lines += [sampler_copies(env, 1), "",
-              "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
-              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
-    lines += refnet.lines(vref, 1)
-    lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
-    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
-              f".tran 0.5p {end:.1f}p 0 0.5p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save v(line) v(vref) v(ck) v(ckb) v(q) v(qb)", "run",
-              f"wrdata {datafile} v(line) v(vref) v(ck) v(ckb) v(q) v(qb)",
-              "echo aperture transient done", ".endc", ".end"]
-    return ("\n".join(lines) + "\n", ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(q)", "v(qb)"],
-            end, len(times))
+    probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(q)", "v(qb)"]
+    text = one_sampler_deck(env, "sampler aperture", points, vref, clock_swing, end, probes,
+                            datafile, "aperture transient done")
+    return text, probes, end, len(times)
 
 
 def flip_point(offsets, held):
@@ -630,7 +638,6 @@ def sampler_aperture(env, workdir, clock_swing, vref, low, swing, rx_edge):
 def latch_deck(env, clock_swing, vref, low, swing, datafile):
     """One sampler whose line carries LATCH_BITS, a bit a clock period, each
     settled before the master tracks it."""
-    vdd = env["vdd"]
     period = env["period_ps"]
     edges = [(LATCH_FIRST + k) * period for k in range(len(LATCH_BITS))]
     levels = [low + swing * bit for bit in LATCH_BITS]
@@ -638,20 +645,9 @@ def latch_deck(env, clock_swing, vref, low, swing, datafile):
     points = steps(levels, times, EDGE_PS, levels[0])
     end = edges[-1] + period
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(xsamp.master)", "v(xsamp.masterb)"]
-    lines = header(env, "master latch swing", [env["netlist"]])
-    lines += [sampler_copies(env, 1), "",
-              "Vsamp vddsamp 0 {vdd}",
-              f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
-              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
-    lines += refnet.lines(vref, 1)
-    lines += sampler_clock("ck", "ck", "ckb", period, clock_swing, vdd)
-    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
-              f".tran 0.5p {end:.1f}p 0 0.5p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(probes), "run",
-              f"wrdata {datafile} " + " ".join(probes),
-              "echo latch transient done", ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes, end, edges
+    text = one_sampler_deck(env, "master latch swing", points, vref, clock_swing, end, probes,
+                            datafile, "latch transient done")
+    return text, probes, end, edges
 
 
 def held_swing(t, clock, master, masterb, bits, edges, period):
