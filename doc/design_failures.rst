@@ -313,6 +313,26 @@ The data pairs went to 40 fins, the clock FETs to 32 fins and the loads to
 0.3338 V at ss_hot with doubled wires, at less current than before (all runs
 of the selector deck outside CI on branch selector, schematic).
 
+3.17 Reference below mid-swing at the mid-eye aggressor phase
+------------------------------------------------------------
+At ss_hot with the aggressors at 0.5 UI, the transistor lane carrying the
+model's aggressor bits had an eye height of about 91 mV, and with the
+reference moved by the samplers' 3-sigma offset (27.35 mV) it made 2 errors in
+140 bits. Three causes added up. The bench reference sat at 0.75 VDD, 16 mV
+below the true mid-swing, because the driver's pull-down and the channel's DC
+resistance lifted the low level to 0.367 V. That lift also cut the receive
+swing to 298 mV. The samplers' offset was 19.5 to 29.9 mV against the 15 mV
+budget, and the 1 kohm and 1 pF reference moved by 3.5 mV of kickback.
+
+The reference is now the measured mid-swing at the corner behind one lane's
+share of the die's reference network, the driver's impedance code returns the
+low level to VDD/2 at tt and the slow corners (section 5), and the sampler's
+master is cmlmaster (note 3.13). In the lane at ss_hot (four runs outside CI
+at a74ba4a, schematic, 140 bits each) every run had 0 errors, the eye height
+with the aggressors at 0.5 UI was 136.24 mV (184.62 mV with doubled wires),
+the reference was 0.4973 V and its kickback at most 0.148 mV. The model bench
+gave a 3-sigma offset of 9.1 to 11.2 mV at every corner and wire scale.
+
 4. Benches and model
 ====================
 
@@ -507,6 +527,14 @@ of 48 fins, 32 fins and 550 ohm, and of 36 fins, 48 fins and 550 ohm). All
 runs were made outside CI on branch selector, on the schematic. Which eye the
 training takes for lanes with a skew of about 0.87 UI, this one or the next,
 is the open point.
+
+With the larger sampler master, the calibrated driver and the reference at
+the measured mid-swing beside the selector, the model bench at ff_hot with
+doubled wires picked shift 51 and gave 0.2835 UI (model bench at every corner
+on both wire scales, outside CI at a74ba4a, some runs with the deck writer
+of 03f4291, which writes the same decks, schematic). The training's choice
+of eye for such lanes is not changed, so the row can move again with the
+shift.
 
 5. Driver calibration
 =====================

@@ -207,8 +207,123 @@ figures with the model in the loop are given in section 6.
 6. Results at every corner
 ==========================
 
-The tables below give the lane at every corner, aggressor phase and wire
-scale that the rows name, from the spec run of the pre-merge tree (``signoff
+The table below gives the lane at every corner, aggressor phase and wire
+scale that the rows name, from the whole CI run at 4c3ab2a, with the larger
+sampler master, the resized selector, the calibrated driver and the reference
+at the measured mid-swing. Every figure is from the schematic netlists of the
+leaf cells, pre-layout, with the model in the loop. The transients are
+noiseless, so these runs show that the lane carries data at each corner and
+say nothing of its error rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 10 10 10 10 10
+
+   * - Corner, aggressor_ui, wire_scale
+     - code
+     - shifts
+     - errors, bits
+     - eye_width_ui
+     - eye_height_mv
+     - vref_v
+     - vref_kickback_mv
+   * - tt, 0, 1
+     - 41
+     - 51, 51
+     - 0, 142
+     - 0.7980
+     - 234.95
+     - 0.5231
+     - 0.198
+   * - ss_hot, 0, 1
+     - 30
+     - 51, 51
+     - 0, 140
+     - 0.7450
+     - 209.15
+     - 0.4973
+     - 0.141
+   * - ss_hot, 0.5, 1
+     - 31
+     - 90, 90
+     - 0, 140
+     - 0.8685
+     - 136.24
+     - 0.4973
+     - 0.141
+   * - ss_cold, 0, 1
+     - 29
+     - 51, 51
+     - 0, 140
+     - 0.7386
+     - 209.74
+     - 0.4976
+     - 0.167
+   * - ss_cold, 0.5, 1
+     - 30
+     - 90, 90
+     - 0, 140
+     - 0.8636
+     - 134.28
+     - 0.4976
+     - 0.167
+   * - ff_hot, 0, 1
+     - 53
+     - 95, 95
+     - 0, 142
+     - 0.8450
+     - 225.95
+     - 0.5642
+     - 0.227
+   * - ff_cold, 0, 1
+     - 10
+     - 51, 51
+     - 0, 141
+     - 0.8311
+     - 239.02
+     - 0.5541
+     - 0.283
+   * - ss_hot, 0, 2
+     - 23
+     - 51, 51
+     - 0, 140
+     - 0.7022
+     - 177.04
+     - 0.4972
+     - 0.148
+   * - ss_hot, 0.5, 2
+     - 22
+     - 90, 90
+     - 0, 140
+     - 0.7110
+     - 184.62
+     - 0.4972
+     - 0.143
+   * - ss_cold, 0, 2
+     - 22
+     - 51, 51
+     - 0, 140
+     - 0.7059
+     - 205.96
+     - 0.4976
+     - 0.171
+   * - ss_cold, 0.5, 2
+     - 22
+     - 90, 90
+     - 0, 140
+     - 0.8239
+     - 138.54
+     - 0.4976
+     - 0.169
+
+Every run compared at least 127 bits with no error. The smallest eye width is
+0.7022 UI (ss_hot, aggressors at 0 UI, doubled wires), which also meets the
+stretch of 0.65 UI, and the smallest eye height 134.28 mV (ss_cold, 0.5 UI),
+against 99.62 mV (ss_hot, 0.5 UI) in the CI run at 40389e1.
+The energy at tt is 1.0766 pJ/bit, of which the receiver takes 0.2470 with
+the larger masters (0.1622 in the CI run at 40389e1).
+
+The tables below are from the spec run of the pre-merge tree (``signoff
 run signoff/cerd2d.toml --only spec``), with the model in the loop, on the
 schematic netlists of the leaf cells, pre-layout. That tree held UI_CODES at
 48, so each code is lane 0's trained code with 48. With the present value 44

@@ -868,8 +868,9 @@ above.
 =================
 
 The planted fault tests/faults/rxterm_100ohm.patch sizes rxterm at 100 ohm,
-the differential value. The receive swing grows and its low level falls, so
-the 0.75 VDD reference sits below mid-swing, and the model eye narrows. Single
+the differential value. The receive swing grows, its low level falls and the
+line's far end reflects. While the reference was 0.75 VDD it sat below
+mid-swing under the fault, and the model eye narrowed. Single
 runs of ``signoff sim signoff/cerd2d.toml model --corner C`` on a patched copy
 of the present tree (UI_CODES 44) gave the figures below, against the clean
 figures of section 10.
@@ -917,6 +918,16 @@ margins of 0.3677, 0.2023, 0.4005, 0.2589 and 0.2939 UI in the same run. On the 
 commit ac1f9aa moved the margin at tt from 0.3032 to 0.1598 UI but showed no
 catch either, because the row failed without the fault for want of a figure
 at ss_hot.
+
+The fault is no longer caught. The reference is now the measured mid-swing,
+which the channel bench takes with the faulty termination in place, so it
+follows the fault's levels, and the samplers' offset fell to 9 to 11 mV. The
+faults check of the whole CI run at 4c3ab2a gave margins of 0.4367 (tt),
+0.2494 (ss_hot), 0.4166 (ss_cold), 0.3136 (ff_hot) and 0.3529 UI (ff_cold)
+under the fault, against clean margins of 0.4215, 0.3954, 0.4030, 0.2816 and
+0.3511 UI in the same run, so no corner of the margin row went from pass to
+fail. The fault stands in signoff/pending until a circuit slip that moves the
+model's margin row below its limit is planted in its place or beside it.
 
 12. Limits of the model
 =======================

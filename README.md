@@ -12,9 +12,10 @@ for the organic substrate of an optical module, on ASAP7 FinFETs at 0.7 V
 
 The transmitter serialises 16 bits at 1.5625 GHz through two CMOS 8:1
 phase-selected multiplexers and a half-rate CML 2:1 selector, and a
-series-source-terminated driver puts the bit on a 6 mm coupled substrate
-trace. The receiver terminates the line in 50 ohm to VDD and samples it with
-two half-rate CML samplers against a mid-swing reference. Two CMOS 1:8
+series-source-terminated driver, whose impedance a 4-bit code trims, puts the
+bit on a 6 mm coupled substrate trace. The receiver terminates the line in 50
+ohm to VDD and samples it with two half-rate CML samplers against the
+measured mid-swing. Two CMOS 1:8
 demultiplexers return 16 bits at 1.5625 GHz. A 12.5 GHz clock is forwarded on
 its own lane and reaches the samplers through a clock receiver, a
 distribution buffer and a per-lane deskew chain with switched loads, which a
@@ -23,6 +24,10 @@ code decoder sets through 63 thermometer lines.
 The selector and the four sampler latches use the current-source-free CML
 latch: the clock pair sits at the sources of the data pairs, with no tail
 device, so that one load resistor and two transistors share the 0.7 V supply.
+Each sampler's master is a latch of four times the current, with an
+eight-times regenerating pair, because the master's two pairs set the
+sampler's offset, and the latches' clock gates are biased from a replica of
+their own clock device.
 
 ## 1. Block diagram
 
@@ -41,9 +46,9 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 
 ## 2. Results
 
-Every figure below comes from the whole CI run at commit 40389e1 (`.ci/run`
+Every figure below comes from the whole CI run at commit 4c3ab2a (`.ci/run`
 on a clean clone with a fresh Python environment), from the bench logs of its
-spec check, which every row but the flow's and offset_wire2x met.
+spec check, which every row but the flow's and model_agreement_half met.
 Transistor figures are from the schematic netlists of the drawn leaf cells,
 with the floorplan's wire loads between the cells (doc/floorplan.rst),
 pre-layout, with no extracted parasitics. ngspice's devices are noiseless in
@@ -57,28 +62,32 @@ configuration at every corner that it is held at.
 | Row | Limit | Figures by corner (aggressor phase, wire scale) | Source |
 |---|---|---|---|
 | prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, CI run |
-| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 140; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, CI run |
+| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 140; ff_hot 0 in 142; ff_cold 0 in 141 | transistors, CI run |
 | prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
-| eye_width | at least 0.55 UI | ss_hot 0.6305 (0 UI), 0.7198 (0.5 UI); ss_cold 0.7400 (0 UI), 0.8801 (0.5 UI) | transistors, CI run |
-| eye_width_stretch | at least 0.65 UI (stretch) | missed at ss_hot (0 UI), 0.6305; met elsewhere | transistors, CI run |
-| eye_height | at least 90 mV | ss_hot 183.61 (0 UI), 99.62 (0.5 UI); ss_cold 196.41 (0 UI), 119.84 (0.5 UI) | transistors, CI run |
-| eye_width_wire2x | at least 0.55 UI | ss_hot 0.7094 (0 UI), 0.5977 (0.5 UI); ss_cold 0.6947 (0 UI), 0.8254 (0.5 UI) | transistors, CI run |
-| eye_height_wire2x | at least 90 mV | ss_hot 136.31 (0 UI), 146.14 (0.5 UI); ss_cold 195.59 (0 UI), 128.57 (0.5 UI) | transistors, CI run |
+| eye_width | at least 0.55 UI | ss_hot 0.7450 (0 UI), 0.8685 (0.5 UI); ss_cold 0.7386 (0 UI), 0.8636 (0.5 UI) | transistors, CI run |
+| eye_width_stretch | at least 0.65 UI (stretch) | met at both slow corners and phases, least 0.7386 (ss_cold, 0 UI) | transistors, CI run |
+| eye_height | at least 90 mV | ss_hot 209.15 (0 UI), 136.24 (0.5 UI); ss_cold 209.74 (0 UI), 134.28 (0.5 UI) | transistors, CI run |
+| eye_width_wire2x | at least 0.55 UI | ss_hot 0.7022 (0 UI), 0.7110 (0.5 UI); ss_cold 0.7059 (0 UI), 0.8239 (0.5 UI) | transistors, CI run |
+| eye_height_wire2x | at least 90 mV | ss_hot 177.04 (0 UI), 184.62 (0.5 UI); ss_cold 205.96 (0 UI), 138.54 (0.5 UI) | transistors, CI run |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
-| energy | at most 1.2 pJ/bit | tt 0.9720 (stretch 0.8 missed): transmitter 0.1866, receiver 0.1622, receive clock path 0.6231 (clock receiver 0.2212, distribution 0.1455, deskew 0.2550); clock transmitter 0.2597 apart | transistors, CI run |
-| deskew_range | at least 40 ps | tt 53.80; ss_hot 55.28; ss_cold 59.98; ff_hot 43.90; ff_cold 44.89 | transistors, CI run |
-| deskew_step | at most 2.5 ps | tt 1.058; ss_hot 1.279; ss_cold 1.234; ff_hot 0.832; ff_cold 0.805 | transistors, CI run |
+| energy | at most 1.2 pJ/bit | tt 1.0766 (stretch 0.8 missed): transmitter 0.1881, receiver 0.2470, receive clock path 0.6415 (clock receiver 0.2330, distribution 0.1472, deskew 0.2574, bias 0.0024); clock transmitter 0.2670 apart | transistors, CI run |
+| deskew_range | at least 40 ps | tt 54.12; ss_hot 55.66; ss_cold 60.33; ff_hot 44.18; ff_cold 45.22 | transistors, CI run |
+| deskew_step | at most 2.5 ps | tt 1.069; ss_hot 1.296; ss_cold 1.277; ff_hot 0.822; ff_cold 0.932 | transistors, CI run |
 | deskew_monotonic | 0 steps | 0 at every corner | transistors, CI run |
-| deskew_swing (own row) | at least 0.3 V | tt 0.522; ss_hot 0.393; ss_cold 0.493; ff_hot 0.537; ff_cold 0.570 | transistors, CI run |
-| deskew_range/step/swing_wire2x (own rows) | 40 ps, 2.5 ps, 0.3 V | ss_hot 51.73, 1.201, 0.354; ff_hot 42.33, 0.833, 0.528 | transistors, CI run |
+| deskew_swing (own row) | at least 0.3 V | tt 0.473; ss_hot 0.349; ss_cold 0.442; ff_hot 0.491; ff_cold 0.525 | transistors, CI run |
+| deskew_range/step/swing_wire2x (own rows) | 40 ps, 2.5 ps, 0.3 V | ss_hot 51.98, 1.214, 0.311; ff_hot 42.57, 0.829, 0.479 | transistors, CI run |
 | decoder_errors (own row) | 0 lines | 0 at every corner | transistors, CI run |
-| clock_dcd | at most 2.0 ps | tt 0.439; ss_hot 0.823; ss_cold 0.742; ff_hot 0.367; ff_cold 0.381 | transistors, CI run |
+| clock_dcd | at most 2.0 ps | tt 0.483; ss_hot 0.883; ss_cold 0.730; ff_hot 0.401; ff_cold 0.394 | transistors, CI run |
 | aperture_wire2x (own row) | at most 3.0 ps | 1.00 (the sweep step) at every corner | transistors, CI run |
-| offset_wire2x (own row) | at most 15 mV | tt 21.71; ss_hot 26.96; ss_cold 19.48; ff_hot 29.87; ff_cold 19.97 (missed, pending) | transistors, CI run |
-| dcd_wire2x (own row) | at most 2.0 ps | tt 0.491; ss_hot 1.493; ss_cold 1.057; ff_hot 0.401; ff_cold 0.419 | transistors, CI run |
-| margin | at least 0.20 UI | tt 0.3677; ss_hot 0.2023; ss_cold 0.4005; ff_hot 0.2589; ff_cold 0.2939 | model, CI run |
-| margin_wire2x | at least 0.20 UI | tt 0.3087; ss_hot 0.2898; ss_cold 0.2568; ff_hot 0.2484; ff_cold 0.2684 | model, CI run |
-| model_agreement | at most 20 % | tt 1.99; ss_hot 4.37; ss_cold 0.28; ff_hot 3.56; ff_cold 0.38 | model and transistors, CI run |
+| offset_wire2x (own row) | at most 15 mV | tt 9.37; ss_hot 9.64; ss_cold 9.13; ff_hot 11.24; ff_cold 10.97 | transistors, CI run |
+| dcd_wire2x (own row) | at most 2.0 ps | tt 0.613; ss_hot 1.575; ss_cold 1.106; ff_hot 0.505; ff_cold 0.530 | transistors, CI run |
+| latch_swing, latch_swing_wire2x (own rows) | at least 0.3 V | tt 0.364, 0.364; ss_hot 0.339, 0.338; ss_cold 0.382, 0.383; ff_hot 0.306, 0.307; ff_cold 0.352, 0.353 | transistors, CI run |
+| selector_swing, selector_swing_wire2x (own rows) | at least 0.3 V | tt 0.419, 0.417; ss_hot 0.337, 0.334; ss_cold 0.411, 0.409; ff_hot 0.404, 0.402; ff_cold 0.468, 0.467 | transistors, CI run |
+| vref_kickback (own row) | at most 1.0 mV | tt 0.198; ss_hot 0.141; ss_cold 0.167; ff_hot 0.227; ff_cold 0.283 | transistors, CI run |
+| margin | at least 0.20 UI | tt 0.4215; ss_hot 0.3954; ss_cold 0.4030; ff_hot 0.2816; ff_cold 0.3511 | model, CI run |
+| margin_wire2x | at least 0.20 UI | tt 0.3583; ss_hot 0.3764; ss_cold 0.3216; ff_hot 0.2835; ff_cold 0.3025 | model, CI run |
+| model_agreement | at most 20 % | tt 0.29; ss_hot 2.84; ss_cold 3.24; ff_hot 3.44; ff_cold 0.49 | model and transistors, CI run |
+| model_agreement_half | at most 20 % | not printed: the lane runs at 0.5 UI with the model's height-worst shifts, which the model's eye width does not belong to (pending) | model and transistors |
 | logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, CI run |
 | logic_cases | at least 5 | 18 | RTL and model, CI run |
 | reset_unknown | 0 bits | 0 | RTL in Icarus, CI run |
@@ -86,18 +95,21 @@ configuration at every corner that it is held at.
 
 The lane's deskew code at each corner is the code of model lane 0 after the
 logic's training on the model at the same corner and wire scale (41 at tt,
-31 at ss_hot, 30 at ss_cold, 11 at ff_hot and 11 at ff_cold with the
+30 at ss_hot, 29 at ss_cold, 53 at ff_hot and 10 at ff_cold with the
 aggressors at 0 UI and the wires as drawn), and its aggressors carry the
-PRBS7 shifts that the model found worst. The margin at ss_hot, 0.2023 UI, is
-thin.
+PRBS7 shifts that the model found worst. The samplers decide against the
+measured mid-swing at each corner (0.5231 V at tt, 0.4973 V at ss_hot,
+0.4976 V at ss_cold, 0.5642 V at ff_hot and 0.5541 V at ff_cold), and the
+driver's impedance code is 6 at tt, 12 at ss_hot, 5 at ss_cold and 0 at both
+fast corners (doc/driver.rst). The margins hold at the aggressor phase of each
+row only: the model's margin is not yet swept over the aggressor phase, and
+its training does not yet see the samplers' offset.
 
-Since that run the samplers' master latch is cmlmaster, four times cmllatch
-with an eight-times latching pair, and the latches' clock gates are biased
-from an RVT replica (vlatch). Runs outside CI on branch sampler, on the
-schematic with doubled wires, gave offset_wire2x within 15 mV at every corner
-(10.10 to 13.04 mV) and a held master swing of at least 0.321 V. The leaf cell
-sheets (doc/cells.rst, section 4) give those runs and the clock rows that the larger
-master moved. The table above was not rerun.
+The faults check of the same run caught the crossed decoder lines
+(decoder_errors 32 at every corner) and the logic's first-and-last centring
+(333 failed checks). The 100 ohm termination is no longer caught, because the
+reference at the measured mid-swing follows its levels (the model datasheet,
+section 11), and it stands in signoff/pending.
 
 In the whole CI run at ad5b145, before the drawn cells and the wires between
 them, the model's margin at ss_hot with the aggressors at 0.5 UI (a phase at
