@@ -13,7 +13,8 @@ KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
             INVx8_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
 RTL     := rtl/cerd2d_pkg.sv $(filter-out rtl/cerd2d_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/lane_channel.sv \
+LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/cerd2d_margin_pkg.sv \
+           model/lane_channel.sv \
            $(RTL) benches/logic/link_bench.sv
 
 # ---- leaf cells

@@ -32,7 +32,6 @@ MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
 EDGE_PS         = 12         # bench edges
 MODEL_LANE      = 0          # the model lane that the slice is
-HEIGHT_PHASE_UI = 0.25       # from this aggressor delay on, the height-worst shifts
 IBIAS_A         = 50e-6      # bench bias current, each die
 SHUNT_OHM       = 3e8        # every node to ground, for the operating point
 CLOCK_SWING     = 0.20       # bench CML clock, each side, about its mid level
@@ -64,9 +63,10 @@ class LaneError(Exception):
 class Setting:
     code:        int
     shifts:      tuple
-    model_width: float    # model eye width of lane 0, None where not comparable
+    model_width: float    # model eye width of lane 0 at the same shifts
     source:      str
     vref:        float    # decision level, the measured mid-swing at the receive pad
+    model_phase: float = None   # model's clock crossing at the pins less the data's, ps
 
 
 # ----------------------------------------------------------------------------
@@ -94,20 +94,16 @@ def corner():
 # Code and aggressors from the model
 # ----------------------------------------------------------------------------
 
-def setting_from_model(result, aggressor_ui=0.0):
-    """Check the model bench's result for lane 0 and take its code, aggressor
-    shifts and eye width, and the mid-swing reference of its channel bench.
-
-    Aggressors delayed towards the eye centre get the shifts that close the
-    eye height most, the others those that close its width most. The model's
-    eye width belongs to the width-worst shifts, so it is compared with the
-    lane's only where the lane runs at those."""
-    height_run = aggressor_ui >= HEIGHT_PHASE_UI
-    key = "aggressor_height_shifts" if height_run else "aggressor_shifts"
+def setting_from_model(result):
+    """Check the model's lane result and take lane 0's code, trained with no
+    offset, the aggressor shifts for the lane's phase with the model's eye
+    width and sampling phase at them, and the mid-swing reference of its
+    channel bench."""
     try:
         code = result["code_lane0"]
-        shifts = tuple(result[key])
+        shifts = tuple(result["aggressor_shifts"])
         width = result["eye_width_ui"]
+        phase = result["sampling_phase_ps"]
         vref = result["blocks"]["channel"]["vref_v"]
     except (KeyError, TypeError) as error:
         raise LaneError(f"the model result lacks {error}") from error
@@ -122,17 +118,30 @@ def setting_from_model(result, aggressor_ui=0.0):
     if (isinstance(vref, bool) or not isinstance(vref, (int, float, np.floating))
             or not 0 < vref < 1.5):
         raise LaneError(f"model reference {vref!r} V is not a receive level")
-    compared = None if height_run else float(width)
-    return Setting(int(code), (int(shifts[0]), int(shifts[1])), compared, "model", float(vref))
+    if (isinstance(phase, bool) or not isinstance(phase, (int, float, np.floating))
+            or not math.isfinite(phase) or not 0 <= phase < 1e3):
+        raise LaneError(f"model sampling phase {phase!r} ps is not a phase")
+    return Setting(int(code), (int(shifts[0]), int(shifts[1])), float(width), "model",
+                   float(vref), float(phase))
 
 
-def model_setting(workdir, aggressor_ui):
-    """The trained code of model lane 0 at the corner and the worst
-    aggressor shifts, from the model bench."""
+def model_setting(workdir):
+    """The model at the lane's corner and aggressor phase, trained with no
+    offset because the transistor lane has none."""
     import model
     import modelblocks
-    return setting_from_model(model.run_model(modelblocks.corner_env(), workdir / "model"),
-                              aggressor_ui)
+    return setting_from_model(model.run_lane_model(modelblocks.corner_env(), workdir / "model"))
+
+
+def phase_error_ps(model_phase, lane_phase, ui_ps):
+    """Model sampling phase less the lane's, folded into half a UI either way."""
+    for value, what in ((model_phase, "model phase"), (lane_phase, "lane phase"),
+                        (ui_ps, "UI")):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+            raise LaneError(f"{what} must be a number, got {value!r}")
+    if ui_ps <= 0:
+        raise LaneError(f"UI {ui_ps!r} ps is not positive")
+    return float((model_phase - lane_phase + ui_ps / 2) % ui_ps - ui_ps / 2)
 
 
 def model_eye_error_pct(model_width, lane_width):
@@ -431,7 +440,7 @@ def main():
 
     # deskew code and aggressor shifts
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    setting = model_setting(workdir, values["aggressor_ui"])
+    setting = model_setting(workdir)
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # driver impedance code at the corner
@@ -524,16 +533,12 @@ def main():
     print(f"driver_cpu_s = {calibration['cpu_s']:.1f}")
     print(f"aggressor_shift_a = {setting.shifts[0]}")
     print(f"aggressor_shift_b = {setting.shifts[1]}")
-    if setting.model_width is not None:
-        print(f"model_lane = {MODEL_LANE}")
-        print(f"model_eye_width_ui = {setting.model_width:.4f}")
-        print(f"model_eye_error_pct = "
-              f"{model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
-        print(f"model_cpu_s = {model_cpu:.1f}")
-    else:
-        print(f"model_lane = {MODEL_LANE}")
-        print("# height-worst aggressor shifts: the model eye width is not compared")
-        print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"model_lane = {MODEL_LANE}")
+    print(f"model_eye_width_ui = {setting.model_width:.4f}")
+    print(f"model_eye_error_pct = {model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
+    print(f"model_phase_ps = {setting.model_phase:.2f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print("# deskew code: lane 0 of the model trained with no sampler offset, as this lane has none")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")

@@ -5,6 +5,7 @@
 model's parameter file, finds the worst aggressor shifts on the model, trains
 the logic on it, and prints the model's timing margin after deskew."""
 
+import csv
 import math
 import re
 import resource
@@ -16,15 +17,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modelblocks   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-MODEL = ROOT / "model"
-SOURCES = ["cerd2d_model_pkg.sv", "cerd2d_eye_pkg.sv", "margin_top.sv"]
 
-TRAINING_SEED = 1
-FAILED_LANE   = 7
+TRAINING_SEED   = 1
+FAILED_LANE     = 7
+PHASE_STEPS     = 8          # aggressor phases swept over one UI
+HEIGHT_PHASE_UI = 0.25       # from this aggressor delay on, the lane runs the height-worst pair
+SIGNS           = ("plus", "minus")
 
 EYE_FIGURES = ("aggressor_shift_a", "aggressor_shift_b", "aggressor_height_shift_a",
                "aggressor_height_shift_b", "eye_width_ui", "eye_left_ps", "eye_right_ps",
-               "eye_height_mv", "tail_multiple")
+               "eye_height_mv", "crossing_mean_ps", "eye_width_height_pair_ui",
+               "crossing_mean_height_pair_ps", "tail_multiple",
+               "margin_shift_plus_a", "margin_shift_plus_b", "bathtub_plus_ui",
+               "margin_shift_minus_a", "margin_shift_minus_b", "bathtub_minus_ui")
 MARGIN_FIGURES = ("margin_ui", "margin_even_ui", "margin_odd_ui", "worst_lane", "code_lane0")
 
 
@@ -32,40 +37,48 @@ class ModelError(Exception):
     """The model bench cannot give a figure."""
 
 
-# ----------------------------------------------------------------------------
-# Icarus
-# ----------------------------------------------------------------------------
-
-def compile_model(workdir):
-    image = Path(workdir) / "margin.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image)] + [str(MODEL / name) for name in SOURCES]
+def _training():
     try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise ModelError(f"cannot start iverilog: {error}") from error
-    if result.returncode != 0:
-        raise ModelError(f"iverilog exited {result.returncode}:\n{result.stdout}{result.stderr}")
-    return image
+        import training
+    except ImportError as error:
+        raise ModelError(f"benches/training.py cannot be imported: {error}") from error
+    return training
 
 
-def run_margin_top(workdir, params, codes=None, name="eye"):
-    """Run margin_top in Icarus; returns its figures and the CPU seconds."""
+# ----------------------------------------------------------------------------
+# Eye and margin runs
+# ----------------------------------------------------------------------------
+
+def run_margin_top(workdir, params, codes=None, name="eye", offset="both",
+                   simulator="verilator"):
+    """One eye run, or a margin run when codes is given, in the link bench's
+    binary; returns its figures, its text and the CPU seconds."""
+    training = _training()
     workdir = Path(workdir)
-    image = compile_model(workdir)
-    command = ["vvp", "-n", str(image), f"+params={params}"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    if offset not in ("plus", "minus", "both"):
+        raise ModelError(f"offset sign {offset!r} is not plus, minus or both")
+    try:
+        command, _ = training.compile_bench(workdir, simulator)
+    except training.TrainingError as error:
+        raise ModelError(f"no bench to run the model in: {error}") from error
+    command = command + ["+case=model", f"+params={Path(params).resolve()}"]
     if codes is not None:
-        command.append(f"+codes={codes}")
+        command += [f"+codes={Path(codes).resolve()}", f"+offset={offset}"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    except OSError as error:
+        raise ModelError(f"cannot start the model: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = result.stdout + result.stderr
     log = workdir / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelError(f"the model stopped (vvp exit {result.returncode}); see {log}:\n"
-                         + (result.stdout + result.stderr)[-2000:])
+    log.write_text(text)
+    if result.returncode != 0 or re.search(r"fatal", text, re.IGNORECASE):
+        raise ModelError(f"the model stopped (exit {result.returncode}); see {log}:\n" + text[-2000:])
     if not re.search(r"^model run done$", result.stdout, re.MULTILINE):
         raise ModelError(f"the model run did not end; see {log}")
-    names = EYE_FIGURES + (MARGIN_FIGURES if codes is not None else ())
+    names = MARGIN_FIGURES if codes is not None else EYE_FIGURES
     figures = read_figures(result.stdout, names, log)
     return figures, result.stdout, after.ru_utime - before.ru_utime
 
@@ -86,23 +99,27 @@ def read_figures(text, names, where):
     return figures
 
 
+def shift_pair(figures, first, second):
+    pair = (figures[first], figures[second])
+    if not all(value == int(value) and 0 <= value < 127 for value in pair):
+        raise ModelError(f"aggressor shifts {pair} are not two PRBS7 shifts")
+    return int(pair[0]), int(pair[1])
+
+
 # ----------------------------------------------------------------------------
 # Training
 # ----------------------------------------------------------------------------
 
-def train(params, workdir):
-    try:
-        import training
-    except ImportError as error:
-        raise ModelError(f"benches/training.py cannot be imported: {error}") from error
-    if not hasattr(training, "run_training"):
-        raise ModelError("benches/training.py has no run_training()")
+def train(params, workdir, offset_v=0.0):
+    """Train both dies around the model with every sampler at offset_v."""
+    training = _training()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
-                                       failed_lane=FAILED_LANE, simulator="verilator")
+                                       failed_lane=FAILED_LANE, simulator="verilator",
+                                       offset_v=offset_v)
     except Exception as error:
         raise ModelError(f"training failed: {type(error).__name__}: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -115,62 +132,158 @@ def train(params, workdir):
 
 
 # ----------------------------------------------------------------------------
-# Model run
+# One aggressor phase
+# ----------------------------------------------------------------------------
+
+def phase_point(env, blocks, workdir, phase):
+    """Eye at the phase, then for each offset sign the bathtub-worst pair,
+    a training with every sampler at that offset, and its margin judged at
+    the same offset."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    at_phase = dict(env, aggressor_ui=float(phase))
+    params = workdir / "eye.params"
+    modelblocks.write_params(params, at_phase, blocks)
+    eye, _, cpu = run_margin_top(workdir, params, name="eye")
+    offset = blocks["offset"]["offset_3sigma_v"]
+    point = {"phase_ui": float(phase), "eye": eye}
+    for sign in SIGNS:
+        shifts = shift_pair(eye, f"margin_shift_{sign}_a", f"margin_shift_{sign}_b")
+        folder = workdir / sign
+        folder.mkdir(parents=True, exist_ok=True)
+        signed = dict(params=folder / "model.params")
+        modelblocks.write_params(signed["params"], at_phase, blocks, shifts)
+        codes, _, training_cpu = train(signed["params"], folder / "training",
+                                       offset if sign == "plus" else -offset)
+        margin, _, margin_cpu = run_margin_top(folder, signed["params"], codes, name="margin",
+                                               offset=sign)
+        point[sign] = {"shifts": shifts, "margin": margin, "codes_file": str(codes),
+                       "params_file": str(signed["params"]), "folder": str(folder)}
+        cpu += training_cpu + margin_cpu
+    point["cpu_s"] = cpu
+    return point
+
+
+def worst_point(points):
+    """The phase and sign of least margin; a tie keeps the one found first."""
+    if not points:
+        raise ModelError("no phase was swept")
+    worst = None
+    for point in points:
+        for sign in SIGNS:
+            margin = point[sign]["margin"]["margin_ui"]
+            if worst is None or margin < worst[2]:
+                worst = (point, sign, margin)
+    return worst
+
+
+def sweep_phases(steps=PHASE_STEPS):
+    if not isinstance(steps, int) or steps < 1:
+        raise ModelError(f"phase steps {steps!r} is not a positive count")
+    return [k / steps for k in range(steps)]
+
+
+def write_sweep(path, points):
+    """One row a phase and sign, for the margin scan."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["aggressor_ui", "offset", "shift_a", "shift_b", "margin_ui",
+                         "code_lane0", "worst_lane"])
+        for point in points:
+            for sign in SIGNS:
+                entry = point[sign]
+                writer.writerow([f"{point['phase_ui']:.4f}", sign, entry["shifts"][0],
+                                 entry["shifts"][1], f"{entry['margin']['margin_ui']:.4f}",
+                                 int(entry["margin"]["code_lane0"]),
+                                 int(entry["margin"]["worst_lane"])])
+
+
+# ----------------------------------------------------------------------------
+# Model runs
 # ----------------------------------------------------------------------------
 
 REQUIRED = ("corner", "header", "netlist", "vdd", "ui_ps", "period_ps", "aggressor_ui",
             "rj_rms_ps", "vt_sigma_1fin")
 
 
-def run_model(env, workdir, clock=None, codes=None):
-    """Block benches, eye, training and margin at the corner of env, a dict
-    from modelblocks.corner_env() (None reads the SIGNOFF_* variables).
-
-    clock and codes stand in for the clock path benches and the training
-    when given (a dict as modelblocks.clock_figures returns, a codes file)."""
+def checked_env(env):
     if env is None:
         env = modelblocks.corner_env()
     missing = [key for key in REQUIRED if key not in env]
     if missing:
         raise ModelError(f"env lacks {', '.join(missing)}; build it with modelblocks.corner_env()")
+    return env
+
+
+def run_model(env, workdir, clock=None, steps=PHASE_STEPS):
+    """Block benches, then the margin swept over the aggressor phase at the
+    corner of env, a dict from modelblocks.corner_env() (None reads the
+    SIGNOFF_* variables). clock stands in for the clock path benches when
+    given (a dict as modelblocks.clock_figures returns)."""
+    env = checked_env(env)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    params = workdir / "model.params"
     before = resource.getrusage(resource.RUSAGE_SELF)
-
-    # block benches, then the eye for the worst aggressor shifts
     blocks = modelblocks.run_blocks(env, workdir / "blocks", clock=clock)
+    points = [phase_point(env, blocks, workdir / f"phase{k}", phase)
+              for k, phase in enumerate(sweep_phases(steps))]
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    write_sweep(workdir / "sweep.csv", points)
+    point, sign, margin = worst_point(points)
+    sweep_cpu = sum(p["cpu_s"] for p in points)
+    return {"margin_ui": margin, "point": point, "sign": sign, "points": points,
+            "blocks": blocks, "block_cpu_s": blocks["cpu_s"], "sweep_cpu_s": sweep_cpu,
+            "cpu_s": blocks["cpu_s"] + sweep_cpu + after.ru_utime - before.ru_utime,
+            "sweep_file": str(workdir / "sweep.csv")}
+
+
+def lane_pair(eye, aggressor_ui):
+    """The pair that the transistor lane runs: aggressors delayed towards
+    the eye centre close its height most, the others its width. The model's
+    eye width and mean crossing for that pair go with it."""
+    if aggressor_ui >= HEIGHT_PHASE_UI:
+        return (shift_pair(eye, "aggressor_height_shift_a", "aggressor_height_shift_b"),
+                eye["eye_width_height_pair_ui"], eye["crossing_mean_height_pair_ps"])
+    return (shift_pair(eye, "aggressor_shift_a", "aggressor_shift_b"), eye["eye_width_ui"],
+            eye["crossing_mean_ps"])
+
+
+def sampling_phase_ps(blocks, code, crossing_mean_ps, ui_ps):
+    """Lane 0's clock crossing at the sampler pins less the data's mean
+    crossing at the receive pad, modulo one UI: half a UI, the clock's skew
+    at the pads and the code's delay to the pins."""
+    delays = blocks["clock"]["delay_ps"]
+    if not 0 <= code < len(delays):
+        raise ModelError(f"code {code} is outside the delay table")
+    phase = ui_ps / 2 + blocks["channel"]["clock_skew_ps"] + delays[code] - crossing_mean_ps
+    return phase % ui_ps
+
+
+def run_lane_model(env, workdir, clock=None):
+    """The model at the lane's own aggressor phase, trained with no offset
+    as the transistor lane has none: lane 0's code, the pair that the lane
+    runs and the model's eye width and sampling phase for it."""
+    env = checked_env(env)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    blocks = modelblocks.run_blocks(env, workdir / "blocks", clock=clock)
+    params = workdir / "eye.params"
     modelblocks.write_params(params, env, blocks)
     eye, _, eye_cpu = run_margin_top(workdir, params, name="eye")
-    shifts = (int(eye["aggressor_shift_a"]), int(eye["aggressor_shift_b"]))
+    shifts, width, crossing = lane_pair(eye, env["aggressor_ui"])
+    params = workdir / "model.params"
     modelblocks.write_params(params, env, blocks, shifts)
-
-    # training on the model, then the margin of the trained lanes
-    training_cpu = 0.0
-    if codes is None:
-        codes, _, training_cpu = train(params, workdir / "training")
-    margin, text, margin_cpu = run_margin_top(workdir, params, codes, name="margin")
+    codes, result, training_cpu = train(params, workdir / "training", 0.0)
+    code = result["codes"][0]
     after = resource.getrusage(resource.RUSAGE_SELF)
-
-    sampler = re.search(r"^worst_sampler = (\w+)$", text, re.MULTILINE)
-    result = dict(margin)
-    result.update({
-        "code_lane0": int(margin["code_lane0"]),
-        "worst_lane": int(margin["worst_lane"]),
-        "worst_sampler": sampler.group(1) if sampler else "unknown",
-        "aggressor_shifts": shifts,
-        "aggressor_height_shifts": (int(eye["aggressor_height_shift_a"]),
-                                    int(eye["aggressor_height_shift_b"])),
-        "eye_width_ui": eye["eye_width_ui"],
-        "eye_height_mv": eye["eye_height_mv"],
-        "params_file": str(params),
-        "codes_file": str(codes),
-        "blocks": blocks,
-        "block_cpu_s": blocks["cpu_s"],
-        "cpu_s": (blocks["cpu_s"] + eye_cpu + training_cpu + margin_cpu
-                  + after.ru_utime - before.ru_utime),
-    })
-    return result
+    return {"code_lane0": code, "aggressor_shifts": shifts, "eye_width_ui": width,
+            "eye_height_mv": eye["eye_height_mv"], "crossing_mean_ps": crossing,
+            "sampling_phase_ps": sampling_phase_ps(blocks, code, crossing, env["ui_ps"]),
+            "blocks": blocks, "params_file": str(params), "codes_file": str(codes),
+            "block_cpu_s": blocks["cpu_s"],
+            "cpu_s": (blocks["cpu_s"] + eye_cpu + training_cpu
+                      + after.ru_utime - before.ru_utime)}
 
 
 def main():
@@ -178,15 +291,26 @@ def main():
     workdir = Path(env["dir"])
     result = run_model(env, workdir)
     blocks = result["blocks"]
+    point, sign = result["point"], result["sign"]
+    worst = point[sign]
     print(f"margin_ui = {result['margin_ui']:.4f}")
-    print(f"margin_even_ui = {result['margin_even_ui']:.4f}")
-    print(f"margin_odd_ui = {result['margin_odd_ui']:.4f}")
-    print(f"code_lane0 = {result['code_lane0']}")
-    print(f"worst_lane = {result['worst_lane']}")
-    print(f"aggressor_shift_a = {result['aggressor_shifts'][0]}")
-    print(f"aggressor_shift_b = {result['aggressor_shifts'][1]}")
-    print(f"model_eye_width_ui = {result['eye_width_ui']:.4f}")
-    print(f"model_eye_height_mv = {result['eye_height_mv']:.2f}")
+    print(f"margin_phase_ui = {point['phase_ui']:.4f}")
+    print(f"margin_offset_mv = {(1 if sign == 'plus' else -1) * blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
+    print(f"margin_even_ui = {worst['margin']['margin_even_ui']:.4f}")
+    print(f"margin_odd_ui = {worst['margin']['margin_odd_ui']:.4f}")
+    print(f"worst_lane = {int(worst['margin']['worst_lane'])}")
+    print(f"aggressor_shift_a = {worst['shifts'][0]}")
+    print(f"aggressor_shift_b = {worst['shifts'][1]}")
+    for each in SIGNS:
+        print(f"margin_{each}_ui = {point[each]['margin']['margin_ui']:.4f}")
+        print(f"code_{each}_lane0 = {int(point[each]['margin']['code_lane0'])}")
+    for each in SIGNS:
+        least = min(p[each]["margin"]["margin_ui"] for p in result["points"])
+        print(f"margin_{each}_least_ui = {least:.4f}")
+    print(f"phase_steps = {len(result['points'])}")
+    eye = result["points"][0]["eye"]
+    print(f"model_eye_width_ui = {eye['eye_width_ui']:.4f}")
+    print(f"model_eye_height_mv = {eye['eye_height_mv']:.2f}")
     print(f"swing_mv = {blocks['channel']['swing_v'] * 1e3:.2f}")
     print(f"low_mv = {blocks['channel']['low_v'] * 1e3:.2f}")
     print(f"driver_code = {blocks['driver']['code']}")
@@ -210,15 +334,22 @@ def main():
     for name in ("driver", "channel", "aperture", "latch", "offset", "clock", "selector"):
         print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
     print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
+    print(f"sweep_cpu_s = {result['sweep_cpu_s']:.1f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
-    print(f"# worst sampler: {result['worst_sampler']}; height-worst aggressor shifts: "
-          f"{result['aggressor_height_shifts'][0]}, {result['aggressor_height_shifts'][1]}")
+    print("# aggressor phase sweep: phase, then for +3 and -3 sigma the bathtub-worst "
+          "shifts, lane 0's code and the margin")
+    for each in result["points"]:
+        print(f"#   {each['phase_ui']:.3f} UI  "
+              + "  ".join(f"{'+' if s == 'plus' else '-'}: {each[s]['shifts'][0]:3d} "
+                          f"{each[s]['shifts'][1]:3d} code {int(each[s]['margin']['code_lane0']):2d} "
+                          f"margin {each[s]['margin']['margin_ui']:.4f}" for s in SIGNS))
+    print(f"# worst: aggressors at {point['phase_ui']:.3f} UI, offset {sign} 3 sigma, "
+          f"run folder {worst['folder']}; sweep table {result['sweep_file']}")
     print(f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
           f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
           f"{env['vt_sigma_1fin'] * 1e3:.1f} mV / sqrt(nfin); duty-cycle error: seeds "
           f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code "
           f"{modelblocks.DCD_CODE}")
-    print(f"# parameters: {result['params_file']}; codes: {result['codes_file']}")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,8 @@ import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-MODEL = ["model/cerd2d_model_pkg.sv", "model/cerd2d_eye_pkg.sv", "model/lane_channel.sv"]
+MODEL = ["model/cerd2d_model_pkg.sv", "model/cerd2d_eye_pkg.sv", "model/cerd2d_margin_pkg.sv",
+         "model/lane_channel.sv"]
 BENCH = "benches/logic/link_bench.sv"
 PREBUILT = ROOT / "build" / "logic"
 BINARY = "link_bench"
@@ -274,14 +275,17 @@ def parse_codes(path):
 # ----------------------------------------------------------------------------
 
 def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
-                 simulator="verilator"):
-    """Train both dies around the model with the parameter file and return
-    status, cause, codes, in_use, skews_ps and the bench's failed checks."""
+                 simulator="verilator", offset_v=0.0):
+    """Train both dies around the model with the parameter file, every
+    sampler at offset_v volts, and return status, cause, codes, in_use,
+    skews_ps and the bench's failed checks."""
     params = pathlib.Path(params_file).resolve()
     if not params.is_file():
         raise TrainingError(f"no parameter file {params}")
     if not -1 <= int(failed_lane) < LANES:
         raise TrainingError(f"failed lane {failed_lane} is not a lane")
+    if not (isinstance(offset_v, (int, float)) and abs(offset_v) < 0.5):
+        raise TrainingError(f"sampler offset {offset_v!r} V is not a small number")
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     command, bench = compile_bench(workdir, simulator)
@@ -289,7 +293,8 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
     if codes.exists():
         codes.unlink()
     command += ["+case=training", f"+params={params}",
-               f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}", f"+codes={codes}"]
+               f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}", f"+codes={codes}",
+               f"+offset_v={float(offset_v):.6e}"]
     if trace_file is not None:
         command.append(f"+trace={pathlib.Path(trace_file).resolve()}")
     text = run(command, workdir, workdir / "training.log", note=bench)

@@ -43,18 +43,25 @@ The model's files are listed in the table below.
        victim and crosstalk superposition, sampling instant, skew draw, PRBS7
    * - model/cerd2d_eye_pkg.sv
      - periodic PRBS7 eye, worst aggressor shifts, dual-Dirac bathtub, margin
+   * - model/cerd2d_margin_pkg.sv
+     - eye run (width- and height-worst pairs at the reference, bathtub-worst
+       pair at each offset sign) and margin run of the trained lanes at the
+       offset signs asked for
    * - model/margin_top.sv
-     - top of the model bench, which prints the eye and, given the trained
-       codes, the margin of the lanes in use
+     - Icarus top that calls the margin package; the benches run the same
+       package in the link bench's Verilator binary (case model)
    * - model/lane_channel.sv
      - one physical lane for the logic bench, a word in and the decided word
        out
 
 The model bench (benches/model.py) runs the block benches
-(benches/modelblocks.py), writes the parameter file, finds the worst
-aggressor shifts on the model, trains the logic on the model and prints the
-margin of the trained lanes. Verilator 5 with ``--lint-only -Wall`` is clean
-on the two packages and lane_channel, with no waiver.
+(benches/modelblocks.py) and writes the parameter file. It then sweeps the
+aggressor phase over one UI in eight steps, and at each phase it finds the
+worst aggressor shifts, trains the logic on the model and takes the margin
+of the trained lanes (section 5). The eye, training and margin runs all use
+the link bench's Verilator binary, in which one phase costs about 1.8 CPU
+seconds. Verilator 5 with ``--lint-only -Wall`` is clean on the three
+packages, lane_channel and margin_top, with no waiver.
 
 2. Line voltage
 ===============
@@ -136,19 +143,26 @@ circle of one UI, as the lane bench measures it. Eye height is the lowest high
 bit less the highest low bit at the centre of that gap, at the height-worst
 shifts.
 
-The aggressor shifts are searched exhaustively over all 127 x 127 pairs, once
-for width and once for height.
+Every one of the 127 x 127 pairs of aggressor shifts is ranked, and the
+worst is then measured on the waveform.
 
-* Width-worst shifts. Each victim transition's crossing is moved by the
-  crosstalk at that instant over the victim's slope there, to first order, and
-  the pair that spreads the crossings most is kept. The eye is then found
-  exactly at that pair.
+* Narrowest eye at a level. Each victim transition's crossing of the level,
+  with the sampler's split applied, is moved by the crosstalk at that
+  instant over the victim's slope there, to first order. The twelve pairs
+  that spread the crossings most are then measured exactly on the waveform,
+  and the narrowest is kept. The exact step matters near the eye corners,
+  where the slope changes and the first-order ranking can miss the worst
+  pair by one shift.
+* Width-worst shifts. The narrowest eye at the reference with no split.
+* Bathtub-worst shifts. The narrowest eye at the reference moved by minus
+  and by plus the 3-sigma offset (offset +3 and -3 sigma), with the split.
+  The bathtub's reach is the same for every pair, so the narrowest eye is the
+  narrowest 1e-12 bathtub. Each sign has its own pair.
 * Height-worst shifts. The pair that gives the smallest opening at the eye
-  centre is kept.
+  centre.
 
-At tt and ff_hot an exact search of every pair, written apart from the model
-in Python, found the same width-worst pair and the same eye width to four
-digits.
+A test holds the bathtub-worst search against a brute-force search of every
+shift of one aggressor at both signs, with the crosstalk on either aggressor.
 
 The eye figures that the model bench prints (model_eye_width_ui and
 model_eye_height_mv) are taken at the reference with no split, offset or
@@ -168,32 +182,30 @@ edge of the crossings moves in by the distance below.
     reach = Q(1e-12) x rj_rms_ps + aperture_width_ps/2,    Q(1e-12) = 7.0345
 
 The model computes Q by Simpson's rule and bisection and prints it as
-tail_multiple. The crossings are taken at the reference moved down and up by
-offset_3sigma_v, with the rising and falling split applied, at the
-width-worst shifts.
+tail_multiple.
 
 The margin of one sampler of one lane is twice the smaller distance from its
 sampling instant to the two bathtub edges, in UI. The instant is first moved
-by whole UIs to lie nearest the eye centre. The margin_ui figure is the worst
-over the following.
+by whole UIs to lie nearest the eye centre. Training sees the offset that the
+margin judges. At each aggressor phase the model bench makes two points.
 
-* Both offset levels, +3 sigma and -3 sigma.
-* Both samplers, even and odd.
-* The 16 lanes in use after training with one lane repaired onto a spare.
+* Offset +3 sigma. Every sampler carries +offset_3sigma_v, the aggressors
+  carry the bathtub-worst pair of that sign, the logic trains on it, and the
+  margin is judged at the reference less offset_3sigma_v only.
+* Offset -3 sigma. The same with the sign reversed.
+
+A point's margin is the worst over both samplers, even and odd, and the 16
+lanes in use after training with one lane repaired onto a spare. margin_ui is
+the smallest over the eight phases (0 to 0.875 UI) and both signs, and the
+bench prints the phase, sign and shifts that gave it, both signs' margins and
+lane 0's codes at that phase, and a table of every point. The corner's
+aggressor_ui sets only the transistor lane's run.
 
 The training runs benches/training.py in Verilator with skew seed 1 and lane 7
 open, so lane 7 is repaired. The margin run requires lane 0 among the lanes
 in use. The training uses the link bench that make builds in build/logic when
 its digest matches the present sources, and otherwise compiles its own copy
 in the run folder (the logic datasheet, section 12).
-
-The margin rows hold the model at aggressor_ui 0 only. At ss_hot with the
-aggressors at 0.5 UI the model gives a margin of -0.2642 UI with UI_CODES at 44
-(lane 8, even sampler), and lane 0 on code 35 gives -0.0492 UI, while the
-transistor lane at the same corner, phase and code carries 140 bits of PRBS7
-with no error and an eye of 0.7465 UI and 98.81 mV (the lane datasheet,
-section 6). The cause of the difference has not been found, and it stands in
-signoff/pending as model-half-ui.
 
 6. Block benches
 ================

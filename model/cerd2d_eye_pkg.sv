@@ -170,66 +170,129 @@ package cerd2d_eye_pkg;
   // Worst aggressor shifts
   // ==========================================================================
 
-  // Each victim transition's crossing moves by the crosstalk there over the
-  // victim's slope; the pair of shifts that spreads the crossings most is the
-  // worst for the eye width.
-  real pull_a [PRBS_PERIOD][PRBS_PERIOD];
-  real pull_b [PRBS_PERIOD][PRBS_PERIOD];
+  // Each victim transition's crossing of a level moves by the crosstalk
+  // there over the victim's slope. That linear estimate ranks every pair of
+  // shifts by the spread of the crossings, and the few widest are then
+  // measured on the full waveform, because the estimate misses the change
+  // of slope near the eye's corners.
+  localparam int CANDIDATES = 12;
 
-  task automatic worst_width_shifts(output int shift_first, output int shift_second);
-    real    edge_phase [PRBS_PERIOD];
-    real    slope      [PRBS_PERIOD];
-    real    t_edge     [PRBS_PERIOD];
-    int     edges;
-    real    here;
-    real    next;
-    real    phase;
-    real    earliest;
-    real    latest;
-    real    widest;
-    int     k;
+  real edge_phase [PRBS_PERIOD];
+  real pull_a     [PRBS_PERIOD][PRBS_PERIOD];
+  real pull_b     [PRBS_PERIOD][PRBS_PERIOD];
+  int  edge_count;
 
-    edges = 0;
+  function automatic void edge_pulls(real level, real split_ps);
+    real here;
+    real next;
+    real slope;
+    real t_edge;
+    int  k;
+    edge_count = 0;
     for (int n = 0; n < PRBS_PERIOD; n++) begin
       if (prbs7_bit(longint'(n)) == prbs7_bit(longint'(n) - 1)) continue;
       for (k = n * POINTS_PER_UI - POINTS_PER_UI / 2; k < n * POINTS_PER_UI + POINTS_PER_UI / 2; k++) begin
-        here = victim_wave[wrap(k)] - vref_v;
-        next = victim_wave[wrap(k + 1)] - vref_v;
+        here = victim_wave[wrap(k)] - level;
+        next = victim_wave[wrap(k + 1)] - level;
         if ((here > 0.0) != (next > 0.0)) break;
       end
       assert (k < n * POINTS_PER_UI + POINTS_PER_UI / 2)
-        else $fatal(1, "victim transition %0d does not cross the reference within half a UI", n);
-      t_edge[edges] = (k + here / (here - next)) * dt_ps;
-      edge_phase[edges] = t_edge[edges] - n * ui_ps;
-      slope[edges] = (next - here) / dt_ps;
-      edges++;
-    end
-    for (int e = 0; e < edges; e++)
+        else $fatal(1, "victim transition %0d does not cross %g V within half a UI", n, level);
+      t_edge = (k + here / (here - next)) * dt_ps;
+      slope = (next - here) / dt_ps;
+      edge_phase[edge_count] = t_edge - n * ui_ps + (next > 0.0 ? -split_ps : split_ps);
       for (int s = 0; s < PRBS_PERIOD; s++) begin
-        pull_a[e][s] = wave_at(CURVE_FEXT_A, t_edge[e] + s * ui_ps) / slope[e];
-        pull_b[e][s] = wave_at(CURVE_FEXT_B, t_edge[e] + s * ui_ps) / slope[e];
+        pull_a[edge_count][s] = wave_at(CURVE_FEXT_A, t_edge + s * ui_ps) / slope;
+        pull_b[edge_count][s] = wave_at(CURVE_FEXT_B, t_edge + s * ui_ps) / slope;
       end
+      edge_count++;
+    end
+  endfunction
 
-    widest = -1.0;
+  // The pair of shifts whose eye at level, seen through the sampler's split
+  // instants, is narrowest. Ties keep the pair found first.
+  task automatic worst_pair(real level, real split_ps, output int shift_first,
+                            output int shift_second, output real width_ps);
+    int  pick_a [CANDIDATES];
+    int  pick_b [CANDIDATES];
+    real pick_spread [CANDIDATES];
+    int  slot;
+    real spread;
+    real phase;
+    real earliest;
+    real latest;
+    real left;
+    real right;
+
     shift_first = 0;
     shift_second = 0;
-    if (quiet_aggressors()) return;
+    if (quiet_aggressors()) begin
+      find_crossings(0, 0, level, split_ps);
+      eye_edges(left, right);
+      width_ps = right - left;
+      return;
+    end
+
+    // ---- the widest linear spreads
+    for (int c = 0; c < CANDIDATES; c++) begin
+      pick_a[c] = 0;
+      pick_b[c] = 0;
+      pick_spread[c] = -1.0;
+    end
+    edge_pulls(level, split_ps);
     for (int a = 0; a < PRBS_PERIOD; a++)
       for (int b = 0; b < PRBS_PERIOD; b++) begin
         earliest = 1.0e9;
         latest = -1.0e9;
-        for (int e = 0; e < edges; e++) begin
+        for (int e = 0; e < edge_count; e++) begin
           phase = edge_phase[e] - pull_a[e][a] - pull_b[e][b];
           if (phase < earliest) earliest = phase;
           if (phase > latest) latest = phase;
         end
-        if (latest - earliest > widest) begin
-          widest = latest - earliest;
-          shift_first = a;
-          shift_second = b;
+        spread = latest - earliest;
+        if (spread <= pick_spread[CANDIDATES - 1]) continue;
+        slot = CANDIDATES - 1;
+        while (slot > 0 && spread > pick_spread[slot - 1]) begin
+          pick_a[slot] = pick_a[slot - 1];
+          pick_b[slot] = pick_b[slot - 1];
+          pick_spread[slot] = pick_spread[slot - 1];
+          slot--;
         end
+        pick_a[slot] = a;
+        pick_b[slot] = b;
+        pick_spread[slot] = spread;
       end
+
+    // ---- measured on the waveform
+    width_ps = 1.0e9;
+    for (int c = 0; c < CANDIDATES; c++) begin
+      if (pick_spread[c] < 0.0) continue;
+      find_crossings(pick_a[c], pick_b[c], level, split_ps);
+      eye_edges(left, right);
+      if (right - left < width_ps) begin
+        width_ps = right - left;
+        shift_first = pick_a[c];
+        shift_second = pick_b[c];
+      end
+    end
   endtask
+
+  // Circular mean of the crossing phases that find_crossings left, in
+  // [0, UI): the data's mean crossing for the sampling-phase comparison.
+  function automatic real mean_crossing_ps();
+    real sine;
+    real cosine;
+    real angle;
+    sine = 0.0;
+    cosine = 0.0;
+    for (int k = 0; k < crossing_count; k++) begin
+      angle = 2.0 * 3.14159265358979323846 * crossing_phase[k] / ui_ps;
+      sine += $sin(angle);
+      cosine += $cos(angle);
+    end
+    angle = $atan2(sine, cosine) * ui_ps / (2.0 * 3.14159265358979323846);
+    return angle < 0.0 ? angle + ui_ps : angle;
+  endfunction
 
   task automatic worst_height_shifts(real centre_ps, output int shift_first,
                                               output int shift_second);

@@ -27,11 +27,12 @@ module lane_channel
   endfunction
 
   // Bit 0 of a history is the oldest, the top bit the last one sent. The
-  // oldest word drops out as a new one is captured.
-  logic [HISTORY-WORD-1:0] kept;
-  logic [HISTORY-WORD-1:0] kept_a;
-  logic [HISTORY-WORD-1:0] kept_b;
-  int                      sent;      // bits sent, modulo the PRBS7 period
+  // oldest word drops out as a new one is captured. The record holds a
+  // second history before the decided one, because the aggressors carry the
+  // victim's own bits from one PRBS7 period back.
+  localparam int RECORD = 2 * HISTORY;
+
+  logic [RECORD-WORD-1:0] kept;
 
   // ---- responses sampled at the decision instants
   // The sampler decides rising data at its phase plus aperture_split_ps and
@@ -58,16 +59,9 @@ module lane_channel
   real fext_a_table  [4][GROUPS][ENTRIES];
   real fext_b_table  [4][GROUPS][ENTRIES];
 
-  function automatic int prbs7_position(int first, int shift);
-    return (first + shift) % PRBS_PERIOD;
-  endfunction
-
   initial begin
     rx_word = '0;
     kept    = '0;
-    kept_a  = '0;
-    kept_b  = '0;
-    sent    = 0;
     for (int q = 0; q < 4; q++) begin
       tap_phase[q] = -1.0;
       tap_load[q]  = -1;
@@ -208,6 +202,7 @@ module lane_channel
   // sampling phase of more than a UI decides a later bit in each slot, so
   // the received word slips by whole bits.
   always @(posedge clk) begin : word_path
+    logic [RECORD-1:0]  record;
     logic [HISTORY-1:0] victim;
     logic [HISTORY-1:0] aggressor_a;
     logic [HISTORY-1:0] aggressor_b;
@@ -217,13 +212,14 @@ module lane_channel
     real                phase;
     assert (loaded) else $fatal(1, "lane_channel %0d clocked before the model was loaded", LANE);
 
-    // aggressors carry PRBS7 at their shifts from the first bit sent
-    victim[HISTORY-WORD-1:0]      = kept;
-    aggressor_a[HISTORY-WORD-1:0] = kept_a;
-    aggressor_b[HISTORY-WORD-1:0] = kept_b;
-    for (int i = 0; i < WORD; i++) victim[HISTORY - WORD + i] = tx_word[i] === 1'b1;
-    aggressor_a[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_a) +: WORD];
-    aggressor_b[HISTORY-1:HISTORY-WORD] = PRBS7_TWICE[prbs7_position(sent, shift_b) +: WORD];
+    // An aggressor at shift s carries PRBS7 bit n + s in the victim's bit n,
+    // which is the victim's own bit 127 - s back once the lane sends PRBS7.
+    // Before that it carries the victim's earlier words.
+    record = {tx_word, kept};
+    for (int i = 0; i < WORD; i++) record[RECORD - WORD + i] = tx_word[i] === 1'b1;
+    victim      = record[RECORD-1 -: HISTORY];
+    aggressor_a = record[HISTORY - PRBS_PERIOD + shift_a +: HISTORY];
+    aggressor_b = record[HISTORY - PRBS_PERIOD + shift_b +: HISTORY];
 
     for (int q = 0; q < 4; q++) begin
       phase = sampling_phase_ps(lane_skew_ps[LANE], code, q[1])
@@ -247,10 +243,7 @@ module lane_channel
         end
       endcase
 
-    kept    <= victim[HISTORY-1:WORD];
-    kept_a  <= aggressor_a[HISTORY-1:WORD];
-    kept_b  <= aggressor_b[HISTORY-1:WORD];
-    sent    <= (sent + WORD) % PRBS_PERIOD;
+    kept    <= record[RECORD-1:WORD];
     rx_word <= decided;
   end
 

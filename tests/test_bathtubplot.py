@@ -10,9 +10,8 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import bathtubplot  # noqa: E402
 
-LOG = """eye_width_ui = 0.7876
-# offset +3 sigma: crossings 3.619 to 34.693 ps, bathtub 7.636 to 30.676 ps
-# offset -3 sigma: crossings 3.851 to 33.190 ps, bathtub 7.869 to 29.173 ps
+LOG = """margin_ui = 0.4410
+# offset +3 sigma, shifts 95 95: crossings 3.619 to 34.693 ps, bathtub 7.636 to 30.676 ps
 # lane 0 even code 6 skew 0.00 ps phase 52.94 ps margin 0.2538 UI
 # lane 0 odd  code 6 skew 0.00 ps phase 53.63 ps margin 0.2881 UI
 """
@@ -35,19 +34,26 @@ def test_rate_falls_into_the_eye_and_rises_out_again():
 def test_margin_log_read(tmp_path):
     path = tmp_path / "margin.log"
     path.write_text(LOG)
-    edges, phases = bathtubplot.read_margin_log(path)
-    assert edges == {"+": (3.619, 34.693), "-": (3.851, 33.190)}
+    edges, phases = bathtubplot.read_margin_log(path, "+")
+    assert edges == (3.619, 34.693)
     assert phases == {"even": 52.94, "odd": 53.63}
 
 
-@pytest.mark.parametrize("drop", [1, 2, 3, 4])
+def test_margin_log_of_the_other_sign_fails(tmp_path):
+    path = tmp_path / "margin.log"
+    path.write_text(LOG)
+    with pytest.raises(bathtubplot.PlotError):
+        bathtubplot.read_margin_log(path, "-")
+
+
+@pytest.mark.parametrize("drop", [1, 2, 3])
 def test_margin_log_missing_line(tmp_path, drop):
     lines = LOG.splitlines()
     del lines[drop]
     path = tmp_path / "margin.log"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(bathtubplot.PlotError):
-        bathtubplot.read_margin_log(path)
+        bathtubplot.read_margin_log(path, "+")
 
 
 def test_parameters_missing_or_garbled(tmp_path):

@@ -155,25 +155,18 @@ def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
 
 # ---- code and aggressors from the model
 def model_result(**changes):
-    result = {"code_lane0": 37, "aggressor_shifts": (12, 90),
-              "aggressor_height_shifts": (40, 5), "eye_width_ui": 0.72, "margin_ui": 0.25,
-              "blocks": {"channel": {"vref_v": 0.5412}}}
+    result = {"code_lane0": 37, "aggressor_shifts": (12, 90), "eye_width_ui": 0.72,
+              "sampling_phase_ps": 21.5, "blocks": {"channel": {"vref_v": 0.5412}}}
     result.update(changes)
     return result
 
 
-def test_setting_from_model_takes_code_shifts_and_width():
+def test_setting_from_model_takes_code_shifts_width_and_phase():
     setting = lane.setting_from_model(model_result())
     assert (setting.code, setting.shifts, setting.source) == (37, (12, 90), "model")
     assert setting.model_width == pytest.approx(0.72)
     assert setting.vref == pytest.approx(0.5412)
-
-
-def test_setting_from_model_takes_height_shifts_at_the_eye_centre():
-    setting = lane.setting_from_model(model_result(), 0.5)
-    assert setting.shifts == (40, 5)
-    assert setting.model_width is None
-    assert lane.setting_from_model(model_result(), 0.0).shifts == (12, 90)
+    assert setting.model_phase == pytest.approx(21.5)
 
 
 @pytest.mark.parametrize("changes", [{"code_lane0": 64}, {"code_lane0": -1},
@@ -184,6 +177,9 @@ def test_setting_from_model_takes_height_shifts_at_the_eye_centre():
                                      {"eye_width_ui": 0.0}, {"eye_width_ui": 1.2},
                                      {"eye_width_ui": float("nan")},
                                      {"eye_width_ui": "0.7"},
+                                     {"sampling_phase_ps": float("nan")},
+                                     {"sampling_phase_ps": -1.0},
+                                     {"sampling_phase_ps": "21.5"},
                                      {"blocks": {"channel": {"vref_v": 0.0}}},
                                      {"blocks": {"channel": {"vref_v": "0.54"}}},
                                      {"blocks": {"channel": {}}}, {"blocks": None}])
@@ -192,14 +188,26 @@ def test_setting_from_model_rejects_garbled_values(changes):
         lane.setting_from_model(model_result(**changes))
 
 
-@pytest.mark.parametrize("missing, aggressor_ui",
-                         [("code_lane0", 0.0), ("aggressor_shifts", 0.0), ("eye_width_ui", 0.0),
-                          ("aggressor_height_shifts", 0.5), ("blocks", 0.0)])
-def test_setting_from_model_rejects_a_missing_key(missing, aggressor_ui):
+@pytest.mark.parametrize("missing", ["code_lane0", "aggressor_shifts", "eye_width_ui",
+                                     "sampling_phase_ps", "blocks"])
+def test_setting_from_model_rejects_a_missing_key(missing):
     result = model_result()
     del result[missing]
     with pytest.raises(lane.LaneError):
-        lane.setting_from_model(result, aggressor_ui)
+        lane.setting_from_model(result)
+
+
+@pytest.mark.parametrize("model_phase, lane_phase, expected", [
+    (21.5, 20.0, 1.5), (20.0, 21.5, -1.5), (39.5, 0.5, -1.0), (0.5, 39.5, 1.0)])
+def test_phase_error_folds_across_the_ui(model_phase, lane_phase, expected):
+    assert lane.phase_error_ps(model_phase, lane_phase, 40.0) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model_phase, lane_phase, ui", [(float("nan"), 1.0, 40.0),
+                                                         (None, 1.0, 40.0), (1.0, 2.0, 0.0)])
+def test_phase_error_rejects_bad_input(model_phase, lane_phase, ui):
+    with pytest.raises(lane.LaneError):
+        lane.phase_error_ps(model_phase, lane_phase, ui)
 
 
 def test_model_eye_error_known_answer_both_orders():

@@ -27,14 +27,15 @@ Q_1E12 = 7.0345      # Gaussian tail multiple at 1e-12
 # Synthetic parameter files
 # ----------------------------------------------------------------------------
 
-def ramp(t):
-    return min(1.0, max(0.0, (t + RAMP) / (2 * RAMP)))
+def ramp(t, half_width=RAMP):
+    return min(1.0, max(0.0, (t + half_width) / (2 * half_width)))
 
 
 def params_text(isi=0.0, offset=0.0, dcd=0.0, rj=0.5, aperture_width=0.0, split=0.0,
-                delay=lambda code: 100.0 + code, overrides=None, drop=(), fext=None):
+                delay=lambda code: 100.0 + code, overrides=None, drop=(), fext=None,
+                fext_b=None, fall_ramp=RAMP):
     """A parameter file whose step is a clean ramp, with an optional part
-    isi of it arriving one UI late."""
+    isi of it arriving one UI late and a falling ramp of its own width."""
     start, samples = -80.0, 1201
     scalars = {"format": 1, "ui_ps": UI, "vdd_v": 0.7, "vref_v": LOW + SWING / 2,
                "low_v": LOW, "swing_v": SWING, "edge_ps": 12.0, "aggressor_ui": 0.0,
@@ -49,9 +50,11 @@ def params_text(isi=0.0, offset=0.0, dcd=0.0, rj=0.5, aperture_width=0.0, split=
     for k in range(samples):
         t = start + k
         step = SWING * ((1 - isi) * ramp(t) + isi * ramp(t - UI))
+        fall = SWING * ((1 - isi) * ramp(t, fall_ramp) + isi * ramp(t - UI, fall_ramp))
         crosstalk = fext(t) if fext else 0.0
-        lines += [f"victim_rise {k} {step:.9e}", f"victim_fall {k} {-step:.9e}",
-                  f"fext_a {k} {crosstalk:.9e}", f"fext_b {k} 0"]
+        other = fext_b(t) if fext_b else 0.0
+        lines += [f"victim_rise {k} {step:.9e}", f"victim_fall {k} {-fall:.9e}",
+                  f"fext_a {k} {crosstalk:.9e}", f"fext_b {k} {other:.9e}"]
     lines += [f"delay_ps {code} {delay(code):.6f}" for code in range(64)]
     return "\n".join(line for line in lines if not any(
         line.startswith(f"{key} ") for key in drop)) + "\n"
@@ -67,13 +70,14 @@ def codes_text(codes, skews=None, failed=7, status="LINKUP"):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, params, codes=None):
+def run(tmp_path, params, codes=None, offset="both"):
     (tmp_path / "test.params").write_text(params)
     codes_file = None
     if codes is not None:
         codes_file = tmp_path / "codes.txt"
         codes_file.write_text(codes)
-    figures, text, _ = model.run_margin_top(tmp_path, tmp_path / "test.params", codes_file)
+    figures, text, _ = model.run_margin_top(tmp_path, tmp_path / "test.params", codes_file,
+                                            offset=offset)
     return figures, text
 
 
@@ -106,9 +110,10 @@ def pulse(t):
     return -0.03 * math.exp(-(t / 8.0) ** 2)
 
 
-def eye_widths_by_shift():
-    """Eye width at mid-swing for every shift of aggressor a, by brute force
-    on the same 1 ps grid."""
+def eye_widths_by_shift(level=LOW + SWING / 2, split=0.0):
+    """Eye width at a level for every shift of aggressor a, by brute force
+    on the same 1 ps grid, rising crossings moved split earlier and falling
+    ones later."""
     prbs = np.array([model_prbs(n) for n in range(127)])
     t = np.arange(127 * 40) * 1.0
     bit = (t // UI).astype(int)
@@ -127,11 +132,12 @@ def eye_widths_by_shift():
     widths = []
     for shift in range(127):
         # aggressor bit n + shift in the victim's bit n
-        level = victim + np.roll(crosstalk, -shift * 40) - (LOW + SWING / 2)
-        wrapped = np.concatenate([level, level[:1]])
+        above = victim + np.roll(crosstalk, -shift * 40) - level
+        wrapped = np.concatenate([above, above[:1]])
         high = wrapped > 0
         edges = np.flatnonzero(high[1:] != high[:-1])
         times = edges + wrapped[edges] / (wrapped[edges] - wrapped[edges + 1])
+        times = times + np.where(high[edges + 1], -split, split)
         phases = np.sort(np.mod(times, UI))
         gaps = np.diff(np.concatenate([phases, [phases[0] + UI]]))
         widths.append(gaps.max() / UI)
@@ -145,6 +151,27 @@ def test_worst_aggressor_shift(tmp_path):
     assert figures["eye_width_ui"] == pytest.approx(widths.min(), abs=0.003)
     assert widths[int(figures["aggressor_shift_a"])] == pytest.approx(widths.min(), abs=0.003)
     assert figures["aggressor_shift_b"] == 0
+
+
+@pytest.mark.parametrize("aggressor", ["a", "b"])
+def test_worst_pair_by_bathtub_at_each_offset(tmp_path, aggressor):
+    # the same crosstalk on either aggressor, so the search meets the worst
+    # candidate first in one order and last in the other; with a 15 mV offset
+    # and a 1 ps split the worst shift differs between the signs
+    offset, split = 0.015, 1.0
+    quiet = {"fext": pulse} if aggressor == "a" else {"fext_b": pulse}
+    figures, _ = run(tmp_path, params_text(offset=offset, split=split, **quiet))
+    reach = Q_1E12 * 0.5
+    for sign, level in (("plus", LOW + SWING / 2 - offset), ("minus", LOW + SWING / 2 + offset)):
+        widths = eye_widths_by_shift(level, split)
+        picked = (figures[f"margin_shift_{sign}_a"], figures[f"margin_shift_{sign}_b"])
+        shift = picked[0] if aggressor == "a" else picked[1]
+        assert picked[1 if aggressor == "a" else 0] == 0
+        assert widths[int(shift)] == pytest.approx(widths.min(), abs=0.003)
+        assert figures[f"bathtub_{sign}_ui"] == pytest.approx(widths.min() - 2 * reach / UI,
+                                                              abs=0.003)
+    assert (eye_widths_by_shift(LOW + SWING / 2 - offset, split).argmin()
+            != eye_widths_by_shift(LOW + SWING / 2 + offset, split).argmin())
 
 
 # ----------------------------------------------------------------------------
@@ -178,7 +205,30 @@ def test_split_decision_instants_narrow_the_eye(tmp_path):
     assert "crossings 1.500 to 38.500 ps" in text
     assert figures["margin_even_ui"] == pytest.approx(2 * (20 - 1.5 - Q_1E12 * 0.5) / UI,
                                                       abs=0.002)
+    figures, _ = run(tmp_path, params_text(dcd=2.0, split=1.5))
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.002)
+    assert figures["bathtub_plus_ui"] == pytest.approx((37 - 2 * Q_1E12 * 0.5) / UI, abs=0.002)
+
+
+@pytest.mark.parametrize("offset, expected", [("plus", 0.7241), ("minus", 0.6741),
+                                               ("both", 0.6741)])
+def test_margin_judged_at_its_own_offset_sign(tmp_path, offset, expected):
+    # A falling ramp twice as slow as the rising one: 20 mV below mid-swing
+    # (+3 sigma) rising crossings come 1 ps early and falling ones 2 ps late,
+    # so the eye spans 2 to 39 ps; 20 mV above it spans 1 to 38 ps. Code 21
+    # samples at 21 ps with no duty-cycle error.
+    figures, text = run(tmp_path, params_text(offset=0.02, fall_ramp=2 * RAMP),
+                        codes_text({"default": 21}), offset=offset)
+    assert figures["margin_ui"] == pytest.approx(expected, abs=0.002)
+    assert ("# offset +3 sigma" in text) == (offset != "minus")
+    assert ("# offset -3 sigma" in text) == (offset != "plus")
+
+
+def test_unknown_offset_sign_stops(tmp_path):
+    (tmp_path / "test.params").write_text(params_text())
+    with pytest.raises(model.ModelError, match="offset sign"):
+        model.run_margin_top(tmp_path, tmp_path / "test.params", tmp_path / "codes.txt",
+                             offset="zero")
 
 
 def test_margin_grows_without_jitter(tmp_path):
@@ -258,9 +308,10 @@ def test_failed_training_stops(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_verilator_lint_is_clean():
-    # two tops: lane_channel for the logic benches, margin_top for the margin
+    # two tops: lane_channel for the logic benches, margin_top for Icarus
     sources = [ROOT / "model" / name for name in ("cerd2d_model_pkg.sv", "cerd2d_eye_pkg.sv",
-                                                   "lane_channel.sv", "margin_top.sv")]
+                                                   "cerd2d_margin_pkg.sv", "lane_channel.sv",
+                                                   "margin_top.sv")]
     result = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-MULTITOP"]
                             + [str(path) for path in sources], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -288,7 +339,7 @@ module lane_test;
     load("PARAMS");
     code = 6'dCODE;
     lane_fault[4] = FAULT;
-    repeat (12) begin
+    repeat (WORDS) begin
       @(negedge clk);
       for (int i = 0; i < 16; i++) tx[i] = prbs7_bit(longint'(words * 16 + i));
       sent[words] = tx;
@@ -302,12 +353,12 @@ endmodule
 """
 
 
-def lane_run(tmp_path, fault, code=21, split=0.0):
-    params = tmp_path / "lane.params"
-    params.write_text(params_text(split=split))
+def lane_run(tmp_path, fault, code=21, split=0.0, words=12, **params):
+    path = tmp_path / "lane.params"
+    path.write_text(params_text(split=split, **params))
     bench = tmp_path / "lane_test.sv"
-    bench.write_text(LANE_BENCH.replace("PARAMS", str(params)).replace("FAULT", str(fault))
-                     .replace("CODE", str(code)))
+    bench.write_text(LANE_BENCH.replace("PARAMS", str(path)).replace("FAULT", str(fault))
+                     .replace("CODE", str(code)).replace("WORDS", str(words)))
     image = tmp_path / "lane.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image),
                     str(ROOT / "model" / "cerd2d_model_pkg.sv"),
@@ -343,6 +394,34 @@ def test_lane_late_rising_instant_takes_the_next_rise(tmp_path):
         assert bits[slot] == prbs[k] | prbs[k + 1], slot
 
 
+def box(t):
+    # 0.8 V for the UI after an aggressor's crossing: a rising aggressor bit
+    # forces a 1, a falling one a 0, and a steady one leaves the victim's bit
+    return 0.8 if 0 <= t < UI else 0.0
+
+
+@pytest.mark.parametrize("shift_a, shift_b", [(5, 90), (90, 5)])
+def test_lane_aggressors_carry_the_bit_shift_ahead(tmp_path, shift_a, shift_b):
+    # only aggressor a couples, so its own shift shows and b's must not
+    bits = lane_run(tmp_path, 0, words=24, fext=box,
+                    overrides={"shift_a": shift_a, "shift_b": shift_b})
+    prbs = [model_prbs(n) for n in range(800)]
+
+    def expected(shift):
+        wanted = []
+        for slot in range(16 * 12, 16 * 22):
+            k = slot - 48 + 3
+            now, before = prbs[k + shift], prbs[k - 1 + shift]
+            wanted.append(now if now != before else prbs[k])
+        return wanted
+
+    received = bits[16 * 12:16 * 22]
+    assert received == expected(shift_a)
+    assert received != expected(shift_a + 1)
+    assert received != expected(shift_a - 1)
+    assert received != expected(shift_b)
+
+
 def model_prbs(n):
     state = 0x7F
     bit = 0
@@ -374,3 +453,78 @@ def test_command_without_corner_fails(tmp_path):
 def test_run_model_rejects_a_foreign_env(tmp_path):
     with pytest.raises(model.ModelError, match="env lacks"):
         model.run_model({"corner": "tt", "ui": 4e-11}, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Training at an offset, sweep and pick
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset_v, status", [(0.0, "LINKUP"), (0.15, "LINKUP"),
+                                              (0.25, "FAIL"), (-0.25, "FAIL")])
+def test_training_sees_the_sampler_offset(tmp_path, offset_v, status):
+    # past half the 0.4 V swing every sampler decides one level only
+    import training
+    (tmp_path / "test.params").write_text(params_text())
+    result = training.run_training(tmp_path / "test.params", tmp_path / "run",
+                                   offset_v=offset_v)
+    assert result["status"] == status
+
+
+@pytest.mark.parametrize("offset_v", [float("nan"), 0.6, "0.01"])
+def test_training_refuses_a_garbled_offset(tmp_path, offset_v):
+    import training
+    (tmp_path / "test.params").write_text(params_text())
+    with pytest.raises(training.TrainingError, match="sampler offset"):
+        training.run_training(tmp_path / "test.params", tmp_path / "run", offset_v=offset_v)
+
+
+def sweep_point(phase, plus, minus):
+    return {"phase_ui": phase,
+            "plus": {"margin": {"margin_ui": plus}, "shifts": (1, 2)},
+            "minus": {"margin": {"margin_ui": minus}, "shifts": (3, 4)}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_either_order(order):
+    points = [sweep_point(0.0, 0.41, 0.39), sweep_point(0.125, 0.36, 0.44),
+              sweep_point(0.25, 0.50, 0.38)][::order]
+    point, sign, margin = model.worst_point(points)
+    assert (point["phase_ui"], sign, margin) == (0.125, "plus", 0.36)
+
+
+def test_worst_point_needs_points():
+    with pytest.raises(model.ModelError, match="no phase"):
+        model.worst_point([])
+
+
+def test_sweep_spans_one_ui_in_eight_steps():
+    assert model.sweep_phases() == [k / 8 for k in range(8)]
+    with pytest.raises(model.ModelError):
+        model.sweep_phases(0)
+
+
+EYE = {"aggressor_shift_a": 11, "aggressor_shift_b": 12, "aggressor_height_shift_a": 21,
+       "aggressor_height_shift_b": 22, "eye_width_ui": 0.71, "eye_width_height_pair_ui": 0.83,
+       "crossing_mean_ps": 38.5, "crossing_mean_height_pair_ps": 1.5}
+
+
+@pytest.mark.parametrize("aggressor_ui, expected", [
+    (0.0, ((11, 12), 0.71, 38.5)), (0.125, ((11, 12), 0.71, 38.5)),
+    (0.5, ((21, 22), 0.83, 1.5))])
+def test_lane_pair_follows_the_aggressor_phase(aggressor_ui, expected):
+    assert model.lane_pair(EYE, aggressor_ui) == expected
+
+
+def test_lane_pair_refuses_a_garbled_shift():
+    with pytest.raises(model.ModelError, match="PRBS7 shifts"):
+        model.lane_pair(dict(EYE, aggressor_shift_a=127.0), 0.0)
+
+
+def test_sampling_phase_known_answer():
+    # 20 + 3 + 50 - 1.5 = 71.5 ps, one UI and 31.5 ps
+    blocks = {"clock": {"delay_ps": [40.0 + code for code in range(64)]},
+              "channel": {"clock_skew_ps": 3.0}}
+    assert model.sampling_phase_ps(blocks, 10, 1.5, UI) == pytest.approx(31.5)
+    assert model.sampling_phase_ps(blocks, 12, 1.5, UI) == pytest.approx(33.5)
+    with pytest.raises(model.ModelError):
+        model.sampling_phase_ps(blocks, 64, 1.5, UI)

@@ -121,7 +121,7 @@ def test_digest_lists_every_source(tree):
     named = [line.split()[2] for line in training.source_digest(tree) if line.startswith("source ")]
     assert named == [pathlib.Path(name).relative_to(tree).as_posix()
                      for name in training.bench_sources(tree)]
-    assert named[3] == "rtl/cerd2d_pkg.sv" and named[-1] == "benches/logic/link_bench.sv"
+    assert named[4] == "rtl/cerd2d_pkg.sv" and named[-1] == "benches/logic/link_bench.sv"
 
 
 def test_make_rebuilds_on_every_source():

@@ -46,6 +46,7 @@ module link_bench;
     PPM_100,
     SEEDS_TYPICAL,
     SEEDS_FAST,
+    MODEL_RUN,
     UNKNOWN
   } case_t;
 
@@ -73,6 +74,7 @@ module link_bench;
     if (name == "ppm_100") return PPM_100;
     if (name == "seeds_typical") return SEEDS_TYPICAL;
     if (name == "seeds_fast") return SEEDS_FAST;
+    if (name == "model") return MODEL_RUN;
     return UNKNOWN;
   endfunction
 
@@ -744,86 +746,99 @@ module link_bench;
 
   initial begin
     real closed_phase;
+    real offset_v;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     which = case_of(case_name);
     if (which == UNKNOWN) $fatal(1, "unknown case %s", case_name);
-    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
-    if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
-    if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
-    if (!$value$plusargs("seed=%d", seed)) seed = 1;
-    if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
-    ppm = which == PPM_100 ? 100.0 : 25.0;
-    rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
 
-    load(params_file);
-    clear_knobs();
-    draw_skews(seed);
-    if (which != RESET && which != TRAINING)
-      find_eye();
-    closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
+    // The model's eye and margin runs share this binary, so that they run
+    // compiled rather than in Icarus.
+    if (which == MODEL_RUN)
+      cerd2d_margin_pkg::run_from_plusargs();
+    else begin
+      if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
+      if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
+      if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
+      if (!$value$plusargs("seed=%d", seed)) seed = 1;
+      if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
+      ppm = which == PPM_100 ? 100.0 : 25.0;
+      rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
 
-    // ---- knobs of the case
-    case (which)
-      TRAINING:
-        if (failed_lane >= 0)
-          lane_fault[failed_lane] = FAULT_OPEN;
-      LANE_OPEN:
-        lane_fault[5] = FAULT_OPEN;
-      THREE_FAILED: begin
-        lane_fault[2]  = FAULT_OPEN;
-        lane_fault[9]  = FAULT_OPEN;
-        lane_fault[14] = FAULT_OPEN;
-      end
-      STUCK_ZERO:
-        lane_fault[3] = FAULT_STUCK0;
-      STUCK_ONE:
-        lane_fault[11] = FAULT_STUCK1;
-      SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
-        for (int lane = 1; lane < LANES; lane++)
-          lane_skew_ps[lane] = ui_ps * lane / LANES;
-      CLOSED_ALL:
-        for (int lane = 0; lane < LANES; lane++)
-          lane_skew_ps[lane] = skew_for_phase(closed_phase);
-      // drawn lanes that happen to start closed move half a UI
-      CLOSED_SIX:
-        for (int lane = 0; lane < LANES; lane++)
-          if (lane % 3 == 1)
+      load(params_file);
+      clear_knobs();
+      draw_skews(seed);
+      if (which != RESET && which != TRAINING)
+        find_eye();
+      closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
+
+      // ---- knobs of the case
+      case (which)
+        TRAINING: begin
+          if (failed_lane >= 0)
+            lane_fault[failed_lane] = FAULT_OPEN;
+          // every sampler at the offset that the margin will judge
+          if ($value$plusargs("offset_v=%f", offset_v))
+            for (int lane = 0; lane < LANES; lane++)
+              lane_offset_v[lane] = offset_v;
+        end
+        LANE_OPEN:
+          lane_fault[5] = FAULT_OPEN;
+        THREE_FAILED: begin
+          lane_fault[2]  = FAULT_OPEN;
+          lane_fault[9]  = FAULT_OPEN;
+          lane_fault[14] = FAULT_OPEN;
+        end
+        STUCK_ZERO:
+          lane_fault[3] = FAULT_STUCK0;
+        STUCK_ONE:
+          lane_fault[11] = FAULT_STUCK1;
+        SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
+          for (int lane = 1; lane < LANES; lane++)
+            lane_skew_ps[lane] = ui_ps * lane / LANES;
+        CLOSED_ALL:
+          for (int lane = 0; lane < LANES; lane++)
             lane_skew_ps[lane] = skew_for_phase(closed_phase);
-          else if (closed_at(lane_phase(lane, 0)))
-            lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
-      default: ;
-    endcase
+        // drawn lanes that happen to start closed move half a UI
+        CLOSED_SIX:
+          for (int lane = 0; lane < LANES; lane++)
+            if (lane % 3 == 1)
+              lane_skew_ps[lane] = skew_for_phase(closed_phase);
+            else if (closed_at(lane_phase(lane, 0)))
+              lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
+        default: ;
+      endcase
 
-    closed_lanes = 0;
-    if (which == CLOSED_ALL || which == CLOSED_SIX)
-      for (int lane = 0; lane < LANES; lane++)
-        if (closed_at(lane_phase(lane, 0)))
-          closed_lanes++;
+      closed_lanes = 0;
+      if (which == CLOSED_ALL || which == CLOSED_SIX)
+        for (int lane = 0; lane < LANES; lane++)
+          if (closed_at(lane_phase(lane, 0)))
+            closed_lanes++;
 
-    // ---- reset and the case
-    // The reset case resets once with the forwarded clock absent and once
-    // with it running. Every other case resets once.
-    if (which == RESET) begin
-      fwd_run = 1'b0;
-      apply_reset();
-      unknown_bits = count_unknown();
-      set_forwarded(1'b1);
-      apply_reset();
-      unknown_bits += count_unknown();
-      check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
-      $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
-      $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
-    end else begin
-      fwd_run = which != CLOCK_ABSENT;
-      sb_cut  = which == SIDEBAND_CUT;
-      apply_reset();
-      check(clock_lane_enable, "clock lane not enabled after reset");
-      if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
-        run_draws();
-      else
-        run_single();
-      report();
+      // ---- reset and the case
+      // The reset case resets once with the forwarded clock absent and once
+      // with it running. Every other case resets once.
+      if (which == RESET) begin
+        fwd_run = 1'b0;
+        apply_reset();
+        unknown_bits = count_unknown();
+        set_forwarded(1'b1);
+        apply_reset();
+        unknown_bits += count_unknown();
+        check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
+        $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
+        $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
+      end else begin
+        fwd_run = which != CLOCK_ABSENT;
+        sb_cut  = which == SIDEBAND_CUT;
+        apply_reset();
+        check(clock_lane_enable, "clock lane not enabled after reset");
+        if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
+          run_draws();
+        else
+          run_single();
+        report();
+      end
     end
     $finish;
   end
