@@ -259,11 +259,19 @@ def sampling_phase_ps(blocks, code, crossing_mean_ps, ui_ps):
     return phase % ui_ps
 
 
-def run_lane_model(env, workdir, clock=None):
+def run_lane_model(env, workdir, clock=None, offset_sign=None):
     """The model at the lane's own aggressor phase, trained with no offset
     as the transistor lane has none: lane 0's code, the pair that the lane
-    runs and the model's eye width and sampling phase for it."""
+    runs and the model's eye width and sampling phase for it.
+
+    With offset_sign (plus or minus) it gives instead what a recorded lane
+    run with the reference moved by that 3-sigma offset needs: the
+    bathtub-worst pair of the sign, lane 0's code trained at that offset and
+    the reference shift. The eye width is then the width-worst pair's, which
+    the lane does not run, so it is not compared."""
     env = checked_env(env)
+    if offset_sign not in (None, "plus", "minus"):
+        raise ModelError(f"offset sign {offset_sign!r} is not plus or minus")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_SELF)
@@ -272,14 +280,20 @@ def run_lane_model(env, workdir, clock=None):
     modelblocks.write_params(params, env, blocks)
     eye, _, eye_cpu = run_margin_top(workdir, params, name="eye")
     shifts, width, crossing = lane_pair(eye, env["aggressor_ui"])
+    offset = 0.0
+    if offset_sign is not None:
+        shifts = shift_pair(eye, f"margin_shift_{offset_sign}_a", f"margin_shift_{offset_sign}_b")
+        offset = blocks["offset"]["offset_3sigma_v"] * (1 if offset_sign == "plus" else -1)
     params = workdir / "model.params"
     modelblocks.write_params(params, env, blocks, shifts)
-    codes, result, training_cpu = train(params, workdir / "training", 0.0)
+    codes, result, training_cpu = train(params, workdir / "training", offset)
     code = result["codes"][0]
     after = resource.getrusage(resource.RUSAGE_SELF)
     return {"code_lane0": code, "aggressor_shifts": shifts, "eye_width_ui": width,
             "eye_height_mv": eye["eye_height_mv"], "crossing_mean_ps": crossing,
             "sampling_phase_ps": sampling_phase_ps(blocks, code, crossing, env["ui_ps"]),
+            "offset_sign": offset_sign, "reference_shift_v": -offset,
+            "compared": offset_sign is None,
             "blocks": blocks, "params_file": str(params), "codes_file": str(codes),
             "block_cpu_s": blocks["cpu_s"],
             "cpu_s": (blocks["cpu_s"] + eye_cpu + training_cpu

@@ -279,3 +279,213 @@ covering test, and says whether that test exists in the project now.
      - yes (budgets missed: a lane run with its model takes 17 to 25
        minutes of wall time against 12, and the model's block benches 237
        to 337 CPU seconds against 180)
+
+4. Review of the drawn lane
+===========================
+
+The lane with drawn cells and wire loads was reviewed against the
+specification by reading its netlists, benches, model and logic and by
+rerunning its benches. That review gave fourteen findings, R15 to R28, each
+shown by a run or a line of code. The plan carries the fix of each, and no
+limit was eased.
+
+The table below gives each finding with its failing case, severity, fix and
+covering test, and says whether that test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R15
+     - The margin row ran with the aggressors at 0 UI alone. At 0.5 to
+       0.55 UI the model gave -0.32 UI, and the transistor lane with the
+       reference moved by the 27.35 mV offset of that time made 2 errors in
+       140 bits.
+     - fatal
+     - margin_ui is the smallest over an aggressor-phase sweep of eight steps,
+       the reference sits at the measured mid-swing, and the offset is within
+       15 mV.
+     - Rows margin and margin_wire2x at every corner from the sweep; the
+       recorded lane runs at ss_hot, 0.5 UI, with the reference moved by
+       plus and minus the 3-sigma offset (the lane datasheet, section 6).
+     - yes
+   * - R16
+     - The training cleared the lane offset, so lane 0 was trained at 18.2 to
+       23.3 ps while the eye at +3 sigma spans 24.6 to 30.2 ps.
+     - serious
+     - Train once at +3 sigma and once at -3 sigma and judge each at its own
+       level.
+     - The model bench prints both margins and codes; test_model.py
+       test_margin_judged_at_its_own_offset_sign and
+       test_training_sees_the_sampler_offset.
+     - yes
+   * - R17
+     - The worst aggressor shifts were picked by the eye width at the
+       reference, so at 0.6 UI the pick (13, 13) left 0.26 UI while (14, 14)
+       left 0.11 UI.
+     - serious
+     - Pick by the 1e-12 bathtub at each offset level, with the pairs that
+       the first-order ranking puts first measured on the waveform.
+     - test_model.py test_worst_pair_by_bathtub_at_each_offset, against a
+       brute-force search, with the crosstalk on either aggressor.
+     - yes
+   * - R18
+     - The victim's first bit reached the pad 19 UI after the aggressors'
+       first bit, so the pair (90, 90) ran as (109, 109), and the aggressor
+       pattern ended before the last 12 compared bits.
+     - serious
+     - The placement transient measures the victim's whole delay to the pad,
+       and the aggressors start that delay plus aggressor_ui after their own
+       first bit and run over every compared bit.
+     - The lane prints the delay it used; test_lane.py tests with a known
+       delay and pair that catch one UI either way.
+     - yes
+   * - R19
+     - The agreement row compared other bits, and the model's sampling phase
+       was never compared with the transistors.
+     - serious
+     - Compare on matched bits at both phases (model_agreement_half) and
+       compare the sampling phase at the trained code (own row model_phase).
+     - Rows model_agreement, model_agreement_half, model_phase,
+       model_phase_half and model_phase_wire2x.
+     - yes
+   * - R20
+     - The regenerating pair sets the samplers' offset (19.5 to 29.9 mV at
+       3 sigma with 20-fin pairs), and the shared 1k/1pF reference moved by
+       3.5 mV of kickback.
+     - serious
+     - Size both pairs of the master and scale its clock devices and loads;
+       a low-impedance reference.
+     - Rows offset_wire2x and vref_kickback; the model's offset at every
+       corner.
+     - yes
+   * - R21
+     - The logic bench's centring check leaves the aperture split out of the
+       eye centre and its parameter files come from the first deskew chain.
+     - serious
+     - The split in the eye, each code against its own window's centre with
+       the code table's curvature, the cases regenerated.
+     - The logic bench with regenerated cases and its rebuilt list of misses.
+     - no (logic-misses in signoff/pending)
+   * - R22
+     - A lane that fails alignment or verify is never repaired, and training
+       ends in FAIL with all 16 lanes reported.
+     - serious
+     - Blame the offending lane and go back to repair while no more than two
+       lanes have failed.
+     - Logic cases with a late lane and a lane with sparse errors.
+     - no
+   * - R23
+     - Two crossed lanes train to link up with every word wrong.
+     - serious
+     - The alignment word carries the physical lane number.
+     - A logic case with two crossed lanes.
+     - no
+   * - R24
+     - A restart leaves the transmitting die in link up.
+     - serious
+     - IDLE over the sideband on every restart.
+     - A logic case restarting from link up.
+     - no
+   * - R25
+     - The flow has no share of CI's budget: the receive top maps to 39,535
+       cells and CI already took 63.5 minutes.
+     - serious
+     - Lean trackers and sized FIFOs (below 25,000 cells), routing once in
+       the build, the flow bench timing only, a cheaper lane transient and
+       block benches, CI within 45 minutes.
+     - The per-bench CPU table and the cell count from every whole run.
+     - no (flow, lane-cpu and model-blocks-cpu in signoff/pending)
+   * - R26
+     - The 540 um clock spine is a lumped capacitor, while minimum-width M7
+       at 12.5 ohm/um leaves 0.074 V of clock at the sampler pins at ss_hot.
+     - serious
+     - A distributed RC line of a stated layer and width, with repeaters
+       where needed.
+     - Deskew and lane runs with the RC spine at ss_hot.
+     - no
+   * - R27
+     - The tail-less stages run short of swing at ss_hot (selector 0.22 V),
+       and only the sampler pins were checked.
+     - serious
+     - The clock gates biased from a replica of the latch's clock device;
+       own rows for latch and selector swing.
+     - Rows latch_swing, latch_swing_wire2x, selector_swing and
+       selector_swing_wire2x.
+     - yes
+   * - R28
+     - The transmit clock buffers are spine-sized and the clock pads'
+       terminations draw 7.0 of the clock receiver's 8.1 mA.
+     - serious (energy_stretch)
+     - Each buffer sized for its load and the clock lane's termination
+       current reduced.
+     - Rows energy and energy_stretch with the energy by group.
+     - no (energy_stretch missed)
+
+5. Review of the plan changed after the drawn lane
+==================================================
+
+One more reading of the specification, the changed plan and the locked limits
+gave five findings, R29 to R33. The table below gives each with its failing
+case, severity, fix and covering test, and says whether that test exists in
+the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R29
+     - The mid-eye budget left out half the crosstalk and the low level's
+       lift, so it gave 88 mV against the 90 mV row.
+     - fatal
+     - The mid-eye budget table, with the SST pull-down and the channel
+       matched to the termination so that the low level returns to VDD/2.
+     - Rows eye_height and eye_height_wire2x at 0.5 UI with the model's
+       aggressor bits.
+     - yes
+   * - R30
+     - The CPU budget could not be met as written, and two sections gave
+       different lane budgets.
+     - serious
+     - One budget table, about 7 CPU seconds a training with its eye and
+       margin, no sweep in the lane's own model call.
+     - The per-bench CPU table of every whole run.
+     - yes for the sweep (sweep_cpu_s); no for the lane and block benches
+       (lane-cpu and model-blocks-cpu in signoff/pending)
+   * - R31
+     - Removing all tracker cells still leaves 26,357 cells in the receive
+       top.
+     - serious
+     - The per-lane alignment FIFOs and the checkers sized to what they hold.
+     - The mapped cell count recorded for both dies.
+     - no
+   * - R32
+     - The receive SDC as the plan first wrote it timed the gearbox at twice
+       its real period.
+     - serious
+     - The 16-bit interface clock is the forwarded clock divided by 8
+       (0.64 ns) and the word clock divided by 16 (1.28 ns).
+     - Rows flow_serial_period and flow_word_period.
+     - no (flow in signoff/pending)
+   * - R33
+     - Aggressors placed by whole UI put the crosstalk off the intended phase,
+       because the transmit path adds a fraction of a UI that differs between
+       corners.
+     - serious
+     - The placement transient measures the victim's whole delay, whole UI and
+       fraction, at each corner and wire scale.
+     - The lane prints the delay it used; test_lane.py tests with a known
+       delay.
+     - yes

@@ -4,8 +4,10 @@
 
 module margin_top;
 
+  import cerd2d_margin_pkg::run_from_plusargs;
+
   initial begin
-    cerd2d_margin_pkg::run_from_plusargs();
+    run_from_plusargs();
     $finish;
   end
 

@@ -8,6 +8,7 @@ module link_bench;
 
   import cerd2d_model_pkg::*;
   import cerd2d_eye_pkg::*;
+  import cerd2d_margin_pkg::run_from_plusargs;
 
   localparam int LANES      = cerd2d_pkg::LANES;
   localparam int DATA_LANES = cerd2d_pkg::DATA_LANES;
@@ -755,7 +756,7 @@ module link_bench;
     // The model's eye and margin runs share this binary, so that they run
     // compiled rather than in Icarus.
     if (which == MODEL_RUN)
-      cerd2d_margin_pkg::run_from_plusargs();
+      run_from_plusargs();
     else begin
       if (!$value$plusargs("params=%s", params_file)) $fatal(1, "no +params");
       if (!$value$plusargs("codes=%s", codes_file)) codes_file = "";
