@@ -24,7 +24,7 @@ ROOT = pathlib.Path.cwd()
 # ----------------------------------------------------------------------------
 
 WORD_BITS       = 16
-PROBE_WORDS     = 2          # words in the placement transient
+PROBE_WORDS     = 3          # words in the placement transient
 WORDS           = 10         # words in the lane transient
 SKIP_WORDS      = 1          # words sent while the lane settles, not compared
 MAX_STEP_PS     = 2          # moves the eye at tt by 0.003 UI and 1 mV against 1 ps
@@ -292,13 +292,16 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
               "Xchan_clock ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Ragfa aggfa vddbench 50", "Ragfb aggfb vddbench 50",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50"]
+    # Aggressor bit k carries PRBS7 bit k + shift, to the end of the transient.
+    count = int(np.ceil((tran_end - aggressor_first) / ui)) + 1
     for name, shift, node in (("agga", setting.shifts[0], "aggna"),
                               ("aggb", setting.shifts[1], "aggnb")):
-        pattern = meas.prbs7(len(bits) + shift)[shift:]
+        pattern = meas.prbs7(count + shift)[shift:]
         lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node)
 
     # analysis
-    probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(xslice.ckrx)", "v(xslice.ckrxb)",
+    probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(ctxpadp)", "v(ctxpadn)",
+              "v(xslice.ckrx)", "v(xslice.ckrxb)",
               "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
               "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"] + list(CLOCK_METERS.values())
     probes += [f"v(qe{k})" for k in range(8)] + [f"v(qo{k})" for k in range(8)]
@@ -352,15 +355,6 @@ def mean_phase(times, period):
     angles = np.mod(times, period) / period * 2 * np.pi
     mean = np.angle(np.mean(np.exp(1j * angles)))
     return float(np.mod(mean, 2 * np.pi) / (2 * np.pi) * period)
-
-
-def pad_phase(data, level, ui, t_from):
-    """Phase of the victim's edges at the transmit pad, modulo one UI."""
-    t = data["time"]
-    times, _ = meas.crossings(t, data["v(txpad)"], level, t_from, t[-1])
-    if times.size < 4:
-        raise LaneError("the transmit pad does not toggle")
-    return mean_phase(times, ui)
 
 
 def selector_shift(data, vdd, ui, t_from):
@@ -417,6 +411,147 @@ def streams(even, odd):
 
 
 # ----------------------------------------------------------------------------
+# Victim delay and aggressor placement
+# ----------------------------------------------------------------------------
+
+MAX_DELAY_BITS = 28      # whole UI searched for the victim's delay to the pad
+MIN_ALIGN_BITS = 16      # pad bits compared at each of those delays
+MIN_PAD_EDGES  = 8
+EARLY_UI       = 0.2     # an edge of the placement transient ahead of its clock
+LANE_DELAY_UI  = 0.1     # the lane transient's victim delay against the one used
+
+
+def pad_level(t, pad, t_from, t_to):
+    """Mid level of the pad between its settled low and high."""
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("no pad samples in the placement window")
+    low, high = np.percentile(pad[inside], [2, 98])
+    return float((low + high) / 2)
+
+
+def victim_delay(t, pad, sent, ui, launch, t_end):
+    """Delay from the launch of the victim's bit 0 to its crossing of the
+    transmit pad's mid level, in seconds.
+
+    Bit k is launched at launch + k*ui. The pad's bits are decided midway
+    between its crossings and aligned with the sent bits over every delay of
+    up to MAX_DELAY_BITS UI, each scored on the same bits. The alignment must
+    be exact and unique, and every sent transition in it must cross the mid
+    level once. The delay is the mean over those crossings."""
+    t = np.asarray(t, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    sent = np.asarray(sent, dtype=np.int8)
+    level = pad_level(t, pad, launch, t_end)
+    times, directions = meas.crossings(t, pad, level, launch, t_end)
+    if times.size < MIN_PAD_EDGES:
+        raise LaneError(f"the transmit pad crosses its mid level {times.size} times "
+                        f"after the first bit's launch, at least {MIN_PAD_EDGES} needed")
+
+    # pad bits midway between the crossings
+    phase = mean_phase(times - launch, ui)
+    first = launch + phase + ui / 2
+    count = int(np.floor((min(t_end, t[-1]) - first) / ui)) + 1
+    scored = min(count - MAX_DELAY_BITS, sent.size)
+    if scored < MIN_ALIGN_BITS:
+        raise LaneError(f"{max(scored, 0)} pad bits to align at every delay up to "
+                        f"{MAX_DELAY_BITS} UI, at least {MIN_ALIGN_BITS} needed")
+    received = meas.sample_bits(t, pad, level, first, ui, count)
+
+    # whole UI
+    errors = np.array([np.count_nonzero(received[whole:whole + scored] != sent[:scored])
+                       for whole in range(MAX_DELAY_BITS + 1)])
+    whole = int(np.argmin(errors))
+    if errors[whole]:
+        raise LaneError(f"the transmit pad's bits match the sent bits at no delay "
+                        f"(fewest errors {errors[whole]} of {scored}, at {whole} UI)")
+    if np.count_nonzero(errors == 0) > 1:
+        matches = ", ".join(str(x) for x in np.flatnonzero(errors == 0))
+        raise LaneError(f"the transmit pad's bits match the sent bits at {matches} UI")
+
+    # every sent transition crosses once
+    span = min(count - whole, sent.size)
+    missed = meas.check_transitions(sent[:span], t, pad, level, first + whole * ui, ui)
+    if missed:
+        raise LaneError(f"{missed} sent transitions do not cross the transmit pad's "
+                        f"mid level once")
+
+    # mean over the transitions' crossings
+    bit = np.rint((times - launch - phase) / ui).astype(int) - whole
+    inside = (bit >= 1) & (bit < span)
+    bit, times, directions = bit[inside], times[inside], directions[inside]
+    wanted = (sent[bit] != sent[bit - 1]) & (directions == np.where(sent[bit], 1, -1))
+    return float(np.mean(times[wanted] - launch - bit[wanted] * ui))
+
+
+def transmit_grid(data, launch, ui, t_from):
+    """Phase after launch, modulo one UI, of the instants at which the
+    transmit clock moves the data pad, from the forwarded clock's pads.
+
+    The clock transmitter passes the Q clock through the data's selector,
+    converter and driver, so its pads cross half a UI after those instants."""
+    t = data["time"]
+    times, _ = meas.crossings(t, data["v(ctxpadp)"] - data["v(ctxpadn)"], 0.0, t_from, t[-1])
+    if times.size < MIN_PAD_EDGES:
+        raise LaneError("the forwarded clock pads do not toggle")
+    return float(np.mod(mean_phase(times - launch, ui) - ui / 2, ui))
+
+
+def lane_delay(probe_delay, grid, shift, ui):
+    """The victim's delay with the bench clocks moved by shift.
+
+    With the selector centred every victim edge follows a clock instant on
+    the grid, and the grid moves with the clocks. Without it an edge can lag
+    its clock instant, where the branch's data reaches the selector after the
+    clock, or lead it by ISI, so the clock instant that moves bit 0 is the one
+    between EARLY_UI before and 1 - EARLY_UI after the delay measured."""
+    early = EARLY_UI * ui
+    lag = np.mod(probe_delay - grid + early, ui) - early
+    return float(probe_delay - lag + shift)
+
+
+def aggressor_start(launch, delay, aggressor_ui, ui):
+    """Start of the ramp of the aggressors' bit 0, centred on the victim's
+    bit 0 at the pad plus aggressor_ui."""
+    return launch + delay + aggressor_ui * ui - EDGE_PS * 0.5e-12
+
+
+@dataclass
+class Placement:
+    clock_shift:     float   # bench I and Q clocks
+    sample_edge:     float   # first sampling edge at the samplers
+    probe_delay:     float   # victim delay in the placement transient
+    delay:           float   # victim delay at the clock shift
+    aggressor_first: float   # start of the aggressors' first ramp
+    cpu_s:           float
+
+
+def place(values, setting, workdir):
+    """Run the placement transient and place the clocks, the receive phases
+    and the aggressors of the lane transient."""
+    ui = values["ui"]
+    word = WORD_BITS * ui
+    start = START_PS * 1e-12
+    bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
+    end = start + PROBE_WORDS * word
+    text, probes = deck(values, setting, bits, PROBE_WORDS, 0.0, start, start, end, "probe.dat")
+    cpu = run_ngspice(workdir, "probe", text)
+    data = load(workdir, "probe.dat", probes, end)
+
+    # selector and samplers
+    settle = start + word
+    edges = clock_edges(data, settle)
+    shift = selector_shift(data, values["vdd"], ui, settle)
+    sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui) + shift
+
+    # victim at the transmit pad, then the aggressors on it
+    probe_delay = victim_delay(data["time"], data["v(txpad)"], bits, ui, start, end)
+    delay = lane_delay(probe_delay, transmit_grid(data, start, ui, settle), shift, ui)
+    first = aggressor_start(start, delay, values["aggressor_ui"], ui)
+    return Placement(shift, sample_edge, probe_delay, delay, first, cpu)
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -440,25 +575,15 @@ def main():
     values["driver_code"] = calibration["code"]
 
     # placement transient
-    probe_bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
-    probe_end = start + PROBE_WORDS * word
-    text, probes = deck(values, setting, probe_bits, PROBE_WORDS, 0.0, start, start, probe_end,
-                        "probe.dat")
-    cpu += run_ngspice(workdir, "probe", text)
-    data = load(workdir, "probe.dat", probes, probe_end)
-    settle = start + word
-    edges = clock_edges(data, settle)
-    shift = selector_shift(data, vdd, ui, settle)
-    sample_edge = float(edges[0] - np.floor((edges[0] - start) / (2 * ui)) * 2 * ui) + shift
-    victim_phase = pad_phase(data, setting.vref, ui, settle) + shift
-    aggressor_first = (start - np.mod(start - victim_phase, ui)
-                       + values["aggressor_ui"] * ui - EDGE_PS * 0.5e-12)
+    placement = place(values, setting, workdir)
+    cpu += placement.cpu_s
+    shift = placement.clock_shift
 
     # lane transient
     bits = list(meas.prbs7(WORDS * WORD_BITS))
     tran_end = start + (WORDS + 2.5) * word
-    text, probes = deck(values, setting, bits, WORDS, shift, aggressor_first, sample_edge, tran_end,
-                        "lane.dat")
+    text, probes = deck(values, setting, bits, WORDS, shift, placement.aggressor_first,
+                        placement.sample_edge, tran_end, "lane.dat")
     cpu += run_ngspice(workdir, "lane", text)
     data = load(workdir, "lane.dat", probes, tran_end)
 
@@ -492,6 +617,13 @@ def main():
         analog_bits, np.array(bits, dtype=np.int8), len(bits) - count)
     aligned = np.array(bits[analog_latency:analog_latency + analog_compared], dtype=np.int8)
     missed = meas.check_transitions(aligned, t, rx, reference, analog_first, ui)
+
+    # victim delay in the lane transient, against the one the aggressors were placed on
+    lane_victim = victim_delay(t, data["v(txpad)"], bits, ui, start, tran_end)
+
+    # sampling clock after the data crossings at the receive pad
+    lane_phase = meas.sampling_phase(t, data["v(xslice.ckrx)"], data["v(xslice.ckrxb)"], rx,
+                                     reference, ui, window_start, window_end)
 
     # energy over whole PRBS7 periods
     periods = max(1, int((window_end - window_start) / (127 * ui)))
@@ -536,12 +668,21 @@ def main():
         print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"victim_delay_ui = {placement.delay / ui:.4f}")
+    print(f"victim_delay_bits = {int(np.floor(placement.delay / ui))}")
+    print(f"victim_probe_delay_ui = {placement.probe_delay / ui:.4f}")
+    print(f"victim_lane_delay_ui = {lane_victim / ui:.4f}")
+    print(f"aggressor_start_ps = {placement.aggressor_first * 1e12:.2f}")
+    print(f"lane_phase_ps = {lane_phase * 1e12:.2f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")
 
     if compared < 127:
         raise LaneError(f"only {compared} bits compared, at least 127 needed")
     if missed:
         raise LaneError(f"{missed} sent transitions did not cross the reference")
+    if abs(lane_victim - placement.delay) > LANE_DELAY_UI * ui:
+        raise LaneError(f"the victim reached the transmit pad {lane_victim / ui:.4f} UI after "
+                        f"its launch, the aggressors were placed for {placement.delay / ui:.4f}")
 
 
 if __name__ == "__main__":

@@ -280,6 +280,45 @@ def eye(t, v, vref, ui, t_start, t_end, min_crossings=16):
                centre_s=centre, crossings=int(times.size), bits=int(centres.size))
 
 
+MIN_PHASE_EVENTS = 4
+MIN_PHASE_COHERENCE = 0.5   # mean resultant length of a spread of 0.6 UI
+
+
+def circular_phase(times, period, what):
+    """Circular mean of event times modulo period, within [0, period).
+
+    Events spread evenly over the period have no mean phase, so a mean
+    resultant length below MIN_PHASE_COHERENCE fails."""
+    times = np.asarray(times, dtype=float)
+    if times.size < MIN_PHASE_EVENTS:
+        raise MeasureError(f"{what}: {times.size} crossings, at least "
+                           f"{MIN_PHASE_EVENTS} needed")
+    angles = 2 * np.pi * np.mod(times, period) / period
+    resultant = np.mean(np.exp(1j * angles))
+    if abs(resultant) < MIN_PHASE_COHERENCE:
+        raise MeasureError(f"{what}: crossings spread over the whole period "
+                           f"(mean resultant length {abs(resultant):.2f})")
+    phase = float(np.mod(np.angle(resultant), 2 * np.pi) / (2 * np.pi) * period)
+    return phase if phase < period else 0.0
+
+
+def sampling_phase(t, clock_p, clock_n, data, vref, ui, t_start, t_end):
+    """Phase of the sampling clock after the data crossings, within [0, ui).
+
+    The clock's rising crossings (clock_p - clock_n through 0) and every
+    crossing of data through vref are each reduced to their circular mean
+    phase modulo ui, and the result is the clock's phase less the data's."""
+    t, clock = _difference(t, clock_p, clock_n)
+    _positive(ui, "ui")
+    _window(t, t_start, t_end)
+    times, directions = crossings(t, clock, 0.0, t_start, t_end)
+    clock_phase = circular_phase(times[directions > 0], ui, "sampling clock")
+    times, _ = crossings(t, data, vref, t_start, t_end)
+    data_phase = circular_phase(times, ui, "data")
+    phase = float(np.mod(clock_phase - data_phase, ui))
+    return phase if phase < ui else 0.0
+
+
 def check_transitions(sent_bits_aligned, t, v, vref, t0, ui):
     """Count transitions of the sent bits that v did not cross cleanly.
 

@@ -536,6 +536,22 @@ of 03f4291, which writes the same decks, schematic). The training's choice
 of eye for such lanes is not changed, so the row can move again with the
 shift.
 
+4.12 Aggressors a whole delay off the model's shifts
+----------------------------------------------------
+The lane bench started its aggressors' PRBS7 patterns at bit s within a UI of
+the victim's launch and lined up only the fraction of a UI with the victim's
+edges at the transmit pad. The victim's bit 0 reaches the pad 18.3 to 19.5 UI
+after its launch (the lane datasheet, section 2.1), so each aggressor ran
+about 19 bits ahead of the shift that the model chose (90 ran as about 109),
+and its pattern ended about 20 UI before the lane transient did. The fraction
+came from the placement transient with the bench clocks unshifted. At ss_hot
+with doubled wires the victim's edges there follow the multiplexer rather than
+the clock, and the fraction was about 0.3 UI off the lane transient's in two
+earlier lane runs outside CI. The bench now measures the whole delay from the
+pad's bits, takes the fraction from the forwarded clock's pads, generates the
+aggressors to the end of the transient and checks the delay again in the lane
+transient.
+
 5. Driver calibration
 =====================
 

@@ -65,14 +65,15 @@ by 3.5 mV.
 
 The bench runs two transients at the corner that signoff gives.
 
-1. A placement transient of two PRBS7 words measures the transmit clock at
-   the selector against the even multiplexer's edges, the clock at the
-   samplers, and the victim's edges at the transmit pad, over the second
-   word. From these it shifts the bench's I and Q clocks together so that the
-   selector passes each branch in the middle of its stable window, places the
-   receive phases on the sampling edges (each phase rises 0.125 UI after
-   its sampling edge, design failure note 3.12), and places the aggressors
-   on the victim's edges delayed by aggressor_ui.
+1. A placement transient of three PRBS7 words measures the transmit clock at
+   the selector against the even multiplexer's edges and the clock at the
+   samplers over the second and third words, and the victim's bits at the
+   transmit pad and the forwarded clock's pads. From these it shifts the
+   bench's I and Q clocks together so that the selector passes each branch
+   in the middle of its stable window, places the receive phases on the
+   sampling edges (each phase rises 0.125 UI after its sampling edge, design
+   failure note 3.12), and places the aggressors on the victim's bits
+   (section 2.1).
 2. The lane transient carries ten PRBS7 words. The first word settles the
    lane and is not compared, which leaves 144 bits, of which 140 to 142 are
    compared at the lane's latency. The words at the demultiplexer outputs
@@ -86,13 +87,88 @@ sampling instant. The receive phases only choose when the demultiplexers
 capture the sampler decisions. For lane 0 the sampling instant of a bit,
 measured from that bit's crossing at the receive pad, is therefore half a UI
 plus the clock path's delay at the code, modulo the UI, as the model assumes.
+The lane transient gives that instant as lane_phase_ps, the circular mean
+phase of the rising clock crossings at the sampler pins less that of every
+crossing of the reference at the receive pad, modulo the UI, over the
+compared window.
 
 Both transients use ngspice's default sparse solver (KLU stopped the tt deck
 on the drawn multiplexer, design failure note 4.8), a maximum time step of
 2 ps and a shunt of 300 Mohm
 from every node to ground (section 4). The bench exits non-zero unless both
-transients reached their end, at least 127 bits were compared and every sent
-transition crossed the reference at the sampler input.
+transients reached their end, at least 127 bits were compared, every sent
+transition crossed the reference at the sampler input and the victim's delay
+in the lane transient lay within 0.1 UI of the delay that the aggressors were
+placed on.
+
+2.1 Aggressor placement
+-----------------------
+
+In the model an aggressor at shift s carries PRBS7 bit n + s while the victim
+carries its bit n, and its edges reach the near-end pads aggressor_ui after
+the victim's. The victim's bit k is launched at 400 ps + k UI, the instant at
+which the bench's PWL of its transmit phase starts to rise, and crosses the
+transmit pad a whole number of UI plus a fraction later.
+
+The placement transient gives that delay from the pad's waveform. The pad's
+bits are decided against its mid level (half the sum of its 2nd and 98th
+percentiles) midway between its crossings, and aligned with the sent bits at
+every delay of up to 28 UI, each delay scored on the same 19 or 20 bits. The
+alignment must be exact and unique, and every sent transition in it must
+cross the mid level once, or the bench stops. The delay is the mean, over
+those crossings, of the crossing time less its bit's launch.
+
+The placement transient runs with the bench clocks unshifted. Where the shift
+that it finds is large, the selector there opens a branch before its data has
+settled, and the victim's edges follow the multiplexer rather than the clock.
+In the lane transient every victim edge follows the transmit clock. The clock
+transmitter passes the Q clock through the data's selector, converter and
+driver, so the forwarded clock's pads cross half a UI after the instants at
+which the transmit clock moves the data pad, and those instants move with the
+bench clocks. The delay used (victim_delay_ui) is the instant of that grid
+that moved bit 0 in the placement transient, plus the clock shift. It is
+taken as the grid instant between 0.8 UI before and 0.2 UI after the delay
+measured, because an edge there can lead its clock instant through ISI or lag
+it behind late data. Aggressor bit k carries PRBS7 bit k + s, and the middle
+of its edge lies at the victim's bit k at the pad plus aggressor_ui, up to
+the end of the lane transient.
+
+The table below gives the delays from placement transients run outside CI on
+branch placement, on the schematic netlists at the corner's wire scale, with
+aggressor_ui 0, the bench's driver calibration, shifts of 51 and the codes and
+references of section 6. A second placement transient with the bench clocks
+already shifted by clock_shift_ps shows the victim as the lane transient has
+it. At ss_hot with doubled wires that transient ran at a shift of 22.66 ps and
+gave 19.4171 UI, to which the remaining 1.62 ps is added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Corner, wire_scale
+     - clock_shift_ps
+     - delay in the placement transient (UI)
+     - victim_delay_ui
+     - delay with the clocks shifted (UI)
+   * - tt, 1
+     - 2.54
+     - 18.2811
+     - 18.3594
+     - 18.3461
+   * - ss_hot, 1
+     - 12.12
+     - 18.6429
+     - 18.9363
+     - 18.9295
+   * - ss_hot, 2
+     - 24.28
+     - 18.9622
+     - 19.4583
+     - 19.4576
+
+The delay used lies within 0.014 UI of the one with the clocks shifted. At
+ss_hot with doubled wires the placement transient's own delay plus the clock
+shift would be 0.11 UI late (design failure note 4.12).
 
 3. Figures
 ==========
@@ -155,6 +231,21 @@ word.
      - CPU time of the model bench that the run called
    * - clock_shift_ps
      - shift of the bench's I and Q clocks found by the placement transient
+   * - victim_delay_ui, victim_delay_bits
+     - the victim's delay from the launch of its bit 0 to its crossing at the
+       transmit pad at the clock shift, which the aggressors are placed on,
+       and its whole UI (section 2.1)
+   * - victim_probe_delay_ui
+     - the same delay as the placement transient has it, with the bench
+       clocks unshifted
+   * - victim_lane_delay_ui
+     - the same delay measured in the lane transient
+   * - aggressor_start_ps
+     - start of the ramp of the aggressors' bit 0
+   * - lane_phase_ps
+     - sampling clock's rising crossings at the sampler pins after the data's
+       crossings of the reference at the receive pad, modulo the UI, over the
+       compared window
    * - cpu_s
      - ngspice CPU time of both transients
 

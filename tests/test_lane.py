@@ -83,13 +83,177 @@ def test_clock_edges_fail_on_a_dead_clock():
         lane.clock_edges(data, 0.1e-9)
 
 
-def test_pad_phase_known_answer():
-    t = np.arange(0.0, 2e-9, STEP)
-    bits = meas.prbs7(60)
-    index = np.clip(np.floor((t - 13e-12) / UI).astype(int) + 1, 0, 59)
-    pad = VDD / 2 + VDD / 2 * bits[index]
-    phase = lane.pad_phase({"time": t, "v(txpad)": pad}, 0.75 * VDD, UI, 0.1e-9)
-    assert phase == pytest.approx(13e-12, abs=0.3e-12)
+# ---- victim delay to the transmit pad
+LAUNCH = 0.4e-9
+LOW, HIGH = 0.30, 0.70
+JUNK = (1, 1, 0, 0, 0, 1, 1, 0)   # pad bits before the victim's bit 0 arrives
+
+
+def pad_wave(delay_ui, words=3, sent=None, edge=8e-12):
+    """Transmit pad carrying sent bit k from LAUNCH + delay + k*UI, after a
+    few bits of another pattern."""
+    sent = meas.prbs7(16 * words) if sent is None else np.asarray(sent)
+    slots = list(JUNK) + list(sent)
+    first = LAUNCH + (delay_ui - len(JUNK)) * UI
+    level = {0: LOW, 1: HIGH}
+    corners = [(0.0, level[slots[0]])]
+    for k in range(1, len(slots)):
+        if slots[k] != slots[k - 1]:
+            boundary = first + k * UI
+            corners += [(boundary - edge / 2, level[slots[k - 1]]),
+                        (boundary + edge / 2, level[slots[k]])]
+    t = np.arange(0.0, LAUNCH + 16 * words * UI + STEP / 2, STEP)
+    times, values = zip(*corners)
+    return t, np.interp(t, times, values)
+
+
+@pytest.mark.parametrize("delay_ui", [19.3, 18.05, 19.97, 20.02, 24.6])
+def test_victim_delay_known_answer(delay_ui):
+    t, pad = pad_wave(delay_ui)
+    delay = lane.victim_delay(t, pad, meas.prbs7(48), UI, LAUNCH, t[-1])
+    assert delay == pytest.approx(delay_ui * UI, abs=0.002 * UI)
+
+
+def test_victim_delay_needs_pad_transitions():
+    t, _ = pad_wave(19.3)
+    with pytest.raises(lane.LaneError, match="crosses its mid level"):
+        lane.victim_delay(t, np.full_like(t, HIGH), meas.prbs7(48), UI, LAUNCH, t[-1])
+
+
+def test_victim_delay_fails_on_a_wrong_bit():
+    sent = meas.prbs7(48)
+    wrong = sent.copy()
+    wrong[9] ^= 1
+    t, pad = pad_wave(19.3, sent=wrong)
+    with pytest.raises(lane.LaneError, match="at no delay"):
+        lane.victim_delay(t, pad, sent, UI, LAUNCH, t[-1])
+
+
+def test_victim_delay_fails_beyond_the_delays_searched():
+    t, pad = pad_wave(lane.MAX_DELAY_BITS + 1.3)
+    with pytest.raises(lane.LaneError, match="at no delay"):
+        lane.victim_delay(t, pad, meas.prbs7(48), UI, LAUNCH, t[-1])
+
+
+def test_victim_delay_fails_on_an_ambiguous_alignment():
+    sent = np.tile([0, 1], 24)
+    t, pad = pad_wave(19.3, sent=sent)
+    with pytest.raises(lane.LaneError, match=r"at \d+, \d+"):
+        lane.victim_delay(t, pad, sent, UI, LAUNCH, t[-1])
+
+
+def test_victim_delay_fails_on_a_short_window():
+    t, pad = pad_wave(19.3)
+    with pytest.raises(lane.LaneError, match="at least 16"):
+        lane.victim_delay(t, pad, meas.prbs7(48), UI, LAUNCH, LAUNCH + 40 * UI)
+
+
+def test_victim_delay_fails_on_a_ringing_edge():
+    sent = meas.prbs7(48)
+    t, pad = pad_wave(19.3)
+    rising = int(np.flatnonzero((sent[1:] == 1) & (sent[:-1] == 0))[1]) + 1
+    boundary = LAUNCH + (19.3 + rising) * UI
+    pad = pad.copy()
+    pad[(t > boundary + 8e-12) & (t < boundary + 12e-12)] = LOW
+    with pytest.raises(lane.LaneError, match="do not cross"):
+        lane.victim_delay(t, pad, sent, UI, LAUNCH, t[-1])
+
+
+# ---- the victim's delay at the lane's clock shift
+def clock_pads(grid_ui, span=2e-9):
+    """Forwarded clock pads toggling every UI, half a UI after the grid."""
+    t = np.arange(0.0, span, STEP)
+    clock = square(t, 2 * UI, LAUNCH + (grid_ui + 0.5) * UI - 2e-12)
+    return {"time": t, "v(ctxpadp)": clock / 2 + 0.5, "v(ctxpadn)": -clock / 2 + 0.5}
+
+
+@pytest.mark.parametrize("grid_ui", [0.3, 0.9, 0.05])
+def test_transmit_grid_known_answer(grid_ui):
+    grid = lane.transmit_grid(clock_pads(grid_ui), LAUNCH, UI, 0.5e-9)
+    assert np.mod(grid - grid_ui * UI + UI / 2, UI) - UI / 2 == pytest.approx(0.0, abs=0.01 * UI)
+
+
+def test_transmit_grid_fails_on_quiet_pads():
+    data = clock_pads(0.3)
+    data["v(ctxpadn)"] = data["v(ctxpadp)"]
+    with pytest.raises(lane.LaneError):
+        lane.transmit_grid(data, LAUNCH, UI, 0.5e-9)
+
+
+@pytest.mark.parametrize("probe_ui, grid_ui, shift_ui, expected_ui",
+                         [(19.30, 0.30, 0.25, 19.55),    # edges on their clock
+                          (19.90, 0.30, 0.60, 19.90),    # data after the clock
+                          (19.20, 0.30, -0.4, 18.90),    # edges ahead by ISI
+                          (19.05, 0.30, 0.00, 18.30),    # beyond EARLY_UI ahead
+                          (20.00, 0.95, 0.10, 20.05),
+                          (19.96, 0.05, 0.10, 20.15)])
+def test_lane_delay_takes_the_clock_instant_of_bit_0(probe_ui, grid_ui, shift_ui, expected_ui):
+    delay = lane.lane_delay(probe_ui * UI, grid_ui * UI, shift_ui * UI, UI)
+    assert delay == pytest.approx(expected_ui * UI, abs=1e-15)
+
+
+# ---- aggressors on the victim's bits
+def aggressor_waves(text):
+    waves = {}
+    for line in text.splitlines():
+        if line.startswith(("Vagga ", "Vaggb ")):
+            tokens = line.split("PWL(")[1].rstrip(")").split()
+            times = [float(x.rstrip("p")) * 1e-12 for x in tokens[0::2]]
+            waves[line.split()[0]] = (np.array(times), np.array([float(x) for x in tokens[1::2]]))
+    return waves
+
+
+def misplaced_aggressor_bits(delay, true_delay, aggressor_ui, shifts):
+    """Aggressor bits of the lane deck that are not PRBS7 bit k + shift from
+    the victim's bit k at the pad plus aggressor_ui, to the transient's end.
+    A bit counts when its level or the middle of its edge is wrong."""
+    values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
+              "netlist": "cells.spice", "driver_code": 6}
+    setting = lane.Setting(30, shifts, None, "bench", 0.5)
+    bits = list(meas.prbs7(lane.WORDS * 16))
+    tran_end = LAUNCH + (lane.WORDS + 2.5) * 16 * UI
+    first = lane.aggressor_start(LAUNCH, delay, aggressor_ui, UI)
+    text = lane.deck(values, setting, bits, lane.WORDS, 0.0, first, LAUNCH, tran_end,
+                     "lane.dat")[0]
+    waves = aggressor_waves(text)
+    missed = 0
+    for name, shift in (("Vagga", shifts[0]), ("Vaggb", shifts[1])):
+        times, levels = waves[name]
+        pattern = meas.prbs7(300 + shift)[shift:]
+        k = 0
+        while True:
+            edge = LAUNCH + true_delay + (k + aggressor_ui) * UI
+            if edge + UI > tran_end:
+                break
+            level = np.interp(edge + UI / 2, times, levels)
+            missed += abs(level - VDD * pattern[k]) > 0.01
+            if k and pattern[k] != pattern[k - 1]:
+                missed += abs(np.interp(edge, times, levels) - VDD / 2) > 0.01
+            k += 1
+        assert k > 170
+    return missed
+
+
+@pytest.mark.parametrize("aggressor_ui", [0.0, 0.5])
+@pytest.mark.parametrize("shifts", [(12, 90), (90, 51)])
+def test_aggressors_carry_the_shifted_bits_on_the_victim(aggressor_ui, shifts):
+    t, pad = pad_wave(19.3)
+    delay = lane.victim_delay(t, pad, meas.prbs7(48), UI, LAUNCH, t[-1])
+    assert misplaced_aggressor_bits(delay, 19.3 * UI, aggressor_ui, shifts) == 0
+
+
+@pytest.mark.parametrize("aggressor_ui", [0.0, 0.5])
+@pytest.mark.parametrize("error_ui", [-1, 1])
+def test_aggressors_a_ui_off_are_caught(aggressor_ui, error_ui):
+    t, pad = pad_wave(19.3 + error_ui)
+    delay = lane.victim_delay(t, pad, meas.prbs7(48), UI, LAUNCH, t[-1])
+    assert misplaced_aggressor_bits(delay, 19.3 * UI, aggressor_ui, (12, 90)) > 0
+
+
+def test_aggressors_half_a_ui_off_are_caught():
+    delay = 19.3 * UI
+    assert misplaced_aggressor_bits(delay, delay, 0.5, (12, 90)) == 0
+    assert misplaced_aggressor_bits(delay, delay + UI / 2, 0.0, (12, 90)) > 0
 
 
 # ---- word outputs

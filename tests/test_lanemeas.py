@@ -456,6 +456,94 @@ def test_transitions_no_change():
 
 
 # ----------------------------------------------------------------------------
+# sampling_phase
+# ----------------------------------------------------------------------------
+
+def half_rate_clock(t, rise, fall, swing=0.2, mid=0.45):
+    """A clock pair of period 2 UI rising through its mid level at rise and
+    falling at fall (both modulo 2 UI), with RAMP edges."""
+    period = 2 * UI
+    corners_t, corners_v = [], []
+    for cycle in range(-1, int(t[-1] / period) + 2):
+        base = cycle * period
+        corners_t += [base + rise - RAMP / 2, base + rise + RAMP / 2,
+                      base + fall - RAMP / 2, base + fall + RAMP / 2]
+        corners_v += [-1.0, 1.0, 1.0, -1.0]
+    difference = swing * np.interp(t, corners_t, corners_v)
+    return mid + difference / 2, mid - difference / 2
+
+
+def phase_bench(clock_rise, clock_fall, data_phase, bits=200, offsets=None):
+    sent = lanemeas.prbs7(bits)
+    levels, edges = nrz(sent, offsets=offsets)
+    t, data = waveform(levels, edges + data_phase)
+    plus, minus = half_rate_clock(t, clock_rise, clock_fall)
+    return t, plus, minus, data
+
+
+@pytest.mark.parametrize("rise, fall, data_phase, expected",
+                         [(10 * PS, 60 * PS, 3 * PS, 7 * PS),
+                          (60 * PS, 10 * PS, 3 * PS, 17 * PS),
+                          (25 * PS, 78 * PS, 12 * PS, 13 * PS)])
+def test_sampling_phase_known_answer(rise, fall, data_phase, expected):
+    # the falling edges sit at another phase, so taking them would be caught
+    t, plus, minus, data = phase_bench(rise, fall, data_phase)
+    phase = lanemeas.sampling_phase(t, plus, minus, data, VREF, UI, 4 * UI, 190 * UI)
+    assert phase == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_sampling_phase_swapped_pins_take_the_other_edge():
+    t, plus, minus, data = phase_bench(10 * PS, 60 * PS, 3 * PS)
+    phase = lanemeas.sampling_phase(t, minus, plus, data, VREF, UI, 4 * UI, 190 * UI)
+    assert phase == pytest.approx(17 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("rise, data_phase, expected",
+                         [(1 * PS, 39 * PS, 2 * PS), (39 * PS, 1 * PS, 38 * PS),
+                          (20.5 * PS, 20 * PS, 0.5 * PS), (20 * PS, 20.5 * PS, 39.5 * PS)])
+def test_sampling_phase_near_the_fold(rise, data_phase, expected):
+    t, plus, minus, data = phase_bench(rise, rise + 40 * PS, data_phase)
+    phase = lanemeas.sampling_phase(t, plus, minus, data, VREF, UI, 4 * UI, 190 * UI)
+    assert 0.0 <= phase < UI
+    assert phase == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_sampling_phase_data_spread_across_the_fold():
+    # crossings at -2 ps and +2 ps of the UI boundary average to the boundary
+    offsets = np.where(np.arange(199) % 2, 2 * PS, -2 * PS)
+    t, plus, minus, data = phase_bench(9 * PS, 49 * PS, 0.0, offsets=offsets)
+    phase = lanemeas.sampling_phase(t, plus, minus, data, VREF, UI, 4 * UI, 190 * UI)
+    assert phase == pytest.approx(9 * PS, abs=0.1 * PS)
+
+
+def test_sampling_phase_dead_clock():
+    t, plus, minus, data = phase_bench(10 * PS, 50 * PS, 3 * PS)
+    with pytest.raises(MeasureError, match="sampling clock"):
+        lanemeas.sampling_phase(t, plus, plus, data, VREF, UI, 4 * UI, 190 * UI)
+
+
+def test_sampling_phase_flat_data():
+    t, plus, minus, _ = phase_bench(10 * PS, 50 * PS, 3 * PS)
+    with pytest.raises(MeasureError, match="data"):
+        lanemeas.sampling_phase(t, plus, minus, np.full_like(t, VREF + 0.1), VREF, UI,
+                                4 * UI, 190 * UI)
+
+
+def test_sampling_phase_data_without_a_common_phase():
+    # a tone 1.37 UI long crosses at every phase of the UI
+    t, plus, minus, _ = phase_bench(10 * PS, 50 * PS, 0.0)
+    data = VREF + 0.1 * np.sin(2 * np.pi * t / (1.37 * UI))
+    with pytest.raises(MeasureError, match="whole period"):
+        lanemeas.sampling_phase(t, plus, minus, data, VREF, UI, 4 * UI, 190 * UI)
+
+
+def test_sampling_phase_window_outside_the_waveform():
+    t, plus, minus, data = phase_bench(10 * PS, 50 * PS, 3 * PS)
+    with pytest.raises(MeasureError, match="not covered"):
+        lanemeas.sampling_phase(t, plus, minus, data, VREF, UI, 4 * UI, 400 * UI)
+
+
+# ----------------------------------------------------------------------------
 # energy_per_bit
 # ----------------------------------------------------------------------------
 
