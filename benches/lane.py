@@ -425,7 +425,7 @@ def pad_level(t, pad, t_from, t_to):
     """Mid level of the pad between its settled low and high."""
     inside = (t >= t_from) & (t <= t_to)
     if np.count_nonzero(inside) < 2:
-        raise LaneError("no pad samples in the placement window")
+        raise LaneError("no pad samples in the window")
     low, high = np.percentile(pad[inside], [2, 98])
     return float((low + high) / 2)
 
@@ -481,6 +481,8 @@ def victim_delay(t, pad, sent, ui, launch, t_end):
     inside = (bit >= 1) & (bit < span)
     bit, times, directions = bit[inside], times[inside], directions[inside]
     wanted = (sent[bit] != sent[bit - 1]) & (directions == np.where(sent[bit], 1, -1))
+    if not np.any(wanted):
+        raise LaneError("no sent transition at the transmit pad to time")
     return float(np.mean(times[wanted] - launch - bit[wanted] * ui))
 
 
@@ -504,7 +506,7 @@ def lane_delay(probe_delay, grid, shift, ui):
     the grid, and the grid moves with the clocks. Without it an edge can lag
     its clock instant, where the branch's data reaches the selector after the
     clock, or lead it by ISI, so the clock instant that moves bit 0 is the one
-    between EARLY_UI before and 1 - EARLY_UI after the delay measured."""
+    from 1 - EARLY_UI before to EARLY_UI after the delay measured."""
     early = EARLY_UI * ui
     lag = np.mod(probe_delay - grid + early, ui) - early
     return float(probe_delay - lag + shift)
