@@ -67,6 +67,7 @@ class Setting:
     source:      str
     vref:        float    # decision level, the measured mid-swing at the receive pad
     model_phase: float = None   # model's clock crossing at the pins less the data's, ps
+    compared:    bool = True    # the model's width and phase belong to the lane's bits
 
 
 # ----------------------------------------------------------------------------
@@ -125,12 +126,24 @@ def setting_from_model(result):
                    float(vref), float(phase))
 
 
-def model_setting(workdir):
+def model_setting(workdir, offset_sign=None):
     """The model at the lane's corner and aggressor phase, trained with no
-    offset because the transistor lane has none."""
+    offset because the transistor lane has none.
+
+    A recorded run with offset_sign (plus or minus) takes instead the
+    model's bathtub-worst pair and lane 0's code trained at that 3-sigma
+    offset, and moves the reference by the offset, so that both samplers
+    decide as ones with that offset would. Its eye width is not compared."""
     import model
     import modelblocks
-    return setting_from_model(model.run_lane_model(modelblocks.corner_env(), workdir / "model"))
+    result = model.run_lane_model(modelblocks.corner_env(), workdir / "model",
+                                  offset_sign=offset_sign)
+    setting = setting_from_model(result)
+    if offset_sign is not None:
+        setting.vref += result["reference_shift_v"]
+        setting.source = f"model, offset {offset_sign} 3 sigma"
+        setting.compared = False
+    return setting
 
 
 def phase_error_ps(model_phase, lane_phase, ui_ps):
@@ -566,7 +579,17 @@ def place(values, setting, workdir):
 # Main
 # ----------------------------------------------------------------------------
 
-def main():
+def arguments(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="transistor lane bench at the signoff corner")
+    parser.add_argument("--offset", choices=["plus", "minus"],
+                        help="recorded run: the reference moved by the samplers' 3-sigma "
+                             "offset of this sign, with the model's pair and code for it")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     values = corner()
     workdir = pathlib.Path(values["dir"])
     workdir.mkdir(parents=True, exist_ok=True)
@@ -577,7 +600,7 @@ def main():
 
     # deskew code and aggressor shifts
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    setting = model_setting(workdir)
+    setting = model_setting(workdir, options.offset)
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # driver impedance code at the corner
@@ -668,11 +691,20 @@ def main():
     print(f"aggressor_shift_a = {setting.shifts[0]}")
     print(f"aggressor_shift_b = {setting.shifts[1]}")
     print(f"model_lane = {MODEL_LANE}")
-    print(f"model_eye_width_ui = {setting.model_width:.4f}")
-    print(f"model_eye_error_pct = {model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
-    print(f"model_phase_ps = {setting.model_phase:.2f}")
+    if setting.compared:
+        phase_error = phase_error_ps(setting.model_phase, lane_phase * 1e12, ui * 1e12)
+        print(f"model_eye_width_ui = {setting.model_width:.4f}")
+        print(f"model_eye_error_pct = "
+              f"{model_eye_error_pct(setting.model_width, opening.width_ui):.2f}")
+        print(f"model_phase_ps = {setting.model_phase:.2f}")
+        print(f"model_phase_error_ps = {abs(phase_error):.2f}")
+        print(f"# model sampling phase less the lane's: {phase_error:+.2f} ps")
+        print("# deskew code: lane 0 of the model trained with no sampler offset, as this "
+              "lane has none")
+    else:
+        print(f"# recorded run: {setting.source}, reference {setting.vref:.4f} V; "
+              f"the model's eye width and phase are not compared")
     print(f"model_cpu_s = {model_cpu:.1f}")
-    print("# deskew code: lane 0 of the model trained with no sampler offset, as this lane has none")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"victim_delay_ui = {placement.delay / ui:.4f}")
