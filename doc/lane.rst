@@ -170,6 +170,14 @@ The delay used lies within 0.014 UI of the one with the clocks shifted. At
 ss_hot with doubled wires the placement transient's own delay plus the clock
 shift would be 0.11 UI late (design failure note 4.12).
 
+A whole lane run at tt (aggressor_ui 0, wire scale 1, outside CI on branch
+placement at 4593501, schematic, with the model in the loop) placed the
+aggressors on 18.3594 UI and measured 18.3414 UI in the lane transient. It
+compared 142 bits with no error, with an eye of 0.7953 UI and 235.17 mV, and
+gave lane_phase_ps 21.97. Its placement transient of three words took 1704
+time points and 170 CPU seconds, against 1175 time points for the two words
+of an earlier run at tt.
+
 3. Figures
 ==========
 
