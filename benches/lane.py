@@ -322,7 +322,8 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
         lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node)
 
     # analysis
-    probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(ctxpadp)", "v(ctxpadn)",
+    probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(ctxpadp)", "v(ctxpadn)", "v(crxpadp)",
+              "v(crxpadn)",
               "v(xslice.ckrx)", "v(xslice.ckrxb)",
               "v(xslice.cktx)", "v(xslice.cktxb)", "v(xslice.xtx.ee)",
               "i(vtx)", "i(vrx)", "i(vrxck)", "i(vctx)"] + list(CLOCK_METERS.values())

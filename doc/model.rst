@@ -573,16 +573,24 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
    * - Figure
      - Definition
    * - margin_ui
-     - timing margin at an estimated 1e-12 (section 5)
-   * - margin_even_ui, margin_odd_ui
-     - the same for each sampler alone
-   * - code_lane0, worst_lane
-     - trained code of lane 0, lane with the smallest margin
+     - timing margin at an estimated 1e-12, the least over the aggressor
+       phase sweep and both offset signs (section 5)
+   * - margin_phase_ui, margin_offset_mv
+     - aggressor phase and signed 3-sigma offset of that least margin
+   * - margin_even_ui, margin_odd_ui, worst_lane
+     - the same point for each sampler alone, and the lane with the least
+       margin there
    * - aggressor_shift_a, aggressor_shift_b
-     - width-worst aggressor shifts
+     - the bathtub-worst pair of that point
+   * - margin_plus_ui, margin_minus_ui, code_plus_lane0, code_minus_lane0
+     - both signs' margins and lane 0's codes at the phase of the least margin
+   * - margin_plus_least_ui, margin_minus_least_ui
+     - each sign's least margin over the sweep
+   * - phase_steps
+     - aggressor phases swept (eight, 0 to 0.875 UI)
    * - model_eye_width_ui, model_eye_height_mv
      - eye width at the width-worst shifts and eye height at the
-       height-worst shifts (section 4)
+       height-worst shifts, with the aggressors at 0 UI (section 4)
    * - swing_mv, low_mv, driver_edge_ps, clock_skew_ps
      - from the channel bench (low_mv is the settled low level at the
        receive pad)
@@ -601,29 +609,43 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
    * - latch_swing_v
      - from the master latch swing deck
    * - driver_cpu_s, channel_cpu_s, aperture_cpu_s, latch_cpu_s, offset_cpu_s,
-       clock_cpu_s, selector_cpu_s, block_cpu_s, cpu_s
-     - CPU seconds of each block bench, of all of them, and of the whole
-       bench
+       clock_cpu_s, selector_cpu_s, block_cpu_s, sweep_cpu_s, cpu_s
+     - CPU seconds of each block bench, of all of them, of the phase sweep
+       (16 trainings with their eye and margin runs) and of the whole bench
 
-A comment line names the worse sampler and the height-worst shifts.
+Comment lines give every point of the sweep (phase, shifts, lane 0's code and
+margin at each sign) and the run folder of the least margin. The run folder
+also holds sweep.csv, one row a phase and sign, which benches/marginplot.py
+draws as the margin scan.
 
 9.2 Lane bench
 --------------
 
-The lane bench calls the model bench at its corner and takes three things
-from it.
+The lane bench runs the model at its own corner and aggressor phase without a
+sweep (run_lane_model in benches/model.py). It runs the block benches and the
+eye, picks the lane's pair, trains with no sampler offset, because the
+transistor lane has none, and takes the following.
 
 * The deskew code of lane 0, which has no drawn skew, as the slice has none.
 * The aggressor shifts. Below aggressor_ui 0.25 it takes the width-worst
   pair, so the runs at 0 UI use it. From 0.25 UI on it takes the height-worst
-  pair, so the runs at 0.5 UI use it.
-* The model eye width, which it compares with the transistor eye width as
-  model_eye_error_pct. The model's width belongs to the width-worst pair, so
-  it is compared only in runs at that pair.
+  pair, so the runs at 0.5 UI use it. The training runs on the same pair.
+* The model eye width at that pair, which the lane compares with the
+  transistor eye width as model_eye_error_pct, at both phases.
+* The model's sampling phase at the code: half a UI plus the clock's skew at
+  the pads and the code's delay to the sampler pins, less the model's mean
+  data crossing at that pair, modulo the UI. The lane compares it with its
+  own lane_phase_ps as model_phase_error_ps.
 
-The specification's agreement row holds model_eye_error_pct to 20 % at
-aggressor_ui 0. The lane datasheet, section 6, gives the runs with the model
-in the loop.
+The specification's agreement rows hold model_eye_error_pct to 20 % at
+aggressor_ui 0 and 0.5, and the project's rows model_phase, model_phase_half
+and model_phase_wire2x hold the phase error to 2 ps on the same runs. The lane
+datasheet, section 6, gives the runs with the model in the loop.
+
+For the recorded runs of the lane datasheet, section 6, ``benches/lane.py
+--offset plus`` (or ``minus``) takes instead the bathtub-worst pair of that
+sign, lane 0's code trained at that offset, and moves the reference by the
+offset.
 
 9.3 Logic bench
 ---------------
@@ -663,7 +685,11 @@ Its ports are given in the table below.
 
 Before the first edge the bench clears the knobs, loads a parameter file and
 draws the skews, and it may then set a fault (open, stuck at 0, stuck at 1) or
-a sampler offset on any lane. Each decision is taken from the line voltage at
+a sampler offset on any lane (the training case sets every lane's offset to
+the +offset_v plusarg). Each aggressor of a lane carries that lane's own bits
+from 127 - s bits back, so once the lane sends PRBS7 its aggressors carry
+bit n + s in its bit n, the pair that the eye and margin runs judge, and
+before that they carry its earlier words. Each decision is taken from the line voltage at
 the rising and the falling decision instant of its slot. With a positive
 split the decision is 1 if either instant is above the reference, and with a
 negative split only if both are. An open pad and a lane stuck at 1 give all
