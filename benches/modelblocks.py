@@ -41,6 +41,8 @@ RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next res
 RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
 STEP_PERIODS    = 15         # clock periods between the two steps
+CLOCK_SETTLE    = 8          # clock periods before the forwarded clock is read
+CLOCK_CROSSINGS = 8          # rising crossings that time it, at least
 
 APERTURE_EARLY  = -20.0      # data crossings swept against the clock crossing, ps
 APERTURE_LATE   = 40.0
@@ -198,17 +200,19 @@ def wire(net, length):
     return f"Cw_{net} {net} 0 {{{length}*wire_cap_um*wire_scale*cap_scale}}"
 
 
-def transmit_chain(name, pad, vdd, period, first, second, swapped):
+def transmit_chain(name, pad, vdd, period, first, second, swapped, held=False):
     """cmlsel2, cml2cmos and sstdrv as in the transmitter, each selector with
     its own bench clock. The selector's data inputs step so that its output
-    moves on the rising clock edges at first and second."""
-    even_times = [first - period / 2, second - period / 2]
-    odd_times = [first, second]
+    moves on the rising clock edges at first and second. Held, the inputs
+    stay apart, as in the clock lane's transmitter, so the output follows
+    every edge of the bench clock, whose edges fall on whole UIs."""
+    even_times = [] if held else [first - period / 2, second - period / 2]
+    odd_times = [] if held else [first, second]
     high, low = (0.0, vdd) if swapped else (vdd, 0.0)
     lines = clock_pair(f"ck{name}", f"ck_{name}", f"ckb_{name}", period, CLOCK_LOW,
                        CLOCK_HIGH, EDGE_PS)
-    lines += cmos_input(f"de_{name}", [high, low], even_times, vdd, low)
-    lines += cmos_input(f"deb_{name}", [low, high], even_times, vdd, high)
+    lines += cmos_input(f"de_{name}", [high, low], even_times, vdd, high if held else low)
+    lines += cmos_input(f"deb_{name}", [low, high], even_times, vdd, low if held else high)
     lines += cmos_input(f"do_{name}", [high, low], odd_times, vdd, low)
     lines += cmos_input(f"dob_{name}", [low, high], odd_times, vdd, high)
     lines += [f"Xsel_{name} vddtx 0 vcmtx de_{name} deb_{name} do_{name} dob_{name} "
@@ -276,8 +280,8 @@ def channel_deck(env, datafile, code):
 
     # forwarded clock lane: the same step on both pads, the n pad inverted
     lines += ["", "* clock lane: one transmitter a pad, its own channel and the clock receiver"]
-    lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False)
-    lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True)
+    lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False, held=True)
+    lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True, held=True)
     lines += ["Xch_c ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50",
               "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx",
@@ -307,6 +311,28 @@ def channel_deck(env, datafile, code):
 def grid():
     count = int(round(RESPONSE_SPAN / RESPONSE_STEP)) + 1
     return RESPONSE_START + RESPONSE_STEP * np.arange(count)
+
+
+def clock_pad_delay(t, clock, launch, ui, t_from, t_to, near):
+    """Delay of a running clock's rising crossings after its launch edges.
+
+    The clock's edges leave on launch + k UI, so only the delay's fraction
+    of a UI is seen. It is the circular mean over the crossings, and the
+    whole UIs are those that bring it nearest to near, the data step's
+    delay through the same transmitter and channel. A 12.5 GHz clock
+    crosses where its fundamental's phase puts it, earlier than a step's
+    middle on a lossy line, so a step would not time it."""
+    times, directions = lanemeas.crossings(t, clock, 0.0, t_from, t_to)
+    rising = times[directions > 0]
+    if rising.size < CLOCK_CROSSINGS:
+        raise BlockError(f"the clock receive pads rise {rising.size} times in [{t_from:.1f}, "
+                         f"{t_to:.1f}] ps, at least {CLOCK_CROSSINGS} needed")
+    angles = 2 * np.pi * np.mod(rising - launch, ui) / ui
+    mean = np.mean(np.exp(1j * angles))
+    if abs(mean) < 0.9:
+        raise BlockError("the clock receive pads' crossings share no phase")
+    fraction = float(np.mod(np.angle(mean), 2 * np.pi) / (2 * np.pi) * ui)
+    return fraction + ui * float(np.round((near - fraction) / ui))
 
 
 def channel_responses(env, workdir, code):
@@ -388,9 +414,8 @@ def channel_responses(env, workdir, code):
 
     # forwarded clock at its receive pads against the data
     clock = data["v(crxpadp)"] - data["v(crxpadn)"]
-    clock_delay = np.mean([first_crossing(t, clock, 0.0, launch, launch + 4 * period,
-                                          "clock receive pads") - launch
-                           for launch in launches])
+    clock_delay = clock_pad_delay(t, clock, first, period / 2, first + CLOCK_SETTLE * period,
+                                  end - period, delay)
 
     return {"rise": rise, "fall": fall, "fext_a": fext["a"], "fext_b": fext["b"],
             "low_v": low, "swing_v": swing, "vref_v": vref,

@@ -574,6 +574,21 @@ stopped. The task is now imported by name in both modules. Icarus then gives
 the same eye figures as Verilator at ss_hot (0.7654 UI, shifts 92 and 92, both
 bathtub-worst pairs) in 25.5 CPU seconds against 0.1.
 
+4.15 Negative margin at the mid-eye aggressor phase
+---------------------------------------------------
+At ss_hot with the aggressors at 0.5 UI the model once gave -0.2642 UI while
+the transistor lane at the same code carried PRBS7 with no error. The model
+judged the samplers at plus and minus their 3-sigma offset, 27.35 mV then,
+about a reference that sat 16 mV below the true mid-swing, and it trained the
+logic with no offset. At the -3 sigma level the mid-eye crosstalk all but
+closed the eye, which the lane, with no offset and at the same reference,
+never saw (a lane run with the reference moved by the offset then made 2
+errors in 140 bits). With the larger sampler master (offset 9.6 to 11.2 mV)
+and the reference at the measured mid-swing, the same model with the old
+training gives +0.4759 UI there (ss_hot parameter file of the whole CI run at
+4c3ab2a, trained with no offset, run outside CI), and trained at each offset
+sign +0.5607 and +0.4908 UI (model bench at ss_hot, run outside CI at fea601d).
+
 5. Driver calibration
 =====================
 

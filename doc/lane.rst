@@ -287,21 +287,64 @@ an operating point.
 5. Deskew code and aggressors
 =============================
 
-The bench takes the deskew code from the logic trained on the model at the
-same corner (model lane 0, which has no drawn skew, as the slice has none),
-and the aggressors' PRBS7 shifts from the model's worst. With the aggressors
-at 0 UI it takes the shifts that close the eye width most, and from 0.25 UI on
-those that close the eye height most. It calls run_model of benches/model.py
-and prints the code, the model lane and, at the width-worst shifts,
-model_eye_error_pct. A missing or failed model bench stops the lane bench, so
-no fixed code remains.
+The bench runs the model at its own corner, wire scale and aggressor phase
+(run_lane_model of benches/model.py, the model datasheet, section 9.2). With
+the aggressors at 0 UI it takes the pair that closes the model's eye width
+most, and from 0.25 UI on the pair that closes its height most. The logic is
+trained on the model with that pair and with no sampler offset, because this
+lane has none, and the bench sets lane 0's code (model lane 0 has no drawn
+skew, as the slice has none). The bench prints the code, the pair, the
+model's eye width at that pair with model_eye_error_pct, and the model's
+sampling phase with model_phase_error_ps. A missing or failed model run stops
+the lane bench, so no fixed code remains.
 
 At ss_hot with aggressor_ui 0 the training on the model once ended in FAIL
 (cause "align"), so the model bench raised an error and the lane bench exited
 non-zero with no figure, as it must. One lane's whole eye was narrower than
 the search's minimum width, and its cut-off placement landed on the next
-eye's edge. The search was mended (the logic datasheet, section 8). The lane
-figures with the model in the loop are given in section 6.
+eye's edge. The search was mended (the logic datasheet, section 8).
+
+5.1 Recorded runs at an offset
+------------------------------
+
+The model's margin judges the samplers with their 3-sigma offset, which the
+transistor lane does not have. Two runs outside CI stand in for it at the
+corner and phase where the model had been furthest from the transistors,
+ss_hot with the aggressors at 0.5 UI. Each moves the reference by the 3-sigma
+offset of the model's offset bench (9.76 mV) and takes the model's
+bathtub-worst pair and lane 0's code trained at that offset
+(``benches/lane.py --offset plus`` and ``--offset minus``, run through
+signoff at ss_hot with aggressor_ui 0.5 at commit 72bd3f9, schematic). The
+table below gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12 14 13 13
+
+   * - Offset
+     - reference (V)
+     - shifts
+     - code
+     - errors, bits
+     - eye_width_ui
+     - eye_height_mv
+   * - +3 sigma
+     - 0.4875
+     - 73, 73
+     - 31
+     - 0 in 140
+     - 0.8659
+     - 145.41
+   * - -3 sigma
+     - 0.5070
+     - 11, 37
+     - 30
+     - 0 in 140
+     - 0.8079
+     - 143.98
+
+Both runs carry 140 bits of PRBS7 with no error. The eye figures are taken
+against the moved reference.
 
 6. Results at every corner
 ==========================

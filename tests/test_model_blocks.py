@@ -513,3 +513,32 @@ def test_channel_deck_holds_every_driver_at_the_code(tmp_path):
     assert all(tokens[-5:-1] == ["cal0", "cal1", "cal2", "cal3"] for tokens in drivers)
     sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcal")}
     assert sources == {"cal0": "{vdd}", "cal1": "0", "cal2": "0", "cal3": "{vdd}"}
+
+
+# ---- forwarded clock's delay from a running clock
+def running_clock(delay, ui=40.0, end=2000.0, step=0.5):
+    t = np.arange(0.0, end, step)
+    return t, 0.2 * np.sin(np.pi * (t - 480.0 - delay) / ui)
+
+
+@pytest.mark.parametrize("delay, near", [(42.3, 43.7), (42.3, 30.0), (2.3, 4.0), (39.8, 41.0),
+                                         (40.4, 38.5)])
+def test_clock_pad_delay_known_answer(delay, near):
+    t, clock = running_clock(delay)
+    found = modelblocks.clock_pad_delay(t, clock, 480.0, 40.0, 800.0, 1900.0, near)
+    assert found == pytest.approx(delay - 40.0 * round((delay - near) / 40.0), abs=0.05)
+
+
+def test_clock_pad_delay_follows_the_launch():
+    t, clock = running_clock(42.3)
+    assert modelblocks.clock_pad_delay(t, clock, 470.0, 40.0, 800.0, 1900.0, 52.0) == \
+        pytest.approx(52.3, abs=0.05)
+
+
+def test_clock_pad_delay_fails_on_a_dead_or_jumbled_clock():
+    t, clock = running_clock(42.3)
+    with pytest.raises(modelblocks.BlockError, match="rise"):
+        modelblocks.clock_pad_delay(t, np.zeros_like(t) + 0.1, 480.0, 40.0, 800.0, 1900.0, 43.0)
+    jumbled = np.where(t < 1350.0, clock, 0.2 * np.sin(np.pi * (t - 500.0) / 40.0))
+    with pytest.raises(modelblocks.BlockError, match="no phase"):
+        modelblocks.clock_pad_delay(t, jumbled, 480.0, 40.0, 800.0, 1900.0, 43.0)
