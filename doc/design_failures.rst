@@ -589,6 +589,23 @@ training gives +0.4759 UI there (ss_hot parameter file of the whole CI run at
 4c3ab2a, trained with no offset, run outside CI), and trained at each offset
 sign +0.5607 and +0.4908 UI (model bench at ss_hot, run outside CI at fea601d).
 
+4.16 Forwarded clock timed by one step
+--------------------------------------
+The channel bench timed the forwarded clock by the first crossing at its
+receive pads after one step launched on both clock pads, as it times the
+data. The lane's sampling phase at the trained code (lane_phase_ps) then lay
+1.2 to 2.2 ps earlier than the model's at every lane run (1.17 ps at tt,
+1.78 ps at ss_hot, 2.16 ps at ss_hot with doubled wires and the aggressors
+at 0.5 UI, runs outside CI at cfbf8db), against the 2 ps of the model_phase
+rows. In those runs the clock's receive pads crossed 2.2 ps earlier against
+the data than the channel bench's step gave, while the path from the pads to
+the sampler pins lay within 0.6 ps of the model's delay table. A running
+12.5 GHz clock crosses a lossy line where its fundamental's phase puts it,
+ahead of a step's middle. The clock lane's selectors in the channel bench now
+hold their inputs apart, so the pads carry the running clock, and the skew is
+read from its crossings after eight periods (clock_skew_ps at ss_hot -1.89 to
+-4.37 ps, with doubled wires -2.42 to -6.00 ps).
+
 5. Driver calibration
 =====================
 

@@ -267,8 +267,17 @@ every end, rxterm at the victim's far end and 50 ohm to VDD on the quiet
 lines. Each aggressor runs in its own copy of the channel beside a victim held
 by a static sstdrv. It is a bench source with 50 ohm and 12 ps edges whose
 edge is placed on the victim's transmit pad crossing, as the lane bench places
-it. The forwarded clock lane has one transmitter copy a pad, the negative
-pad's inverted, its own channel and clkrx, and gives clock_skew_ps. Every
+it. The forwarded clock lane has one transmitter copy a pad, with its
+selector's inputs held apart as in the clock lane's transmitter so that the
+pad follows every edge of the 12.5 GHz bench clock, the negative pad's
+inverted, its own channel and clkrx. clock_skew_ps is the delay of the
+running clock's rising crossings at the receive pads after their launch
+edges, read after eight clock periods, less the data step's delay. A step
+launched on the clock pads crossed them 2.5 ps later than the running clock
+at ss_hot (3.6 ps with doubled wires), because the clock's crossing follows
+its fundamental's phase on the lossy line, and that step's timing put the
+model's sampling phase 1.2 to 2.2 ps late against the transistor lane (design
+failure note 4.16). Every
 sstdrv of the deck is held at the code that the driver calibration found at
 the corner just before.
 
