@@ -314,7 +314,7 @@ ss_hot with the aggressors at 0.5 UI. Each moves the reference by the 3-sigma
 offset of the model's offset bench (9.76 mV) and takes the model's
 bathtub-worst pair and lane 0's code trained at that offset
 (``benches/lane.py --offset plus`` and ``--offset minus``, run through
-signoff at ss_hot with aggressor_ui 0.5 at commit 72bd3f9, schematic). The
+signoff at ss_hot with aggressor_ui 0.5 at commit 7a66c79, schematic). The
 table below gives both.
 
 .. list-table::
@@ -331,31 +331,31 @@ table below gives both.
    * - +3 sigma
      - 0.4875
      - 73, 73
-     - 31
+     - 34
      - 0 in 140
-     - 0.8659
-     - 145.41
+     - 0.8674
+     - 145.45
    * - -3 sigma
      - 0.5070
      - 11, 37
-     - 30
+     - 34
      - 0 in 140
-     - 0.8079
-     - 143.98
+     - 0.8049
+     - 144.21
 
 Both runs carry 140 bits of PRBS7 with no error. The eye figures are taken
-against the moved reference.
+against the moved reference. The same two runs at 72bd3f9, before the
+forwarded clock's skew was taken from a running clock (design failure note
+4.16), used codes 31 and 30 and also made no error.
 
 6. Results at every corner
 ==========================
 
 The table below gives the lane at every corner, aggressor phase and wire
-scale that the rows name, from the whole CI run at 4c3ab2a, with the larger
-sampler master, the resized selector, the calibrated driver and the reference
-at the measured mid-swing. Every figure is from the schematic netlists of the
-leaf cells, pre-layout, with the model in the loop. The transients are
-noiseless, so these runs show that the lane carries data at each corner and
-say nothing of its error rate.
+scale that the rows name, from the whole CI run at 7a66c79. Every figure is
+from the schematic netlists of the leaf cells, pre-layout, with the model in
+the loop. The transients are noiseless, so these runs show that the lane
+carries data at each corner and say nothing of its error rate.
 
 .. list-table::
    :header-rows: 1
@@ -370,310 +370,260 @@ say nothing of its error rate.
      - vref_v
      - vref_kickback_mv
    * - tt, 0, 1
-     - 41
+     - 43
      - 51, 51
      - 0, 142
-     - 0.7980
-     - 234.95
+     - 0.7937
+     - 235.29
      - 0.5231
-     - 0.198
+     - 0.202
    * - ss_hot, 0, 1
-     - 30
-     - 51, 51
+     - 33
+     - 92, 92
      - 0, 140
-     - 0.7450
-     - 209.15
+     - 0.7281
+     - 208.99
      - 0.4973
-     - 0.141
+     - 0.140
    * - ss_hot, 0.5, 1
-     - 31
-     - 90, 90
-     - 0, 140
-     - 0.8685
-     - 136.24
-     - 0.4973
-     - 0.141
-   * - ss_cold, 0, 1
-     - 29
-     - 51, 51
-     - 0, 140
-     - 0.7386
-     - 209.74
-     - 0.4976
-     - 0.167
-   * - ss_cold, 0.5, 1
-     - 30
-     - 90, 90
-     - 0, 140
-     - 0.8636
-     - 134.28
-     - 0.4976
-     - 0.167
-   * - ff_hot, 0, 1
-     - 53
-     - 95, 95
-     - 0, 142
-     - 0.8450
-     - 225.95
-     - 0.5642
-     - 0.227
-   * - ff_cold, 0, 1
-     - 10
-     - 51, 51
-     - 0, 141
-     - 0.8311
-     - 239.02
-     - 0.5541
-     - 0.283
-   * - ss_hot, 0, 2
-     - 23
-     - 51, 51
-     - 0, 140
-     - 0.7022
-     - 177.04
-     - 0.4972
-     - 0.148
-   * - ss_hot, 0.5, 2
-     - 22
-     - 90, 90
-     - 0, 140
-     - 0.7110
-     - 184.62
-     - 0.4972
-     - 0.143
-   * - ss_cold, 0, 2
-     - 22
-     - 51, 51
-     - 0, 140
-     - 0.7059
-     - 205.96
-     - 0.4976
-     - 0.171
-   * - ss_cold, 0.5, 2
-     - 22
-     - 90, 90
-     - 0, 140
-     - 0.8239
-     - 138.54
-     - 0.4976
-     - 0.169
-
-Every run compared at least 127 bits with no error. The smallest eye width is
-0.7022 UI (ss_hot, aggressors at 0 UI, doubled wires), which also meets the
-stretch of 0.65 UI, and the smallest eye height 134.28 mV (ss_cold, 0.5 UI),
-against 99.62 mV (ss_hot, 0.5 UI) in the CI run at 40389e1.
-The energy at tt is 1.0766 pJ/bit, of which the receiver takes 0.2470 with
-the larger masters (0.1622 in the CI run at 40389e1).
-
-The tables below are from the spec run of the pre-merge tree (``signoff
-run signoff/cerd2d.toml --only spec``), with the model in the loop, on the
-schematic netlists of the leaf cells, pre-layout. That tree held UI_CODES at
-48, so each code is lane 0's trained code with 48. With the present value 44
-lane 0 keeps the same code in every run except ff_hot (13 against 11) and
-ff_cold (14 against 12), so the figures at those two corners come from codes
-11 and 12. No lane run at codes 13 and 14 has been made. The transients are
-noiseless, so these runs show that the lane carries data at each corner and
-say nothing of its error rate.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 8 10 11 11 11 11
-
-   * - Corner, aggressor_ui, wire_scale
-     - code
-     - shifts
-     - errors, bits
-     - eye_width_ui
-     - eye_height_mv
-     - energy_pj_bit
-   * - tt, 0, 1
-     - 44
-     - 95, 95
-     - 0, 142
-     - 0.8076
-     - 223.12
-     - 0.9701
-   * - ss_hot, 0, 1
-     - 34
-     - 112, 112
-     - 0, 140
-     - 0.6573
-     - 185.40
-     - 0.7854
-   * - ss_hot, 0.5, 1
-     - 35
-     - 90, 90
-     - 0, 140
-     - 0.7465
-     - 98.81
-     - 0.7853
-   * - ss_cold, 0, 1
-     - 34
-     - 95, 95
-     - 0, 142
-     - 0.7550
-     - 200.01
-     - 0.7981
-   * - ss_cold, 0.5, 1
      - 33
      - 90, 90
-     - 0, 142
-     - 0.8869
-     - 121.44
-     - 0.7981
-   * - ff_hot, 0, 1
-     - 11
-     - 35, 35
-     - 0, 141
-     - 0.8270
-     - 239.57
-     - 1.1852
-   * - ff_cold, 0, 1
-     - 12
-     - 51, 51
-     - 0, 141
-     - 0.8349
-     - 244.11
-     - 1.2488
-   * - ss_hot, 0, 2
-     - 31
-     - 112, 112
      - 0, 140
-     - 0.6567
-     - 185.49
-     - 0.7887
-   * - ss_hot, 0.5, 2
+     - 0.8607
+     - 123.76
+     - 0.4973
+     - 0.143
+   * - ss_cold, 0, 1
+     - 32
+     - 92, 92
+     - 0, 140
+     - 0.7335
+     - 209.24
+     - 0.4976
+     - 0.165
+   * - ss_cold, 0.5, 1
      - 32
      - 90, 90
      - 0, 140
-     - 0.7427
-     - 98.68
-     - 0.7889
-   * - ss_cold, 0, 2
-     - 31
-     - 14, 14
+     - 0.8629
+     - 124.06
+     - 0.4976
+     - 0.170
+   * - ff_hot, 0, 1
+     - 11
+     - 19, 19
+     - 0, 141
+     - 0.8352
+     - 230.74
+     - 0.5642
+     - 0.240
+   * - ff_cold, 0, 1
+     - 11
+     - 51, 51
+     - 0, 141
+     - 0.8322
+     - 243.70
+     - 0.5541
+     - 0.289
+   * - ss_hot, 0, 2
+     - 27
+     - 92, 92
      - 0, 140
-     - 0.7425
-     - 197.44
-     - 0.8011
-   * - ss_cold, 0.5, 2
-     - 31
+     - 0.6773
+     - 203.63
+     - 0.4972
+     - 0.147
+   * - ss_hot, 0.5, 2
+     - 27
      - 90, 90
      - 0, 140
-     - 0.8840
-     - 120.26
-     - 0.8012
+     - 0.7860
+     - 118.05
+     - 0.4972
+     - 0.152
+   * - ss_cold, 0, 2
+     - 25
+     - 92, 92
+     - 0, 140
+     - 0.7148
+     - 206.34
+     - 0.4976
+     - 0.166
+   * - ss_cold, 0.5, 2
+     - 25
+     - 90, 90
+     - 0, 140
+     - 0.8359
+     - 121.16
+     - 0.4976
+     - 0.170
 
-Every run compared at least 127 bits with no error, as the PRBS rows ask. At
-both slow corners, both phases and both wire scales the eye width is at least
-0.55 UI and the eye height at least 90 mV. The smallest eye width is 0.6567 UI
-at ss_hot with doubled wires and the aggressors on the victim's crossings,
-and the smallest eye height 98.68 mV at ss_hot with doubled wires and the
-aggressors at the eye centre, as the plan expects for the two phases. The
-width also meets the stretch of 0.65 UI. The energy at tt, 0.9701 pJ/bit, is
-below 1.2 pJ/bit and misses the stretch of 0.8 pJ/bit. The energy row is held
-at typical only, and the other corners' figures are given for information.
-The clock transmitter took a further 0.2584 pJ/bit at tt, reported apart.
+Every run compared at least 127 bits with no error. The smallest eye width is
+0.6773 UI (ss_hot, aggressors at 0 UI, doubled wires), which also meets the
+stretch of 0.65 UI, and the smallest eye height 118.05 mV (ss_hot, 0.5 UI,
+doubled wires). With the aggressors now on the model's pair at the pad
+(section 2.1) the mid-eye heights fell from 134 to 185 mV in the CI run at
+4c3ab2a to 118 to 124 mV, and the widths at 0 UI from 0.70 to 0.75 UI to
+0.68 to 0.73 UI. The energy at tt is 1.0763 pJ/bit: transmitter 0.1881,
+receiver 0.2470 and receive clock path 0.6411 (clock receiver 0.2330,
+distribution 0.1472, deskew 0.2572, bias 0.0024), with the clock transmitter's
+0.2669 reported apart.
 
-The model comparison and the run costs of the same runs are given below. The
-model's eye width is compared only at the width-worst shifts, so the runs at
-0.5 UI carry no comparison. Wall time runs from the start of the command to
-the end of its log.
+The model comparison of the same runs is given below. The model's eye width
+is taken at the pair that the lane runs, so both phases are compared. The
+sampling phase is the clock's rising crossing at the sampler pins less the
+data's mean crossing at the receive pad, modulo the UI.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 12 12 12 12 12
+   :widths: 22 11 11 11 11 11 11
 
    * - Corner, aggressor_ui, wire_scale
      - model eye (UI)
      - model_eye_error_pct
+     - model phase (ps)
+     - lane_phase_ps
+     - model less lane (ps)
+     - victim_delay_ui
+   * - tt, 0, 1
+     - 0.8003
+     - 0.84
+     - 23.17
+     - 23.61
+     - -0.44
+     - 18.3594
+   * - ss_hot, 0, 1
+     - 0.7654
+     - 5.13
+     - 22.95
+     - 23.78
+     - -0.83
+     - 18.9367
+   * - ss_hot, 0.5, 1
+     - 0.9048
+     - 5.12
+     - 23.08
+     - 23.92
+     - -0.84
+     - 18.9367
+   * - ss_cold, 0, 1
+     - 0.7614
+     - 3.80
+     - 23.25
+     - 24.23
+     - -0.98
+     - 18.5835
+   * - ss_cold, 0.5, 1
+     - 0.8951
+     - 3.73
+     - 23.37
+     - 24.40
+     - -1.03
+     - 18.5835
+   * - ff_hot, 0, 1
+     - 0.8155
+     - 2.36
+     - 26.10
+     - 26.11
+     - -0.01
+     - 18.2178
+   * - ff_cold, 0, 1
+     - 0.8270
+     - 0.62
+     - 25.51
+     - 25.43
+     - +0.08
+     - 18.0026
+   * - ss_hot, 0, 2
+     - 0.7392
+     - 9.14
+     - 24.01
+     - 25.41
+     - -1.40
+     - 19.4584
+   * - ss_hot, 0.5, 2
+     - 0.8755
+     - 11.39
+     - 24.14
+     - 25.53
+     - -1.39
+     - 19.4584
+   * - ss_cold, 0, 2
+     - 0.7411
+     - 3.69
+     - 23.20
+     - 24.59
+     - -1.40
+     - 19.0287
+   * - ss_cold, 0.5, 2
+     - 0.8739
+     - 4.55
+     - 23.33
+     - 24.76
+     - -1.43
+     - 19.0286
+
+The model's eye width lies within 11.39 % of the lane's (model_agreement and
+model_agreement_half, at most 20 %), and its sampling phase within 1.43 ps
+(model_phase, model_phase_half and model_phase_wire2x, at most 2 ps). The
+model is the wider in every run, most with doubled wires at ss_hot. The
+victim's delay to the transmit pad is 18.0 to 19.5 UI.
+
+The run costs are given below. cpu_s is ngspice's CPU time of both
+transients, and model_cpu_s that of the model run that the lane bench calls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner, aggressor_ui, wire_scale
      - clock shift (ps)
      - cpu_s
      - model_cpu_s
-     - wall (s)
    * - tt, 0, 1
-     - 0.7876
-     - 2.48
-     - -4.68
-     - 621.4
-     - 338.9
-     - 1502
+     - 2.54
+     - 945.9
+     - 424.2
    * - ss_hot, 0, 1
-     - 0.6576
-     - 0.04
-     - 1.20
-     - 573.7
-     - 315.5
-     - 1398
+     - 12.12
+     - 935.2
+     - 381.7
    * - ss_hot, 0.5, 1
-     - not compared
-     -
-     - 1.20
-     - 569.6
-     - 311.8
-     - 1396
+     - 12.12
+     - 941.6
+     - 379.0
    * - ss_cold, 0, 1
-     - 0.7435
-     - 1.52
-     - -2.61
-     - 563.9
-     - 331.9
-     - 1393
+     - 6.60
+     - 979.7
+     - 411.4
    * - ss_cold, 0.5, 1
-     - not compared
-     -
-     - -2.61
-     - 552.8
-     - 334.3
-     - 1394
+     - 6.61
+     - 966.0
+     - 411.3
    * - ff_hot, 0, 1
-     - 0.7987
-     - 3.42
-     - -5.68
-     - 601.7
-     - 331.0
-     - 1465
+     - -0.03
+     - 1011.2
+     - 417.6
    * - ff_cold, 0, 1
-     - 0.8318
-     - 0.37
-     - -8.06
-     - 641.2
-     - 342.9
-     - 1520
+     - -3.17
+     - 1053.4
+     - 429.0
    * - ss_hot, 0, 2
-     - 0.6674
-     - 1.63
-     - 5.60
-     - 547.4
-     - 303.9
-     - 1345
+     - 24.29
+     - 941.6
+     - 375.9
    * - ss_hot, 0.5, 2
-     - not compared
-     -
-     - 5.60
-     - 518.0
-     - 268.3
-     - 1038
+     - 24.29
+     - 798.5
+     - 352.4
    * - ss_cold, 0, 2
-     - 0.7445
-     - 0.27
-     - 1.08
-     - 611.9
-     - 301.4
-     - 1273
+     - 16.85
+     - 867.0
+     - 386.7
    * - ss_cold, 0.5, 2
-     - not compared
-     -
-     - 1.08
-     - 624.8
-     - 304.8
-     - 1275
-
-The model's eye width lies within 3.42 % of the transistor lane's at every
-corner, against the 20 % of the agreement row. At ss_hot with the aggressors
-at 0.5 UI the model's margin is negative (-0.2642 UI with 44), while the run
-above at the same code carries data with a 0.7465 UI eye. The cause is not
-found (the model datasheet, section 5).
+     - 16.85
+     - 840.6
+     - 378.2
 
 The eye of the tt run is plotted in eye_tt.png (made by benches/eyeplot.py
 from the run's waveform file).

@@ -742,9 +742,13 @@ that reached link up received its data without error.
 
 A failed check named in tests/cases/logic_misses.txt is a listed miss. The
 bench prints it and counts it as listed_misses rather than in failures, and
-prints a listed miss that no longer fails. All 59 listed misses are centring
+prints a listed miss that no longer fails. All 74 listed misses are centring
 checks (section 11.3), and signoff/pending carries them with their cause. The
 list was rebuilt for the reset value 44, which took it from 103 misses to 59.
+Fifteen more were added when the lane model's aggressors began to carry the
+victim's own bits at the parameter file's shifts (the design failure notes,
+4.13), and 44 of the older ones pass since (logic bench at tt in the whole CI
+run at 7a66c79: failures = 0, listed_misses = 30, listed_misses_passing = 44).
 Any other failed check counts in failures. The ss_hot file was written by
 benches/model.py before its aperture bench took the 12 ps bench clock, and it
 is kept because it reproduces the failed training of section 8.
@@ -916,9 +920,10 @@ asynchronous reset sees an edge. The last run counted 0 unknown bits.
 
 The logic's planted fault, tests/faults/centre_first_last.patch, takes the
 code from the first and last passing codes of a sweep. Applied to a copy of
-the present tree, with UI_CODES at 44 and the 59 listed misses, it left
+the tree, with UI_CODES at 44 and the 59 listed misses of that time, it left
 ``signoff sim signoff/cerd2d.toml logic`` with failures = 333, against 0
-without it, so the row logic_failures was missed. The bench compiled its own
+without it, so the row logic_failures was missed. In the faults check of the
+whole CI run at 7a66c79, with the 74 listed misses, it left failures = 349. The bench compiled its own
 link bench, since the patched source no longer matched the digest. The
 windows_two, all_good, closed_all and seeds_typical cases, among others,
 failed on centring, with lane codes up to 11.08 ps from the eye centre, and

@@ -709,15 +709,9 @@ at a fixed code, plus a few ms a lane at each code change.
 10. Figures at the corners
 ==========================
 
-The figures below come from the model benches of the spec run of the
-pre-merge tree (``signoff run signoff/cerd2d.toml --only spec``), with
-aggressor_ui 0, on the schematic netlists of the leaf cells, pre-layout. That
-tree held UI_CODES at 48. The reset value then went to 44 (the logic
-datasheet, section 8), and the training (seed 1, lane 7 open) and the margin
-run were made again with 44 on the parameter files that those model benches
-wrote. The block benches do not depend on the register and were not run
-again. One run of ``signoff sim signoff/cerd2d.toml model --corner tt`` on the
-present tree gave the same block figures, 0.3816 UI and lane 0 on code 44.
+The figures below come from the model benches of the whole CI run at 7a66c79,
+on the schematic netlists of the leaf cells, pre-layout, with the aggressor
+phase swept in eight steps and each point trained at its own offset sign.
 
 .. list-table::
    :header-rows: 1
@@ -726,186 +720,170 @@ present tree gave the same block figures, 0.3816 UI and lane 0 on code 44.
    * - Figure
      - tt
      - ss_hot
-     - ff_hot
      - ss_cold
+     - ff_hot
      - ff_cold
-   * - margin_ui, UI_CODES 44
-     - 0.3816
-     - 0.2238
-     - 0.2558
-     - 0.2400
-     - 0.3029
-   * - worst lane, sampler, with 44
-     - 16, even
-     - 8, even
+   * - margin_ui
+     - 0.4439
+     - 0.3423
+     - 0.3405
+     - 0.2913
+     - 0.3531
+   * - phase of it (UI), offset sign
+     - 0.125, -
+     - 0, -
+     - 0.125, +
+     - 0.125, -
+     - 0.125, -
+   * - worst lane, sampler
+     - 5, even
+     - 3, even
+     - 3, even
+     - 11, even
      - 2, even
-     - 8, even
-     - 2, even
-   * - margin_odd_ui, with 44
-     - 0.4013
-     - 0.2573
-     - 0.2727
-     - 0.2752
-     - 0.3186
-   * - code_lane0, with 44
-     - 44
-     - 34
-     - 13
-     - 34
-     - 14
-   * - margin_ui, UI_CODES 48 (spec run)
-     - 0.3523
-     - 0.1320
-     - 0.3244
-     - 0.1235
-     - 0.3737
-   * - worst lane, with 48
-     - 10
-     - 3
-     - 2
-     - 8
-     - 2
-   * - code_lane0, with 48
-     - 44
-     - 34
-     - 11
-     - 34
-     - 12
-   * - width-worst shifts
-     - 95, 95
-     - 112, 112
-     - 35, 35
-     - 95, 95
-     - 51, 51
-   * - height-worst shifts
-     - 30, 30
-     - 73, 73
-     - 30, 30
-     - 30, 30
-     - 93, 93
-   * - model_eye_width_ui
-     - 0.7876
-     - 0.6576
-     - 0.7987
-     - 0.7435
-     - 0.8318
-   * - model_eye_height_mv
-     - 211.45
-     - 172.41
-     - 220.78
-     - 191.86
-     - 232.58
+   * - bathtub-worst shifts there
+     - 54, 54
+     - 92, 92
+     - 77, 77
+     - 75, 75
+     - 54, 54
+   * - margin_plus_ui, margin_minus_ui there
+     - 0.5026, 0.4439
+     - 0.3989, 0.3423
+     - 0.3405, 0.3970
+     - 0.3399, 0.2913
+     - 0.3721, 0.3531
+   * - code_plus_lane0, code_minus_lane0 there
+     - 44, 44
+     - 33, 33
+     - 33, 33
+     - 12, 13
+     - 14, 13
+   * - least margin at +3 and -3 sigma
+     - 0.5015, 0.4439
+     - 0.3975, 0.3423
+     - 0.3405, 0.3864
+     - 0.3399, 0.2913
+     - 0.3721, 0.3531
+   * - model_eye_width_ui (0 UI)
+     - 0.8003
+     - 0.7654
+     - 0.7614
+     - 0.8155
+     - 0.8270
+   * - model_eye_height_mv (0 UI)
+     - 223.68
+     - 204.34
+     - 203.15
+     - 214.55
+     - 228.37
    * - receive swing (mV)
-     - 330.5
-     - 295.4
-     - 338.3
-     - 315.7
-     - 356.9
+     - 345.94
+     - 328.94
+     - 328.27
+     - 333.06
+     - 352.40
    * - driver 20-80 % edge (ps)
-     - 6.18
-     - 10.25
-     - 4.83
-     - 8.61
-     - 3.91
+     - 6.00
+     - 9.26
+     - 8.32
+     - 4.80
+     - 4.02
    * - clock_skew_ps
-     - -1.33
-     - +0.72
-     - -1.04
-     - -1.36
-     - -2.15
-   * - aperture_ps
-     - -1.16
-     - -0.62
-     - -1.17
-     - -1.16
-     - -1.66
-   * - aperture_split_ps
-     - -1.56
-     - -1.05
-     - -1.57
-     - +1.43
-     - -1.10
-   * - aperture_width_ps
-     - 1.0
-     - 1.0
-     - 1.0
-     - 1.0
-     - 1.0
+     - -3.83
+     - -4.37
+     - -4.47
+     - -3.03
+     - -3.39
+   * - aperture_ps, aperture_split_ps
+     - -2.23, -0.82
+     - -2.22, -0.74
+     - -2.23, -0.78
+     - -2.25, -0.90
+     - -2.25, -0.02
    * - offset 3 sigma (mV)
-     - 14.89
-     - 21.85
-     - 30.23
-     - 13.07
-     - 12.37
+     - 9.70
+     - 9.76
+     - 9.30
+     - 11.19
+     - 10.97
    * - dcd 3 sigma (ps)
-     - 0.394
-     - 0.671
-     - 0.337
-     - 0.704
-     - 0.313
+     - 0.552
+     - 0.934
+     - 0.806
+     - 0.474
+     - 0.484
    * - delay at code 0 and 63 (ps)
-     - 42.1, 95.6
-     - 47.6, 102.4
-     - 36.3, 79.9
-     - 46.7, 106.5
-     - 35.7, 80.3
+     - 46.2, 100.3
+     - 51.9, 107.5
+     - 51.2, 111.5
+     - 39.9, 84.1
+     - 39.3, 84.5
+   * - sweep_cpu_s, block_cpu_s
+     - 11.3, 374.7
+     - 14.9, 353.2
+     - 15.4, 371.0
+     - 15.1, 383.9
+     - 14.3, 391.7
 
 The runs with every wire load doubled (the margin_wire2x row) are given in
-the table below in the same way.
+the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 17 17 17 17 16
 
    * - Corner
-     - margin_ui, UI_CODES 44
-     - worst lane, code_lane0, with 44
-     - margin_ui, UI_CODES 48 (spec run)
-     - code_lane0, with 48
+     - margin_ui
+     - phase (UI), sign
+     - worst lane
+     - shifts
+     - sweep_cpu_s
    * - tt
-     - 0.3724
-     - not recorded
-     - 0.4317
-     - 42
+     - 0.3804
+     - 0.125, -
+     - 4
+     - 54, 54
+     - 12.5
    * - ss_hot
-     - 0.2154
-     - 3, 31
-     - 0.2775
-     - 31
+     - 0.3463
+     - 0.25, -
+     - 3
+     - 59, 86
+     - 12.3
    * - ss_cold
-     - 0.3588
-     - 10, 31
-     - 0.3588
-     - 31
+     - 0.3457
+     - 0.875, -
+     - 14
+     - 66, 93
+     - 13.3
    * - ff_hot
-     - 0.2180
-     - 2, 11
-     - 0.2848
-     - 9
+     - 0.2770
+     - 0.125, -
+     - 0
+     - 75, 75
+     - 15.3
    * - ff_cold
-     - 0.2515
-     - 12, 12
-     - 0.3191
-     - 10
+     - 0.3045
+     - 0.125, -
+     - 0
+     - 54, 54
+     - 14.6
 
-With 44 every corner meets the specification's margin of 0.20 UI, with and
-without doubled wires, the nearest being ss_hot with doubled wires at
-0.2154 UI. With 48 the spec run missed it at ss_hot and ss_cold. The margin
-is a model estimate at 1e-12 that assumes 0.5 ps rms of random jitter and no
-other noise. No error rate was measured.
+Every corner meets the specification's margin of 0.20 UI at its worst
+aggressor phase and offset sign, with and without doubled wires, the nearest
+being ff_hot with doubled wires at 0.2770 UI. The worst phase is 0 to
+0.25 UI at every corner but ss_cold with doubled wires (0.875 UI), where the
+aggressors' far-end crosstalk falls on the victim's crossings, and the worst
+sign is -3 sigma everywhere but ss_cold, where +3 sigma is. The margin scan
+at ss_hot, margin_scan_ss_hot.png (made by benches/marginplot.py from the
+run's sweep.csv), shows both signs over the phase. The margin is a model
+estimate at 1e-12 that assumes 0.5 ps rms of random jitter and no other
+noise. No error rate was measured.
 
-The margin depends on the logic's placement of cut-off eyes, which takes half
-a UI as UI_CODES/2 codes from the failing gap. With 48 the worst lanes at
-ss_hot and ss_cold were cut-off eyes placed 24 codes from their gap. One
-register value serves code tables whose steps differ along the range and from
-corner to corner, the slow corners wanting fewer codes a UI and the fast
-corners more, so 44 leaves about 0.02 UI of room at ss_hot. The margins for every value from 40 to 52 are given in the
-design failure notes, 4.6.
-
-On the first deskew chain the whole sign-off run at commit ac1f9aa gave 0.3032
-UI at tt, 0.3442 at ss_cold, 0.3978 at ff_hot and 0.3620 at ff_cold with 48,
-and no figure at ss_hot, where the model stopped on its code table assertion
-(the design failure notes, 4.3 and 4.4).
+The bathtub at tt, bathtub_tt.png (made by benches/bathtubplot.py), is the
+point of least margin at tt (0.125 UI), with lane 0's sampling phases at the
+codes trained at each sign.
 
 The parameter files in tests/cases, which the logic bench reads, were written
 by the model bench on the first deskew chain and do not hold the figures
@@ -969,12 +947,16 @@ at ss_hot.
 The fault is no longer caught. The reference is now the measured mid-swing,
 which the channel bench takes with the faulty termination in place, so it
 follows the fault's levels, and the samplers' offset fell to 9 to 11 mV. The
-faults check of the whole CI run at 4c3ab2a gave margins of 0.4367 (tt),
-0.2494 (ss_hot), 0.4166 (ss_cold), 0.3136 (ff_hot) and 0.3529 UI (ff_cold)
-under the fault, against clean margins of 0.4215, 0.3954, 0.4030, 0.2816 and
-0.3511 UI in the same run, so no corner of the margin row went from pass to
-fail. The fault stands in signoff/pending until a circuit slip that moves the
-model's margin row below its limit is planted in its place or beside it.
+faults check of the whole CI run at 7a66c79, with the margin swept over the
+aggressor phase, gave margins of 0.4336 (tt), 0.2890 (ss_hot), 0.3433
+(ss_cold), 0.3425 (ff_hot) and 0.3614 UI (ff_cold) under the fault, against
+clean margins of 0.4439, 0.3423, 0.3405, 0.2913 and 0.3531 UI in the same run,
+so no corner of the margin row went from pass to fail. With doubled wires at
+ss_hot the fault took the margin to 0.187 UI (a model run outside CI on a
+patched copy at 0f00553), which margin_wire2x would miss, but the
+planted fault names the margin row. The fault stands in signoff/pending
+until a circuit slip that moves the model's margin row below its limit is
+planted in its place or beside it.
 
 12. Limits of the model
 =======================
@@ -997,6 +979,13 @@ pins fell with the code (102, 70 and 37 mV/ps at low codes, mid codes and
 code 63 in an early code table run at tt), which put the sampler near that
 cliff at ss_hot and high codes. The slope on the limiting chain has not been
 measured, so the model may still not follow the sampler there.
+
+The model's sampling phase at the trained code lies from 1.43 ps ahead of
+to 0.08 ps behind the transistor lane's in the lane runs of the whole CI run
+at 7a66c79, against the 2 ps of the model_phase rows. About 0.6 ps of it at
+ss_hot is the clock path from the receive pads to the sampler pins, which the
+code table takes with a synthesised pad clock of a few harmonics rather than
+the channel's own waveform (lane runs outside CI at cfbf8db).
 
 The model has no noise but the assumed random jitter. Supply noise, thermal
 noise of the devices, and jitter added by the clock path are left out, and

@@ -46,9 +46,9 @@ The slice is shown below. Single-ended nets are thin, CML pairs double.
 
 ## 2. Results
 
-Every figure below comes from the whole CI run at commit 4c3ab2a (`.ci/run`
+Every figure below comes from the whole CI run at commit 7a66c79 (`.ci/run`
 on a clean clone with a fresh Python environment), from the bench logs of its
-spec check, which every row but the flow's and model_agreement_half met.
+spec check, which every row but the flow's met.
 Transistor figures are from the schematic netlists of the drawn leaf cells,
 with the floorplan's wire loads between the cells (doc/floorplan.rst),
 pre-layout, with no extracted parasitics. ngspice's devices are noiseless in
@@ -62,15 +62,15 @@ configuration at every corner that it is held at.
 | Row | Limit | Figures by corner (aggressor phase, wire scale) | Source |
 |---|---|---|---|
 | prbs_tt, prbs_bits_tt | 0 errors in at least 127 bits | tt: 0 in 142 | transistors, CI run |
-| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 140; ff_hot 0 in 142; ff_cold 0 in 141 | transistors, CI run |
+| prbs_all, prbs_bits_all | 0 errors in at least 127 bits | tt 0 in 142; ss_hot 0 in 140; ss_cold 0 in 140; ff_hot 0 in 141; ff_cold 0 in 141 | transistors, CI run |
 | prbs_slow, prbs_bits_slow | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
-| eye_width | at least 0.55 UI | ss_hot 0.7450 (0 UI), 0.8685 (0.5 UI); ss_cold 0.7386 (0 UI), 0.8636 (0.5 UI) | transistors, CI run |
-| eye_width_stretch | at least 0.65 UI (stretch) | met at both slow corners and phases, least 0.7386 (ss_cold, 0 UI) | transistors, CI run |
-| eye_height | at least 90 mV | ss_hot 209.15 (0 UI), 136.24 (0.5 UI); ss_cold 209.74 (0 UI), 134.28 (0.5 UI) | transistors, CI run |
-| eye_width_wire2x | at least 0.55 UI | ss_hot 0.7022 (0 UI), 0.7110 (0.5 UI); ss_cold 0.7059 (0 UI), 0.8239 (0.5 UI) | transistors, CI run |
-| eye_height_wire2x | at least 90 mV | ss_hot 177.04 (0 UI), 184.62 (0.5 UI); ss_cold 205.96 (0 UI), 138.54 (0.5 UI) | transistors, CI run |
+| eye_width | at least 0.55 UI | ss_hot 0.7281 (0 UI), 0.8607 (0.5 UI); ss_cold 0.7335 (0 UI), 0.8629 (0.5 UI) | transistors, CI run |
+| eye_width_stretch | at least 0.65 UI (stretch) | met at both slow corners and phases, least 0.7281 (ss_hot, 0 UI) | transistors, CI run |
+| eye_height | at least 90 mV | ss_hot 208.99 (0 UI), 123.76 (0.5 UI); ss_cold 209.24 (0 UI), 124.06 (0.5 UI) | transistors, CI run |
+| eye_width_wire2x | at least 0.55 UI | ss_hot 0.6773 (0 UI), 0.7860 (0.5 UI); ss_cold 0.7148 (0 UI), 0.8359 (0.5 UI) | transistors, CI run |
+| eye_height_wire2x | at least 90 mV | ss_hot 203.63 (0 UI), 118.05 (0.5 UI); ss_cold 206.34 (0 UI), 121.16 (0.5 UI) | transistors, CI run |
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
-| energy | at most 1.2 pJ/bit | tt 1.0766 (stretch 0.8 missed): transmitter 0.1881, receiver 0.2470, receive clock path 0.6415 (clock receiver 0.2330, distribution 0.1472, deskew 0.2574, bias 0.0024); clock transmitter 0.2670 apart | transistors, CI run |
+| energy | at most 1.2 pJ/bit | tt 1.0763 (stretch 0.8 missed): transmitter 0.1881, receiver 0.2470, receive clock path 0.6411 (clock receiver 0.2330, distribution 0.1472, deskew 0.2572, bias 0.0024); clock transmitter 0.2669 apart | transistors, CI run |
 | deskew_range | at least 40 ps | tt 54.12; ss_hot 55.66; ss_cold 60.33; ff_hot 44.18; ff_cold 45.22 | transistors, CI run |
 | deskew_step | at most 2.5 ps | tt 1.069; ss_hot 1.296; ss_cold 1.277; ff_hot 0.822; ff_cold 0.932 | transistors, CI run |
 | deskew_monotonic | 0 steps | 0 at every corner | transistors, CI run |
@@ -83,48 +83,55 @@ configuration at every corner that it is held at.
 | dcd_wire2x (own row) | at most 2.0 ps | tt 0.613; ss_hot 1.575; ss_cold 1.106; ff_hot 0.505; ff_cold 0.530 | transistors, CI run |
 | latch_swing, latch_swing_wire2x (own rows) | at least 0.3 V | tt 0.364, 0.364; ss_hot 0.339, 0.338; ss_cold 0.382, 0.383; ff_hot 0.306, 0.307; ff_cold 0.352, 0.353 | transistors, CI run |
 | selector_swing, selector_swing_wire2x (own rows) | at least 0.3 V | tt 0.419, 0.417; ss_hot 0.337, 0.334; ss_cold 0.411, 0.409; ff_hot 0.404, 0.402; ff_cold 0.468, 0.467 | transistors, CI run |
-| vref_kickback (own row) | at most 1.0 mV | tt 0.198; ss_hot 0.141; ss_cold 0.167; ff_hot 0.227; ff_cold 0.283 | transistors, CI run |
-| margin | at least 0.20 UI | tt 0.4215; ss_hot 0.3954; ss_cold 0.4030; ff_hot 0.2816; ff_cold 0.3511 | model, CI run |
-| margin_wire2x | at least 0.20 UI | tt 0.3583; ss_hot 0.3764; ss_cold 0.3216; ff_hot 0.2835; ff_cold 0.3025 | model, CI run |
-| model_agreement | at most 20 % | tt 0.29; ss_hot 2.84; ss_cold 3.24; ff_hot 3.44; ff_cold 0.49 | model and transistors, CI run |
-| model_agreement_half | at most 20 % | not printed: the lane runs at 0.5 UI with the model's height-worst shifts, which the model's eye width does not belong to (pending) | model and transistors |
-| logic_failures | 0 checks | 0, with 59 listed misses | RTL and model, CI run |
+| vref_kickback (own row) | at most 1.0 mV | tt 0.202; ss_hot 0.140; ss_cold 0.165; ff_hot 0.240; ff_cold 0.289 | transistors, CI run |
+| margin | at least 0.20 UI | least over eight aggressor phases and both offset signs: tt 0.4439; ss_hot 0.3423; ss_cold 0.3405; ff_hot 0.2913; ff_cold 0.3531 | model, CI run |
+| margin_wire2x | at least 0.20 UI | the same: tt 0.3804; ss_hot 0.3463; ss_cold 0.3457; ff_hot 0.2770; ff_cold 0.3045 | model, CI run |
+| model_agreement | at most 20 % | tt 0.84; ss_hot 5.13; ss_cold 3.80; ff_hot 2.36; ff_cold 0.62 | model and transistors, CI run |
+| model_agreement_half | at most 20 % | ss_hot 5.12; ss_cold 3.73 | model and transistors, CI run |
+| model_phase, model_phase_half, model_phase_wire2x (own rows) | at most 2.0 ps | tt 0.44; ss_hot 0.83, 0.84, 1.40 and 1.39; ss_cold 0.98, 1.03, 1.40 and 1.43; ff_hot 0.01; ff_cold 0.08 (0 UI, 0.5 UI, then doubled wires at both) | model and transistors, CI run |
+| logic_failures | 0 checks | 0, with 74 listed misses (44 of them now passing) | RTL and model, CI run |
 | logic_cases | at least 5 | 18 | RTL and model, CI run |
 | reset_unknown | 0 bits | 0 | RTL in Icarus, CI run |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
 
 The lane's deskew code at each corner is the code of model lane 0 after the
-logic's training on the model at the same corner and wire scale (41 at tt,
-30 at ss_hot, 29 at ss_cold, 53 at ff_hot and 10 at ff_cold with the
-aggressors at 0 UI and the wires as drawn), and its aggressors carry the
-PRBS7 shifts that the model found worst. The samplers decide against the
-measured mid-swing at each corner (0.5231 V at tt, 0.4973 V at ss_hot,
+logic's training on the model at the same corner, wire scale and aggressor
+phase, with no sampler offset (43 at tt, 33 at ss_hot, 32 at ss_cold and 11
+at both fast corners with the aggressors at 0 UI and the wires as drawn).
+Its aggressors carry the pair of PRBS7 shifts that the model found worst for
+the run's phase, lined up with the victim's bits at the transmit pad after
+the victim's measured delay of 18.0 to 19.5 UI. The samplers decide against
+the measured mid-swing at each corner (0.5231 V at tt, 0.4973 V at ss_hot,
 0.4976 V at ss_cold, 0.5642 V at ff_hot and 0.5541 V at ff_cold), and the
 driver's impedance code is 6 at tt, 12 at ss_hot, 5 at ss_cold and 0 at both
-fast corners (doc/driver.rst). The margins hold at the aggressor phase of each
-row only: the model's margin is not yet swept over the aggressor phase, and
-its training does not yet see the samplers' offset.
+fast corners (doc/driver.rst). The model's margin is the least over the
+aggressor phase, swept over one UI in eight steps, with the logic trained
+once with every sampler at +3 sigma of offset and once at -3 sigma and each
+judged at its own level (doc/model.rst, section 5). Two lane runs outside CI
+at ss_hot with the aggressors at 0.5 UI and the reference moved by plus and
+minus the 3-sigma offset, on the model's pair and code for each sign, made no
+error in 140 bits each (doc/lane.rst, section 5.1).
 
 The faults check of the same run caught the crossed decoder lines
 (decoder_errors 32 at every corner) and the logic's first-and-last centring
-(333 failed checks). The 100 ohm termination is no longer caught, because the
-reference at the measured mid-swing follows its levels (the model datasheet,
-section 11), and it stands in signoff/pending.
+(349 failed checks). The 100 ohm termination is no longer caught, because the
+reference at the measured mid-swing follows its levels (least margin under
+the fault 0.2890 UI at ss_hot, the model datasheet, section 11), and it stands
+in signoff/pending.
 
-In the whole CI run at ad5b145, before the drawn cells and the wires between
-them, the model's margin at ss_hot with the aggressors at 0.5 UI (a phase at
-which no row holds the model) was -0.2642 UI, while the transistor lane at
-the same corner, phase and code carried PRBS7 with no error in 140 bits. The
-cause is not found, it was not rerun here, and the finding stands in
-signoff/pending as model-half-ui. The 59 listed misses of the logic bench are
-centring checks on the parameter files of tests/cases, which come from the
-first deskew chain, and they stand in signoff/pending as logic-misses.
+The 74 listed misses of the logic bench are centring checks on the parameter
+files of tests/cases, which come from the first deskew chain, and they stand
+in signoff/pending as logic-misses.
 
-The eye of the lane at tt (doc/eye_tt.png), the model's bathtub at tt with
-lane 0's sampling phases (doc/bathtub_tt.png, made by benches/bathtubplot.py)
-and a training trace (doc/training_tt.png) are from runs before the drawn
-cells and the wires between them, and the channel's loss and crosstalk are
-in doc/channel_loss.png. The drawn sampler latch is doc/cmllatch.png. What is
+The model's margin against the aggressor phase at ss_hot
+(doc/margin_scan_ss_hot.png, made by benches/marginplot.py) and its bathtub
+at tt at the phase of least margin, with lane 0's sampling phases at the
+codes trained at each offset sign (doc/bathtub_tt.png, made by
+benches/bathtubplot.py), are from the model runs of the whole CI run at
+7a66c79. The eye of the lane at tt (doc/eye_tt.png) and a training trace
+(doc/training_tt.png) are from runs before the drawn cells and the wires
+between them, and the channel's loss and crosstalk are in
+doc/channel_loss.png. The drawn sampler latch is doc/cmllatch.png. What is
 not met stands in signoff/pending with its reason, which CI prints.
 
 The documents in doc/ describe each part: lane.rst the transistor lane and
