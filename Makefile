@@ -18,8 +18,8 @@ LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/cerd2d_margin
            $(RTL) benches/logic/link_bench.sv
 
 # ---- leaf cells
-.PHONY: all cells kit linkbench test signoff lane clean
-all: cells kit linkbench
+.PHONY: all cells kit linkbench logic-cells test signoff lane clean
+all: cells kit linkbench logic-cells
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -69,6 +69,16 @@ lane: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- logic: asap7 cell count of both die tops
+# The report is written only when both tops were mapped and parsed.
+export FLOW_HOME ?= /opt/orfs/flow
+
+logic-cells: $(BUILD)/logic/cells.txt
+	@cat $<
+
+$(BUILD)/logic/cells.txt: $(RTL) flow/cells.tcl tools/cellcount.py
+	$(PYTHON) tools/cellcount.py --build $(BUILD) --report $@ --top cerd2d_rx --top cerd2d_tx $(RTL)
 
 # ---- logic: lint and synthesis read of both die tops
 .PHONY: rtl-lint

@@ -164,7 +164,9 @@ make test
 `make all` also builds the Verilator link bench in build/logic. The model and
 lane benches train the logic on it and the logic bench runs its cases on it. A
 run whose sources differ from those of that build compiles its own copy (the
-logic datasheet, section 12.1).
+logic datasheet, section 12.1). It also maps both die tops to the kit's asap7
+cells in Yosys and writes their counts to build/logic/cells.txt, which
+`make logic-cells` prints (the logic datasheet, section 1).
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
@@ -194,7 +196,8 @@ The folders hold the following.
 | model/ | SystemVerilog real-number model of the lane, its eye and margin |
 | channel/ | the channel generator, its generated model, pads and the channel check |
 | benches/ | the lane, model, deskew, decoder, clkdcd and logic benches, their measurement code and the block benches |
-| tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice |
+| tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice, the logic's cell count |
+| flow/ | Yosys script of the logic's cell count |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for planted bugs |
 | doc/ | the datasheet, design review, design-failure notes and plots |
