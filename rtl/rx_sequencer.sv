@@ -50,6 +50,7 @@ module rx_sequencer
   logic                  search_step;
   logic [LANES-1:0][5:0] chosen;
   logic [LANES-1:0]      found;
+  logic                  search_ready;
   logic [4:0]            failed_count;
   logic [11:0]           new_map;
   logic                  acked;
@@ -72,7 +73,8 @@ module rx_sequencer
     .min_width (min_width),
     .ui_codes  (ui_codes),
     .chosen    (chosen),
-    .found     (found)
+    .found     (found),
+    .ready     (search_ready)
   );
 
   assign search_clear = state == RX_START_PRBS;
@@ -232,7 +234,7 @@ module rx_sequencer
             end
           end
 
-          RX_REPAIR: begin
+          RX_REPAIR: if (search_ready) begin
             lane_code   <= chosen;
             lane_failed <= ~found;
             map         <= new_map;

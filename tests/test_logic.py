@@ -241,6 +241,106 @@ def test_search_rejects_garbled_map(search_image, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Search on seeded random maps against the rule, Icarus
+# ----------------------------------------------------------------------------
+
+def passing_runs(passing):
+    runs = []
+    for code, bit in enumerate(passing):
+        if bit and (code == 0 or not passing[code - 1]):
+            runs.append([code, code])
+        elif bit:
+            runs[-1][1] = code
+    return [tuple(run) for run in runs]
+
+
+def rule_choice(passing, ui, width):
+    """The search rule of the logic datasheet, section 8, as (code, found)."""
+    runs = passing_runs(passing)
+    kept = [run for run in runs if run[1] - run[0] + 1 >= width]
+    if not kept:
+        return 0, 0
+    if runs == [(0, 63)]:
+        return 31, 1
+
+    bounded = [run for run in kept if run[0] != 0 and run[1] != 63]
+    if bounded:
+        best = bounded[0]
+        for run in bounded[1:]:
+            wider = run[1] - run[0] > best[1] - best[0]
+            level = run[1] - run[0] == best[1] - best[0]
+            if wider or (level and abs(sum(run) - 63) < abs(sum(best) - 63)):
+                best = run
+        return sum(best) // 2, 1
+
+    # half a UI from the centre of the failing gap, on the wider cut-off run
+    low = runs[0] if runs and runs[0][0] == 0 else None
+    high = runs[-1] if runs and runs[-1][1] == 63 else None
+    twice_centre = (low[1] + 1 if low else 0) + (high[0] - 1 if high else 63)
+    low_kept = low in kept
+    high_kept = high in kept
+    if high_kept and (not low_kept or 64 - high[0] >= low[1] + 1):
+        middle = (high[0] + 63) // 2
+        return min(63, max((twice_centre + ui) // 2, middle)), 1
+    if twice_centre <= ui:
+        return 0, 1
+    return min((twice_centre - ui) // 2, low[1] // 2), 1
+
+
+def random_map(generator):
+    kind = generator.choice(["runs", "runs", "ends", "ends", "tie", "noise", "all", "none"])
+    if kind == "all":
+        return [1] * 64
+    if kind == "none":
+        return [0] * 64
+    if kind == "noise":
+        density = generator.uniform(0.2, 0.9)
+        return [int(generator.random() < density) for _ in range(64)]
+    passing = [0] * 64
+    if kind == "tie":
+        width = generator.randint(1, 12)
+        for first in generator.sample(range(1, 63 - width), 2):
+            for code in range(first, first + width):
+                passing[code] = 1
+        return passing
+    if kind == "ends":
+        for code in list(range(generator.randint(1, 40))) + list(range(generator.randint(24, 63), 64)):
+            passing[code] = 1
+    for _ in range(generator.randint(0, 4)):
+        first = generator.randint(0, 63)
+        last = min(63, first + generator.choice([0, 1, 2, 3, 4, 6, 9, 14, 20, 30]))
+        for code in range(first, last + 1):
+            passing[code] = 1
+    for _ in range(generator.randint(0, 3)):
+        passing[generator.randint(0, 63)] ^= 1
+    return passing
+
+
+def test_search_matches_the_rule_on_random_maps(search_image, tmp_path):
+    import random
+    generator = random.Random(20260)
+    settings = [(44, 4), (48, 4), (56, 8), (47, 8)] + [
+        (generator.randint(24, 80), generator.randint(0, 12)) for _ in range(16)]
+    mismatches = []
+    for ui, width in settings:
+        maps = [random_map(generator) for _ in range(LANES)]
+        chosen = run_search(search_image, tmp_path, ["".join(map(str, bits)) for bits in maps],
+                            ui, width)
+        for lane, bits in enumerate(maps):
+            if chosen[lane] != rule_choice(bits, ui, width):
+                mismatches.append((ui, width, passing_runs(bits), chosen[lane],
+                                   rule_choice(bits, ui, width)))
+    assert len(settings) * LANES == 360
+    assert not mismatches, mismatches[:5]
+
+
+def test_rule_reproduces_the_known_answers():
+    for runs, ui, width, code, found in MAPS:
+        passing = [int(bit) for bit in run_length_map(*runs)]
+        assert rule_choice(passing, ui, width) == (code, found), runs
+
+
+# ----------------------------------------------------------------------------
 # RTL read by the other tools
 # ----------------------------------------------------------------------------
 

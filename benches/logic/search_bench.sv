@@ -18,6 +18,7 @@ module search_bench;
   logic [6:0]            ui_codes;
   logic [LANES-1:0][5:0] chosen;
   logic [LANES-1:0]      found;
+  logic                  ready;
 
   bit                    pass_map [LANES][64];
 
@@ -33,7 +34,8 @@ module search_bench;
     .min_width (min_width),
     .ui_codes  (ui_codes),
     .chosen    (chosen),
-    .found     (found)
+    .found     (found),
+    .ready     (ready)
   );
 
   // ---- map file: one line of 64 characters 0 or 1 for each lane
@@ -75,6 +77,7 @@ module search_bench;
     clear = 1'b1;
     @(negedge clk);
     clear = 1'b0;
+    if (ready !== 1'b0) $fatal(1, "ready before the sweep");
 
     // ---- sweep
     for (int c = 0; c < 64; c++) begin
@@ -85,6 +88,12 @@ module search_bench;
       @(negedge clk);
       step = 1'b0;
       repeat (2) @(negedge clk);
+    end
+
+    // ---- serial choice, one cycle a lane
+    for (int cycle = 0; !ready; cycle++) begin
+      if (cycle == 4 * LANES) $fatal(1, "no result %0d cycles after the sweep", cycle);
+      @(negedge clk);
     end
 
     for (int lane = 0; lane < LANES; lane++)
