@@ -359,7 +359,8 @@ sets.
      - data path, for each operation
    * - 4
      - REPAIR
-     - one cycle, FAILED with cause lanes if more than two lanes failed
+     - the chooser's ready, FAILED with cause lanes if more than two lanes
+       failed
      - none
    * - 5
      - SEND_MAP
@@ -542,8 +543,10 @@ a lane when the window holds no error word and no zero run.
 
 One search engine in the local domain steps the codes of all 18 lanes
 together from 0 to 63. At each code a measure operation runs, and a tracker
-for each lane records its runs of passing codes as they end. The rules below
-set the code of a lane (the design review, R1 and C4).
+for each lane records its runs of passing codes as they end. After the last
+code one shared chooser sets the code of each lane in turn by the rules below
+(the design review, R1 and C4). Section 8.1 describes the trackers and the
+chooser.
 
 1. A run narrower than MIN_WIDTH codes (reset 4) is not kept, so a short blip
    of passing codes in the crossings is never taken for an eye.
@@ -637,12 +640,61 @@ ss_cold sweep of lane 16 of the model bench's training, and cut-off runs whose
 placement is clamped to their middle. With the reset values the tt sweep of
 lane 1 (passing codes 0 to 31 and 42 to 63) gives code 14, 22 codes below the
 gap, and the ss_cold sweep of lane 16 (0 to 21 and 31 to 63) gives code 48, 22
-codes above it.
+codes above it. The same file runs the search on 360 pass maps drawn from a
+fixed seed (runs, blips, cut-off runs at both ends, ties, random noise, every
+code passing and none passing), at 20 pairs of UI_CODES and MIN_WIDTH that
+include the reset values, and compares every lane's code and result with a
+plain Python statement of the rules above.
+
+8.1 Trackers and chooser
+------------------------
+
+Each lane's tracker keeps its current run and its best run bounded at both
+ends, in the registers of the table below. Only bounded runs compete for the
+best run, because a bounded run beats every cut-off run and a cut-off eye is
+placed from the two cut-off runs alone. The run that is still open after
+code 63 is the one cut off there, and it needs no register of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Register
+     - Bits
+     - Holds
+   * - in_run
+     - 1
+     - the last code stepped passed
+   * - run_start
+     - 6
+     - first code of the current run, moved past every failing code
+   * - best_end, best_width
+     - 6, 6
+     - last code and width of the best bounded run, width 0 for none
+   * - low_width
+     - 6
+     - width of the run from code 0, 0 for none
+
+Between bounded runs of equal width the later one is nearer code 31.5
+exactly when its first code and the best run's last code sum below 63, so the
+tracker needs no adder for the tie. The registers carry no reset, because the
+clear before every sweep sets them and the chooser reads them only after the
+last code.
+
+The chooser takes one lane a local cycle, from lane 0 to lane 17, and shifts
+each lane's code and result into the held outputs. Its output ready is low
+from the clear until the last lane is held, 18 local cycles after the last
+measure operation, and the REPAIR state waits for it. In the first logic each
+tracker made the choice in its own combinational logic. That RTL and the
+present one were run once in Icarus on the same 3600 pass maps, from ten seeds
+of the generator of the test above, and agreed on every lane's code and
+result.
 
 9. Lane repair
 ==============
 
-The repair step takes one cycle after the sweep. The lanes with no kept run
+The repair step takes one cycle once the chooser has held every lane's code
+(section 8.1). The lanes with no kept run
 are marked in LANE_FAIL, and the two lowest of them enter the repair map as
 lane A and lane B, with A below B. More than two failed lanes end training in
 FAILED with cause lanes.
