@@ -25,7 +25,12 @@ module deskew_search
   logic [LANES-1:0][5:0] low_width;
 
   logic                  choosing;
-  logic [4:0]            lane;
+  logic [LANES-1:0]      pick;
+  logic                  picked_in_run;
+  logic [5:0]            picked_run_start;
+  logic [5:0]            picked_best_end;
+  logic [5:0]            picked_best_width;
+  logic [5:0]            picked_low_width;
   logic [5:0]            choice;
   logic                  kept_any;
 
@@ -46,7 +51,23 @@ module deskew_search
     );
   end
 
-  // ---- code choice of the selected lane
+  // ---- registers of the picked lane
+  always_comb begin
+    picked_in_run     = 1'b0;
+    picked_run_start  = '0;
+    picked_best_end   = '0;
+    picked_best_width = '0;
+    picked_low_width  = '0;
+    for (int index = 0; index < LANES; index++) begin
+      picked_in_run     = picked_in_run     | pick[index] & in_run[index];
+      picked_run_start  = picked_run_start  | {6{pick[index]}} & run_start[index];
+      picked_best_end   = picked_best_end   | {6{pick[index]}} & best_end[index];
+      picked_best_width = picked_best_width | {6{pick[index]}} & best_width[index];
+      picked_low_width  = picked_low_width  | {6{pick[index]}} & low_width[index];
+    end
+  end
+
+  // ---- code choice of the picked lane
   // With no bounded run the eye is placed half a UI from the centre of the
   // failing gap between the cut-off runs, on the side of the wider run. Its
   // own centre would sit near the cut, since the run's far edge is unseen.
@@ -68,23 +89,23 @@ module deskew_search
     logic [5:0] high_middle;
     logic [5:0] low_middle;
 
-    high_seen    = in_run[lane];
-    high_start   = run_start[lane];
+    high_seen    = picked_in_run;
+    high_start   = picked_run_start;
     high_width   = 7'd64 - 7'(high_start);
-    low          = low_width[lane];
+    low          = picked_low_width;
     low_valid    = low != 6'd0 && low >= min_width;
     high_valid   = high_seen && high_width >= 7'(min_width);
     twice_centre = 8'(low) + (high_seen ? 8'(7'(high_start) - 7'd1) : 8'(LAST_CODE));
     use_high     = high_valid && (!low_valid || high_width >= 7'(low));
     high_middle  = 6'((7'(high_start) + 7'(LAST_CODE)) >> 1);
     low_middle   = (low - 6'd1) >> 1;
-    kept_any     = best_width[lane] != 6'd0 || low_valid || high_valid;
+    kept_any     = picked_best_width != 6'd0 || low_valid || high_valid;
     target       = '0;
     choice       = '0;
 
     // bounded run, every code passing, cut-off runs
-    if (best_width[lane] != 6'd0) begin
-      choice = best_end[lane] - (best_width[lane] >> 1);
+    if (picked_best_width != 6'd0) begin
+      choice = picked_best_end - (picked_best_width >> 1);
     end else if (high_seen && high_start == 6'd0) begin
       choice = 6'(LAST_CODE / 2);
     end else if (use_high) begin
@@ -106,25 +127,27 @@ module deskew_search
   end
 
   // ---- serial pass over the lanes after the last step
+  // pick holds a single 1 on the lane being chosen, from lane 0 up. It is
+  // read only while choosing, so it needs no reset.
+  always_ff @(posedge clk)
+    if (step && code == 6'(LAST_CODE))
+      pick <= LANES'(1);
+    else
+      pick <= pick << 1;
+
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       choosing <= 1'b0;
-      lane     <= '0;
       ready    <= 1'b0;
     end else if (clear) begin
       choosing <= 1'b0;
-      lane     <= '0;
       ready    <= 1'b0;
     end else if (step && code == 6'(LAST_CODE)) begin
       choosing <= 1'b1;
-      lane     <= '0;
       ready    <= 1'b0;
-    end else if (choosing) begin
-      lane <= lane + 5'd1;
-      if (lane == 5'(LANES - 1)) begin
-        choosing <= 1'b0;
-        ready    <= 1'b1;
-      end
+    end else if (choosing && pick[LANES-1]) begin
+      choosing <= 1'b0;
+      ready    <= 1'b1;
     end
 
   // Each lane's result enters at the top and reaches its own place after the
