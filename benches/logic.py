@@ -13,8 +13,10 @@ about 20 s of Icarus time per simulated microsecond, which would put the
 100 ppm case alone near 20 minutes. The reset test needs four-state values,
 so it runs in Icarus."""
 
+import itertools
 import os
 import pathlib
+import random
 import re
 import resource
 import shutil
@@ -54,6 +56,23 @@ CASES = [
     ("seeds_typical",      TYPICAL),
     ("seeds_fast",         FAST),
     ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
+    ("restart_link_up",    TYPICAL),
+]
+
+# ---- repair cases
+# Every single lane of the 18, a fixed seeded sample of lane pairs that holds
+# the pairs named below, crossed lanes, and three failed lanes. The failure
+# kinds rotate over the lanes, so that every kind meets data lanes, spares
+# and lane 0, whose source is the alignment reference.
+KINDS = ("open", "stuck0", "stuck1", "late", "sparse")
+REPAIR_SEED = 16
+PAIR_COUNT = 44
+NAMED_PAIRS = [(0, 15), (0, 17), (15, 16), (16, 17), (4, 5), (8, 16)]
+CROSSED = [(4, 5), (0, 1), (15, 16), (3, 17), (16, 17)]
+THREE_FAILED = [
+    ((2, "open"), (9, "stuck0"), (14, "stuck1")),
+    ((1, "open"), (8, "late"), (12, "stuck1")),
+    ((5, "cross"), (6, "cross"), (10, "open")),
 ]
 
 MISSES = CASES_DIR / "logic_misses.txt"
@@ -65,6 +84,39 @@ NOTE_LINE = re.compile(r"^note (\S+): (.*)$")
 
 class LogicError(Exception):
     """The logic bench cannot give its figures."""
+
+
+def repair_pairs(seed=REPAIR_SEED, count=PAIR_COUNT):
+    """The named pairs and a seeded sample of the others, count in all."""
+    others = [pair for pair in itertools.combinations(range(training.LANES), 2)
+              if pair not in NAMED_PAIRS]
+    return NAMED_PAIRS + sorted(random.Random(seed).sample(others, count - len(NAMED_PAIRS)))
+
+
+def repair_cases():
+    """(name, faults) of every repair case, faults a list of (lane, kind)."""
+    cases = []
+    for lane in range(training.LANES):
+        kind = KINDS[lane % len(KINDS)]
+        cases.append((f"repair_single_{lane:02d}_{kind}", [(lane, kind)]))
+    for number, (first, second) in enumerate(repair_pairs()):
+        kinds = KINDS[number % len(KINDS)], KINDS[(number + 2) % len(KINDS)]
+        cases.append((f"repair_pair_{first:02d}_{second:02d}_{kinds[0]}_{kinds[1]}",
+                       [(first, kinds[0]), (second, kinds[1])]))
+    for first, second in CROSSED:
+        cases.append((f"repair_cross_{first:02d}_{second:02d}",
+                      [(first, "cross"), (second, "cross")]))
+    for faults in THREE_FAILED:
+        name = "_".join(f"{lane:02d}_{kind}" for lane, kind in faults)
+        cases.append((f"repair_three_{name}", list(faults)))
+    return cases
+
+
+def fault_options(faults):
+    options = []
+    for letter, (lane, kind) in zip("abc", faults):
+        options += [f"+lane_{letter}={lane}", f"+kind_{letter}={kind}"]
+    return options
 
 
 # ----------------------------------------------------------------------------
@@ -203,6 +255,16 @@ def main():
         result["params"] = params.name
         results.append(result)
 
+    # ---- repair cases in Verilator
+    repairs = []
+    for name, faults in repair_cases():
+        command = verilator + ["+case=repair", f"+name={name}", f"+params={typical}"] \
+            + fault_options(faults)
+        result = run_case(name, command, workdir)
+        result["params"] = typical.name
+        repairs.append(result)
+    results += repairs
+
     # ---- report
     unlisted, seen, passing = sort_misses(results, listed)
     for r in results:
@@ -219,6 +281,8 @@ def main():
     print(f"listed_misses = {len(seen)}")
     print(f"listed_misses_passing = {len(passing)}")
     print(f"cases = {len(results)}")
+    print(f"repair_cases = {len(repairs)}")
+    print(f"repair_failed = {sum(r['verdict'] == 'fail' for r in repairs)}")
     print(f"reset_unknown_bits = {reset_unknown}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

@@ -50,9 +50,10 @@ def _training():
 # ----------------------------------------------------------------------------
 
 def run_margin_top(workdir, params, codes=None, name="eye", offset="both",
-                   simulator="verilator"):
-    """One eye run, or a margin run when codes is given, in the link bench's
-    binary; returns its figures, its text and the CPU seconds."""
+                   simulator="verilator", every_lane=False):
+    """One eye run, or a margin run when codes is given (over every lane,
+    spares too, with every_lane), in the link bench's binary; returns its
+    figures, its text and the CPU seconds."""
     training = _training()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -65,6 +66,8 @@ def run_margin_top(workdir, params, codes=None, name="eye", offset="both",
     command = command + ["+case=model", f"+params={Path(params).resolve()}"]
     if codes is not None:
         command += [f"+codes={Path(codes).resolve()}", f"+offset={offset}"]
+        if every_lane:
+            command.append("+every_lane")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
@@ -110,16 +113,17 @@ def shift_pair(figures, first, second):
 # Training
 # ----------------------------------------------------------------------------
 
-def train(params, workdir, offset_v=0.0):
-    """Train both dies around the model with every sampler at offset_v."""
+def train(params, workdir, offset_v=0.0, failed=(FAILED_LANE, -1)):
+    """Train both dies around the model with every sampler at offset_v and
+    the lanes of failed open (-1 for none)."""
     training = _training()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
-                                       failed_lane=FAILED_LANE, simulator="verilator",
-                                       offset_v=offset_v)
+                                       failed_lane=failed[0], second_failed_lane=failed[1],
+                                       simulator="verilator", offset_v=offset_v)
     except Exception as error:
         raise ModelError(f"training failed: {type(error).__name__}: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -199,6 +203,58 @@ def write_sweep(path, points):
 
 
 # ----------------------------------------------------------------------------
+# Worst repair pattern
+# ----------------------------------------------------------------------------
+
+LANE_LINE = re.compile(r"^# lane (\d+) (even|odd) +code \d+ skew \S+ ps phase \S+ ps margin (\S+) UI$",
+                       re.MULTILINE)
+
+
+def lane_margins(text, where):
+    """Each lane's margin, the worse of its two samplers, from a margin run."""
+    margins = {}
+    for lane, _, value in LANE_LINE.findall(text):
+        try:
+            margin = float(value)
+        except ValueError:
+            raise ModelError(f"{where}: lane {lane} margin is not a number: {value}") from None
+        margins[int(lane)] = min(margin, margins.get(int(lane), margin))
+    if not margins:
+        raise ModelError(f"{where}: no lane margins")
+    return margins
+
+
+def repair_pattern(margins, lanes=18, data_lanes=16):
+    """Two failed data lanes that leave the lane of least margin and both
+    spares in use: the two data lanes of largest margin, apart from it."""
+    if sorted(margins) != list(range(lanes)):
+        raise ModelError(f"margins for lanes {sorted(margins)}, expected all {lanes}")
+    worst = min(range(lanes), key=lambda lane: (margins[lane], lane))
+    best = sorted((lane for lane in range(data_lanes) if lane != worst),
+                  key=lambda lane: (-margins[lane], lane))
+    return tuple(sorted(best[:2])), worst
+
+
+def repair_point(point, sign, offset_v, workdir):
+    """At the sweep's worst phase and sign: every lane's margin from a
+    training with no failed lane, then a training with the worst repair
+    pattern failed and its margin."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    params = point[sign]["params_file"]
+    codes, _, cpu = train(params, workdir / "all", offset_v, failed=(-1, -1))
+    _, text, margin_cpu = run_margin_top(workdir / "all", params, codes, name="margin", offset=sign,
+                                         every_lane=True)
+    margins = lane_margins(text, workdir / "all" / "margin.log")
+    failed, worst = repair_pattern(margins)
+    codes, _, repair_cpu = train(params, workdir / "pattern", offset_v, failed=failed)
+    margin, _, pattern_cpu = run_margin_top(workdir / "pattern", params, codes, name="margin",
+                                            offset=sign)
+    return {"failed": failed, "worst_lane": worst, "lane_margins": margins,
+            "margin": margin, "cpu_s": cpu + margin_cpu + repair_cpu + pattern_cpu}
+
+
+# ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 
@@ -230,8 +286,11 @@ def run_model(env, workdir, clock=None, steps=PHASE_STEPS):
     after = resource.getrusage(resource.RUSAGE_SELF)
     write_sweep(workdir / "sweep.csv", points)
     point, sign, margin = worst_point(points)
-    sweep_cpu = sum(p["cpu_s"] for p in points)
+    offset = blocks["offset"]["offset_3sigma_v"]
+    repair = repair_point(point, sign, offset if sign == "plus" else -offset, workdir / "repair")
+    sweep_cpu = sum(p["cpu_s"] for p in points) + repair["cpu_s"]
     return {"margin_ui": margin, "point": point, "sign": sign, "points": points,
+            "repair": repair,
             "blocks": blocks, "block_cpu_s": blocks["cpu_s"], "sweep_cpu_s": sweep_cpu,
             "cpu_s": blocks["cpu_s"] + sweep_cpu + after.ru_utime - before.ru_utime,
             "sweep_file": str(workdir / "sweep.csv")}
@@ -315,6 +374,11 @@ def main():
     print(f"worst_lane = {int(worst['margin']['worst_lane'])}")
     print(f"aggressor_shift_a = {worst['shifts'][0]}")
     print(f"aggressor_shift_b = {worst['shifts'][1]}")
+    repair = result["repair"]
+    print(f"margin_repair_ui = {repair['margin']['margin_ui']:.4f}")
+    print(f"repair_lane_a = {repair['failed'][0]}")
+    print(f"repair_lane_b = {repair['failed'][1]}")
+    print(f"repair_worst_lane = {int(repair['margin']['worst_lane'])}")
     for each in SIGNS:
         print(f"margin_{each}_ui = {point[each]['margin']['margin_ui']:.4f}")
         print(f"code_{each}_lane0 = {int(point[each]['margin']['code_lane0'])}")

@@ -275,15 +275,19 @@ def parse_codes(path):
 # ----------------------------------------------------------------------------
 
 def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
-                 simulator="verilator", offset_v=0.0):
+                 simulator="verilator", offset_v=0.0, second_failed_lane=-1):
     """Train both dies around the model with the parameter file, every
-    sampler at offset_v volts, and return status, cause, codes, in_use,
-    skews_ps and the bench's failed checks."""
+    sampler at offset_v volts and the named lanes open (-1 for none), and
+    return status, cause, codes, in_use, skews_ps and the bench's failed
+    checks."""
     params = pathlib.Path(params_file).resolve()
     if not params.is_file():
         raise TrainingError(f"no parameter file {params}")
-    if not -1 <= int(failed_lane) < LANES:
-        raise TrainingError(f"failed lane {failed_lane} is not a lane")
+    for lane in (failed_lane, second_failed_lane):
+        if not -1 <= int(lane) < LANES:
+            raise TrainingError(f"failed lane {lane} is not a lane")
+    if int(failed_lane) == int(second_failed_lane) != -1:
+        raise TrainingError(f"lane {failed_lane} named twice as failed")
     if not (isinstance(offset_v, (int, float)) and abs(offset_v) < 0.5):
         raise TrainingError(f"sampler offset {offset_v!r} V is not a small number")
     workdir = pathlib.Path(workdir).resolve()
@@ -293,7 +297,8 @@ def run_training(params_file, workdir, seed=1, failed_lane=7, trace_file=None,
     if codes.exists():
         codes.unlink()
     command += ["+case=training", f"+params={params}",
-               f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}", f"+codes={codes}",
+               f"+seed={int(seed)}", f"+failed_lane={int(failed_lane)}",
+               f"+second_failed_lane={int(second_failed_lane)}", f"+codes={codes}",
                f"+offset_v={float(offset_v):.6e}"]
     if trace_file is not None:
         command.append(f"+trace={pathlib.Path(trace_file).resolve()}")

@@ -147,7 +147,7 @@ package cerd2d_margin_pkg;
 
   // The trained lanes' margin with the aggressors at the parameter file's
   // shifts, the sampler offset at the signs asked for.
-  task automatic margin_run(string codes_path, string offset_sign);
+  task automatic margin_run(string codes_path, string offset_sign, bit every_lane = 1'b0);
     real left;
     real right;
     real open_left  [2];
@@ -180,14 +180,14 @@ package cerd2d_margin_pkg;
                open_right[side]);
     end
 
-    // ---- every lane in use, both samplers
+    // ---- every lane in use, or every lane, both samplers
     worst = 1.0e9;
     worst_lane = -1;
     worst_side = -1;
     worst_sampler[0] = 1.0e9;
     worst_sampler[1] = 1.0e9;
     for (int lane = 0; lane < LANES; lane++) begin
-      if (!lane_used[lane]) continue;
+      if (!lane_used[lane] && !every_lane) continue;
       for (int odd = 0; odd < 2; odd++) begin
         lane_worst = 1.0e9;
         for (int side = first_side; side <= last_side; side++) begin
@@ -223,7 +223,8 @@ package cerd2d_margin_pkg;
   // ==========================================================================
 
   // +params=FILE gives the eye run; +codes=FILE adds the margin run, with
-  // +offset=plus, minus or both (both when absent).
+  // +offset=plus, minus or both (both when absent), over the lanes in use or,
+  // with +every_lane, over all of them.
   task automatic run_from_plusargs();
     string params_path;
     string codes_path;
@@ -234,7 +235,7 @@ package cerd2d_margin_pkg;
     build_waves();
     if ($value$plusargs("codes=%s", codes_path)) begin
       if (!$value$plusargs("offset=%s", offset_sign)) offset_sign = "both";
-      margin_run(codes_path, offset_sign);
+      margin_run(codes_path, offset_sign, $test$plusargs("every_lane"));
     end else
       eye_run();
     $display("model run done");

@@ -14,17 +14,21 @@ package cerd2d_pkg;
   // ---- data path operations
   localparam int SETTLE_WORDS = 4;
   localparam int WINDOW_WORDS = 8;
-  localparam int VERIFY_WORDS = 32;
+  localparam int VERIFY_WORDS = 128;
   localparam int SLIP_WORDS   = 40;
 
   localparam logic [1:0] OP_MEASURE = 2'd0;
   localparam logic [1:0] OP_ALIGN   = 2'd1;
   localparam logic [1:0] OP_VERIFY  = 2'd2;
 
-  // Every alignment word carries the marker in its first 30 bits and a word
-  // count in the last two. The marker differs from every other 30-bit window
-  // of the repeating stream in at least six bits.
-  localparam logic [29:0] MARKER = 30'h27DD9F11;
+  // An alignment word is {physical lane, word count, marker}, marker sent
+  // first. At any slip but the right one, the marker field differs from the
+  // marker in at least nine bits, for every lane number and count.
+  localparam logic [24:0] MARKER = 25'h123FBD0;
+
+  function automatic logic [31:0] align_word(input logic [4:0] lane, input logic [1:0] count);
+    return {lane, count, MARKER};
+  endfunction
 
   // ---- sideband messages, type in [15:12], argument in [11:0]
   localparam logic [3:0] MSG_PRBS  = 4'd1;

@@ -27,7 +27,6 @@ module cerd2d_tx
   logic                   reset_local;
   logic                   reset16;
   logic [31:0]            prbs_word;
-  logic [31:0]            align_word;
   logic [1:0]             align_count;
   logic [11:0]            map;
   logic [LANES-1:0][31:0] lane_data;
@@ -80,8 +79,6 @@ module cerd2d_tx
     else
       align_count <= align_count + 2'd1;
 
-  assign align_word = {align_count, MARKER};
-
   // ---- lane steering
   // Each physical lane carries the logical lane that the map names, and a
   // lane left over carries PRBS while training and nothing after link up.
@@ -94,7 +91,7 @@ module cerd2d_tx
       for (int lane = 0; lane < LANES; lane++)
         case (state)
           TX_PRBS:    lane_data[lane] <= prbs_word;
-          TX_ALIGN:   lane_data[lane] <= logical[lane] == 6'h3F ? prbs_word : align_word;
+          TX_ALIGN:   lane_data[lane] <= logical[lane] == 6'h3F ? prbs_word : align_word(5'(lane), align_count);
           TX_LINK_UP: lane_data[lane] <= logical[lane] == 6'h3F ? 32'd0 : user_word[lane];
           default:    lane_data[lane] <= '0;
         endcase

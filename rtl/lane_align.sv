@@ -37,7 +37,7 @@ module lane_align
       searching <= 1'b1;
       locked    <= 1'b0;
     end else if (searching) begin
-      if (slipped[29:0] == MARKER) begin
+      if (slipped[24:0] == MARKER) begin
         searching <= 1'b0;
         locked    <= 1'b1;
       end else if (slip == 5'd31)

@@ -43,13 +43,15 @@ module rx_datapath
   logic [LANES-1:0]       count_fail;
   logic [LANES-1:0][1:0]  word_count;
   logic [LANES-1:0]       marker_seen;
+  logic [LANES-1:0]       lane_match;
+  logic [LANES-1:0]       verify_fail;
 
   logic       request_sync;
   logic       request_seen;
   logic       start;
   logic [2:0] state;
   logic [1:0] operation;
-  logic [5:0] counter;
+  logic [7:0] counter;
   logic       clear;
   logic       search;
   logic       delay_load;
@@ -114,40 +116,76 @@ module rx_datapath
     );
 
     assign in_use[lane]      = logical_lane(5'(lane), map) != 6'h3F;
-    assign word_count[lane]  = slipped[lane][31:30];
-    assign marker_seen[lane] = slipped[lane][29:0] == MARKER;
+    assign word_count[lane]  = slipped[lane][26:25];
+    assign marker_seen[lane] = slipped[lane][24:0] == MARKER;
+    assign lane_match[lane]  = slipped[lane][31:27] == 5'(lane);
     assign count_fail[lane]  = error_words[lane] != 8'd0 || zero_run[lane];
   end
 
   assign reference = source_lane(5'd0, map);
 
   // ---- word delays from the alignment word counts
-  // Lanes whose count is one ahead of the reference are delayed a word. If
-  // any lane is one behind, the lanes level with the reference are delayed
-  // instead. A spread over more than one word fails alignment.
+  // The count that most good lanes hold is the reference. A lane two words
+  // from it fails, and so does the smaller group where lanes lie both one
+  // ahead and one behind, so that a single late lane is blamed alone. Lanes
+  // one ahead of the rest are delayed a word.
   always_comb begin
-    logic [1:0] offset;
-    logic       ahead;
-    logic       behind;
-    logic       spread;
+    logic [LANES-1:0]      good;
+    logic [3:0][4:0]       votes;
+    logic [1:0]            common;
+    logic [1:0]            offset;
+    logic [4:0]            ahead;
+    logic [4:0]            behind;
+    logic                  drop_ahead;
+    logic                  drop_behind;
 
-    ahead  = 1'b0;
-    behind = 1'b0;
-    spread = 1'b0;
+    votes = '0;
     for (int lane = 0; lane < LANES; lane++) begin
-      offset = word_count[lane] - word_count[reference];
-      if (in_use[lane]) begin
-        ahead  = ahead  | (offset == 2'd1);
-        behind = behind | (offset == 2'd3);
-        spread = spread | (offset == 2'd2);
-      end
+      good[lane] = in_use[lane] && locked[lane] && marker_seen[lane] && lane_match[lane];
+      if (good[lane])
+        votes[word_count[lane]] = votes[word_count[lane]] + 5'd1;
     end
 
+    common = 2'd0;
+    for (int count = 1; count < 4; count++)
+      if (votes[count] > votes[common])
+        common = 2'(count);
+
+    ahead  = votes[common + 2'd1];
+    behind = votes[common - 2'd1];
+    drop_ahead  = ahead != 0 && behind != 0 && ahead <= behind;
+    drop_behind = ahead != 0 && behind != 0 && ahead > behind;
+
     for (int lane = 0; lane < LANES; lane++) begin
-      offset            = word_count[lane] - word_count[reference];
-      delay_value[lane] = behind ? offset == 2'd0 : offset == 2'd1;
-      align_fail[lane]  = in_use[lane] && (!locked[lane] || !marker_seen[lane] || spread || (ahead && behind));
+      offset            = word_count[lane] - common;
+      align_fail[lane]  = in_use[lane] && (!good[lane] || offset == 2'd2
+                          || (offset == 2'd1 && drop_ahead)
+                          || (offset == 2'd3 && drop_behind));
+      delay_value[lane] = behind != 0 && !drop_behind ? offset == 2'd0 : offset == 2'd1;
     end
+  end
+
+  // ---- verify result
+  // Every lane carries the same pattern, so a lane whose words differ from
+  // the reference fails. Where most lanes differ, the reference is the lane
+  // at fault.
+  always_comb begin
+    logic [LANES-1:0] errored;
+    logic [LANES-1:0] differs;
+    logic [4:0]       differing;
+
+    differing = '0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      errored[lane] = in_use[lane] && count_fail[lane];
+      differs[lane] = in_use[lane] && mismatch[lane] && !errored[lane];
+      differing     = differing + 5'(differs[lane]);
+    end
+
+    verify_fail = errored;
+    if (differing > 5'(DATA_LANES / 2))
+      verify_fail[reference] = 1'b1;
+    else
+      verify_fail = verify_fail | differs;
   end
 
   // ---- operations
@@ -169,10 +207,10 @@ module rx_datapath
             operation <= op_code;
             if (op_code == OP_ALIGN) begin
               search  <= 1'b1;
-              counter <= 6'(SLIP_WORDS);
+              counter <= 8'(SLIP_WORDS);
               state   <= SLIP;
             end else begin
-              counter <= 6'(SETTLE_WORDS);
+              counter <= 8'(SETTLE_WORDS);
               state   <= SETTLE;
             end
           end
@@ -180,10 +218,10 @@ module rx_datapath
         SETTLE:
           if (counter == 0) begin
             mismatch <= '0;
-            counter  <= 6'(operation == OP_VERIFY ? VERIFY_WORDS : WINDOW_WORDS);
+            counter  <= 8'(operation == OP_VERIFY ? VERIFY_WORDS : WINDOW_WORDS);
             state    <= COUNT;
           end else
-            counter <= counter - 6'd1;
+            counter <= counter - 8'd1;
 
         COUNT: begin
           for (int lane = 0; lane < LANES; lane++)
@@ -192,7 +230,7 @@ module rx_datapath
           if (counter == 1) begin
             state <= REPORT;
           end
-          counter <= counter - 6'd1;
+          counter <= counter - 8'd1;
         end
 
         SLIP:
@@ -201,14 +239,10 @@ module rx_datapath
             op_done    <= ~op_done;
             state      <= IDLE;
           end else
-            counter <= counter - 6'd1;
+            counter <= counter - 8'd1;
 
         REPORT: begin
-          for (int lane = 0; lane < LANES; lane++)
-            if (operation == OP_VERIFY)
-              op_fail[lane] <= in_use[lane] && (count_fail[lane] || mismatch[lane]);
-            else
-              op_fail[lane] <= count_fail[lane];
+          op_fail <= operation == OP_VERIFY ? verify_fail : count_fail;
           op_done <= ~op_done;
           state   <= IDLE;
         end

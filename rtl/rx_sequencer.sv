@@ -50,6 +50,9 @@ module rx_sequencer
   logic                  search_step;
   logic [LANES-1:0][5:0] chosen;
   logic [LANES-1:0]      found;
+  logic [LANES-1:0]      blamed;
+  logic [LANES-1:0]      failed;
+  logic [3:0]            repair_cause;
   logic [4:0]            failed_count;
   logic [11:0]           new_map;
   logic                  acked;
@@ -80,12 +83,16 @@ module rx_sequencer
   assign timed_out    = timer == step_timeout;
   assign link_up      = state == RX_LINK_UP;
 
-  // ---- repair map from the lanes with no passing run
+  // ---- repair map
+  // A lane fails with no passing run in the search, or when alignment or
+  // verify blames it.
+  assign failed = ~found | blamed;
+
   always_comb begin
     failed_count = '0;
     new_map      = '0;
     for (int lane = 0; lane < LANES; lane++)
-      if (!found[lane]) begin
+      if (failed[lane]) begin
         if (failed_count == 0)
           new_map[5:0] = {1'b1, 5'(lane)};
         else if (failed_count == 1)
@@ -121,6 +128,8 @@ module rx_sequencer
       sb_message  <= '0;
       idle_sent   <= 1'b0;
       map         <= '0;
+      blamed      <= '0;
+      repair_cause <= CAUSE_LANES;
       lane_failed <= '0;
       lane_code    <= '0;
       remote_state <= TX_IDLE;
@@ -130,10 +139,12 @@ module rx_sequencer
       if (sb_received && sb_received_message[15:12] == MSG_ACK)
         remote_state <= sb_received_message[5:4];
 
+      // Every restart tells the transmit die to leave training or link up.
       if (restart) begin
-        state  <= RX_IDLE;
-        cause  <= CAUSE_NONE;
-        issued <= 1'b0;
+        state     <= RX_IDLE;
+        cause     <= CAUSE_NONE;
+        issued    <= 1'b0;
+        idle_sent <= 1'b0;
       end else if (state != RX_IDLE && state != RX_CLOCK_CHECK && state != RX_FAILED && !clock_ok) begin
         // The data path stops with the forwarded clock, so its lanes are
         // never waited for once the monitor has lost the clock.
@@ -143,13 +154,21 @@ module rx_sequencer
       end else
         case (state)
           RX_IDLE: begin
-            timer     <= '0;
-            idle_sent <= 1'b0;
-            if (train) begin
-              map         <= '0;
-              lane_failed <= '0;
-              lane_code   <= '0;
-              state       <= RX_CLOCK_CHECK;
+            timer <= '0;
+            if (!idle_sent) begin
+              if (!sb_busy) begin
+                sb_send    <= 1'b1;
+                sb_message <= {MSG_IDLE, 12'd0};
+                idle_sent  <= 1'b1;
+              end
+            end else if (train) begin
+              map          <= '0;
+              blamed       <= '0;
+              repair_cause <= CAUSE_LANES;
+              lane_failed  <= '0;
+              lane_code    <= '0;
+              idle_sent    <= 1'b0;
+              state        <= RX_CLOCK_CHECK;
             end
           end
 
@@ -213,16 +232,16 @@ module rx_sequencer
                     sweep_code <= sweep_code + 6'd1;
                 RX_ALIGN:
                   if (|op_fail) begin
-                    lane_failed <= op_fail;
-                    state       <= RX_FAILED;
-                    cause       <= CAUSE_ALIGN;
+                    blamed       <= blamed | op_fail;
+                    repair_cause <= CAUSE_ALIGN;
+                    state        <= RX_REPAIR;
                   end else
                     state <= RX_START_VERIFY;
                 default:
                   if (|op_fail) begin
-                    lane_failed <= op_fail;
-                    state       <= RX_FAILED;
-                    cause       <= CAUSE_VERIFY;
+                    blamed       <= blamed | op_fail;
+                    repair_cause <= CAUSE_VERIFY;
+                    state        <= RX_REPAIR;
                   end else
                     state <= RX_START_LINK;
               endcase
@@ -232,14 +251,15 @@ module rx_sequencer
             end
           end
 
+          // ---- repair, after the search and after each blamed lane
           RX_REPAIR: begin
             lane_code   <= chosen;
-            lane_failed <= ~found;
+            lane_failed <= failed;
             map         <= new_map;
             timer       <= '0;
             if (failed_count > 5'd2) begin
               state <= RX_FAILED;
-              cause <= CAUSE_LANES;
+              cause <= repair_cause;
             end else
               state <= RX_SEND_MAP;
           end

@@ -241,6 +241,95 @@ def test_search_rejects_garbled_map(search_image, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Alignment and verify of the receive data path
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def align_image(tmp_path_factory):
+    work = tmp_path_factory.mktemp("align")
+    image = work / "align.vvp"
+    sources = training.rtl_sources() + [str(ROOT / "benches/logic/align_bench.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
+    return image
+
+
+def run_align(image, options):
+    done = subprocess.run(["vvp", "-n", str(image)] + options, capture_output=True, text=True)
+    assert done.returncode == 0 and "fatal" not in done.stdout.lower(), done.stdout + done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("align", "verify"):
+            found[fields[0]] = int(fields[1], 16)
+    return found
+
+
+# options, then the lanes failed by alignment and, where run, by verify
+ALIGN_CASES = [
+    ([], [], None),
+    (["+number_4=5", "+number_5=4"], [4, 5], None),     # crossed lanes
+    (["+number_2=31"], [2], None),                      # no such lane number
+    (["+late_9=2"], [9], None),                         # two words late
+    (["+late_0=2"], [0], None),                         # the reference two words late
+    (["+late_3=1"], [], None),                          # one word: delayed, no failure
+    (["+number_16=3"], [], None),                       # spare not in use
+    (["+map=23", "+number_16=3"], [16], None),          # spare in use for lane 3
+    (["+verify"], [], []),
+    (["+verify", "+error_6"], [], [6]),                 # sparse errors
+    (["+verify", "+error_0"], [], [0]),                 # on the reference
+    (["+verify", "+late_3=3"], [], [3]),                # three words late reads one ahead
+]
+
+
+@pytest.mark.parametrize("options, aligned, verified", ALIGN_CASES)
+def test_alignment_known_answers(align_image, options, aligned, verified):
+    found = run_align(align_image, options)
+    assert found["align"] == sum(1 << lane for lane in aligned), f"{found['align']:05x}"
+    if verified is None:
+        assert "verify" not in found
+    else:
+        assert found["verify"] == sum(1 << lane for lane in verified), f"{found['verify']:05x}"
+
+
+def test_alignment_bench_rejects_bad_delay(align_image):
+    done = subprocess.run(["vvp", "-n", str(align_image), "+late_2=7"], capture_output=True,
+                          text=True)
+    assert not any(line.startswith("align ") for line in done.stdout.splitlines())
+    assert "FATAL" in done.stdout.upper()
+
+
+# ----------------------------------------------------------------------------
+# Repair cases of the logic bench
+# ----------------------------------------------------------------------------
+
+def test_repair_cases_cover_the_width():
+    cases = dict(logic.repair_cases())
+    singles = [faults for name, faults in cases.items() if name.startswith("repair_single_")]
+    assert sorted(faults[0][0] for faults in singles) == list(range(LANES))
+    pairs = [tuple(lane for lane, _ in faults) for name, faults in cases.items()
+             if name.startswith("repair_pair_")]
+    assert len(pairs) >= 40 and len(set(pairs)) == len(pairs)
+    for pair in [(0, 15), (0, 17), (15, 16), (16, 17)]:
+        assert pair in pairs
+    assert any(b == a + 1 and b < 16 for a, b in pairs)
+    assert any(a < 16 <= b for a, b in pairs)
+    kinds = {kind for faults in cases.values() for _, kind in faults}
+    assert kinds == {"open", "stuck0", "stuck1", "late", "sparse", "cross"}
+    assert any(len(faults) == 3 for faults in cases.values())
+
+
+def test_repair_pairs_seeded():
+    assert logic.repair_pairs() == logic.repair_pairs()
+    assert logic.repair_pairs(seed=1) != logic.repair_pairs(seed=2)
+    assert logic.repair_pairs()[:len(logic.NAMED_PAIRS)] == logic.NAMED_PAIRS
+
+
+def test_fault_options():
+    assert logic.fault_options([(3, "late"), (16, "open")]) == [
+        "+lane_a=3", "+kind_a=late", "+lane_b=16", "+kind_b=open"]
+
+
+# ----------------------------------------------------------------------------
 # RTL read by the other tools
 # ----------------------------------------------------------------------------
 

@@ -528,3 +528,45 @@ def test_sampling_phase_known_answer():
     assert model.sampling_phase_ps(blocks, 12, 1.5, UI) == pytest.approx(33.5)
     with pytest.raises(model.ModelError):
         model.sampling_phase_ps(blocks, 64, 1.5, UI)
+
+
+# ----------------------------------------------------------------------------
+# Worst repair pattern
+# ----------------------------------------------------------------------------
+
+def lane_lines(margins):
+    lines = []
+    for lane, (even, odd) in margins.items():
+        lines.append(f"# lane {lane} even code 20 skew 1.00 ps phase 20.00 ps margin {even:.4f} UI")
+        lines.append(f"# lane {lane} odd  code 20 skew 1.00 ps phase 21.00 ps margin {odd:.4f} UI")
+    return "\n".join(lines) + "\n"
+
+
+def test_lane_margins_take_the_worse_sampler():
+    text = lane_lines({0: (0.40, 0.30), 1: (0.25, 0.35)})
+    assert model.lane_margins(text, "run") == {0: pytest.approx(0.30), 1: pytest.approx(0.25)}
+
+
+@pytest.mark.parametrize("text", ["", "# lane 0 even code 20 skew 1.00 ps phase 20.00 ps margin x UI\n"])
+def test_lane_margins_garbled(text):
+    with pytest.raises(model.ModelError):
+        model.lane_margins(text, "run")
+
+
+def test_repair_pattern_keeps_the_worst_lane():
+    margins = {lane: 0.30 for lane in range(18)}
+    margins[4], margins[9], margins[12] = 0.40, 0.45, 0.21
+    assert model.repair_pattern(margins) == ((4, 9), 12)
+    margins[12], margins[9] = 0.45, 0.21             # the other order
+    assert model.repair_pattern(margins) == ((4, 12), 9)
+
+
+def test_repair_pattern_with_a_spare_worst():
+    margins = {lane: 0.30 for lane in range(18)}
+    margins[17], margins[2], margins[3] = 0.10, 0.50, 0.60
+    assert model.repair_pattern(margins) == ((2, 3), 17)
+
+
+def test_repair_pattern_needs_every_lane():
+    with pytest.raises(model.ModelError):
+        model.repair_pattern({lane: 0.3 for lane in range(17)})

@@ -24,6 +24,9 @@ module link_bench;
   localparam int    LONG_WORDS      = 45000;     // 100 ppm run, over four words of drift
   localparam int    SEED_COUNT      = 40;        // skew draws of a seeds case
   localparam int    SEED_WORDS      = 200;       // words checked for each draw
+  localparam int    REPAIR_WORDS    = 300;       // words checked after a repair
+  localparam int    LATE_BITS       = 72;        // a lane this late fails alignment
+  localparam int    SPARSE_WORDS    = 100;       // lane words between sparse bit errors
   localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
   localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
   localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
@@ -47,6 +50,8 @@ module link_bench;
     PPM_100,
     SEEDS_TYPICAL,
     SEEDS_FAST,
+    REPAIR,
+    RESTART,
     MODEL_RUN,
     UNKNOWN
   } case_t;
@@ -75,6 +80,8 @@ module link_bench;
     if (name == "ppm_100") return PPM_100;
     if (name == "seeds_typical") return SEEDS_TYPICAL;
     if (name == "seeds_fast") return SEEDS_FAST;
+    if (name == "repair") return REPAIR;
+    if (name == "restart_link_up") return RESTART;
     if (name == "model") return MODEL_RUN;
     return UNKNOWN;
   endfunction
@@ -85,6 +92,7 @@ module link_bench;
   string trace_file;
   int    seed;
   int    failed_lane;
+  int    second_failed_lane;
   real   ppm;
 
   // ==========================================================================
@@ -186,12 +194,55 @@ module link_bench;
     .training_failed (training_failed)
   );
 
+  // ---- lanes and their faults
+  // Two lanes can be crossed between the dies. A late lane arrives LATE_BITS
+  // later, and a sparse lane has one bit inverted every SPARSE_WORDS lane
+  // words.
+  localparam int PAST = 128;
+
+  int                     cross_first  = -1;
+  int                     cross_second = -1;
+  bit                     late   [LANES];
+  bit                     sparse [LANES];
+  logic [LANES-1:0][15:0] channel_in;
+  logic [LANES-1:0][15:0] channel_out;
+  logic [PAST-1:0]        past [LANES];
+  int                     lane_words = 0;
+
+  initial
+    for (int lane = 0; lane < LANES; lane++) begin
+      late[lane]   = 1'b0;
+      sparse[lane] = 1'b0;
+      past[lane]   = '0;
+    end
+
+  function automatic logic [15:0] sent_word(input int lane, input logic [LANES-1:0][15:0] words);
+    for (int other = 0; other < LANES; other++)
+      if ((lane == cross_first && other == cross_second) || (lane == cross_second && other == cross_first))
+        return words[other];
+    return words[lane];
+  endfunction
+
+  always @(posedge fwd_clk16) begin
+    lane_words <= lane_words + 1;
+    for (int lane = 0; lane < LANES; lane++)
+      past[lane] <= {channel_out[lane], past[lane][PAST-1:16]};
+  end
+
   for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
+    logic [PAST+15:0] stream;
+    logic [15:0]      flip;
+
+    assign channel_in[lane]   = sent_word(lane, tx_lane_word);
+    assign stream             = {channel_out[lane], past[lane]};
+    assign flip               = sparse[lane] && lane_words % SPARSE_WORDS == 0 ? 16'h0020 : 16'h0000;
+    assign rx_lane_word[lane] = (late[lane] ? stream[PAST - LATE_BITS +: 16] : channel_out[lane]) ^ flip;
+
     lane_channel #(.LANE(lane)) channel (
       .clk     (fwd_clk16),
-      .tx_word (tx_lane_word[lane]),
+      .tx_word (channel_in[lane]),
       .code    (lane_code[lane]),
-      .rx_word (rx_lane_word[lane])
+      .rx_word (channel_out[lane])
     );
   end
 
@@ -296,12 +347,13 @@ module link_bench;
   int  cut_off_lanes   = 0;
 
   // the widest gap between the line's crossings of the reference, with the
-  // aggressors at the model's shifts
+  // aggressors at the model's shifts, as the samplers see it: rising data is
+  // decided aperture_split_ps after the falling data
   task automatic find_eye();
     real left_ps;
     real right_ps;
     build_waves();
-    find_crossings(shift_a, shift_b, vref_v);
+    find_crossings(shift_a, shift_b, vref_v, aperture_split_ps);
     eye_edges(left_ps, right_ps);
     eye_width_ps  = right_ps - left_ps;
     eye_centre_ps = wrap((left_ps + right_ps) / 2.0);
@@ -482,10 +534,22 @@ module link_bench;
     return value < 0.0 ? -value : value;
   endfunction
 
+  // The logic takes the middle code of a run, whose delay differs from the
+  // middle of the run's delays where the code table bends.
+  function automatic real curvature_error(int lane, int code);
+    int first;
+    int last;
+    first = code;
+    last  = code;
+    while (first > 0 && sweep_pass[lane][first - 1]) first--;
+    while (last < CODES - 1 && sweep_pass[lane][last + 1]) last++;
+    return abs_ps(delay_at((first + last) / 2.0) - (delay_ps[first] + delay_ps[last]) / 2.0);
+  endfunction
+
   // ---- codes against the model eye
-  // A bounded run is centred within the budget. A cut-off eye carries the
-  // error of the fixed UI register as well, which the table of the corner
-  // sets at each lane.
+  // A bounded run is centred within the budget and the bend of the code
+  // table across it. A cut-off eye carries the error of the fixed UI
+  // register instead, which the table of the corner sets at each lane.
   task automatic check_codes();
     real allowed;
     real error;
@@ -499,9 +563,8 @@ module link_bench;
     largest_lane = 0;
     for (int lane = 0; lane < LANES; lane++)
       if (in_use[lane]) begin
-        allowed = BUDGET_PS;
-        if (!bounded_run(lane))
-          allowed += register_error(lane);
+        allowed = BUDGET_PS + (bounded_run(lane) ? curvature_error(lane, codes_read[lane])
+                                                  : register_error(lane));
         error = distance(lane_phase(lane, codes_read[lane]), eye_centre_ps);
         check(sweep_pass[lane][codes_read[lane]],
               $sformatf("lane %0d code %0d failed in the sweep", lane, codes_read[lane]));
@@ -557,6 +620,153 @@ module link_bench;
           $sformatf("state %0d cause %s, expected FAIL with %s", status[3:0],
                     cause_name(status[7:4]), cause_name(cause)));
     check(training_failed && !link_up && !rx_valid, "status pins do not show the failure");
+  endtask
+
+  // ==========================================================================
+  // Repair cases
+  // ==========================================================================
+
+  // Up to three faulty lanes, each with its kind, from +lane_a=, +kind_a= and
+  // the same for b and c. Two lanes of kind cross are crossed with each other.
+  localparam int KIND_NONE   = 0;
+  localparam int KIND_OPEN   = 1;
+  localparam int KIND_STUCK0 = 2;
+  localparam int KIND_STUCK1 = 3;
+  localparam int KIND_LATE   = 4;
+  localparam int KIND_SPARSE = 5;
+  localparam int KIND_CROSS  = 6;
+
+  int lane_kind [LANES];
+
+  function automatic int kind_of(input string name);
+    if (name == "open") return KIND_OPEN;
+    if (name == "stuck0") return KIND_STUCK0;
+    if (name == "stuck1") return KIND_STUCK1;
+    if (name == "late") return KIND_LATE;
+    if (name == "sparse") return KIND_SPARSE;
+    if (name == "cross") return KIND_CROSS;
+    return KIND_NONE;
+  endfunction
+
+  task automatic read_fault(input string letter);
+    string kind;
+    int    lane;
+    if (!$value$plusargs({"lane_", letter, "=%d"}, lane))
+      return;
+    if (!$value$plusargs({"kind_", letter, "=%s"}, kind))
+      $fatal(1, "lane_%s without kind_%s", letter, letter);
+    if (lane < 0 || lane >= LANES || lane_kind[lane] != KIND_NONE || kind_of(kind) == KIND_NONE)
+      $fatal(1, "fault %s: lane %0d kind %s is not a new lane with a known kind", letter, lane, kind);
+    lane_kind[lane] = kind_of(kind);
+    case (lane_kind[lane])
+      KIND_OPEN:   lane_fault[lane] = FAULT_OPEN;
+      KIND_STUCK0: lane_fault[lane] = FAULT_STUCK0;
+      KIND_STUCK1: lane_fault[lane] = FAULT_STUCK1;
+      KIND_LATE:   late[lane] = 1'b1;
+      KIND_SPARSE: sparse[lane] = 1'b1;
+      default:
+        if (cross_first < 0)
+          cross_first = lane;
+        else if (cross_second < 0)
+          cross_second = lane;
+        else
+          $fatal(1, "more than two crossed lanes");
+    endcase
+  endtask
+
+  // Icarus fails on a string array or queue here, so each letter is read
+  // on its own.
+  task automatic read_faults();
+    for (int lane = 0; lane < LANES; lane++)
+      lane_kind[lane] = KIND_NONE;
+    read_fault("a");
+    read_fault("b");
+    read_fault("c");
+    if (cross_first >= 0 && cross_second < 0)
+      $fatal(1, "one crossed lane, expected two");
+  endtask
+
+  function automatic logic [11:0] map_of(input logic [LANES-1:0] failing);
+    logic [11:0] map;
+    int          count;
+    map   = '0;
+    count = 0;
+    for (int lane = 0; lane < LANES; lane++)
+      if (failing[lane]) begin
+        if (count == 0) map[5:0] = {1'b1, 5'(lane)};
+        if (count == 1) map[11:6] = {1'b1, 5'(lane)};
+        count++;
+      end
+    return map;
+  endfunction
+
+  // Outcome that the repair rules give: lanes that fail the search first,
+  // then, while no more than two have failed, late and crossed lanes in use
+  // fail alignment and sparse ones fail verify. A late lane's word count is
+  // two bits, so a lane three words behind the rest reads one ahead, is
+  // delayed and fails verify instead, which either cause allows.
+  task automatic expected_repair(output logic [LANES-1:0] failing, output bit up,
+                                 output logic [3:0] cause, output bit late_blamed);
+    logic [LANES-1:0] used;
+    logic [LANES-1:0] blamed;
+    bit               aligning;
+    failing = '0;
+    for (int lane = 0; lane < LANES; lane++)
+      failing[lane] = lane_kind[lane] == KIND_OPEN || lane_kind[lane] == KIND_STUCK0
+                      || lane_kind[lane] == KIND_STUCK1;
+    cause       = cerd2d_pkg::CAUSE_LANES;
+    late_blamed = 1'b0;
+    up          = $countones(failing) <= 2;
+    while (up) begin
+      for (int lane = 0; lane < LANES; lane++)
+        used[lane] = cerd2d_pkg::logical_lane(5'(lane), map_of(failing)) != 6'h3F;
+      blamed   = '0;
+      aligning = 1'b0;
+      for (int lane = 0; lane < LANES; lane++)
+        if (used[lane] && (lane_kind[lane] == KIND_LATE || lane_kind[lane] == KIND_CROSS)) begin
+          blamed[lane] = 1'b1;
+          aligning     = 1'b1;
+          late_blamed  = late_blamed || lane_kind[lane] == KIND_LATE;
+        end
+      if (!aligning)
+        for (int lane = 0; lane < LANES; lane++)
+          if (used[lane] && lane_kind[lane] == KIND_SPARSE)
+            blamed[lane] = 1'b1;
+      if (blamed == '0)
+        break;
+      failing = failing | blamed;
+      cause   = aligning ? cerd2d_pkg::CAUSE_ALIGN : cerd2d_pkg::CAUSE_VERIFY;
+      up      = $countones(failing) <= 2;
+    end
+  endtask
+
+  task automatic check_repair();
+    logic [LANES-1:0] failing;
+    logic [11:0]      map;
+    bit               up;
+    logic [3:0]       cause;
+    bit               late_blamed;
+    string            lanes;
+    expected_repair(failing, up, cause, late_blamed);
+    map = map_of(failing);
+    lanes = "";
+    for (int lane = 0; lane < LANES; lane++)
+      if (failing[lane]) lanes = {lanes, $sformatf(" %0d", lane)};
+    if (up) begin
+      check_link_up(REPAIR_WORDS);
+      check({repair[13:8], repair[5:0]} == map,
+            $sformatf("repair map %03h, expected %03h (lanes%s)", {repair[13:8], repair[5:0]}, map, lanes));
+      check(tx.map == map, $sformatf("transmit die holds map %03h, expected %03h", tx.map, map));
+    end else begin
+      if (late_blamed && status[7:4] == cerd2d_pkg::CAUSE_VERIFY)
+        cause = cerd2d_pkg::CAUSE_VERIFY;
+      check_failed(cause);
+      repeat (STEP_TIMEOUT) if (tx_state != cerd2d_pkg::TX_IDLE) @(posedge rx_clk);
+      check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die not returned to idle");
+    end
+    check(lane_fail[LANES-1:0] == failing,
+          $sformatf("failed lanes %05h, expected %05h (lanes%s)", lane_fail[LANES-1:0], failing, lanes));
+    $display("note %s: expected %s with lanes%s", case_name, up ? "link up" : "FAIL", lanes);
   endtask
 
   // ==========================================================================
@@ -735,6 +945,22 @@ module link_bench;
       end
       PPM_100:
         check_link_up(LONG_WORDS);
+      REPAIR:
+        check_repair();
+      RESTART: begin
+        check_link_up(REPAIR_WORDS);
+
+        // a restart in link up takes the transmit die out of it too
+        write_register(4'd0, 32'h3);
+        repeat (STEP_TIMEOUT) if (tx_state == cerd2d_pkg::TX_LINK_UP) @(posedge rx_clk);
+        check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die stayed in link up");
+        repeat (2) @(posedge tx_clk);
+        check(!tx_ready, "tx_ready stayed asserted after the restart");
+        sweep_steps = 0;
+        wait_training(TRAIN_LIMIT);
+        read_status();
+        check_link_up(REPAIR_WORDS);
+      end
       default:
         $fatal(1, "unknown case %s", case_name);
     endcase
@@ -752,6 +978,7 @@ module link_bench;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
     which = case_of(case_name);
     if (which == UNKNOWN) $fatal(1, "unknown case %s", case_name);
+    if (which == REPAIR && !$value$plusargs("name=%s", case_name)) $fatal(1, "repair case without +name");
 
     // The model's eye and margin runs share this binary, so that they run
     // compiled rather than in Icarus.
@@ -763,6 +990,7 @@ module link_bench;
       if (!$value$plusargs("trace=%s", trace_file)) trace_file = "";
       if (!$value$plusargs("seed=%d", seed)) seed = 1;
       if (!$value$plusargs("failed_lane=%d", failed_lane)) failed_lane = 7;
+      if (!$value$plusargs("second_failed_lane=%d", second_failed_lane)) second_failed_lane = -1;
       ppm = which == PPM_100 ? 100.0 : 25.0;
       rx_half_ps = 640.0 * (1.0 + ppm * 1.0e-6);
 
@@ -778,6 +1006,8 @@ module link_bench;
         TRAINING: begin
           if (failed_lane >= 0)
             lane_fault[failed_lane] = FAULT_OPEN;
+          if (second_failed_lane >= 0)
+            lane_fault[second_failed_lane] = FAULT_OPEN;
           // every sampler at the offset that the margin will judge
           if ($value$plusargs("offset_v=%f", offset_v))
             for (int lane = 0; lane < LANES; lane++)
@@ -794,6 +1024,8 @@ module link_bench;
           lane_fault[3] = FAULT_STUCK0;
         STUCK_ONE:
           lane_fault[11] = FAULT_STUCK1;
+        REPAIR:
+          read_faults();
         SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
           for (int lane = 1; lane < LANES; lane++)
             lane_skew_ps[lane] = ui_ps * lane / LANES;
