@@ -33,7 +33,6 @@ module cerd2d_rx
 );
 
   logic                   reset_local;
-  logic                   reset16;
   logic                   reset32;
 
   logic                   train;
@@ -67,13 +66,11 @@ module cerd2d_rx
   // The forwarded domains stay in reset while their clock is absent, so
   // their outputs are defined from reset on.
   reset_sync local_reset (.clk(clk),       .reset_in(reset), .reset_out(reset_local));
-  reset_sync reset_16    (.clk(fwd_clk16), .reset_in(reset), .reset_out(reset16));
   reset_sync reset_32    (.clk(fwd_clk32), .reset_in(reset), .reset_out(reset32));
 
   // ---- forwarded clock domain
   rx_datapath datapath (
     .clk16        (fwd_clk16),
-    .reset16      (reset16),
     .clk32        (fwd_clk32),
     .reset32      (reset32),
     .lane_word    (lane_word),

@@ -6,7 +6,6 @@ module rx_datapath
   import cerd2d_pkg::*;
 (
   input  logic                        clk16,
-  input  logic                        reset16,
   input  logic                        clk32,
   input  logic                        reset32,
   input  logic [LANES-1:0][15:0]      lane_word,
@@ -33,8 +32,6 @@ module rx_datapath
   logic [LANES-1:0][31:0] word;
   logic [LANES-1:0][31:0] slipped;
   logic [LANES-1:0][31:0] aligned;
-  logic [LANES-1:0][7:0]  error_words;
-  logic [LANES-1:0]       zero_run;
   logic [LANES-1:0]       locked;
   logic [LANES-1:0]       mismatch;
   logic [LANES-1:0]       in_use;
@@ -86,9 +83,7 @@ module rx_datapath
   for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
     gearbox_rx gearbox (
       .clk16     (clk16),
-      .reset16   (reset16),
       .clk32     (clk32),
-      .reset32   (reset32),
       .lane_word (lane_word[lane]),
       .word      (word[lane])
     );
@@ -106,20 +101,17 @@ module rx_datapath
     );
 
     prbs7_check check (
-      .clk         (clk32),
-      .reset       (reset32),
-      .word        (aligned[lane]),
-      .clear       (clear),
-      .enable      (state == COUNT),
-      .error_words (error_words[lane]),
-      .zero_run    (zero_run[lane])
+      .clk    (clk32),
+      .word   (aligned[lane]),
+      .clear  (clear),
+      .enable (state == COUNT),
+      .failed (count_fail[lane])
     );
 
     assign in_use[lane]      = logical_lane(5'(lane), map) != 6'h3F;
     assign word_count[lane]  = slipped[lane][26:25];
     assign marker_seen[lane] = slipped[lane][24:0] == MARKER;
     assign lane_match[lane]  = slipped[lane][31:27] == 5'(lane);
-    assign count_fail[lane]  = error_words[lane] != 8'd0 || zero_run[lane];
   end
 
   assign reference = source_lane(5'd0, map);

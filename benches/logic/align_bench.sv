@@ -65,7 +65,6 @@ module align_bench;
 
   rx_datapath datapath (
     .clk16        (clk16),
-    .reset16      (reset),
     .clk32        (clk32),
     .reset32      (reset),
     .lane_word    (lane_word),
