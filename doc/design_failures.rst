@@ -645,3 +645,38 @@ the line's impedance as the code allows (50.1 ohm at ff_hot, 45.0 ohm at
 ff_cold, both at code 0), and their low level stays above VDD/2 (ff_hot
 0.3976 V, ff_cold 0.3779 V, against 0.3675 V), while tt and the slow corners
 are matched.
+
+6. Logic cell count
+===================
+
+The figures of this section come from Yosys synthesis of the RTL, with no
+placement.
+
+6.1 Cell count too slow for the build
+-------------------------------------
+``make logic-cells`` took 41 to 54 s of wall time for both dies until the
+alignment word gained the physical lane number, and was then part of
+``make all``. After that change the receive die alone took 3 min 49 s of CPU
+on the present logic, 89 % of it in abc, and a synthesis of rx_datapath alone
+took 150 s (237 s with the earlier lanes). The new logic of that block is
+the vote over the lanes' word counts and the verify result, and which part of
+it takes abc's time was not measured. The target was taken out of
+``make all`` and is run on its own.
+
+6.2 A block as top was not found
+--------------------------------
+A count of one block (synth -top deskew_search after reading every RTL file)
+stopped with "Module `deskew_search' not found". read_slang elaborates only
+the modules that nothing instantiates, so a block below a die top has no
+module of its own name. The block counts of the logic datasheet, section 1.1,
+were run with ``read_slang --top`` and the block's name.
+
+6.3 Count of an unchanged top moved
+-----------------------------------
+The transmit top mapped to 7,498 cells with the RTL before the receive lanes
+were reduced and to 7,444 after, although no file that it uses changed. The
+script reads every RTL file, and abc's result follows Yosys' internal naming,
+which the other files move. A change of about 1 % in a count is therefore no
+design change. With ``read_slang --top`` the first logic gave 39,481 and 7,559
+cells against 39,535 and 7,682, so the script keeps the reading of every file
+that gave the recorded figures.

@@ -401,7 +401,8 @@ covering test, and says whether that test exists in the project now.
        the build, the flow bench timing only, a cheaper lane transient and
        block benches, CI within 45 minutes.
      - The per-bench CPU table and the cell count from every whole run.
-     - no (flow, lane-cpu and model-blocks-cpu in signoff/pending)
+     - no (flow, lane-cpu and model-blocks-cpu in signoff/pending; the cell
+       count is make logic-cells, outside the whole run)
    * - R26
      - The 540 um clock spine is a lumped capacitor, while minimum-width M7
        at 12.5 ohm/um leaves 0.074 V of clock at the sampler pins at ss_hot.
@@ -470,7 +471,8 @@ the project now.
      - serious
      - The per-lane alignment FIFOs and the checkers sized to what they hold.
      - The mapped cell count recorded for both dies.
-     - no
+     - yes (make logic-cells and the logic datasheet, section 1.1, at 20,189
+       cells for the receive die; not run by make all or CI)
    * - R32
      - The receive SDC as the plan first wrote it timed the gearbox at twice
        its real period.

@@ -30,18 +30,125 @@ clock of 781.25 MHz, which also watches the forwarded clock. A dead or lost
 clock lane therefore ends training with a cause in the status register even
 though the data path has stopped (the design review, R7 and R11).
 
-Every flip-flop has an asynchronous reset, which is asserted at once and
-released through a two-flop synchroniser in each clock domain. The forwarded
-domains of the receive die stay in reset while their clock is absent, so
-their outputs are defined from reset on. The RTL contains no initial blocks.
+Every control flip-flop has an asynchronous reset, which is asserted at once
+and released through a two-flop synchroniser in each clock domain. Registers
+that only carry data (the receive gearboxes, the bit slip's word registers and
+the checkers' history) and registers that are set before every use (the
+search trackers, the chooser's results and the checkers' window flags) have
+no reset, because a flip-flop with asynchronous reset maps to three cells and
+one without reset to one (section 1.1). The forwarded word domain of the
+receive die stays in reset while its clock is absent, and every output
+register of both tops has its own reset, so the outputs are defined from
+reset on. The forwarded 16-bit domain holds no flip-flop with reset. The RTL
+contains no initial blocks.
 
 Verilator 5.046 with ``--lint-only -Wall`` is clean on both tops. Its only
 waivers are in the source with their reason (unused package constants,
 reserved write-data bits and reserved sideband argument bits). Yosys 0.69
 reads both tops with read_slang and synthesises them to generic cells, with
-no liberty and no warning. The receive die has 32.9 k cells with 5.2 k
-flip-flops and the transmit die 6.8 k cells with 1.3 k flip-flops.
-``make rtl-lint`` runs both tools on both tops.
+no liberty and no warning. ``make rtl-lint`` runs both tools on both tops.
+
+1.1 Cell count
+--------------
+
+``make logic-cells`` maps both tops to the kit's asap7 cells and prints one
+line a die, ``cells TOP COUNT``, which it also writes to build/logic/cells.txt.
+It is not part of ``make all``, because the receive die's run took 3 min 49 s
+of CPU on the present logic (the design failure notes, 6.1). The two Yosys
+runs go at once. The script flow/cells.tcl reads every RTL file with read_slang,
+synthesises the top flattened, maps the flip-flops with dfflibmap and the
+logic with abc to the SS RVT liberty files of the flow's CORNER = WC (SEQ,
+SIMPLE, INVBUF, AO and OA) with the platform's DONT_USE_CELLS, and ends with
+opt_clean and stat. tools/cellcount.py unzips the liberty files into
+build/lib, runs both tops and reads the totals. A missing liberty file, a
+failed Yosys run, or a stat section that is missing, does not add up or lists
+a cell that is not an asap7 cell fails the target and leaves no report.
+tests/test_cellcount.py tests the reading and maps the two small tops of
+tests/cases/cells_known.sv through the same script. Eight flip-flops without
+reset with an XOR each give 16 cells, and eight flip-flops with asynchronous
+reset give 24, because each maps to DFFASRHQNx1 with an inverter on its reset
+and one on its output.
+
+In this mapping a 2:1 mux takes two cells (AND2 and AO21), and one AO22 when
+both polarities of its select come from registers, which is why the bit slip
+holds its select inverted as well (section 10).
+
+The table below gives the mapped counts of the first logic, of the logic
+with the lane number in the alignment word before the reductions, and of the
+present logic. The die rows come from ``make logic-cells`` or its script on
+those sources. The block rows come from the same script with the block as its
+top and ``read_slang --top``, and the lane rows are for one lane. All are
+synthesis figures, with no placement or routing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Top or block
+     - First logic
+     - Before the reductions
+     - Present
+   * - cerd2d_rx
+     - 39,535
+     - 40,634
+     - 20,189
+   * - cerd2d_tx
+     - 7,682
+     - 7,498
+     - 7,444
+   * - deskew_search (18 trackers and the chooser)
+     - 9,940
+     - 9,940
+     - 3,078
+   * - rx_sequencer without deskew_search
+     - 1,378
+     - 1,430
+     - 1,358
+   * - rx_datapath
+     - 27,174
+     - 28,519
+     - 14,895
+   * - gearbox_rx, one lane
+     - 307
+     - 307
+     - 48
+   * - lane_align, one lane
+     - 865
+     - 833
+     - 375
+   * - prbs7_check, one lane
+     - 205
+     - 205
+     - 102
+   * - rx_registers
+     - 459
+     - 459
+     - 459
+   * - sideband
+     - 314
+     - 314
+     - 314
+   * - clock_monitor
+     - 135
+     - 135
+     - 135
+
+The transmit die's RTL is the same in the last two columns. Its count moved
+from 7,498 to 7,444 only because the script reads every RTL file and the
+mapping follows Yosys' internal naming, so a change of about 1 % in a count is
+within the noise of the method (the design failure notes, 6.3). A search_lane alone maps to 167 cells. The
+rest of rx_datapath (alignment and verify decisions, the receive word
+interface and the operation engine) is 5,445 cells of the present 14,895.
+
+The logic bench, ``signoff sim signoff/cerd2d.toml logic``, was run once on
+the present logic and once on the logic before the reductions. Both printed
+failures = 0, listed_misses = 0, cases = 89, repair_cases = 70,
+repair_failed = 0 and reset_unknown_bits = 0 (cpu_s = 153.4 and 156.5). The
+18 code files were identical, and so were all case, check and result lines
+but for the training cycles. These grew by 16 to 18 local cycles in the 85
+case lines that reach the end of the sweep (the chooser's pass, section 8.1),
+and stayed the same in clock_absent, clock_lost_search and sideband_cut,
+which stop before it.
 
 2. Clocks and domains
 =====================
@@ -71,12 +178,13 @@ The logic has five clock domains, listed in the table below.
        engine, receive word interface
    * - receive forwarded /8
      - fwd_clk16
-     - gearbox input pairs
+     - gearbox's held lane word
 
 The transmit gearbox takes each word on every other clk16 edge, whichever
 phase its divider left reset in, so the path from clk is a full clk16 period.
-The receive gearbox pairs two 16-bit words on fwd_clk16 and hands the pair to
-fwd_clk32. The word boundary this leaves is found later by the bit slip
+The receive gearbox holds each 16-bit word for one fwd_clk16 cycle, and every
+fwd_clk32 edge takes the present word with the held one, at either divider
+phase. The word boundary this leaves is found later by the bit slip
 (section 10).
 
 The receive sequencer starts each data path operation with a request toggle
@@ -527,11 +635,18 @@ of 32 bits a word on the transmit die, seeded with 7F. All lanes carry the
 same word.
 
 The checker of each receive lane predicts every bit from the received bits six
-and seven back, so it locks to any phase of the sequence after seven bits. It
-counts the words that hold any error in an 8-bit counter that saturates, and
-it flags any run of seven zeros. PRBS7 never sends seven zeros, so a lane
-stuck at 0, which predicts itself without error, fails on the zero run (the
-design review, C3). A lane stuck at 1 fails on errors.
+and seven back, so it locks to any phase of the sequence after seven bits. One
+flag records whether any word of the window held an error or seven zeros in a
+row, because an operation reads only whether the window failed. PRBS7 never
+sends seven zeros, so a lane stuck at 0, which predicts itself without error,
+fails on the zero run (the design review, C3). A lane stuck at 1 fails on
+errors. In a word free of errors every bit follows from any seven, so seven
+zeros anywhere in it mean that its first seven bits are zero, and the checker
+tests only those. The earlier checker, with an 8-bit count of error words and
+a zero-run flag tested at every position, and the present one were run once
+in Icarus on the same 20000 seeded windows of eight words (clean PRBS7, single
+bit errors, zero words, cleared runs of bits, random words) and gave the same
+result in every window.
 
 A measure operation waits five word clocks after its request reaches the
 forwarded domain (a settle count of four, then the clear of the checkers) and
@@ -733,6 +848,63 @@ The verify operation runs on PRBS7 at the trained codes. After the same five
 settling word clocks as a measure operation it counts 32 words. Every lane in
 use must be free of error words and zero runs and must equal the reference
 lane in every word, which checks the word delays.
+
+10.1 Lane registers
+-------------------
+
+The bit slip of each lane selects its 32 bits from a 63-bit window of its
+last two words in five stages of 16, 8, 4, 2 and 1 bits, largest first, so
+that each stage passes only the bits that the later stages can still reach
+(186 selected bits in all). The slip and the word delay are held in both
+polarities, so that every selected bit maps to one AO22 cell instead of two
+cells. The aligned word leaves the lane without a register of its own,
+because the checker, the verify compare and the receive word interface
+register it. That path from the word register is one word clock (1.28 ns),
+and no timing run has been made on it yet.
+
+The registers of each receive lane are listed below with the reason for
+their size. Only the slip and the delay flags carry a reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 14 52
+
+   * - Register
+     - Bits
+     - Clock
+     - Holds
+   * - gearbox lower
+     - 16
+     - fwd_clk16
+     - the lane word before the present one
+   * - gearbox word
+     - 32
+     - fwd_clk32
+     - the present and the held lane word
+   * - previous
+     - 32
+     - fwd_clk32
+     - the word before, since the slip reaches 31 bits into it
+   * - delayed
+     - 32
+     - fwd_clk32
+     - the aligned word one word back, the most that alignment delays a lane
+   * - slip, slip_n
+     - 5, 5
+     - fwd_clk32
+     - one of 32 positions, in both polarities
+   * - delay, delay_n, searching, locked
+     - 1 each
+     - fwd_clk32
+     - the word delay in both polarities and the marker search
+   * - checker history
+     - 7
+     - fwd_clk32
+     - the received bits that the prediction reaches back to
+   * - checker failed
+     - 1
+     - fwd_clk32
+     - whether the window held an error word or seven zeros
 
 11. Logic bench
 ===============
@@ -1132,3 +1304,9 @@ The bench and test runs took the CPU times below.
      - 9 s
    * - make rtl-lint
      - 30 s
+   * - benches/logic.py, whole, 89 cases, present logic (section 1.1)
+     - 153.4 s
+   * - make logic-cells, both dies, present logic
+     - 230 s (3 min 49 s of wall time)
+   * - tests/test_cellcount.py (17 tests)
+     - 3.3 s

@@ -164,9 +164,10 @@ make test
 `make all` also builds the Verilator link bench in build/logic. The model and
 lane benches train the logic on it and the logic bench runs its cases on it. A
 run whose sources differ from those of that build compiles its own copy (the
-logic datasheet, section 12.1). It also maps both die tops to the kit's asap7
-cells in Yosys and writes their counts to build/logic/cells.txt, which
-`make logic-cells` prints (the logic datasheet, section 1).
+logic datasheet, section 12.1). `make logic-cells` maps both die tops to the
+kit's asap7 cells in Yosys, writes their counts to build/logic/cells.txt and
+prints them (the logic datasheet, section 1.1). It is not part of `make all`,
+because the receive top alone takes about 4 minutes.
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
