@@ -19,7 +19,7 @@ LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/cerd2d_margin
 
 # ---- leaf cells
 .PHONY: all cells kit linkbench logic-cells test signoff lane clean
-all: cells kit linkbench
+all: cells kit linkbench logic-cells
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -71,8 +71,7 @@ clean:
 	rm -rf $(BUILD)
 
 # ---- logic: asap7 cell count of both die tops
-# The report is written only when both tops were mapped and parsed. It is
-# not part of all, because the receive top alone takes about 4 minutes.
+# The report is written only when both tops were mapped and parsed.
 export FLOW_HOME ?= /opt/orfs/flow
 
 logic-cells: $(BUILD)/logic/cells.txt

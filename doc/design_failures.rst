@@ -606,6 +606,27 @@ hold their inputs apart, so the pads carry the running clock, and the skew is
 read from its crossings after eight periods (clock_skew_ps at ss_hot -1.89 to
 -4.37 ps, with doubled wires -2.42 to -6.00 ps).
 
+4.17 A lane three words late reads as one word ahead
+-----------------------------------------------------
+In the first run of the three-failed repair cases, lanes 1 and 12 failed the
+search and lane 8 arrived 72 bits late, and training ended in FAIL with cause
+verify where the case expected align. The word count in the alignment word
+has two bits, so a lane whose slip lands it three words behind the others
+reads as one word ahead. Alignment then delays it a word and passes, and
+verify finds it four words off and blames it alone, since the other lanes
+agree with the reference. Whether a 72-bit lane lands two or three words
+behind depends on where the other lanes' slip settled. The lane is still
+blamed alone and repaired. The bench now accepts either cause for a failure
+that a late lane completes (align_bench known answer +late_3=3, verify 00008).
+
+4.18 Icarus stops on a string array in the link bench
+-----------------------------------------------------
+The repair cases first read their faults with a task holding a string array
+initialised in its declaration and a queue. Verilator ran them, but vvp
+stopped with a segmentation fault at the start of the reset case, which never
+calls that task, so the logic bench failed. Each fault letter is now read by
+one call of a task with a string argument.
+
 5. Driver calibration
 =====================
 
@@ -655,13 +676,13 @@ placement.
 6.1 Cell count too slow for the build
 -------------------------------------
 ``make logic-cells`` took 41 to 54 s of wall time for both dies until the
-alignment word gained the physical lane number, and was then part of
-``make all``. After that change the receive die alone took 3 min 49 s of CPU
-on the present logic, 89 % of it in abc, and a synthesis of rx_datapath alone
-took 150 s (237 s with the earlier lanes). The new logic of that block is
-the vote over the lanes' word counts and the verify result, and which part of
-it takes abc's time was not measured. The target was taken out of
-``make all`` and is run on its own.
+alignment word gained the physical lane number. After that change the
+receive die alone took 3 min 49 s of CPU, 89 % of it in abc, and mapped to
+20,189 cells. The alignment vote counted each good lane into a counter
+indexed by its own word count, which synthesis turned into a chain of 18
+indexed adds. Each count is now a plain sum over the lanes of one compare, so
+the receive die maps to 19,622 cells and both dies take 62 s of CPU (52 s of
+wall time), and the target is part of ``make all`` again.
 
 6.2 A block as top was not found
 --------------------------------

@@ -371,28 +371,33 @@ covering test, and says whether that test exists in the project now.
      - serious
      - The split in the eye, each code against its own window's centre with
        the code table's curvature, the cases regenerated.
-     - The logic bench with regenerated cases and its rebuilt list of misses.
-     - no (logic-misses in signoff/pending)
+     - The logic bench with the parameter files copied by tools/cases.py
+       from the present model bench and its rebuilt list of misses, which
+       is empty.
+     - yes
    * - R22
      - A lane that fails alignment or verify is never repaired, and training
        ends in FAIL with all 16 lanes reported.
      - serious
      - Blame the offending lane and go back to repair while no more than two
        lanes have failed.
-     - Logic cases with a late lane and a lane with sparse errors.
-     - no
+     - The logic bench's 70 repair cases, with late and sparse lanes among
+       single lanes, pairs and three failed lanes; align_bench known answers
+       in test_logic.py.
+     - yes
    * - R23
      - Two crossed lanes train to link up with every word wrong.
      - serious
      - The alignment word carries the physical lane number.
-     - A logic case with two crossed lanes.
-     - no
+     - The logic bench's crossed-lane repair cases; align_bench known answers
+       for crossed lanes and a wrong lane number.
+     - yes
    * - R24
      - A restart leaves the transmitting die in link up.
      - serious
      - IDLE over the sideband on every restart.
-     - A logic case restarting from link up.
-     - no
+     - The logic bench's case restart_link_up.
+     - yes
    * - R25
      - The flow has no share of CI's budget: the receive top maps to 39,535
        cells and CI already took 63.5 minutes.
@@ -401,8 +406,9 @@ covering test, and says whether that test exists in the project now.
        the build, the flow bench timing only, a cheaper lane transient and
        block benches, CI within 45 minutes.
      - The per-bench CPU table and the cell count from every whole run.
-     - no (flow, lane-cpu and model-blocks-cpu in signoff/pending; the cell
-       count is make logic-cells, outside the whole run)
+     - yes for the cell count (make logic-cells in make all, 19,622 cells
+       for the receive die); no for the rest (flow, lane-cpu and
+       model-blocks-cpu in signoff/pending)
    * - R26
      - The 540 um clock spine is a lumped capacitor, while minimum-width M7
        at 12.5 ohm/um leaves 0.074 V of clock at the sampler pins at ss_hot.
@@ -471,8 +477,9 @@ the project now.
      - serious
      - The per-lane alignment FIFOs and the checkers sized to what they hold.
      - The mapped cell count recorded for both dies.
-     - yes (make logic-cells and the logic datasheet, section 1.1, at 20,189
-       cells for the receive die; not run by make all or CI)
+     - yes (make logic-cells, part of make all and so of every CI run, and
+       the logic datasheet, section 1.1: 19,622 cells for the receive die and
+       7,444 for the transmit die)
    * - R32
      - The receive SDC as the plan first wrote it timed the gearbox at twice
        its real period.

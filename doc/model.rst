@@ -201,6 +201,13 @@ bench prints the phase, sign and shifts that gave it, both signs' margins and
 lane 0's codes at that phase, and a table of every point. The corner's
 aggressor_ui sets only the transistor lane's run.
 
+The margin with the worst repair pattern is judged at the phase and sign of
+margin_ui. The logic is trained there with no lane open and judged on all 18
+lanes, and the two data lanes of largest margin other than the lane of least
+margin are then opened, so that the lane of least margin and both spares are
+in use. The logic is trained again with those two lanes open, and
+margin_repair_ui is that training's margin over its 16 lanes in use.
+
 The training runs benches/training.py in Verilator with skew seed 1 and lane 7
 open, so lane 7 is repaired. The margin run requires lane 0 among the lanes
 in use. The training uses the link bench that make builds in build/logic when
@@ -593,6 +600,9 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
      - the bathtub-worst pair of that point
    * - margin_plus_ui, margin_minus_ui, code_plus_lane0, code_minus_lane0
      - both signs' margins and lane 0's codes at the phase of the least margin
+   * - margin_repair_ui, repair_lane_a, repair_lane_b, repair_worst_lane
+     - the margin with the worst two-lane repair pattern, the two lanes
+       opened for it and the lane of least margin (section 5)
    * - margin_plus_least_ui, margin_minus_least_ui
      - each sign's least margin over the sweep
    * - phase_steps
@@ -620,7 +630,8 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
    * - driver_cpu_s, channel_cpu_s, aperture_cpu_s, latch_cpu_s, offset_cpu_s,
        clock_cpu_s, selector_cpu_s, block_cpu_s, sweep_cpu_s, cpu_s
      - CPU seconds of each block bench, of all of them, of the phase sweep
-       (16 trainings with their eye and margin runs) and of the whole bench
+       (16 trainings with their eye and margin runs, and the two trainings
+       of the repair pattern) and of the whole bench
 
 Comment lines give every point of the sweep (phase, shifts, lane 0's code and
 margin at each sign) and the run folder of the least margin. The run folder

@@ -131,11 +131,14 @@ module rx_datapath
     logic                  drop_ahead;
     logic                  drop_behind;
 
-    votes = '0;
-    for (int lane = 0; lane < LANES; lane++) begin
+    for (int lane = 0; lane < LANES; lane++)
       good[lane] = in_use[lane] && locked[lane] && marker_seen[lane] && lane_match[lane];
-      if (good[lane])
-        votes[word_count[lane]] = votes[word_count[lane]] + 5'd1;
+
+    // one count of good lanes for each word count
+    for (int count = 0; count < 4; count++) begin
+      votes[count] = '0;
+      for (int lane = 0; lane < LANES; lane++)
+        votes[count] = votes[count] + 5'(good[lane] && word_count[lane] == 2'(count));
     end
 
     common = 2'd0;

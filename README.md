@@ -89,8 +89,8 @@ configuration at every corner that it is held at.
 | model_agreement | at most 20 % | tt 0.84; ss_hot 5.13; ss_cold 3.80; ff_hot 2.36; ff_cold 0.62 | model and transistors, CI run |
 | model_agreement_half | at most 20 % | ss_hot 5.12; ss_cold 3.73 | model and transistors, CI run |
 | model_phase, model_phase_half, model_phase_wire2x (own rows) | at most 2.0 ps | tt 0.44; ss_hot 0.83, 0.84, 1.40 and 1.39; ss_cold 0.98, 1.03, 1.40 and 1.43; ff_hot 0.01; ff_cold 0.08 (0 UI, 0.5 UI, then doubled wires at both) | model and transistors, CI run |
-| logic_failures | 0 checks | 0, with 74 listed misses (44 of them now passing) | RTL and model, CI run |
-| logic_cases | at least 5 | 18 | RTL and model, CI run |
+| logic_failures | 0 checks | 0, with no listed miss | RTL and model, CI run |
+| logic_cases | at least 5 | 89, of which 70 are repair cases (every single lane, 44 seeded pairs, crossed lanes, three failed lanes) | RTL and model, CI run |
 | reset_unknown | 0 bits | 0 | RTL in Icarus, CI run |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
 
@@ -119,9 +119,13 @@ reference at the measured mid-swing follows its levels (least margin under
 the fault 0.2890 UI at ss_hot, the model datasheet, section 11), and it stands
 in signoff/pending.
 
-The 74 listed misses of the logic bench are centring checks on the parameter
-files of tests/cases, which come from the first deskew chain, and they stand
-in signoff/pending as logic-misses.
+The logic bench's centring check takes the model's eye as the samplers
+decide it, with the code table's bend in its allowance, on parameter files
+copied from the present model bench, and no check of it fails, so its list
+of misses is empty. Its repair cases fail lanes of every kind (open, stuck at
+0 or 1, 72 bits late, sparse errors, crossed) across the full width, and each
+ends with the map, failed lanes and outcome of the repair rules (the logic
+datasheet, sections 9 and 11).
 
 The model's margin against the aggressor phase at ss_hot
 (doc/margin_scan_ss_hot.png, made by benches/marginplot.py) and its bathtub
@@ -164,10 +168,10 @@ make test
 `make all` also builds the Verilator link bench in build/logic. The model and
 lane benches train the logic on it and the logic bench runs its cases on it. A
 run whose sources differ from those of that build compiles its own copy (the
-logic datasheet, section 12.1). `make logic-cells` maps both die tops to the
-kit's asap7 cells in Yosys, writes their counts to build/logic/cells.txt and
-prints them (the logic datasheet, section 1.1). It is not part of `make all`,
-because the receive top alone takes about 4 minutes.
+logic datasheet, section 12.1). It also maps both die tops to the kit's asap7
+cells in Yosys, writes their counts to build/logic/cells.txt and prints them,
+which `make logic-cells` does alone (19,622 cells for the receive die and
+7,444 for the transmit die, the logic datasheet, section 1.1).
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
@@ -197,7 +201,7 @@ The folders hold the following.
 | model/ | SystemVerilog real-number model of the lane, its eye and margin |
 | channel/ | the channel generator, its generated model, pads and the channel check |
 | benches/ | the lane, model, deskew, decoder, clkdcd and logic benches, their measurement code and the block benches |
-| tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice, the logic's cell count |
+| tools/ | build helpers: wire loads on leaf netlists, kit cells for ngspice, the logic's cell count, the logic bench's parameter files |
 | flow/ | Yosys script of the logic's cell count |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for planted bugs |
