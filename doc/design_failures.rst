@@ -563,7 +563,9 @@ back (test_model.py test_lane_aggressors_carry_the_bit_shift_ahead). The
 trained codes moved, and 15 centring checks of the logic bench that passed
 before failed by 0.06 to 0.51 ps over the 1.5 ps budget, while 44 listed misses
 passed (logic bench at tt, run outside CI on the model branch of this change).
-The 15 are listed misses until the centring check itself is mended (R21).
+The 15 were listed misses until the centring check took the eye through the
+aperture split and the code table's bend (R21), after which no centring check
+of the bench failed and the list was emptied.
 
 4.14 Package task called with its scope in Icarus
 -------------------------------------------------

@@ -821,7 +821,7 @@ a single late lane fail alone, whichever lane carries logical lane 0.
 
 The verify operation runs on PRBS7 at the trained codes. After the same five
 settling word clocks as a measure operation it counts 128 words. A lane in
-use fails when its checker saw an error word or a zero run, or when its words
+use fails when its checker saw an error or seven zeros, or when its words
 differ from those of the reference lane, the physical lane that carries
 logical lane 0, which checks the word delays. Where more than eight lanes
 without checker errors differ from the reference, the reference itself is

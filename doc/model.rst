@@ -896,9 +896,53 @@ The bathtub at tt, bathtub_tt.png (made by benches/bathtubplot.py), is the
 point of least margin at tt (0.125 UI), with lane 0's sampling phases at the
 codes trained at each sign.
 
-The parameter files in tests/cases, which the logic bench reads, were written
-by the model bench on the first deskew chain and do not hold the figures
-above.
+The margin with the worst two-lane repair pattern (section 5) came from model
+bench runs outside CI at 24dcbe6 (tt at 034a925, whose trackers were
+replaced since by lean ones that choose the same codes), whose margin_ui figures
+equal those above at every corner and wire scale. It is given in the table
+below with the two lanes opened for it and the lane of least margin. At every
+corner the lane of least margin over all 18 lanes is one that the margin
+row's training already has in use, and both spares have more margin, so the
+pattern gives the same figure as margin_ui.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - margin_repair_ui
+     - lanes opened, least lane
+     - with doubled wires
+     - lanes opened, least lane
+   * - tt
+     - 0.4439
+     - 3 and 10, 5
+     - 0.3804
+     - 6 and 8, 4
+   * - ss_hot
+     - 0.3423
+     - 10 and 14, 3
+     - 0.3463
+     - 6 and 15, 3
+   * - ss_cold
+     - 0.3405
+     - 8 and 15, 3
+     - 0.3457
+     - 7 and 15, 14
+   * - ff_hot
+     - 0.2913
+     - 3 and 4, 11
+     - 0.2770
+     - 6 and 8, 0
+   * - ff_cold
+     - 0.3531
+     - 3 and 4, 2
+     - 0.3045
+     - 6 and 14, 0
+
+The parameter files in tests/cases, which the logic bench reads, are the
+model bench's files at phase 0 and -3 sigma of the whole CI run at bbace74,
+copied by tools/cases.py.
 
 11. Planted fault
 =================

@@ -198,13 +198,17 @@ MAPS = [
     ([(0, 40), (60, 63)], 44, 4, 20, 1),             # reset values, clamped to the run's middle
 ]
 
-@pytest.fixture(scope="module")
-def search_image(tmp_path_factory):
-    work = tmp_path_factory.mktemp("search")
-    image = work / "search.vvp"
-    sources = training.rtl_sources() + [str(ROOT / "benches/logic/search_bench.sv")]
+def icarus_image(tmp_path_factory, bench):
+    """The RTL with one bench of benches/logic compiled in Icarus."""
+    image = tmp_path_factory.mktemp(bench) / f"{bench}.vvp"
+    sources = training.rtl_sources() + [str(ROOT / f"benches/logic/{bench}_bench.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
     return image
+
+
+@pytest.fixture(scope="module")
+def search_image(tmp_path_factory):
+    return icarus_image(tmp_path_factory, "search")
 
 
 def run_search(image, workdir, maps, ui, width):
@@ -346,11 +350,7 @@ def test_rule_reproduces_the_known_answers():
 
 @pytest.fixture(scope="module")
 def align_image(tmp_path_factory):
-    work = tmp_path_factory.mktemp("align")
-    image = work / "align.vvp"
-    sources = training.rtl_sources() + [str(ROOT / "benches/logic/align_bench.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, check=True)
-    return image
+    return icarus_image(tmp_path_factory, "align")
 
 
 def run_align(image, options):
