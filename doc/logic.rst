@@ -54,8 +54,8 @@ no liberty and no warning. ``make rtl-lint`` runs both tools on both tops.
 ``make logic-cells`` maps both tops to the kit's asap7 cells and prints one
 line a die, ``cells TOP COUNT``, which it also writes to build/logic/cells.txt.
 It is part of ``make all`` and takes about a minute of CPU for both dies.
-The two Yosys runs go at once. The script flow/cells.tcl reads every RTL file with read_slang,
-synthesises the top flattened, maps the flip-flops with dfflibmap and the
+The two Yosys runs go at once. The script flow/cells.tcl reads every RTL file
+with read_slang, synthesises the top flattened, maps the flip-flops with dfflibmap and the
 logic with abc to the SS RVT liberty files of the flow's CORNER = WC (SEQ,
 SIMPLE, INVBUF, AO and OA) with the platform's DONT_USE_CELLS, and ends with
 opt_clean and stat. tools/cellcount.py unzips the liberty files into
@@ -70,7 +70,7 @@ and one on its output.
 
 In this mapping a 2:1 mux takes two cells (AND2 and AO21), and one AO22 when
 both polarities of its select come from registers, which is why the bit slip
-holds its select inverted as well (section 10).
+holds its select inverted as well (section 10.1).
 
 The table below gives the mapped counts of the present logic, from the
 script with the die or the block as its top (``read_slang --top`` for a
@@ -141,12 +141,13 @@ The logic has five clock domains, listed in the table below.
        engine, receive word interface
    * - receive forwarded /8
      - fwd_clk16
-     - gearbox input pairs
+     - the receive gearboxes' held lane words
 
 The transmit gearbox takes each word on every other clk16 edge, whichever
 phase its divider left reset in, so the path from clk is a full clk16 period.
-The receive gearbox pairs two 16-bit words on fwd_clk16 and hands the pair to
-fwd_clk32. The word boundary this leaves is found later by the bit slip
+The receive gearbox holds each 16-bit word for one fwd_clk16 cycle, and every
+fwd_clk32 edge takes the present word with the held one, at either divider
+phase. The word boundary this leaves is found later by the bit slip
 (section 10).
 
 The receive sequencer starts each data path operation with a request toggle
@@ -1021,9 +1022,9 @@ and lane 0. The groups are listed below.
        failing the search and lane 8 late; lanes 5 and 6 crossed and lane 10
        open (cause align, or verify for a late lane, section 10)
 
-The results below come from ``signoff sim signoff/cerd2d.toml logic`` on the
-present logic, outside CI, with the RTL around the real-number model, so no
-figure in this section comes from transistors. It printed failures = 0,
+The results below come from the logic bench of the whole CI run at 1cd992c,
+with the RTL around the real-number model, so no figure in this section
+comes from transistors. It printed failures = 0,
 listed_misses = 0, cases = 89, repair_cases = 70, repair_failed = 0 and
 reset_unknown_bits = 0, so the rows logic_failures, logic_cases and
 reset_unknown are met. Every case passed, every case that reached link up
@@ -1104,13 +1105,12 @@ asynchronous reset sees an edge. The last run counted 0 unknown bits.
 
 The logic's planted fault, tests/faults/centre_first_last.patch, makes the
 chooser take the code of a lane with a bounded run midway between the first
-and the last passing code of its sweep. Applied to a copy of the tree, it
-left ``signoff sim signoff/cerd2d.toml logic`` with failures = 1131 and
-repair_failed = 67 of 70, against 0 without it, so the row logic_failures is
-missed while the bench exits 0. The bench compiled its own link bench, since
+and the last passing code of its sweep. In the faults check of the whole CI
+run at 1cd992c it left the logic bench with failures = 1131 and
+repair_failed = 67 of 70, against 0 without it, so the row logic_failures was
+missed while the bench exited 0. The bench compiled its own link bench, since
 the patched source no longer matched the digest. Lanes whose sweep holds two
-windows took a code in the failing gap between them. This was run on the
-patched copy, outside the sign-off faults check.
+windows took a code in the failing gap between them.
 
 12. Training run for the model and lane benches
 ===============================================
@@ -1182,8 +1182,8 @@ The runs below took the CPU times given.
    * - Run
      - CPU
    * - benches/logic.py, whole, prebuilt Verilator bench (19 cases, 70
-       repair cases and the reset test)
-     - 158 s
+       repair cases and the reset test), whole CI run at 1cd992c
+     - 157.7 s
    * - one repair case, prebuilt Verilator bench
      - 0.6 to 1.0 s
    * - make logic-cells, both tops

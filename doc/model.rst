@@ -896,10 +896,9 @@ The bathtub at tt, bathtub_tt.png (made by benches/bathtubplot.py), is the
 point of least margin at tt (0.125 UI), with lane 0's sampling phases at the
 codes trained at each sign.
 
-The margin with the worst two-lane repair pattern (section 5) came from model
-bench runs outside CI at 24dcbe6 (tt at 034a925, whose trackers were
-replaced since by lean ones that choose the same codes), whose margin_ui figures
-equal those above at every corner and wire scale. It is given in the table
+The margin with the worst two-lane repair pattern (section 5) comes from the
+model benches of the whole CI run at 1cd992c, whose margin_ui figures equal
+those above at every corner and wire scale. It is given in the table
 below with the two lanes opened for it and the lane of least margin. At every
 corner the lane of least margin over all 18 lanes is one that the margin
 row's training already has in use, and both spares have more margin, so the

@@ -87,13 +87,13 @@ configuration at every corner that it is held at.
 | vref_kickback (own row) | at most 1.0 mV | tt 0.202; ss_hot 0.140; ss_cold 0.165; ff_hot 0.240; ff_cold 0.289 | transistors, CI run |
 | margin | at least 0.20 UI | least over eight aggressor phases and both offset signs: tt 0.4439; ss_hot 0.3423; ss_cold 0.3405; ff_hot 0.2913; ff_cold 0.3531 | model, CI run |
 | margin_wire2x | at least 0.20 UI | the same: tt 0.3804; ss_hot 0.3463; ss_cold 0.3457; ff_hot 0.2770; ff_cold 0.3045 | model, CI run |
-| margin_repair, margin_repair_wire2x (own rows) | at least 0.20 UI | the worst two-lane repair pattern at the point of least margin: tt 0.4439, 0.3804; ss_hot 0.3423, 0.3463; ss_cold 0.3405, 0.3457; ff_hot 0.2913, 0.2770; ff_cold 0.3531, 0.3045 | model, runs outside CI at 24dcbe6 |
+| margin_repair, margin_repair_wire2x (own rows) | at least 0.20 UI | the worst two-lane repair pattern at the point of least margin: tt 0.4439, 0.3804; ss_hot 0.3423, 0.3463; ss_cold 0.3405, 0.3457; ff_hot 0.2913, 0.2770; ff_cold 0.3531, 0.3045 | model, whole CI run at 1cd992c |
 | model_agreement | at most 20 % | tt 0.84; ss_hot 5.13; ss_cold 3.80; ff_hot 2.36; ff_cold 0.62 | model and transistors, CI run |
 | model_agreement_half | at most 20 % | ss_hot 5.12; ss_cold 3.73 | model and transistors, CI run |
 | model_phase, model_phase_half, model_phase_wire2x (own rows) | at most 2.0 ps | tt 0.44; ss_hot 0.83, 0.84, 1.40 and 1.39; ss_cold 0.98, 1.03, 1.40 and 1.43; ff_hot 0.01; ff_cold 0.08 (0 UI, 0.5 UI, then doubled wires at both) | model and transistors, CI run |
-| logic_failures | 0 checks | 0, with no listed miss | RTL and model, run outside CI at 24dcbe6 |
-| logic_cases | at least 5 | 89, of which 70 are repair cases (every single lane, 44 seeded pairs, crossed lanes, three failed lanes) | RTL and model, run outside CI at 24dcbe6 |
-| reset_unknown | 0 bits | 0 | RTL in Icarus, run outside CI at 24dcbe6 |
+| logic_failures | 0 checks | 0, with no listed miss | RTL and model, whole CI run at 1cd992c |
+| logic_cases | at least 5 | 89, of which 70 are repair cases (every single lane, 44 seeded pairs, crossed lanes, three failed lanes) | RTL and model, whole CI run at 1cd992c |
+| reset_unknown | 0 bits | 0 | RTL in Icarus, whole CI run at 1cd992c |
 | flow rows | slack, violations, periods, derate | not built (pending) | flow |
 
 The lane's deskew code at each corner is the code of model lane 0 after the
@@ -116,8 +116,9 @@ error in 140 bits each (doc/lane.rst, section 5.1).
 
 The faults check of the same run caught the crossed decoder lines
 (decoder_errors 32 at every corner) and the logic's first-and-last centring.
-That fault now sits in the shared chooser of the lean search, and on a
-patched copy outside CI it left 1131 failed checks in the logic bench. The 100 ohm termination is no longer caught, because the
+That fault now sits in the shared chooser of the lean search, and in the
+faults check of the whole CI run at 1cd992c it left 1131 failed checks in the
+logic bench. The 100 ohm termination is no longer caught, because the
 reference at the measured mid-swing follows its levels (least margin under
 the fault 0.2890 UI at ss_hot, the model datasheet, section 11), and it stands
 in signoff/pending.
