@@ -9,6 +9,7 @@ UNITS   := $(filter-out $(CELLS:%=cells/%.sch) $(CELLS:%=cells/%.sym),\
 BUILD   := build
 PYTHON  ?= python3
 XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+KITCDL  := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
 KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
             INVx8_ASAP7_75t_R TIEHIx1_ASAP7_75t_R TIELOx1_ASAP7_75t_R
@@ -34,7 +35,7 @@ kit: $(BUILD)/kit/stdcells.sp
 
 $(BUILD)/kit/stdcells.sp: tools/kitcells.py
 	@mkdir -p $(BUILD)/kit
-	$(PYTHON) tools/kitcells.py $(KITSP) $@ $(KITCELLS)
+	$(PYTHON) tools/kitcells.py $(KITCDL) $(KITSP) $@ $(KITCELLS)
 
 # ---- link bench in Verilator for every training run
 # The digest holds the sources by content, so a run in a copied tree can

@@ -1,76 +1,90 @@
 # ----------------------------------------------------------------------------
 # kitcells.py  Run-time copy of kit standard cells for ngspice
 # ----------------------------------------------------------------------------
-"""Copies the named subcircuits out of the kit's ASAP7 SPICE netlist into a
-build file. BSIM-CMG runs through OSDI, so ngspice needs every FinFET
-instance name to start with N; the kit's netlist names them M. The OSDI
-model sizes a device by nfin and rejects the W that the netlist also gives.
-Layout coordinates ($X=, $layer=) are dropped, since ngspice reads them as
-parameters."""
+"""Copies the named cells out of the kit's ASAP7 schematic netlist (.cdl)
+into a build file, with their pins in the order of the kit's extracted
+netlist (.sp), which every bench instance follows.
 
+The schematic netlist gives each cell as plain FinFETs. The extracted one
+adds 76 resistors and 38 capacitors to an INVx4, which made the bench's own
+drivers two thirds of a lane deck's nodes for the same edges. BSIM-CMG runs
+through OSDI, so ngspice needs every FinFET instance name to start with N;
+the kit names them M. The OSDI model sizes a device by nfin and rejects the
+W that the netlist also gives."""
+
+import re
 import sys
 
 
-def read_subckts(text):
-    blocks = {}
+class KitError(Exception):
+    """A cell that cannot be copied."""
+
+
+def read_cells(text):
+    """Each subcircuit of a netlist: name -> (pins, body lines)."""
+    cells = {}
     current = None
     for line in text.splitlines():
-        lower = line.lower()
-        if lower.startswith(".subckt"):
-            current = line.split()[1].lower()
-            blocks[current] = []
-        if current is not None:
-            line = line.split(" $")[0].rstrip()
-            if line[:1] and line[0] in "Mm":
-                line = "N" + " ".join(w for w in line.split() if not w.lower().startswith("w="))
-            blocks[current].append(line)
-            if lower.startswith(".ends"):
-                current = None
-    return blocks
-
-
-def called(block):
-    names = []
-    for index, line in enumerate(block):
-        if line[:1] and line[0] in "Xx":
-            words = line.split()
-            following = index + 1
-            while following < len(block) and block[following].startswith("+"):
-                words += block[following][1:].split()
-                following += 1
-            names.append(words[-1].lower())
-    return names
-
-
-def extract(text, names):
-    blocks = read_subckts(text)
-    missing = [name for name in names if name.lower() not in blocks]
-    if missing:
-        raise SystemExit(f"kitcells.py: not in the kit netlist: {' '.join(missing)}")
-
-    # parasitic subcircuits first, so each is defined before use
-    order = []
-    pending = [name.lower() for name in names]
-    while pending:
-        name = pending.pop()
-        if name in order:
+        words = line.split()
+        if not words:
             continue
-        if name not in blocks:
-            raise SystemExit(f"kitcells.py: {name} is called but not defined")
-        order.append(name)
-        pending.extend(called(blocks[name]))
-    return [blocks[name] for name in reversed(order)]
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise KitError(f"subcircuit without a name: {line!r}")
+            current = words[1].lower()
+            cells[current] = (words[2:], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not line.startswith("*"):
+            cells[current][1].append(line)
+    return cells
+
+
+def device(line):
+    """A kit FinFET line as ngspice with OSDI takes it."""
+    words = line.split()
+    if words[0][:1] not in "Mm":
+        raise KitError(f"only FinFETs are copied, not {line!r}")
+    if not any(re.match(r"nfin=\d+$", word, re.IGNORECASE) for word in words):
+        raise KitError(f"no nfin on {line!r}")
+    return "N" + " ".join(w for w in words if not w.lower().startswith("w="))
+
+
+def cell_text(name, schematic, extracted):
+    """One cell from the schematic netlist with the extracted netlist's pins."""
+    key = name.lower()
+    if key not in schematic:
+        raise KitError(f"{name} is not in the kit's schematic netlist")
+    if key not in extracted:
+        raise KitError(f"{name} is not in the kit's extracted netlist")
+    pins, body = schematic[key]
+    order = extracted[key][0]
+    if sorted(p.lower() for p in pins) != sorted(p.lower() for p in order):
+        raise KitError(f"{name}: pins {pins} in the schematic netlist, {order} in the "
+                       f"extracted one")
+    lines = [f".subckt {name} " + " ".join(order)]
+    lines += [device(line) for line in body]
+    lines.append(".ends")
+    return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) < 4:
-        sys.exit("usage: kitcells.py KIT_SP OUT_SP CELL...")
-    with open(argv[1]) as handle:
-        blocks = extract(handle.read(), argv[3:])
-    with open(argv[2], "w") as handle:
-        handle.write("* generated by tools/kitcells.py from the kit's ASAP7 netlist; do not edit\n")
+    if len(argv) < 5:
+        sys.exit("usage: kitcells.py KIT_CDL KIT_SP OUT_SP CELL...")
+    try:
+        with open(argv[1]) as handle:
+            schematic = read_cells(handle.read())
+        with open(argv[2]) as handle:
+            extracted = read_cells(handle.read())
+        blocks = [cell_text(name, schematic, extracted) for name in argv[4:]]
+    except (KitError, OSError) as error:
+        sys.exit(f"kitcells.py: {error}")
+    with open(argv[3], "w") as handle:
+        handle.write("* generated by tools/kitcells.py from the kit's ASAP7 schematic "
+                     "netlist; do not edit\n")
         for block in blocks:
-            handle.write("\n".join(block) + "\n\n")
+            handle.write(block + "\n\n")
 
 
 if __name__ == "__main__":
