@@ -41,7 +41,7 @@ def test_same_slope_keeps_peak_slope():
 def test_falling_step_and_repeated_levels():
     changes = smooth.steps([0.7, 0.7, 0.0], [10e-12, 20e-12, 200e-12], 0.0, EDGE)
     assert changes == [(pytest.approx(16e-12), 0.7), (pytest.approx(206e-12), -0.7)]
-    v = smooth.value([0.0, 100e-12, 400e-12], 0.0, changes, smooth.tau_same_1090(EDGE))
+    v = smooth.value([-100e-12, 100e-12, 400e-12], 0.0, changes, smooth.tau_same_1090(EDGE))
     assert v == pytest.approx([0.0, 0.7, 0.0], abs=1e-6)
 
 
