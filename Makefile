@@ -8,7 +8,10 @@ UNITS   := $(filter-out $(CELLS:%=cells/%.sch) $(CELLS:%=cells/%.sym),\
              $(wildcard cells/*.sch cells/*.sym))
 BUILD   := build
 PYTHON  ?= python3
-XSCHEM  := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+# xschem reads and writes ~/.xschem and stops without a netlist where there
+# is none, so it gets a home of its own in the build, with HOME unset too
+XHOME   := $(abspath $(BUILD))/xschem-home
+XSCHEM  := HOME=$(XHOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KITCDL  := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
 KITSP   := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
 KITCELLS := INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R INVx4_ASAP7_75t_R \
@@ -26,7 +29,7 @@ cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
 # a cell drawn from repeated units takes them from cells/ as its subcircuits
 $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym $(UNITS) tools/wirecap.py
-	@mkdir -p $(BUILD)/cells/raw $(HOME)/.xschem
+	@mkdir -p $(BUILD)/cells/raw $(XHOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/cells/raw -N $*.spice $<
 	$(PYTHON) tools/wirecap.py $(BUILD)/cells/raw/$*.spice $@
 
@@ -50,10 +53,10 @@ $(BUILD)/logic/link_bench.digest: $(LINKSRC) benches/training.py
 # xschem prints the sheet's area with the light colour scheme, and magick
 # trims it and cuts it to 16 colours.
 doc/cmllatch.png: cells/cmllatch.sch cells/sym/nfet.sym cells/sym/res.sym cells/sym/cap.sym
-	@mkdir -p $(BUILD)/png $(HOME)/.xschem
+	@mkdir -p $(BUILD)/png $(XHOME)/.xschem
 	printf 'xschem print svg %s 1500 820 -700 -500 1000 260\nexit\n' \
 	  $(abspath $(BUILD))/png/cmllatch.svg > $(BUILD)/png/cmllatch.tcl
-	xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0' \
+	HOME=$(XHOME) xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0' \
 	  --script $(abspath $(BUILD))/png/cmllatch.tcl $<
 	magick -font DejaVu-Sans -density 96 $(BUILD)/png/cmllatch.svg -background white \
 	  -flatten -trim -bordercolor white -border 10 -resize 1100x -colors 16 $@
@@ -65,8 +68,9 @@ test: all
 signoff: all
 	signoff run signoff/cerd2d.toml
 
+# one configuration: aggressors on the crossings, wires as drawn
 lane: all
-	signoff sim signoff/cerd2d.toml lane --corner tt
+	signoff sim signoff/cerd2d.toml lane --corner tt --at aggressor_ui=0,wire_scale=1
 
 clean:
 	rm -rf $(BUILD)
