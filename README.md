@@ -154,8 +154,10 @@ design_failures.rst the failures met, with cause and fix.
 
 ## 3. Use
 
-The main job builds the cells and runs the lane at the typical corner, which
-prints its figures:
+The main job builds the cells and runs the lane once at the typical corner,
+with the aggressors on the victim's crossings and the wires as drawn. It says
+on standard error which stage it is in (block benches, model and training,
+placement transient, lane transient, measurements) and prints its figures:
 
 ```
 make lane
