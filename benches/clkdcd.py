@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockbench  # noqa: E402
+import spicerun    # noqa: E402
 
 # Every FinFET of the clock path and of the four sampler latches gets a
 # threshold offset of sigma vt_sigma_1fin / sqrt(nfin) (SIGNOFF_VT_SIGMA_1FIN),
@@ -38,6 +39,7 @@ def main():
     print(f"seeds = {len(SEEDS)}")
     print(f"dcd_drift_max_ps = {max(drift):.4f}")
     print(f"cpu_s = {sum(cpu):.1f}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

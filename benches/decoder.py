@@ -114,6 +114,7 @@ def main():
     print(f"high_min_frac = {result['high_min_frac']:.4f}")
     print(f"low_max_frac = {result['low_max_frac']:.4f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

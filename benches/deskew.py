@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockbench  # noqa: E402
+import spicerun    # noqa: E402
 
 
 def figures(delays, swings):
@@ -32,6 +33,7 @@ def main():
     for name, value in figures(table.delay_ps, table.swing_v).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {table.cpu_s:.1f}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
 import training  # noqa: E402
 
 ROOT = training.ROOT
@@ -285,6 +286,7 @@ def main():
     print(f"repair_failed = {sum(r['verdict'] == 'fail' for r in repairs)}")
     print(f"reset_unknown_bits = {reset_unknown}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

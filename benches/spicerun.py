@@ -59,6 +59,14 @@ def run(workdir, deck, marker, error=RuntimeError, aborts=()):
     return text, cpu
 
 
+def bench_cpu_s():
+    """CPU seconds of this process and every child it waited for, user and
+    system: what a whole bench run costs, simulators and models included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_text(workdir, name, text, marker, error=RuntimeError, aborts=()):
     """Write the deck text as name.sp in workdir with its .spiceinit, then run it."""
     workdir = Path(workdir)
