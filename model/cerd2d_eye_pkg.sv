@@ -62,11 +62,14 @@ package cerd2d_eye_pkg;
     return result < 0 ? result + POINTS : result;
   endfunction
 
-  // Line voltage with the aggressors at shifts a and b, at a point or
-  // between points.
+  // Line voltage at a point with the aggressors at shifts a and b; an
+  // aggressor at QUIET carries no data.
   function automatic real line_at(int k, int shift_first, int shift_second);
-    return victim_wave[wrap(k)] + fext_a_wave[wrap(k + shift_first * POINTS_PER_UI)]
-         + fext_b_wave[wrap(k + shift_second * POINTS_PER_UI)];
+    real voltage;
+    voltage = victim_wave[wrap(k)];
+    if (shift_first != QUIET) voltage += fext_a_wave[wrap(k + shift_first * POINTS_PER_UI)];
+    if (shift_second != QUIET) voltage += fext_b_wave[wrap(k + shift_second * POINTS_PER_UI)];
+    return voltage;
   endfunction
 
   function automatic real wave_at(int which, real t_ps);
@@ -273,6 +276,29 @@ package cerd2d_eye_pkg;
         width_ps = right - left;
         shift_first = pick_a[c];
         shift_second = pick_b[c];
+      end
+    end
+  endtask
+
+  // The shift of a lone aggressor (b when second is set, else a) whose eye
+  // at level, seen through the sampler's split instants, is narrowest.
+  // Every shift is measured on the waveform. Ties keep the lower shift.
+  task automatic worst_single(bit second, real level, real split_ps, output int shift);
+    real left;
+    real right;
+    real width_ps;
+    bit  quiet;
+    quiet = 1'b1;
+    for (int k = 0; k < POINTS; k++)
+      if ((second ? fext_b_wave[k] : fext_a_wave[k]) != 0.0) quiet = 1'b0;
+    shift = 0;
+    width_ps = 1.0e9;
+    for (int candidate = 0; candidate < (quiet ? 1 : PRBS_PERIOD); candidate++) begin
+      find_crossings(second ? QUIET : candidate, second ? candidate : QUIET, level, split_ps);
+      eye_edges(left, right);
+      if (right - left < width_ps) begin
+        width_ps = right - left;
+        shift = candidate;
       end
     end
   endtask

@@ -142,16 +142,67 @@ package cerd2d_margin_pkg;
   endtask
 
   // ==========================================================================
+  // Aggressors after link up
+  // ==========================================================================
+
+  // A lane's aggressors are its bundle neighbours that carry data after
+  // link up. An unused spare or a failed lane sends 0 then and couples
+  // nothing.
+  localparam int AGGRESSORS_BOTH = 0;
+  localparam int AGGRESSOR_A     = 1;
+  localparam int AGGRESSOR_B     = 2;
+  localparam int AGGRESSORS_NONE = 3;
+  localparam int AGGRESSOR_SETS  = 4;
+
+  function automatic bit carries_data(int lane);
+    return lane != NO_LANE && lane_used[lane];
+  endfunction
+
+  function automatic int aggressor_set(int lane);
+    bit first;
+    bit second;
+    first = carries_data(neighbour_a(lane));
+    second = carries_data(neighbour_b(lane));
+    if (first && second) return AGGRESSORS_BOTH;
+    if (first) return AGGRESSOR_A;
+    if (second) return AGGRESSOR_B;
+    return AGGRESSORS_NONE;
+  endfunction
+
+  function automatic string aggressor_names(int set);
+    case (set)
+      AGGRESSORS_BOTH: return "a b";
+      AGGRESSOR_A:     return "a";
+      AGGRESSOR_B:     return "b";
+      default:         return "none";
+    endcase
+  endfunction
+
+  function automatic int aggressor_count(int set);
+    return set == AGGRESSORS_BOTH ? 2 : set == AGGRESSORS_NONE ? 0 : 1;
+  endfunction
+
+  // ==========================================================================
   // Margin run
   // ==========================================================================
 
-  // The trained lanes' margin with the aggressors at the parameter file's
-  // shifts, the sampler offset at the signs asked for.
+  // The trained lanes' margin, each lane with the aggressors that it has
+  // after link up, the sampler offset at the signs asked for. Two
+  // aggressors take the parameter file's shifts. A lone aggressor takes the
+  // shift that closes its bathtub most at each offset level, because the
+  // pair's shift was chosen together with the other aggressor.
   task automatic margin_run(string codes_path, string offset_sign, bit every_lane = 1'b0);
     real left;
     real right;
-    real open_left  [2];
-    real open_right [2];
+    real bathtub_left;
+    real bathtub_right;
+    real open_left  [AGGRESSOR_SETS][2];
+    real open_right [AGGRESSOR_SETS][2];
+    bit  judged     [LANES];
+    bit  occurs     [AGGRESSOR_SETS];
+    int  first;
+    int  second;
+    int  set;
     real level;
     real margin;
     real worst;
@@ -162,6 +213,7 @@ package cerd2d_margin_pkg;
     int  first_side;
     int  last_side;
     string sampler_name;
+    string sign;
 
     assert (offset_sign == "plus" || offset_sign == "minus" || offset_sign == "both")
       else $fatal(1, "+offset=%s, expected plus, minus or both", offset_sign);
@@ -169,30 +221,74 @@ package cerd2d_margin_pkg;
     last_side = offset_sign == "plus" ? 0 : 1;
     read_codes(codes_path);
 
-    // ---- bathtub edges at each offset level judged
-    for (int side = first_side; side <= last_side; side++) begin
-      level = vref_v + (side == 0 ? -offset_3sigma_v : offset_3sigma_v);
-      find_crossings(shift_a, shift_b, level, aperture_split_ps);
-      eye_edges(left, right);
-      bathtub(left, right, rj_rms_ps, ber, aperture_width_ps, open_left[side], open_right[side]);
-      $display("# offset %s3 sigma, shifts %0d %0d: crossings %.3f to %.3f ps, bathtub %.3f to %.3f ps",
-               side == 0 ? "+" : "-", shift_a, shift_b, left, right, open_left[side],
-               open_right[side]);
+    // ---- lanes judged and their aggressors
+    foreach (occurs[k]) occurs[k] = 1'b0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      judged[lane] = lane_used[lane] || every_lane;
+      if (!judged[lane]) continue;
+      occurs[aggressor_set(lane)] = 1'b1;
+      $display("# lane %0d aggressors %s", lane, aggressor_names(aggressor_set(lane)));
     end
 
-    // ---- every lane in use, or every lane, both samplers
+    // ---- bathtub edges of each aggressor set at each offset level judged
+    for (int side = first_side; side <= last_side; side++) begin
+      level = vref_v + (side == 0 ? -offset_3sigma_v : offset_3sigma_v);
+      sign = side == 0 ? "+" : "-";
+      for (set = 0; set < AGGRESSOR_SETS; set++) begin
+        if (!occurs[set]) continue;
+        case (set)
+          AGGRESSORS_BOTH: begin
+            first = shift_a;
+            second = shift_b;
+          end
+          AGGRESSOR_A: begin
+            worst_single(1'b0, level, aperture_split_ps, first);
+            second = QUIET;
+          end
+          AGGRESSOR_B: begin
+            first = QUIET;
+            worst_single(1'b1, level, aperture_split_ps, second);
+          end
+          default: begin
+            first = QUIET;
+            second = QUIET;
+          end
+        endcase
+        find_crossings(first, second, level, aperture_split_ps);
+        eye_edges(left, right);
+
+        // Icarus 13 crashes when a task's output is an element of an
+        // automatic array, so the edges pass through scalars.
+        bathtub(left, right, rj_rms_ps, ber, aperture_width_ps, bathtub_left, bathtub_right);
+        open_left[set][side] = bathtub_left;
+        open_right[set][side] = bathtub_right;
+        if (set == AGGRESSORS_BOTH)
+          $display("# offset %s3 sigma, shifts %0d %0d: crossings %.3f to %.3f ps, bathtub %.3f to %.3f ps",
+                   sign, first, second, left, right, open_left[set][side], open_right[set][side]);
+        else if (set == AGGRESSORS_NONE)
+          $display("# offset %s3 sigma, no aggressor: crossings %.3f to %.3f ps, bathtub %.3f to %.3f ps",
+                   sign, left, right, open_left[set][side], open_right[set][side]);
+        else
+          $display("# offset %s3 sigma, aggressor %s alone at shift %0d: crossings %.3f to %.3f ps, bathtub %.3f to %.3f ps",
+                   sign, aggressor_names(set), set == AGGRESSOR_A ? first : second, left, right,
+                   open_left[set][side], open_right[set][side]);
+      end
+    end
+
+    // ---- every lane judged, both samplers
     worst = 1.0e9;
     worst_lane = -1;
     worst_side = -1;
     worst_sampler[0] = 1.0e9;
     worst_sampler[1] = 1.0e9;
     for (int lane = 0; lane < LANES; lane++) begin
-      if (!lane_used[lane] && !every_lane) continue;
+      if (!judged[lane]) continue;
+      set = aggressor_set(lane);
       for (int odd = 0; odd < 2; odd++) begin
         lane_worst = 1.0e9;
         for (int side = first_side; side <= last_side; side++) begin
           margin = margin_ui(sampling_phase_ps(lane_skew_ps[lane], lane_code[lane][5:0], odd[0]),
-                             open_left[side], open_right[side]);
+                             open_left[set][side], open_right[set][side]);
           assert (!is_nan(margin)) else $fatal(1, "margin of lane %0d is not a number", lane);
           if (margin < lane_worst) lane_worst = margin;
         end
@@ -213,6 +309,7 @@ package cerd2d_margin_pkg;
     $display("margin_even_ui = %.4f", worst_sampler[0]);
     $display("margin_odd_ui = %.4f", worst_sampler[1]);
     $display("worst_lane = %0d", worst_lane);
+    $display("worst_lane_aggressors = %0d", aggressor_count(aggressor_set(worst_lane)));
     sampler_name = worst_side == 1 ? "odd" : "even";
     $display("worst_sampler = %s", sampler_name);
     $display("code_lane0 = %0d", lane_code[0]);

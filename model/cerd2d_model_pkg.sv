@@ -25,6 +25,48 @@ package cerd2d_model_pkg;
   localparam int CURVE_FEXT_B = 3;
 
   // ==========================================================================
+  // Bundle order across the die edge
+  // ==========================================================================
+
+  // Physical lane at each position along the die edge, first position
+  // first. Lane 0, the transistor slice, sits between lanes 8 and 9, so it
+  // has two data neighbours as the transistor lane bench's aggressors
+  // assume. A lane's neighbour at the lower position couples through
+  // fext_a and the one at the higher position through fext_b. The forwarded
+  // clock lane is shielded and couples to no lane.
+  localparam logic [LANES*5-1:0] BUNDLE = {
+    5'd1,  5'd2,  5'd3,  5'd4,  5'd5,  5'd6,  5'd7,  5'd8,  5'd0,
+    5'd9,  5'd10, 5'd11, 5'd12, 5'd13, 5'd14, 5'd15, 5'd16, 5'd17
+  };
+
+  localparam int NO_LANE = -1;
+  localparam int QUIET   = -1;   // shift of an aggressor that carries no data
+
+  function automatic int bundle_lane(int position);
+    return int'(BUNDLE[(LANES - 1 - position) * 5 +: 5]);
+  endfunction
+
+  function automatic int bundle_position(int lane);
+    for (int position = 0; position < LANES; position++)
+      if (bundle_lane(position) == lane) return position;
+    return NO_LANE;
+  endfunction
+
+  // neighbour coupling through fext_a, or NO_LANE at the bundle's edge
+  function automatic int neighbour_a(int lane);
+    int position;
+    position = bundle_position(lane);
+    return position > 0 ? bundle_lane(position - 1) : NO_LANE;
+  endfunction
+
+  // neighbour coupling through fext_b, or NO_LANE at the bundle's edge
+  function automatic int neighbour_b(int lane);
+    int position;
+    position = bundle_position(lane);
+    return position >= 0 && position < LANES - 1 ? bundle_lane(position + 1) : NO_LANE;
+  endfunction
+
+  // ==========================================================================
   // Parameters read from the file
   // ==========================================================================
 

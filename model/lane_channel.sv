@@ -22,6 +22,11 @@ module lane_channel
   localparam int ENTRIES = 1 << (GROUP + 1);
   localparam real SETTLED_V = 1.0e-4;
 
+  // Every lane sends PRBS7 while training, so only a lane at the bundle's
+  // edge lacks an aggressor.
+  localparam bit HAS_A = neighbour_a(LANE) != NO_LANE;
+  localparam bit HAS_B = neighbour_b(LANE) != NO_LANE;
+
   function automatic real abs_v(real value);
     return value < 0.0 ? -value : value;
   endfunction
@@ -191,8 +196,8 @@ module lane_channel
 
     first = position + fext_min[parity];
     for (int g = 0; g < fext_groups[parity]; g++) begin
-      voltage += fext_a_table[parity][g][aggressor_a[first + g * GROUP +: GROUP + 1]];
-      voltage += fext_b_table[parity][g][aggressor_b[first + g * GROUP +: GROUP + 1]];
+      if (HAS_A) voltage += fext_a_table[parity][g][aggressor_a[first + g * GROUP +: GROUP + 1]];
+      if (HAS_B) voltage += fext_b_table[parity][g][aggressor_b[first + g * GROUP +: GROUP + 1]];
     end
     return voltage;
   endfunction

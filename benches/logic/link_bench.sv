@@ -341,22 +341,32 @@ module link_bench;
 
   real eye_centre_ps;
   real eye_width_ps;
+  real lane_centre_ps [LANES];
+  real lane_width_ps  [LANES];
   int  closed_lanes;
   real largest_error   = -1.0;
   real least_headroom  = 1.0e9;
   int  cut_off_lanes   = 0;
 
-  // the widest gap between the line's crossings of the reference, with the
-  // aggressors at the model's shifts, as the samplers see it: rising data is
-  // decided aperture_split_ps after the falling data
+  // Each lane's eye is the widest gap between the line's crossings of the
+  // reference, with the aggressors that its channel carries at the model's
+  // shifts, as the samplers see it: rising data is decided
+  // aperture_split_ps after the falling data. A lane at the bundle's edge
+  // trains with one aggressor, so its eye is its own. Lane 0's eye, with
+  // both, is the one reported.
   task automatic find_eye();
     real left_ps;
     real right_ps;
     build_waves();
-    find_crossings(shift_a, shift_b, vref_v, aperture_split_ps);
-    eye_edges(left_ps, right_ps);
-    eye_width_ps  = right_ps - left_ps;
-    eye_centre_ps = wrap((left_ps + right_ps) / 2.0);
+    for (int lane = 0; lane < LANES; lane++) begin
+      find_crossings(neighbour_a(lane) != NO_LANE ? shift_a : QUIET,
+                     neighbour_b(lane) != NO_LANE ? shift_b : QUIET, vref_v, aperture_split_ps);
+      eye_edges(left_ps, right_ps);
+      lane_width_ps[lane]  = right_ps - left_ps;
+      lane_centre_ps[lane] = wrap((left_ps + right_ps) / 2.0);
+    end
+    eye_width_ps  = lane_width_ps[0];
+    eye_centre_ps = lane_centre_ps[0];
   endtask
 
   function automatic real wrap(real phase_ps);
@@ -382,8 +392,12 @@ module link_bench;
     return wrap(phase_ps - (sampling_phase_ps(0.0, 6'd0, 1'b0) + sampling_phase_ps(0.0, 6'd0, 1'b1)) / 2.0);
   endfunction
 
-  function automatic bit closed_at(real phase_ps);
-    return distance(phase_ps, eye_centre_ps) > eye_width_ps / 2.0;
+  function automatic bit closed_at(int lane, real phase_ps);
+    return distance(phase_ps, lane_centre_ps[lane]) > lane_width_ps[lane] / 2.0;
+  endfunction
+
+  function automatic real closed_phase(int lane);
+    return wrap(lane_centre_ps[lane] + ui_ps / 2.0);
   endfunction
 
   // ==========================================================================
@@ -565,7 +579,7 @@ module link_bench;
       if (in_use[lane]) begin
         allowed = BUDGET_PS + (bounded_run(lane) ? curvature_error(lane, codes_read[lane])
                                                   : register_error(lane));
-        error = distance(lane_phase(lane, codes_read[lane]), eye_centre_ps);
+        error = distance(lane_phase(lane, codes_read[lane]), lane_centre_ps[lane]);
         check(sweep_pass[lane][codes_read[lane]],
               $sformatf("lane %0d code %0d failed in the sweep", lane, codes_read[lane]));
         check(error <= allowed,
@@ -972,7 +986,6 @@ module link_bench;
   endtask
 
   initial begin
-    real closed_phase;
     real offset_v;
 
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case");
@@ -999,7 +1012,6 @@ module link_bench;
       draw_skews(seed);
       if (which != RESET && which != TRAINING)
         find_eye();
-      closed_phase = wrap(eye_centre_ps + ui_ps / 2.0);
 
       // ---- knobs of the case
       case (which)
@@ -1031,13 +1043,13 @@ module link_bench;
             lane_skew_ps[lane] = ui_ps * lane / LANES;
         CLOSED_ALL:
           for (int lane = 0; lane < LANES; lane++)
-            lane_skew_ps[lane] = skew_for_phase(closed_phase);
+            lane_skew_ps[lane] = skew_for_phase(closed_phase(lane));
         // drawn lanes that happen to start closed move half a UI
         CLOSED_SIX:
           for (int lane = 0; lane < LANES; lane++)
             if (lane % 3 == 1)
-              lane_skew_ps[lane] = skew_for_phase(closed_phase);
-            else if (closed_at(lane_phase(lane, 0)))
+              lane_skew_ps[lane] = skew_for_phase(closed_phase(lane));
+            else if (closed_at(lane, lane_phase(lane, 0)))
               lane_skew_ps[lane] = wrap(lane_skew_ps[lane] + ui_ps / 2.0);
         default: ;
       endcase
@@ -1045,7 +1057,7 @@ module link_bench;
       closed_lanes = 0;
       if (which == CLOSED_ALL || which == CLOSED_SIX)
         for (int lane = 0; lane < LANES; lane++)
-          if (closed_at(lane_phase(lane, 0)))
+          if (closed_at(lane, lane_phase(lane, 0)))
             closed_lanes++;
 
       // ---- reset and the case
