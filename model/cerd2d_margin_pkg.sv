@@ -224,6 +224,7 @@ package cerd2d_margin_pkg;
     // ---- lanes judged and their aggressors
     foreach (occurs[k]) occurs[k] = 1'b0;
     for (int lane = 0; lane < LANES; lane++) begin
+      $display("# lane %0d neighbours %0d %0d", lane, neighbour_a(lane), neighbour_b(lane));
       judged[lane] = lane_used[lane] || every_lane;
       if (!judged[lane]) continue;
       occurs[aggressor_set(lane)] = 1'b1;
