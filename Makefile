@@ -70,7 +70,7 @@ signoff: all
 
 # one configuration: aggressors on the crossings, wires as drawn
 lane: all
-	signoff sim signoff/cerd2d.toml lane --corner tt --at aggressor_ui=0,wire_scale=1
+	signoff sim signoff/cerd2d.toml lane --corner tt --at aggressor_ui=0 --at wire_scale=1
 
 clean:
 	rm -rf $(BUILD)

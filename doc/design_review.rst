@@ -498,3 +498,192 @@ the project now.
      - The lane prints the delay it used; test_lane.py tests with a known
        delay.
      - yes
+
+6. Review after full-width repair
+=================================
+
+Four reviews read the changed circuits, the model, the logic and the lane's
+CPU after full-width repair, and ran short decks, a model sweep over phase,
+pair and skew draw, a bench of both dies' logic, a placement with timing
+repair of the receive top and shortened lane transients. They gave R34 to
+R49. The table below gives each with its failing case, severity, fix and
+covering test, and says whether that test exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R34
+     - The receive logic misses the slow corner at 1.28 ns by 1305 ps through
+       the bit slip, marker compare and 18-lane vote, 72 levels deep.
+     - fatal for the flow rows
+     - Each lane's result registered and voted a word later, the aligned word
+       registered, failed lanes counted by a tree.
+     - Row flow_setup_slow.
+     - no (flow in signoff/pending)
+   * - R35
+     - A stale acknowledgement after a restart completes the new START_PRBS,
+       so the receive die sweeps while the transmit die is in IDLE.
+     - serious
+     - A restart count in every message and acknowledgement (R54).
+     - A logic case restarting at the 68 timings.
+     - no
+   * - R36
+     - Sparse errors pass verify, and nothing counts errors after link up.
+     - serious
+     - A saturating error counter for each lane, counting after link up.
+     - A logic case at one error in 300 words that reads the counter.
+     - no
+   * - R37
+     - The reset test reads one register address.
+     - moderate
+     - The reset case reads every address.
+     - A planted patch with one register left without reset.
+     - no
+   * - R38
+     - After FAIL the REPAIR register shows a map never applied.
+     - minor
+     - Keep the applied map when more than two lanes have failed.
+     - The three-lane repair cases check the register.
+     - no
+   * - R39
+     - The reference is set from levels measured on the netlist under test.
+     - serious
+     - 0.75 VDD from a divider, its residual an offset of the decision in the
+       model.
+     - The lane prints the reference and the measured mid-swing; margin rows
+       with the residual.
+     - no
+   * - R40
+     - The driver's trim misses two corners and is found against the other
+       die's resistor.
+     - serious
+     - A weaker base and a wider code, found by a link-training step (R51).
+     - An own row on the low level's distance from VDD/2.
+     - no
+   * - R41
+     - The master's held swing sits on the 0.3 V floor at ff_hot.
+     - moderate
+     - Find the cause and give the latch margin over 0.3 V.
+     - Rows latch_swing and latch_swing_wire2x.
+     - yes (rows met, margin over the floor not yet added)
+   * - R42
+     - Energy within the stretch has a measured route that is not taken.
+     - serious for energy_stretch
+     - Clock buffers sized for their loads, the clock lane's termination
+       current cut, biasgen's idle branch removed.
+     - Rows energy and energy_stretch by group.
+     - no (energy_stretch missed)
+   * - R43
+     - The termination slip can no longer be caught.
+     - serious for the faults check
+     - Keep it as a listed miss and plant a slip in the timing or offset chain
+       that moves the margin.
+     - A new fault failing margin while the model bench exits 0.
+     - no (rxterm_100ohm in signoff/pending)
+   * - R44
+     - The margin after deskew rests on one skew draw, the best of 30 at
+       ff_hot with doubled wires.
+     - serious
+     - The margin over 8 seeded skew draws at the three worst phases.
+     - Rows margin and margin_wire2x; the model bench prints the draw.
+     - R44_STATUS
+   * - R45
+     - Eight aggressor phases miss the least margin by up to 0.01 UI.
+     - serious
+     - At least 32 phases.
+     - Rows margin and margin_wire2x; the 32-point margin scan.
+     - R45_STATUS
+   * - R46
+     - The random jitter is stated once, on the data; read as 0.5 ps on each
+       of data and clock every margin falls by 0.073 UI.
+     - moderate
+     - The model datasheet states 0.5 ps as the total, and the model prints
+       the margin at 0.707 ps.
+     - Own stretch rows margin_rj707 and margin_rj707_wire2x.
+     - R46_STATUS
+   * - R47
+     - The model is wider than the transistors with doubled wires and is not
+       compared where its margin is least.
+     - serious
+     - A lane run at ff_hot with doubled wires; the eye compared at plus and
+       minus 3 sigma too.
+     - Locked row model_agreement_wire2x and an own row on the width gap.
+     - R47_STATUS
+   * - R48
+     - Every model lane has the same eye, so the repair rows add no figure.
+     - moderate
+     - Each lane's crosstalk follows its neighbours in the bundle.
+     - Rows margin_repair and margin_repair_wire2x; tests/test_bundle.py.
+     - R48_STATUS
+   * - R49
+     - The lane transient's CPU is the bench's, not the circuit's.
+     - serious
+     - Bench cells from the kit's schematic netlist and smooth bench inputs
+       and aggressors, the model's channel bench with the same aggressor edge.
+     - The per-bench CPU table of the whole CI run.
+     - R49_STATUS
+
+7. Review of the plan changed after full-width repair
+=====================================================
+
+One more review read the locked limits, the changed plan and R34 to R49, and
+worked cases by hand. It gave R50 to R55, shown in the table below in the same
+form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 28 22 9
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists now
+   * - R50
+     - A centre-tapped clock termination starves the tail-less clock receiver
+       at ss_cold.
+     - fatal
+     - The clock receiver AC-coupled with its own input bias where the
+       termination changes.
+     - Own rows on the clock receiver's swing at ss_hot and ss_cold.
+     - no (the termination is unchanged)
+   * - R51
+     - A one-die impedance loop cannot set the low level.
+     - serious
+     - The code found by a link-training step, the comparator's offset in the
+       residual.
+     - The own row on the low level and the margin rows with the residual.
+     - no
+   * - R52
+     - No step bought margin back while every change spent it.
+     - serious
+     - The centring rule held, and every met margin row kept met.
+     - The margin rows and the model's per-lane margins.
+     - yes for the rows (met); the centring step is not built
+   * - R53
+     - The CPU budget took the best single-thread figure for CI.
+     - serious
+     - The budget table at CI's figures.
+     - The per-bench CPU table of the whole CI run.
+     - R53_STATUS
+   * - R54
+     - One toggle bit does not stop a stale acknowledgement across a restart.
+     - serious
+     - A restart count of at least two bits.
+     - R35's timings and two restarts within one sideband round trip.
+     - no
+   * - R55
+     - Smooth aggressor edges could soften the crosstalk test.
+     - moderate
+     - The aggressors' peak slope equal to the 12 ps ramp's, the model's
+       channel bench with the same edge, an A/B run at ss_hot and 0.5 UI.
+     - That run in the lane datasheet.
+     - R55_STATUS
