@@ -4,7 +4,8 @@
 """Plots the error rate against the sampling phase from the two margin logs
 of one aggressor phase of benches/model.py, the sampler offset at +3 sigma
 and at -3 sigma, each with lane 0's even and odd sampling phases at the code
-trained at that offset.
+trained at that offset. The logs of skew seed 1 sit in the sign's folder,
+those of the other draws in its seedN folders.
 
     python3 benches/bathtubplot.py RUN/model/phaseK/plus/margin.log \
         RUN/model/phaseK/minus/margin.log RUN/model/phaseK/plus/model.params doc/bathtub_tt.png

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 """Runs the block benches at the corner that signoff gives, writes the
 model's parameter file, finds the worst aggressor shifts on the model, trains
-the logic on it, and prints the model's timing margin after deskew."""
+the logic on it, and prints the model's timing margin after deskew, the
+least over the aggressor phase, the offset sign and the skew draw."""
 
 import csv
 import math
@@ -18,11 +19,20 @@ import modelblocks   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
-TRAINING_SEED   = 1
+TRAINING_SEED   = 1          # the sweep's own skew draw
+SKEW_SEEDS      = tuple(range(1, 9))
+WORST_PHASES    = 3          # phases of least margin that get every skew draw
 FAILED_LANE     = 7
-PHASE_STEPS     = 8          # aggressor phases swept over one UI
+PHASE_STEPS     = 32         # aggressor phases swept over one UI
 HEIGHT_PHASE_UI = 0.25       # from this aggressor delay on, the lane runs the height-worst pair
 SIGNS           = ("plus", "minus")
+
+# 0.5 ps rms on the data and 0.5 ps on the sampling clock, against the
+# corner's 0.5 ps in all
+RJ_BOTH_PS      = math.hypot(0.5, 0.5)
+
+SWEEP_COLUMNS = ["aggressor_ui", "offset", "seed", "shift_a", "shift_b", "margin_ui",
+                 "margin_rj707_ui", "code_lane0", "worst_lane"]
 
 EYE_FIGURES = ("aggressor_shift_a", "aggressor_shift_b", "aggressor_height_shift_a",
                "aggressor_height_shift_b", "eye_width_ui", "eye_left_ps", "eye_right_ps",
@@ -113,15 +123,15 @@ def shift_pair(figures, first, second):
 # Training
 # ----------------------------------------------------------------------------
 
-def train(params, workdir, offset_v=0.0, failed=(FAILED_LANE, -1)):
-    """Train both dies around the model with every sampler at offset_v and
-    the lanes of failed open (-1 for none)."""
+def train(params, workdir, offset_v=0.0, failed=(FAILED_LANE, -1), seed=TRAINING_SEED):
+    """Train both dies around the model with every sampler at offset_v, the
+    skews of the seed's draw and the lanes of failed open (-1 for none)."""
     training = _training()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = training.run_training(str(params), str(workdir), seed=TRAINING_SEED,
+        result = training.run_training(str(params), str(workdir), seed=seed,
                                        failed_lane=failed[0], second_failed_lane=failed[1],
                                        simulator="verilator", offset_v=offset_v)
     except Exception as error:
@@ -135,71 +145,149 @@ def train(params, workdir, offset_v=0.0, failed=(FAILED_LANE, -1)):
     return codes, result, after.ru_utime - before.ru_utime
 
 
+def eye_and_training(env, blocks, workdir, runs, seed=TRAINING_SEED):
+    """The sequence that every model point shares: the parameters with no
+    shifts, the eye, then for each run (folder, pick, offset_v) the pair
+    that pick takes from the eye, the parameters again with it and a
+    training at offset_v. Returns the eye, one dict a run and the CPU."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    params = workdir / "eye.params"
+    modelblocks.write_params(params, env, blocks)
+    eye, _, cpu = run_margin_top(workdir, params, name="eye")
+    trained = []
+    for folder, pick, offset_v in runs:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        shifts = pick(eye)
+        params = folder / "model.params"
+        modelblocks.write_params(params, env, blocks, shifts)
+        codes, result, training_cpu = train(params, folder / "training", offset_v, seed=seed)
+        cpu += training_cpu
+        trained.append({"shifts": shifts, "params_file": str(params), "codes_file": str(codes),
+                        "result": result, "folder": str(folder), "offset_v": offset_v})
+    return eye, trained, cpu
+
+
 # ----------------------------------------------------------------------------
-# One aggressor phase
+# Sweep points
 # ----------------------------------------------------------------------------
+
+def signed_offset(blocks, sign):
+    offset = blocks["offset"]["offset_3sigma_v"]
+    return offset if sign == "plus" else -offset
+
+
+def jitter_params(source, target, rj_ps=RJ_BOTH_PS):
+    """A copy of the parameter file that differs in rj_rms_ps alone."""
+    lines = Path(source).read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.split()[:1] == ["rj_rms_ps"]]
+    if len(found) != 1:
+        raise ModelError(f"{source}: rj_rms_ps appears {len(found)} times")
+    lines[found[0]] = re.sub(r"^(rj_rms_ps\s+)\S+$", rf"\g<1>{rj_ps:.6g}", lines[found[0]])
+    if lines[found[0]].split() != ["rj_rms_ps", f"{rj_ps:.6g}"]:
+        raise ModelError(f"{source}: garbled rj_rms_ps line")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target)
+
+
+def judge(entry, codes, folder):
+    """Margin of one trained point, at 0.5 ps and again at 0.707 ps of
+    random jitter on the same codes."""
+    folder = Path(folder)
+    margin, _, cpu = run_margin_top(folder, entry["params_file"], codes, name="margin",
+                                    offset=entry["sign"])
+    stretched, _, rj_cpu = run_margin_top(folder, entry["rj707_params_file"], codes,
+                                          name="margin_rj707", offset=entry["sign"])
+    return margin, stretched, cpu + rj_cpu
+
 
 def phase_point(env, blocks, workdir, phase):
     """Eye at the phase, then for each offset sign the bathtub-worst pair,
-    a training with every sampler at that offset, and its margin judged at
-    the same offset."""
+    a training with every sampler at that offset (the sweep's own draw,
+    TRAINING_SEED), and its margin judged at the same offset."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    at_phase = dict(env, aggressor_ui=float(phase))
-    params = workdir / "eye.params"
-    modelblocks.write_params(params, at_phase, blocks)
-    eye, _, cpu = run_margin_top(workdir, params, name="eye")
-    offset = blocks["offset"]["offset_3sigma_v"]
-    point = {"phase_ui": float(phase), "eye": eye}
-    for sign in SIGNS:
-        shifts = shift_pair(eye, f"margin_shift_{sign}_a", f"margin_shift_{sign}_b")
-        folder = workdir / sign
-        folder.mkdir(parents=True, exist_ok=True)
-        signed = dict(params=folder / "model.params")
-        modelblocks.write_params(signed["params"], at_phase, blocks, shifts)
-        codes, _, training_cpu = train(signed["params"], folder / "training",
-                                       offset if sign == "plus" else -offset)
-        margin, _, margin_cpu = run_margin_top(folder, signed["params"], codes, name="margin",
-                                               offset=sign)
-        point[sign] = {"shifts": shifts, "margin": margin, "codes_file": str(codes),
-                       "params_file": str(signed["params"]), "folder": str(folder)}
-        cpu += training_cpu + margin_cpu
-    point["cpu_s"] = cpu
-    return point
+    runs = [(workdir / sign,
+             lambda eye, sign=sign: shift_pair(eye, f"margin_shift_{sign}_a",
+                                               f"margin_shift_{sign}_b"),
+             signed_offset(blocks, sign)) for sign in SIGNS]
+    eye, trained, cpu = eye_and_training(dict(env, aggressor_ui=float(phase)), blocks, workdir,
+                                         runs)
+    entries = []
+    for sign, run in zip(SIGNS, trained):
+        entry = dict(run, phase_ui=float(phase), sign=sign, seed=TRAINING_SEED)
+        entry["rj707_params_file"] = str(jitter_params(
+            run["params_file"], Path(run["folder"]) / "model_rj707.params"))
+        entry["margin"], entry["margin_rj707"], margin_cpu = judge(
+            entry, run["codes_file"], run["folder"])
+        cpu += margin_cpu
+        entries.append(entry)
+    return {"phase_ui": float(phase), "eye": eye, "entries": entries, "cpu_s": cpu}
 
 
-def worst_point(points):
-    """The phase and sign of least margin; a tie keeps the one found first."""
-    if not points:
+def skew_draw(entry, seed):
+    """The same phase, sign and pair trained and judged on another skew draw."""
+    folder = Path(entry["folder"]) / f"seed{seed}"
+    codes, result, cpu = train(entry["params_file"], folder / "training", entry["offset_v"],
+                               seed=seed)
+    drawn = dict(entry, seed=seed, codes_file=str(codes), result=result, folder=str(folder))
+    drawn["margin"], drawn["margin_rj707"], margin_cpu = judge(drawn, codes, folder)
+    drawn["cpu_s"] = cpu + margin_cpu
+    return drawn
+
+
+def margin_of(entry, key="margin"):
+    figures = entry.get(key)
+    value = figures.get("margin_ui") if isinstance(figures, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"point {entry.get('phase_ui')} {entry.get('sign')} seed "
+                         f"{entry.get('seed')}: margin {value!r} is not a number")
+    return float(value)
+
+
+def worst_entry(entries, key="margin"):
+    """The phase, sign and draw of least margin; a tie keeps the one found
+    first."""
+    if not entries:
         raise ModelError("no phase was swept")
     worst = None
-    for point in points:
-        for sign in SIGNS:
-            margin = point[sign]["margin"]["margin_ui"]
-            if worst is None or margin < worst[2]:
-                worst = (point, sign, margin)
+    for entry in entries:
+        margin = margin_of(entry, key)
+        if worst is None or margin < worst[1]:
+            worst = (entry, margin)
     return worst
 
 
+def worst_phases(entries, count=WORST_PHASES):
+    """The phases of least margin over both signs, fewest first; a tie
+    keeps the earlier phase, and fewer phases than count give them all."""
+    least = {}
+    for entry in entries:
+        phase, margin = entry["phase_ui"], margin_of(entry)
+        least[phase] = min(margin, least.get(phase, margin))
+    if not least:
+        raise ModelError("no phase was swept")
+    return sorted(least, key=lambda phase: (least[phase], phase))[:count]
+
+
 def sweep_phases(steps=PHASE_STEPS):
-    if not isinstance(steps, int) or steps < 1:
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
         raise ModelError(f"phase steps {steps!r} is not a positive count")
     return [k / steps for k in range(steps)]
 
 
-def write_sweep(path, points):
-    """One row a phase and sign, for the margin scan."""
+def write_sweep(path, entries):
+    """One row a phase, sign and skew draw, for the margin scan."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["aggressor_ui", "offset", "shift_a", "shift_b", "margin_ui",
-                         "code_lane0", "worst_lane"])
-        for point in points:
-            for sign in SIGNS:
-                entry = point[sign]
-                writer.writerow([f"{point['phase_ui']:.4f}", sign, entry["shifts"][0],
-                                 entry["shifts"][1], f"{entry['margin']['margin_ui']:.4f}",
-                                 int(entry["margin"]["code_lane0"]),
-                                 int(entry["margin"]["worst_lane"])])
+        writer.writerow(SWEEP_COLUMNS)
+        for entry in entries:
+            writer.writerow([f"{entry['phase_ui']:.5f}", entry["sign"], entry["seed"],
+                             entry["shifts"][0], entry["shifts"][1],
+                             f"{margin_of(entry):.4f}",
+                             f"{margin_of(entry, 'margin_rj707'):.4f}",
+                             int(entry["margin"]["code_lane0"]),
+                             int(entry["margin"]["worst_lane"])])
 
 
 # ----------------------------------------------------------------------------
@@ -226,28 +314,31 @@ def lane_margins(text, where):
 
 def repair_pattern(margins, lanes=18, data_lanes=16):
     """Two failed data lanes that leave the lane of least margin and both
-    spares in use: the two data lanes of largest margin, apart from it."""
+    spares in use: the two data lanes of largest margin, apart from it.
+    Lane 0 is never opened, because it is the transistor slice and the
+    margin run requires it in use."""
     if sorted(margins) != list(range(lanes)):
         raise ModelError(f"margins for lanes {sorted(margins)}, expected all {lanes}")
     worst = min(range(lanes), key=lambda lane: (margins[lane], lane))
-    best = sorted((lane for lane in range(data_lanes) if lane != worst),
+    best = sorted((lane for lane in range(1, data_lanes) if lane != worst),
                   key=lambda lane: (-margins[lane], lane))
     return tuple(sorted(best[:2])), worst
 
 
-def repair_point(point, sign, offset_v, workdir):
-    """At the sweep's worst phase and sign: every lane's margin from a
-    training with no failed lane, then a training with the worst repair
-    pattern failed and its margin."""
+def repair_point(entry, workdir):
+    """At the sweep's worst phase, sign and draw: every lane's margin from a
+    training with no failed lane on the same draw, then a training with the
+    worst repair pattern failed and its margin."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    params = point[sign]["params_file"]
-    codes, _, cpu = train(params, workdir / "all", offset_v, failed=(-1, -1))
+    params, sign, seed = entry["params_file"], entry["sign"], entry["seed"]
+    codes, _, cpu = train(params, workdir / "all", entry["offset_v"], failed=(-1, -1), seed=seed)
     _, text, margin_cpu = run_margin_top(workdir / "all", params, codes, name="margin", offset=sign,
                                          every_lane=True)
     margins = lane_margins(text, workdir / "all" / "margin.log")
     failed, worst = repair_pattern(margins)
-    codes, _, repair_cpu = train(params, workdir / "pattern", offset_v, failed=failed)
+    codes, _, repair_cpu = train(params, workdir / "pattern", entry["offset_v"], failed=failed,
+                                 seed=seed)
     margin, _, pattern_cpu = run_margin_top(workdir / "pattern", params, codes, name="margin",
                                             offset=sign)
     return {"failed": failed, "worst_lane": worst, "lane_margins": margins,
@@ -271,29 +362,50 @@ def checked_env(env):
     return env
 
 
+def cpu_now():
+    """CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def sweep(env, blocks, workdir, steps=PHASE_STEPS, seeds=SKEW_SEEDS):
+    """Every phase and sign on the sweep's own draw, then the other draws at
+    both signs of the phases of least margin, and the repair pattern at the
+    worst of them all."""
+    workdir = Path(workdir)
+    if TRAINING_SEED not in seeds:
+        raise ModelError(f"skew seeds {seeds} leave out the sweep's own seed {TRAINING_SEED}")
+    start = cpu_now()
+    points = [phase_point(env, blocks, workdir / f"phase{k}", phase)
+              for k, phase in enumerate(sweep_phases(steps))]
+    entries = [entry for point in points for entry in point["entries"]]
+    phases = worst_phases(entries)
+    for entry in list(entries):
+        if entry["phase_ui"] in phases:
+            entries += [skew_draw(entry, seed) for seed in seeds if seed != TRAINING_SEED]
+    entries.sort(key=lambda e: (e["phase_ui"], SIGNS.index(e["sign"]), e["seed"]))
+    worst, margin = worst_entry(entries)
+    repair = repair_point(worst, workdir / "repair")
+    return {"margin_ui": margin, "worst": worst, "points": points, "entries": entries,
+            "worst_phases": phases, "seeds": tuple(seeds), "repair": repair,
+            "cpu_s": cpu_now() - start}
+
+
 def run_model(env, workdir, clock=None, steps=PHASE_STEPS):
-    """Block benches, then the margin swept over the aggressor phase at the
-    corner of env, a dict from modelblocks.corner_env() (None reads the
-    SIGNOFF_* variables). clock stands in for the clock path benches when
-    given (a dict as modelblocks.clock_figures returns)."""
+    """Block benches, then the margin swept over the aggressor phase and the
+    skew draws at the corner of env, a dict from modelblocks.corner_env()
+    (None reads the SIGNOFF_* variables). clock stands in for the clock path
+    benches when given (a dict as modelblocks.clock_figures returns)."""
     env = checked_env(env)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_SELF)
+    start = cpu_now()
     blocks = modelblocks.run_blocks(env, workdir / "blocks", clock=clock)
-    points = [phase_point(env, blocks, workdir / f"phase{k}", phase)
-              for k, phase in enumerate(sweep_phases(steps))]
-    after = resource.getrusage(resource.RUSAGE_SELF)
-    write_sweep(workdir / "sweep.csv", points)
-    point, sign, margin = worst_point(points)
-    offset = blocks["offset"]["offset_3sigma_v"]
-    repair = repair_point(point, sign, offset if sign == "plus" else -offset, workdir / "repair")
-    sweep_cpu = sum(p["cpu_s"] for p in points) + repair["cpu_s"]
-    return {"margin_ui": margin, "point": point, "sign": sign, "points": points,
-            "repair": repair,
-            "blocks": blocks, "block_cpu_s": blocks["cpu_s"], "sweep_cpu_s": sweep_cpu,
-            "cpu_s": blocks["cpu_s"] + sweep_cpu + after.ru_utime - before.ru_utime,
-            "sweep_file": str(workdir / "sweep.csv")}
+    result = sweep(env, blocks, workdir, steps)
+    write_sweep(workdir / "sweep.csv", result["entries"])
+    return dict(result, blocks=blocks, block_cpu_s=blocks["cpu_s"], sweep_cpu_s=result["cpu_s"],
+                cpu_s=cpu_now() - start, sweep_file=str(workdir / "sweep.csv"))
 
 
 def lane_pair(eye, aggressor_ui):
@@ -335,28 +447,92 @@ def run_lane_model(env, workdir, clock=None, offset_sign=None):
     workdir.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_SELF)
     blocks = modelblocks.run_blocks(env, workdir / "blocks", clock=clock)
-    params = workdir / "eye.params"
-    modelblocks.write_params(params, env, blocks)
-    eye, _, eye_cpu = run_margin_top(workdir, params, name="eye")
-    shifts, width, crossing = lane_pair(eye, env["aggressor_ui"])
-    offset = 0.0
-    if offset_sign is not None:
-        shifts = shift_pair(eye, f"margin_shift_{offset_sign}_a", f"margin_shift_{offset_sign}_b")
-        offset = blocks["offset"]["offset_3sigma_v"] * (1 if offset_sign == "plus" else -1)
-    params = workdir / "model.params"
-    modelblocks.write_params(params, env, blocks, shifts)
-    codes, result, training_cpu = train(params, workdir / "training", offset)
-    code = result["codes"][0]
+    offset = 0.0 if offset_sign is None else signed_offset(blocks, offset_sign)
+
+    def pick(eye):
+        if offset_sign is None:
+            return lane_pair(eye, env["aggressor_ui"])[0]
+        return shift_pair(eye, f"margin_shift_{offset_sign}_a", f"margin_shift_{offset_sign}_b")
+
+    eye, (trained,), run_cpu = eye_and_training(env, blocks, workdir, [(workdir, pick, offset)])
+    _, width, crossing = lane_pair(eye, env["aggressor_ui"])
+    shifts, code = trained["shifts"], trained["result"]["codes"][0]
     after = resource.getrusage(resource.RUSAGE_SELF)
     return {"code_lane0": code, "aggressor_shifts": shifts, "eye_width_ui": width,
             "eye_height_mv": eye["eye_height_mv"], "crossing_mean_ps": crossing,
             "sampling_phase_ps": sampling_phase_ps(blocks, code, crossing, env["ui_ps"]),
             "offset_sign": offset_sign, "reference_shift_v": -offset,
             "compared": offset_sign is None,
-            "blocks": blocks, "params_file": str(params), "codes_file": str(codes),
+            "blocks": blocks, "params_file": trained["params_file"],
+            "codes_file": trained["codes_file"],
             "block_cpu_s": blocks["cpu_s"],
-            "cpu_s": (blocks["cpu_s"] + eye_cpu + training_cpu
-                      + after.ru_utime - before.ru_utime)}
+            "cpu_s": blocks["cpu_s"] + run_cpu + after.ru_utime - before.ru_utime}
+
+
+def sign_mark(sign):
+    return "+" if sign == "plus" else "-"
+
+
+def sweep_lines(result):
+    """The sweep's own figures and its tables as comments."""
+    entries, worst = result["entries"], result["worst"]
+    offset_mv = abs(worst["offset_v"]) * 1e3
+    at_worst = {e["sign"]: e for e in entries
+                if e["phase_ui"] == worst["phase_ui"] and e["seed"] == worst["seed"]}
+    first_draw = [e for e in entries if e["seed"] == TRAINING_SEED]
+    stretched, stretched_margin = worst_entry(entries, "margin_rj707")
+    repair = result["repair"]
+    lines = [f"margin_ui = {result['margin_ui']:.4f}",
+             f"margin_phase_ui = {worst['phase_ui']:.5f}",
+             f"margin_offset_mv = {worst['offset_v'] * 1e3:.2f}",
+             f"margin_seed = {worst['seed']}",
+             f"margin_even_ui = {worst['margin']['margin_even_ui']:.4f}",
+             f"margin_odd_ui = {worst['margin']['margin_odd_ui']:.4f}",
+             f"worst_lane = {int(worst['margin']['worst_lane'])}",
+             f"aggressor_shift_a = {worst['shifts'][0]}",
+             f"aggressor_shift_b = {worst['shifts'][1]}",
+             f"code_lane0 = {int(worst['margin']['code_lane0'])}",
+             f"margin_rj707_ui = {stretched_margin:.4f}",
+             f"margin_repair_ui = {repair['margin']['margin_ui']:.4f}",
+             f"repair_lane_a = {repair['failed'][0]}",
+             f"repair_lane_b = {repair['failed'][1]}",
+             f"repair_worst_lane = {int(repair['margin']['worst_lane'])}"]
+    for sign in SIGNS:
+        lines += [f"margin_{sign}_ui = {margin_of(at_worst[sign]):.4f}",
+                  f"code_{sign}_lane0 = {int(at_worst[sign]['margin']['code_lane0'])}"]
+    for sign in SIGNS:
+        least = min(margin_of(e) for e in entries if e["sign"] == sign)
+        lines.append(f"margin_{sign}_least_ui = {least:.4f}")
+    lines += [f"margin_seed{TRAINING_SEED}_ui = {worst_entry(first_draw)[1]:.4f}",
+              f"phase_steps = {len(result['points'])}",
+              f"skew_draws = {len(result['seeds'])}",
+              f"sweep_trainings = {len(entries) + 2}"]
+
+    # ---- tables
+    lines.append(f"# aggressor phase sweep, skew seed {TRAINING_SEED}: phase, then at +3 and "
+                 f"-3 sigma ({offset_mv:.2f} mV) the bathtub-worst shifts, lane 0's code and "
+                 f"the margin at 0.5 and {RJ_BOTH_PS:.3f} ps rms")
+    for point in result["points"]:
+        lines.append(f"#   {point['phase_ui']:.5f} UI  " + "  ".join(
+            f"{sign_mark(e['sign'])}: {e['shifts'][0]:3d} {e['shifts'][1]:3d} "
+            f"code {int(e['margin']['code_lane0']):2d} margin {margin_of(e):.4f} "
+            f"{margin_of(e, 'margin_rj707'):.4f}" for e in point["entries"]))
+    seeds = result["seeds"]
+    lines.append(f"# skew draws at the {len(result['worst_phases'])} phases of least margin: "
+                 f"phase and sign, then the margin and lane 0's code for seeds "
+                 f"{seeds[0]} to {seeds[-1]}")
+    for phase in sorted(result["worst_phases"]):
+        for sign in SIGNS:
+            drawn = {e["seed"]: e for e in entries
+                     if e["phase_ui"] == phase and e["sign"] == sign}
+            lines.append(f"#   {phase:.5f} UI {sign_mark(sign)}  " + "  ".join(
+                f"{margin_of(drawn[seed]):.4f} ({int(drawn[seed]['margin']['code_lane0'])})"
+                for seed in seeds))
+    lines += [f"# worst: aggressors at {worst['phase_ui']:.5f} UI, offset {worst['sign']} "
+              f"3 sigma, skew seed {worst['seed']}, run folder {worst['folder']}",
+              f"# worst at {RJ_BOTH_PS:.3f} ps rms: {stretched['phase_ui']:.5f} UI, offset "
+              f"{stretched['sign']} 3 sigma, skew seed {stretched['seed']}"]
+    return lines
 
 
 def main():
@@ -364,70 +540,42 @@ def main():
     workdir = Path(env["dir"])
     result = run_model(env, workdir)
     blocks = result["blocks"]
-    point, sign = result["point"], result["sign"]
-    worst = point[sign]
-    print(f"margin_ui = {result['margin_ui']:.4f}")
-    print(f"margin_phase_ui = {point['phase_ui']:.4f}")
-    print(f"margin_offset_mv = {(1 if sign == 'plus' else -1) * blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
-    print(f"margin_even_ui = {worst['margin']['margin_even_ui']:.4f}")
-    print(f"margin_odd_ui = {worst['margin']['margin_odd_ui']:.4f}")
-    print(f"worst_lane = {int(worst['margin']['worst_lane'])}")
-    print(f"aggressor_shift_a = {worst['shifts'][0]}")
-    print(f"aggressor_shift_b = {worst['shifts'][1]}")
-    repair = result["repair"]
-    print(f"margin_repair_ui = {repair['margin']['margin_ui']:.4f}")
-    print(f"repair_lane_a = {repair['failed'][0]}")
-    print(f"repair_lane_b = {repair['failed'][1]}")
-    print(f"repair_worst_lane = {int(repair['margin']['worst_lane'])}")
-    for each in SIGNS:
-        print(f"margin_{each}_ui = {point[each]['margin']['margin_ui']:.4f}")
-        print(f"code_{each}_lane0 = {int(point[each]['margin']['code_lane0'])}")
-    for each in SIGNS:
-        least = min(p[each]["margin"]["margin_ui"] for p in result["points"])
-        print(f"margin_{each}_least_ui = {least:.4f}")
-    print(f"phase_steps = {len(result['points'])}")
+    lines = sweep_lines(result)
     eye = result["points"][0]["eye"]
-    print(f"model_eye_width_ui = {eye['eye_width_ui']:.4f}")
-    print(f"model_eye_height_mv = {eye['eye_height_mv']:.2f}")
-    print(f"swing_mv = {blocks['channel']['swing_v'] * 1e3:.2f}")
-    print(f"low_mv = {blocks['channel']['low_v'] * 1e3:.2f}")
-    print(f"driver_code = {blocks['driver']['code']}")
-    print(f"driver_half_code = {blocks['driver']['half_code']}")
-    print(f"driver_line_code = {blocks['driver']['line_code']}")
-    print(f"driver_low_mv = {blocks['driver']['low_v'] * 1e3:.2f}")
-    print(f"driver_pulldown_ohm = {blocks['driver']['pulldown_ohm']:.2f}")
-    print(f"driver_pullup_ohm = {blocks['driver']['pullup_ohm']:.2f}")
-    print(f"channel_dc_ohm = {blocks['driver']['channel_ohm']:.3f}")
-    print(f"driver_edge_ps = {blocks['channel']['edge_ps']:.2f}")
-    print(f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}")
-    print(f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}")
-    print(f"aperture_split_ps = {blocks['aperture']['aperture_split_ps']:.2f}")
-    print(f"aperture_width_ps = {blocks['aperture']['aperture_width_ps']:.2f}")
-    print(f"latch_swing_v = {blocks['latch']['latch_swing_v']:.4f}")
-    print(f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}")
-    print(f"offset_samplers = {len(blocks['offset']['offsets_v'])}")
-    print(f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}")
-    print(f"selector_swing_v = {blocks['selector']['selector_swing_v']:.4f}")
-    print(f"selector_current_ma = {blocks['selector']['selector_current_a'] * 1e3:.3f}")
+    lines += [f"model_eye_width_ui = {eye['eye_width_ui']:.4f}",
+              f"model_eye_height_mv = {eye['eye_height_mv']:.2f}",
+              f"swing_mv = {blocks['channel']['swing_v'] * 1e3:.2f}",
+              f"low_mv = {blocks['channel']['low_v'] * 1e3:.2f}",
+              f"driver_code = {blocks['driver']['code']}",
+              f"driver_half_code = {blocks['driver']['half_code']}",
+              f"driver_line_code = {blocks['driver']['line_code']}",
+              f"driver_low_mv = {blocks['driver']['low_v'] * 1e3:.2f}",
+              f"driver_pulldown_ohm = {blocks['driver']['pulldown_ohm']:.2f}",
+              f"driver_pullup_ohm = {blocks['driver']['pullup_ohm']:.2f}",
+              f"channel_dc_ohm = {blocks['driver']['channel_ohm']:.3f}",
+              f"driver_edge_ps = {blocks['channel']['edge_ps']:.2f}",
+              f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}",
+              f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}",
+              f"aperture_split_ps = {blocks['aperture']['aperture_split_ps']:.2f}",
+              f"aperture_width_ps = {blocks['aperture']['aperture_width_ps']:.2f}",
+              f"latch_swing_v = {blocks['latch']['latch_swing_v']:.4f}",
+              f"offset_3sigma_mv = {blocks['offset']['offset_3sigma_v'] * 1e3:.2f}",
+              f"offset_samplers = {len(blocks['offset']['offsets_v'])}",
+              f"dcd_3sigma_ps = {blocks['clock']['dcd_3sigma_ps']:.3f}",
+              f"selector_swing_v = {blocks['selector']['selector_swing_v']:.4f}",
+              f"selector_current_ma = {blocks['selector']['selector_current_a'] * 1e3:.3f}"]
     for name in ("driver", "channel", "aperture", "latch", "offset", "clock", "selector"):
-        print(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
-    print(f"block_cpu_s = {result['block_cpu_s']:.1f}")
-    print(f"sweep_cpu_s = {result['sweep_cpu_s']:.1f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
-    print("# aggressor phase sweep: phase, then for +3 and -3 sigma the bathtub-worst "
-          "shifts, lane 0's code and the margin")
-    for each in result["points"]:
-        print(f"#   {each['phase_ui']:.3f} UI  "
-              + "  ".join(f"{'+' if s == 'plus' else '-'}: {each[s]['shifts'][0]:3d} "
-                          f"{each[s]['shifts'][1]:3d} code {int(each[s]['margin']['code_lane0']):2d} "
-                          f"margin {each[s]['margin']['margin_ui']:.4f}" for s in SIGNS))
-    print(f"# worst: aggressors at {point['phase_ui']:.3f} UI, offset {sign} 3 sigma, "
-          f"run folder {worst['folder']}; sweep table {result['sweep_file']}")
-    print(f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
-          f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
-          f"{env['vt_sigma_1fin'] * 1e3:.1f} mV / sqrt(nfin); duty-cycle error: seeds "
-          f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code "
-          f"{modelblocks.DCD_CODE}")
+        lines.append(f"{name}_cpu_s = {blocks[name]['cpu_s']:.1f}")
+    lines += [f"block_cpu_s = {result['block_cpu_s']:.1f}",
+              f"sweep_cpu_s = {result['sweep_cpu_s']:.1f}",
+              f"cpu_s = {result['cpu_s']:.1f}",
+              f"# sweep table {result['sweep_file']}",
+              f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
+              f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
+              f"{env['vt_sigma_1fin'] * 1e3:.1f} mV / sqrt(nfin); duty-cycle error: seeds "
+              f"{modelblocks.DCD_SEEDS[0]} to {modelblocks.DCD_SEEDS[-1]} at code "
+              f"{modelblocks.DCD_CODE}"]
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

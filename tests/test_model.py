@@ -478,29 +478,190 @@ def test_training_refuses_a_garbled_offset(tmp_path, offset_v):
         training.run_training(tmp_path / "test.params", tmp_path / "run", offset_v=offset_v)
 
 
-def sweep_point(phase, plus, minus):
-    return {"phase_ui": phase,
-            "plus": {"margin": {"margin_ui": plus}, "shifts": (1, 2)},
-            "minus": {"margin": {"margin_ui": minus}, "shifts": (3, 4)}}
+def entry(phase, sign, seed, margin, stretched=None):
+    return {"phase_ui": phase, "sign": sign, "seed": seed, "shifts": (1, 2),
+            "margin": {"margin_ui": margin},
+            "margin_rj707": {"margin_ui": margin - 0.07 if stretched is None else stretched}}
+
+
+SWEPT = [entry(0.0, "plus", 1, 0.41), entry(0.0, "minus", 1, 0.39),
+         entry(0.125, "plus", 1, 0.36), entry(0.125, "minus", 1, 0.44),
+         entry(0.125, "plus", 2, 0.33), entry(0.125, "minus", 2, 0.35),
+         entry(0.25, "plus", 1, 0.50), entry(0.25, "minus", 1, 0.38),
+         entry(0.25, "minus", 5, 0.34)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_point_in_either_order(order):
-    points = [sweep_point(0.0, 0.41, 0.39), sweep_point(0.125, 0.36, 0.44),
-              sweep_point(0.25, 0.50, 0.38)][::order]
-    point, sign, margin = model.worst_point(points)
-    assert (point["phase_ui"], sign, margin) == (0.125, "plus", 0.36)
+def test_worst_entry_over_phase_sign_and_draw(order):
+    worst, margin = model.worst_entry(SWEPT[::order])
+    assert (worst["phase_ui"], worst["sign"], worst["seed"], margin) == (0.125, "plus", 2, 0.33)
 
 
-def test_worst_point_needs_points():
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_entry_of_the_stretched_margin(order):
+    # the stretched margins rank the other way round from the margins
+    points = [entry(0.0, "plus", 1, 0.30, 0.25), entry(0.5, "minus", 3, 0.28, 0.27)][::order]
+    worst, margin = model.worst_entry(points, "margin_rj707")
+    assert (worst["phase_ui"], worst["seed"], margin) == (0.0, 1, 0.25)
+    worst, margin = model.worst_entry(points)
+    assert (worst["phase_ui"], worst["seed"], margin) == (0.5, 3, 0.28)
+
+
+def test_worst_entry_tie_keeps_the_first():
+    points = [entry(0.0, "plus", 1, 0.30), entry(0.5, "minus", 4, 0.30)]
+    assert model.worst_entry(points)[0]["phase_ui"] == 0.0
+    assert model.worst_entry(points[::-1])[0]["phase_ui"] == 0.5
+
+
+def test_worst_entry_needs_points():
     with pytest.raises(model.ModelError, match="no phase"):
-        model.worst_point([])
+        model.worst_entry([])
 
 
-def test_sweep_spans_one_ui_in_eight_steps():
-    assert model.sweep_phases() == [k / 8 for k in range(8)]
-    with pytest.raises(model.ModelError):
-        model.sweep_phases(0)
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "0.3", None, True])
+def test_garbled_sweep_margin_fails(value):
+    points = SWEPT + [entry(0.375, "plus", 1, 0.4)]
+    points[-1]["margin"]["margin_ui"] = value
+    for order in (1, -1):
+        with pytest.raises(model.ModelError, match="not a number"):
+            model.worst_entry(points[::order])
+        with pytest.raises(model.ModelError, match="not a number"):
+            model.worst_phases(points[::order])
+
+
+def test_sweep_without_a_margin_fails():
+    points = SWEPT + [{"phase_ui": 0.375, "sign": "plus", "seed": 1}]
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.worst_entry(points)
+
+
+def first_draw(margins):
+    points = []
+    for k, (plus, minus) in enumerate(margins):
+        points += [entry(k / 8, "plus", 1, plus), entry(k / 8, "minus", 1, minus)]
+    return points
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_worst_phases(order):
+    # least over both signs: 0.39, 0.36, 0.38, 0.45, 0.31
+    points = first_draw([(0.41, 0.39), (0.36, 0.44), (0.50, 0.38), (0.45, 0.47),
+                         (0.31, 0.52)])
+    assert model.worst_phases(points[::order]) == [0.5, 0.125, 0.25]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_phases_tie_keeps_the_earlier_phase(order):
+    points = first_draw([(0.40, 0.45), (0.36, 0.44), (0.50, 0.40), (0.40, 0.47),
+                         (0.41, 0.52)])
+    assert model.worst_phases(points[::order]) == [0.125, 0.0, 0.25]
+
+
+def test_fewer_than_three_phases_give_them_all():
+    assert model.worst_phases(first_draw([(0.41, 0.39), (0.36, 0.44)])) == [0.125, 0.0]
+    assert model.worst_phases(first_draw([(0.41, 0.39)])) == [0.0]
+    with pytest.raises(model.ModelError, match="no phase"):
+        model.worst_phases([])
+
+
+def test_sweep_spans_one_ui_in_32_steps():
+    assert model.sweep_phases() == [k / 32 for k in range(32)]
+    assert model.sweep_phases(8) == [k / 8 for k in range(8)]
+    for steps in (0, 2.5, True):
+        with pytest.raises(model.ModelError):
+            model.sweep_phases(steps)
+
+
+def test_sweep_table_one_row_a_point(tmp_path):
+    points = [dict(e, margin={"margin_ui": e["margin"]["margin_ui"], "code_lane0": 30.0,
+                              "worst_lane": 4.0}) for e in SWEPT]
+    model.write_sweep(tmp_path / "sweep.csv", points)
+    rows = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert rows[0].split(",") == model.SWEEP_COLUMNS
+    assert rows[5] == "0.12500,plus,2,1,2,0.3300,0.2600,30,4"
+    assert len(rows) == len(SWEPT) + 1
+
+
+# ----------------------------------------------------------------------------
+# Margin at 0.707 ps of random jitter
+# ----------------------------------------------------------------------------
+
+def test_rj707_file_differs_in_rj_alone(tmp_path):
+    source = tmp_path / "model.params"
+    source.write_text(params_text())
+    target = model.jitter_params(source, tmp_path / "model_rj707.params")
+    before, after = source.read_text().splitlines(), target.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(before) == len(after)
+    assert changed == [("rj_rms_ps 0.5", "rj_rms_ps 0.707107")]
+
+
+@pytest.mark.parametrize("drop, twice", [(("rj_rms_ps",), False), ((), True)])
+def test_rj707_file_needs_one_rj_line(tmp_path, drop, twice):
+    text = params_text(drop=drop)
+    if twice:
+        text += "rj_rms_ps 0.5\n"
+    (tmp_path / "model.params").write_text(text)
+    with pytest.raises(model.ModelError, match="rj_rms_ps appears"):
+        model.jitter_params(tmp_path / "model.params", tmp_path / "model_rj707.params")
+
+
+def test_rj707_margin_falls_by_the_tail_of_the_added_jitter(tmp_path):
+    # both bathtub edges move in by Q (0.7071 - 0.5) ps, so 0.0728 UI in all
+    codes = codes_text({"default": 21})
+    figures, _ = run(tmp_path, params_text(), codes)
+    model.jitter_params(tmp_path / "test.params", tmp_path / "rj707.params")
+    stretched, _, _ = model.run_margin_top(tmp_path, tmp_path / "rj707.params",
+                                           tmp_path / "codes.txt", name="rj707")
+    drop = 2 * Q_1E12 * (math.hypot(0.5, 0.5) - 0.5) / UI
+    assert figures["margin_ui"] - stretched["margin_ui"] == pytest.approx(drop, abs=5e-4)
+
+
+def test_training_does_not_read_the_jitter(tmp_path):
+    import training
+    codes = []
+    for rj in (0.5, 0.707, 3.0):
+        (tmp_path / f"rj{rj}.params").write_text(params_text(rj=rj, dcd=2.0))
+        training.run_training(tmp_path / f"rj{rj}.params", tmp_path / f"rj{rj}", seed=3)
+        codes.append((tmp_path / f"rj{rj}" / "codes.txt").read_text())
+    assert codes[0] == codes[1] == codes[2]
+
+
+def synthetic_blocks():
+    """Block figures whose parameter file is the clean ramp of params_text."""
+    import modelblocks
+    tau = modelblocks.grid()
+    rise = [SWING * ramp(t) for t in tau]
+    return {"channel": {"vref_v": LOW + SWING / 2, "low_v": LOW, "swing_v": SWING,
+                        "edge_ps": 12.0, "clock_skew_ps": 0.0, "rise": rise,
+                        "fall": [-value for value in rise], "fext_a": [0.0] * len(tau),
+                        "fext_b": [0.0] * len(tau)},
+            "aperture": {"aperture_ps": 0.0, "aperture_split_ps": 0.0,
+                         "aperture_width_ps": 1.0},
+            "offset": {"offset_3sigma_v": 0.01},
+            "clock": {"dcd_3sigma_ps": 2.0, "delay_ps": [100.0 + code for code in range(64)]}}
+
+
+def test_sweep_draws_at_the_worst_phases_and_repairs_the_worst(tmp_path):
+    env = {"corner": "test", "ui_ps": UI, "vdd": 0.7, "aggressor_ui": 0.0, "rj_rms_ps": 0.5}
+    result = model.sweep(env, synthetic_blocks(), tmp_path, steps=2, seeds=(1, 2))
+    keys = [(e["phase_ui"], e["sign"], e["seed"]) for e in result["entries"]]
+    assert keys == [(phase, sign, seed) for phase in (0.0, 0.5) for sign in ("plus", "minus")
+                    for seed in (1, 2)]
+    assert result["margin_ui"] == min(e["margin"]["margin_ui"] for e in result["entries"])
+    assert result["margin_ui"] == result["worst"]["margin"]["margin_ui"]
+
+    # the repair's training with no lane open is on the worst point's draw
+    import training
+    worst = training.parse_codes(result["worst"]["codes_file"])["skews_ps"]
+    every = training.parse_codes(tmp_path / "repair" / "all" / "codes.txt")["skews_ps"]
+    assert every == worst
+    for entry in result["entries"]:
+        drop = entry["margin"]["margin_ui"] - entry["margin_rj707"]["margin_ui"]
+        assert drop == pytest.approx(2 * Q_1E12 * (math.hypot(0.5, 0.5) - 0.5) / UI, abs=6e-4)
+    lines = model.sweep_lines(result)
+    assert f"margin_seed = {result['worst']['seed']}" in lines
+    assert "sweep_trainings = 10" in lines
 
 
 EYE = {"aggressor_shift_a": 11, "aggressor_shift_b": 12, "aggressor_height_shift_a": 21,
@@ -565,6 +726,15 @@ def test_repair_pattern_with_a_spare_worst():
     margins = {lane: 0.30 for lane in range(18)}
     margins[17], margins[2], margins[3] = 0.10, 0.50, 0.60
     assert model.repair_pattern(margins) == ((2, 3), 17)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_repair_pattern_keeps_lane_zero(order):
+    margins = {lane: 0.30 for lane in range(18)}
+    margins[0], margins[5], margins[6], margins[9] = 0.60, 0.50, 0.40, 0.20
+    if order < 0:
+        margins[5], margins[6] = 0.40, 0.50
+    assert model.repair_pattern(margins) == ((5, 6), 9)
 
 
 def test_repair_pattern_needs_every_lane():
