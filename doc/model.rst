@@ -56,11 +56,12 @@ The model's files are listed in the table below.
 
 The model bench (benches/model.py) runs the block benches
 (benches/modelblocks.py) and writes the parameter file. It then sweeps the
-aggressor phase over one UI in eight steps, and at each phase it finds the
-worst aggressor shifts, trains the logic on the model and takes the margin
-of the trained lanes (section 5). The eye, training and margin runs all use
-the link bench's Verilator binary, in which one phase costs about 1.8 CPU
-seconds. Verilator 5 with ``--lint-only -Wall`` is clean on the three
+aggressor phase over one UI in 32 steps, and at each phase it finds the
+worst aggressor shifts, trains the logic on the model at both offset signs
+and takes the margin of the trained lanes. At the three phases of least
+margin it trains and judges again on seven more skew draws (section 5.1).
+The eye, training and margin runs all use the link bench's Verilator binary,
+in which a training with its margin runs costs about a CPU second. Verilator 5 with ``--lint-only -Wall`` is clean on the three
 packages, lane_channel and margin_top, with no waiver.
 
 2. Line voltage
@@ -195,24 +196,72 @@ margin judges. At each aggressor phase the model bench makes two points.
 * Offset -3 sigma. The same with the sign reversed.
 
 A point's margin is the worst over both samplers, even and odd, and the 16
-lanes in use after training with one lane repaired onto a spare. margin_ui is
-the smallest over the eight phases (0 to 0.875 UI) and both signs, and the
-bench prints the phase, sign and shifts that gave it, both signs' margins and
-lane 0's codes at that phase, and a table of every point. The corner's
-aggressor_ui sets only the transistor lane's run.
+lanes in use after training with one lane repaired onto a spare.
 
-The margin with the worst repair pattern is judged at the phase and sign of
-margin_ui. The logic is trained there with no lane open and judged on all 18
-lanes, and the two data lanes of largest margin other than the lane of least
-margin are then opened, so that the lane of least margin and both spares are
-in use. The logic is trained again with those two lanes open, and
-margin_repair_ui is that training's margin over its 16 lanes in use.
+The training runs benches/training.py in Verilator with lane 7 open, so lane
+7 is repaired, and with the skew seed of its point. The margin run requires
+lane 0 among the lanes in use. The training uses the link bench that make
+builds in build/logic when its digest matches the present sources, and
+otherwise compiles its own copy in the run folder (the logic datasheet,
+section 12).
 
-The training runs benches/training.py in Verilator with skew seed 1 and lane 7
-open, so lane 7 is repaired. The margin run requires lane 0 among the lanes
-in use. The training uses the link bench that make builds in build/logic when
-its digest matches the present sources, and otherwise compiles its own copy
-in the run folder (the logic datasheet, section 12).
+5.1 Aggressor phase and skew draws
+----------------------------------
+
+The margin depends on the aggressor phase and on where each lane's trained
+code lands against its drawn skew, so the bench sweeps both in two steps.
+
+1. Every aggressor phase k/32 UI (k = 0 to 31) at both offset signs, trained
+   on skew seed 1, which gives 64 points.
+2. At the three phases whose smaller margin over the two signs is least, skew
+   seeds 2 to 8 at both signs, each trained again on the same pair and
+   judged, which gives 42 more points. A tie between phases keeps the earlier
+   phase.
+
+margin_ui is the least over all 106 points. The bench prints the phase, sign,
+skew seed, aggressor pair and lane 0's code that gave it, both signs' margins
+and lane 0's codes at that phase and seed, a comment table of every phase on
+seed 1 and one of every draw at the three phases. It also writes sweep.csv in
+its run folder, one row a point, which benches/marginplot.py draws as the
+margin scan. The corner's aggressor_ui sets only the transistor lane's run.
+
+Eight phases were too coarse, because neighbouring steps of 1/32 UI can differ
+by up to 0.06 UI (section 10.1), and the one skew draw used at first was among
+the best (the design review, R44 and R45). Seeds 1 to 8 are the draws that
+model/cerd2d_model_pkg.sv makes with draw_skews, and lane 0 carries no skew
+in any of them.
+
+5.2 Random jitter
+-----------------
+
+rj_rms_ps is the total random jitter between the data at the samplers and
+the sampling clock, 0.5 ps rms at every corner. Read as 0.5 ps on the data
+and 0.5 ps on the clock each, it would be 0.707 ps in all, and the bench
+prints that margin too as margin_rj707_ui, which has no limit of its own. It
+is the least margin over the same 106 points, judged on the same codes with a
+second parameter file (model_rj707.params beside model.params) that differs
+from the first in rj_rms_ps alone.
+
+The training does not depend on rj_rms_ps, so one training serves both
+figures. Neither model/lane_channel.sv nor the link bench reads it, and the
+model package reads it only in the bathtub of the eye and margin runs and in
+a check that it is not negative. A test trains at 0.5, 0.707 and 3 ps and
+gets the same codes. The pairs do not depend on it either, because the
+bathtub's reach is the same for every pair (section 4). Each bathtub edge
+moves in by Q(1e-12) x 0.207 ps = 1.46 ps, so every margin that the bathtub
+sets falls by 0.073 UI.
+
+5.3 Repair pattern
+------------------
+
+The margin with the worst repair pattern is judged at the phase, sign and
+skew draw of margin_ui. The logic is trained there, on the same skew seed,
+with no lane open and judged on all 18 lanes. The two data lanes of largest
+margin other than the lane of least margin and lane 0 are then opened, so
+that the lane of least margin and both spares are in use. Lane 0 stays in
+use, because it is the transistor slice. The logic is trained again with
+those two lanes open, and margin_repair_ui is that training's margin over its
+16 lanes in use.
 
 6. Block benches
 ================
@@ -496,7 +545,8 @@ The keys of format 1 are given in the table below.
      - clock bench
    * - rj_rms_ps, ber
      - ps, none
-     - random jitter and error rate of the bathtub (1e-12)
+     - random jitter in all between data and sampling clock, and error
+       rate of the bathtub (1e-12)
      - SIGNOFF_RJ_RMS_PS
    * - step_ps, start_ps, samples
      - ps, ps, none
@@ -521,9 +571,11 @@ The keys of format 1 are given in the table below.
      - clock path delay, clock pads to sampler pins, at every code
      - clock bench
 
-The model bench writes the file twice. The first copy carries shifts of 0,
-from which the eye run finds the width-worst pair, and the second carries that
-pair for the training and the margin run.
+The model bench writes the file at each phase. The first copy carries shifts
+of 0, from which the eye run finds the pairs, and each offset sign's copy
+carries the bathtub-worst pair of that sign for its trainings and margin runs.
+Beside it, model_rj707.params differs from it in rj_rms_ps alone
+(section 5.2).
 
 8. Assertions
 =============
@@ -590,23 +642,32 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
      - Definition
    * - margin_ui
      - timing margin at an estimated 1e-12, the least over the aggressor
-       phase sweep and both offset signs (section 5)
-   * - margin_phase_ui, margin_offset_mv
-     - aggressor phase and signed 3-sigma offset of that least margin
+       phases, both offset signs and the skew draws (section 5.1)
+   * - margin_phase_ui, margin_offset_mv, margin_seed
+     - aggressor phase, signed 3-sigma offset and skew seed of that least
+       margin
    * - margin_even_ui, margin_odd_ui, worst_lane
      - the same point for each sampler alone, and the lane with the least
        margin there
-   * - aggressor_shift_a, aggressor_shift_b
-     - the bathtub-worst pair of that point
-   * - margin_plus_ui, margin_minus_ui, code_plus_lane0, code_minus_lane0
-     - both signs' margins and lane 0's codes at the phase of the least margin
+   * - aggressor_shift_a, aggressor_shift_b, code_lane0
+     - the bathtub-worst pair of that point and lane 0's trained code
+   * - margin_rj707_ui
+     - the least margin over the same points with 0.707 ps rms of random
+       jitter (section 5.2)
    * - margin_repair_ui, repair_lane_a, repair_lane_b, repair_worst_lane
      - the margin with the worst two-lane repair pattern, the two lanes
-       opened for it and the lane of least margin (section 5)
+       opened for it and the lane of least margin (section 5.3)
+   * - margin_plus_ui, margin_minus_ui, code_plus_lane0, code_minus_lane0
+     - both signs' margins and lane 0's codes at the phase and skew seed of
+       the least margin
    * - margin_plus_least_ui, margin_minus_least_ui
-     - each sign's least margin over the sweep
-   * - phase_steps
-     - aggressor phases swept (eight, 0 to 0.875 UI)
+     - each sign's least margin over every point
+   * - margin_seed1_ui
+     - the least margin over the 32 phases and both signs on skew seed 1
+       alone
+   * - phase_steps, skew_draws, sweep_trainings
+     - aggressor phases swept (32), skew seeds at the three phases of least
+       margin (8) and trainings of the sweep with the repair pattern (108)
    * - model_eye_width_ui, model_eye_height_mv
      - eye width at the width-worst shifts and eye height at the
        height-worst shifts, with the aggressors at 0 UI (section 4)
@@ -629,22 +690,29 @@ sign-off configuration) prints the figures below as ``name = number`` lines.
      - from the master latch swing deck
    * - driver_cpu_s, channel_cpu_s, aperture_cpu_s, latch_cpu_s, offset_cpu_s,
        clock_cpu_s, selector_cpu_s, block_cpu_s, sweep_cpu_s, cpu_s
-     - CPU seconds of each block bench, of all of them, of the phase sweep
-       (16 trainings with their eye and margin runs, and the two trainings
-       of the repair pattern) and of the whole bench
+     - CPU seconds of each block bench, of all of them, of the sweep (32 eye
+       runs, 106 trainings with their margin runs at 0.5 and 0.707 ps, and
+       the two trainings of the repair pattern, with the bench's own Python)
+       and of the whole bench, user and system time
 
-Comment lines give every point of the sweep (phase, shifts, lane 0's code and
-margin at each sign) and the run folder of the least margin. The run folder
-also holds sweep.csv, one row a phase and sign, which benches/marginplot.py
-draws as the margin scan.
+Comment lines give every phase of the sweep on skew seed 1 (phase, shifts,
+lane 0's code and the margins at 0.5 and 0.707 ps at each sign), every draw at
+the three phases of least margin (margin and lane 0's code for seeds 1 to 8)
+and the run folder of the least margin. Seed 1 runs in the sign's folder of
+each phase (phaseK/plus, phaseK/minus) and every other seed in a seedN folder
+inside it. The run folder also holds sweep.csv, one row a phase, sign and
+seed with the margins at 0.5 and 0.707 ps, which benches/marginplot.py draws
+as the margin scan.
 
 9.2 Lane bench
 --------------
 
 The lane bench runs the model at its own corner and aggressor phase without a
-sweep (run_lane_model in benches/model.py). It runs the block benches and the
-eye, picks the lane's pair, trains with no sampler offset, because the
-transistor lane has none, and takes the following.
+sweep (run_lane_model in benches/model.py). It runs the block benches and then
+the steps of one phase of the sweep, with one training on skew seed 1 (both
+call eye_and_training). It picks the lane's pair from the eye, trains with no
+sampler offset, because the transistor lane has none, and takes the
+following.
 
 * The deskew code of lane 0, which has no drawn skew, as the slice has none.
 * The aggressor shifts. Below aggressor_ui 0.25 it takes the width-worst
@@ -722,7 +790,9 @@ at a fixed code, plus a few ms a lane at each code change.
 
 The figures below come from the model benches of the whole CI run at 7a66c79,
 on the schematic netlists of the leaf cells, pre-layout, with the aggressor
-phase swept in eight steps and each point trained at its own offset sign.
+phase swept in eight steps, each point trained at its own offset sign and
+skew seed 1 alone. The sweep of section 5.1, with 32 phases and the skew
+draws, has so far been run at two corners outside CI, given in section 10.1.
 
 .. list-table::
    :header-rows: 1
@@ -887,8 +957,8 @@ being ff_hot with doubled wires at 0.2770 UI. The worst phase is 0 to
 0.25 UI at every corner but ss_cold with doubled wires (0.875 UI), where the
 aggressors' far-end crosstalk falls on the victim's crossings, and the worst
 sign is -3 sigma everywhere but ss_cold, where +3 sigma is. The margin scan
-at ss_hot, margin_scan_ss_hot.png (made by benches/marginplot.py from the
-run's sweep.csv), shows both signs over the phase. The margin is a model
+at ss_hot, margin_scan_ss_hot.png (made by an earlier benches/marginplot.py
+from that run's sweep.csv), shows both signs over the eight phases. The margin is a model
 estimate at 1e-12 that assumes 0.5 ps rms of random jitter and no other
 noise. No error rate was measured.
 
@@ -942,6 +1012,79 @@ pattern gives the same figure as margin_ui.
 The parameter files in tests/cases, which the logic bench reads, are the
 model bench's files at phase 0 and -3 sigma of the whole CI run at bbace74,
 copied by tools/cases.py.
+
+10.1 Sweep of 32 phases with skew draws
+---------------------------------------
+
+The sweep of section 5.1 was run with ``signoff sim signoff/cerd2d.toml model
+--corner ff_hot --at wire_scale=2``, where the margin is least, and at tt with
+the wires as drawn, both at commit 4238546 on the schematic netlists of the
+leaf cells, pre-layout. The figures of those two runs are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ff_hot, doubled wires
+     - tt
+   * - margin_ui
+     - 0.2640
+     - 0.4143
+   * - phase (UI), offset sign, skew seed of it
+     - 0.0625, -, 7
+     - 0.15625, -, 6
+   * - bathtub-worst shifts, lane 0's code there
+     - 75, 75, code 48
+     - 54, 54, code 45
+   * - worst lane, sampler
+     - 1, even
+     - 15, even
+   * - margin_seed1_ui (32 phases on seed 1), its phase and sign
+     - 0.2664, 0.90625, -
+     - 0.4425, 0.15625, -
+   * - least of the eight phases k/8 on seed 1, its phase and sign
+     - 0.2766, 0.125, -
+     - 0.4434, 0.125, -
+   * - phases given every skew draw (UI)
+     - 0.0625, 0.15625, 0.90625
+     - 0.0625, 0.125, 0.15625
+   * - margin_rj707_ui (0.707 ps rms)
+     - 0.1911
+     - 0.3415
+   * - margin_repair_ui, lanes opened, least lane
+     - 0.2640, 11 and 12, 1
+     - 0.4143, 4 and 11, 15
+   * - sweep_cpu_s, block_cpu_s
+     - 107.4, 180.3
+     - 106.9, 184.4
+
+Both points meet the specification's margin of 0.20 UI, and margin_repair_ui
+equals margin_ui at both. At ff_hot with doubled wires the 32 phases on seed
+1 took 0.010 UI off the eight phases, and the skew draws took another
+0.002 UI. At 0.0625 UI and -3 sigma the eight seeds gave 0.2640 to
+0.2748 UI, while at 0.90625 UI seed 1 was the worst of the eight (0.2664
+against up to 0.3275 UI). At tt the draws took 0.028 UI off seed 1, whose
+0.4425 UI at 0.15625 UI was among the best of the eight seeds there (0.4143
+to 0.4532 UI). Neighbouring phases differed by up to 0.058 UI at ff_hot with
+doubled wires and 0.038 UI at tt.
+
+With 0.707 ps of random jitter every point's margin fell by 0.0728 to
+0.0729 UI, as section 5.2 gives, and the least was 0.1911 UI at ff_hot with
+doubled wires, below the 0.20 UI that the margin rows hold at 0.5 ps. That
+figure has no limit, and no row judges it. The margin is a model estimate at
+1e-12 that assumes that random jitter and no other noise. No error rate was
+measured.
+
+The sweep of 108 trainings took about 107 CPU seconds in each run, with the
+two runs sharing the machine with other jobs. Run alone outside signoff, on
+block figures saved at the same corners and with the code just before that
+commit, the sweep took 86.3 s at ff_hot and 88.6 s at tt and gave the same
+figures. The margin scan of the ff_hot run with doubled wires,
+margin_scan_ff_hot_wire2x.png (made by benches/marginplot.py from the run's
+sweep.csv), shows both signs over the 32 phases on seed 1, with the other
+seeds at the three phases as points.
 
 11. Planted fault
 =================
