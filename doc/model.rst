@@ -61,8 +61,9 @@ worst aggressor shifts, trains the logic on the model at both offset signs
 and takes the margin of the trained lanes. At the three phases of least
 margin it trains and judges again on seven more skew draws (section 5.1).
 The eye, training and margin runs all use the link bench's Verilator binary,
-in which a training with its margin runs costs about a CPU second. Verilator 5 with ``--lint-only -Wall`` is clean on the three
-packages, lane_channel and margin_top, with no waiver.
+in which a training with its margin runs costs about a CPU second.
+Verilator 5 with ``--lint-only -Wall`` is clean on the three packages,
+lane_channel and margin_top, with no waiver.
 
 2. Line voltage
 ===============
