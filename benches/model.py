@@ -195,11 +195,11 @@ def judge(entry, codes, folder):
     """Margin of one trained point, at 0.5 ps and again at 0.707 ps of
     random jitter on the same codes."""
     folder = Path(folder)
-    margin, _, cpu = run_margin_top(folder, entry["params_file"], codes, name="margin",
-                                    offset=entry["sign"])
-    stretched, _, rj_cpu = run_margin_top(folder, entry["rj707_params_file"], codes,
-                                          name="margin_rj707", offset=entry["sign"])
-    return margin, stretched, cpu + rj_cpu
+    margin, _, _ = run_margin_top(folder, entry["params_file"], codes, name="margin",
+                                  offset=entry["sign"])
+    stretched, _, _ = run_margin_top(folder, entry["rj707_params_file"], codes,
+                                     name="margin_rj707", offset=entry["sign"])
+    return margin, stretched
 
 
 def phase_point(env, blocks, workdir, phase):
@@ -211,28 +211,25 @@ def phase_point(env, blocks, workdir, phase):
              lambda eye, sign=sign: shift_pair(eye, f"margin_shift_{sign}_a",
                                                f"margin_shift_{sign}_b"),
              signed_offset(blocks, sign)) for sign in SIGNS]
-    eye, trained, cpu = eye_and_training(dict(env, aggressor_ui=float(phase)), blocks, workdir,
-                                         runs)
+    eye, trained, _ = eye_and_training(dict(env, aggressor_ui=float(phase)), blocks, workdir,
+                                       runs)
     entries = []
     for sign, run in zip(SIGNS, trained):
         entry = dict(run, phase_ui=float(phase), sign=sign, seed=TRAINING_SEED)
         entry["rj707_params_file"] = str(jitter_params(
             run["params_file"], Path(run["folder"]) / "model_rj707.params"))
-        entry["margin"], entry["margin_rj707"], margin_cpu = judge(
-            entry, run["codes_file"], run["folder"])
-        cpu += margin_cpu
+        entry["margin"], entry["margin_rj707"] = judge(entry, run["codes_file"], run["folder"])
         entries.append(entry)
-    return {"phase_ui": float(phase), "eye": eye, "entries": entries, "cpu_s": cpu}
+    return {"phase_ui": float(phase), "eye": eye, "entries": entries}
 
 
 def skew_draw(entry, seed):
     """The same phase, sign and pair trained and judged on another skew draw."""
     folder = Path(entry["folder"]) / f"seed{seed}"
-    codes, result, cpu = train(entry["params_file"], folder / "training", entry["offset_v"],
-                               seed=seed)
+    codes, result, _ = train(entry["params_file"], folder / "training", entry["offset_v"],
+                             seed=seed)
     drawn = dict(entry, seed=seed, codes_file=str(codes), result=result, folder=str(folder))
-    drawn["margin"], drawn["margin_rj707"], margin_cpu = judge(drawn, codes, folder)
-    drawn["cpu_s"] = cpu + margin_cpu
+    drawn["margin"], drawn["margin_rj707"] = judge(drawn, codes, folder)
     return drawn
 
 
@@ -259,7 +256,7 @@ def worst_entry(entries, key="margin"):
 
 
 def worst_phases(entries, count=WORST_PHASES):
-    """The phases of least margin over both signs, fewest first; a tie
+    """The phases of least margin over both signs, the least first; a tie
     keeps the earlier phase, and fewer phases than count give them all."""
     least = {}
     for entry in entries:
@@ -332,17 +329,14 @@ def repair_point(entry, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     params, sign, seed = entry["params_file"], entry["sign"], entry["seed"]
-    codes, _, cpu = train(params, workdir / "all", entry["offset_v"], failed=(-1, -1), seed=seed)
-    _, text, margin_cpu = run_margin_top(workdir / "all", params, codes, name="margin", offset=sign,
-                                         every_lane=True)
+    codes, _, _ = train(params, workdir / "all", entry["offset_v"], failed=(-1, -1), seed=seed)
+    _, text, _ = run_margin_top(workdir / "all", params, codes, name="margin", offset=sign,
+                                every_lane=True)
     margins = lane_margins(text, workdir / "all" / "margin.log")
     failed, worst = repair_pattern(margins)
-    codes, _, repair_cpu = train(params, workdir / "pattern", entry["offset_v"], failed=failed,
-                                 seed=seed)
-    margin, _, pattern_cpu = run_margin_top(workdir / "pattern", params, codes, name="margin",
-                                            offset=sign)
-    return {"failed": failed, "worst_lane": worst, "lane_margins": margins,
-            "margin": margin, "cpu_s": cpu + margin_cpu + repair_cpu + pattern_cpu}
+    codes, _, _ = train(params, workdir / "pattern", entry["offset_v"], failed=failed, seed=seed)
+    margin, _, _ = run_margin_top(workdir / "pattern", params, codes, name="margin", offset=sign)
+    return {"failed": failed, "worst_lane": worst, "lane_margins": margins, "margin": margin}
 
 
 # ----------------------------------------------------------------------------
