@@ -309,15 +309,39 @@ def lane_margins(text, where):
     return margins
 
 
-def repair_pattern(margins, lanes=18, data_lanes=16):
-    """Two failed data lanes that leave the lane of least margin and both
-    spares in use: the two data lanes of largest margin, apart from it.
-    Lane 0 is never opened, because it is the transistor slice and the
-    margin run requires it in use."""
+NEIGHBOUR_LINE = re.compile(r"^# lane (\d+) neighbours (-?\d+) (-?\d+)$", re.MULTILINE)
+
+
+def lane_neighbours(text, where, lanes=18):
+    """Each lane's two bundle neighbours from a margin run, None at an edge."""
+    neighbours = {}
+    for lane, first, second in NEIGHBOUR_LINE.findall(text):
+        lane = int(lane)
+        if lane in neighbours:
+            raise ModelError(f"{where}: lane {lane}'s neighbours given twice")
+        pair = tuple(None if int(x) < 0 else int(x) for x in (first, second))
+        if lane >= lanes or any(x is not None and not 0 <= x < lanes for x in pair):
+            raise ModelError(f"{where}: lane {lane} neighbours {pair} outside {lanes} lanes")
+        neighbours[lane] = pair
+    if sorted(neighbours) != list(range(lanes)):
+        raise ModelError(f"{where}: neighbours of lanes {sorted(neighbours)}, expected all {lanes}")
+    return neighbours
+
+
+def repair_pattern(margins, neighbours, lanes=18, data_lanes=16):
+    """Two failed data lanes that leave the lane of least margin, both its
+    bundle neighbours and both spares in use: the two data lanes of largest
+    margin apart from those. A failed lane sends nothing after link up, so
+    failing a neighbour would take an aggressor off the worst lane. Lane 0
+    is never opened, because it is the transistor slice and the margin run
+    requires it in use."""
     if sorted(margins) != list(range(lanes)):
         raise ModelError(f"margins for lanes {sorted(margins)}, expected all {lanes}")
+    if sorted(neighbours) != list(range(lanes)):
+        raise ModelError(f"neighbours for lanes {sorted(neighbours)}, expected all {lanes}")
     worst = min(range(lanes), key=lambda lane: (margins[lane], lane))
-    best = sorted((lane for lane in range(1, data_lanes) if lane != worst),
+    kept = {worst, *(lane for lane in neighbours[worst] if lane is not None)}
+    best = sorted((lane for lane in range(1, data_lanes) if lane not in kept),
                   key=lambda lane: (-margins[lane], lane))
     return tuple(sorted(best[:2])), worst
 
@@ -333,7 +357,8 @@ def repair_point(entry, workdir):
     _, text, _ = run_margin_top(workdir / "all", params, codes, name="margin", offset=sign,
                                 every_lane=True)
     margins = lane_margins(text, workdir / "all" / "margin.log")
-    failed, worst = repair_pattern(margins)
+    neighbours = lane_neighbours(text, workdir / "all" / "margin.log")
+    failed, worst = repair_pattern(margins, neighbours)
     codes, _, _ = train(params, workdir / "pattern", entry["offset_v"], failed=failed, seed=seed)
     margin, _, _ = run_margin_top(workdir / "pattern", params, codes, name="margin", offset=sign)
     return {"failed": failed, "worst_lane": worst, "lane_margins": margins, "margin": margin}

@@ -714,29 +714,80 @@ def test_lane_margins_garbled(text):
         model.lane_margins(text, "run")
 
 
+BUNDLE = [1, 2, 3, 4, 5, 6, 7, 8, 0, 9, 10, 11, 12, 13, 14, 15, 16, 17]
+
+
+def bundle_neighbours(order=BUNDLE):
+    result = {}
+    for position, lane in enumerate(order):
+        result[lane] = (order[position - 1] if position > 0 else None,
+                        order[position + 1] if position < len(order) - 1 else None)
+    return result
+
+
+def neighbour_lines(neighbours):
+    return "".join(f"# lane {lane} neighbours {-1 if a is None else a} {-1 if b is None else b}\n"
+                   for lane, (a, b) in sorted(neighbours.items()))
+
+
+def test_lane_neighbours_read_back():
+    text = neighbour_lines(bundle_neighbours())
+    assert model.lane_neighbours(text, "run") == bundle_neighbours()
+    assert model.lane_neighbours(text, "run")[1] == (None, 2)
+    assert model.lane_neighbours(text, "run")[0] == (8, 9)
+
+
+@pytest.mark.parametrize("cut", ["missing", "twice", "outside"])
+def test_lane_neighbours_garbled(cut):
+    text = neighbour_lines(bundle_neighbours())
+    if cut == "missing":
+        text = text.replace("# lane 5 neighbours 4 6\n", "")
+    elif cut == "twice":
+        text += "# lane 5 neighbours 4 6\n"
+    else:
+        text = text.replace("# lane 5 neighbours 4 6", "# lane 5 neighbours 4 18")
+    with pytest.raises(model.ModelError):
+        model.lane_neighbours(text, "run")
+
+
 def test_repair_pattern_keeps_the_worst_lane():
     margins = {lane: 0.30 for lane in range(18)}
     margins[4], margins[9], margins[12] = 0.40, 0.45, 0.21
-    assert model.repair_pattern(margins) == ((4, 9), 12)
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((4, 9), 12)
     margins[12], margins[9] = 0.45, 0.21             # the other order
-    assert model.repair_pattern(margins) == ((4, 12), 9)
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((4, 12), 9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_repair_pattern_keeps_the_worst_lanes_neighbours(order):
+    margins = {lane: 0.30 for lane in range(18)}
+    margins[5], margins[11], margins[13], margins[3] = 0.20, 0.60, 0.50, 0.40
+    if order < 0:
+        margins[11], margins[13] = 0.50, 0.60
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((11, 13), 5)
+    margins[4], margins[6] = 0.70, 0.65              # neighbours of lane 5 stay in use
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((11, 13), 5)
 
 
 def test_repair_pattern_with_a_spare_worst():
     margins = {lane: 0.30 for lane in range(18)}
     margins[17], margins[2], margins[3] = 0.10, 0.50, 0.60
-    assert model.repair_pattern(margins) == ((2, 3), 17)
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((2, 3), 17)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_repair_pattern_keeps_lane_zero(order):
     margins = {lane: 0.30 for lane in range(18)}
-    margins[0], margins[5], margins[6], margins[9] = 0.60, 0.50, 0.40, 0.20
+    margins[0], margins[5], margins[6], margins[12] = 0.60, 0.50, 0.40, 0.20
     if order < 0:
         margins[5], margins[6] = 0.40, 0.50
-    assert model.repair_pattern(margins) == ((5, 6), 9)
+    assert model.repair_pattern(margins, bundle_neighbours()) == ((5, 6), 12)
 
 
 def test_repair_pattern_needs_every_lane():
     with pytest.raises(model.ModelError):
-        model.repair_pattern({lane: 0.3 for lane in range(17)})
+        model.repair_pattern({lane: 0.3 for lane in range(17)}, bundle_neighbours())
+    neighbours = bundle_neighbours()
+    del neighbours[3]
+    with pytest.raises(model.ModelError):
+        model.repair_pattern({lane: 0.3 for lane in range(18)}, neighbours)
