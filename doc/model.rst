@@ -238,7 +238,8 @@ in any of them.
 rj_rms_ps is the total random jitter between the data at the samplers and
 the sampling clock, 0.5 ps rms at every corner. Read as 0.5 ps on the data
 and 0.5 ps on the clock each, it would be 0.707 ps in all, and the bench
-prints that margin too as margin_rj707_ui, which has no limit of its own. It
+prints that margin too as margin_rj707_ui, which the project's own stretch
+rows margin_rj707 and margin_rj707_wire2x hold at 0.20 UI without gating. It
 is the least margin over the same 106 points, judged on the same codes with a
 second parameter file (model_rj707.params beside model.params) that differs
 from the first in rj_rms_ps alone.
@@ -258,11 +259,66 @@ sets falls by 0.073 UI.
 The margin with the worst repair pattern is judged at the phase, sign and
 skew draw of margin_ui. The logic is trained there, on the same skew seed,
 with no lane open and judged on all 18 lanes. The two data lanes of largest
-margin other than the lane of least margin and lane 0 are then opened, so
-that the lane of least margin and both spares are in use. Lane 0 stays in
-use, because it is the transistor slice. The logic is trained again with
-those two lanes open, and margin_repair_ui is that training's margin over its
-16 lanes in use.
+margin other than the lane of least margin, its two bundle neighbours and
+lane 0 are then opened, so that the lane of least margin keeps both its
+aggressors and both spares carry data. Lane 0 stays in use, because it is the
+transistor slice. The logic is trained again with those two lanes open, and
+margin_repair_ui is that training's margin over its 16 lanes in use, each with
+the aggressors that it has in that pattern (section 5.4).
+
+An open lane sends nothing after link up, so a repair only takes aggressors
+away from the open lanes' neighbours, while it moves data onto the spares,
+which then have their own neighbours as aggressors. margin_repair_ui
+therefore differs from margin_ui only where a lane that the pattern brings
+into use, a spare or a lane beside one, has less margin than the worst lane
+of the one-lane repair. In the runs so far the worst lane kept both
+neighbours and was the worst in both patterns, so the two figures were equal.
+
+5.4 Bundle and crosstalk
+------------------------
+
+The 18 physical lanes sit across the die edge in the order that the table
+below gives. Lane 0, the transistor slice, sits between lanes 8 and 9, so it
+has a data lane on each side, as the transistor lane bench's two aggressors
+assume. Lanes 1 and 17 are the bundle's edge lanes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position
+     - 1 to 8
+     - 9
+     - 10 to 18
+   * - Physical lane
+     - 1 to 8
+     - 0
+     - 9 to 17
+
+A lane's neighbour at the lower position couples through fext_a (aggressor
+a) and the one at the higher position through fext_b (aggressor b). The
+forwarded clock lane is shielded and is no aggressor. The table is BUNDLE in
+model/cerd2d_model_pkg.sv, and the margin run prints each lane's neighbours.
+
+The transmit die sends PRBS7 on every lane while training, so every lane
+trains with both aggressors at the parameter file's shifts except the edge
+lanes: lane 1 trains with aggressor b alone and lane 17 with aggressor a
+alone. After link up a lane that carries no logical lane (an unused spare or
+a failed lane) sends 0 and couples nothing, so a lane beside it has one
+aggressor, and a lane between two of them has none.
+
+The margin run judges each lane in use with the aggressors that it has after
+link up. Two aggressors take the parameter file's pair, the shifts that close
+the 1e-12 bathtub most at the offset level judged. A lone aggressor takes the
+one of the 127 PRBS7 shifts that closes its own bathtub most at that level,
+searched on the waveform. margin_ui is the least over the lanes in use, and
+worst_lane_aggressors gives the aggressor count of the lane that sets it.
+The eye that the transistor lane is compared with, and the pair that it runs,
+keep both aggressors, because that eye stands for lane 0.
+
+After link up the link bench's lane model still couples a neighbour that
+carries no data, with the victim's own bits one PRBS7 period back. Only
+training and the margin run follow the bundle, which leaves the link bench's
+user-data checks with more crosstalk than the die would see.
 
 6. Block benches
 ================
