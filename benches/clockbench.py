@@ -175,52 +175,65 @@ def latch_cells():
     return cells
 
 
-def sampler_text():
-    """The two samplers of spice/cmlsamp.sp, each latch its own subckt.
+def subckt_block(text, name, where):
+    """The .subckt name ... .ends block of text, and its span."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise ClockError(f"{where}: no {name} subckt")
+    return found.group(0), found.span()
 
-    A subckt is shared by its instances, so each latch gets a renamed copy
-    of its cell ({cell}_{side}_{role}) to carry its own mismatch draw.
-    """
-    source = (ROOT / "spice" / "cmlsamp.sp").read_text()
-    body = re.search(r"^\.subckt\s+cmlsamp\b.*?^\.ends\b[^\n]*\n", source,
-                     re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if body is None:
-        raise ClockError("spice/cmlsamp.sp holds no cmlsamp subckt")
+
+def renamed(block, old, new):
+    """A subckt block with its .subckt and .ends names changed."""
+    copy = re.sub(rf"^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", block,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    return re.sub(rf"^(\.ends\s+){re.escape(old)}\b", rf"\g<1>{new}", copy,
+                  flags=re.MULTILINE | re.IGNORECASE)
+
+
+def sampler_copies(netlist_text, names, where="netlist"):
+    """Samplers of spice/cmlsamp.sp that each carry their own mismatch draw.
+
+    A subckt is shared by its instances, so sampler name becomes
+    cmlsamp_{name} and its master and slave latches become renamed copies
+    of their cells, {cell}_{name}_{role}. Returns, for each name, the
+    sampler's text and its latches as (role, cell, text)."""
+    body, _ = subckt_block((ROOT / "spice" / "cmlsamp.sp").read_text(), "cmlsamp",
+                           "spice/cmlsamp.sp")
     cells = latch_cells()
+    latches = {cell: subckt_block(netlist_text, cell, where)[0] for cell in cells.values()}
     copies = []
-    for side in ("even", "odd"):
-        text = re.sub(r"^(\.subckt\s+)cmlsamp\b", rf"\1cmlsamp_{side}", body.group(0),
-                      flags=re.MULTILINE | re.IGNORECASE)
+    for name in names:
+        sampler = renamed(body, "cmlsamp", f"cmlsamp_{name}")
+        own = []
         for role, cell in cells.items():
-            text, count = re.subn(rf"^(X{role}\b.*\s){re.escape(cell)}\s*$",
-                                  rf"\g<1>{cell}_{side}_{role}", text,
-                                  flags=re.MULTILINE | re.IGNORECASE)
+            sampler, count = re.subn(rf"^(X{role}\b.*\s){re.escape(cell)}\s*$",
+                                     rf"\g<1>{cell}_{name}_{role}", sampler,
+                                     flags=re.MULTILINE | re.IGNORECASE)
             if count != 1:
                 raise ClockError("spice/cmlsamp.sp: expected one master and one slave latch")
-        copies.append(text)
-    return "\n".join(copies)
+            own.append((role, cell, renamed(latches[cell], cell, f"{cell}_{name}_{role}")))
+        copies.append((sampler, own))
+    return copies
+
+
+def sampler_text(env):
+    """The even and odd samplers of the clock decks."""
+    copies = sampler_copies(Path(env["netlist"]).read_text(), ("even", "odd"), env["netlist"])
+    return "\n".join(sampler for sampler, _ in copies)
 
 
 def cell_text(env):
-    """The corner's leaf cells with a renamed copy of the latch cell for
-    each latch of the two samplers."""
+    """The corner's leaf cells, each latch cell replaced by its renamed
+    copies for the latches of the even and odd samplers."""
     text = Path(env["netlist"]).read_text()
-    cells = latch_cells()
-    for cell in sorted(set(cells.values())):
-        latch = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b[^\n]*\n", text,
-                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if latch is None:
-            raise ClockError(f"{env['netlist']}: no {cell} subckt")
-        copies = []
-        for side in ("even", "odd"):
-            for role in (role for role, name in cells.items() if name == cell):
-                name = f"{cell}_{side}_{role}"
-                copy = re.sub(rf"^(\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{name}",
-                              latch.group(0), flags=re.MULTILINE | re.IGNORECASE)
-                copy = re.sub(rf"^(\.ends\s+){re.escape(cell)}\b", rf"\g<1>{name}", copy,
-                              flags=re.MULTILINE | re.IGNORECASE)
-                copies.append(copy)
-        text = text[:latch.start()] + "".join(copies) + text[latch.end():]
+    copies = sampler_copies(text, ("even", "odd"), env["netlist"])
+    for cell in sorted(set(latch_cells().values())):
+        _, (start, end) = subckt_block(text, cell, env["netlist"])
+        own = "".join(latch for _, latches in copies
+                      for _, name, latch in latches if name == cell)
+        text = text[:start] + own + text[end:]
     return text
 
 
@@ -238,7 +251,7 @@ def deck(env, schedule, stop_ps, netlist_file, stages, datafile, title,
              f".include {ROOT / 'spice' / 'wires.sp'}",
              f".include {ROOT / 'spice' / 'clockpath.sp'}",
              f".include {ROOT / 'channel' / 'pads.sp'}",
-             sampler_text(),
+             sampler_text(env),
              "* supplies and bias",
              "Vpath vddpath 0 {vdd}",
              "Vsamp vddsamp 0 {vdd}",

@@ -512,42 +512,17 @@ def selector_swing(env, workdir):
 # Sampler
 # ----------------------------------------------------------------------------
 
-def subckt_text(text, name, where):
-    """The .subckt name ... .ends block of text."""
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if found is None:
-        raise BlockError(f"{where}: no {name} subckt")
-    return found.group(0)
-
-
-def renamed(text, old, new):
-    """A subckt block with its .subckt and .ends names changed."""
-    copy = re.sub(rf"^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
-                  flags=re.MULTILINE | re.IGNORECASE)
-    return re.sub(rf"^(\.ends\s*){re.escape(old)}\b", rf"\g<1>{new}", copy,
-                  flags=re.MULTILINE | re.IGNORECASE)
-
-
 def sampler_copies(env, count):
-    """count cmlsamp subckts, each with its own renamed master and slave
-    latch ({cell}_master{index}, {cell}_slave{index})."""
-    cells = Path(env["netlist"]).read_text()
-    body = subckt_text((ROOT / "spice" / "cmlsamp.sp").read_text(), "cmlsamp",
-                       "spice/cmlsamp.sp")
-    texts = []
-    for index in range(count):
-        copy = renamed(body, "cmlsamp", f"cmlsamp{index}")
-        for role in ("master", "slave"):
-            found = re.findall(rf"^X{role}\b[^\n]*$", copy, re.MULTILINE | re.IGNORECASE)
-            if len(found) != 1:
-                raise BlockError("spice/cmlsamp.sp: expected one master and one slave latch")
-            words = found[0].split()
-            name = f"{words[-1]}_{role}{index}"
-            texts.append(renamed(subckt_text(cells, words[-1], env["netlist"]), words[-1], name))
-            copy = copy.replace(found[0], " ".join(words[:-1] + [name]))
-        texts.append(copy)
-    return "".join(texts)
+    """count samplers, cmlsamp_0 to cmlsamp_{count - 1}, each with its own
+    renamed master and slave latch, as clockbench.sampler_copies names them."""
+    try:
+        copies = clockbench.sampler_copies(Path(env["netlist"]).read_text(),
+                                           [str(index) for index in range(count)],
+                                           env["netlist"])
+    except clockbench.ClockError as error:
+        raise BlockError(str(error)) from error
+    return "".join("".join(latch for _, _, latch in latches) + sampler
+                   for sampler, latches in copies)
 
 
 def sampler_clock(name, plus, minus, period, swing, vdd):
@@ -567,7 +542,7 @@ def one_sampler_deck(env, title, points, vref, clock_swing, end, probes, datafil
               f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
     lines += refnet.lines(vref, 1)
     lines += sampler_clock("ck", "ck", "ckb", env["period_ps"], clock_swing, env["vdd"])
-    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
+    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp_0",
               f".tran 0.5p {end:.1f}p 0 0.5p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes), "run",
@@ -737,7 +712,7 @@ def group_keep(group):
     # the samplers instance mismatch.apply's copies ({latch}__{sampler}__X{role}),
     # not the renamed latches that they are copied from
     def keep(subckt, instance):
-        if not re.search(rf"_{role}\d+__cmlsamp\d+__X{role}$", subckt, re.IGNORECASE):
+        if not re.search(rf"_\d+_{role}__cmlsamp_\d+__X{role}$", subckt, re.IGNORECASE):
             return False
         return devices is None or instance.upper() in devices
     return keep
@@ -772,7 +747,7 @@ def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
         lines += [f"Rd{index} line d{index} 50",
                   f"Rck{index} ckp_src ck{index} 50", f"Rckb{index} ckn_src ckb{index} 50",
                   f"Xsamp{index} vddsamp 0 vlatch d{index} vref ck{index} ckb{index} "
-                  f"q{index} qb{index} cmlsamp{index}"]
+                  f"q{index} qb{index} cmlsamp_{index}"]
         probes += [f"v(q{index})", f"v(qb{index})"]
     lines += [f".tran 1p {end:.1f}p 0 1p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",

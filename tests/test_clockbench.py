@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import clockbench                                      # noqa: E402
 import clkdcd                                          # noqa: E402
 import deskew                                          # noqa: E402
+import modelblocks                                     # noqa: E402
 from clockbench import ClockError                      # noqa: E402
 
 PS     = 1e-12
@@ -421,8 +422,15 @@ def test_cell_text_gives_every_latch_its_own_subckt(tmp_path):
         assert f".subckt cmllatch_{side}_slave " in text
         assert f".subckt cmllatch_{side}_master " not in text
     assert ".subckt cmllatch " not in text and ".subckt cmlmaster " not in text
-    samplers = clockbench.sampler_text()
+    # each cell's copies stand where the cell stood, so the seeded draws of
+    # the clock path keep their order
+    heads = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == ["biasgen", "cmllatch_even_slave", "cmllatch_odd_slave",
+                     "cmlmaster_even_master", "cmlmaster_odd_master"]
+    samplers = clockbench.sampler_text(env)
+    assert ".subckt cmlsamp_even " in samplers and ".subckt cmlsamp_odd " in samplers
     assert "cmlmaster_even_master" in samplers and "cmllatch_odd_slave" in samplers
+    assert "nfin" not in samplers
     path = clockbench.write_cells(env, tmp_path, "seed", 3)
     assert path.read_text().count("delvtrand=") == 9
 
@@ -432,6 +440,25 @@ def test_cell_text_needs_the_master_cell(tmp_path):
     Path(environ["SIGNOFF_NETLIST"]).write_text(LATCH)
     with pytest.raises(ClockError, match="no cmlmaster subckt"):
         clockbench.cell_text(clockbench.corner_env(environ))
+
+
+def test_sampler_copies_serve_both_benches(tmp_path):
+    # the clock decks and the model's sampler decks take their copies from
+    # one reader, named alike
+    cells = tmp_path / "cells.spice"
+    cells.write_text(LATCH + MASTER)
+    copies = clockbench.sampler_copies(cells.read_text(), ["even", "3"])
+    assert [sampler.splitlines()[0].split()[1] for sampler, _ in copies] == ["cmlsamp_even",
+                                                                            "cmlsamp_3"]
+    for (sampler, latches), name in zip(copies, ["even", "3"]):
+        assert [(role, cell) for role, cell, _ in latches] == [("master", "cmlmaster"),
+                                                               ("slave", "cmllatch")]
+        for role, cell, text in latches:
+            assert text.startswith(f".subckt {cell}_{name}_{role} ")
+            assert f" {cell}_{name}_{role}\n" in sampler
+    (sampler, latches), = clockbench.sampler_copies(cells.read_text(), ["0"])
+    text = modelblocks.sampler_copies({"netlist": str(cells)}, 1)
+    assert text == "".join(latch for _, _, latch in latches) + sampler
 
 
 def test_code_sources_set_the_thermometer_lines():

@@ -85,14 +85,14 @@ def test_three_sigma_rejects_bad_input():
 
 def test_group_keep_picks_the_instanced_copies_of_one_group():
     keep = modelblocks.group_keep("regenerating_pair")
-    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "N3")
-    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "n4")
-    assert not keep("cmlmaster_master3__cmlsamp3__Xmaster", "N1")
-    assert not keep("cmlmaster_master3", "N3")
-    assert not keep("cmllatch_slave3__cmlsamp3__Xslave", "N3")
+    assert keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "N3")
+    assert keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "n4")
+    assert not keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "N1")
+    assert not keep("cmlmaster_3_master", "N3")
+    assert not keep("cmllatch_3_slave__cmlsamp_3__Xslave", "N3")
     slave = modelblocks.group_keep("slave")
-    assert slave("cmllatch_slave0__cmlsamp0__Xslave", "N6")
-    assert not slave("cmlmaster_master0__cmlsamp0__Xmaster", "N6")
+    assert slave("cmllatch_0_slave__cmlsamp_0__Xslave", "N6")
+    assert not slave("cmlmaster_0_master__cmlsamp_0__Xmaster", "N6")
     assert modelblocks.group_keep(None) is None
 
 
@@ -124,10 +124,21 @@ def test_sampler_copies_rename_master_and_slave_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
     text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 2)
     for index in range(2):
-        assert f".subckt cmlmaster_master{index} " in text
-        assert f".subckt cmllatch_slave{index} " in text
-        assert f"cmlmaster_master{index}\n" in text and f"cmllatch_slave{index}\n" in text
-    assert "nfin=160" in text and ".subckt cmllatch_master" not in text
+        assert f".subckt cmlmaster_{index}_master " in text
+        assert f".subckt cmllatch_{index}_slave " in text
+        assert f".subckt cmlsamp_{index} " in text
+        assert f"cmlmaster_{index}_master\n" in text and f"cmllatch_{index}_slave\n" in text
+    assert "nfin=160" in text and ".subckt cmllatch_0_master" not in text
+
+
+def test_sampler_copies_keep_the_order_of_the_draws(tmp_path):
+    # master, slave, then the sampler that instances them, for each sampler in
+    # turn: the offset deck's seeded draws follow this order
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 2)
+    heads = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == ["cmlmaster_0_master", "cmllatch_0_slave", "cmlsamp_0",
+                     "cmlmaster_1_master", "cmllatch_1_slave", "cmlsamp_1"]
 
 
 def test_sampler_copies_need_the_master_cell(tmp_path):
