@@ -19,6 +19,7 @@ import drivercal   # noqa: E402
 import lanemeas    # noqa: E402
 import mismatch    # noqa: E402
 import reference as refnet  # noqa: E402
+import smooth      # noqa: E402
 import spicerun    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,6 +56,7 @@ OFFSET_SAMPLERS = 16         # samplers in the mismatch deck, each its own draw
 OFFSET_SEED     = 1
 OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
 OFFSET_STEP_V   = 0.001      # ramp change a clock period
+OFFSET_EDGE_PS  = 2.0        # ramp change's 10-90 % time, over 0.8
 
 SELECTOR_SPAN   = 10         # selector deck's clock periods
 SELECTOR_READ   = 4          # last periods measured
@@ -141,32 +143,33 @@ def pwl(points):
     return " ".join(f"{t:.3f}p {v:.5f}" for t, v in points)
 
 
-def steps(levels, times, edge, start):
-    """PWL points of a level that moves to levels[k] at times[k]."""
-    points = [(0.0, start)]
-    level = start
-    for time, target in zip(times, levels):
-        if target == level:
-            continue
-        points += [(time, level), (time + edge, target)]
-        level = target
-    return points
+def level_source(name, node, start, levels, times, edge, tau):
+    """A B source at node whose level moves to levels[k] through a tanh edge
+    centred where a ramp from times[k] lasting edge would be (ps), tau in ps.
+    It sets no breakpoints, where a PWL source stops at every corner."""
+    changes = smooth.steps(levels, [time * 1e-12 for time in times], start, edge * 1e-12)
+    return smooth.source(name, node, "0", start, changes, tau * 1e-12)
+
+
+def clock_shape(period, tau):
+    """0 to 2 over each period, crossing 1 rising at whole periods and falling
+    at half periods, with tanh edges of tau (ps) and no breakpoints."""
+    frequency = 1e12 / period
+    phase = f"(time*{frequency:.9e}-floor(time*{frequency:.9e}))"
+    scale = f"{period / tau:.6f}"
+    return (f"(1+tanh({phase}*{scale})-tanh(({phase}-0.5)*{scale})"
+            f"+tanh(({phase}-1)*{scale}))")
 
 
 def clock_sources(name, period, low, high, edge):
     """A CML clock pair at nodes {name}p_src and {name}n_src whose rising
-    crossings fall on whole periods. The sources start at their mid level,
-    so the operating point leaves the coupling capacitors at the running
-    mean."""
-    mid = (low + high) / 2
-    lines = []
-    for suffix, rising in (("p", True), ("n", False)):
-        top, bottom = (high, low) if rising else (low, high)
-        points = [(0.0, mid), (edge / 2, top), (period / 2 - edge / 2, top),
-                  (period / 2 + edge / 2, bottom), (period - edge / 2, bottom),
-                  (period, mid)]
-        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 PWL({pwl(points)}) r=0")
-    return lines
+    crossings fall on whole periods, each edge as steep at its crossing as
+    a ramp of length edge. The sources start at their mid level, so the
+    operating point leaves the coupling capacitors at the running mean."""
+    shape = clock_shape(period, smooth.tau_same_1090(edge))
+    half = (high - low) / 2
+    return [f"B{name}p {name}p_src 0 V={low:.6g}+{half:.6g}*{shape}",
+            f"B{name}n {name}n_src 0 V={high:.6g}-{half:.6g}*{shape}"]
 
 
 def clock_pair(name, plus, minus, period, low, high, edge):
@@ -176,11 +179,12 @@ def clock_pair(name, plus, minus, period, low, high, edge):
 
 
 def cmos_input(net, levels, times, vdd, start):
-    """A CMOS input behind a kit inverter; the source carries the complement."""
+    """A CMOS input behind a kit inverter; the source carries the complement
+    with the bench edge's midpoint and 10-90 % time."""
     inverted = [vdd - level for level in levels]
-    points = steps(inverted, times, EDGE_PS, vdd - start)
-    return [f"V{net} {net}_pre 0 PWL({pwl(points)})",
-            f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
+    return level_source(net, f"{net}_pre", vdd - start, inverted, times, EDGE_PS,
+                        smooth.tau_same_1090(EDGE_PS)) + [
+        f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
 
 
 def first_crossing(t, v, level, t_from, t_to, what):
@@ -211,10 +215,11 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped, held=False):
     high, low = (0.0, vdd) if swapped else (vdd, 0.0)
     lines = clock_pair(f"ck{name}", f"ck_{name}", f"ckb_{name}", period, CLOCK_LOW,
                        CLOCK_HIGH, EDGE_PS)
-    lines += cmos_input(f"de_{name}", [high, low], even_times, vdd, high if held else low)
-    lines += cmos_input(f"deb_{name}", [low, high], even_times, vdd, low if held else high)
-    lines += cmos_input(f"do_{name}", [high, low], odd_times, vdd, low)
-    lines += cmos_input(f"dob_{name}", [low, high], odd_times, vdd, high)
+    up, down = ([], []) if held else ([high, low], [low, high])
+    lines += cmos_input(f"de_{name}", up, even_times, vdd, high if held else low)
+    lines += cmos_input(f"deb_{name}", down, even_times, vdd, low if held else high)
+    lines += cmos_input(f"do_{name}", up, odd_times, vdd, low)
+    lines += cmos_input(f"dob_{name}", down, odd_times, vdd, high)
     lines += [f"Xsel_{name} vddtx 0 vcmtx de_{name} deb_{name} do_{name} dob_{name} "
               f"ck_{name} ckb_{name} ser_{name} serb_{name} cmlsel2",
               f"Xconv_{name} vddtx 0 ser_{name} serb_{name} cmos_{name} cml2cmos",
@@ -261,24 +266,27 @@ def channel_deck(env, datafile, code):
     for name in ("a", "b"):
         near_a, near_b, far_a, far_b = {"a": ("agn_a", "qn_a", "agf_a", "qf_a"),
                                          "b": ("qn_b", "agn_b", "qf_b", "agf_b")}[name]
-        points = steps([vdd, 0.0], [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS, 0.0)
         lines += ["",
                   f"* aggressor {name} from a bench source with the driver's impedance",
                   f"Xtie_{name} 0 vddbench vin_{name} TIELOx1_ASAP7_75t_R",
                   f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} {CAL_NETS} sstdrv",
                   f"Xch_{name} {near_a} vpad_{name} {near_b} {far_a} xrx_{name} {far_b} chan6mm",
                   f"Xterm_{name} vddrx 0 xrx_{name} rxterm",
-                  f"Vagg_{name} agg_{name}_src 0 PWL({pwl(points)})",
                   f"Ragg_{name} agg_{name}_src agn_{name} 50",
                   f"Ragf_{name} agf_{name} vddbench 50",
                   f"Rqn_{name} qn_{name} vddbench 50",
                   f"Rqf_{name} qf_{name} vddbench 50",
                   wire(f"vpad_{name}", "len_txpad"), wire(f"xrx_{name}", "len_rxpad")]
+        # the lane's aggressor edge: a tanh with the 12 ps ramp's midpoint and peak
+        # slope, because the far-end crosstalk follows the slope
+        lines += level_source(f"agg_{name}", f"agg_{name}_src", 0.0, [vdd, 0.0],
+                              [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS,
+                              smooth.tau_same_slope(EDGE_PS))
         for node in (f"agn_{name}", f"qn_{name}", f"agf_{name}", f"qf_{name}",
                      f"vpad_{name}", f"xrx_{name}"):
             lines.append(f"Xpad_{node} {node} chanpad")
 
-    # forwarded clock lane: the same step on both pads, the n pad inverted
+    # forwarded clock lane: the bench clock running on both pads, the n pad inverted
     lines += ["", "* clock lane: one transmitter a pad, its own channel and the clock receiver"]
     lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False, held=True)
     lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True, held=True)
@@ -405,7 +413,7 @@ def channel_responses(env, workdir, code):
     linearity = 0.0
     for name in ("a", "b"):
         far = data[f"v(xrx_{name})"]
-        middle = aggressor + EDGE_PS / 2
+        middle = aggressor + EDGE_PS / 2     # the aggressor edge's midpoint
         reference = middle - tx_offset + delay
         up = np.interp(reference + tau, t, far)
         down = np.interp(reference + RESPONSE_SPAN + tau, t, far)
@@ -531,15 +539,16 @@ def sampler_clock(name, plus, minus, period, swing, vdd):
     return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
 
 
-def one_sampler_deck(env, title, points, vref, clock_swing, end, probes, datafile, marker):
-    """One sampler on its bias, its line driven through 50 ohm by the PWL
-    points, the reference and the pins' clock, in 0.5 ps steps to end."""
+def one_sampler_deck(env, title, data, vref, clock_swing, end, probes, datafile, marker):
+    """One sampler on its bias, its line driven through 50 ohm by the data
+    source lines (node data_src), the reference and the pins' clock, in
+    0.5 ps steps to end."""
     lines = header(env, title, [env["netlist"]])
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
-              SAMPLER_NODESET,
-              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
+              SAMPLER_NODESET]
+    lines += data + ["Rdata data_src line 50"]
     lines += refnet.lines(vref, 1)
     lines += sampler_clock("ck", "ck", "ckb", env["period_ps"], clock_swing, env["vdd"])
     lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp_0",
@@ -564,15 +573,16 @@ def aperture_deck(env, clock_swing, vref, low, swing, rx_edge, datafile):
         times.append(edge + offset - crossing_fraction * ramp if level else
                      edge + offset - (1 - crossing_fraction) * ramp)
         levels.append(low + swing * level)
-    cycles = APERTURE_FIRST + len(times) + 2
-    end = cycles * period
+    end = (APERTURE_FIRST + len(times)) * period
     points = [(0.0, low)]
     current = low
     for time, target in zip(times, levels):
         points += [(time, current), (time + ramp, target)]
         current = target
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(q)", "v(qb)"]
-    text = one_sampler_deck(env, "sampler aperture", points, vref, clock_swing, end, probes,
+    # a linear ramp with the received edge's 20-80 % time, as the model takes it
+    data = [f"Vdata data_src 0 PWL({pwl(points)})"]
+    text = one_sampler_deck(env, "sampler aperture", data, vref, clock_swing, end, probes,
                             datafile, "aperture transient done")
     return text, probes, end, len(times)
 
@@ -642,10 +652,11 @@ def latch_deck(env, clock_swing, vref, low, swing, datafile):
     edges = [(LATCH_FIRST + k) * period for k in range(len(LATCH_BITS))]
     levels = [low + swing * bit for bit in LATCH_BITS]
     times = [edge - (1 - LATCH_EDGE) * period for edge in edges]
-    points = steps(levels, times, EDGE_PS, levels[0])
+    data = level_source("data", "data_src", levels[0], levels, times, EDGE_PS,
+                        smooth.tau_same_1090(EDGE_PS))
     end = edges[-1] + period
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(xsamp.master)", "v(xsamp.masterb)"]
-    text = one_sampler_deck(env, "master latch swing", points, vref, clock_swing, end, probes,
+    text = one_sampler_deck(env, "master latch swing", data, vref, clock_swing, end, probes,
                             datafile, "latch transient done")
     return text, probes, end, edges
 
@@ -724,14 +735,12 @@ def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     steps_each = int(round(2 * OFFSET_RANGE_V / OFFSET_STEP_V))
     first = APERTURE_FIRST
     # the line moves half a period after each decision, one step a period
-    points = [(0.0, vref - OFFSET_RANGE_V)]
+    levels, times = [], []
     for k in range(2 * steps_each + 1):
         position = k if k <= steps_each else 2 * steps_each - k
-        time = (first + k) * period + period / 2
-        value = vref - OFFSET_RANGE_V + position * OFFSET_STEP_V
-        points.append((time, points[-1][1]))
-        points.append((time + 2.0, value))
-    end = (first + 2 * steps_each + 3) * period
+        times.append((first + k) * period + period / 2)
+        levels.append(vref - OFFSET_RANGE_V + position * OFFSET_STEP_V)
+    end = (first + 2 * steps_each + 1) * period
     samplers, count = mismatch.apply(sampler_copies(env, OFFSET_SAMPLERS), seed,
                                      env["vt_sigma_1fin"], keep=group_keep(group))
     drawn = f", {group} alone" if group else ""
@@ -739,7 +748,9 @@ def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     lines += [samplers, "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
-              f"Vdata line 0 PWL({pwl(points)})"]
+              ""]
+    lines += level_source("data", "line", vref - OFFSET_RANGE_V, levels, times, OFFSET_EDGE_PS,
+                          smooth.tau_same_1090(OFFSET_EDGE_PS))
     lines += refnet.lines(vref, OFFSET_SAMPLERS)
     lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
     probes = ["v(line)", "v(vref)"]

@@ -374,21 +374,33 @@ def test_sampler_decks_start_at_the_bias_levels(tmp_path, deck):
     assert samplers and all(words[3] == "vlatch" for words in samplers)
 
 
+def b_source(text, name, t_ps):
+    """The value of deck text's B source name at the times t_ps."""
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    expression = lines[first].split("V=", 1)[1]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        expression += line[1:].strip()
+    scope = {"time": np.asarray(t_ps, dtype=float) * 1e-12, "tanh": np.tanh,
+             "floor": np.floor}
+    return eval(expression, {"__builtins__": {}}, scope) * np.ones(np.shape(t_ps))
+
+
 def test_latch_deck_settles_each_bit_before_the_master_tracks_it(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
     text, probes, end, edges = modelblocks.latch_deck(env, 0.4, 0.52, 0.37, 0.3, "l.dat")
-    source = next(line for line in text.splitlines() if line.startswith("Vdata"))
-    values = source[source.index("PWL(") + 4:source.rindex(")")].split()
-    times = [float(value[:-1]) for value in values[0::2]]
-    levels = [float(value) for value in values[1::2]]
     period = env["period_ps"]
     assert len(edges) == len(modelblocks.LATCH_BITS) and end > edges[-1] + period / 2
     for edge, bit in zip(edges, modelblocks.LATCH_BITS):
         # the master tracks in the half period before each rising clock crossing
         for instant in (edge - period / 2, edge):
-            assert np.interp(instant, times, levels) == pytest.approx(0.37 + 0.3 * bit)
+            assert b_source(text, "Bdata", instant) == pytest.approx(0.37 + 0.3 * bit, abs=1e-4)
 
+
+# ----------------------------------------------------------------------------
 # Selector
 # ----------------------------------------------------------------------------
 
