@@ -42,7 +42,7 @@ RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next res
 RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
 STEP_PERIODS    = 15         # clock periods between the two steps
-CLOCK_SETTLE    = 8          # clock periods before the forwarded clock is read
+CLOCK_SETTLE    = 14         # clock periods before the forwarded clock is read
 CLOCK_CROSSINGS = 8          # rising crossings that time it, at least
 
 APERTURE_EARLY  = -20.0      # data crossings swept against the clock crossing, ps
@@ -231,16 +231,12 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped, held=False):
     return lines
 
 
-def channel_deck(env, datafile, code):
-    vdd = env["vdd"]
-    period = env["period_ps"]
-    first = FIRST_LAUNCH
-    second = first + STEP_PERIODS * period
-    aggressor = first
-    end = second + RESPONSE_SPAN + 2 * period
-    lines = header(env, "driver steps and crosstalk through pads and channel",
-                   [env["netlist"], ROOT / "channel" / "chan6mm.sp",
-                    ROOT / "channel" / "pads.sp", ROOT / "build" / "kit" / "stdcells.sp"])
+def channel_supplies(env, title, code):
+    """Header, supplies, both biasgens and the driver code lines of the
+    channel decks."""
+    lines = header(env, title, [env["netlist"], ROOT / "channel" / "chan6mm.sp",
+                                ROOT / "channel" / "pads.sp",
+                                ROOT / "build" / "kit" / "stdcells.sp"])
     lines += ["",
               "* supplies and bias",
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
@@ -252,7 +248,34 @@ def channel_deck(env, datafile, code):
                                                   "vcmrx", "vlatchrx")),
               "",
               "* driver impedance code from the calibration, every sstdrv"]
-    lines += drivercal.code_sources(code, "cal", "vdd")
+    return lines + drivercal.code_sources(code, "cal", "vdd")
+
+
+def channel_run(end, probes, datafile, marker):
+    """The channel decks' transient in RESPONSE_STEP steps to end."""
+    return ["",
+            f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
+            ".control",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "* Newton from the nodeset, then a transient operating point: gmin and",
+            "* source stepping found none at ff_cold, and 400 ns lets biasgen's 10 pF",
+            "* filter charge (design failure notes 2.7 and 4.7); neither alone served",
+            OPTRAN,
+            "save " + " ".join(probes),
+            "run",
+            f"wrdata {datafile} " + " ".join(probes),
+            f"echo {marker}",
+            ".endc", ".end"]
+
+
+def channel_deck(env, datafile, code):
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    first = FIRST_LAUNCH
+    second = first + STEP_PERIODS * period
+    aggressor = first
+    end = second + RESPONSE_SPAN + 2 * period
+    lines = channel_supplies(env, "driver steps and crosstalk through pads and channel", code)
     lines += ["",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
@@ -286,10 +309,26 @@ def channel_deck(env, datafile, code):
                      f"vpad_{name}", f"xrx_{name}"):
             lines.append(f"Xpad_{node} {node} chanpad")
 
+    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)"]
+    lines += channel_run(end, probes, datafile, "channel transient done")
+    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+
+
+def clock_lane_deck(env, datafile, code):
+    """The forwarded clock lane alone, read over CLOCK_CROSSINGS periods
+    after CLOCK_SETTLE. It shares nothing with the data lane but ideal
+    supplies, so it runs in its own deck, which ends when its reading does:
+    the running clock costs two thirds of a deck that held both for the
+    data lane's whole span."""
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    end = (CLOCK_SETTLE + CLOCK_CROSSINGS + 1) * period
+    lines = channel_supplies(env, "forwarded clock through pads and channel", code)
+
     # forwarded clock lane: the bench clock running on both pads, the n pad inverted
     lines += ["", "* clock lane: one transmitter a pad, its own channel and the clock receiver"]
-    lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False, held=True)
-    lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True, held=True)
+    lines += transmit_chain("cp", "ctxpadp", vdd, period, 0.0, 0.0, False, held=True)
+    lines += transmit_chain("cn", "ctxpadn", vdd, period, 0.0, 0.0, True, held=True)
     lines += ["Xch_c ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50",
               "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx",
@@ -298,22 +337,9 @@ def channel_deck(env, datafile, code):
     for node in ("ctxpadp", "ctxpadn", "crxpadp", "crxpadn"):
         lines.append(f"Xpad_{node} {node} chanpad")
 
-    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)",
-              "v(ctxpadp)", "v(ctxpadn)", "v(crxpadp)", "v(crxpadn)"]
-    lines += ["",
-              f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "* Newton from the nodeset, then a transient operating point: gmin and",
-              "* source stepping found none at ff_cold, and 400 ns lets biasgen's 10 pF",
-              "* filter charge (design failure notes 2.7 and 4.7); neither alone served",
-              OPTRAN,
-              "save " + " ".join(probes),
-              "run",
-              f"wrdata {datafile} " + " ".join(probes),
-              "echo channel transient done",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+    probes = ["v(crxpadp)", "v(crxpadn)"]
+    lines += channel_run(end, probes, datafile, "clock lane transient done")
+    return "\n".join(lines) + "\n", probes, end
 
 
 def grid():
@@ -421,9 +447,12 @@ def channel_responses(env, workdir, code):
         linearity = max(linearity, float(np.max(np.abs((down - down[0]) + fext[name]))))
 
     # forwarded clock at its receive pads against the data
+    text, probes, end = clock_lane_deck(env, "clock.dat", code)
+    cpu += run_ngspice(workdir, "clock", text, "clock lane transient done")
+    data = load_waves(workdir, "clock.dat", probes, end)
     clock = data["v(crxpadp)"] - data["v(crxpadn)"]
-    clock_delay = clock_pad_delay(t, clock, first, period / 2, first + CLOCK_SETTLE * period,
-                                  end - period, delay)
+    clock_delay = clock_pad_delay(data["time"], clock, 0.0, period / 2, CLOCK_SETTLE * period,
+                                  end, delay)
 
     return {"rise": rise, "fall": fall, "fext_a": fext["a"], "fext_b": fext["b"],
             "low_v": low, "swing_v": swing, "vref_v": vref,

@@ -527,15 +527,70 @@ def test_selector_deck_holds_the_inputs_of_the_clock_transmitter(tmp_path):
     assert "Xconv vddtx 0 q qb cmos cml2cmos" in text
 
 
-def test_channel_deck_holds_every_driver_at_the_code(tmp_path):
+@pytest.mark.parametrize("deck, count", [("channel", 3),   # victim, two aggressors' own lines
+                                         ("clock", 2)])    # one a clock pad
+def test_channel_decks_hold_every_driver_at_the_code(tmp_path, deck, count):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    lines = modelblocks.channel_deck(env, "channel.dat", 9)[0].splitlines()
+    build = modelblocks.channel_deck if deck == "channel" else modelblocks.clock_lane_deck
+    lines = build(env, f"{deck}.dat", 9)[0].splitlines()
     drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "sstdrv"]
-    assert len(drivers) == 5     # victim, two clock pads, two aggressors' own lines
+    assert len(drivers) == count
     assert all(tokens[-5:-1] == ["cal0", "cal1", "cal2", "cal3"] for tokens in drivers)
     sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcal")}
     assert sources == {"cal0": "{vdd}", "cal1": "0", "cal2": "0", "cal3": "{vdd}"}
+    assert sum(line.startswith("optran ") for line in lines) == 1
+
+
+def test_clock_lane_deck_runs_until_its_reading_ends(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text, probes, end = modelblocks.clock_lane_deck(env, "clock.dat", 6)
+    period = env["period_ps"]
+    window = end - modelblocks.CLOCK_SETTLE * period
+    assert modelblocks.CLOCK_CROSSINGS * period < window < (modelblocks.CLOCK_CROSSINGS + 2) * period
+    assert f".tran 1.0p {end:.1f}p 0 1.0p" in text.splitlines()
+    assert probes == ["v(crxpadp)", "v(crxpadn)"]
+    # both pads run: each selector's inputs are held apart
+    assert "Xsel_cp vddtx 0 vcmtx de_cp deb_cp do_cp dob_cp" in text
+    assert "Bde_cp de_cp_pre 0 V=0" in text and "Bdo_cp do_cp_pre 0 V=0.7" in text
+
+
+def test_aggressors_take_the_lane_edge(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text, _, end, first, second, aggressor = modelblocks.channel_deck(env, "channel.dat", 6)
+    t = np.arange(0.0, end, 0.05)
+    for name in ("a", "b"):
+        level = b_source(text, f"Bagg_{name}", t)
+        middle = aggressor + modelblocks.EDGE_PS / 2
+        # midpoint and peak slope of the 12 ps ramp, up then down one span later
+        assert np.interp(0.35, level[t < middle + 30], t[t < middle + 30]) == pytest.approx(
+            middle, abs=0.05)
+        assert np.max(np.gradient(level, t)) == pytest.approx(0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert level[np.argmin(np.abs(t - (middle + modelblocks.RESPONSE_SPAN / 2)))] == (
+            pytest.approx(0.7, abs=1e-6))
+        assert np.min(np.gradient(level, t)) == pytest.approx(-0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert level[0] == pytest.approx(0.0, abs=1e-9) and level[-1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bench_clock_crosses_on_whole_periods_with_the_bench_edge():
+    lines = modelblocks.clock_sources("ck", 80.0, 0.3, 0.7, modelblocks.EDGE_PS)
+    text = "\n".join(lines)
+    t = np.arange(0.0, 800.0, 0.01)
+    plus, minus = b_source(text, "Bckp", t), b_source(text, "Bckn", t)
+    difference = (plus - minus)[t > 10.0]
+    later = t[t > 10.0]
+    rising = later[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+    falling = later[1:][(difference[:-1] >= 0) & (difference[1:] < 0)]
+    assert np.allclose(rising, np.arange(80.0, 800.0, 80.0), atol=0.02)
+    assert np.allclose(falling, np.arange(40.0, 800.0, 80.0), atol=0.02)
+    assert plus[0] == pytest.approx(0.5, abs=1e-6) and minus[0] == pytest.approx(0.5, abs=1e-6)
+    # the levels of the ramp clock, and its 10-90 % time (0.8 of the edge)
+    assert plus.max() == pytest.approx(0.7, abs=1e-4) and plus.min() == pytest.approx(0.3, abs=1e-4)
+    one = (t >= 80.0 - 20.0) & (t <= 80.0 + 20.0)
+    ten, ninety = (np.interp(level, plus[one], t[one]) for level in (0.34, 0.66))
+    assert ninety - ten == pytest.approx(0.8 * modelblocks.EDGE_PS, rel=1e-3)
 
 
 # ---- forwarded clock's delay from a running clock
