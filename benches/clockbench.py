@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lanemeas   # noqa: E402
 import mismatch   # noqa: E402
+import smooth     # noqa: E402
 import spicerun   # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 IBIAS_A      = 50e-6     # bench bias current into biasgen
 DATA_HIGH_V  = 0.10      # sampler data input above the reference
 THERM_LINES  = 63        # deskew chain's thermometer lines, one a code step
+CODE_EDGE_PS = 10.0      # thermometer line edge, 0 to 100 % of a ramp
 MAX_STEP_PS  = 1.0
 # The duty-cycle runs take 2 ps: in a trial at tt it gave the same error
 # within 0.001 ps as 1 ps, in two thirds of the CPU. The code table keeps 1 ps,
@@ -143,23 +145,18 @@ def code_sources(env, schedule):
     """Thermometer lines of the deskew chain for a code schedule.
 
     schedule is a list of (time_ps, code), the first at time 0. Line k is
-    at vdd while the code is k or more, and moves in 10 ps at each change,
-    as the decoder's output would.
+    at vdd while the code is k or more, and moves at each change with the
+    midpoint and 10-90 % time of a 10 ps ramp, as the decoder's output
+    would. Each is a smooth source, which sets no breakpoints.
     """
     vdd = env["vdd"]
+    tau = smooth.tau_same_1090(CODE_EDGE_PS) * 1e-12
     lines = []
     for line in range(1, THERM_LINES + 1):
-        points = []
-        level = None
-        for time, code in schedule:
-            wanted = vdd if code >= line else 0.0
-            if level is None:
-                points.append((0.0, wanted))
-            elif wanted != level:
-                points += [(time, level), (time + 10.0, wanted)]
-            level = wanted
-        text = " ".join(f"{t:.3f}p {v:.4f}" for t, v in points)
-        lines.append(f"Vtherm{line} therm{line} 0 PWL({text})")
+        levels = [vdd if code >= line else 0.0 for _, code in schedule]
+        times = [time * 1e-12 for time, _ in schedule]
+        changes = smooth.steps(levels[1:], times[1:], levels[0], CODE_EDGE_PS * 1e-12)
+        lines += smooth.source(f"therm{line}", f"therm{line}", "0", levels[0], changes, tau)
     return lines
 
 

@@ -461,18 +461,36 @@ def test_sampler_copies_serve_both_benches(tmp_path):
     assert text == "".join(latch for _, _, latch in latches) + sampler
 
 
+def b_level(lines, name, t_ps):
+    """Value of the B source name among deck lines at the times t_ps."""
+    first = next(index for index, line in enumerate(lines) if line.split()[0] == name)
+    expression = lines[first].split("V=", 1)[1]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        expression += line[1:].strip()
+    scope = {"time": np.asarray(t_ps, dtype=float) * PS, "tanh": np.tanh}
+    return eval(expression, {"__builtins__": {}}, scope) * np.ones(np.shape(t_ps))
+
+
 def test_code_sources_set_the_thermometer_lines():
     env = {"vdd": 0.7}
     lines = clockbench.code_sources(env, [(0.0, 5), (100.0, 6), (200.0, 4)])
-    sources = {line.split()[0]: line for line in lines}
-    assert len(sources) == 63
-    # line 6 rises when the code reaches 6 and falls when it drops to 4
-    assert sources["Vtherm6"].endswith(
-        "PWL(0.000p 0.0000 100.000p 0.0000 110.000p 0.7000 200.000p 0.7000 210.000p 0.0000)")
-    assert sources["Vtherm5"].endswith("PWL(0.000p 0.7000 200.000p 0.7000 210.000p 0.0000)")
-    assert sources["Vtherm1"].endswith("PWL(0.000p 0.7000)")
-    assert sources["Vtherm7"].endswith("PWL(0.000p 0.0000)")
-    assert sources["Vtherm6"].split()[1] == "therm6"
+    sources = [line.split() for line in lines if line.startswith("B")]
+    assert len(sources) == 63 and sources[5][:3] == ["Btherm6", "therm6", "0"]
+    t = np.array([0.0, 90.0, 105.0, 130.0, 185.0, 205.0, 260.0])
+    # line 6 rises when the code reaches 6 and falls when it drops to 4, each
+    # change centred 5 ps after it starts
+    assert b_level(lines, "Btherm6", t) == pytest.approx([0, 0, 0.35, 0.7, 0.7, 0.35, 0],
+                                                         abs=1e-3)
+    assert b_level(lines, "Btherm5", t) == pytest.approx([0.7] * 5 + [0.35, 0], abs=1e-3)
+    assert b_level(lines, "Btherm1", t) == pytest.approx([0.7] * 7, abs=1e-9)
+    assert b_level(lines, "Btherm7", t) == pytest.approx([0.0] * 7, abs=1e-9)
+    # 10-90 % time of the 10 ps ramp
+    fine = np.arange(95.0, 125.0, 0.01)
+    level = b_level(lines, "Btherm6", fine)
+    assert np.interp(0.63, level, fine) - np.interp(0.07, level, fine) == pytest.approx(8.0,
+                                                                                       rel=1e-3)
 
 
 def test_clock_source_sums_to_the_harmonics():
