@@ -55,7 +55,9 @@ READ_AFTER_PS   = 60.0       # slave output read after the rising clock crossing
 OFFSET_SAMPLERS = 16         # samplers in the mismatch deck, each its own draw
 OFFSET_SEED     = 1
 OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
-OFFSET_STEP_V   = 0.001      # ramp change a clock period
+OFFSET_FINE_V   = 0.015      # ramp in fine steps within this, each way
+OFFSET_STEP_V   = 0.001      # fine ramp change a clock period
+OFFSET_COARSE_V = 0.003      # ramp change a clock period outside the fine span
 OFFSET_EDGE_PS  = 2.0        # ramp change's 10-90 % time, over 0.8
 
 SELECTOR_SPAN   = 10         # selector deck's clock periods
@@ -758,17 +760,31 @@ def group_keep(group):
     return keep
 
 
+def ramp_levels():
+    """The offset ramp's levels about the reference, rising. It moves in fine
+    steps within OFFSET_FINE_V, about 4.5 sigma of the offsets at tt and
+    ss_hot, and in coarse steps beyond, where an outlier is still found but
+    to a coarser step. This takes a third fewer periods than fine steps
+    over the whole range."""
+    count = int(round(OFFSET_FINE_V / OFFSET_STEP_V))
+    fine = [k * OFFSET_STEP_V for k in range(-count, count + 1)]
+    count = int(round((OFFSET_RANGE_V - OFFSET_FINE_V) / OFFSET_COARSE_V))
+    outer = [OFFSET_FINE_V + k * OFFSET_COARSE_V for k in range(1, count + 1)]
+    return [-level for level in reversed(outer)] + fine + outer
+
+
 def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     vdd = env["vdd"]
     period = env["period_ps"]
-    steps_each = int(round(2 * OFFSET_RANGE_V / OFFSET_STEP_V))
+    ramp = ramp_levels()
+    steps_each = len(ramp) - 1
     first = APERTURE_FIRST
     # the line moves half a period after each decision, one step a period
     levels, times = [], []
     for k in range(2 * steps_each + 1):
         position = k if k <= steps_each else 2 * steps_each - k
         times.append((first + k) * period + period / 2)
-        levels.append(vref - OFFSET_RANGE_V + position * OFFSET_STEP_V)
+        levels.append(vref + ramp[position])
     end = (first + 2 * steps_each + 1) * period
     samplers, count = mismatch.apply(sampler_copies(env, OFFSET_SAMPLERS), seed,
                                      env["vt_sigma_1fin"], keep=group_keep(group))
