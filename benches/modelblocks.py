@@ -165,18 +165,34 @@ def clock_shape(period, tau):
 
 def clock_sources(name, period, low, high, edge):
     """A CML clock pair at nodes {name}p_src and {name}n_src whose rising
-    crossings fall on whole periods, each edge as steep at its crossing as
-    a ramp of length edge. The sources start at their mid level, so the
+    crossings fall on whole periods, each edge with the 10-90 % time of a
+    ramp of length edge. The sources start at their mid level, so the
     operating point leaves the coupling capacitors at the running mean."""
+    # With the ramp's peak slope instead, the aperture moved by 0.5 ps from
+    # the ramp clock's at tt; with its 10-90 % time, by 0.07 ps.
     shape = clock_shape(period, smooth.tau_same_1090(edge))
     half = (high - low) / 2
     return [f"B{name}p {name}p_src 0 V={low:.6g}+{half:.6g}*{shape}",
             f"B{name}n {name}n_src 0 V={high:.6g}-{half:.6g}*{shape}"]
 
 
-def clock_pair(name, plus, minus, period, low, high, edge):
-    """The same clock pair through 50 ohm into plus and minus."""
-    return clock_sources(name, period, low, high, edge) + [
+def ramp_clock_sources(name, period, low, high, edge):
+    """The same clock pair from PWL sources with linear edges of length edge."""
+    mid = (low + high) / 2
+    lines = []
+    for suffix, rising in (("p", True), ("n", False)):
+        top, bottom = (high, low) if rising else (low, high)
+        points = [(0.0, mid), (edge / 2, top), (period / 2 - edge / 2, top),
+                  (period / 2 + edge / 2, bottom), (period - edge / 2, bottom),
+                  (period, mid)]
+        lines.append(f"V{name}{suffix} {name}{suffix}_src 0 PWL({pwl(points)}) r=0")
+    return lines
+
+
+def clock_pair(name, plus, minus, period, low, high, edge, ramp=False):
+    """A clock pair through 50 ohm into plus and minus, smooth or ramp-edged."""
+    sources = ramp_clock_sources if ramp else clock_sources
+    return sources(name, period, low, high, edge) + [
         f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
 
 
@@ -485,7 +501,7 @@ def selector_deck(env, datafile):
               + f" v(xbiastx.pm)={MIRROR_GUESS_V}",
               "",
               "* selector as in the clock transmitter, even input high, odd input low"]
-    lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS)
+    lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS, ramp=True)
     lines += ["Xsel vddsel 0 vcmtx vddtx 0 0 vddtx ck ckb q qb cmlsel2",
               "Xconv vddtx 0 q qb cmos cml2cmos",
               wire("ck", "len_txclk"), wire("ckb", "len_txclk"),
@@ -567,7 +583,10 @@ def sampler_copies(env, count):
 def sampler_clock(name, plus, minus, period, swing, vdd):
     """The sampler's clock pair through 50 ohm at the pins' swing, with the
     bench's CML clock edges, rising crossings on whole periods."""
-    return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
+    # The aperture bench resolves each instant to its sweep step only: with
+    # the smooth clock a falling instant moved by a whole step (1 ps) at
+    # ff_hot with doubled wires. These decks are short, so they keep the ramp.
+    return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS, ramp=True)
 
 
 def one_sampler_deck(env, title, data, vref, clock_swing, end, probes, datafile, marker):
@@ -683,8 +702,11 @@ def latch_deck(env, clock_swing, vref, low, swing, datafile):
     edges = [(LATCH_FIRST + k) * period for k in range(len(LATCH_BITS))]
     levels = [low + swing * bit for bit in LATCH_BITS]
     times = [edge - (1 - LATCH_EDGE) * period for edge in edges]
-    data = level_source("data", "data_src", levels[0], levels, times, EDGE_PS,
-                        smooth.tau_same_1090(EDGE_PS))
+    points = [(0.0, levels[0])]
+    for time, level, before in zip(times, levels, levels[:1] + levels):
+        if level != before:
+            points += [(time, before), (time + EDGE_PS, level)]
+    data = [f"Vdata data_src 0 PWL({pwl(points)})"]
     end = edges[-1] + period
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(xsamp.master)", "v(xsamp.masterb)"]
     text = one_sampler_deck(env, "master latch swing", data, vref, clock_swing, end, probes,

@@ -65,6 +65,33 @@ def test_ramp_threshold_without_change_is_none():
     assert modelblocks.ramp_threshold(line, np.zeros(line.size, bool)) is None
 
 
+def test_ramp_levels_fine_near_the_reference_coarse_beyond():
+    levels = np.array(modelblocks.ramp_levels())
+    assert levels[0] == pytest.approx(-0.030) and levels[-1] == pytest.approx(0.030)
+    assert np.allclose(levels, -levels[::-1])
+    steps = np.diff(levels)
+    inside = np.abs(levels[:-1] + steps / 2) < 0.015
+    assert np.allclose(steps[inside], 0.001) and inside.sum() == 30
+    assert np.allclose(steps[~inside], 0.003) and (~inside).sum() == 10
+
+
+def test_offset_deck_ramps_up_and_down_between_decisions(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text, probes, end, steps_each, _ = modelblocks.offset_deck(env, 0.4, 0.52, 1, "o.dat")
+    period = env["period_ps"]
+    ramp = modelblocks.ramp_levels()
+    assert steps_each == len(ramp) - 1
+    edges = (modelblocks.APERTURE_FIRST + np.arange(2 * steps_each + 1)) * period
+    assert end > edges[-1] + modelblocks.READ_AFTER_PS
+    line = b_source(text, "Bdata", edges)
+    # each decision sees the level set half a period before it, the ramp's
+    # first level at the first decision, its top at the turn
+    wanted = [ramp[0]] + ramp + ramp[-2::-1][:steps_each - 1]
+    assert line - 0.52 == pytest.approx(wanted[:len(edges)], abs=1e-6)
+    assert line[steps_each + 1] - 0.52 == pytest.approx(0.030, abs=1e-6)
+
+
 def test_three_sigma_known_sample():
     values = [-1.0, 1.0, -1.0, 1.0]   # mean 0, sample sigma 2/sqrt(3)
     assert modelblocks.three_sigma(values) == pytest.approx(3 * 2 / np.sqrt(3))
@@ -392,12 +419,16 @@ def test_latch_deck_settles_each_bit_before_the_master_tracks_it(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
     text, probes, end, edges = modelblocks.latch_deck(env, 0.4, 0.52, 0.37, 0.3, "l.dat")
+    source = next(line for line in text.splitlines() if line.startswith("Vdata"))
+    values = source[source.index("PWL(") + 4:source.rindex(")")].split()
+    times = [float(value[:-1]) for value in values[0::2]]
+    levels = [float(value) for value in values[1::2]]
     period = env["period_ps"]
     assert len(edges) == len(modelblocks.LATCH_BITS) and end > edges[-1] + period / 2
     for edge, bit in zip(edges, modelblocks.LATCH_BITS):
         # the master tracks in the half period before each rising clock crossing
         for instant in (edge - period / 2, edge):
-            assert b_source(text, "Bdata", instant) == pytest.approx(0.37 + 0.3 * bit, abs=1e-4)
+            assert np.interp(instant, times, levels) == pytest.approx(0.37 + 0.3 * bit)
 
 
 # ----------------------------------------------------------------------------
