@@ -155,7 +155,10 @@ def code_sources(env, schedule):
     for line in range(1, THERM_LINES + 1):
         levels = [vdd if code >= line else 0.0 for _, code in schedule]
         times = [time * 1e-12 for time, _ in schedule]
-        changes = smooth.steps(levels[1:], times[1:], levels[0], CODE_EDGE_PS * 1e-12)
+        try:
+            changes = smooth.steps(levels[1:], times[1:], levels[0], CODE_EDGE_PS * 1e-12)
+        except smooth.SourceError as error:
+            raise ClockError(f"code schedule: {error}") from error
         lines += smooth.source(f"therm{line}", f"therm{line}", "0", levels[0], changes, tau)
     return lines
 

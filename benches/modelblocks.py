@@ -149,8 +149,11 @@ def level_source(name, node, start, levels, times, edge, tau):
     """A B source at node whose level moves to levels[k] through a tanh edge
     centred where a ramp from times[k] lasting edge would be (ps), tau in ps.
     It sets no breakpoints, where a PWL source stops at every corner."""
-    changes = smooth.steps(levels, [time * 1e-12 for time in times], start, edge * 1e-12)
-    return smooth.source(name, node, "0", start, changes, tau * 1e-12)
+    try:
+        changes = smooth.steps(levels, [time * 1e-12 for time in times], start, edge * 1e-12)
+        return smooth.source(name, node, "0", start, changes, tau * 1e-12)
+    except smooth.SourceError as error:
+        raise BlockError(f"source {name}: {error}") from error
 
 
 def clock_shape(period, tau):
@@ -898,9 +901,12 @@ def sampler_offset(env, workdir, clock_swing, vref, seed=OFFSET_SEED, group=None
 def clock_figures(env, workdir):
     """Code table and duty-cycle error from the clock path benches."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = clockbench.code_table(env, str(Path(workdir) / "codes"))
-    errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,
-                                          [DCD_CODE])
+    try:
+        table = clockbench.code_table(env, str(Path(workdir) / "codes"))
+        errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,
+                                              [DCD_CODE])
+    except clockbench.ClockError as error:
+        raise BlockError(f"clock path: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     delay = [float(value) for value in table.delay_ps]
     swing = [float(value) for value in table.swing_v]

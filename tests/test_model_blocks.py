@@ -651,3 +651,16 @@ def test_clock_pad_delay_fails_on_a_dead_or_jumbled_clock():
     jumbled = np.where(t < 1350.0, clock, 0.2 * np.sin(np.pi * (t - 500.0) / 40.0))
     with pytest.raises(modelblocks.BlockError, match="no phase"):
         modelblocks.clock_pad_delay(t, jumbled, 480.0, 40.0, 800.0, 1900.0, 43.0)
+
+
+def test_clock_path_failure_is_a_block_error(tmp_path, monkeypatch):
+    def cut(*arguments, **keywords):
+        raise modelblocks.clockbench.ClockError("table.dat: transient stopped")
+    monkeypatch.setattr(modelblocks.clockbench, "code_table", cut)
+    with pytest.raises(modelblocks.BlockError, match="clock path: table.dat"):
+        modelblocks.clock_figures({"period_ps": 80.0}, tmp_path)
+
+
+def test_unordered_source_times_are_a_block_error():
+    with pytest.raises(modelblocks.BlockError, match="source x"):
+        modelblocks.level_source("x", "n", 0.0, [0.7, 0.0], [20.0, 10.0], 12.0, 5.0)
