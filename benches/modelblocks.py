@@ -583,13 +583,20 @@ def sampler_copies(env, count):
                    for sampler, latches in copies)
 
 
+def sampler_clock_sources(name, period, swing, vdd):
+    """The samplers' clock pair at the pins' swing, with the bench's CML
+    clock edges, rising crossings on whole periods."""
+    # The sampler benches resolve an instant to their sweep step and an
+    # offset to their ramp step only. With the smooth clock a falling
+    # instant moved by a whole step (1 ps) at ff_hot with doubled wires and
+    # four of the 16 offsets by one step at tt, so they keep the ramp clock.
+    return ramp_clock_sources(name, period, vdd - swing, vdd, EDGE_PS)
+
+
 def sampler_clock(name, plus, minus, period, swing, vdd):
-    """The sampler's clock pair through 50 ohm at the pins' swing, with the
-    bench's CML clock edges, rising crossings on whole periods."""
-    # The aperture bench resolves each instant to its sweep step only: with
-    # the smooth clock a falling instant moved by a whole step (1 ps) at
-    # ff_hot with doubled wires. These decks are short, so they keep the ramp.
-    return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS, ramp=True)
+    """The same clock pair through 50 ohm into plus and minus."""
+    return sampler_clock_sources(name, period, swing, vdd) + [
+        f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
 
 
 def one_sampler_deck(env, title, data, vref, clock_swing, end, probes, datafile, marker):
@@ -822,7 +829,7 @@ def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     lines += level_source("data", "line", vref - OFFSET_RANGE_V, levels, times, OFFSET_EDGE_PS,
                           smooth.tau_same_1090(OFFSET_EDGE_PS))
     lines += refnet.lines(vref, OFFSET_SAMPLERS)
-    lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
+    lines += sampler_clock_sources("ck", period, clock_swing, vdd)
     probes = ["v(line)", "v(vref)"]
     for index in range(OFFSET_SAMPLERS):
         lines += [f"Rd{index} line d{index} 50",
