@@ -1052,3 +1052,429 @@ and termination enter only through their step responses at the victim's
 receive pad, taken with one rising and one falling step, so the model
 assumes that each transition's response does not depend on the bits before
 it.
+
+13. Block bench CPU
+===================
+
+The block benches of section 6 run in every model and lane run, 22 times in a
+whole CI run, and the architecture (section 8) allows them 180 CPU seconds a
+corner. Their CPU is device evaluation at every time point of each deck, so it
+follows the device count and the number of time points. The time points are
+set by the maximum step (1 ps, 0.5 ps in the aperture and latch decks, 2 ps in
+the duty-cycle runs) and by the corners of PWL sources, where ngspice stops
+and restarts with a small step.
+
+13.1 Decks
+----------
+
+The benches changed as follows. No circuit changed, and no bench's checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Change
+   * - channel
+     - The two aggressors are smooth sources (benches/smooth.py) with the
+       midpoint and peak slope of the 12 ps ramp, the lane bench's aggressor
+       edge (the design review, R55). The crosstalk reference stays the
+       aggressor edge's midpoint. The bench inputs behind the kit inverters
+       are smooth sources with the ramp's midpoint and 10-90 % time, and the
+       transmit selectors' bench clocks are periodic smooth sources with the same
+       crossings and 10-90 % time. The forwarded clock lane runs in a deck of
+       its own, which ends when its reading does. It is read from clock
+       period 14 as before, over 9 periods instead of 23, so its deck spans
+       1840 ps instead of the data lane's 3040 ps. In a 600 ps trial at tt
+       the running clock lane took 7.1 of the combined deck's 10.4 CPU
+       seconds.
+   * - offset
+     - The line moves through smooth steps, and its ramp takes 1 mV steps
+       within 15 mV of the reference and 3 mV steps from there to 30 mV, 81
+       decisions instead of 121. The clock stays a PWL ramp. The deck ends
+       after its last read.
+   * - clock path
+     - The 63 thermometer lines are smooth sources with the midpoint and
+       10-90 % time of the decoder's 10 ps ramp. The code table, the
+       duty-cycle runs and the deskew bench share them.
+   * - aperture, latch, selector
+     - The clocks and data stay PWL ramps. The aperture deck ends after its
+       last read.
+
+One reader in benches/clockbench.py (sampler_copies) copies the samplers and
+renames their latch cells for the clock decks and for the model's sampler
+decks. The order of the copies, and so every seeded draw, is as before.
+
+Two sources were tried in the sampler decks and left out. A smooth clock
+moved a falling decision instant of the aperture bench by its whole sweep step
+(aperture_ps -2.73 to -2.17 ps at ff_hot with doubled wires), and four of the
+16 offsets at tt by one ramp step (offset_3sigma_mv 9.70 to 9.85). Each
+instant and offset is resolved to its step only, so a small change of the
+clock's shape can move it by a step. With the peak slope of the ramp instead
+of its 10-90 % time, the clock moved aperture_ps at tt to -2.72 ps.
+
+13.2 Before and after
+---------------------
+
+Each corner was run at 5835e4a (before) and at 1d42235 (after) by a script
+outside the repository that calls modelblocks.run_blocks with the SIGNOFF_*
+variables and the header and cells of a signoff run folder at that corner.
+The two runs of a corner ran side by side on the shared machine, its load
+average about 3 to 4. All figures are from the transistor block benches on the
+schematic netlists, wires as drawn at tt and ss_hot and doubled at ff_hot. The
+following table gives every block figure that the model bench prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+     - ff_hot, doubled wires, before
+     - ff_hot, doubled wires, after
+   * - swing_mv
+     - 345.94
+     - 345.94
+     - 328.94
+     - 328.94
+     - 333.06
+     - 333.06
+   * - low_mv
+     - 350.09
+     - 350.09
+     - 332.81
+     - 332.81
+     - 397.63
+     - 397.63
+   * - driver_code
+     - 6
+     - 6
+     - 12
+     - 12
+     - 0
+     - 0
+   * - driver_half_code
+     - 6
+     - 6
+     - 12
+     - 12
+     - 9
+     - 9
+   * - driver_line_code
+     - 6
+     - 6
+     - 15
+     - 15
+     - 0
+     - 0
+   * - driver_low_mv
+     - 350.09
+     - 350.09
+     - 332.81
+     - 332.81
+     - 397.63
+     - 397.63
+   * - driver_pulldown_ohm
+     - 47.03
+     - 47.03
+     - 54.61
+     - 54.61
+     - 47.09
+     - 47.09
+   * - driver_pullup_ohm
+     - 45.88
+     - 45.88
+     - 54.97
+     - 54.97
+     - 46.58
+     - 46.58
+   * - channel_dc_ohm
+     - 3.000
+     - 3.000
+     - 3.000
+     - 3.000
+     - 3.000
+     - 3.000
+   * - driver_edge_ps
+     - 6.00
+     - 5.99
+     - 9.26
+     - 9.27
+     - 4.95
+     - 4.92
+   * - clock_skew_ps
+     - -3.84
+     - -3.84
+     - -4.35
+     - -4.35
+     - -3.33
+     - -3.32
+   * - aperture_ps
+     - -2.23
+     - -2.23
+     - -2.22
+     - -2.22
+     - -2.73
+     - -2.73
+   * - aperture_split_ps
+     - -0.82
+     - -0.82
+     - -0.74
+     - -0.74
+     - -0.43
+     - -0.43
+   * - aperture_width_ps
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - latch_swing_v
+     - 0.3640
+     - 0.3640
+     - 0.3391
+     - 0.3391
+     - 0.3069
+     - 0.3069
+   * - offset_3sigma_mv
+     - 9.70
+     - 9.76
+     - 9.76
+     - 9.76
+     - 11.24
+     - 11.23
+   * - offset_samplers
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+     - 16
+   * - dcd_3sigma_ps
+     - 0.552
+     - 0.552
+     - 0.934
+     - 0.934
+     - 0.505
+     - 0.505
+   * - selector_swing_v
+     - 0.4187
+     - 0.4187
+     - 0.3365
+     - 0.3365
+     - 0.4021
+     - 0.4021
+   * - selector_current_ma
+     - 0.712
+     - 0.712
+     - 0.610
+     - 0.610
+     - 0.815
+     - 0.815
+
+The parameter file carries more than the printed figures. The following table
+gives those that moved and the largest change of each curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Parameter
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+     - ff_hot, doubled wires, before
+     - ff_hot, doubled wires, after
+   * - far-end crosstalk peak, mV
+     - -18.78
+     - -16.28
+     - -18.09
+     - -15.80
+     - -18.82
+     - -16.14
+   * - data step delay, ps
+     - 84.17
+     - 84.06
+     - 98.58
+     - 98.49
+     - 83.81
+     - 83.75
+   * - deskew range, ps
+     - 54.12
+     - 54.12
+     - 55.66
+     - 55.67
+     - 42.57
+     - 42.57
+   * - rise and fall step responses, largest change, mV
+     -
+     - 0.231
+     -
+     - 0.159
+     -
+     - 0.267
+   * - delay table, largest change, ps
+     -
+     - 0.007
+     -
+     - 0.005
+     -
+     - 0.006
+   * - duty-cycle errors of the ten seeds, largest change, ps
+     -
+     - 0.000
+     -
+     - 0.000
+     -
+     - 0.000
+   * - offsets of the 16 samplers, largest change, mV
+     -
+     - 0.496
+     -
+     - 0.002
+     -
+     - 0.011
+
+The far-end crosstalk peak fell by 12.7 to 14.2 % because the aggressors
+now carry the lane's smooth edge. That edge reaches the ramp's slope only at
+its midpoint and spreads the rest of its step over a longer time, which the
+channel's low-pass response passes less of. It is the edge that the lane
+bench drives. The data step's delay fell by 0.06 to 0.11 ps with the smooth
+bench inputs and clocks. The offsets moved by at most 0.011 mV, about the
+rounding of the old PWL source's levels, except one sampler at tt, which
+moved by one ramp step (0.5 mV) and raised offset_3sigma_mv by 0.06 mV. The
+duty-cycle errors kept every seed's draw and value.
+
+The CPU seconds of each bench, as the model bench prints them, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - CPU
+     - tt, before
+     - tt, after
+     - ss_hot, before
+     - ss_hot, after
+     - ff_hot, doubled wires, before
+     - ff_hot, doubled wires, after
+   * - driver_cpu_s
+     - 3.9
+     - 4.6
+     - 5.0
+     - 4.8
+     - 5.3
+     - 4.9
+   * - channel_cpu_s
+     - 39.2
+     - 23.6
+     - 38.5
+     - 24.6
+     - 32.6
+     - 21.5
+   * - clock_cpu_s
+     - 70.7
+     - 71.7
+     - 62.2
+     - 63.4
+     - 76.1
+     - 73.3
+   * - aperture_cpu_s
+     - 4.8
+     - 4.4
+     - 4.7
+     - 4.7
+     - 4.9
+     - 4.9
+   * - latch_cpu_s
+     - 0.8
+     - 0.8
+     - 0.8
+     - 0.8
+     - 0.9
+     - 0.9
+   * - offset_cpu_s
+     - 32.4
+     - 21.3
+     - 29.4
+     - 19.8
+     - 39.7
+     - 30.0
+   * - selector_cpu_s
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.4
+     - 0.5
+     - 0.5
+   * - block_cpu_s
+     - 152.2
+     - 126.7
+     - 141.0
+     - 118.5
+     - 160.0
+     - 136.0
+
+CPU time on a shared machine carries contention. In earlier runs at a load
+average of about 8, the block benches before took 219.5 s at tt and 188.5 s
+at ss_hot, and the architecture (section 8) gives 353 to 405 s a corner in a
+whole CI run. The time points do not depend on the load.
+At every corner they fell from 3633 to 3048 in the channel deck, with 1848
+more in the clock lane's deck, and from 13176 to 8460 in the offset deck.
+The clock path's fell from 26616 to 26238, the aperture deck's from about
+23900 to 23600, and the latch and selector decks' stayed at 4259 and 955.
+
+13.3 Trials not taken
+---------------------
+
+Each of the following would have cut more CPU, and each moved a figure. They
+were run at tt on the trees of this work as it went, so their CPU seconds
+compare only within a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Trial
+     - CPU
+     - Effect
+   * - channel deck, 2 ps maximum step
+     - 31.3 s against 41.4 s
+     - data delay +0.6 ps, step responses up to 5.2 mV
+   * - offset deck, 2 ps maximum step
+     - 20.7 s against 31.1 s
+     - four offsets moved by a ramp step; a 0.5 ps step agreed with 1 ps
+       on all 16
+   * - code table, two periods a code
+     - 31.2 s against 64.0 s
+     - delays up to +0.43 ps, most at codes 33, 41, 49 and 57
+   * - code table, 1.5 ps and 2 ps maximum step
+     - 34.7 s and 28.3 s against 64.0 s
+     - delays up to +0.18 ps and +0.46 ps
+   * - duty-cycle error after 22 clock periods instead of 26
+     - 4 of 26 periods of each of the ten runs
+     - dcd_3sigma_ps 0.539 against 0.552, lower
+   * - channel deck, transient operating point in 1 ns steps
+     -
+     - NaN node voltages at tt
+   * - channel deck, KLU
+     - 19.5 s against 15.5 s
+     -
+
+13.4 Budget
+-----------
+
+In the paired runs every corner is within 180 s, before and after. The clock
+path is now more than half of the total (63 to 73 s of 119 to 136 s) and did
+not change, because every lever tried on it moved its figures. The tool
+notes (section 2) give 175 s for the clock path and 75 s for the offset deck
+at ss_hot in a whole CI run, two to three times the 62 s and 29 s of these
+runs, so the 180 s a corner is likely still exceeded there. The next whole
+CI run will show it. The block benches still measure their own blocks in every model and
+lane run.
