@@ -1421,6 +1421,10 @@ the following table.
      - 160.0
      - 136.0
 
+One run of ``signoff sim signoff/cerd2d.toml model --corner tt --at
+wire_scale=1`` at af6faee, alone on one core, printed the same block figures
+as the tt column after, with block_cpu_s 125.3.
+
 CPU time on a shared machine carries contention. In earlier runs at a load
 average of about 8, the block benches before took 219.5 s at tt and 188.5 s
 at ss_hot, and the architecture (section 8) gives 353 to 405 s a corner in a
@@ -1432,6 +1436,12 @@ The clock path's fell from 26616 to 26238, the aperture deck's from about
 
 13.3 Trials not taken
 ---------------------
+
+The transient operating point of the two channel decks (200 ps steps over
+400 ns) took about 8 of the channel bench's 22 CPU seconds at tt. It was left
+as it is. With 1 ns steps it gave NaN node voltages at tt, and a shorter one
+leaves biasgen's filter uncharged (design failure note 2.7). KLU made the
+data lane's channel deck slower, 19.5 s against 15.5 s.
 
 Each of the following would have cut more CPU, and each moved a figure. They
 were run at tt on the trees of this work as it went, so their CPU seconds
@@ -1449,8 +1459,8 @@ compare only within a row.
      - data delay +0.6 ps, step responses up to 5.2 mV
    * - offset deck, 2 ps maximum step
      - 20.7 s against 31.1 s
-     - four offsets moved by a ramp step; a 0.5 ps step agreed with 1 ps
-       on all 16
+     - four offsets moved by a ramp step, where a 0.5 ps step agreed with
+       1 ps on all 16
    * - code table, two periods a code
      - 31.2 s against 64.0 s
      - delays up to +0.43 ps, most at codes 33, 41, 49 and 57
@@ -1460,12 +1470,6 @@ compare only within a row.
    * - duty-cycle error after 22 clock periods instead of 26
      - 4 of 26 periods of each of the ten runs
      - dcd_3sigma_ps 0.539 against 0.552, lower
-   * - channel deck, transient operating point in 1 ns steps
-     -
-     - NaN node voltages at tt
-   * - channel deck, KLU
-     - 19.5 s against 15.5 s
-     -
 
 13.4 Budget
 -----------
@@ -1476,5 +1480,5 @@ not change, because every lever tried on it moved its figures. The tool
 notes (section 2) give 175 s for the clock path and 75 s for the offset deck
 at ss_hot in a whole CI run, two to three times the 62 s and 29 s of these
 runs, so the 180 s a corner is likely still exceeded there. The next whole
-CI run will show it. The block benches still measure their own blocks in every model and
-lane run.
+CI run will show it. The block benches still measure their own blocks in
+every model and lane run.
