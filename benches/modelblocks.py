@@ -19,6 +19,7 @@ import drivercal   # noqa: E402
 import lanemeas    # noqa: E402
 import mismatch    # noqa: E402
 import reference as refnet  # noqa: E402
+import smooth      # noqa: E402
 import spicerun    # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +42,7 @@ RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next res
 RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
 STEP_PERIODS    = 15         # clock periods between the two steps
-CLOCK_SETTLE    = 8          # clock periods before the forwarded clock is read
+CLOCK_SETTLE    = 14         # clock periods before the forwarded clock is read
 CLOCK_CROSSINGS = 8          # rising crossings that time it, at least
 
 APERTURE_EARLY  = -20.0      # data crossings swept against the clock crossing, ps
@@ -54,7 +55,10 @@ READ_AFTER_PS   = 60.0       # slave output read after the rising clock crossing
 OFFSET_SAMPLERS = 16         # samplers in the mismatch deck, each its own draw
 OFFSET_SEED     = 1
 OFFSET_RANGE_V  = 0.030      # ramp about the reference, each way
-OFFSET_STEP_V   = 0.001      # ramp change a clock period
+OFFSET_FINE_V   = 0.015      # ramp in fine steps within this, each way
+OFFSET_STEP_V   = 0.001      # fine ramp change a clock period
+OFFSET_COARSE_V = 0.003      # ramp change a clock period outside the fine span
+OFFSET_EDGE_PS  = 2.0        # ramp change's 10-90 % time, over 0.8
 
 SELECTOR_SPAN   = 10         # selector deck's clock periods
 SELECTOR_READ   = 4          # last periods measured
@@ -141,23 +145,42 @@ def pwl(points):
     return " ".join(f"{t:.3f}p {v:.5f}" for t, v in points)
 
 
-def steps(levels, times, edge, start):
-    """PWL points of a level that moves to levels[k] at times[k]."""
-    points = [(0.0, start)]
-    level = start
-    for time, target in zip(times, levels):
-        if target == level:
-            continue
-        points += [(time, level), (time + edge, target)]
-        level = target
-    return points
+def level_source(name, node, start, levels, times, edge, tau):
+    """A B source at node whose level moves to levels[k] through a tanh edge
+    centred where a ramp from times[k] lasting edge would be (ps), tau in ps.
+    It sets no breakpoints, where a PWL source stops at every corner."""
+    try:
+        changes = smooth.steps(levels, [time * 1e-12 for time in times], start, edge * 1e-12)
+        return smooth.source(name, node, "0", start, changes, tau * 1e-12)
+    except smooth.SourceError as error:
+        raise BlockError(f"source {name}: {error}") from error
+
+
+def clock_shape(period, tau):
+    """0 to 2 over each period, crossing 1 rising at whole periods and falling
+    at half periods, with tanh edges of tau (ps) and no breakpoints."""
+    frequency = 1e12 / period
+    phase = f"(time*{frequency:.9e}-floor(time*{frequency:.9e}))"
+    scale = f"{period / tau:.6f}"
+    return (f"(1+tanh({phase}*{scale})-tanh(({phase}-0.5)*{scale})"
+            f"+tanh(({phase}-1)*{scale}))")
 
 
 def clock_sources(name, period, low, high, edge):
     """A CML clock pair at nodes {name}p_src and {name}n_src whose rising
-    crossings fall on whole periods. The sources start at their mid level,
-    so the operating point leaves the coupling capacitors at the running
-    mean."""
+    crossings fall on whole periods, each edge with the 10-90 % time of a
+    ramp of length edge. The sources start at their mid level, so the
+    operating point leaves the coupling capacitors at the running mean."""
+    # With the ramp's peak slope instead, the aperture moved by 0.5 ps from
+    # the ramp clock's at tt; with its 10-90 % time, by 0.07 ps.
+    shape = clock_shape(period, smooth.tau_same_1090(edge))
+    half = (high - low) / 2
+    return [f"B{name}p {name}p_src 0 V={low:.6g}+{half:.6g}*{shape}",
+            f"B{name}n {name}n_src 0 V={high:.6g}-{half:.6g}*{shape}"]
+
+
+def ramp_clock_sources(name, period, low, high, edge):
+    """The same clock pair from PWL sources with linear edges of length edge."""
     mid = (low + high) / 2
     lines = []
     for suffix, rising in (("p", True), ("n", False)):
@@ -169,18 +192,20 @@ def clock_sources(name, period, low, high, edge):
     return lines
 
 
-def clock_pair(name, plus, minus, period, low, high, edge):
-    """The same clock pair through 50 ohm into plus and minus."""
-    return clock_sources(name, period, low, high, edge) + [
+def clock_pair(name, plus, minus, period, low, high, edge, ramp=False):
+    """A clock pair through 50 ohm into plus and minus, smooth or ramp-edged."""
+    sources = ramp_clock_sources if ramp else clock_sources
+    return sources(name, period, low, high, edge) + [
         f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
 
 
 def cmos_input(net, levels, times, vdd, start):
-    """A CMOS input behind a kit inverter; the source carries the complement."""
+    """A CMOS input behind a kit inverter; the source carries the complement
+    with the bench edge's midpoint and 10-90 % time."""
     inverted = [vdd - level for level in levels]
-    points = steps(inverted, times, EDGE_PS, vdd - start)
-    return [f"V{net} {net}_pre 0 PWL({pwl(points)})",
-            f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
+    return level_source(net, f"{net}_pre", vdd - start, inverted, times, EDGE_PS,
+                        smooth.tau_same_1090(EDGE_PS)) + [
+        f"Xinv_{net} 0 vddbench {net}_pre {net} {DRIVER}"]
 
 
 def first_crossing(t, v, level, t_from, t_to, what):
@@ -211,10 +236,11 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped, held=False):
     high, low = (0.0, vdd) if swapped else (vdd, 0.0)
     lines = clock_pair(f"ck{name}", f"ck_{name}", f"ckb_{name}", period, CLOCK_LOW,
                        CLOCK_HIGH, EDGE_PS)
-    lines += cmos_input(f"de_{name}", [high, low], even_times, vdd, high if held else low)
-    lines += cmos_input(f"deb_{name}", [low, high], even_times, vdd, low if held else high)
-    lines += cmos_input(f"do_{name}", [high, low], odd_times, vdd, low)
-    lines += cmos_input(f"dob_{name}", [low, high], odd_times, vdd, high)
+    up, down = ([], []) if held else ([high, low], [low, high])
+    lines += cmos_input(f"de_{name}", up, even_times, vdd, high if held else low)
+    lines += cmos_input(f"deb_{name}", down, even_times, vdd, low if held else high)
+    lines += cmos_input(f"do_{name}", up, odd_times, vdd, low)
+    lines += cmos_input(f"dob_{name}", down, odd_times, vdd, high)
     lines += [f"Xsel_{name} vddtx 0 vcmtx de_{name} deb_{name} do_{name} dob_{name} "
               f"ck_{name} ckb_{name} ser_{name} serb_{name} cmlsel2",
               f"Xconv_{name} vddtx 0 ser_{name} serb_{name} cmos_{name} cml2cmos",
@@ -226,16 +252,12 @@ def transmit_chain(name, pad, vdd, period, first, second, swapped, held=False):
     return lines
 
 
-def channel_deck(env, datafile, code):
-    vdd = env["vdd"]
-    period = env["period_ps"]
-    first = FIRST_LAUNCH
-    second = first + STEP_PERIODS * period
-    aggressor = first
-    end = second + RESPONSE_SPAN + 2 * period
-    lines = header(env, "driver steps and crosstalk through pads and channel",
-                   [env["netlist"], ROOT / "channel" / "chan6mm.sp",
-                    ROOT / "channel" / "pads.sp", ROOT / "build" / "kit" / "stdcells.sp"])
+def channel_supplies(env, title, code):
+    """Header, supplies, both biasgens and the driver code lines of the
+    channel decks."""
+    lines = header(env, title, [env["netlist"], ROOT / "channel" / "chan6mm.sp",
+                                ROOT / "channel" / "pads.sp",
+                                ROOT / "build" / "kit" / "stdcells.sp"])
     lines += ["",
               "* supplies and bias",
               "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}",
@@ -247,7 +269,34 @@ def channel_deck(env, datafile, code):
                                                   "vcmrx", "vlatchrx")),
               "",
               "* driver impedance code from the calibration, every sstdrv"]
-    lines += drivercal.code_sources(code, "cal", "vdd")
+    return lines + drivercal.code_sources(code, "cal", "vdd")
+
+
+def channel_run(end, probes, datafile, marker):
+    """The channel decks' transient in RESPONSE_STEP steps to end."""
+    return ["",
+            f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
+            ".control",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "* Newton from the nodeset, then a transient operating point: gmin and",
+            "* source stepping found none at ff_cold, and 400 ns lets biasgen's 10 pF",
+            "* filter charge (design failure notes 2.7 and 4.7); neither alone served",
+            OPTRAN,
+            "save " + " ".join(probes),
+            "run",
+            f"wrdata {datafile} " + " ".join(probes),
+            f"echo {marker}",
+            ".endc", ".end"]
+
+
+def channel_deck(env, datafile, code):
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    first = FIRST_LAUNCH
+    second = first + STEP_PERIODS * period
+    aggressor = first
+    end = second + RESPONSE_SPAN + 2 * period
+    lines = channel_supplies(env, "driver steps and crosstalk through pads and channel", code)
     lines += ["",
               "* victim from the transistor driver, aggressors quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
@@ -261,27 +310,46 @@ def channel_deck(env, datafile, code):
     for name in ("a", "b"):
         near_a, near_b, far_a, far_b = {"a": ("agn_a", "qn_a", "agf_a", "qf_a"),
                                          "b": ("qn_b", "agn_b", "qf_b", "agf_b")}[name]
-        points = steps([vdd, 0.0], [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS, 0.0)
         lines += ["",
                   f"* aggressor {name} from a bench source with the driver's impedance",
                   f"Xtie_{name} 0 vddbench vin_{name} TIELOx1_ASAP7_75t_R",
                   f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} {CAL_NETS} sstdrv",
                   f"Xch_{name} {near_a} vpad_{name} {near_b} {far_a} xrx_{name} {far_b} chan6mm",
                   f"Xterm_{name} vddrx 0 xrx_{name} rxterm",
-                  f"Vagg_{name} agg_{name}_src 0 PWL({pwl(points)})",
                   f"Ragg_{name} agg_{name}_src agn_{name} 50",
                   f"Ragf_{name} agf_{name} vddbench 50",
                   f"Rqn_{name} qn_{name} vddbench 50",
                   f"Rqf_{name} qf_{name} vddbench 50",
                   wire(f"vpad_{name}", "len_txpad"), wire(f"xrx_{name}", "len_rxpad")]
+        # the lane's aggressor edge: a tanh with the 12 ps ramp's midpoint and peak
+        # slope, because the far-end crosstalk follows the slope
+        lines += level_source(f"agg_{name}", f"agg_{name}_src", 0.0, [vdd, 0.0],
+                              [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS,
+                              smooth.tau_same_slope(EDGE_PS))
         for node in (f"agn_{name}", f"qn_{name}", f"agf_{name}", f"qf_{name}",
                      f"vpad_{name}", f"xrx_{name}"):
             lines.append(f"Xpad_{node} {node} chanpad")
 
-    # forwarded clock lane: the same step on both pads, the n pad inverted
+    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)"]
+    lines += channel_run(end, probes, datafile, "channel transient done")
+    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+
+
+def clock_lane_deck(env, datafile, code):
+    """The forwarded clock lane alone, read over CLOCK_CROSSINGS periods
+    after CLOCK_SETTLE. It shares nothing with the data lane but ideal
+    supplies, so it runs in its own deck, which ends when its reading does:
+    the running clock costs two thirds of a deck that held both for the
+    data lane's whole span."""
+    vdd = env["vdd"]
+    period = env["period_ps"]
+    end = (CLOCK_SETTLE + CLOCK_CROSSINGS + 1) * period
+    lines = channel_supplies(env, "forwarded clock through pads and channel", code)
+
+    # forwarded clock lane: the bench clock running on both pads, the n pad inverted
     lines += ["", "* clock lane: one transmitter a pad, its own channel and the clock receiver"]
-    lines += transmit_chain("cp", "ctxpadp", vdd, period, first, second, False, held=True)
-    lines += transmit_chain("cn", "ctxpadn", vdd, period, first, second, True, held=True)
+    lines += transmit_chain("cp", "ctxpadp", vdd, period, 0.0, 0.0, False, held=True)
+    lines += transmit_chain("cn", "ctxpadn", vdd, period, 0.0, 0.0, True, held=True)
     lines += ["Xch_c ctxpadp ctxpadn quietn crxpadp crxpadn quietf chan6mm",
               "Rquietn quietn vddbench 50", "Rquietf quietf vddbench 50",
               "Xclkrx vddrx 0 vcmrx crxpadp crxpadn crx crxb clkrx",
@@ -290,22 +358,9 @@ def channel_deck(env, datafile, code):
     for node in ("ctxpadp", "ctxpadn", "crxpadp", "crxpadn"):
         lines.append(f"Xpad_{node} {node} chanpad")
 
-    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)",
-              "v(ctxpadp)", "v(ctxpadn)", "v(crxpadp)", "v(crxpadn)"]
-    lines += ["",
-              f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "* Newton from the nodeset, then a transient operating point: gmin and",
-              "* source stepping found none at ff_cold, and 400 ns lets biasgen's 10 pF",
-              "* filter charge (design failure notes 2.7 and 4.7); neither alone served",
-              OPTRAN,
-              "save " + " ".join(probes),
-              "run",
-              f"wrdata {datafile} " + " ".join(probes),
-              "echo channel transient done",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+    probes = ["v(crxpadp)", "v(crxpadn)"]
+    lines += channel_run(end, probes, datafile, "clock lane transient done")
+    return "\n".join(lines) + "\n", probes, end
 
 
 def grid():
@@ -405,7 +460,7 @@ def channel_responses(env, workdir, code):
     linearity = 0.0
     for name in ("a", "b"):
         far = data[f"v(xrx_{name})"]
-        middle = aggressor + EDGE_PS / 2
+        middle = aggressor + EDGE_PS / 2     # the aggressor edge's midpoint
         reference = middle - tx_offset + delay
         up = np.interp(reference + tau, t, far)
         down = np.interp(reference + RESPONSE_SPAN + tau, t, far)
@@ -413,9 +468,12 @@ def channel_responses(env, workdir, code):
         linearity = max(linearity, float(np.max(np.abs((down - down[0]) + fext[name]))))
 
     # forwarded clock at its receive pads against the data
+    text, probes, end = clock_lane_deck(env, "clock.dat", code)
+    cpu += run_ngspice(workdir, "clock", text, "clock lane transient done")
+    data = load_waves(workdir, "clock.dat", probes, end)
     clock = data["v(crxpadp)"] - data["v(crxpadn)"]
-    clock_delay = clock_pad_delay(t, clock, first, period / 2, first + CLOCK_SETTLE * period,
-                                  end - period, delay)
+    clock_delay = clock_pad_delay(data["time"], clock, 0.0, period / 2, CLOCK_SETTLE * period,
+                                  end, delay)
 
     return {"rise": rise, "fall": fall, "fext_a": fext["a"], "fext_b": fext["b"],
             "low_v": low, "swing_v": swing, "vref_v": vref,
@@ -446,7 +504,7 @@ def selector_deck(env, datafile):
               + f" v(xbiastx.pm)={MIRROR_GUESS_V}",
               "",
               "* selector as in the clock transmitter, even input high, odd input low"]
-    lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS)
+    lines += clock_pair("ck", "ck", "ckb", period, CLOCK_LOW, CLOCK_HIGH, EDGE_PS, ramp=True)
     lines += ["Xsel vddsel 0 vcmtx vddtx 0 0 vddtx ck ckb q qb cmlsel2",
               "Xconv vddtx 0 q qb cmos cml2cmos",
               wire("ck", "len_txclk"), wire("ckb", "len_txclk"),
@@ -512,62 +570,48 @@ def selector_swing(env, workdir):
 # Sampler
 # ----------------------------------------------------------------------------
 
-def subckt_text(text, name, where):
-    """The .subckt name ... .ends block of text."""
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends\b[^\n]*\n", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if found is None:
-        raise BlockError(f"{where}: no {name} subckt")
-    return found.group(0)
-
-
-def renamed(text, old, new):
-    """A subckt block with its .subckt and .ends names changed."""
-    copy = re.sub(rf"^(\.subckt\s+){re.escape(old)}\b", rf"\g<1>{new}", text,
-                  flags=re.MULTILINE | re.IGNORECASE)
-    return re.sub(rf"^(\.ends\s*){re.escape(old)}\b", rf"\g<1>{new}", copy,
-                  flags=re.MULTILINE | re.IGNORECASE)
-
-
 def sampler_copies(env, count):
-    """count cmlsamp subckts, each with its own renamed master and slave
-    latch ({cell}_master{index}, {cell}_slave{index})."""
-    cells = Path(env["netlist"]).read_text()
-    body = subckt_text((ROOT / "spice" / "cmlsamp.sp").read_text(), "cmlsamp",
-                       "spice/cmlsamp.sp")
-    texts = []
-    for index in range(count):
-        copy = renamed(body, "cmlsamp", f"cmlsamp{index}")
-        for role in ("master", "slave"):
-            found = re.findall(rf"^X{role}\b[^\n]*$", copy, re.MULTILINE | re.IGNORECASE)
-            if len(found) != 1:
-                raise BlockError("spice/cmlsamp.sp: expected one master and one slave latch")
-            words = found[0].split()
-            name = f"{words[-1]}_{role}{index}"
-            texts.append(renamed(subckt_text(cells, words[-1], env["netlist"]), words[-1], name))
-            copy = copy.replace(found[0], " ".join(words[:-1] + [name]))
-        texts.append(copy)
-    return "".join(texts)
+    """count samplers, cmlsamp_0 to cmlsamp_{count - 1}, each with its own
+    renamed master and slave latch, as clockbench.sampler_copies names them."""
+    try:
+        copies = clockbench.sampler_copies(Path(env["netlist"]).read_text(),
+                                           [str(index) for index in range(count)],
+                                           env["netlist"])
+    except clockbench.ClockError as error:
+        raise BlockError(str(error)) from error
+    return "".join("".join(latch for _, _, latch in latches) + sampler
+                   for sampler, latches in copies)
+
+
+def sampler_clock_sources(name, period, swing, vdd):
+    """The samplers' clock pair at the pins' swing, with the bench's CML
+    clock edges, rising crossings on whole periods."""
+    # The sampler benches resolve an instant to their sweep step and an
+    # offset to their ramp step only. With the smooth clock a falling
+    # instant moved by a whole step (1 ps) at ff_hot with doubled wires and
+    # four of the 16 offsets by one step at tt, so they keep the ramp clock.
+    return ramp_clock_sources(name, period, vdd - swing, vdd, EDGE_PS)
 
 
 def sampler_clock(name, plus, minus, period, swing, vdd):
-    """The sampler's clock pair through 50 ohm at the pins' swing, with the
-    bench's CML clock edges, rising crossings on whole periods."""
-    return clock_pair(name, plus, minus, period, vdd - swing, vdd, EDGE_PS)
+    """The same clock pair through 50 ohm into plus and minus."""
+    return sampler_clock_sources(name, period, swing, vdd) + [
+        f"R{name}p {name}p_src {plus} 50", f"R{name}n {name}n_src {minus} 50"]
 
 
-def one_sampler_deck(env, title, points, vref, clock_swing, end, probes, datafile, marker):
-    """One sampler on its bias, its line driven through 50 ohm by the PWL
-    points, the reference and the pins' clock, in 0.5 ps steps to end."""
+def one_sampler_deck(env, title, data, vref, clock_swing, end, probes, datafile, marker):
+    """One sampler on its bias, its line driven through 50 ohm by the data
+    source lines (node data_src), the reference and the pins' clock, in
+    0.5 ps steps to end."""
     lines = header(env, title, [env["netlist"]])
     lines += [sampler_copies(env, 1), "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen",
-              SAMPLER_NODESET,
-              f"Vdata data_src 0 PWL({pwl(points)})", "Rdata data_src line 50"]
+              SAMPLER_NODESET]
+    lines += data + ["Rdata data_src line 50"]
     lines += refnet.lines(vref, 1)
     lines += sampler_clock("ck", "ck", "ckb", env["period_ps"], clock_swing, env["vdd"])
-    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp0",
+    lines += ["Xsamp vddsamp 0 vlatch line vref ck ckb q qb cmlsamp_0",
               f".tran 0.5p {end:.1f}p 0 0.5p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes), "run",
@@ -589,15 +633,16 @@ def aperture_deck(env, clock_swing, vref, low, swing, rx_edge, datafile):
         times.append(edge + offset - crossing_fraction * ramp if level else
                      edge + offset - (1 - crossing_fraction) * ramp)
         levels.append(low + swing * level)
-    cycles = APERTURE_FIRST + len(times) + 2
-    end = cycles * period
+    end = (APERTURE_FIRST + len(times)) * period
     points = [(0.0, low)]
     current = low
     for time, target in zip(times, levels):
         points += [(time, current), (time + ramp, target)]
         current = target
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(q)", "v(qb)"]
-    text = one_sampler_deck(env, "sampler aperture", points, vref, clock_swing, end, probes,
+    # a linear ramp with the received edge's 20-80 % time, as the model takes it
+    data = [f"Vdata data_src 0 PWL({pwl(points)})"]
+    text = one_sampler_deck(env, "sampler aperture", data, vref, clock_swing, end, probes,
                             datafile, "aperture transient done")
     return text, probes, end, len(times)
 
@@ -667,10 +712,14 @@ def latch_deck(env, clock_swing, vref, low, swing, datafile):
     edges = [(LATCH_FIRST + k) * period for k in range(len(LATCH_BITS))]
     levels = [low + swing * bit for bit in LATCH_BITS]
     times = [edge - (1 - LATCH_EDGE) * period for edge in edges]
-    points = steps(levels, times, EDGE_PS, levels[0])
+    points = [(0.0, levels[0])]
+    for time, level, before in zip(times, levels, levels[:1] + levels):
+        if level != before:
+            points += [(time, before), (time + EDGE_PS, level)]
+    data = [f"Vdata data_src 0 PWL({pwl(points)})"]
     end = edges[-1] + period
     probes = ["v(line)", "v(vref)", "v(ck)", "v(ckb)", "v(xsamp.master)", "v(xsamp.masterb)"]
-    text = one_sampler_deck(env, "master latch swing", points, vref, clock_swing, end, probes,
+    text = one_sampler_deck(env, "master latch swing", data, vref, clock_swing, end, probes,
                             datafile, "latch transient done")
     return text, probes, end, edges
 
@@ -737,26 +786,38 @@ def group_keep(group):
     # the samplers instance mismatch.apply's copies ({latch}__{sampler}__X{role}),
     # not the renamed latches that they are copied from
     def keep(subckt, instance):
-        if not re.search(rf"_{role}\d+__cmlsamp\d+__X{role}$", subckt, re.IGNORECASE):
+        if not re.search(rf"_\d+_{role}__cmlsamp_\d+__X{role}$", subckt, re.IGNORECASE):
             return False
         return devices is None or instance.upper() in devices
     return keep
 
 
+def ramp_levels():
+    """The offset ramp's levels about the reference, rising. It moves in fine
+    steps within OFFSET_FINE_V, about 4.5 sigma of the offsets at tt and
+    ss_hot, and in coarse steps beyond, where an outlier is still found but
+    to a coarser step. This takes a third fewer periods than fine steps
+    over the whole range."""
+    count = int(round(OFFSET_FINE_V / OFFSET_STEP_V))
+    fine = [k * OFFSET_STEP_V for k in range(-count, count + 1)]
+    count = int(round((OFFSET_RANGE_V - OFFSET_FINE_V) / OFFSET_COARSE_V))
+    outer = [OFFSET_FINE_V + k * OFFSET_COARSE_V for k in range(1, count + 1)]
+    return [-level for level in reversed(outer)] + fine + outer
+
+
 def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     vdd = env["vdd"]
     period = env["period_ps"]
-    steps_each = int(round(2 * OFFSET_RANGE_V / OFFSET_STEP_V))
+    ramp = ramp_levels()
+    steps_each = len(ramp) - 1
     first = APERTURE_FIRST
     # the line moves half a period after each decision, one step a period
-    points = [(0.0, vref - OFFSET_RANGE_V)]
+    levels, times = [], []
     for k in range(2 * steps_each + 1):
         position = k if k <= steps_each else 2 * steps_each - k
-        time = (first + k) * period + period / 2
-        value = vref - OFFSET_RANGE_V + position * OFFSET_STEP_V
-        points.append((time, points[-1][1]))
-        points.append((time + 2.0, value))
-    end = (first + 2 * steps_each + 3) * period
+        times.append((first + k) * period + period / 2)
+        levels.append(vref + ramp[position])
+    end = (first + 2 * steps_each + 1) * period
     samplers, count = mismatch.apply(sampler_copies(env, OFFSET_SAMPLERS), seed,
                                      env["vt_sigma_1fin"], keep=group_keep(group))
     drawn = f", {group} alone" if group else ""
@@ -764,15 +825,17 @@ def offset_deck(env, clock_swing, vref, seed, datafile, group=None):
     lines += [samplers, "",
               "Vsamp vddsamp 0 {vdd}",
               f"Ibias vddsamp ibias {IBIAS_A}", "Xbias vddsamp 0 ibias vcm vlatch biasgen", SAMPLER_NODESET,
-              f"Vdata line 0 PWL({pwl(points)})"]
+              ""]
+    lines += level_source("data", "line", vref - OFFSET_RANGE_V, levels, times, OFFSET_EDGE_PS,
+                          smooth.tau_same_1090(OFFSET_EDGE_PS))
     lines += refnet.lines(vref, OFFSET_SAMPLERS)
-    lines += clock_sources("ck", period, vdd - clock_swing, vdd, EDGE_PS)
+    lines += sampler_clock_sources("ck", period, clock_swing, vdd)
     probes = ["v(line)", "v(vref)"]
     for index in range(OFFSET_SAMPLERS):
         lines += [f"Rd{index} line d{index} 50",
                   f"Rck{index} ckp_src ck{index} 50", f"Rckb{index} ckn_src ckb{index} 50",
                   f"Xsamp{index} vddsamp 0 vlatch d{index} vref ck{index} ckb{index} "
-                  f"q{index} qb{index} cmlsamp{index}"]
+                  f"q{index} qb{index} cmlsamp_{index}"]
         probes += [f"v(q{index})", f"v(qb{index})"]
     lines += [f".tran 1p {end:.1f}p 0 1p",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -845,9 +908,12 @@ def sampler_offset(env, workdir, clock_swing, vref, seed=OFFSET_SEED, group=None
 def clock_figures(env, workdir):
     """Code table and duty-cycle error from the clock path benches."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    table = clockbench.code_table(env, str(Path(workdir) / "codes"))
-    errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,
-                                          [DCD_CODE])
+    try:
+        table = clockbench.code_table(env, str(Path(workdir) / "codes"))
+        errors = clockbench.duty_cycle_errors(env, str(Path(workdir) / "dcd"), DCD_SEEDS,
+                                              [DCD_CODE])
+    except clockbench.ClockError as error:
+        raise BlockError(f"clock path: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     delay = [float(value) for value in table.delay_ps]
     swing = [float(value) for value in table.swing_v]

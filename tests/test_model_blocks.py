@@ -65,6 +65,33 @@ def test_ramp_threshold_without_change_is_none():
     assert modelblocks.ramp_threshold(line, np.zeros(line.size, bool)) is None
 
 
+def test_ramp_levels_fine_near_the_reference_coarse_beyond():
+    levels = np.array(modelblocks.ramp_levels())
+    assert levels[0] == pytest.approx(-0.030) and levels[-1] == pytest.approx(0.030)
+    assert np.allclose(levels, -levels[::-1])
+    steps = np.diff(levels)
+    inside = np.abs(levels[:-1] + steps / 2) < 0.015
+    assert np.allclose(steps[inside], 0.001) and inside.sum() == 30
+    assert np.allclose(steps[~inside], 0.003) and (~inside).sum() == 10
+
+
+def test_offset_deck_ramps_up_and_down_between_decisions(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text, probes, end, steps_each, _ = modelblocks.offset_deck(env, 0.4, 0.52, 1, "o.dat")
+    period = env["period_ps"]
+    ramp = modelblocks.ramp_levels()
+    assert steps_each == len(ramp) - 1
+    edges = (modelblocks.APERTURE_FIRST + np.arange(2 * steps_each + 1)) * period
+    assert end > edges[-1] + modelblocks.READ_AFTER_PS
+    line = b_source(text, "Bdata", edges)
+    # each decision sees the level set half a period before it, the ramp's
+    # first level at the first decision, its top at the turn
+    wanted = [ramp[0]] + ramp + ramp[-2::-1][:steps_each - 1]
+    assert line - 0.52 == pytest.approx(wanted[:len(edges)], abs=1e-6)
+    assert line[steps_each + 1] - 0.52 == pytest.approx(0.030, abs=1e-6)
+
+
 def test_three_sigma_known_sample():
     values = [-1.0, 1.0, -1.0, 1.0]   # mean 0, sample sigma 2/sqrt(3)
     assert modelblocks.three_sigma(values) == pytest.approx(3 * 2 / np.sqrt(3))
@@ -85,14 +112,14 @@ def test_three_sigma_rejects_bad_input():
 
 def test_group_keep_picks_the_instanced_copies_of_one_group():
     keep = modelblocks.group_keep("regenerating_pair")
-    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "N3")
-    assert keep("cmlmaster_master3__cmlsamp3__Xmaster", "n4")
-    assert not keep("cmlmaster_master3__cmlsamp3__Xmaster", "N1")
-    assert not keep("cmlmaster_master3", "N3")
-    assert not keep("cmllatch_slave3__cmlsamp3__Xslave", "N3")
+    assert keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "N3")
+    assert keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "n4")
+    assert not keep("cmlmaster_3_master__cmlsamp_3__Xmaster", "N1")
+    assert not keep("cmlmaster_3_master", "N3")
+    assert not keep("cmllatch_3_slave__cmlsamp_3__Xslave", "N3")
     slave = modelblocks.group_keep("slave")
-    assert slave("cmllatch_slave0__cmlsamp0__Xslave", "N6")
-    assert not slave("cmlmaster_master0__cmlsamp0__Xmaster", "N6")
+    assert slave("cmllatch_0_slave__cmlsamp_0__Xslave", "N6")
+    assert not slave("cmlmaster_0_master__cmlsamp_0__Xmaster", "N6")
     assert modelblocks.group_keep(None) is None
 
 
@@ -124,10 +151,21 @@ def test_sampler_copies_rename_master_and_slave_cells(tmp_path):
     (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
     text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 2)
     for index in range(2):
-        assert f".subckt cmlmaster_master{index} " in text
-        assert f".subckt cmllatch_slave{index} " in text
-        assert f"cmlmaster_master{index}\n" in text and f"cmllatch_slave{index}\n" in text
-    assert "nfin=160" in text and ".subckt cmllatch_master" not in text
+        assert f".subckt cmlmaster_{index}_master " in text
+        assert f".subckt cmllatch_{index}_slave " in text
+        assert f".subckt cmlsamp_{index} " in text
+        assert f"cmlmaster_{index}_master\n" in text and f"cmllatch_{index}_slave\n" in text
+    assert "nfin=160" in text and ".subckt cmllatch_0_master" not in text
+
+
+def test_sampler_copies_keep_the_order_of_the_draws(tmp_path):
+    # master, slave, then the sampler that instances them, for each sampler in
+    # turn: the offset deck's seeded draws follow this order
+    (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
+    text = modelblocks.sampler_copies({"netlist": str(tmp_path / "cells.spice")}, 2)
+    heads = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads == ["cmlmaster_0_master", "cmllatch_0_slave", "cmlsamp_0",
+                     "cmlmaster_1_master", "cmllatch_1_slave", "cmlsamp_1"]
 
 
 def test_sampler_copies_need_the_master_cell(tmp_path):
@@ -363,6 +401,20 @@ def test_sampler_decks_start_at_the_bias_levels(tmp_path, deck):
     assert samplers and all(words[3] == "vlatch" for words in samplers)
 
 
+def b_source(text, name, t_ps):
+    """The value of deck text's B source name at the times t_ps."""
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    expression = lines[first].split("V=", 1)[1]
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        expression += line[1:].strip()
+    scope = {"time": np.asarray(t_ps, dtype=float) * 1e-12, "tanh": np.tanh,
+             "floor": np.floor}
+    return eval(expression, {"__builtins__": {}}, scope) * np.ones(np.shape(t_ps))
+
+
 def test_latch_deck_settles_each_bit_before_the_master_tracks_it(tmp_path):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     (tmp_path / "cells.spice").write_text(SAMPLER_CELLS)
@@ -378,6 +430,8 @@ def test_latch_deck_settles_each_bit_before_the_master_tracks_it(tmp_path):
         for instant in (edge - period / 2, edge):
             assert np.interp(instant, times, levels) == pytest.approx(0.37 + 0.3 * bit)
 
+
+# ----------------------------------------------------------------------------
 # Selector
 # ----------------------------------------------------------------------------
 
@@ -504,15 +558,70 @@ def test_selector_deck_holds_the_inputs_of_the_clock_transmitter(tmp_path):
     assert "Xconv vddtx 0 q qb cmos cml2cmos" in text
 
 
-def test_channel_deck_holds_every_driver_at_the_code(tmp_path):
+@pytest.mark.parametrize("deck, count", [("channel", 3),   # victim, two aggressors' own lines
+                                         ("clock", 2)])    # one a clock pad
+def test_channel_decks_hold_every_driver_at_the_code(tmp_path, deck, count):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    lines = modelblocks.channel_deck(env, "channel.dat", 9)[0].splitlines()
+    build = modelblocks.channel_deck if deck == "channel" else modelblocks.clock_lane_deck
+    lines = build(env, f"{deck}.dat", 9)[0].splitlines()
     drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "sstdrv"]
-    assert len(drivers) == 5     # victim, two clock pads, two aggressors' own lines
+    assert len(drivers) == count
     assert all(tokens[-5:-1] == ["cal0", "cal1", "cal2", "cal3"] for tokens in drivers)
     sources = {line.split()[1]: line.split()[3] for line in lines if line.startswith("Vcal")}
     assert sources == {"cal0": "{vdd}", "cal1": "0", "cal2": "0", "cal3": "{vdd}"}
+    assert sum(line.startswith("optran ") for line in lines) == 1
+
+
+def test_clock_lane_deck_runs_until_its_reading_ends(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text, probes, end = modelblocks.clock_lane_deck(env, "clock.dat", 6)
+    period = env["period_ps"]
+    window = end - modelblocks.CLOCK_SETTLE * period
+    assert modelblocks.CLOCK_CROSSINGS * period < window < (modelblocks.CLOCK_CROSSINGS + 2) * period
+    assert f".tran 1.0p {end:.1f}p 0 1.0p" in text.splitlines()
+    assert probes == ["v(crxpadp)", "v(crxpadn)"]
+    # both pads run: each selector's inputs are held apart
+    assert "Xsel_cp vddtx 0 vcmtx de_cp deb_cp do_cp dob_cp" in text
+    assert "Bde_cp de_cp_pre 0 V=0" in text and "Bdo_cp do_cp_pre 0 V=0.7" in text
+
+
+def test_aggressors_take_the_lane_edge(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    env["netlist"] = tmp_path / "cells.spice"
+    text, _, end, first, second, aggressor = modelblocks.channel_deck(env, "channel.dat", 6)
+    t = np.arange(0.0, end, 0.05)
+    for name in ("a", "b"):
+        level = b_source(text, f"Bagg_{name}", t)
+        middle = aggressor + modelblocks.EDGE_PS / 2
+        # midpoint and peak slope of the 12 ps ramp, up then down one span later
+        assert np.interp(0.35, level[t < middle + 30], t[t < middle + 30]) == pytest.approx(
+            middle, abs=0.05)
+        assert np.max(np.gradient(level, t)) == pytest.approx(0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert level[np.argmin(np.abs(t - (middle + modelblocks.RESPONSE_SPAN / 2)))] == (
+            pytest.approx(0.7, abs=1e-6))
+        assert np.min(np.gradient(level, t)) == pytest.approx(-0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert level[0] == pytest.approx(0.0, abs=1e-9) and level[-1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bench_clock_crosses_on_whole_periods_with_the_bench_edge():
+    lines = modelblocks.clock_sources("ck", 80.0, 0.3, 0.7, modelblocks.EDGE_PS)
+    text = "\n".join(lines)
+    t = np.arange(0.0, 800.0, 0.01)
+    plus, minus = b_source(text, "Bckp", t), b_source(text, "Bckn", t)
+    difference = (plus - minus)[t > 10.0]
+    later = t[t > 10.0]
+    rising = later[1:][(difference[:-1] < 0) & (difference[1:] >= 0)]
+    falling = later[1:][(difference[:-1] >= 0) & (difference[1:] < 0)]
+    assert np.allclose(rising, np.arange(80.0, 800.0, 80.0), atol=0.02)
+    assert np.allclose(falling, np.arange(40.0, 800.0, 80.0), atol=0.02)
+    assert plus[0] == pytest.approx(0.5, abs=1e-6) and minus[0] == pytest.approx(0.5, abs=1e-6)
+    # the levels of the ramp clock, and its 10-90 % time (0.8 of the edge)
+    assert plus.max() == pytest.approx(0.7, abs=1e-4) and plus.min() == pytest.approx(0.3, abs=1e-4)
+    one = (t >= 80.0 - 20.0) & (t <= 80.0 + 20.0)
+    ten, ninety = (np.interp(level, plus[one], t[one]) for level in (0.34, 0.66))
+    assert ninety - ten == pytest.approx(0.8 * modelblocks.EDGE_PS, rel=1e-3)
 
 
 # ---- forwarded clock's delay from a running clock
@@ -542,3 +651,16 @@ def test_clock_pad_delay_fails_on_a_dead_or_jumbled_clock():
     jumbled = np.where(t < 1350.0, clock, 0.2 * np.sin(np.pi * (t - 500.0) / 40.0))
     with pytest.raises(modelblocks.BlockError, match="no phase"):
         modelblocks.clock_pad_delay(t, jumbled, 480.0, 40.0, 800.0, 1900.0, 43.0)
+
+
+def test_clock_path_failure_is_a_block_error(tmp_path, monkeypatch):
+    def cut(*arguments, **keywords):
+        raise modelblocks.clockbench.ClockError("table.dat: transient stopped")
+    monkeypatch.setattr(modelblocks.clockbench, "code_table", cut)
+    with pytest.raises(modelblocks.BlockError, match="clock path: table.dat"):
+        modelblocks.clock_figures({"period_ps": 80.0}, tmp_path)
+
+
+def test_unordered_source_times_are_a_block_error():
+    with pytest.raises(modelblocks.BlockError, match="source x"):
+        modelblocks.level_source("x", "n", 0.0, [0.7, 0.0], [20.0, 10.0], 12.0, 5.0)
