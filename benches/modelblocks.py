@@ -41,6 +41,8 @@ RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossi
 RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
 RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
+AGGRESSOR_TAUS  = (1.5, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0)   # tanh edges tried, ps
+SLOPE_MATCH     = 0.05       # the aggressor pad's peak slope against the driver's, each way
 STEP_PERIODS    = 15         # clock periods between the two steps
 CLOCK_SETTLE    = 14         # clock periods before the forwarded clock is read
 CLOCK_CROSSINGS = 8          # rising crossings that time it, at least
@@ -290,30 +292,49 @@ def channel_run(end, probes, datafile, marker):
 
 
 def channel_deck(env, datafile, code):
+    """The victim's two steps from the transistor driver through pads,
+    channel and termination, its neighbours quiet."""
     vdd = env["vdd"]
     period = env["period_ps"]
     first = FIRST_LAUNCH
     second = first + STEP_PERIODS * period
-    aggressor = first
     end = second + RESPONSE_SPAN + 2 * period
-    lines = channel_supplies(env, "driver steps and crosstalk through pads and channel", code)
+    lines = channel_supplies(env, "driver steps through pads and channel", code)
     lines += ["",
-              "* victim from the transistor driver, aggressors quiet"]
+              "* victim from the transistor driver, neighbours quiet"]
     lines += transmit_chain("v", "txpad", vdd, period, first, second, False)
     lines += ["Xch_v qna_v txpad qnb_v qfa_v rxpad qfb_v chan6mm",
               "Xterm_v vddrx 0 rxpad rxterm", wire("rxpad", "len_rxpad")]
     for node in ("txpad", "rxpad", "qna_v", "qnb_v", "qfa_v", "qfb_v"):
         lines.append(f"Xpad_{node} {node} chanpad")
     lines += [f"R{node} {node} vddbench 50" for node in ("qna_v", "qnb_v", "qfa_v", "qfb_v")]
+    probes = ["v(txpad)", "v(rxpad)"]
+    lines += channel_run(end, probes, datafile, "channel transient done")
+    return "\n".join(lines) + "\n", probes, end, first, second
 
-    # each aggressor steps up and down beside a victim held by its own driver
+
+def aggressor_deck(env, datafile, code, tau):
+    """Each aggressor steps up and down beside a victim held by its own
+    driver, from a bench source with the driver's impedance and a tanh edge
+    of tau (ps) whose midpoint is where a ramp from FIRST_LAUNCH lasting
+    EDGE_PS would have it. No CML stage is in this deck, so it needs no
+    bias; the held drivers' operating point still needs the transient one at
+    ff_hot, where gmin stepping failed on their stacks."""
+    vdd = env["vdd"]
+    aggressor = FIRST_LAUNCH
+    end = aggressor + STEP_PERIODS * env["period_ps"] + RESPONSE_SPAN + 2 * env["period_ps"]
+    lines = header(env, "aggressor steps and far-end crosstalk",
+                   [env["netlist"], ROOT / "channel" / "chan6mm.sp",
+                    ROOT / "channel" / "pads.sp", ROOT / "build" / "kit" / "stdcells.sp"])
+    lines += ["", "* supplies and the driver impedance code, every sstdrv",
+              "Vtx vddtx 0 {vdd}", "Vrx vddrx 0 {vdd}", "Vbench vddbench 0 {vdd}"]
+    lines += drivercal.code_sources(code, "cal", "vdd")
     for name in ("a", "b"):
         near_a, near_b, far_a, far_b = {"a": ("agn_a", "qn_a", "agf_a", "qf_a"),
                                          "b": ("qn_b", "agn_b", "qf_b", "agf_b")}[name]
         lines += ["",
                   f"* aggressor {name} from a bench source with the driver's impedance",
-                  f"Xtie_{name} 0 vddbench vin_{name} TIELOx1_ASAP7_75t_R",
-                  f"Xdrv_{name} vddtx 0 vin_{name} vpad_{name} {CAL_NETS} sstdrv",
+                  f"Xdrv_{name} vddtx 0 0 vpad_{name} {CAL_NETS} sstdrv",
                   f"Xch_{name} {near_a} vpad_{name} {near_b} {far_a} xrx_{name} {far_b} chan6mm",
                   f"Xterm_{name} vddrx 0 xrx_{name} rxterm",
                   f"Ragg_{name} agg_{name}_src agn_{name} 50",
@@ -321,18 +342,73 @@ def channel_deck(env, datafile, code):
                   f"Rqn_{name} qn_{name} vddbench 50",
                   f"Rqf_{name} qf_{name} vddbench 50",
                   wire(f"vpad_{name}", "len_txpad"), wire(f"xrx_{name}", "len_rxpad")]
-        # the lane's aggressor edge: a tanh with the 12 ps ramp's midpoint and peak
-        # slope, because the far-end crosstalk follows the slope
         lines += level_source(f"agg_{name}", f"agg_{name}_src", 0.0, [vdd, 0.0],
-                              [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS,
-                              smooth.tau_same_slope(EDGE_PS))
+                              [aggressor, aggressor + RESPONSE_SPAN], EDGE_PS, tau)
         for node in (f"agn_{name}", f"qn_{name}", f"agf_{name}", f"qf_{name}",
                      f"vpad_{name}", f"xrx_{name}"):
             lines.append(f"Xpad_{node} {node} chanpad")
+    probes = ["v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)"]
+    lines += channel_run(end, probes, datafile, "aggressor transient done")
+    return "\n".join(lines) + "\n", probes, end, aggressor
 
-    probes = ["v(txpad)", "v(rxpad)", "v(xrx_a)", "v(xrx_b)", "v(agn_a)", "v(agn_b)"]
-    lines += channel_run(end, probes, datafile, "channel transient done")
-    return "\n".join(lines) + "\n", probes, end, first, second, aggressor
+
+def edge_deck(env, datafile, taus):
+    """One bench source a tanh edge of each tau (ps) through 50 ohm into a
+    pad and the channel's outer line, every other line end in 50 ohm: the
+    aggressor's pad edge for each tau, on passive parts alone."""
+    vdd = env["vdd"]
+    launch = FIRST_LAUNCH
+    end = launch + 8 * EDGE_PS + max(taus) * 6
+    lines = header(env, "aggressor pad edge against the source's tanh edge",
+                   [ROOT / "channel" / "chan6mm.sp", ROOT / "channel" / "pads.sp"])
+    lines.append("Vbench vddbench 0 {vdd}")
+    probes = []
+    for index, tau in enumerate(taus):
+        lines += level_source(f"e{index}", f"e{index}_src", 0.0, [vdd], [launch], EDGE_PS, tau)
+        lines += [f"Re{index} e{index}_src n{index} 50", f"Xpad_n{index} n{index} chanpad",
+                  f"Xch{index} n{index} m{index} o{index} fn{index} fm{index} fo{index} chan6mm"]
+        lines += [f"Rt{index}{node} {node}{index} vddbench 50" for node in ("m", "o", "fn", "fm",
+                                                                            "fo")]
+        probes.append(f"v(n{index})")
+    lines += ["",
+              f".tran 0.1p {end:.1f}p 0 0.2p",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(probes), "run",
+              f"wrdata {datafile} " + " ".join(probes),
+              "echo edge transient done", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, end, launch
+
+
+def peak_slope(t, v, t_from, t_to):
+    """Largest |dv/dt| in [t_from, t_to], in volts a ps when t is in ps."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 3:
+        raise BlockError(f"fewer than three samples in [{t_from:.1f}, {t_to:.1f}] ps")
+    t, v = t[inside], v[inside]
+    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise BlockError("samples are not a waveform")
+    return float(np.max(np.abs(np.diff(v) / np.diff(t))))
+
+
+def matching_tau(taus, slopes, target):
+    """The tanh edge whose pad slope is target, interpolated on logarithms of
+    both between the two edges tried that bracket it. A faster edge must give a
+    steeper pad, and the target must lie within the edges tried."""
+    taus = np.asarray(taus, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if taus.size < 2 or taus.size != slopes.size or np.any(np.diff(taus) <= 0):
+        raise BlockError(f"edges {taus} with slopes {slopes} are no ascending table")
+    if not np.all(slopes > 0):
+        raise BlockError(f"pad slopes {slopes} are not all positive")
+    if np.any(np.diff(slopes) >= 0):
+        raise BlockError(f"pad slopes {slopes} do not fall as the edge slows")
+    if not slopes[-1] <= target <= slopes[0]:
+        raise BlockError(f"the driver's pad slope {target:.4f} V/ps lies outside the "
+                         f"{slopes[-1]:.4f} to {slopes[0]:.4f} V/ps that the edges tried give")
+    return float(np.exp(np.interp(np.log(target), np.log(slopes)[::-1], np.log(taus)[::-1])))
 
 
 def clock_lane_deck(env, datafile, code):
@@ -395,7 +471,7 @@ def channel_responses(env, workdir, code):
     every driver at the impedance code."""
     vdd = env["vdd"]
     period = env["period_ps"]
-    text, probes, end, first, second, aggressor = channel_deck(env, "channel.dat", code)
+    text, probes, end, first, second = channel_deck(env, "channel.dat", code)
     cpu = run_ngspice(workdir, "channel", text, "channel transient done")
     data = load_waves(workdir, "channel.dat", probes, end)
     t = data["time"]
@@ -455,7 +531,24 @@ def channel_responses(env, workdir, code):
     r80 = first_crossing(t, rx, low + 0.8 * swing, rise_launch, rise_launch + 4 * period,
                          "receive pad 80 %")
 
+    # the aggressors' edge: the driver's peak slope at its pad
+    driver_slope = max(peak_slope(t, tx, launch, launch + 2 * period) for launch in launches)
+    text, probes, end, launch = edge_deck(env, "edge.dat", AGGRESSOR_TAUS)
+    cpu += run_ngspice(workdir, "edge", text, "edge transient done")
+    edges = load_waves(workdir, "edge.dat", probes, end)
+    slopes = [peak_slope(edges["time"], edges[probe], launch - EDGE_PS, end) for probe in probes]
+    aggressor_tau = matching_tau(AGGRESSOR_TAUS, slopes, driver_slope)
+
     # crosstalk: the aggressor edge sits on the victim's transmit pad crossing
+    text, probes, end, aggressor = aggressor_deck(env, "aggressor.dat", code, aggressor_tau)
+    cpu += run_ngspice(workdir, "aggressor", text, "aggressor transient done")
+    data = load_waves(workdir, "aggressor.dat", probes, end)
+    t = data["time"]
+    aggressor_slope = min(peak_slope(t, data[f"v(agn_{name})"], aggressor - EDGE_PS,
+                                     aggressor + RESPONSE_SPAN / 2) for name in ("a", "b"))
+    if abs(aggressor_slope / driver_slope - 1) > SLOPE_MATCH:
+        raise BlockError(f"the aggressor pads' peak slope {aggressor_slope:.4f} V/ps is not "
+                         f"within {SLOPE_MATCH:.0%} of the driver's {driver_slope:.4f} V/ps")
     fext = {}
     linearity = 0.0
     for name in ("a", "b"):
@@ -482,7 +575,9 @@ def channel_responses(env, workdir, code):
             "tx_swing_v": tx_high - tx_low, "delay_ps": delay,
             "fall_cross_ps": fall_cross - fall_launch - delay,
             "clock_skew_ps": float(clock_delay - delay),
-            "fext_linearity_v": linearity, "cpu_s": cpu}
+            "fext_linearity_v": linearity, "driver_slope_v_ps": driver_slope,
+            "aggressor_slope_v_ps": aggressor_slope, "aggressor_tau_ps": aggressor_tau,
+            "cpu_s": cpu}
 
 
 # ----------------------------------------------------------------------------

@@ -558,12 +558,14 @@ def test_selector_deck_holds_the_inputs_of_the_clock_transmitter(tmp_path):
     assert "Xconv vddtx 0 q qb cmos cml2cmos" in text
 
 
-@pytest.mark.parametrize("deck, count", [("channel", 3),   # victim, two aggressors' own lines
-                                         ("clock", 2)])    # one a clock pad
+@pytest.mark.parametrize("deck, count", [("channel", 1),     # the victim
+                                         ("aggressor", 2),   # two aggressors' own lines
+                                         ("clock", 2)])      # one a clock pad
 def test_channel_decks_hold_every_driver_at_the_code(tmp_path, deck, count):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    build = modelblocks.channel_deck if deck == "channel" else modelblocks.clock_lane_deck
+    build = {"channel": modelblocks.channel_deck, "clock": modelblocks.clock_lane_deck,
+             "aggressor": lambda *args: modelblocks.aggressor_deck(*args, 2.5)}[deck]
     lines = build(env, f"{deck}.dat", 9)[0].splitlines()
     drivers = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "sstdrv"]
     assert len(drivers) == count
@@ -587,22 +589,73 @@ def test_clock_lane_deck_runs_until_its_reading_ends(tmp_path):
     assert "Bde_cp de_cp_pre 0 V=0" in text and "Bdo_cp do_cp_pre 0 V=0.7" in text
 
 
-def test_aggressors_take_the_lane_edge(tmp_path):
+@pytest.mark.parametrize("tau", [2.0, 4.0])
+def test_aggressors_take_the_matched_edge(tmp_path, tau):
     env = modelblocks.corner_env(corner_environ(tmp_path))
     env["netlist"] = tmp_path / "cells.spice"
-    text, _, end, first, second, aggressor = modelblocks.channel_deck(env, "channel.dat", 6)
+    text, _, end, aggressor = modelblocks.aggressor_deck(env, "aggressor.dat", 6, tau)
     t = np.arange(0.0, end, 0.05)
     for name in ("a", "b"):
         level = b_source(text, f"Bagg_{name}", t)
         middle = aggressor + modelblocks.EDGE_PS / 2
-        # midpoint and peak slope of the 12 ps ramp, up then down one span later
+        # the ramp's midpoint and a tanh edge of tau, up then down one span later
         assert np.interp(0.35, level[t < middle + 30], t[t < middle + 30]) == pytest.approx(
             middle, abs=0.05)
-        assert np.max(np.gradient(level, t)) == pytest.approx(0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert np.max(np.gradient(level, t)) == pytest.approx(0.7 / (2 * tau), rel=1e-3)
         assert level[np.argmin(np.abs(t - (middle + modelblocks.RESPONSE_SPAN / 2)))] == (
             pytest.approx(0.7, abs=1e-6))
-        assert np.min(np.gradient(level, t)) == pytest.approx(-0.7 / modelblocks.EDGE_PS, rel=1e-3)
+        assert np.min(np.gradient(level, t)) == pytest.approx(-0.7 / (2 * tau), rel=1e-3)
         assert level[0] == pytest.approx(0.0, abs=1e-9) and level[-1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_edge_deck_tries_each_edge(tmp_path):
+    env = modelblocks.corner_env(corner_environ(tmp_path))
+    taus = (1.5, 3.0, 6.0)
+    text, probes, end, launch = modelblocks.edge_deck(env, "edge.dat", taus)
+    assert probes == ["v(n0)", "v(n1)", "v(n2)"]
+    t = np.arange(0.0, end, 0.01)
+    for index, tau in enumerate(taus):
+        level = b_source(text, f"Be{index}", t)
+        assert np.max(np.gradient(level, t)) == pytest.approx(0.7 / (2 * tau), rel=1e-3)
+        assert f"Re{index} e{index}_src n{index} 50" in text
+
+
+def test_peak_slope_known_answer():
+    t = np.arange(0.0, 200.0, 0.01)
+    v = 0.35 * (1 + np.tanh((t - 100.0) / 3.0)) - 0.2 * (1 + np.tanh((t - 150.0) / 1.0))
+    assert modelblocks.peak_slope(t, v, 50.0, 130.0) == pytest.approx(0.7 / 6.0, rel=1e-3)
+    # the steeper falling edge counts as well
+    assert modelblocks.peak_slope(t, v, 50.0, 190.0) == pytest.approx(0.2, rel=1e-3)
+    assert modelblocks.peak_slope(t, -v, 50.0, 130.0) == pytest.approx(0.7 / 6.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("t, v", [(np.arange(3.0), np.zeros(3)),
+                                  (np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4)),
+                                  (np.arange(10.0), np.full(10, np.nan))])
+def test_peak_slope_garbled_fails(t, v):
+    with pytest.raises(modelblocks.BlockError):
+        modelblocks.peak_slope(t, v, 0.5, 9.0 if t.size > 3 else 1.5)
+
+
+def test_matching_tau_known_answer():
+    taus = [1.0, 2.0, 4.0, 8.0]
+    slopes = [0.08, 0.04, 0.02, 0.01]          # slope = 0.08 / tau
+    assert modelblocks.matching_tau(taus, slopes, 0.04) == pytest.approx(2.0)
+    assert modelblocks.matching_tau(taus, slopes, 0.08 / 3.0) == pytest.approx(3.0, rel=1e-6)
+    assert modelblocks.matching_tau(taus, slopes, 0.08) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("taus, slopes, target", [
+    ([1.0, 2.0, 4.0], [0.08, 0.04, 0.02], 0.09),     # steeper than every edge tried
+    ([1.0, 2.0, 4.0], [0.08, 0.04, 0.02], 0.01),     # slower than every edge tried
+    ([1.0, 2.0, 4.0], [0.02, 0.04, 0.08], 0.03),     # slopes rise as the edge slows
+    ([2.0, 1.0, 4.0], [0.04, 0.08, 0.02], 0.03),     # edges out of order
+    ([1.0], [0.08], 0.08),
+    ([1.0, 2.0, 4.0], [0.08, 0.0, -0.02], 0.03),     # no pad edge
+])
+def test_matching_tau_refuses(taus, slopes, target):
+    with pytest.raises(modelblocks.BlockError):
+        modelblocks.matching_tau(taus, slopes, target)
 
 
 def test_bench_clock_crosses_on_whole_periods_with_the_bench_edge():
