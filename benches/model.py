@@ -16,6 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modelblocks   # noqa: E402
+import spicerun      # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -573,6 +574,9 @@ def main():
               f"driver_pullup_ohm = {blocks['driver']['pullup_ohm']:.2f}",
               f"channel_dc_ohm = {blocks['driver']['channel_ohm']:.3f}",
               f"driver_edge_ps = {blocks['channel']['edge_ps']:.2f}",
+              f"driver_slope_mv_ps = {blocks['channel']['driver_slope_v_ps'] * 1e3:.2f}",
+              f"aggressor_slope_mv_ps = {blocks['channel']['aggressor_slope_v_ps'] * 1e3:.2f}",
+              f"aggressor_tau_ps = {blocks['channel']['aggressor_tau_ps']:.3f}",
               f"clock_skew_ps = {blocks['channel']['clock_skew_ps']:.2f}",
               f"aperture_ps = {blocks['aperture']['aperture_ps']:.2f}",
               f"aperture_split_ps = {blocks['aperture']['aperture_split_ps']:.2f}",
@@ -588,6 +592,7 @@ def main():
     lines += [f"block_cpu_s = {result['block_cpu_s']:.1f}",
               f"sweep_cpu_s = {result['sweep_cpu_s']:.1f}",
               f"cpu_s = {result['cpu_s']:.1f}",
+              f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}",
               f"# sweep table {result['sweep_file']}",
               f"# offset: one mismatch seed ({modelblocks.OFFSET_SEED}), each of "
               f"{blocks['offset']['offset_devices']} FinFETs its own draw, sigma "
