@@ -629,6 +629,38 @@ stopped with a segmentation fault at the start of the reset case, which never
 calls that task, so the logic bench failed. Each fault letter is now read by
 one call of a task with a string argument.
 
+4.19 Aggressors slower than the driver
+-------------------------------------
+The lane's aggressors were bench sources through 50 ohm with 12 ps linear
+ramps, stated to have the driver's edge rate. At tt the SST driver's pad
+rises at 49.2 mV/ps and the aggressor's pad at 25 to 32 mV/ps, so the
+far-end crosstalk was about a fifth short of what a neighbouring driver
+makes. A first smooth aggressor kept the ramp's peak slope at the source and
+lowered the crosstalk peak by another 13 % (-16.28 against -18.78 mV at tt).
+The channel bench now measures the driver's peak slope at its pad, finds the
+tanh edge that gives an aggressor pad the same slope on a passive deck of
+seven edges, and drives the aggressors with it in a deck of their own. The
+lane bench takes that edge from its model run. The crosstalk peak at tt is
+-23.36 mV and the least margin at ff_hot fell from 0.2913 to 0.2546 UI (from
+0.2671 to 0.2400 UI with doubled wires), runs outside CI on the schematic at
+the commit that made the change.
+
+4.20 Held drivers without an operating point
+--------------------------------------------
+The aggressor deck first had a plain operating point, because it holds no
+CML stage. At tt Newton met a singular matrix on the tie cell that held a
+victim driver's input (gmin stepping then completed, but the bench counts
+the message as an abort), and at ff_hot with doubled wires gmin stepping
+failed on the held drivers' stacks. The held drivers' inputs now sit on
+ground, and the deck takes the channel decks' transient operating point.
+
+4.21 Icarus crash in the margin run
+-----------------------------------
+The margin run under Icarus stopped with signal 11 at the commit before the
+bundle's crosstalk, where a task output was written straight into an element
+of an automatic array (the bathtub edges of each offset side). The outputs
+now go through scalars, and Icarus gives the same figures as Verilator.
+
 5. Driver calibration
 =====================
 
