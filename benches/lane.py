@@ -15,6 +15,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import drivercal          # noqa: E402
 import lanemeas as meas  # noqa: E402
 import reference as refnet  # noqa: E402
+import smooth            # noqa: E402
 import spicerun          # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -30,7 +31,7 @@ SKIP_WORDS      = 1          # words sent while the lane settles, not compared
 MAX_STEP_PS     = 2          # moves the eye at tt by 0.003 UI and 1 mV against 1 ps
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
-EDGE_PS         = 12         # bench edges
+EDGE_PS         = 12         # bench edges, as linear ramps; the model's aggressors share it
 MODEL_LANE      = 0          # the model lane that the slice is
 IBIAS_A         = 50e-6      # bench bias current, each die
 SHUNT_OHM       = 3e8        # every node to ground, for the operating point
@@ -59,6 +60,10 @@ class LaneError(Exception):
     """The lane run cannot give a figure."""
 
 
+def stage(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
 @dataclass
 class Setting:
     code:        int
@@ -68,6 +73,8 @@ class Setting:
     vref:        float    # decision level, the measured mid-swing at the receive pad
     model_phase: float = None   # model's clock crossing at the pins less the data's, ps
     compared:    bool = True    # the model's width and phase belong to the lane's bits
+    driver_code:  int = None    # driver impedance code of the model's calibration
+    driver_low_v: float = None  # receive low level at that code
 
 
 # ----------------------------------------------------------------------------
@@ -126,6 +133,24 @@ def setting_from_model(result):
                    float(vref), float(phase))
 
 
+def driver_from_model(result):
+    """Driver impedance code and its receive low level from the calibration
+    that the model's block benches ran at the same corner."""
+    try:
+        driver = result["blocks"]["driver"]
+        code, low = driver["code"], driver["low_v"]
+    except (KeyError, TypeError) as error:
+        raise LaneError(f"the model result holds no driver calibration ({error!r} missing)") \
+            from error
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) \
+            or not 0 <= code < drivercal.CODES:
+        raise LaneError(f"model driver code {code!r} is not a {drivercal.CODE_BITS}-bit code")
+    if (isinstance(low, bool) or not isinstance(low, (int, float, np.floating))
+            or not math.isfinite(low) or not 0 < low < 1.5):
+        raise LaneError(f"model driver low level {low!r} V is not a receive level")
+    return int(code), float(low)
+
+
 def model_setting(workdir, offset_sign=None):
     """The model at the lane's corner and aggressor phase, trained with no
     offset because the transistor lane has none.
@@ -139,6 +164,7 @@ def model_setting(workdir, offset_sign=None):
     result = model.run_lane_model(modelblocks.corner_env(), workdir / "model",
                                   offset_sign=offset_sign)
     setting = setting_from_model(result)
+    setting.driver_code, setting.driver_low_v = driver_from_model(result)
     if offset_sign is not None:
         setting.vref += result["reference_shift_v"]
         setting.source = f"model, offset {offset_sign} 3 sigma"
@@ -170,27 +196,16 @@ def model_eye_error_pct(model_width, lane_width):
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def pwl(levels, times, edge, start_level):
-    """PWL points of a signal that moves to levels[k] at times[k]."""
-    points = [(0.0, start_level)]
-    level = start_level
-    for time, target in zip(times, levels):
-        if target == level:
-            continue
-        points.append((time, level))
-        points.append((time + edge, target))
-        level = target
-    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
-
-
-def cmos_input(net, levels, times, vdd, edge, initial):
-    """A CMOS input behind a kit inverter: the PWL carries the complement.
-    The input holds initial until the first of times."""
-    inverted = [vdd - level for level in levels]
+def cmos_input(net, levels, times, vdd, initial):
+    """A CMOS input behind a kit inverter: the source carries the complement.
+    The input holds initial until the first of times, and each edge has the
+    midpoint and 10-90 % time of an EDGE_PS ramp starting at its time."""
+    edge = EDGE_PS * 1e-12
     start = vdd - initial
-    source = f"V{net} {net}_pre 0 PWL({pwl(inverted, times, edge, start)})"
+    changes = smooth.steps([vdd - level for level in levels], times, start, edge)
+    source = smooth.source(net, f"{net}_pre", "0", start, changes, smooth.tau_same_1090(edge))
     gate = f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"
-    return [source, gate]
+    return source + [gate]
 
 
 def phases(first, count, ui):
@@ -224,11 +239,15 @@ def clock_pair(name, plus, minus, first_rise, ui):
 
 
 def aggressor(name, bits, first, ui, vdd, node):
-    """A PRBS7 aggressor with the driver's impedance and edge rate."""
+    """A PRBS7 aggressor with the driver's impedance. Bit k's edge has the
+    midpoint and peak slope of an EDGE_PS ramp starting at first + k*ui."""
+    edge = EDGE_PS * 1e-12
     times = [first + k * ui for k in range(len(bits))]
     levels = [vdd * b for b in bits]
-    return [f"V{name} {name}_src 0 PWL({pwl(levels, times, EDGE_PS * 1e-12, levels[0])})",
-            f"R{name} {name}_src {node} 50"]
+    changes = smooth.steps(levels, times, levels[0], edge)
+    return (smooth.source(name, f"{name}_src", "0", levels[0], changes,
+                          smooth.tau_same_slope(edge))
+            + [f"R{name} {name}_src {node} 50"])
 
 
 # ----------------------------------------------------------------------------
@@ -238,7 +257,6 @@ def aggressor(name, bits, first, ui, vdd, node):
 def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_edge,
          tran_end, datafile):
     vdd, ui = values["vdd"], values["ui"]
-    edge = EDGE_PS * 1e-12
     start = START_PS * 1e-12
     word = WORD_BITS * ui
     lines = [f"* cerd2d lane, corner {values['corner']}",
@@ -257,15 +275,14 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     # transmit phases, even then odd a UI later
     for branch, offset in (("tphe", 0.0), ("tpho", ui)):
         for k, (times, levels) in enumerate(phases(start + offset, words + 1, ui)):
-            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd,
-                                edge, 0.0)
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, 0.0)
 
     # data words, each branch changing at its own ph2
     for j in range(WORD_BITS):
         branch_offset = ui if j % 2 else 0.0
         times = [start + branch_offset + 4 * ui + n * word for n in range(words)]
         levels = [vdd * bits[n * WORD_BITS + j] for n in range(words)]
-        lines += cmos_input(f"wd{j}", levels, times, vdd, edge, levels[0])
+        lines += cmos_input(f"wd{j}", levels, times, vdd, levels[0])
 
     # deskew code on the chain's thermometer lines, as the decoder holds them
     for line in range(1, THERM_LINES + 1):
@@ -284,8 +301,7 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     rx_first = rx_sample_edge + RX_PHASE_UI * ui
     for branch, offset in (("rphe", 0.0), ("rpho", ui)):
         for k, (times, levels) in enumerate(phases(rx_first + offset, words + 8, ui)):
-            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd,
-                                edge, 0.0)
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, 0.0)
 
     # word outputs into kit inverters
     for branch in ("qe", "qo"):
@@ -536,8 +552,9 @@ def lane_delay(probe_delay, grid, shift, ui):
 
 
 def aggressor_start(launch, delay, aggressor_ui, ui):
-    """Start of the ramp of the aggressors' bit 0, centred on the victim's
-    bit 0 at the pad plus aggressor_ui."""
+    """Start of the EDGE_PS ramp that the aggressors' bit 0 edge stands in
+    for, so that the edge's midpoint lies on the victim's bit 0 at the pad
+    plus aggressor_ui."""
     return launch + delay + aggressor_ui * ui - EDGE_PS * 0.5e-12
 
 
@@ -599,28 +616,28 @@ def main(argv=None):
     start = START_PS * 1e-12
     cpu = 0.0
 
-    # deskew code and aggressor shifts
+    # deskew code, aggressor shifts and driver code
+    stage("block benches, model and training")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     setting = model_setting(workdir, options.offset)
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
-    # driver impedance code at the corner
-    calibration = drivercal.calibrate(values["header"], [values["netlist"]], vdd,
-                                      workdir / "driver")
-    values["driver_code"] = calibration["code"]
+    values["driver_code"] = setting.driver_code
 
     # placement transient
+    stage("placement transient")
     placement = place(values, setting, workdir)
     cpu += placement.cpu_s
     shift = placement.clock_shift
 
     # lane transient
+    stage("lane transient")
     bits = list(meas.prbs7(WORDS * WORD_BITS))
     tran_end = start + (WORDS + 2.5) * word
     text, probes = deck(values, setting, bits, WORDS, shift, placement.aggressor_first,
                         placement.sample_edge, tran_end, "lane.dat")
     cpu += run_ngspice(workdir, "lane", text)
     data = load(workdir, "lane.dat", probes, tran_end)
+    stage("measurements")
 
     # bits at the word outputs
     even, odd = received_words(data, vdd, word, start + 2 * word)
@@ -686,9 +703,10 @@ def main(argv=None):
     print(f"pad_errors = {analog_errors}")
     print(f"missed_transitions = {missed}")
     print(f"deskew_code = {setting.code}")
-    print(f"driver_code = {calibration['code']}")
-    print(f"driver_low_mv = {calibration['low_v'] * 1e3:.2f}")
-    print(f"driver_cpu_s = {calibration['cpu_s']:.1f}")
+    print(f"driver_code = {setting.driver_code}")
+    print(f"driver_low_mv = {setting.driver_low_v * 1e3:.2f}")
+    # the code comes from the model's calibration, whose time is in model_cpu_s
+    print("driver_cpu_s = 0.0")
     print(f"aggressor_shift_a = {setting.shifts[0]}")
     print(f"aggressor_shift_b = {setting.shifts[1]}")
     print(f"model_lane = {MODEL_LANE}")

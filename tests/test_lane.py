@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import pathlib
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -192,15 +194,47 @@ def test_lane_delay_takes_the_clock_instant_of_bit_0(probe_ui, grid_ui, shift_ui
     assert delay == pytest.approx(expected_ui * UI, abs=1e-15)
 
 
-# ---- aggressors on the victim's bits
-def aggressor_waves(text):
-    waves = {}
+# ---- smooth bench sources, read back from the deck's text
+NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
+TERM = re.compile(NUMBER + r"\*\(1\+tanh\(\(time-" + NUMBER + r"\)\*" + NUMBER + r"\)\)")
+
+
+def source_lines(text):
+    """B source lines of the deck with their continuations, by name."""
+    sources, name = {}, None
     for line in text.splitlines():
-        if line.startswith(("Vagga ", "Vaggb ")):
-            tokens = line.split("PWL(")[1].rstrip(")").split()
-            times = [float(x.rstrip("p")) * 1e-12 for x in tokens[0::2]]
-            waves[line.split()[0]] = (np.array(times), np.array([float(x) for x in tokens[1::2]]))
-    return waves
+        if line.startswith("B"):
+            name = line.split()[0]
+            sources[name] = [line]
+        elif line.startswith("+") and name:
+            sources[name].append(line)
+        else:
+            name = None
+    return sources
+
+
+class Wave:
+    """A smooth source's level against time, from its deck lines."""
+
+    def __init__(self, lines):
+        self.nodes = lines[0].split()[1:3]
+        self.start = float(lines[0].split("V=")[1])
+        terms = TERM.findall(" ".join(lines[1:]))
+        assert len(terms) == "".join(lines[1:]).count("tanh")
+        self.half_steps = np.array([float(x[0]) for x in terms])
+        self.middles = np.array([float(x[1]) for x in terms])
+        self.rate = {float(x[2]) for x in terms}
+
+    def __call__(self, t):
+        t = np.atleast_1d(np.asarray(t, dtype=float))[:, None]
+        rate = next(iter(self.rate))
+        return self.start + np.sum(self.half_steps * (1 + np.tanh((t - self.middles) * rate)),
+                                   axis=1)
+
+
+def aggressor_waves(text):
+    return {name: Wave(lines) for name, lines in source_lines(text).items()
+            if name in ("Bagga", "Baggb")}
 
 
 def misplaced_aggressor_bits(delay, true_delay, aggressor_ui, shifts):
@@ -217,18 +251,18 @@ def misplaced_aggressor_bits(delay, true_delay, aggressor_ui, shifts):
                      "lane.dat")[0]
     waves = aggressor_waves(text)
     missed = 0
-    for name, shift in (("Vagga", shifts[0]), ("Vaggb", shifts[1])):
-        times, levels = waves[name]
+    for name, shift in (("Bagga", shifts[0]), ("Baggb", shifts[1])):
+        wave = waves[name]
         pattern = meas.prbs7(300 + shift)[shift:]
         k = 0
         while True:
             edge = LAUNCH + true_delay + (k + aggressor_ui) * UI
             if edge + UI > tran_end:
                 break
-            level = np.interp(edge + UI / 2, times, levels)
+            level = wave(edge + UI / 2)[0]
             missed += abs(level - VDD * pattern[k]) > 0.01
             if k and pattern[k] != pattern[k - 1]:
-                missed += abs(np.interp(edge, times, levels) - VDD / 2) > 0.01
+                missed += abs(wave(edge)[0] - VDD / 2) > 0.01
             k += 1
         assert k > 170
     return missed
@@ -320,9 +354,36 @@ def test_corner_fails_on_a_missing_header(monkeypatch, tmp_path):
 # ---- code and aggressors from the model
 def model_result(**changes):
     result = {"code_lane0": 37, "aggressor_shifts": (12, 90), "eye_width_ui": 0.72,
-              "sampling_phase_ps": 21.5, "blocks": {"channel": {"vref_v": 0.5412}}}
+              "sampling_phase_ps": 21.5, "blocks": {"channel": {"vref_v": 0.5412},
+                                                    "driver": {"code": 9, "low_v": 0.3481}}}
     result.update(changes)
     return result
+
+
+def test_driver_from_model_takes_the_calibrated_code():
+    assert lane.driver_from_model(model_result()) == (9, pytest.approx(0.3481))
+    other = model_result(blocks={"driver": {"code": 6, "low_v": 0.3612}})
+    assert lane.driver_from_model(other) == (6, pytest.approx(0.3612))
+
+
+@pytest.mark.parametrize("blocks", [{"channel": {"vref_v": 0.5412}}, {"driver": {"code": 9}},
+                                    {"driver": {"low_v": 0.35}}, {"driver": None}, None,
+                                    {"driver": {"code": 16, "low_v": 0.35}},
+                                    {"driver": {"code": -1, "low_v": 0.35}},
+                                    {"driver": {"code": 9.0, "low_v": 0.35}},
+                                    {"driver": {"code": True, "low_v": 0.35}},
+                                    {"driver": {"code": 9, "low_v": float("nan")}},
+                                    {"driver": {"code": 9, "low_v": "0.35"}}])
+def test_driver_from_model_fails_on_a_missing_or_garbled_code(blocks):
+    with pytest.raises(lane.LaneError):
+        lane.driver_from_model(model_result(blocks=blocks))
+
+
+def test_driver_from_model_fails_without_blocks():
+    result = model_result()
+    del result["blocks"]
+    with pytest.raises(lane.LaneError, match="driver"):
+        lane.driver_from_model(result)
 
 
 def test_setting_from_model_takes_code_shifts_width_and_phase():
@@ -424,15 +485,76 @@ def test_deck_refuses_a_driver_code_out_of_range():
 
 
 def aggressor_patterns(text):
-    return {line.split()[0]: line.split(None, 3)[3] for line in text.splitlines()
-            if line.startswith(("Vagga ", "Vaggb "))}
+    return {name: [lines[0].split(None, 3)[3]] + lines[1:]
+            for name, lines in source_lines(text).items() if name in ("Bagga", "Baggb")}
 
 
 def test_deck_shifts_each_aggressor_on_its_own():
     first = aggressor_patterns(lane_deck(shifts=(12, 90)))
     second = aggressor_patterns(lane_deck(shifts=(90, 12)))
-    assert first["Vagga"] != first["Vaggb"]
-    assert first["Vagga"] == second["Vaggb"] and first["Vaggb"] == second["Vagga"]
+    assert first["Bagga"] != first["Baggb"]
+    assert first["Bagga"] == second["Baggb"] and first["Baggb"] == second["Bagga"]
+
+
+def test_deck_aggressors_behind_50_ohm_on_the_near_end():
+    resistors = {line.split()[0]: line.split()[1:] for line in lane_deck().splitlines()
+                 if line.startswith(("Ragga ", "Raggb "))}
+    assert resistors == {"Ragga": ["agga_src", "aggna", "50"],
+                         "Raggb": ["aggb_src", "aggnb", "50"]}
+
+
+def test_deck_aggressor_edges_keep_the_ramps_peak_slope():
+    edge = lane.EDGE_PS * 1e-12
+    wave = aggressor_waves(lane_deck())["Bagga"]
+    rising = np.flatnonzero(wave.half_steps > 0)[0]
+    middle = wave.middles[rising]
+    t = np.linspace(middle - 3 * edge, middle + 3 * edge, 6001)
+    assert np.max(np.gradient(wave(t), t)) == pytest.approx(VDD / edge, rel=2e-3)
+    assert wave(middle)[0] == pytest.approx(VDD / 2, abs=1e-3)
+
+
+def test_deck_inputs_keep_the_ramps_midpoint_and_1090_time():
+    # tphe0 rises 2 UI after its first launch at 0.4 ns; its source is the complement
+    edge = lane.EDGE_PS * 1e-12
+    wave = Wave(source_lines(lane_deck())["Btphe0"])
+    assert wave.nodes == ["tphe0_pre", "0"]
+    assert wave(0.0)[0] == pytest.approx(VDD, abs=1e-6)
+    t = np.linspace(0.4e-9 - 2 * edge, 0.4e-9 + 3 * edge, 20001)
+    v = wave(t)
+    middle = t[np.argmax(v <= VDD / 2)]
+    assert middle == pytest.approx(0.4e-9 + edge / 2, abs=0.01e-12)
+    t10, t90 = t[np.argmax(v <= 0.9 * VDD)], t[np.argmax(v <= 0.1 * VDD)]
+    assert t90 - t10 == pytest.approx(0.8 * edge, rel=2e-3)
+    assert wave(0.4e-9 + UI)[0] == pytest.approx(0.0, abs=1e-6)
+    assert wave(0.4e-9 + 3 * UI)[0] == pytest.approx(VDD, abs=1e-6)
+
+
+def test_deck_has_no_pwl_source():
+    text = lane_deck()
+    assert "PWL" not in text.upper()
+    sources = source_lines(text)
+    inputs = ([f"Btphe{k}" for k in range(8)] + [f"Btpho{k}" for k in range(8)]
+              + [f"Brphe{k}" for k in range(8)] + [f"Brpho{k}" for k in range(8)]
+              + [f"Bwd{j}" for j in range(16)])
+    assert sorted(sources) == sorted(inputs + ["Bagga", "Baggb"])
+    for name in inputs:
+        net = name[1:]
+        assert f"Xdrv_{net} 0 vddbench {net}_pre {net} {lane.DRIVER}" in text
+
+
+def test_ngspice_reads_the_aggressor_as_written(tmp_path):
+    lines = lane.aggressor("agga", list(meas.prbs7(40)), 50e-12, UI, VDD, "aggna")
+    deck = ["aggressor source"] + lines + [
+        "Rload aggna 0 50", ".tran 1p 1.7n 0 1p", ".control", "run",
+        "wrdata out.dat v(agga_src)", ".endc", ".end"]
+    (tmp_path / "t.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, check=True)
+    data = np.loadtxt(tmp_path / "out.dat")
+    wave = Wave(lines[:-1])
+    assert np.max(np.abs(data[:, 1] - wave(data[:, 0]))) < 1e-5
+    centres = 50e-12 + lane.EDGE_PS * 0.5e-12 + (np.arange(40) + 0.5) * UI
+    levels = np.interp(centres[:-1], data[:, 0], data[:, 1])
+    assert np.array_equal(levels > VDD / 2, meas.prbs7(40)[:-1].astype(bool))
 
 
 def test_deck_has_no_clock_lane_words():
