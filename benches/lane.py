@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import pathlib
 import resource
 import sys
@@ -363,7 +364,16 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
 
 
 def run_ngspice(workdir, name, text):
-    return spicerun.run_text(workdir, name, text, "lane transient done", LaneError)[1]
+    """CPU seconds and time points of the transient."""
+    log, cpu = spicerun.run_text(workdir, name, text, "lane transient done", LaneError)
+    return cpu, time_points(log)
+
+
+def time_points(log):
+    found = re.search(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$", log, re.MULTILINE)
+    if not found:
+        raise LaneError("the ngspice log gives no transient time points")
+    return int(found.group(1))
 
 
 def load(workdir, datafile, probes, tran_end):
@@ -566,6 +576,7 @@ class Placement:
     delay:           float   # victim delay at the clock shift
     aggressor_first: float   # start of the aggressors' first ramp
     cpu_s:           float
+    time_points:     int
 
 
 def place(values, setting, workdir):
@@ -577,7 +588,7 @@ def place(values, setting, workdir):
     bits = list(meas.prbs7(PROBE_WORDS * WORD_BITS))
     end = start + PROBE_WORDS * word
     text, probes = deck(values, setting, bits, PROBE_WORDS, 0.0, start, start, end, "probe.dat")
-    cpu = run_ngspice(workdir, "probe", text)
+    cpu, points = run_ngspice(workdir, "probe", text)
     data = load(workdir, "probe.dat", probes, end)
 
     # selector and samplers
@@ -590,7 +601,7 @@ def place(values, setting, workdir):
     probe_delay = victim_delay(data["time"], data["v(txpad)"], bits, ui, start, end)
     delay = lane_delay(probe_delay, transmit_grid(data, start, ui, settle), shift, ui)
     first = aggressor_start(start, delay, values["aggressor_ui"], ui)
-    return Placement(shift, sample_edge, probe_delay, delay, first, cpu)
+    return Placement(shift, sample_edge, probe_delay, delay, first, cpu, points)
 
 
 # ----------------------------------------------------------------------------
@@ -635,7 +646,8 @@ def main(argv=None):
     tran_end = start + (WORDS + 2.5) * word
     text, probes = deck(values, setting, bits, WORDS, shift, placement.aggressor_first,
                         placement.sample_edge, tran_end, "lane.dat")
-    cpu += run_ngspice(workdir, "lane", text)
+    lane_cpu, lane_points = run_ngspice(workdir, "lane", text)
+    cpu += lane_cpu
     data = load(workdir, "lane.dat", probes, tran_end)
     stage("measurements")
 
@@ -726,6 +738,11 @@ def main(argv=None):
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"clock_shift_ps = {shift * 1e12:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"placement_cpu_s = {placement.cpu_s:.1f}")
+    print(f"placement_time_points = {placement.time_points}")
+    print(f"lane_cpu_s = {lane_cpu:.1f}")
+    print(f"lane_time_points = {lane_points}")
+    print(f"lane_cpu_s_bit = {lane_cpu / max(compared, 1):.3f}")
     print(f"victim_delay_ui = {placement.delay / ui:.4f}")
     print(f"victim_delay_bits = {int(np.floor(placement.delay / ui))}")
     print(f"victim_probe_delay_ui = {placement.probe_delay / ui:.4f}")

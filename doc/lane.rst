@@ -41,12 +41,17 @@ datasheet, section 2.2). The subcircuit slice places dskdec in front of
 slicecore on the receive clock supply and takes the binary code.
 
 Bench inputs enter through a real impedance with real edges. Words, transmit
-phases and receive phases are PWL sources behind kit inverters
+phases and receive phases are smooth sources behind kit inverters
 (INVx4_ASAP7_75t_R). The I and Q clocks are 12.5 GHz sines of 0.2 V amplitude
 about 0.5 V on each side of the pair, and they and the aggressors come through
-50 ohm. A sine sets no breakpoints in the transient, which the trapezoidal
-clocks did four times a UI (section 7). The bias current of each die is a
-bench current source of 50 uA.
+50 ohm. Neither a sine nor a smooth source sets breakpoints in the transient,
+which the trapezoidal clocks did four times a UI and the PWL sources at both
+corners of every edge (section 7). Every edge of a smooth source is a tanh
+step. An input's edge has the midpoint and the 10-90 % time of a 12 ps ramp,
+and the kit inverter reshapes it. An aggressor's edge has the midpoint and
+the peak slope of a 12 ps ramp, because its far-end crosstalk follows its
+slope.
+The bias current of each die is a bench current source of 50 uA.
 
 The samplers decide against the measured mid-swing at the corner, half the
 sum of the settled high and low levels at the receive pad in the model's
@@ -106,9 +111,10 @@ placed on.
 
 In the model an aggressor at shift s carries PRBS7 bit n + s while the victim
 carries its bit n, and its edges reach the near-end pads aggressor_ui after
-the victim's. The victim's bit k is launched at 400 ps + k UI, the instant at
-which the bench's PWL of its transmit phase starts to rise, and crosses the
-transmit pad a whole number of UI plus a fraction later.
+the victim's. The victim's bit k is launched at 400 ps + k UI, the start of the 12 ps
+ramp that the edge of its transmit phase stands in for (the edge's midpoint
+is 6 ps later), and crosses the transmit pad a whole number of UI plus a
+fraction later.
 
 The placement transient gives that delay from the pad's waveform. The pad's
 bits are decided against its mid level (half the sum of its 2nd and 98th

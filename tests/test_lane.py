@@ -601,3 +601,14 @@ def test_deck_holds_the_measured_reference_behind_the_lane_share():
     assert float(values["Vref"]) == pytest.approx(0.5412)
     assert float(values["Rref"]) == pytest.approx(360.0)
     assert float(values["Cref"]) == pytest.approx(5e-12)
+
+
+# ---- ngspice statistics
+def test_time_points_read_from_the_rusage_lines():
+    log = "Transient iterations = 33118\n\nTransient timepoints = 8946\n\nRejected timepoints = 12\n"
+    assert lane.time_points(log) == 8946
+
+
+def test_time_points_missing_fail():
+    with pytest.raises(lane.LaneError):
+        lane.time_points("Transient iterations = 33118\nRejected timepoints = 12\n")
