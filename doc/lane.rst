@@ -235,6 +235,10 @@ word.
      - sent transitions without exactly one crossing of their direction
    * - deskew_code, aggressor_shift_a, aggressor_shift_b
      - the deskew code and the aggressors' PRBS7 shifts of the run
+   * - driver_code, driver_low_mv
+     - the driver's impedance code and its receive low level, from the
+       calibration of the model's block benches at the same corner
+       (driver_cpu_s is 0, as the calibration's time is in model_cpu_s)
    * - model_lane, model_eye_width_ui
      - the model lane whose trained code the run uses (lane 0, no drawn
        skew) and its model eye width at the same corner and aggressor phase
@@ -255,13 +259,20 @@ word.
    * - victim_lane_delay_ui
      - the same delay measured in the lane transient
    * - aggressor_start_ps
-     - start of the ramp of the aggressors' bit 0
+     - start of the 12 ps ramp that the edge of the aggressors' bit 0 stands
+       in for, 6 ps before the edge's midpoint
    * - lane_phase_ps
      - sampling clock's rising crossings at the sampler pins after the data's
        crossings of the reference at the receive pad, modulo the UI, over the
        compared window
    * - cpu_s
      - ngspice CPU time of both transients
+   * - placement_cpu_s, placement_time_points
+     - ngspice CPU time and time points of the placement transient
+   * - lane_cpu_s, lane_time_points
+     - the same for the lane transient
+   * - lane_cpu_s_bit
+     - lane_cpu_s over the bits compared
 
 The decoder is not in the deck, so its leakage is not in energy_pj_bit.
 
