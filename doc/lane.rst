@@ -49,8 +49,7 @@ which the trapezoidal clocks did four times a UI and the PWL sources at both
 corners of every edge (section 7). Every edge of a smooth source is a tanh
 step. An input's edge has the midpoint and the 10-90 % time of a 12 ps ramp,
 and the kit inverter reshapes it. An aggressor's edge has the midpoint and
-the peak slope of a 12 ps ramp, because its far-end crosstalk follows its
-slope.
+the peak slope of a 12 ps ramp (section 7.1).
 The bias current of each die is a bench current source of 50 uA.
 
 The samplers decide against the measured mid-swing at the corner, half the
@@ -762,6 +761,181 @@ chain and the thermometer lines at DC, the lane transients took 518 to 641
 CPU seconds, 621 s at tt (4.4 a compared bit), on 8 cores shared with other
 jobs. That is close to the lane's budget of about 600 CPU seconds at tt, and
 the model bench that each run calls adds 268 to 343 s.
+
+7.1 Smooth sources and schematic kit cells
+------------------------------------------
+
+Up to commit d302546 the bench's inputs and aggressors were PWL sources, and
+its 48 input inverters and 16 load inverters came from the kit's extracted
+netlist with their parasitic networks. The kit cells now come from the kit's schematic netlist, and every bench input and
+both aggressors are smooth sources (section 1). Neither transient has a
+breakpoint left. In the lane transient about 95 % of the time steps run at
+the 2 ps maximum, so its 4213 to 4298 time points lie within 2.4 % of the
+4200 that 8.4 ns take at 2 ps, with about four Newton iterations each. Further
+savings must therefore come from fewer simulated nanoseconds or from cheaper
+iterations, not from fewer bench edges, loads or probes.
+
+The table below compares the bench at d302546 with the present one (commit
+d5f7db1), each run by `signoff sim signoff/cerd2d.toml lane` at the corner
+and aggressor phase given, with the wires as drawn, on the schematic
+netlists of the slice. Each pair ran on the same model code, aggressor shifts
+and driver code (deskew code 43, shifts 51 and 51, driver code 6 at tt; 33,
+90 and 90, 12 at ss_hot). The CPU seconds are ngspice's transient analysis
+times from the logs, one thread a run, on a machine shared with other jobs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 12 11 11
+
+   * - Run
+     - eye width (UI)
+     - eye height (mV)
+     - errors / bits
+     - placement transient (CPU s)
+     - lane transient (CPU s)
+     - CPU s a compared bit
+     - lane time points
+   * - tt, 0 UI, d302546
+     - 0.7937
+     - 235.29
+     - 0 / 142
+     - 92.1
+     - 440.5
+     - 3.10
+     - 7216
+   * - tt, 0 UI, d5f7db1
+     - 0.8109
+     - 235.79
+     - 0 / 142
+     - 54.1
+     - 215.4
+     - 1.52
+     - 4298
+   * - ss_hot, 0.5 UI, d302546
+     - 0.8607
+     - 123.76
+     - 0 / 140
+     - 93.2
+     - 432.9
+     - 3.09
+     - 7315
+   * - ss_hot, 0.5 UI, d5f7db1
+     - 0.8591
+     - 136.60
+     - 0 / 140
+     - 42.7
+     - 168.5
+     - 1.20
+     - 4213
+
+The present bench printed lane_cpu_s_bit 1.504 at tt and 1.249 at ss_hot.
+Its placement transient still carries three words, because the delay search
+needs 44 pad bits after the first launch (28 UI of delays and 16 bits
+compared at each), and took 1179 and 1169 time points. The clock shifts
+moved from 2.54 to 1.15 ps at tt and from 12.12 to 10.42 ps at ss_hot, and
+the victim delays by less than 0.04 UI.
+
+The eye moved more than the earlier changes of the bench did (section 7). The
+runs below find the cause. Each held the placement of the d302546 run (its
+clock shift, receive phases and aggressor start) and the same codes, changed
+the sources or cells named, and called the bench's main() with the corner's
+environment (outside CI, at d5f7db1, with the PWL sources of d302546 or
+its extracted cells put back by a script).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Inputs, aggressors, kit cells (corner, maximum step)
+     - eye width (UI)
+     - eye height (mV)
+     - lane transient (CPU s)
+     - time points
+     - Newton iterations
+   * - PWL, PWL, extracted (tt, 2 ps; the d302546 run)
+     - 0.7937
+     - 235.29
+     - 440.5
+     - 7216
+     - 27120
+   * - smooth, smooth, extracted (tt, 2 ps)
+     - 0.8081
+     - 235.73
+     - 273.6
+     - 4293
+     - 18064
+   * - PWL, smooth, schematic (tt, 2 ps)
+     - 0.8060
+     - 235.17
+     - 259.5
+     - 6536
+     - 25346
+   * - smooth, PWL, schematic (tt, 2 ps)
+     - 0.7960
+     - 236.15
+     - 212.1
+     - 5021
+     - 20853
+   * - smooth, smooth, schematic (tt, 2 ps)
+     - 0.8104
+     - 235.78
+     - 209.2
+     - 4297
+     - 18144
+   * - smooth, smooth with the ramp's 10-90 % time, schematic (tt, 2 ps)
+     - 0.7994
+     - 236.50
+     - 173.7
+     - 4325
+     - 18318
+   * - PWL, PWL, extracted (ss_hot, 2 ps; the d302546 run)
+     - 0.8607
+     - 123.76
+     - 432.9
+     - 7315
+     - 25961
+   * - smooth, PWL, schematic (ss_hot, 2 ps)
+     - 0.8616
+     - 124.94
+     - 194.0
+     - 4817
+     - 19074
+   * - smooth, smooth, schematic (ss_hot, 2 ps)
+     - 0.8612
+     - 136.42
+     - 178.3
+     - 4215
+     - 16983
+   * - smooth, smooth with the ramp's 10-90 % time, schematic (ss_hot, 2 ps)
+     - 0.8624
+     - 126.87
+     - 175.5
+     - 4240
+     - 17144
+   * - smooth, PWL, schematic (ss_hot, 1 ps)
+     - 0.8607
+     - 122.05
+     - 304.6
+     - 8937
+     - 32636
+   * - smooth, smooth, schematic (ss_hot, 1 ps)
+     - 0.8571
+     - 132.99
+     - 297.6
+     - 8408
+     - 29303
+
+The smooth inputs remove most of the time points and the schematic cells
+make each iteration cheaper. The smooth aggressors remove another 13 % of
+the iterations at tt and 11 % at ss_hot, but their edge, which keeps the
+ramp's peak slope and so takes 13.2 ps from 10 to 90 % against the ramp's
+9.6 ps, widens the eye at tt by 0.014 UI and raises the eye height at ss_hot
+with the aggressors at 0.5 UI by 11.5 mV. The difference stays at 10.9 mV
+with a 1 ps maximum step, so it comes from the edge and not from the step.
+An aggressor edge with the ramp's 10-90 % time instead saves the same
+iterations and lies within 0.0034 UI and 1.9 mV of the ramp at both corners.
+The present bench keeps the ramp's peak slope, so its eye heights with the
+aggressors at 0.5 UI are about 11 mV above those of the PWL aggressors.
 
 8. CPU and wall time of the sign-off
 =====================================
