@@ -4,8 +4,8 @@
 
 import math
 import os
-import re
 import pathlib
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -32,7 +32,7 @@ SKIP_WORDS      = 1          # words sent while the lane settles, not compared
 MAX_STEP_PS     = 2          # moves the eye at tt by 0.003 UI and 1 mV against 1 ps
 MAX_LATENCY     = 96         # bits searched for the lane's latency
 START_PS        = 400        # first transmit phase
-EDGE_PS         = 12         # bench edges, as linear ramps; the model's aggressors share it
+EDGE_PS         = 12         # bench edges, as the linear ramps they stand in for
 MODEL_LANE      = 0          # the model lane that the slice is
 IBIAS_A         = 50e-6      # bench bias current, each die
 SHUNT_OHM       = 3e8        # every node to ground, for the operating point
