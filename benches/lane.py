@@ -197,14 +197,33 @@ def model_eye_error_pct(model_width, lane_width):
 # Stimulus
 # ----------------------------------------------------------------------------
 
-def cmos_input(net, levels, times, vdd, initial):
+def pwl(levels, times, edge, start_level):
+    """PWL points of a signal that ramps to levels[k] from times[k]."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for time, target in zip(times, levels):
+        if target == level:
+            continue
+        points.append((time, level))
+        points.append((time + edge, target))
+        level = target
+    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+
+
+def cmos_input(net, levels, times, vdd, initial, ramps=False):
     """A CMOS input behind a kit inverter: the source carries the complement.
-    The input holds initial until the first of times, and each edge has the
-    midpoint and 10-90 % time of an EDGE_PS ramp starting at its time."""
+    The input holds initial until the first of times. Each edge has the
+    midpoint and 10-90 % time of an EDGE_PS ramp starting at its time, or is
+    that ramp with ramps."""
     edge = EDGE_PS * 1e-12
     start = vdd - initial
-    changes = smooth.steps([vdd - level for level in levels], times, start, edge)
-    source = smooth.source(net, f"{net}_pre", "0", start, changes, smooth.tau_same_1090(edge))
+    inverted = [vdd - level for level in levels]
+    if ramps:
+        source = [f"V{net} {net}_pre 0 PWL({pwl(inverted, times, edge, start)})"]
+    else:
+        changes = smooth.steps(inverted, times, start, edge)
+        source = smooth.source(net, f"{net}_pre", "0", start, changes,
+                               smooth.tau_same_1090(edge))
     gate = f"Xdrv_{net} 0 vddbench {net}_pre {net} {DRIVER}"
     return source + [gate]
 
@@ -299,10 +318,14 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     lines += clock_pair("ckq", "ckq", "ckqb", i_rise + ui / 2, ui)
 
     # receive phases on the sampling edge
+    # These stay PWL ramps. Their corners, a pair every UI, make ngspice
+    # restart its integration, and with smooth receive phases as well the
+    # lane transient at ff_cold stopped on a time step too small.
     rx_first = rx_sample_edge + RX_PHASE_UI * ui
     for branch, offset in (("rphe", 0.0), ("rpho", ui)):
         for k, (times, levels) in enumerate(phases(rx_first + offset, words + 8, ui)):
-            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, 0.0)
+            lines += cmos_input(f"{branch}{k}", [vdd * x for x in levels], times, vdd, 0.0,
+                                ramps=True)
 
     # word outputs into kit inverters
     for branch in ("qe", "qo"):

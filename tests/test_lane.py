@@ -529,17 +529,32 @@ def test_deck_inputs_keep_the_ramps_midpoint_and_1090_time():
     assert wave(0.4e-9 + 3 * UI)[0] == pytest.approx(VDD, abs=1e-6)
 
 
-def test_deck_has_no_pwl_source():
+def test_deck_sources_smooth_but_the_receive_phases():
     text = lane_deck()
-    assert "PWL" not in text.upper()
     sources = source_lines(text)
-    inputs = ([f"Btphe{k}" for k in range(8)] + [f"Btpho{k}" for k in range(8)]
-              + [f"Brphe{k}" for k in range(8)] + [f"Brpho{k}" for k in range(8)]
-              + [f"Bwd{j}" for j in range(16)])
-    assert sorted(sources) == sorted(inputs + ["Bagga", "Baggb"])
-    for name in inputs:
+    smooth_inputs = ([f"Btphe{k}" for k in range(8)] + [f"Btpho{k}" for k in range(8)]
+                     + [f"Bwd{j}" for j in range(16)])
+    assert sorted(sources) == sorted(smooth_inputs + ["Bagga", "Baggb"])
+    ramps = {line.split()[0]: line for line in text.splitlines() if "PWL(" in line}
+    assert sorted(ramps) == sorted([f"Vrphe{k}" for k in range(8)]
+                                   + [f"Vrpho{k}" for k in range(8)])
+    for name in smooth_inputs + list(ramps):
         net = name[1:]
         assert f"Xdrv_{net} 0 vddbench {net}_pre {net} {lane.DRIVER}" in text
+
+
+def test_deck_receive_phase_ramps_start_on_the_sampling_edge():
+    # rphe0 rises 0.125 UI after the sampling edge at 0.4 ns, its source falling
+    line = [x for x in lane_deck().splitlines() if x.startswith("Vrphe0 ")][0]
+    tokens = line.split("PWL(")[1].rstrip(")").split()
+    times = [float(x.rstrip("p")) * 1e-12 for x in tokens[0::2]]
+    levels = [float(x) for x in tokens[1::2]]
+    rise = 0.4e-9 + lane.RX_PHASE_UI * UI
+    edge = lane.EDGE_PS * 1e-12
+    assert np.interp(rise - 1e-15, times, levels) == pytest.approx(VDD)
+    assert np.interp(rise + edge / 2, times, levels) == pytest.approx(VDD / 2)
+    assert np.interp(rise + edge, times, levels) == pytest.approx(0.0)
+    assert np.interp(rise + 2 * UI + edge, times, levels) == pytest.approx(VDD)
 
 
 def test_ngspice_reads_the_aggressor_as_written(tmp_path):
