@@ -40,17 +40,19 @@ The decoder bench checks those levels at every code and corner (the clock path
 datasheet, section 2.2). The subcircuit slice places dskdec in front of
 slicecore on the receive clock supply and takes the binary code.
 
-Bench inputs enter through a real impedance with real edges. Words, transmit
-phases and receive phases are smooth sources behind kit inverters
-(INVx4_ASAP7_75t_R). The I and Q clocks are 12.5 GHz sines of 0.2 V amplitude
-about 0.5 V on each side of the pair, and they and the aggressors come through
-50 ohm. Neither a sine nor a smooth source sets breakpoints in the transient,
-which the trapezoidal clocks did four times a UI and the PWL sources at both
-corners of every edge (section 7). Every edge of a smooth source is a tanh
-step. An input's edge has the midpoint and the 10-90 % time of a 12 ps ramp,
-and the kit inverter reshapes it. An aggressor's edge has the midpoint and
-the peak slope of a 12 ps ramp (section 7.1).
-The bias current of each die is a bench current source of 50 uA.
+Bench inputs enter through a real impedance with real edges. Words and
+transmit phases are smooth sources and receive phases are PWL sources with
+12 ps ramps, each behind a kit inverter (INVx4_ASAP7_75t_R). The I and Q
+clocks are 12.5 GHz sines of 0.2 V amplitude about 0.5 V on each side of the
+pair, and they and the aggressors, also smooth sources, come through 50 ohm.
+Neither a sine nor a smooth source sets breakpoints in the transient, which
+trapezoidal clocks did four times a UI and PWL sources do at both corners of
+every edge (section 7). Every edge of a smooth source is a tanh step. An
+input's edge has the midpoint and the 10-90 % time of a 12 ps ramp, and the
+kit inverter reshapes it. An aggressor's edge has the midpoint and the peak
+slope of a 12 ps ramp. The receive phases keep their corners, because
+without them the lane transient at ff_cold stopped (section 7.1). The bias
+current of each die is a bench current source of 50 uA.
 
 The samplers decide against the measured mid-swing at the corner, half the
 sum of the settled high and low levels at the receive pad in the model's
@@ -767,25 +769,24 @@ the model bench that each run calls adds 268 to 343 s.
 
 Up to commit d302546 the bench's inputs and aggressors were PWL sources, and
 its 48 input inverters and 16 load inverters came from the kit's extracted
-netlist with their parasitic networks. The kit cells now come from the kit's schematic netlist, and every bench input and
-both aggressors are smooth sources (section 1). Neither transient has a
-breakpoint left. In the lane transient about 95 % of the time steps run at
-the 2 ps maximum, so its 4213 to 4298 time points lie within 2.4 % of the
-4200 that 8.4 ns take at 2 ps, with about four Newton iterations each. Further
-savings must therefore come from fewer simulated nanoseconds or from cheaper
-iterations, not from fewer bench edges, loads or probes.
+netlist with their parasitic networks. The kit cells now come from the kit's
+schematic netlist, and the words, the transmit phases and both aggressors
+are smooth sources (section 1). The receive phases are the only PWL sources
+left, with a pair of corners every UI.
 
 The table below compares the bench at d302546 with the present one (commit
-d5f7db1), each run by `signoff sim signoff/cerd2d.toml lane` at the corner
+cca0f85), each run by `signoff sim signoff/cerd2d.toml lane` at the corner
 and aggressor phase given, with the wires as drawn, on the schematic
 netlists of the slice. Each pair ran on the same model code, aggressor shifts
 and driver code (deskew code 43, shifts 51 and 51, driver code 6 at tt; 33,
 90 and 90, 12 at ss_hot). The CPU seconds are ngspice's transient analysis
-times from the logs, one thread a run, on a machine shared with other jobs.
+times from the logs, one thread a run, on a machine shared with other jobs,
+where the same deck's time varied by about 10 %. The Newton iterations do not
+depend on the load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 11 11 11 12 11 11
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Run
      - eye width (UI)
@@ -795,6 +796,7 @@ times from the logs, one thread a run, on a machine shared with other jobs.
      - lane transient (CPU s)
      - CPU s a compared bit
      - lane time points
+     - lane Newton iterations
    * - tt, 0 UI, d302546
      - 0.7937
      - 235.29
@@ -803,14 +805,16 @@ times from the logs, one thread a run, on a machine shared with other jobs.
      - 440.5
      - 3.10
      - 7216
-   * - tt, 0 UI, d5f7db1
-     - 0.8109
-     - 235.79
+     - 27120
+   * - tt, 0 UI, cca0f85
+     - 0.8070
+     - 235.57
      - 0 / 142
-     - 54.1
-     - 215.4
-     - 1.52
-     - 4298
+     - 53.6
+     - 182.2
+     - 1.28
+     - 5482
+     - 22082
    * - ss_hot, 0.5 UI, d302546
      - 0.8607
      - 123.76
@@ -819,28 +823,53 @@ times from the logs, one thread a run, on a machine shared with other jobs.
      - 432.9
      - 3.09
      - 7315
-   * - ss_hot, 0.5 UI, d5f7db1
-     - 0.8591
-     - 136.60
+     - 25961
+   * - ss_hot, 0.5 UI, cca0f85
+     - 0.8581
+     - 135.90
      - 0 / 140
-     - 42.7
-     - 168.5
-     - 1.20
-     - 4213
+     - 50.6
+     - 175.7
+     - 1.25
+     - 5414
+     - 20903
 
-The present bench printed lane_cpu_s_bit 1.504 at tt and 1.249 at ss_hot.
-Its placement transient still carries three words, because the delay search
-needs 44 pad bits after the first launch (28 UI of delays and 16 bits
-compared at each), and took 1179 and 1169 time points. The clock shifts
-moved from 2.54 to 1.15 ps at tt and from 12.12 to 10.42 ps at ss_hot, and
-the victim delays by less than 0.04 UI.
+The present bench printed lane_cpu_s_bit 1.336 at tt and 1.304 at ss_hot. At
+ff_cold with the aggressors at 0 UI it compared 141 bits with no error, with
+an eye of 0.8464 UI and 244.09 mV, and its transients took 60.5 and 193.2
+CPU seconds (1.37 a compared bit). The placement transient still carries
+three words, because the delay search needs 44 pad bits after the first
+launch (28 UI of delays and 16 bits compared at each). It took 1467 and 1457
+time points at tt and ss_hot, and its checks are unchanged. The clock shifts
+moved from 2.54 to 1.16 ps at tt and from 12.12 to 10.42 ps at ss_hot, and
+the victim delays by less than 0.05 UI.
 
-The eye moved more than the earlier changes of the bench did (section 7). The
-runs below find the cause. Each held the placement of the d302546 run (its
-clock shift, receive phases and aggressor start) and the same codes, changed
-the sources or cells named, and called the bench's main() with the corner's
-environment (outside CI, at d5f7db1, with the PWL sources of d302546 or
-its extracted cells put back by a script).
+With every input smooth (commit d5f7db1) about 95 % of the lane transient's
+time steps ran at the 2 ps maximum, so its 4213 to 4298 time points lay
+within 2.4 % of the 4200 that 8.4 ns take at 2 ps, and the lane transient
+took 18170 iterations and 215.4 CPU seconds at tt (1.52 a compared bit) and
+168.5 s at ss_hot (1.20). The eye lay within 0.004 UI and 0.7 mV of the
+present bench's at both corners. At ff_cold with the aggressors at 0 UI,
+however, that lane transient stopped at 1.85 ns ("Timestep too small",
+trouble with node ibiasrx), while its placement transient ran to its end,
+as did the runs at tt, at ss_hot and at ss_cold with the aggressors at 0.5 UI
+(0.8676 UI, 137.13 mV and 1.30 CPU s a compared bit there). The stopped deck,
+rerun by hand with some inputs put back to PWL ramps, ran its 8.4 ns with
+PWL receive phases (5618 time points, 173.6 s) and with every input PWL
+(6656, 200.9 s), and stopped at 7.57 ns with PWL transmit phases and words
+only and at 2.45 ns with PWL words only. Each PWL corner makes ngspice
+restart its integration with a small backward Euler step, and of the groups
+tried alone only the receive phases' corners kept this deck running. Gear
+integration or a maximum step of 1.5 ps also carried it past 1.85 ns (to
+1.9 ns, where those runs ended), but the bench keeps trapezoidal integration
+and 2 ps.
+
+The runs below find what moved the eye. Each held the placement of the
+d302546 run (its clock shift, receive phases and aggressor start) and the
+same codes, changed the sources or cells named, and called the bench's
+main() with the corner's environment (outside CI, at d5f7db1 with every
+input smooth unless named, with the PWL sources of d302546 or its extracted
+cells put back by a script).
 
 .. list-table::
    :header-rows: 1
@@ -935,7 +964,8 @@ with a 1 ps maximum step, so it comes from the edge and not from the step.
 An aggressor edge with the ramp's 10-90 % time instead saves the same
 iterations and lies within 0.0034 UI and 1.9 mV of the ramp at both corners.
 The present bench keeps the ramp's peak slope, so its eye heights with the
-aggressors at 0.5 UI are about 11 mV above those of the PWL aggressors.
+aggressors at 0.5 UI are about 11 mV above those of the PWL aggressors
+(135.90 mV against 123.76 mV at ss_hot).
 
 8. CPU and wall time of the sign-off
 =====================================
