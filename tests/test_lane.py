@@ -223,13 +223,14 @@ class Wave:
         assert len(terms) == "".join(lines[1:]).count("tanh")
         self.half_steps = np.array([float(x[0]) for x in terms])
         self.middles = np.array([float(x[1]) for x in terms])
-        self.rate = {float(x[2]) for x in terms}
+        rates = {float(x[2]) for x in terms}
+        assert len(rates) == 1
+        self.rate = rates.pop()
 
     def __call__(self, t):
         t = np.atleast_1d(np.asarray(t, dtype=float))[:, None]
-        rate = next(iter(self.rate))
-        return self.start + np.sum(self.half_steps * (1 + np.tanh((t - self.middles) * rate)),
-                                   axis=1)
+        steps = self.half_steps * (1 + np.tanh((t - self.middles) * self.rate))
+        return self.start + np.sum(steps, axis=1)
 
 
 def aggressor_waves(text):
