@@ -864,6 +864,17 @@ integration or a maximum step of 1.5 ps also carried it past 1.85 ns (to
 1.9 ns, where those runs ended), but the bench keeps trapezoidal integration
 and 2 ps.
 
+The present bench ran to its end at ff_hot with the aggressors at 0.5 UI
+(0.9289 UI, 161.98 mV, 200.3 CPU s or 1.42 a compared bit) and at ss_cold
+with them at 0 UI (0.7479 UI, 208.03 mV, 213.4 s or 1.52). At ff_cold with
+the aggressors at 0.5 UI its lane transient stopped at 2.49 ns, again on a
+time step too small at ibiasrx. That deck, rerun by hand, stopped at 6.93 ns
+with every source PWL (the sources of d302546 with the schematic kit cells)
+and ran its 8.4 ns with PWL inputs and smooth aggressors (6610 time points,
+234.4 s). The lane deck at ff_cold thus stops or runs on small changes of its
+trajectory, whatever its sources, and no choice of bench sources tried here
+ran it at both aggressor phases with certainty. This is open.
+
 The runs below find what moved the eye. Each held the placement of the
 d302546 run (its clock shift, receive phases and aggressor start) and the
 same codes, changed the sources or cells named, and called the bench's
