@@ -864,9 +864,12 @@ integration or a maximum step of 1.5 ps also carried it past 1.85 ns (to
 1.9 ns, where those runs ended), but the bench keeps trapezoidal integration
 and 2 ps.
 
-The present bench ran to its end at ff_hot with the aggressors at 0.5 UI
-(0.9289 UI, 161.98 mV, 200.3 CPU s or 1.42 a compared bit) and at ss_cold
-with them at 0 UI (0.7479 UI, 208.03 mV, 213.4 s or 1.52). At ff_cold with
+The present bench also ran to its end, with no error, at ff_hot with the
+aggressors at 0 UI (0.8491 UI, 230.14 mV, 172.2 CPU s or 1.22 a compared
+bit) and at 0.5 UI (0.9289 UI, 161.98 mV, 200.3 s or 1.42), at ss_cold with
+them at 0 UI (0.7479 UI, 208.03 mV, 213.4 s or 1.52), and at ss_hot with them
+at 0.5 UI and doubled wires (0.7851 UI, 129.37 mV, 158.4 s or 1.13; main()
+called by hand with that configuration's header). At ff_cold with
 the aggressors at 0.5 UI its lane transient stopped at 2.49 ns, again on a
 time step too small at ibiasrx. That deck, rerun by hand, stopped at 6.93 ns
 with every source PWL (the sources of d302546 with the schematic kit cells)
