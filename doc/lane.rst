@@ -874,11 +874,15 @@ the aggressors at 0.5 UI its lane transient stopped at 2.49 ns, again on a
 time step too small at ibiasrx. That deck, rerun by hand, stopped at 6.93 ns
 with every source PWL (the sources of d302546 with the schematic kit cells)
 and ran its 8.4 ns with PWL inputs and smooth aggressors (6610 time points,
-234.4 s). Only PWL inputs with smooth aggressors ran both ff_cold decks here
-(by hand, on the present bench's placements). Since the deck with every
-source PWL stopped too, the lane deck at ff_cold stops or runs on small
-changes of its trajectory, and no choice of bench sources is shown to carry
-it. The lane at ff_cold is open.
+234.4 s). The bench at 5835e4a, with every source PWL and the schematic kit
+cells, ran that configuration to its end on its own placement (clock shift
+-4.10 ps against -4.40 ps, no error in 141 bits, 0.9248 UI and 163.48 mV).
+Only PWL inputs with smooth aggressors ran both ff_cold decks here (by hand,
+on the present bench's placements). The lane deck at ff_cold therefore stops
+or runs on small changes of its trajectory, and no choice of bench sources
+is shown to carry it. The sign-off runs ff_cold with the aggressors at 0 UI
+only, which the present bench passes, but the lane at ff_cold with the
+aggressors at 0.5 UI is open.
 
 The runs below find what moved the eye. Each held the placement of the
 d302546 run (its clock shift, receive phases and aggressor start) and the
