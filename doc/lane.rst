@@ -40,13 +40,19 @@ The decoder bench checks those levels at every code and corner (the clock path
 datasheet, section 2.2). The subcircuit slice places dskdec in front of
 slicecore on the receive clock supply and takes the binary code.
 
-Bench inputs enter through a real impedance with real edges. Words, transmit
-phases and receive phases are PWL sources behind kit inverters
-(INVx4_ASAP7_75t_R). The I and Q clocks are 12.5 GHz sines of 0.2 V amplitude
-about 0.5 V on each side of the pair, and they and the aggressors come through
-50 ohm. A sine sets no breakpoints in the transient, which the trapezoidal
-clocks did four times a UI (section 7). The bias current of each die is a
-bench current source of 50 uA.
+Bench inputs enter through a real impedance with real edges. Words and
+transmit phases are smooth sources and receive phases are PWL sources with
+12 ps ramps, each behind a kit inverter (INVx4_ASAP7_75t_R). The I and Q
+clocks are 12.5 GHz sines of 0.2 V amplitude about 0.5 V on each side of the
+pair, and they and the aggressors, also smooth sources, come through 50 ohm.
+Neither a sine nor a smooth source sets breakpoints in the transient, which
+trapezoidal clocks did four times a UI and PWL sources do at both corners of
+every edge (section 7). Every edge of a smooth source is a tanh step. An
+input's edge has the midpoint and the 10-90 % time of a 12 ps ramp, and the
+kit inverter reshapes it. An aggressor's edge has the midpoint and the peak
+slope of a 12 ps ramp. The receive phases keep their corners, because
+without them the lane transient at ff_cold stopped (section 7.1). The bias
+current of each die is a bench current source of 50 uA.
 
 The samplers decide against the measured mid-swing at the corner, half the
 sum of the settled high and low levels at the receive pad in the model's
@@ -106,9 +112,10 @@ placed on.
 
 In the model an aggressor at shift s carries PRBS7 bit n + s while the victim
 carries its bit n, and its edges reach the near-end pads aggressor_ui after
-the victim's. The victim's bit k is launched at 400 ps + k UI, the instant at
-which the bench's PWL of its transmit phase starts to rise, and crosses the
-transmit pad a whole number of UI plus a fraction later.
+the victim's. The victim's bit k is launched at 400 ps + k UI, the start of the 12 ps
+ramp that the edge of its transmit phase stands in for (the edge's midpoint
+is 6 ps later), and crosses the transmit pad a whole number of UI plus a
+fraction later.
 
 The placement transient gives that delay from the pad's waveform. The pad's
 bits are decided against its mid level (half the sum of its 2nd and 98th
@@ -229,6 +236,10 @@ word.
      - sent transitions without exactly one crossing of their direction
    * - deskew_code, aggressor_shift_a, aggressor_shift_b
      - the deskew code and the aggressors' PRBS7 shifts of the run
+   * - driver_code, driver_low_mv
+     - the driver's impedance code and its receive low level, from the
+       calibration of the model's block benches at the same corner
+       (driver_cpu_s is 0, as the calibration's time is in model_cpu_s)
    * - model_lane, model_eye_width_ui
      - the model lane whose trained code the run uses (lane 0, no drawn
        skew) and its model eye width at the same corner and aggressor phase
@@ -249,13 +260,20 @@ word.
    * - victim_lane_delay_ui
      - the same delay measured in the lane transient
    * - aggressor_start_ps
-     - start of the ramp of the aggressors' bit 0
+     - start of the 12 ps ramp that the edge of the aggressors' bit 0 stands
+       in for, 6 ps before the edge's midpoint
    * - lane_phase_ps
      - sampling clock's rising crossings at the sampler pins after the data's
        crossings of the reference at the receive pad, modulo the UI, over the
        compared window
    * - cpu_s
      - ngspice CPU time of both transients
+   * - placement_cpu_s, placement_time_points
+     - ngspice CPU time and time points of the placement transient
+   * - lane_cpu_s, lane_time_points
+     - the same for the lane transient
+   * - lane_cpu_s_bit
+     - lane_cpu_s over the bits compared
 
 The decoder is not in the deck, so its leakage is not in energy_pj_bit.
 
@@ -745,6 +763,229 @@ chain and the thermometer lines at DC, the lane transients took 518 to 641
 CPU seconds, 621 s at tt (4.4 a compared bit), on 8 cores shared with other
 jobs. That is close to the lane's budget of about 600 CPU seconds at tt, and
 the model bench that each run calls adds 268 to 343 s.
+
+7.1 Smooth sources and schematic kit cells
+------------------------------------------
+
+Up to commit d302546 the bench's inputs and aggressors were PWL sources, and
+its 48 input inverters and 16 load inverters came from the kit's extracted
+netlist with their parasitic networks. The kit cells now come from the kit's
+schematic netlist, and the words, the transmit phases and both aggressors
+are smooth sources (section 1). The receive phases are the only PWL sources
+left, with a pair of corners every UI.
+
+The table below compares the bench at d302546 with the present one (commit
+cca0f85), each run by `signoff sim signoff/cerd2d.toml lane` at the corner
+and aggressor phase given, with the wires as drawn, on the schematic
+netlists of the slice. Each pair ran on the same model code, aggressor shifts
+and driver code (deskew code 43, shifts 51 and 51, driver code 6 at tt; 33,
+90 and 90, 12 at ss_hot). The CPU seconds are ngspice's transient analysis
+times from the logs, one thread a run, on a machine shared with other jobs,
+where the same deck's time varied by about 10 %. The Newton iterations do not
+depend on the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Run
+     - eye width (UI)
+     - eye height (mV)
+     - errors / bits
+     - placement transient (CPU s)
+     - lane transient (CPU s)
+     - CPU s a compared bit
+     - lane time points
+     - lane Newton iterations
+   * - tt, 0 UI, d302546
+     - 0.7937
+     - 235.29
+     - 0 / 142
+     - 92.1
+     - 440.5
+     - 3.10
+     - 7216
+     - 27120
+   * - tt, 0 UI, cca0f85
+     - 0.8070
+     - 235.57
+     - 0 / 142
+     - 53.6
+     - 182.2
+     - 1.28
+     - 5482
+     - 22082
+   * - ss_hot, 0.5 UI, d302546
+     - 0.8607
+     - 123.76
+     - 0 / 140
+     - 93.2
+     - 432.9
+     - 3.09
+     - 7315
+     - 25961
+   * - ss_hot, 0.5 UI, cca0f85
+     - 0.8581
+     - 135.90
+     - 0 / 140
+     - 50.6
+     - 175.7
+     - 1.25
+     - 5414
+     - 20903
+
+The present bench printed lane_cpu_s_bit 1.336 at tt and 1.304 at ss_hot. At
+ff_cold with the aggressors at 0 UI it compared 141 bits with no error, with
+an eye of 0.8464 UI and 244.09 mV, and its transients took 60.5 and 193.2
+CPU seconds (1.37 a compared bit). The placement transient still carries
+three words, because the delay search needs 44 pad bits after the first
+launch (28 UI of delays and 16 bits compared at each). It took 1467 and 1457
+time points at tt and ss_hot, and its checks are unchanged. The clock shifts
+moved from 2.54 to 1.16 ps at tt and from 12.12 to 10.42 ps at ss_hot, and
+the victim delays by less than 0.05 UI.
+
+With every input smooth (commit d5f7db1) about 95 % of the lane transient's
+time steps ran at the 2 ps maximum, so its 4213 to 4298 time points lay
+within 2.4 % of the 4200 that 8.4 ns take at 2 ps, and the lane transient
+took 18170 iterations and 215.4 CPU seconds at tt (1.52 a compared bit) and
+168.5 s at ss_hot (1.20). The eye lay within 0.004 UI and 0.7 mV of the
+present bench's at both corners. At ff_cold with the aggressors at 0 UI,
+however, that lane transient stopped at 1.85 ns ("Timestep too small",
+trouble with node ibiasrx), while its placement transient ran to its end,
+as did the runs at tt, at ss_hot and at ss_cold with the aggressors at 0.5 UI
+(0.8676 UI, 137.13 mV and 1.30 CPU s a compared bit there). The stopped deck,
+rerun by hand with some inputs put back to PWL ramps, ran its 8.4 ns with
+PWL receive phases (5618 time points, 173.6 s) and with every input PWL
+(6656, 200.9 s), and stopped at 7.57 ns with PWL transmit phases and words
+only and at 2.45 ns with PWL words only. Each PWL corner makes ngspice
+restart its integration with a small backward Euler step, and of the groups
+tried alone only the receive phases' corners kept this deck running. Gear
+integration or a maximum step of 1.5 ps also carried it past 1.85 ns (to
+1.9 ns, where those runs ended), but the bench keeps trapezoidal integration
+and 2 ps.
+
+The present bench also ran to its end, with no error, at ff_hot with the
+aggressors at 0 UI (0.8491 UI, 230.14 mV, 172.2 CPU s or 1.22 a compared
+bit) and at 0.5 UI (0.9289 UI, 161.98 mV, 200.3 s or 1.42), at ss_cold with
+them at 0 UI (0.7479 UI, 208.03 mV, 213.4 s or 1.52), and at ss_hot with them
+at 0.5 UI and doubled wires (0.7851 UI, 129.37 mV, 158.4 s or 1.13; main()
+called by hand with that configuration's header). At ff_cold with
+the aggressors at 0.5 UI its lane transient stopped at 2.49 ns, again on a
+time step too small at ibiasrx. That deck, rerun by hand, stopped at 6.93 ns
+with every source PWL (the sources of d302546 with the schematic kit cells)
+and ran its 8.4 ns with PWL inputs and smooth aggressors (6610 time points,
+234.4 s). The bench at 5835e4a, with every source PWL and the schematic kit
+cells, ran that configuration to its end on its own placement (clock shift
+-4.10 ps against -4.40 ps, no error in 141 bits, 0.9248 UI and 163.48 mV).
+Only PWL inputs with smooth aggressors ran both ff_cold decks here (by hand,
+on the present bench's placements). The lane deck at ff_cold therefore stops
+or runs on small changes of its trajectory, and no choice of bench sources
+is shown to carry it. The sign-off runs ff_cold with the aggressors at 0 UI
+only, which the present bench passes, but the lane at ff_cold with the
+aggressors at 0.5 UI is open.
+
+The runs below find what moved the eye. Each held the placement of the
+d302546 run (its clock shift, receive phases and aggressor start) and the
+same codes, changed the sources or cells named, and called the bench's
+main() with the corner's environment (outside CI, at d5f7db1 with every
+input smooth unless named, with the PWL sources of d302546 or its extracted
+cells put back by a script).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Inputs, aggressors, kit cells (corner, maximum step)
+     - eye width (UI)
+     - eye height (mV)
+     - lane transient (CPU s)
+     - time points
+     - Newton iterations
+   * - PWL, PWL, extracted (tt, 2 ps; the d302546 run)
+     - 0.7937
+     - 235.29
+     - 440.5
+     - 7216
+     - 27120
+   * - smooth, smooth, extracted (tt, 2 ps)
+     - 0.8081
+     - 235.73
+     - 273.6
+     - 4293
+     - 18064
+   * - PWL, smooth, schematic (tt, 2 ps)
+     - 0.8060
+     - 235.17
+     - 259.5
+     - 6536
+     - 25346
+   * - smooth, PWL, schematic (tt, 2 ps)
+     - 0.7960
+     - 236.15
+     - 212.1
+     - 5021
+     - 20853
+   * - smooth, smooth, schematic (tt, 2 ps)
+     - 0.8104
+     - 235.78
+     - 209.2
+     - 4297
+     - 18144
+   * - smooth, smooth with the ramp's 10-90 % time, schematic (tt, 2 ps)
+     - 0.7994
+     - 236.50
+     - 173.7
+     - 4325
+     - 18318
+   * - PWL, PWL, extracted (ss_hot, 2 ps; the d302546 run)
+     - 0.8607
+     - 123.76
+     - 432.9
+     - 7315
+     - 25961
+   * - smooth, PWL, schematic (ss_hot, 2 ps)
+     - 0.8616
+     - 124.94
+     - 194.0
+     - 4817
+     - 19074
+   * - smooth, smooth, schematic (ss_hot, 2 ps)
+     - 0.8612
+     - 136.42
+     - 178.3
+     - 4215
+     - 16983
+   * - smooth, smooth with the ramp's 10-90 % time, schematic (ss_hot, 2 ps)
+     - 0.8624
+     - 126.87
+     - 175.5
+     - 4240
+     - 17144
+   * - smooth, PWL, schematic (ss_hot, 1 ps)
+     - 0.8607
+     - 122.05
+     - 304.6
+     - 8937
+     - 32636
+   * - smooth, smooth, schematic (ss_hot, 1 ps)
+     - 0.8571
+     - 132.99
+     - 297.6
+     - 8408
+     - 29303
+
+The smooth inputs remove most of the time points and the schematic cells
+make each iteration cheaper. The smooth aggressors remove another 13 % of
+the iterations at tt and 11 % at ss_hot, but their edge, which keeps the
+ramp's peak slope and so takes 13.2 ps from 10 to 90 % against the ramp's
+9.6 ps, widens the eye at tt by 0.014 UI and raises the eye height at ss_hot
+with the aggressors at 0.5 UI by 11.5 mV. The difference stays at 10.9 mV
+with a 1 ps maximum step, so it comes from the edge and not from the step.
+An aggressor edge with the ramp's 10-90 % time instead saves the same
+iterations and lies within 0.0034 UI and 1.9 mV of the ramp at both corners.
+The present bench keeps the ramp's peak slope, so its eye heights with the
+aggressors at 0.5 UI are about 11 mV above those of the PWL aggressors
+(135.90 mV against 123.76 mV at ss_hot).
 
 8. CPU and wall time of the sign-off
 =====================================
