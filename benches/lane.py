@@ -76,6 +76,7 @@ class Setting:
     compared:    bool = True    # the model's width and phase belong to the lane's bits
     driver_code:  int = None    # driver impedance code of the model's calibration
     driver_low_v: float = None  # receive low level at that code
+    aggressor_tau: float = None  # aggressors' tanh edge, the model channel bench's, s
 
 
 # ----------------------------------------------------------------------------
@@ -152,6 +153,20 @@ def driver_from_model(result):
     return int(code), float(low)
 
 
+def aggressor_edge_from_model(result):
+    """The aggressors' tanh edge that the model's channel bench matched to the
+    driver's peak slope at its pad, in seconds."""
+    try:
+        tau = result["blocks"]["channel"]["aggressor_tau_ps"]
+    except (KeyError, TypeError) as error:
+        raise LaneError(f"the model result holds no aggressor edge ({error!r} missing)") \
+            from error
+    if (isinstance(tau, bool) or not isinstance(tau, (int, float, np.floating))
+            or not math.isfinite(tau) or not 0.5 <= tau <= 20):
+        raise LaneError(f"model aggressor edge {tau!r} ps is not a bench edge")
+    return float(tau) * 1e-12
+
+
 def model_setting(workdir, offset_sign=None):
     """The model at the lane's corner and aggressor phase, trained with no
     offset because the transistor lane has none.
@@ -166,6 +181,7 @@ def model_setting(workdir, offset_sign=None):
                                   offset_sign=offset_sign)
     setting = setting_from_model(result)
     setting.driver_code, setting.driver_low_v = driver_from_model(result)
+    setting.aggressor_tau = aggressor_edge_from_model(result)
     if offset_sign is not None:
         setting.vref += result["reference_shift_v"]
         setting.source = f"model, offset {offset_sign} 3 sigma"
@@ -258,15 +274,17 @@ def clock_pair(name, plus, minus, first_rise, ui):
             f"R{name}n {name}n_src {minus} 50"]
 
 
-def aggressor(name, bits, first, ui, vdd, node):
-    """A PRBS7 aggressor with the driver's impedance. Bit k's edge has the
-    midpoint and peak slope of an EDGE_PS ramp starting at first + k*ui."""
+def aggressor(name, bits, first, ui, vdd, node, tau):
+    """A PRBS7 aggressor with the driver's impedance. Bit k's edge is a tanh
+    of tau (s), the model channel bench's match to the driver's pad slope,
+    with the midpoint of an EDGE_PS ramp starting at first + k*ui."""
+    if tau is None:
+        raise LaneError("no aggressor edge: the model's channel bench gives it")
     edge = EDGE_PS * 1e-12
     times = [first + k * ui for k in range(len(bits))]
     levels = [vdd * b for b in bits]
     changes = smooth.steps(levels, times, levels[0], edge)
-    return (smooth.source(name, f"{name}_src", "0", levels[0], changes,
-                          smooth.tau_same_slope(edge))
+    return (smooth.source(name, f"{name}_src", "0", levels[0], changes, tau)
             + [f"R{name} {name}_src {node} 50"])
 
 
@@ -359,7 +377,8 @@ def deck(values, setting, bits, words, clock_shift, aggressor_first, rx_sample_e
     for name, shift, node in (("agga", setting.shifts[0], "aggna"),
                               ("aggb", setting.shifts[1], "aggnb")):
         pattern = meas.prbs7(count + shift)[shift:]
-        lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node)
+        lines += aggressor(name, list(pattern), aggressor_first, ui, vdd, node,
+                           setting.aggressor_tau)
 
     # analysis
     probes = ["v(rxpad)", "v(vref)", "v(txpad)", "v(ctxpadp)", "v(ctxpadn)", "v(crxpadp)",
@@ -744,6 +763,7 @@ def main(argv=None):
     print("driver_cpu_s = 0.0")
     print(f"aggressor_shift_a = {setting.shifts[0]}")
     print(f"aggressor_shift_b = {setting.shifts[1]}")
+    print(f"aggressor_tau_ps = {setting.aggressor_tau * 1e12:.3f}")
     print(f"model_lane = {MODEL_LANE}")
     if setting.compared:
         phase_error = phase_error_ps(setting.model_phase, lane_phase * 1e12, ui * 1e12)
@@ -773,6 +793,7 @@ def main(argv=None):
     print(f"aggressor_start_ps = {placement.aggressor_first * 1e12:.2f}")
     print(f"lane_phase_ps = {lane_phase * 1e12:.2f}")
     print(f"# word pairing: {pairing[0]}, slip {pairing[1]}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
     if compared < 127:
         raise LaneError(f"only {compared} bits compared, at least 127 needed")

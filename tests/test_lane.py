@@ -16,6 +16,7 @@ import lanemeas as meas  # noqa: E402
 
 UI = 40e-12
 VDD = 0.7
+AGGRESSOR_TAU = 2.3e-12     # a matched aggressor edge, as the model channel bench gives at tt
 STEP = 0.25e-12
 
 
@@ -244,7 +245,7 @@ def misplaced_aggressor_bits(delay, true_delay, aggressor_ui, shifts):
     A bit counts when its level or the middle of its edge is wrong."""
     values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
               "netlist": "cells.spice", "driver_code": 6}
-    setting = lane.Setting(30, shifts, None, "bench", 0.5)
+    setting = lane.Setting(30, shifts, None, "bench", 0.5, aggressor_tau=AGGRESSOR_TAU)
     bits = list(meas.prbs7(lane.WORDS * 16))
     tran_end = LAUNCH + (lane.WORDS + 2.5) * 16 * UI
     first = lane.aggressor_start(LAUNCH, delay, aggressor_ui, UI)
@@ -452,7 +453,7 @@ def test_model_eye_error_rejects_bad_widths(model_width, lane_width):
 def lane_deck(code=37, shifts=(12, 90), driver_code=6):
     values = {"vdd": VDD, "ui": UI, "corner": "tt", "header": "header.spice",
               "netlist": "cells.spice", "driver_code": driver_code}
-    setting = lane.Setting(code, shifts, None, "bench", 0.5412)
+    setting = lane.Setting(code, shifts, None, "bench", 0.5412, aggressor_tau=AGGRESSOR_TAU)
     bits = list(meas.prbs7(3 * 16))
     return lane.deck(values, setting, bits, 3, 0.0, 0.4e-9, 0.4e-9, 2.32e-9, "probe.dat")[0]
 
@@ -504,14 +505,34 @@ def test_deck_aggressors_behind_50_ohm_on_the_near_end():
                          "Raggb": ["aggb_src", "aggnb", "50"]}
 
 
-def test_deck_aggressor_edges_keep_the_ramps_peak_slope():
+def test_deck_aggressor_edges_take_the_models_edge():
     edge = lane.EDGE_PS * 1e-12
     wave = aggressor_waves(lane_deck())["Bagga"]
     rising = np.flatnonzero(wave.half_steps > 0)[0]
     middle = wave.middles[rising]
     t = np.linspace(middle - 3 * edge, middle + 3 * edge, 6001)
-    assert np.max(np.gradient(wave(t), t)) == pytest.approx(VDD / edge, rel=2e-3)
+    assert np.max(np.gradient(wave(t), t)) == pytest.approx(VDD / (2 * AGGRESSOR_TAU), rel=2e-3)
     assert wave(middle)[0] == pytest.approx(VDD / 2, abs=1e-3)
+
+
+def test_aggressor_without_an_edge_fails():
+    with pytest.raises(lane.LaneError):
+        lane.aggressor("agga", [0, 1, 0], 50e-12, UI, VDD, "aggna", None)
+
+
+def test_aggressor_edge_from_the_model():
+    result = {"blocks": {"channel": {"aggressor_tau_ps": 2.25}}}
+    assert lane.aggressor_edge_from_model(result) == pytest.approx(2.25e-12)
+
+
+@pytest.mark.parametrize("result", [{}, {"blocks": {"channel": {}}},
+                                    {"blocks": {"channel": {"aggressor_tau_ps": "2"}}},
+                                    {"blocks": {"channel": {"aggressor_tau_ps": float("nan")}}},
+                                    {"blocks": {"channel": {"aggressor_tau_ps": 0.0}}},
+                                    {"blocks": {"channel": {"aggressor_tau_ps": 2.25e-12}}}])
+def test_aggressor_edge_garbled_fails(result):
+    with pytest.raises(lane.LaneError):
+        lane.aggressor_edge_from_model(result)
 
 
 def test_deck_inputs_keep_the_ramps_midpoint_and_1090_time():
@@ -559,7 +580,8 @@ def test_deck_receive_phase_ramps_start_on_the_sampling_edge():
 
 
 def test_ngspice_reads_the_aggressor_as_written(tmp_path):
-    lines = lane.aggressor("agga", list(meas.prbs7(40)), 50e-12, UI, VDD, "aggna")
+    lines = lane.aggressor("agga", list(meas.prbs7(40)), 50e-12, UI, VDD, "aggna",
+                           AGGRESSOR_TAU)
     deck = ["aggressor source"] + lines + [
         "Rload aggna 0 50", ".tran 1p 1.7n 0 1p", ".control", "run",
         "wrdata out.dat v(agga_src)", ".endc", ".end"]
