@@ -138,9 +138,9 @@ source resistance does not fall at every step of the code. The bench costs 8
 to 14 CPU seconds.
 
 The model bench runs the calibration before its channel bench and holds the
-code on every driver of that deck (the victim, both clock pads and the
-aggressors' own lines). The lane bench runs it before its placement
-transient and holds the code on the slice's drvcal lines, and the
+code on every driver of those decks (the victim, both clock pads and the
+aggressors' own lines). The lane bench takes the code that its own model run
+found at the same corner and holds it on the slice's drvcal lines, and the
 transmitter block deck (benches/blocks/tx.sp) runs it before its transient.
 Each holds the code lines with ideal level sources, as the lane holds the
 deskew chain's thermometer lines. At tt the transmitter block deck took code 6

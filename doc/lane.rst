@@ -49,8 +49,11 @@ Neither a sine nor a smooth source sets breakpoints in the transient, which
 trapezoidal clocks did four times a UI and PWL sources do at both corners of
 every edge (section 7). Every edge of a smooth source is a tanh step. An
 input's edge has the midpoint and the 10-90 % time of a 12 ps ramp, and the
-kit inverter reshapes it. An aggressor's edge has the midpoint and the peak
-slope of a 12 ps ramp. The receive phases keep their corners, because
+kit inverter reshapes it. An aggressor's edge has the midpoint of a 12 ps
+ramp and the peak slope at its pad that the SST driver has at its own pad at
+the corner. The model's channel bench finds that edge (the model datasheet,
+section 6.1), and the lane bench takes it from its model run and prints it as
+aggressor_tau_ps. The receive phases keep their corners, because
 without them the lane transient at ff_cold stopped (section 7.1). The bias
 current of each die is a bench current source of 50 uA.
 
@@ -983,9 +986,19 @@ with the aggressors at 0.5 UI by 11.5 mV. The difference stays at 10.9 mV
 with a 1 ps maximum step, so it comes from the edge and not from the step.
 An aggressor edge with the ramp's 10-90 % time instead saves the same
 iterations and lies within 0.0034 UI and 1.9 mV of the ramp at both corners.
-The present bench keeps the ramp's peak slope, so its eye heights with the
-aggressors at 0.5 UI are about 11 mV above those of the PWL aggressors
-(135.90 mV against 123.76 mV at ss_hot).
+The bench of this comparison (cca0f85) kept the ramp's peak slope, so its
+eye heights with the aggressors at 0.5 UI were about 11 mV above those of
+the PWL aggressors (135.90 mV against 123.76 mV at ss_hot).
+
+Neither edge was the driver's. At tt the SST driver's transmit pad rises at
+49.2 mV/ps at its steepest, while the 12 ps ramp through 50 ohm gave the
+aggressor's pad 25 mV/ps and the tanh with the ramp's 10-90 % time 32 mV/ps
+(model channel bench, run outside CI on the schematic). The aggressors now
+take the tanh edge whose pad slope matches the driver's at each corner
+(design failure note 4.19): tau 2.23 ps at tt, 3.79 ps at ss_hot and
+2.38 ps at ff_hot with doubled wires, with far-end crosstalk peaks of
+-23.36 mV, -19.27 mV and -23.60 mV against -18.78 mV for the ramp at tt.
+Their eyes are given in section 8 from the whole CI run.
 
 8. CPU and wall time of the sign-off
 =====================================

@@ -377,13 +377,26 @@ The victim is driven by cmlsel2, cml2cmos and sstdrv as in the transmitter,
 with one rising and one falling step 15 clock periods apart, each launched by
 a selector clock edge. The channel is the 6 mm coupled model with a pad on
 every end, rxterm at the victim's far end and 50 ohm to VDD on the quiet
-lines. Each aggressor runs in its own copy of the channel beside a victim held
-by a static sstdrv. It is a bench source with 50 ohm and 12 ps edges whose
-edge is placed on the victim's transmit pad crossing, as the lane bench places
-it. The forwarded clock lane has one transmitter copy a pad, with its
-selector's inputs held apart as in the clock lane's transmitter so that the
-pad follows every edge of the 12.5 GHz bench clock, the negative pad's
-inverted, its own channel and clkrx. clock_skew_ps is the delay of the
+lines. The victim's deck gives the step responses, the levels and the
+driver's peak slope at its transmit pad, the steeper of its two edges.
+
+The aggressors are bench sources through 50 ohm with tanh edges. An edge deck
+of passive parts alone (seven sources with tau from 1.5 to 11 ps, each
+through 50 ohm into a pad and the channel's outer line) gives the aggressor
+pad's peak slope for each tau, and the tau that matches the driver's slope
+is interpolated on the logarithms of both. In a deck of their own, each
+aggressor then steps up and down with that edge in its own copy of the
+channel, beside a victim held by an sstdrv whose input sits on ground. The
+edge's midpoint is placed on the victim's transmit pad crossing, as the lane
+bench places it, and the bench stops unless the aggressor pads' peak slope
+lies within 5 % of the driver's. The model bench prints driver_slope_mv_ps,
+aggressor_slope_mv_ps and aggressor_tau_ps, and the lane bench drives its
+aggressors with the same tau.
+
+The forwarded clock lane runs in a deck of its own, one transmitter copy a
+pad with its selector's inputs held apart as in the clock lane's transmitter
+so that the pad follows every edge of the 12.5 GHz bench clock, the negative
+pad's inverted, its own channel and clkrx. clock_skew_ps is the delay of the
 running clock's rising crossings at the receive pads after their launch
 edges, read after eight clock periods, less the data step's delay. A step
 launched on the clock pads crossed them 2.5 ps later than the running clock
