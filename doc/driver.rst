@@ -339,8 +339,8 @@ same lane run passed 142 bits with no error, with an eye of 0.7951 UI and
 
 Each driver now holds 56 FinFETs against 8. The model's channel bench, with
 five drivers, took 75 to 87 CPU seconds at ss_hot and ss_cold against 42 and
-54 before, and the calibration adds 6 to 14 CPU seconds to the model bench
-and to the lane bench. The lane's three drivers add 144 FinFETs to its deck,
+54 before, and the calibration added 6 to 14 CPU seconds to the model bench
+and to the lane bench, which now takes the code from its model run instead. The lane's three drivers add 144 FinFETs to its deck,
 and its two transients at tt took 828.7 CPU seconds against 621 in the spec
 run of the lane datasheet (section 7), on a machine shared with other jobs in
 both runs. The lane's CPU budget is already exceeded, so the trim segments'
