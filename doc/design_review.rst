@@ -593,13 +593,15 @@ covering test, and says whether that test exists in the project now.
      - serious
      - The margin over 8 seeded skew draws at the three worst phases.
      - Rows margin and margin_wire2x; the model bench prints the draw.
-     - R44_STATUS
+     - yes (the model bench prints margin_seed and the draw table, the model
+       datasheet, section 5.1)
    * - R45
      - Eight aggressor phases miss the least margin by up to 0.01 UI.
      - serious
      - At least 32 phases.
      - Rows margin and margin_wire2x; the 32-point margin scan.
-     - R45_STATUS
+     - yes (32 phases; the margin scans in doc/, the model datasheet,
+       section 10.1)
    * - R46
      - The random jitter is stated once, on the data; read as 0.5 ps on each
        of data and clock every margin falls by 0.073 UI.
@@ -607,7 +609,7 @@ covering test, and says whether that test exists in the project now.
      - The model datasheet states 0.5 ps as the total, and the model prints
        the margin at 0.707 ps.
      - Own stretch rows margin_rj707 and margin_rj707_wire2x.
-     - R46_STATUS
+     - yes (the model datasheet, section 5.2)
    * - R47
      - The model is wider than the transistors with doubled wires and is not
        compared where its margin is least.
@@ -615,20 +617,22 @@ covering test, and says whether that test exists in the project now.
      - A lane run at ff_hot with doubled wires; the eye compared at plus and
        minus 3 sigma too.
      - Locked row model_agreement_wire2x and an own row on the width gap.
-     - R47_STATUS
+     - yes for model_agreement_wire2x, whose lane runs include ff_hot with
+       doubled wires; no for the eye at plus and minus 3 sigma and the width
+       gap row
    * - R48
      - Every model lane has the same eye, so the repair rows add no figure.
      - moderate
      - Each lane's crosstalk follows its neighbours in the bundle.
      - Rows margin_repair and margin_repair_wire2x; tests/test_bundle.py.
-     - R48_STATUS
+     - yes (the model datasheet, section 5.4)
    * - R49
      - The lane transient's CPU is the bench's, not the circuit's.
      - serious
      - Bench cells from the kit's schematic netlist and smooth bench inputs
        and aggressors, the model's channel bench with the same aggressor edge.
      - The per-bench CPU table of the whole CI run.
-     - R49_STATUS
+     - yes (the lane datasheet, sections 7.1 and 8)
 
 7. Review of the plan changed after full-width repair
 =====================================================
@@ -673,7 +677,8 @@ form.
      - serious
      - The budget table at CI's figures.
      - The per-bench CPU table of the whole CI run.
-     - R53_STATUS
+     - yes (the lane datasheet, section 8, from tools/benchtimes.py in every
+       CI run)
    * - R54
      - One toggle bit does not stop a stale acknowledgement across a restart.
      - serious
@@ -686,4 +691,5 @@ form.
      - The aggressors' peak slope equal to the 12 ps ramp's, the model's
        channel bench with the same edge, an A/B run at ss_hot and 0.5 UI.
      - That run in the lane datasheet.
-     - R55_STATUS
+     - yes (the lane datasheet, section 7.1; the aggressors now take the
+       driver's pad slope, design failure note 4.19)
