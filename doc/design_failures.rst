@@ -314,7 +314,7 @@ The data pairs went to 40 fins, the clock FETs to 32 fins and the loads to
 of the selector deck outside CI on branch selector, schematic).
 
 3.17 Reference below mid-swing at the mid-eye aggressor phase
-------------------------------------------------------------
+-------------------------------------------------------------
 At ss_hot with the aggressors at 0.5 UI, the transistor lane carrying the
 model's aggressor bits had an eye height of about 91 mV, and with the
 reference moved by the samplers' 3-sigma offset (27.35 mV) it made 2 errors in
