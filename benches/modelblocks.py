@@ -41,7 +41,7 @@ RESPONSE_START  = -80.0      # response grid, ps from the victim's rising crossi
 RESPONSE_SPAN   = 1200.0     # launch to launch; the last sample is the next rest level
 RESPONSE_STEP   = 1.0
 FIRST_LAUNCH    = 480.0      # selector clock edge that launches the first step
-AGGRESSOR_TAUS  = (1.5, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0)   # tanh edges tried, ps
+AGGRESSOR_TAUS  = (0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0)   # tanh edges tried, ps
 SLOPE_MATCH     = 0.05       # the aggressor pad's peak slope against the driver's, each way
 STEP_PERIODS    = 15         # clock periods between the two steps
 CLOCK_SETTLE    = 14         # clock periods before the forwarded clock is read
@@ -370,8 +370,9 @@ def edge_deck(env, datafile, taus):
         lines += [f"Rt{index}{node} {node}{index} vddbench 50" for node in ("m", "o", "fn", "fm",
                                                                             "fo")]
         probes.append(f"v(n{index})")
+    # the channel decks' step, so that every pad slope is read on the same grid
     lines += ["",
-              f".tran 0.1p {end:.1f}p 0 0.2p",
+              f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
               ".control",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(probes), "run",
