@@ -639,7 +639,11 @@ makes. A first smooth aggressor kept the ramp's peak slope at the source and
 lowered the crosstalk peak by another 13 % (-16.28 against -18.78 mV at tt).
 The channel bench now measures the driver's peak slope at its pad, finds the
 tanh edge that gives an aggressor pad the same slope on a passive deck of
-seven edges, and drives the aggressors with it in a deck of their own. The
+ten edges, and drives the aggressors with it in a deck of their own. The
+first table of edges started at tau 1.5 ps, which at ff_cold gave 68.5 mV/ps
+against the driver's 71.2, so it now starts at 0.5 ps, and the passive deck
+is read on the channel decks' 1 ps grid, on which the driver's slope is read
+too. The
 lane bench takes that edge from its model run. The crosstalk peak at tt is
 -23.36 mV and the least margin at ff_hot fell from 0.2913 to 0.2546 UI (from
 0.2671 to 0.2400 UI with doubled wires), runs outside CI on the schematic at

@@ -381,10 +381,13 @@ lines. The victim's deck gives the step responses, the levels and the
 driver's peak slope at its transmit pad, the steeper of its two edges.
 
 The aggressors are bench sources through 50 ohm with tanh edges. An edge deck
-of passive parts alone (seven sources with tau from 1.5 to 11 ps, each
+of passive parts alone (ten sources with tau from 0.5 to 11 ps, each
 through 50 ohm into a pad and the channel's outer line) gives the aggressor
 pad's peak slope for each tau, and the tau that matches the driver's slope
-is interpolated on the logarithms of both. In a deck of their own, each
+is interpolated on the logarithms of both. Every slope is read on the
+channel decks' 1 ps grid, because a 1 ps edge read on a finer grid than the
+driver's came out 6 % steeper than the same edge in the aggressor deck at
+ff_cold. In a deck of their own, each
 aggressor then steps up and down with that edge in its own copy of the
 channel, beside a victim held by an sstdrv whose input sits on ground. The
 edge's midpoint is placed on the victim's transmit pad crossing, as the lane
