@@ -25,10 +25,11 @@ def bench_run(folder, cpu_text, start, end):
 def test_known_runs(tmp_path):
     bench_run(tmp_path / "spec" / "lane" / "tt", "600.0", 1000, 1700)
     bench_run(tmp_path / "spec" / "lane" / "ss_hot", "300.0", 1000, 1400)
-    bench_run(tmp_path / "faults" / "model" / "tt", "120.0", 2000, 2130)
+    bench_run(tmp_path / "faults" / "rxterm" / "run" / "spec" / "model" / "tt", "120.0", 2000,
+              2130)
     runs = benchtimes.collect(tmp_path)
     assert sorted(runs[("spec", "lane")]) == [(300.0, 400.0), (600.0, 700.0)]
-    assert runs[("faults", "model")] == [(120.0, 130.0)]
+    assert runs[("faults/rxterm", "model")] == [(120.0, 130.0)]
     lines = benchtimes.table(runs)
     assert lines[-1] == "total CPU-minutes 17.0"
     lane = [line for line in lines if " lane " in line][0]
@@ -54,5 +55,11 @@ def test_end_before_start_fails(tmp_path):
 def test_no_runs_fail(tmp_path):
     assert benchtimes.main([str(tmp_path)]) == 1
     bench_run(tmp_path / "lane", "1.0", 0, 10)
+    with pytest.raises(benchtimes.TimesError):
+        benchtimes.collect(tmp_path)
+
+
+def test_unknown_layout_fails(tmp_path):
+    bench_run(tmp_path / "faults" / "rxterm" / "other" / "spec" / "model" / "tt", "1.0", 0, 10)
     with pytest.raises(benchtimes.TimesError):
         benchtimes.collect(tmp_path)

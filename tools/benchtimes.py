@@ -44,15 +44,20 @@ def run_time(folder):
 
 
 def collect(top):
-    """Runs by (stage, bench): stage is the first folder below top, the bench
-    the next one."""
+    """Runs by (stage, bench). A spec run sits in spec/BENCH/CONFIG and a
+    fault's in faults/FAULT/run/spec/BENCH/CONFIG, whose stage is
+    faults/FAULT."""
     top = Path(top)
     runs = {}
     for command in sorted(top.rglob("command.log.cmd")):
         parts = command.parent.relative_to(top).parts
-        if len(parts) < 2:
-            raise TimesError(f"{command.parent}: not a stage and bench folder")
-        runs.setdefault((parts[0], parts[1]), []).append(run_time(command.parent))
+        if len(parts) == 3:
+            stage = parts[0]
+        elif len(parts) == 6 and parts[0] == "faults" and parts[2:4] == ("run", "spec"):
+            stage = f"faults/{parts[1]}"
+        else:
+            raise TimesError(f"{command.parent}: neither a spec nor a fault run folder")
+        runs.setdefault((stage, parts[-2]), []).append(run_time(command.parent))
     if not runs:
         raise TimesError(f"{top}: no bench run folders")
     return runs
@@ -60,14 +65,14 @@ def collect(top):
 
 def table(runs):
     """Lines of a plain table, one a stage and bench, then the total."""
-    lines = [f"{'stage':<8} {'bench':<10} {'runs':>4} {'CPU s each':>15} {'CPU min':>8} "
+    lines = [f"{'stage':<24} {'bench':<10} {'runs':>4} {'CPU s each':>15} {'CPU min':>8} "
              f"{'wall s each':>15}"]
     total = 0.0
     for (stage, bench), values in sorted(runs.items()):
         cpu = [c for c, _ in values]
         wall = [w for _, w in values]
         total += sum(cpu)
-        lines.append(f"{stage:<8} {bench:<10} {len(values):>4} "
+        lines.append(f"{stage:<24} {bench:<10} {len(values):>4} "
                      f"{min(cpu):>7.0f} to {max(cpu):<4.0f} {sum(cpu) / 60:>8.1f} "
                      f"{min(wall):>7.0f} to {max(wall):<4.0f}")
     lines.append(f"total CPU-minutes {total / 60:.1f}")
