@@ -665,6 +665,20 @@ bundle's crosstalk, where a task output was written straight into an element
 of an automatic array (the bathtub edges of each offset side). The outputs
 now go through scalars, and Icarus gives the same figures as Verilator.
 
+4.22 Lane transient stopped at ff_cold
+--------------------------------------
+With the aggressors on the driver's edge, the ff_cold lane transient stopped
+at 3.73 ns with the aggressors at 0 UI and at 1.85 ns with them at 0.5 UI
+("Timestep too small", trouble with node ibiasrx), in a run outside CI and in
+the whole CI run at fef0a82. The same stop had met an earlier bench with
+every input smooth. Rerun by hand, the deck stopped at the same instant with
+20 fF or 100 fF on the bias inputs, with itl4 at 40 or 100, with rshunt at
+100 Mohm and with gmin at 1e-10 (the trouble node moved between ibiasrx,
+vref, rpho0 and rphe0), and gear integration stopped later, at 5.65 ns.
+trtol at 1 ran to the end with 13454 time points. A maximum step of 1.5 ps
+ran both decks to the end with 7121 and 7246 time points, so the lane's
+maximum step is now 1.5 ps at every corner, against 2 ps before.
+
 5. Driver calibration
 =====================
 
