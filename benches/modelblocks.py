@@ -274,6 +274,18 @@ def channel_supplies(env, title, code):
     return lines + drivercal.code_sources(code, "cal", "vdd")
 
 
+def transient(step, end, probes, datafile, marker):
+    """A transient to end (ps) at a step of at most step (ps), which writes
+    the probes to datafile and then echoes marker."""
+    return ["",
+            f".tran {step}p {end:.1f}p 0 {step}p",
+            ".control",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "save " + " ".join(probes), "run",
+            f"wrdata {datafile} " + " ".join(probes),
+            f"echo {marker}", ".endc", ".end"]
+
+
 def channel_run(end, probes, datafile, marker):
     """The channel decks' transient in RESPONSE_STEP steps to end."""
     return ["",
@@ -371,13 +383,7 @@ def edge_deck(env, datafile, taus):
                                                                             "fo")]
         probes.append(f"v(n{index})")
     # the channel decks' step, so that every pad slope is read on the same grid
-    lines += ["",
-              f".tran {RESPONSE_STEP}p {end:.1f}p 0 {RESPONSE_STEP}p",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(probes), "run",
-              f"wrdata {datafile} " + " ".join(probes),
-              "echo edge transient done", ".endc", ".end"]
+    lines += transient(RESPONSE_STEP, end, probes, datafile, "edge transient done")
     return "\n".join(lines) + "\n", probes, end, launch
 
 
@@ -607,13 +613,7 @@ def selector_deck(env, datafile):
               wire("q", "len_sel_conv"), wire("qb", "len_sel_conv"),
               wire("cmos", "len_conv_drv")]
     probes = ["v(ck)", "v(ckb)", "v(q)", "v(qb)", "i(vsel)"]
-    lines += ["",
-              f".tran 1p {end:.1f}p 0 1p",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(probes), "run",
-              f"wrdata {datafile} " + " ".join(probes),
-              "echo selector transient done", ".endc", ".end"]
+    lines += transient(1, end, probes, datafile, "selector transient done")
     return "\n".join(lines) + "\n", probes, end
 
 
