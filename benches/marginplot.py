@@ -6,7 +6,7 @@ folder): the margin at each aggressor phase for the sampler offset at +3 and
 -3 sigma, each trained at its own offset on the sweep's own skew draw, the
 other skew draws at the phases of least margin as points, and the limit.
 
-    python3 benches/marginplot.py RUN/model/sweep.csv "title" doc/margin_scan_ss_hot.png
+    python3 benches/marginplot.py RUN/model/sweep.csv "title" doc/margin_scan_ff_hot_wire2x.png
 """
 
 import csv

@@ -373,7 +373,7 @@ forwarded clock's skew was taken from a running clock (design failure note
 ==========================
 
 The table below gives the lane at every corner, aggressor phase and wire
-scale that the rows name, from the whole CI run at 7a66c79. Every figure is
+scale that the rows name, from the whole CI run at c61627e. Every figure is
 from the schematic netlists of the leaf cells, pre-layout, with the model in
 the loop. The transients are noiseless, so these runs show that the lane
 carries data at each corner and say nothing of its error rate.
@@ -394,101 +394,108 @@ carries data at each corner and say nothing of its error rate.
      - 43
      - 51, 51
      - 0, 142
-     - 0.7937
-     - 235.29
+     - 0.7858
+     - 234.12
      - 0.5231
      - 0.202
    * - ss_hot, 0, 1
      - 33
      - 92, 92
      - 0, 140
-     - 0.7281
-     - 208.99
+     - 0.7299
+     - 208.24
      - 0.4973
      - 0.140
    * - ss_hot, 0.5, 1
      - 33
      - 90, 90
      - 0, 140
-     - 0.8607
-     - 123.76
+     - 0.8603
+     - 118.95
      - 0.4973
      - 0.143
    * - ss_cold, 0, 1
-     - 32
+     - 31
      - 92, 92
      - 0, 140
-     - 0.7335
-     - 209.24
+     - 0.7360
+     - 208.28
      - 0.4976
-     - 0.165
+     - 0.169
    * - ss_cold, 0.5, 1
      - 32
      - 90, 90
      - 0, 140
-     - 0.8629
-     - 124.06
+     - 0.8649
+     - 113.44
      - 0.4976
-     - 0.170
+     - 0.172
    * - ff_hot, 0, 1
      - 11
-     - 19, 19
+     - 95, 95
      - 0, 141
-     - 0.8352
-     - 230.74
+     - 0.8126
+     - 228.49
      - 0.5642
-     - 0.240
+     - 0.242
    * - ff_cold, 0, 1
-     - 11
+     - 12
      - 51, 51
      - 0, 141
-     - 0.8322
-     - 243.70
+     - 0.8137
+     - 240.04
      - 0.5541
      - 0.289
    * - ss_hot, 0, 2
-     - 27
+     - 26
      - 92, 92
      - 0, 140
-     - 0.6773
-     - 203.63
+     - 0.6806
+     - 203.65
      - 0.4972
-     - 0.147
+     - 0.142
    * - ss_hot, 0.5, 2
      - 27
      - 90, 90
      - 0, 140
-     - 0.7860
-     - 118.05
+     - 0.7854
+     - 114.59
      - 0.4972
-     - 0.152
+     - 0.148
    * - ss_cold, 0, 2
      - 25
      - 92, 92
      - 0, 140
-     - 0.7148
-     - 206.34
+     - 0.7132
+     - 205.71
      - 0.4976
      - 0.166
    * - ss_cold, 0.5, 2
      - 25
      - 90, 90
      - 0, 140
-     - 0.8359
-     - 121.16
+     - 0.8318
+     - 111.49
      - 0.4976
-     - 0.170
+     - 0.171
+   * - ff_hot, 0, 2
+     - 47
+     - 95, 95
+     - 0, 142
+     - 0.8089
+     - 226.48
+     - 0.5642
+     - 0.249
 
 Every run compared at least 127 bits with no error. The smallest eye width is
-0.6773 UI (ss_hot, aggressors at 0 UI, doubled wires), which also meets the
-stretch of 0.65 UI, and the smallest eye height 118.05 mV (ss_hot, 0.5 UI,
-doubled wires). With the aggressors now on the model's pair at the pad
-(section 2.1) the mid-eye heights fell from 134 to 185 mV in the CI run at
-4c3ab2a to 118 to 124 mV, and the widths at 0 UI from 0.70 to 0.75 UI to
-0.68 to 0.73 UI. The energy at tt is 1.0763 pJ/bit: transmitter 0.1881,
-receiver 0.2470 and receive clock path 0.6411 (clock receiver 0.2330,
-distribution 0.1472, deskew 0.2572, bias 0.0024), with the clock transmitter's
-0.2669 reported apart.
+0.6806 UI (ss_hot, aggressors at 0 UI, doubled wires), which also meets the
+stretch of 0.65 UI, and the smallest eye height 111.49 mV (ss_cold, 0.5 UI,
+doubled wires). The aggressors now take the driver's pad slope at each
+corner (section 7.1), which took 4 to 10 mV off the mid-eye heights of the
+CI run at 7a66c79 (118.05 to 124.06 mV there). The energy at tt is
+1.0762 pJ/bit: transmitter 0.1881, receiver 0.2471 and receive clock path
+0.6411 (clock receiver 0.2329, distribution 0.1473, deskew 0.2572, bias
+0.0024), with the clock transmitter's 0.2668 reported apart.
 
 The model comparison of the same runs is given below. The model's eye width
 is taken at the pair that the lane runs, so both phases are compared. The
@@ -507,144 +514,198 @@ data's mean crossing at the receive pad, modulo the UI.
      - model less lane (ps)
      - victim_delay_ui
    * - tt, 0, 1
-     - 0.8003
-     - 0.84
-     - 23.17
+     - 0.7967
+     - 1.38
+     - 23.13
      - 23.61
-     - -0.44
-     - 18.3594
+     - -0.48
+     - 18.3180
    * - ss_hot, 0, 1
-     - 0.7654
-     - 5.13
-     - 22.95
-     - 23.78
-     - -0.83
-     - 18.9367
+     - 0.7682
+     - 5.24
+     - 22.96
+     - 23.75
+     - -0.80
+     - 18.8897
    * - ss_hot, 0.5, 1
-     - 0.9048
+     - 0.9044
      - 5.12
      - 23.08
-     - 23.92
-     - -0.84
-     - 18.9367
+     - 23.96
+     - -0.88
+     - 18.8897
    * - ss_cold, 0, 1
-     - 0.7614
-     - 3.80
-     - 23.25
-     - 24.23
-     - -0.98
-     - 18.5835
-   * - ss_cold, 0.5, 1
-     - 0.8951
-     - 3.73
-     - 23.37
-     - 24.40
-     - -1.03
-     - 18.5835
-   * - ff_hot, 0, 1
-     - 0.8155
-     - 2.36
-     - 26.10
-     - 26.11
-     - -0.01
-     - 18.2178
-   * - ff_cold, 0, 1
-     - 0.8270
-     - 0.62
-     - 25.51
-     - 25.43
-     - +0.08
-     - 18.0026
-   * - ss_hot, 0, 2
-     - 0.7392
-     - 9.14
-     - 24.01
-     - 25.41
-     - -1.40
-     - 19.4584
-   * - ss_hot, 0.5, 2
-     - 0.8755
-     - 11.39
-     - 24.14
-     - 25.53
-     - -1.39
-     - 19.4584
-   * - ss_cold, 0, 2
-     - 0.7411
-     - 3.69
+     - 0.7634
+     - 3.72
+     - 22.23
      - 23.20
-     - 24.59
-     - -1.40
-     - 19.0287
+     - -0.98
+     - 18.5373
+   * - ss_cold, 0.5, 1
+     - 0.8949
+     - 3.47
+     - 23.37
+     - 24.47
+     - -1.10
+     - 18.5372
+   * - ff_hot, 0, 1
+     - 0.8100
+     - 0.32
+     - 26.02
+     - 26.13
+     - -0.11
+     - 18.1792
+   * - ff_cold, 0, 1
+     - 0.8174
+     - 0.46
+     - 26.12
+     - 25.94
+     - +0.18
+     - 17.9658
+   * - ss_hot, 0, 2
+     - 0.7435
+     - 9.24
+     - 23.24
+     - 24.46
+     - -1.22
+     - 19.4126
+   * - ss_hot, 0.5, 2
+     - 0.8751
+     - 11.42
+     - 24.34
+     - 25.50
+     - -1.16
+     - 19.4126
+   * - ss_cold, 0, 2
+     - 0.7444
+     - 4.37
+     - 23.26
+     - 24.51
+     - -1.25
+     - 18.9844
    * - ss_cold, 0.5, 2
-     - 0.8739
-     - 4.55
-     - 23.33
-     - 24.76
-     - -1.43
-     - 19.0286
+     - 0.8730
+     - 4.95
+     - 23.38
+     - 24.70
+     - -1.32
+     - 18.9844
+   * - ff_hot, 0, 2
+     - 0.8067
+     - 0.27
+     - 17.39
+     - 17.77
+     - -0.38
+     - 18.4161
 
-The model's eye width lies within 11.39 % of the lane's (model_agreement and
-model_agreement_half, at most 20 %), and its sampling phase within 1.43 ps
-(model_phase, model_phase_half and model_phase_wire2x, at most 2 ps). The
-model is the wider in every run, most with doubled wires at ss_hot. The
-victim's delay to the transmit pad is 18.0 to 19.5 UI.
+The model's eye width lies within 11.42 % of the lane's (model_agreement,
+model_agreement_half and model_agreement_wire2x, at most 20 %), and its
+sampling phase within 1.32 ps (model_phase, model_phase_half and
+model_phase_wire2x, at most 2 ps). The model is the wider in every run, most
+with doubled wires at ss_hot, and within 0.3 % of the lane at ff_hot with
+doubled wires, where the model's margin is least. The victim's delay to the
+transmit pad is 18.0 to 19.4 UI.
 
-The run costs are given below. cpu_s is ngspice's CPU time of both
-transients, and model_cpu_s that of the model run that the lane bench calls.
+The run costs are given below. The transients' CPU seconds are ngspice's,
+model_cpu_s is that of the model run that the lane bench calls (block
+benches, eye and training), and bench_cpu_s the whole run's. CI ran them on
+8 cores with every other bench of the sign-off.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 22 11 11 14 11 11 11
 
    * - Corner, aggressor_ui, wire_scale
+     - aggressor_tau_ps
      - clock shift (ps)
-     - cpu_s
+     - placement, lane transient (CPU s)
+     - CPU s a compared bit
      - model_cpu_s
+     - bench_cpu_s
    * - tt, 0, 1
-     - 2.54
-     - 945.9
-     - 424.2
+     - 2.138
+     - 1.07
+     - 85.5, 285.5
+     - 2.011
+     - 152.9
+     - 525.5
    * - ss_hot, 0, 1
-     - 12.12
-     - 935.2
-     - 381.7
+     - 3.681
+     - 10.35
+     - 73.6, 279.7
+     - 1.998
+     - 150.3
+     - 505.1
    * - ss_hot, 0.5, 1
-     - 12.12
-     - 941.6
-     - 379.0
+     - 3.681
+     - 10.35
+     - 85.9, 282.8
+     - 2.020
+     - 140.5
+     - 510.7
    * - ss_cold, 0, 1
-     - 6.60
-     - 979.7
-     - 411.4
+     - 2.738
+     - 4.93
+     - 79.3, 288.5
+     - 2.061
+     - 148.4
+     - 517.7
    * - ss_cold, 0.5, 1
-     - 6.61
-     - 966.0
-     - 411.3
+     - 2.738
+     - 4.93
+     - 77.4, 305.2
+     - 2.180
+     - 149.4
+     - 533.6
    * - ff_hot, 0, 1
-     - -0.03
-     - 1011.2
-     - 417.6
+     - 2.179
+     - -1.34
+     - 76.4, 298.0
+     - 2.114
+     - 158.6
+     - 534.7
    * - ff_cold, 0, 1
-     - -3.17
-     - 1053.4
-     - 429.0
+     - 1.081
+     - -4.48
+     - 91.4, 317.7
+     - 2.253
+     - 154.7
+     - 565.3
    * - ss_hot, 0, 2
-     - 24.29
-     - 941.6
-     - 375.9
+     - 3.865
+     - 22.55
+     - 78.6, 262.4
+     - 1.874
+     - 141.2
+     - 483.6
    * - ss_hot, 0.5, 2
-     - 24.29
-     - 798.5
-     - 352.4
+     - 3.865
+     - 22.55
+     - 59.8, 249.9
+     - 1.785
+     - 122.0
+     - 433.1
    * - ss_cold, 0, 2
-     - 16.85
-     - 867.0
-     - 386.7
+     - 2.904
+     - 15.21
+     - 69.9, 274.9
+     - 1.963
+     - 132.5
+     - 478.7
    * - ss_cold, 0.5, 2
-     - 16.85
-     - 840.6
-     - 378.2
+     - 2.904
+     - 15.21
+     - 73.1, 266.0
+     - 1.900
+     - 125.3
+     - 465.8
+   * - ff_hot, 0, 2
+     - 2.277
+     - 4.18
+     - 99.8, 293.9
+     - 2.070
+     - 183.3
+     - 579.1
 
 The eye of the tt run is plotted in eye_tt.png (made by benches/eyeplot.py
 from the run's waveform file).
@@ -1002,6 +1063,82 @@ Their eyes are given in section 8 from the whole CI run.
 
 8. CPU and wall time of the sign-off
 =====================================
+
+The whole CI run at commit c61627e (``.ci/run`` on a clean clone with a
+fresh Python environment, an empty HOME and nothing else on the machine)
+took 43.1 minutes from start to end: 155 s for the build and the 810 tests,
+1571 s for the spec check and 836 s for the planted faults. Its bench runs
+took 200.7 CPU-minutes in all, against 390 in the whole CI run at d302546.
+The table below is what tools/benchtimes.py printed at the end of that run:
+each bench's CPU seconds as it printed them itself (bench_cpu_s, its own
+process and every simulator and model run it waited for) and its wall time
+from its command file to the end of its log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 18 14 18
+
+   * - Stage, bench
+     - runs
+     - CPU s each
+     - CPU-minutes
+     - wall s each
+   * - spec, lane
+     - 12
+     - 433 to 579
+     - 102.2
+     - 439 to 580
+   * - spec, model
+     - 10
+     - 231 to 339
+     - 45.8
+     - 235 to 341
+   * - spec, clkdcd
+     - 5
+     - 155 to 194
+     - 15.0
+     - 162 to 200
+   * - spec, deskew
+     - 7
+     - 46 to 70
+     - 6.5
+     - 47 to 71
+   * - spec, decoder
+     - 5
+     - 19 to 30
+     - 1.9
+     - 19 to 30
+   * - spec, logic
+     - 1
+     - 95
+     - 1.6
+     - 96
+   * - faults, rxterm_100ohm (model)
+     - 5
+     - 266 to 314
+     - 23.6
+     - 266 to 314
+   * - faults, deskew_crossed (decoder)
+     - 5
+     - 16 to 22
+     - 1.6
+     - 16 to 22
+   * - faults, centre_first_last (logic)
+     - 1
+     - 147
+     - 2.5
+     - 147
+
+A lane run now takes 7 to 10 minutes of wall time, of which its lane
+transient took 1.79 to 2.25 CPU seconds a compared bit and its placement
+transient 60 to 100 CPU seconds, against 6 to 7.5 and about 170 s at d302546
+(section 6). The first whole CI run of these benches, at fef0a82, took
+33.5 minutes and 148 CPU-minutes with the lane at a 2 ps step, but its
+ff_cold runs stopped (design failure notes 4.19 and 4.22). On a machine with
+2 cores the 200 CPU-minutes would take about 100 minutes of wall time,
+within CI's 120.
+
+The sections below give the earlier runs.
 
 The whole CI run at commit ac1f9aa took 4466 s for its spec check and
 2807 s for its planted faults, beyond CI's limit of 7200 s, and it would have

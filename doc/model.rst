@@ -861,94 +861,120 @@ at a fixed code, plus a few ms a lane at each code change.
 10. Figures at the corners
 ==========================
 
-The figures below come from the model benches of the whole CI run at 7a66c79,
-on the schematic netlists of the leaf cells, pre-layout, with the aggressor
-phase swept in eight steps, each point trained at its own offset sign and
-skew seed 1 alone. The sweep of section 5.1, with 32 phases and the skew
-draws, has so far been run at two corners outside CI, given in section 10.1.
+The figures below come from the model benches of the whole CI run at
+c61627e, on the schematic netlists of the leaf cells, pre-layout. Each is
+the least over 32 aggressor phases and both offset signs on skew seed 1 and
+over seeds 1 to 8 at the three phases of least margin (section 5.1), with
+every lane judged with the neighbours that carry data (section 5.4) and the
+aggressors on the driver's pad slope (section 6.1). The first table has the
+wires as drawn and the second doubled wires.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
-   * - Figure
+   * - Figure, wires as drawn
      - tt
      - ss_hot
      - ss_cold
      - ff_hot
      - ff_cold
    * - margin_ui
-     - 0.4439
-     - 0.3423
-     - 0.3405
-     - 0.2913
-     - 0.3531
-   * - phase of it (UI), offset sign
-     - 0.125, -
-     - 0, -
-     - 0.125, +
-     - 0.125, -
-     - 0.125, -
-   * - worst lane, sampler
-     - 5, even
-     - 3, even
-     - 3, even
-     - 11, even
-     - 2, even
+     - 0.3950
+     - 0.3427
+     - 0.3183
+     - 0.2550
+     - 0.3308
+   * - phase of it (UI), offset sign, skew seed
+     - 0.15625, -, 8
+     - 0.0625, -, 8
+     - 0.25, +, 6
+     - 0.15625, -, 5
+     - 0.1875, +, 1
+   * - worst lane
+     - 2
+     - 11
+     - 9
+     - 5
+     - 11
    * - bathtub-worst shifts there
      - 54, 54
-     - 92, 92
-     - 77, 77
-     - 75, 75
      - 54, 54
+     - 70, 70
+     - 75, 75
+     - 77, 77
    * - margin_plus_ui, margin_minus_ui there
-     - 0.5026, 0.4439
-     - 0.3989, 0.3423
-     - 0.3405, 0.3970
-     - 0.3399, 0.2913
-     - 0.3721, 0.3531
+     - 0.4876, 0.3950
+     - 0.3943, 0.3427
+     - 0.3183, 0.4274
+     - 0.3360, 0.2550
+     - 0.3308, 0.3521
    * - code_plus_lane0, code_minus_lane0 there
-     - 44, 44
-     - 33, 33
-     - 33, 33
-     - 12, 13
+     - 45, 45
+     - 34, 34
+     - 34, 33
      - 14, 13
+     - 15, 13
    * - least margin at +3 and -3 sigma
-     - 0.5015, 0.4439
-     - 0.3975, 0.3423
-     - 0.3405, 0.3864
-     - 0.3399, 0.2913
-     - 0.3721, 0.3531
-   * - model_eye_width_ui (0 UI)
-     - 0.8003
-     - 0.7654
-     - 0.7614
-     - 0.8155
-     - 0.8270
-   * - model_eye_height_mv (0 UI)
-     - 223.68
-     - 204.34
-     - 203.15
-     - 214.55
-     - 228.37
+     - 0.4538, 0.3950
+     - 0.3792, 0.3427
+     - 0.3183, 0.3623
+     - 0.3116, 0.2550
+     - 0.3308, 0.3357
+   * - least on skew seed 1 alone
+     - 0.4158
+     - 0.3474
+     - 0.3198
+     - 0.2589
+     - 0.3308
+   * - margin_repair_ui
+     - 0.3950
+     - 0.3427
+     - 0.3183
+     - 0.2550
+     - 0.3308
+   * - lanes opened, least lane
+     - 11 and 15, 2
+     - 1 and 14, 11
+     - 1 and 3, 9
+     - 1 and 12, 5
+     - 5 and 15, 11
+   * - margin_rj707_ui
+     - 0.3221
+     - 0.2699
+     - 0.2454
+     - 0.1822
+     - 0.2579
+   * - model_eye_width_ui, model_eye_height_mv (0 UI)
+     - 0.7967, 224.11
+     - 0.7682, 204.30
+     - 0.7634, 202.99
+     - 0.8100, 215.33
+     - 0.8174, 229.27
    * - receive swing (mV)
      - 345.94
      - 328.94
      - 328.27
      - 333.06
      - 352.40
-   * - driver 20-80 % edge (ps)
-     - 6.00
-     - 9.26
-     - 8.32
-     - 4.80
-     - 4.02
+   * - driver 20-80 % edge (ps), pad slope (mV/ps)
+     - 5.99, 49.23
+     - 9.27, 32.23
+     - 8.32, 38.57
+     - 4.80, 54.73
+     - 4.02, 71.17
+   * - aggressor tau (ps), pad slope (mV/ps)
+     - 2.138, 49.34
+     - 3.681, 32.24
+     - 2.738, 38.57
+     - 2.179, 54.91
+     - 1.081, 71.40
    * - clock_skew_ps
-     - -3.83
-     - -4.37
-     - -4.47
-     - -3.03
-     - -3.39
+     - -3.84
+     - -4.35
+     - -4.45
+     - -3.06
+     - -3.41
    * - aperture_ps, aperture_split_ps
      - -2.23, -0.82
      - -2.22, -0.74
@@ -956,131 +982,183 @@ draws, has so far been run at two corners outside CI, given in section 10.1.
      - -2.25, -0.90
      - -2.25, -0.02
    * - offset 3 sigma (mV)
-     - 9.70
+     - 9.76
      - 9.76
      - 9.30
-     - 11.19
-     - 10.97
-   * - dcd 3 sigma (ps)
+     - 11.18
+     - 10.96
+   * - dcd_3sigma_ps
      - 0.552
      - 0.934
      - 0.806
      - 0.474
      - 0.484
-   * - delay at code 0 and 63 (ps)
-     - 46.2, 100.3
-     - 51.9, 107.5
-     - 51.2, 111.5
-     - 39.9, 84.1
-     - 39.3, 84.5
-   * - sweep_cpu_s, block_cpu_s
-     - 11.3, 374.7
-     - 14.9, 353.2
-     - 15.4, 371.0
-     - 15.1, 383.9
-     - 14.3, 391.7
-
-The runs with every wire load doubled (the margin_wire2x row) are given in
-the table below.
+   * - block_cpu_s, sweep_cpu_s
+     - 166.9, 134.3
+     - 154.4, 140.0
+     - 170.6, 139.4
+     - 180.8, 136.9
+     - 200.2, 137.7
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 17 17 17 17 16
+   :widths: 30 14 14 14 14 14
 
-   * - Corner
-     - margin_ui
-     - phase (UI), sign
-     - worst lane
-     - shifts
-     - sweep_cpu_s
-   * - tt
-     - 0.3804
-     - 0.125, -
+   * - Figure, doubled wires
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - margin_ui
+     - 0.3600
+     - 0.2601
+     - 0.3355
+     - 0.2377
+     - 0.2703
+   * - phase of it (UI), offset sign, skew seed
+     - 0.1875, -, 1
+     - 0.21875, -, 6
+     - 0.90625, -, 4
+     - 0.1875, -, 8
+     - 0.125, -, 7
+   * - worst lane
      - 4
-     - 54, 54
-     - 12.5
-   * - ss_hot
-     - 0.3463
-     - 0.25, -
-     - 3
-     - 59, 86
-     - 12.3
-   * - ss_cold
-     - 0.3457
-     - 0.875, -
+     - 11
      - 14
-     - 66, 93
-     - 13.3
-   * - ff_hot
-     - 0.2770
-     - 0.125, -
-     - 0
-     - 75, 75
-     - 15.3
-   * - ff_cold
-     - 0.3045
-     - 0.125, -
-     - 0
+     - 10
+     - 3
+   * - bathtub-worst shifts there
      - 54, 54
-     - 14.6
+     - 86, 86
+     - 93, 93
+     - 75, 75
+     - 54, 54
+   * - margin_plus_ui, margin_minus_ui there
+     - 0.4240, 0.3600
+     - 0.3127, 0.2601
+     - 0.3937, 0.3355
+     - 0.2737, 0.2377
+     - 0.3305, 0.2703
+   * - code_plus_lane0, code_minus_lane0 there
+     - 39, 38
+     - 29, 28
+     - 24, 24
+     - 51, 50
+     - 51, 50
+   * - least margin at +3 and -3 sigma
+     - 0.3823, 0.3600
+     - 0.3069, 0.2601
+     - 0.3747, 0.3355
+     - 0.2729, 0.2377
+     - 0.2990, 0.2703
+   * - least on skew seed 1 alone
+     - 0.3600
+     - 0.3331
+     - 0.3379
+     - 0.2447
+     - 0.2711
+   * - margin_repair_ui
+     - 0.3600
+     - 0.2573
+     - 0.3355
+     - 0.2377
+     - 0.2703
+   * - lanes opened, least lane
+     - 1 and 6, 4
+     - 3 and 13, 7
+     - 1 and 6, 14
+     - 1 and 6, 10
+     - 13 and 15, 3
+   * - margin_rj707_ui
+     - 0.2872
+     - 0.1872
+     - 0.2626
+     - 0.1649
+     - 0.1975
+   * - model_eye_width_ui, model_eye_height_mv (0 UI)
+     - 0.7839, 222.96
+     - 0.7435, 202.29
+     - 0.7444, 201.14
+     - 0.8067, 214.42
+     - 0.8110, 228.69
+   * - receive swing (mV)
+     - 345.94
+     - 328.94
+     - 328.27
+     - 333.06
+     - 352.41
+   * - driver 20-80 % edge (ps), pad slope (mV/ps)
+     - 6.20, 48.31
+     - 9.59, 31.28
+     - 8.64, 37.28
+     - 4.92, 53.40
+     - 4.11, 68.74
+   * - aggressor tau (ps), pad slope (mV/ps)
+     - 2.214, 48.48
+     - 3.865, 31.24
+     - 2.904, 37.30
+     - 2.277, 53.62
+     - 1.236, 69.05
+   * - clock_skew_ps
+     - -4.29
+     - -5.78
+     - -5.27
+     - -3.32
+     - -3.64
+   * - aperture_ps, aperture_split_ps
+     - -2.74, -0.32
+     - -2.73, -0.23
+     - -2.75, -0.26
+     - -2.73, -0.43
+     - -2.72, -0.47
+   * - offset 3 sigma (mV)
+     - 9.37
+     - 9.65
+     - 9.12
+     - 11.23
+     - 10.96
+   * - dcd_3sigma_ps
+     - 0.613
+     - 1.575
+     - 1.106
+     - 0.505
+     - 0.530
+   * - block_cpu_s, sweep_cpu_s
+     - 125.4, 104.5
+     - 126.2, 103.8
+     - 126.8, 107.5
+     - 134.8, 105.7
+     - 131.2, 110.3
+
 
 Every corner meets the specification's margin of 0.20 UI at its worst
-aggressor phase and offset sign, with and without doubled wires, the nearest
-being ff_hot with doubled wires at 0.2770 UI. The worst phase is 0 to
-0.25 UI at every corner but ss_cold with doubled wires (0.875 UI), where the
-aggressors' far-end crosstalk falls on the victim's crossings, and the worst
-sign is -3 sigma everywhere but ss_cold, where +3 sigma is. The margin scan
-at ss_hot, margin_scan_ss_hot.png (made by an earlier benches/marginplot.py
-from that run's sweep.csv), shows both signs over the eight phases. The margin is a model
-estimate at 1e-12 that assumes 0.5 ps rms of random jitter and no other
-noise. No error rate was measured.
+aggressor phase, offset sign and skew draw, with and without doubled wires,
+the nearest being ff_hot with doubled wires at 0.2377 UI. The worst phase is
+0.0625 to 0.25 UI at every corner but ss_cold with doubled wires
+(0.90625 UI), where the aggressors' far-end crosstalk falls on the victim's
+crossings. The skew draws took up to 0.0730 UI off the sweep on seed 1
+(ss_hot with doubled wires, 0.3331 against 0.2601 UI), so the one draw used
+before was among the better ones. The margin scan at ff_hot with doubled
+wires, margin_scan_ff_hot_wire2x.png (made by benches/marginplot.py from that
+run's sweep.csv), shows both signs over the 32 phases and the other draws at
+the three worst. The margin is a model estimate at 1e-12 that assumes 0.5 ps
+rms of random jitter in all and no other noise. No error rate was measured.
 
-The bathtub at tt, bathtub_tt.png (made by benches/bathtubplot.py), is the
-point of least margin at tt (0.125 UI), with lane 0's sampling phases at the
-codes trained at each sign.
+With 0.707 ps of random jitter (section 5.2) the margin falls by 0.073 UI at
+every point and misses 0.20 UI at ff_hot (0.1822 UI) and, with doubled
+wires, at ss_hot (0.1872), ff_hot (0.1649) and ff_cold (0.1975). These are
+the own stretch rows margin_rj707 and margin_rj707_wire2x, which gate
+nothing.
 
-The margin with the worst two-lane repair pattern (section 5) comes from the
-model benches of the whole CI run at 1cd992c, whose margin_ui figures equal
-those above at every corner and wire scale. It is given in the table
-below with the two lanes opened for it and the lane of least margin. At every
-corner the lane of least margin over all 18 lanes is one that the margin
-row's training already has in use, and both spares have more margin, so the
-pattern gives the same figure as margin_ui.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Corner
-     - margin_repair_ui
-     - lanes opened, least lane
-     - with doubled wires
-     - lanes opened, least lane
-   * - tt
-     - 0.4439
-     - 3 and 10, 5
-     - 0.3804
-     - 6 and 8, 4
-   * - ss_hot
-     - 0.3423
-     - 10 and 14, 3
-     - 0.3463
-     - 6 and 15, 3
-   * - ss_cold
-     - 0.3405
-     - 8 and 15, 3
-     - 0.3457
-     - 7 and 15, 14
-   * - ff_hot
-     - 0.2913
-     - 3 and 4, 11
-     - 0.2770
-     - 6 and 8, 0
-   * - ff_cold
-     - 0.3531
-     - 3 and 4, 2
-     - 0.3045
-     - 6 and 14, 0
+The worst repair pattern left the lane of least margin and its neighbours
+in use, and it gave margin_ui again at every corner but ss_hot with doubled
+wires. There lanes 3 and 13 were opened, which brought lane 7 back into use,
+the lane that the margin row's training has open, and lane 7 set
+margin_repair_ui at 0.2573 UI against margin_ui's 0.2601 UI. The bathtub at tt, bathtub_tt.png (made by benches/bathtubplot.py
+from the model runs of the whole CI run at 7a66c79), is the point of least
+margin at tt there (0.125 UI), with lane 0's sampling phases at the codes
+trained at each sign.
 
 The parameter files in tests/cases, which the logic bench reads, are the
 model bench's files at phase 0 and -3 sigma of the whole CI run at bbace74,
@@ -1221,8 +1299,15 @@ faults check of the whole CI run at 7a66c79, with the margin swept over the
 aggressor phase, gave margins of 0.4336 (tt), 0.2890 (ss_hot), 0.3433
 (ss_cold), 0.3425 (ff_hot) and 0.3614 UI (ff_cold) under the fault, against
 clean margins of 0.4439, 0.3423, 0.3405, 0.2913 and 0.3531 UI in the same run,
-so no corner of the margin row went from pass to fail. With doubled wires at
-ss_hot the fault took the margin to 0.187 UI (a model run outside CI on a
+so no corner of the margin row went from pass to fail. The faults check of
+the whole CI run at c61627e, with the sweep of section 5.1, the bundle's
+crosstalk and the aggressors on the driver's pad slope, gave 0.4125 (tt),
+0.2678 (ss_hot), 0.3168 (ss_cold), 0.3219 (ff_hot) and 0.3340 UI (ff_cold)
+under the fault against clean margins of 0.3950, 0.3427, 0.3183, 0.2550 and
+0.3308 UI, so the fault still moves no corner below 0.20 UI; at tt and at
+both fast corners the margin under it is larger than the clean one, because
+the larger receive swing outweighs the echo once the reference follows it.
+With doubled wires at ss_hot the fault took the margin to 0.187 UI (a model run outside CI on a
 patched copy at 0f00553), which margin_wire2x would miss, but the
 planted fault names the margin row. The fault stands in signoff/pending
 until a circuit slip that moves the model's margin row below its limit is
