@@ -632,7 +632,8 @@ covering test, and says whether that test exists in the project now.
      - Bench cells from the kit's schematic netlist and smooth bench inputs
        and aggressors, the model's channel bench with the same aggressor edge.
      - The per-bench CPU table of the whole CI run.
-     - yes (the lane datasheet, sections 7.1 and 8)
+     - yes (the lane datasheet, sections 7.1 and 8); lane-cpu stays in
+       signoff/pending, ff_cold at 2.070 CPU s a compared bit alone
 
 7. Review of the plan changed after full-width repair
 =====================================================

@@ -1132,7 +1132,12 @@ from its command file to the end of its log.
 A lane run now takes 7 to 10 minutes of wall time, of which its lane
 transient took 1.79 to 2.25 CPU seconds a compared bit and its placement
 transient 60 to 100 CPU seconds, against 6 to 7.5 and about 170 s at d302546
-(section 6). The first whole CI run of these benches, at fef0a82, took
+(section 6). Alone on the machine, outside CI, the tt lane transient took
+1.765 CPU seconds a compared bit (at 72bf6cf) and the ff_cold one 2.070 (at
+2f491cf), so ff_cold misses the 2 CPU seconds that the plan gives a lane
+transient alone, and lane-cpu stays in signoff/pending. The placement
+transients took 71.1 and 76.7 CPU seconds there. The first whole CI run of
+these benches, at fef0a82, took
 33.5 minutes and 148 CPU-minutes with the lane at a 2 ps step, but its
 ff_cold runs stopped (design failure notes 4.19 and 4.22). On a machine with
 2 cores the 200 CPU-minutes would take about 100 minutes of wall time,
