@@ -103,8 +103,8 @@ compared window.
 
 Both transients use ngspice's default sparse solver (KLU stopped the tt deck
 on the drawn multiplexer, design failure note 4.8), a maximum time step of
-2 ps and a shunt of 300 Mohm
-from every node to ground (section 4). The bench exits non-zero unless both
+1.5 ps (at 2 ps the ff_cold lane transient stopped, design failure note
+4.22) and a shunt of 300 Mohm from every node to ground (section 4). The bench exits non-zero unless both
 transients reached their end, at least 127 bits were compared, every sent
 transition crossed the reference at the sampler input and the victim's delay
 in the lane transient lay within 0.1 UI of the delay that the aggressors were
