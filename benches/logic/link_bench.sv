@@ -194,6 +194,15 @@ module link_bench;
     .training_failed (training_failed)
   );
 
+  // ---- repair map that the transmit die applied last
+  // An IDLE message clears the transmit die's map, so the map is taken only
+  // while the die trains.
+  logic [11:0] applied_map = '0;
+
+  always @(posedge tx_clk)
+    if (tx_state != cerd2d_pkg::TX_IDLE)
+      applied_map <= tx.map;
+
   // ---- lanes and their faults
   // Two lanes can be crossed between the dies. A late lane arrives LATE_BITS
   // later, and a sparse lane has one bit inverted every SPARSE_WORDS lane
@@ -629,6 +638,12 @@ module link_bench;
     check(tx.map == {repair[13:8], repair[5:0]}, "transmit die holds another repair map");
   endtask
 
+  task automatic check_applied_map();
+    check({repair[13:8], repair[5:0]} == applied_map,
+          $sformatf("repair map %03h after FAIL, the transmit die applied %03h",
+                    {repair[13:8], repair[5:0]}, applied_map));
+  endtask
+
   task automatic check_failed(input logic [3:0] cause);
     check(status[3:0] == cerd2d_pkg::RX_FAILED && status[7:4] == cause,
           $sformatf("state %0d cause %s, expected FAIL with %s", status[3:0],
@@ -777,6 +792,7 @@ module link_bench;
       check_failed(cause);
       repeat (STEP_TIMEOUT) if (tx_state != cerd2d_pkg::TX_IDLE) @(posedge rx_clk);
       check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die not returned to idle");
+      check_applied_map();
     end
     check(lane_fail[LANES-1:0] == failing,
           $sformatf("failed lanes %05h, expected %05h (lanes%s)", lane_fail[LANES-1:0], failing, lanes));
@@ -907,6 +923,7 @@ module link_bench;
         // the idle message crosses the sideband first
         repeat (STEP_TIMEOUT) if (tx_state != cerd2d_pkg::TX_IDLE) @(posedge rx_clk);
         check(tx_state == cerd2d_pkg::TX_IDLE, "transmit die not returned to idle");
+        check_applied_map();
 
         // a restart through the control register trains and fails again
         write_register(4'd0, 32'h3);
@@ -916,6 +933,7 @@ module link_bench;
         wait_training(TRAIN_LIMIT);
         read_status();
         check_failed(cerd2d_pkg::CAUSE_LANES);
+        check_applied_map();
       end
       CLOCK_ABSENT, CLOCK_LOST:
         check_failed(cerd2d_pkg::CAUSE_CLOCK_LOST);
