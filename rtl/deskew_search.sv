@@ -25,6 +25,7 @@ module deskew_search
   logic [LANES-1:0][5:0] low_width;
 
   logic                  choosing;
+  logic                  shifting;
   logic [LANES-1:0]      pick;
   logic                  picked_in_run;
   logic [5:0]            picked_run_start;
@@ -52,19 +53,31 @@ module deskew_search
   end
 
   // ---- registers of the picked lane
-  always_comb begin
-    picked_in_run     = 1'b0;
-    picked_run_start  = '0;
-    picked_best_end   = '0;
-    picked_best_width = '0;
-    picked_low_width  = '0;
+  // They are registered before the choice, so the choice of a lane is held
+  // a cycle after its pick. They carry data only and need no reset.
+  always_ff @(posedge clk) begin
+    logic       in_run_or;
+    logic [5:0] run_start_or;
+    logic [5:0] best_end_or;
+    logic [5:0] best_width_or;
+    logic [5:0] low_width_or;
+    in_run_or     = 1'b0;
+    run_start_or  = '0;
+    best_end_or   = '0;
+    best_width_or = '0;
+    low_width_or  = '0;
     for (int index = 0; index < LANES; index++) begin
-      picked_in_run     = picked_in_run     | pick[index] & in_run[index];
-      picked_run_start  = picked_run_start  | {6{pick[index]}} & run_start[index];
-      picked_best_end   = picked_best_end   | {6{pick[index]}} & best_end[index];
-      picked_best_width = picked_best_width | {6{pick[index]}} & best_width[index];
-      picked_low_width  = picked_low_width  | {6{pick[index]}} & low_width[index];
+      in_run_or     = in_run_or     | pick[index] & in_run[index];
+      run_start_or  = run_start_or  | {6{pick[index]}} & run_start[index];
+      best_end_or   = best_end_or   | {6{pick[index]}} & best_end[index];
+      best_width_or = best_width_or | {6{pick[index]}} & best_width[index];
+      low_width_or  = low_width_or  | {6{pick[index]}} & low_width[index];
     end
+    picked_in_run     <= in_run_or;
+    picked_run_start  <= run_start_or;
+    picked_best_end   <= best_end_or;
+    picked_best_width <= best_width_or;
+    picked_low_width  <= low_width_or;
   end
 
   // ---- code choice of the picked lane
@@ -135,25 +148,32 @@ module deskew_search
     else
       pick <= pick << 1;
 
+  // The results shift a cycle behind the picks, and ready rises with the
+  // last shift.
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       choosing <= 1'b0;
+      shifting <= 1'b0;
       ready    <= 1'b0;
     end else if (clear) begin
       choosing <= 1'b0;
+      shifting <= 1'b0;
       ready    <= 1'b0;
-    end else if (step && code == 6'(LAST_CODE)) begin
-      choosing <= 1'b1;
-      ready    <= 1'b0;
-    end else if (choosing && pick[LANES-1]) begin
-      choosing <= 1'b0;
-      ready    <= 1'b1;
+    end else begin
+      shifting <= choosing;
+      if (step && code == 6'(LAST_CODE)) begin
+        choosing <= 1'b1;
+        ready    <= 1'b0;
+      end else if (choosing && pick[LANES-1])
+        choosing <= 1'b0;
+      else if (shifting && !choosing)
+        ready <= 1'b1;
     end
 
   // Each lane's result enters at the top and reaches its own place after the
   // last lane. The results need no reset, since ready guards them.
   always_ff @(posedge clk)
-    if (choosing) begin
+    if (shifting) begin
       chosen <= {choice, chosen[LANES-1:1]};
       found  <= {kept_any, found[LANES-1:1]};
     end

@@ -64,10 +64,10 @@ module lane_align
     end
 
   // ---- word delay
-  // The aligned word leaves through the select alone, since the checker and
-  // the word interface register it. Only the slip and the delay carry a
-  // reset, so that the word is defined once reset has flushed the data
-  // registers.
+  // The aligned word is registered here, so that the checker, the verify
+  // compare and the word interface start from a register and not from the
+  // bit slip. Only the slip and the delay carry a reset, so that the word is
+  // defined once reset has flushed the data registers.
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
       delay   <= 1'b0;
@@ -83,8 +83,7 @@ module lane_align
   always_ff @(posedge clk) begin
     previous <= word_in;
     delayed  <= slipped;
+    word_out <= {32{delay}} & delayed | {32{delay_n}} & slipped;
   end
-
-  assign word_out = {32{delay}} & delayed | {32{delay_n}} & slipped;
 
 endmodule

@@ -38,10 +38,21 @@ module rx_datapath
   logic [LANES-1:0]       delay_value;
   logic [LANES-1:0]       align_fail;
   logic [LANES-1:0]       count_fail;
-  logic [LANES-1:0][1:0]  word_count;
-  logic [LANES-1:0]       marker_seen;
-  logic [LANES-1:0]       lane_match;
   logic [LANES-1:0]       verify_fail;
+  logic [LANES-1:0]       verify_held;
+
+  // alignment vote steps
+  logic [LANES-1:0]       good;
+  logic [LANES-1:0][1:0]  word_count;
+  logic [LANES-1:0]       good_voted;
+  logic [LANES-1:0][1:0]  count_voted;
+  logic [LANES-1:0]       good_decided;
+  logic [LANES-1:0][1:0]  count_decided;
+  logic [3:0][4:0]        votes;
+  logic [1:0]             common;
+  logic                   behind_any;
+  logic                   drop_ahead;
+  logic                   drop_behind;
 
   logic       request_sync;
   logic       request_seen;
@@ -55,6 +66,20 @@ module rx_datapath
   logic       link_sync;
   logic [2:0] clock_count;
   logic [4:0] reference;
+
+  // ---- number of lanes set, by an adder tree
+  function automatic logic [4:0] count_ones(input logic [LANES-1:0] lanes);
+    logic [1:0] pairs [9];
+    logic [2:0] fours [4];
+    logic [3:0] eights [2];
+    for (int k = 0; k < 9; k++)
+      pairs[k] = {1'b0, lanes[2 * k]} + {1'b0, lanes[2 * k + 1]};
+    for (int k = 0; k < 4; k++)
+      fours[k] = {1'b0, pairs[2 * k]} + {1'b0, pairs[2 * k + 1]};
+    for (int k = 0; k < 2; k++)
+      eights[k] = {1'b0, fours[2 * k]} + {1'b0, fours[2 * k + 1]};
+    return {1'b0, eights[0]} + {1'b0, eights[1]} + {3'b0, pairs[8]};
+  endfunction
 
   // ---- forwarded clock activity, counted in the local domain
   always_ff @(posedge clk32 or posedge reset32)
@@ -108,80 +133,113 @@ module rx_datapath
       .failed (count_fail[lane])
     );
 
-    assign in_use[lane]      = logical_lane(5'(lane), map) != 6'h3F;
-    assign word_count[lane]  = slipped[lane][26:25];
-    assign marker_seen[lane] = slipped[lane][24:0] == MARKER;
-    assign lane_match[lane]  = slipped[lane][31:27] == 5'(lane);
+    // alignment result, the first step of the vote
+    always_ff @(posedge clk32) begin
+      good[lane]       <= in_use[lane] && locked[lane] && slipped[lane][24:0] == MARKER
+                          && slipped[lane][31:27] == 5'(lane);
+      word_count[lane] <= slipped[lane][26:25];
+    end
   end
 
-  assign reference = source_lane(5'd0, map);
+  // ---- repair map in this domain
+  // The map is held while an operation is pending, so the lanes in use and
+  // the reference lane are registered here, out of the data path's logic.
+  // They are refreshed every word and need no reset.
+  always_ff @(posedge clk32) begin
+    for (int lane = 0; lane < LANES; lane++)
+      in_use[lane] <= logical_lane(5'(lane), map) != 6'h3F;
+    reference <= source_lane(5'd0, map);
+  end
 
   // ---- word delays from the alignment word counts
   // The count that most good lanes hold is the reference. A lane two words
   // from it fails, and so does the smaller group where lanes lie both one
   // ahead and one behind, so that a single late lane is blamed alone. Lanes
   // one ahead of the rest are delayed a word.
-  always_comb begin
-    logic [LANES-1:0]      good;
-    logic [3:0][4:0]       votes;
-    logic [1:0]            common;
-    logic [1:0]            offset;
-    logic [4:0]            ahead;
-    logic [4:0]            behind;
-    logic                  drop_ahead;
-    logic                  drop_behind;
+  // The vote takes three registered steps, so the end of SLIP reads lane
+  // results three words old. Each lane's result is carried beside the vote
+  // to stay in step with it.
 
-    for (int lane = 0; lane < LANES; lane++)
-      good[lane] = in_use[lane] && locked[lane] && marker_seen[lane] && lane_match[lane];
-
-    // one count of good lanes for each word count
+  // votes
+  always_ff @(posedge clk32) begin
     for (int count = 0; count < 4; count++) begin
-      votes[count] = '0;
+      logic [LANES-1:0] holding;
       for (int lane = 0; lane < LANES; lane++)
-        votes[count] = votes[count] + 5'(good[lane] && word_count[lane] == 2'(count));
+        holding[lane] = good[lane] && word_count[lane] == 2'(count);
+      votes[count] <= count_ones(holding);
+    end
+    good_voted  <= good;
+    count_voted <= word_count;
+  end
+
+  // most common count and the drop flags, each count tried at once
+  always_ff @(posedge clk32) begin
+    logic [15:0]     above;     // votes[a] > votes[b] at 4a + b
+    logic [3:0]      most;
+    logic [3:0]      behind_seen;
+    logic [3:0]      drop_ahead_at;
+    logic [3:0]      drop_behind_at;
+    logic [1:0]      ahead;
+    logic [1:0]      behind;
+
+    for (int a = 0; a < 4; a++)
+      for (int b = 0; b < 4; b++)
+        above[4 * a + b] = votes[a] > votes[b];
+
+    // the lowest count wins a tie
+    for (int count = 0; count < 4; count++) begin
+      most[count] = 1'b1;
+      for (int other = 0; other < 4; other++)
+        if (other < count && !above[4 * count + other] || other > count && above[4 * other + count])
+          most[count] = 1'b0;
+      ahead                 = 2'(count + 1);
+      behind                = 2'(count + 3);
+      behind_seen[count]    = votes[behind] != 0;
+      drop_ahead_at[count]  = votes[ahead] != 0 && behind_seen[count] && !above[4 * ahead + behind];
+      drop_behind_at[count] = votes[ahead] != 0 && behind_seen[count] && above[4 * ahead + behind];
     end
 
-    common = 2'd0;
-    for (int count = 1; count < 4; count++)
-      if (votes[count] > votes[common])
-        common = 2'(count);
+    common        <= {most[2] | most[3], most[1] | most[3]};
+    behind_any    <= |(most & behind_seen);
+    drop_ahead    <= |(most & drop_ahead_at);
+    drop_behind   <= |(most & drop_behind_at);
+    good_decided  <= good_voted;
+    count_decided <= count_voted;
+  end
 
-    ahead  = votes[common + 2'd1];
-    behind = votes[common - 2'd1];
-    drop_ahead  = ahead != 0 && behind != 0 && ahead <= behind;
-    drop_behind = ahead != 0 && behind != 0 && ahead > behind;
-
+  // failures and word delays, read at the end of SLIP
+  always_comb
     for (int lane = 0; lane < LANES; lane++) begin
-      offset            = word_count[lane] - common;
-      align_fail[lane]  = in_use[lane] && (!good[lane] || offset == 2'd2
+      logic [1:0] offset;
+      offset            = count_decided[lane] - common;
+      align_fail[lane]  = in_use[lane] && (!good_decided[lane] || offset == 2'd2
                           || (offset == 2'd1 && drop_ahead)
                           || (offset == 2'd3 && drop_behind));
-      delay_value[lane] = behind != 0 && !drop_behind ? offset == 2'd0 : offset == 2'd1;
+      delay_value[lane] = behind_any && !drop_behind ? offset == 2'd0 : offset == 2'd1;
     end
-  end
 
   // ---- verify result
   // Every lane carries the same pattern, so a lane whose words differ from
   // the reference fails. Where most lanes differ, the reference is the lane
-  // at fault.
+  // at fault. The result is registered, and REPORT waits a word for it.
   always_comb begin
     logic [LANES-1:0] errored;
     logic [LANES-1:0] differs;
-    logic [4:0]       differing;
 
-    differing = '0;
     for (int lane = 0; lane < LANES; lane++) begin
       errored[lane] = in_use[lane] && count_fail[lane];
       differs[lane] = in_use[lane] && mismatch[lane] && !errored[lane];
-      differing     = differing + 5'(differs[lane]);
     end
 
     verify_fail = errored;
-    if (differing > 5'(DATA_LANES / 2))
+    if (count_ones(differs) > 5'(DATA_LANES / 2))
       verify_fail[reference] = 1'b1;
     else
       verify_fail = verify_fail | differs;
   end
+
+  always_ff @(posedge clk32)
+    verify_held <= verify_fail;
 
   // ---- operations
   always_ff @(posedge clk32 or posedge reset32)
@@ -222,10 +280,10 @@ module rx_datapath
           for (int lane = 0; lane < LANES; lane++)
             if (in_use[lane] && aligned[lane] != aligned[reference])
               mismatch[lane] <= 1'b1;
-          if (counter == 1) begin
+          if (counter == 1)
             state <= REPORT;
-          end
-          counter <= counter - 8'd1;
+          else
+            counter <= counter - 8'd1;
         end
 
         SLIP:
@@ -236,11 +294,13 @@ module rx_datapath
           end else
             counter <= counter - 8'd1;
 
-        REPORT: begin
-          op_fail <= operation == OP_VERIFY ? verify_fail : count_fail;
-          op_done <= ~op_done;
-          state   <= IDLE;
-        end
+        REPORT:
+          if (counter == 0) begin
+            op_fail <= operation == OP_VERIFY ? verify_held : count_fail;
+            op_done <= ~op_done;
+            state   <= IDLE;
+          end else
+            counter <= counter - 8'd1;
 
         default:
           state <= IDLE;

@@ -54,8 +54,10 @@ module rx_sequencer
   logic [LANES-1:0]      blamed;
   logic [LANES-1:0]      failed;
   logic [3:0]            repair_cause;
-  logic [4:0]            failed_count;
+  logic [LANES-1:0]      failed_held;
   logic [11:0]           new_map;
+  logic                  too_many;
+  logic [1:0]            repair_steps;
   logic                  acked;
   logic [3:0]            expected_ack;
   logic                  idle_sent;
@@ -87,21 +89,43 @@ module rx_sequencer
 
   // ---- repair map
   // A lane fails with no passing run in the search, or when alignment or
-  // verify blames it.
+  // verify blames it. The failed lanes are registered, and the map and the
+  // excess are found from them a cycle later, so REPAIR waits two cycles.
+  // Each lane is tested against an OR of the failed lanes below it, not a
+  // running count, so that no path runs through the 18 lanes in turn.
   assign failed = ~found | blamed;
 
-  always_comb begin
-    failed_count = '0;
-    new_map      = '0;
-    for (int lane = 0; lane < LANES; lane++)
-      if (failed[lane]) begin
-        if (failed_count == 0)
-          new_map[5:0] = {1'b1, 5'(lane)};
-        else if (failed_count == 1)
-          new_map[11:6] = {1'b1, 5'(lane)};
-        failed_count = failed_count + 5'd1;
-      end
+  always_ff @(posedge clk) begin
+    logic [LANES-1:0] first;
+    logic [LANES-1:0] rest;
+    logic [LANES-1:0] second;
+    logic [4:0]       lane_a;
+    logic [4:0]       lane_b;
+
+    failed_held <= failed;
+
+    lane_a = '0;
+    lane_b = '0;
+    for (int lane = 0; lane < LANES; lane++) begin
+      first[lane] = failed_held[lane] && (failed_held & ~({LANES{1'b1}} << lane)) == '0;
+      rest[lane]  = failed_held[lane] && !first[lane];
+    end
+    for (int lane = 0; lane < LANES; lane++) begin
+      second[lane] = rest[lane] && (rest & ~({LANES{1'b1}} << lane)) == '0;
+      lane_a       = lane_a | {5{first[lane]}} & 5'(lane);
+      lane_b       = lane_b | {5{second[lane]}} & 5'(lane);
+    end
+    new_map  <= {|second, lane_b, |first, lane_a};
+    too_many <= |(rest & ~second);
   end
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset)
+      repair_steps <= '0;
+    else if (state != RX_REPAIR || !search_ready)
+      repair_steps <= '0;
+    else if (repair_steps != 2'd2)
+      repair_steps <= repair_steps + 2'd1;
 
   // ---- acknowledgement of the last message sent
   always_comb begin
@@ -254,16 +278,20 @@ module rx_sequencer
           end
 
           // ---- repair, after the search and after each blamed lane
-          RX_REPAIR: if (search_ready) begin
+          // More than two failed lanes keep the map last sent, the one that
+          // the transmit die applied, so that REPAIR never shows a map that
+          // no die used.
+          RX_REPAIR: if (repair_steps == 2'd2) begin
             lane_code   <= chosen;
-            lane_failed <= failed;
-            map         <= new_map;
+            lane_failed <= failed_held;
             timer       <= '0;
-            if (failed_count > 5'd2) begin
+            if (too_many) begin
               state <= RX_FAILED;
               cause <= repair_cause;
-            end else
+            end else begin
+              map   <= new_map;
               state <= RX_SEND_MAP;
+            end
           end
 
           RX_LINK_UP:
