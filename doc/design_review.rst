@@ -406,7 +406,7 @@ covering test, and says whether that test exists in the project now.
        the build, the flow bench timing only, a cheaper lane transient and
        block benches, CI within 45 minutes.
      - The per-bench CPU table and the cell count from every whole run.
-     - yes for the cell count (make logic-cells in make all, 19,622 cells
+     - yes for the cell count (make logic-cells in make all, 20,773 cells
        for the receive die); no for the rest (flow, lane-cpu and
        model-blocks-cpu in signoff/pending)
    * - R26
@@ -478,8 +478,8 @@ the project now.
      - The per-lane alignment FIFOs and the checkers sized to what they hold.
      - The mapped cell count recorded for both dies.
      - yes (make logic-cells, part of make all and so of every CI run, and
-       the logic datasheet, section 1.1: 19,622 cells for the receive die and
-       7,444 for the transmit die)
+       the logic datasheet, section 1.1: 20,773 cells for the receive die and
+       7,579 for the transmit die)
    * - R32
      - The receive SDC as the plan first wrote it timed the gearbox at twice
        its real period.
@@ -523,9 +523,15 @@ covering test, and says whether that test exists in the project now.
      - The receive logic misses the slow corner at 1.28 ns by 1305 ps through
        the bit slip, marker compare and 18-lane vote, 72 levels deep.
      - fatal for the flow rows
-     - Each lane's result registered and voted a word later, the aligned word
-       registered, failed lanes counted by a tree.
-     - Row flow_setup_slow.
+     - Each lane's result registered and voted in three registered steps,
+       the aligned word registered, the verify result registered with the
+       differing lanes counted by a tree, the repair map found in two
+       registered steps, the chooser's pick registered, and the gearbox's
+       lane word registered on fwd_clk16 (the logic datasheet, sections 2,
+       8.1, 9, 10.1 and 14). Unplaced, the slowest path is 26 levels deep and
+       the least setup slack at the slow corner is +336.5 ps.
+     - Row flow_setup_slow; until the flow is built, the unplaced timing run
+       of the logic datasheet, section 14, and the logic bench's cases.
      - no (flow in signoff/pending)
    * - R35
      - A stale acknowledgement after a restart completes the new START_PRBS,
@@ -549,9 +555,11 @@ covering test, and says whether that test exists in the project now.
    * - R38
      - After FAIL the REPAIR register shows a map never applied.
      - minor
-     - Keep the applied map when more than two lanes have failed.
-     - The three-lane repair cases check the register.
-     - no
+     - More than two failed lanes leave the map last sent in REPAIR.
+     - The case three_lanes_failed and the three repair_three cases check
+       REPAIR against the map that the transmit die applied last. All four
+       failed on the RTL before the fix.
+     - yes
    * - R39
      - The reference is set from levels measured on the netlist under test.
      - serious

@@ -32,15 +32,17 @@ though the data path has stopped (the design review, R7 and R11).
 
 Every control flip-flop has an asynchronous reset, which is asserted at once
 and released through a two-flop synchroniser in each clock domain. Registers
-that only carry data (the receive gearboxes, the bit slip's word registers and
-the checkers' history) and registers that are set before every use (the
-search trackers, the chooser's results and the checkers' window flags) have
-no reset, because a flip-flop with asynchronous reset maps to three cells and
-one without reset to one (section 1.1). The forwarded word domain of the
-receive die stays in reset while its clock is absent, and every output
-register of both tops has its own reset, so the outputs are defined from
-reset on. The forwarded 16-bit domain holds no flip-flop with reset. The RTL
-contains no initial blocks.
+that only carry data (the receive gearboxes, the bit slip's word registers,
+the aligned word, the steps of the alignment vote, the verify result, the
+forwarded domain's copies of the lanes in use and the reference lane, the
+chooser's picked registers, the repair step's registers and the checkers'
+history) and registers that are set before every use (the search trackers, the
+chooser's results and the checkers' window flags) have no reset, because a
+flip-flop with asynchronous reset maps to three cells and one without reset to
+one (section 1.1). The forwarded word domain of the receive die stays in reset
+while its clock is absent, and every output register of both tops has its own
+reset, so the outputs are defined from reset on. The forwarded 16-bit domain
+holds no flip-flop with reset. The RTL contains no initial blocks.
 
 Verilator 5.046 with ``--lint-only -Wall`` is clean on both tops. Its only
 waivers are in the source with their reason (unused package constants,
@@ -70,13 +72,15 @@ and one on its output.
 
 In this mapping a 2:1 mux takes two cells (AND2 and AO21), and one AO22 when
 both polarities of its select come from registers, which is why the bit slip
-holds its select inverted as well (section 10.1).
+holds its select inverted as well (section 10.2).
 
 The table below gives the mapped counts of the present logic, from the
 script with the die or the block as its top (``read_slang --top`` for a
 block). All are synthesis figures, with no placement or routing. The first
 logic mapped to 39,535 cells on the receive die and 7,682 on the transmit
-die.
+die. The registers added for timing at 1.28 ns (section 14) took the receive
+die from 19,622 to 20,773 cells, and the transmit die's count moved from
+7,444 to 7,579 with its RTL unchanged, which is the noise of the method.
 
 .. list-table::
    :header-rows: 1
@@ -85,19 +89,19 @@ die.
    * - Top or block
      - asap7 cells
    * - cerd2d_rx
-     - 19,622
+     - 20,773
    * - cerd2d_tx
-     - 7,444
+     - 7,579
    * - deskew_search (18 trackers and the chooser)
-     - 3,078
+     - 3,128
    * - rx_sequencer without deskew_search
-     - 1,358
+     - 1,326
    * - rx_datapath
-     - 14,352
+     - 15,284
    * - gearbox_rx, one lane
-     - 48
+     - 64
    * - lane_align, one lane
-     - 375
+     - 404
    * - prbs7_check, one lane
      - 102
    * - rx_registers
@@ -109,8 +113,8 @@ die.
 
 A change of about 1 % in a count is within the noise of the method, because
 the script reads every RTL file and abc's result follows Yosys' internal
-naming (the design failure notes, 6.3). Of rx_datapath, 4,902 cells are
-the alignment and verify decisions, the receive word interface and the
+naming (the design failure notes, 6.3). Of rx_datapath, 5,024 cells are
+the alignment vote, the verify decision, the receive word interface and the
 operation engine, and the rest are the 18 lanes.
 
 2. Clocks and domains
@@ -141,14 +145,19 @@ The logic has five clock domains, listed in the table below.
        engine, receive word interface
    * - receive forwarded /8
      - fwd_clk16
-     - the receive gearboxes' held lane words
+     - the receive gearboxes' registered and held lane words
 
 The transmit gearbox takes each word on every other clk16 edge, whichever
 phase its divider left reset in, so the path from clk is a full clk16 period.
-The receive gearbox holds each 16-bit word for one fwd_clk16 cycle, and every
-fwd_clk32 edge takes the present word with the held one, at either divider
-phase. The word boundary this leaves is found later by the bit slip
-(section 10).
+The receive gearbox registers each 16-bit lane word on fwd_clk16 and holds
+it for one more fwd_clk16 cycle, and every fwd_clk32 edge takes the last two
+words, at either divider phase. The word boundary this leaves is found later
+by the bit slip (section 10). fwd_clk32 is fwd_clk16 divided by 2 from the
+same source, so the transfer is register to register between two synchronous
+clocks and is timed as such, with half a word clock (640 ps) for setup. No
+input pin reaches a fwd_clk32 register. Hold on that transfer rests on the
+skew between the two clocks, so the clock tree must balance the divider's
+delay into fwd_clk32 against fwd_clk16 (section 14).
 
 The receive sequencer starts each data path operation with a request toggle
 into the forwarded domain, and the data path answers with a done toggle. Both
@@ -397,9 +406,9 @@ before it reaches link up or ends in FAILED (section 9).
 
 Every step that the transmit die must follow waits for its acknowledgement on
 the sideband. The search is itself the lock test at every code, so no pattern
-lock comes before it (the design review, R2). In the logic bench at tt,
-training took 2473 local cycles (3.2 us) from reset to link up with no failed
-lane.
+lock comes before it (the design review, R2). In the logic bench's case
+all_good at tt, training took 2541 local cycles (3.3 us) from reset to link
+up with no failed lane.
 
 5.2 Receive states
 ------------------
@@ -435,7 +444,8 @@ sets.
      - data path, for each operation
    * - 4
      - REPAIR
-     - the chooser's ready, then FAILED if more than two lanes have failed
+     - the chooser's ready and two cycles for the map, then FAILED if more
+       than two lanes have failed
      - none
    * - 5
      - SEND_MAP
@@ -615,8 +625,10 @@ are zero, and only those are tested. A lane stuck at 1 fails on errors.
 
 A measure operation waits five word clocks after its request reaches the
 forwarded domain (a settle count of four, then the clear of the checkers) and
-then counts eight words (256 bits, just over two PRBS7 periods). A code passes
-a lane when its checker's flag stays clear.
+then counts eight words (256 bits, just over two PRBS7 periods). It reports
+two word clocks after the last counted word, because the verify result that
+shares the report is registered first (section 10). A code passes a lane
+when its checker's flag stays clear.
 
 8. Deskew search
 ================
@@ -722,14 +734,17 @@ tracker needs no adder for the tie. The registers carry no reset, because the
 clear before every sweep sets them and the chooser reads them only after the
 last code.
 
-The chooser takes one lane a local cycle, from lane 0 to lane 17, and shifts
-each lane's code and result into the held outputs. Its output ready is low
-from the clear until the last lane is held, 18 local cycles after the last
-measure operation, and the REPAIR state waits for it. In the first logic each
-tracker made the choice in its own combinational logic. That RTL and the
-present one were run once in Icarus on the same 3600 pass maps, from ten seeds
-of the generator of the test above, and agreed on every lane's code and
-result.
+The chooser takes one lane a local cycle, from lane 0 to lane 17. The picked
+lane's registers are first registered, and a cycle later its code and result
+are shifted into the held outputs, so that the selection of the lane and the
+arithmetic of the choice each have a local cycle of their own. Its output
+ready is low from the clear until the last lane is held, 19 local cycles
+after the last measure operation, and the REPAIR state waits for it. In the
+first logic each tracker made the choice in its own combinational logic.
+That RTL and the chooser before its pick was registered were run once in
+Icarus on the same 3600 pass maps, from ten seeds of the generator of the
+test above, and agreed on every lane's code and result. The registered pick
+has been run on the hand-made and the 360 seeded maps of section 8 alone.
 
 9. Lane repair
 ==============
@@ -740,7 +755,17 @@ them enter the repair map as lane A and lane B, with A below B. The repair
 step runs once the chooser has held every lane's code (section 8.1), and
 again after every blame. More than two failed lanes end training in FAILED,
 with cause lanes when the search left them and with the cause of the last
-blame otherwise. LANE_FAIL then holds exactly the lanes at fault.
+blame otherwise. LANE_FAIL then holds exactly the lanes at fault, and REPAIR
+keeps the map last sent, the one that the transmit die applied (none when
+the search left more than two failed lanes), because a map of two of the
+failed lanes was never applied (the design review, R38).
+
+The repair step takes two registered local cycles. The failed lanes are
+registered first, and the map and the flag for more than two failed lanes
+are registered from them a cycle later. Each lane is tested against an OR of
+the failed lanes below it, not against a running count, so neither cycle
+holds a path through all 18 lanes in turn. The REPAIR state waits for both
+cycles once the chooser's ready is high.
 
 Logical lane i is carried by physical lane i, moved up by one past lane A and
 by one more past lane B, so the logical lanes fill the physical lanes in order
@@ -826,9 +851,47 @@ use fails when its checker saw an error or seven zeros, or when its words
 differ from those of the reference lane, the physical lane that carries
 logical lane 0, which checks the word delays. Where more than eight lanes
 without checker errors differ from the reference, the reference itself is
-the lane at fault and fails alone.
+the lane at fault and fails alone. The lanes that differ are counted by an
+adder tree, the result is registered, and the report waits one word for it.
 
-10.1 Lane registers
+10.1 Vote steps
+---------------
+
+The vote over the 18 lanes is split into registered steps, one a word clock,
+and runs on every word whatever the operation. The end of the alignment
+operation, 40 words after its start, reads the failures and word delays from
+the last step. The table below lists the steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 48
+
+   * - Word
+     - Registered
+     - From
+   * - 1
+     - good flag and word count of each lane
+     - the bit slip's output, its marker and lane fields and the lock flag
+   * - 2
+     - four vote counts (0 to 18 lanes each)
+     - an adder tree over the good lanes holding each count
+   * - 3
+     - most common count, behind-group present, drop flags
+     - every comparison between two counts at once, each count tried as
+       the most common, then the one chosen
+   * - end of SLIP
+     - failures and word delays
+     - each lane's offset from the most common count
+
+Each lane's good flag and count are carried beside the vote through words 2
+and 3, so that the last step compares results of the same word. The result
+is therefore three words old at the end of SLIP. The slip moves one bit a
+word over 32 positions, so a lane that locks at the last position is locked
+33 word clocks after the operation starts, its result leaves the last step
+at word 36, and the end of SLIP reads it at word 41. No multicycle path is
+used, because every step reads data that changes every word.
+
+10.2 Lane registers
 -------------------
 
 The bit slip of each lane selects its 32 bits from a 63-bit window of its
@@ -836,10 +899,12 @@ last two words in five stages of 16, 8, 4, 2 and 1 bits, largest first, so
 that each stage passes only the bits that the later stages can still reach
 (186 selected bits in all). The slip and the word delay are held in both
 polarities, so that every selected bit maps to one AO22 cell instead of two
-cells. The aligned word leaves the lane without a register of its own,
-because the checker, the verify compare and the receive word interface
-register it. That path from the word register is one word clock (1.28 ns),
-and no timing run has been made on it yet.
+cells. The marker search reads the bit slip's output in the word that the
+slip selects, so the slip, its select and the marker compare form a loop of
+one word clock that no register can split without halving the slip rate.
+The aligned word is registered in the lane after the word delay, so the
+checker, the verify compare and the receive word interface start from a
+register.
 
 The registers of each receive lane are listed below with the reason for
 their size. Only the slip and the delay flags carry a reset.
@@ -852,14 +917,18 @@ their size. Only the slip and the delay flags carry a reset.
      - Bits
      - Clock
      - Holds
+   * - gearbox current
+     - 16
+     - fwd_clk16
+     - the last lane word, registered before the transfer to fwd_clk32
    * - gearbox lower
      - 16
      - fwd_clk16
-     - the lane word before the present one
+     - the lane word before it
    * - gearbox word
      - 32
      - fwd_clk32
-     - the present and the held lane word
+     - the last two lane words
    * - previous
      - 32
      - fwd_clk32
@@ -867,7 +936,12 @@ their size. Only the slip and the delay flags carry a reset.
    * - delayed
      - 32
      - fwd_clk32
-     - the aligned word one word back, the most that alignment delays a lane
+     - the slipped word one word back, the most that alignment delays a lane
+   * - aligned word
+     - 32
+     - fwd_clk32
+     - the slipped or the delayed word, for the checker, the verify compare
+       and the word interface
    * - slip, slip_n
      - 5, 5
      - fwd_clk32
@@ -947,8 +1021,9 @@ in use (section 11.3).
      - link up, lane 5 repaired, the transmit die holds the same map
    * - three_lanes_failed
      - tt, lanes 2, 9 and 14 open
-     - FAILED with cause lanes, LANE_FAIL = 04204, transmit die back in IDLE,
-       a restart fails again
+     - FAILED with cause lanes, LANE_FAIL = 04204, REPAIR holding the map
+       that the transmit die applied (none), transmit die back in IDLE, a
+       restart fails again
    * - clock_absent
      - tt, no forwarded clock
      - FAILED with cause clock lost within TIMEOUT + 512 cycles of reset
@@ -992,8 +1067,10 @@ The repair cases run with separate transmit and receive instances and the
 transmit die following each map over the sideband. Each checks the map in
 the receive die's REPAIR register and in the transmit die, LANE_FAIL, and
 300 words of user data without error after link up. Where the faults leave
-more than two failed lanes, it checks FAILED with its cause and the
-transmit die back in IDLE. The expected outcome follows the rules of
+more than two failed lanes, it checks FAILED with its cause, the transmit die
+back in IDLE, and REPAIR against the map that the transmit die applied last,
+which the bench takes from the transmit die while it trains, since IDLE
+clears it. The expected outcome follows the rules of
 section 9. The failure kinds rotate over the lanes (open, stuck at 0, stuck
 at 1, 72 bits late, sparse errors), so every kind meets data lanes, spares
 and lane 0. The groups are listed below.
@@ -1192,3 +1269,124 @@ The runs below took the CPU times given.
      - 65 to 75 s
    * - tests/test_logic.py
      - 20 s
+
+14. Timing at the slow corner
+=============================
+
+The receive die must close at 1.28 ns on its local and forwarded word clocks
+at the slow corner (the design review, R34). The first logic voted the
+alignment in the word that the bit slip delivered, 72 levels deep on Yosys'
+generic netlist from a gearbox word to the operation's result. The present
+logic registers each step of the vote and of the verify result (sections 10
+and 10.1), the aligned word (section 10.2), the chooser's pick (section 8.1),
+the repair map (section 9) and the receive gearbox's lane word (section 2).
+The forwarded domain also registers its own copies of the lanes in use and
+of the reference lane, refreshed every word, because the map is held while
+an operation is pending. No multicycle or false path stands in for a
+register.
+
+14.1 Depth
+----------
+
+``synth -top cerd2d_rx -flatten`` with ``ltp -noff`` (Yosys 0.69, no liberty)
+gives the depths in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Top
+     - Levels
+     - Deepest path
+   * - cerd2d_rx, first logic
+     - 72
+     - gearbox word, bit slip, marker compare, vote, op_fail
+   * - cerd2d_rx
+     - 26
+     - chooser's picked registers through the choice arithmetic to chosen
+   * - rx_datapath
+     - 22
+     - mismatch flags through the differing count to the verify result
+
+14.2 Unplaced timing
+--------------------
+
+The figures below come from one unplaced run on the present RTL. The top was
+read and synthesised as in flow/cells.tcl, with abc given a 1280 ps target,
+the kit's BUFx2 as driver and a 3.898 fF load so that it buffers and sizes,
+and tie cells for constants, against the SS RVT liberty files of the platform's WC list (its default
+threshold list holds RVT alone). OpenSTA 3.1.0 timed the netlist with ideal
+clocks and no wires, under the constraints in the table below. The mapped
+top held 23,960 cells in this run, more than the cell count of section 1.1
+because of the buffers and sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Constraint
+     - Value
+   * - clk, fwd_clk16
+     - 1280 ps and 640 ps
+   * - fwd_clk32
+     - generated from fwd_clk16, divided by 2
+   * - derate
+     - 0.95 early, 1.05 late
+   * - between clk and the forwarded clocks
+     - max delay 1280 ps, no hold check
+   * - reset, sb_clock_in, sb_data_in
+     - false path
+   * - other inputs and outputs
+     - 20 % of their clock's period
+
+The table below gives the least slack of each clock with its endpoint.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Check
+     - Slack
+     - Endpoint and path
+   * - fwd_clk32 setup
+     - +336.5 ps
+     - a lane's slip, through the bit slip, marker compare and slip step
+   * - clk setup
+     - +353.0 ps
+     - chosen, from the picked registers through the choice
+   * - fwd_clk16 setup
+     - +491.5 ps
+     - gearbox lane word, from the lane_word input
+   * - fwd_clk16 to fwd_clk32 setup
+     - +514.7 ps
+     - gearbox word, 640 ps after the launching fwd_clk16 edge
+   * - fwd_clk16 to fwd_clk32 hold
+     - +69.3 ps
+     - gearbox word
+   * - clk to fwd_clk32
+     - +702.1 ps
+     - receive word interface, steered by the map
+   * - fwd_clk32 to clk
+     - +646.2 ps
+     - blamed lanes from op_fail
+   * - hold, every clock
+     - +63.1 ps
+     - second stage of a synchroniser
+   * - recovery
+     - +991.7 ps
+     - the buffered reset of the forwarded word domain
+
+After those endpoints come the vote counts (+355.3 ps), the verify result
+(+392.7 ps), the register read data (+412.5 ps), the trackers' best width
+(+425.2 ps), the mismatch flags (+452.2 ps) and the lanes' good flags
+(+456.1 ps). The repair map and the flag for more than two failed lanes,
+which missed by 172 ps after placement in the first logic, have +586.7 ps and
++554.3 ps. The same run on the first logic gave -1128.5 ps on fwd_clk32 and
+-228.4 ps on clk.
+
+The bit slip's loop sets the forwarded domain's figure and cannot take a
+register (section 10.2). The hold slack of the gearbox transfer is what the
+clock tree may leave of fwd_clk32 arriving after fwd_clk16. These are
+synthesis figures without placement or wires, so placement will take part of
+each slack. The routed figures are the flow bench's (the architecture,
+section 8), which is not built yet.

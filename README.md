@@ -185,8 +185,8 @@ lane benches train the logic on it and the logic bench runs its cases on it. A
 run whose sources differ from those of that build compiles its own copy (the
 logic datasheet, section 12.1). It also maps both die tops to the kit's asap7
 cells in Yosys, writes their counts to build/logic/cells.txt and prints them,
-which `make logic-cells` does alone (19,622 cells for the receive die and
-7,444 for the transmit die, the logic datasheet, section 1.1).
+which `make logic-cells` does alone (20,773 cells for the receive die and
+7,579 for the transmit die, the logic datasheet, section 1.1).
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
