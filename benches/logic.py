@@ -58,6 +58,7 @@ CASES = [
     ("seeds_fast",         FAST),
     ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
     ("restart_link_up",    TYPICAL),
+    ("sparse_errors_counted", TYPICAL),
 ]
 
 # ---- repair cases

@@ -16,6 +16,7 @@ package cerd2d_pkg;
   localparam int WINDOW_WORDS = 8;
   localparam int VERIFY_WORDS = 128;
   localparam int SLIP_WORDS   = 40;
+  localparam int ERROR_BITS   = 16;
 
   localparam logic [1:0] OP_MEASURE = 2'd0;
   localparam logic [1:0] OP_ALIGN   = 2'd1;

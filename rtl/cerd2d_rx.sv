@@ -49,6 +49,7 @@ module cerd2d_rx
   logic [1:0]             op_code;
   logic                   op_done;
   logic [LANES-1:0]       op_fail;
+  logic [LANES-1:0]       word_error;
 
   logic                   sb_send;
   logic [15:0]            sb_message;
@@ -61,6 +62,10 @@ module cerd2d_rx
   logic [1:0]             remote_state;
   logic [11:0]            map;
   logic [LANES-1:0]       lane_failed;
+
+  logic [4:0]             error_lane;
+  logic [4:0]             count_lane;
+  logic [ERROR_BITS-1:0]  error_count;
 
   // ---- resets
   // The forwarded domains stay in reset while their clock is absent, so
@@ -80,9 +85,23 @@ module cerd2d_rx
     .link_up      (link_up),
     .op_done      (op_done),
     .op_fail      (op_fail),
+    .word_error   (word_error),
     .clock_toggle (clock_toggle),
     .rx_data      (rx_data),
     .rx_valid     (rx_valid)
+  );
+
+  // ---- errored word counts, from the forwarded domain to the local one
+  error_counters error_counting (
+    .clk32       (fwd_clk32),
+    .reset32     (reset32),
+    .word_error  (word_error),
+    .clk         (clk),
+    .reset       (reset_local),
+    .link_up     (link_up),
+    .lane        (error_lane),
+    .count_lane  (count_lane),
+    .count       (error_count)
   );
 
   // ---- local clock domain
@@ -147,6 +166,7 @@ module cerd2d_rx
     .ui_codes      (ui_codes),
     .min_width     (min_width),
     .step_timeout  (step_timeout),
+    .error_lane    (error_lane),
     .state         (state),
     .cause         (cause),
     .remote_state  (remote_state),
@@ -154,7 +174,9 @@ module cerd2d_rx
     .lane_failed   (lane_failed),
     .codes         (lane_code),
     .clock_changes (clock_changes),
-    .clock_ok      (clock_ok)
+    .clock_ok      (clock_ok),
+    .count_lane    (count_lane),
+    .error_count   (error_count)
   );
 
   assign training_failed = state == RX_FAILED;

@@ -7,6 +7,7 @@ module prbs7_check (
   input  logic [31:0] word,
   input  logic        clear,
   input  logic        enable,
+  output logic        error,
   output logic        failed
 );
 
@@ -25,18 +26,21 @@ module prbs7_check (
   always_ff @(posedge clk)
     history <= word[31:25];
 
-  // ---- window result
+  // ---- errored word
   // A lane stuck at 0 predicts itself without error, and PRBS7 never holds
-  // seven zeros, so seven zeros fail the window too. In a word without
+  // seven zeros, so seven zeros count as an error too. In a word without
   // errors every bit follows from any seven, so seven zeros anywhere mean
   // that the first seven are zero, and only those are tested.
+  assign error = |errors || stream[7:1] == 7'd0;
+
+  // ---- window result
   // One flag holds the result, since an operation reads only whether the
   // window failed. It needs no reset, because clear starts every window
   // that is read.
   always_ff @(posedge clk)
     if (clear)
       failed <= 1'b0;
-    else if (enable && (|errors || stream[7:1] == 7'd0))
+    else if (enable && error)
       failed <= 1'b1;
 
 endmodule

@@ -18,6 +18,7 @@ module rx_datapath
 
   output logic                        op_done,
   output logic [LANES-1:0]            op_fail,
+  output logic [LANES-1:0]            word_error,
   output logic                        clock_toggle,
   output logic [DATA_LANES-1:0][31:0] rx_data,
   output logic                        rx_valid
@@ -38,6 +39,7 @@ module rx_datapath
   logic [LANES-1:0]       delay_value;
   logic [LANES-1:0]       align_fail;
   logic [LANES-1:0]       count_fail;
+  logic [LANES-1:0]       check_error;
   logic [LANES-1:0][1:0]  word_count;
   logic [LANES-1:0]       marker_seen;
   logic [LANES-1:0]       lane_match;
@@ -105,6 +107,7 @@ module rx_datapath
       .word   (aligned[lane]),
       .clear  (clear),
       .enable (state == COUNT),
+      .error  (check_error[lane]),
       .failed (count_fail[lane])
     );
 
@@ -115,6 +118,10 @@ module rx_datapath
   end
 
   assign reference = source_lane(5'd0, map);
+
+  // ---- errored words of the lanes in use, for the error counters
+  always_ff @(posedge clk32)
+    word_error <= in_use & check_error;
 
   // ---- word delays from the alignment word counts
   // The count that most good lanes hold is the reference. A lane two words

@@ -21,6 +21,7 @@ module rx_registers
   output logic [6:0]            ui_codes,
   output logic [5:0]            min_width,
   output logic [15:0]           step_timeout,
+  output logic [4:0]            error_lane,
 
   input  logic [3:0]            state,
   input  logic [3:0]            cause,
@@ -29,7 +30,9 @@ module rx_registers
   input  logic [LANES-1:0]      lane_failed,
   input  logic [LANES-1:0][5:0] codes,
   input  logic [8:0]            clock_changes,
-  input  logic                  clock_ok
+  input  logic                  clock_ok,
+  input  logic [4:0]            count_lane,
+  input  logic [ERROR_BITS-1:0] error_count
 );
 
   // ---- reset values
@@ -55,6 +58,8 @@ module rx_registers
   localparam logic [3:0] TIMEOUT   = 4'd6;
   localparam logic [3:0] CLOCK     = 4'd7;
   localparam logic [3:0] CODES0    = 4'd8;
+  localparam logic [3:0] LANE      = 4'd13;
+  localparam logic [3:0] ERRORS    = 4'd14;
 
   logic [4:0] failed_count;
 
@@ -72,6 +77,7 @@ module rx_registers
       ui_codes     <= UI_CODES_RESET;
       min_width    <= MIN_WIDTH_RESET;
       step_timeout <= TIMEOUT_RESET;
+      error_lane   <= '0;
     end else begin
       restart <= 1'b0;
       if (write)
@@ -83,6 +89,7 @@ module rx_registers
           UI:      ui_codes     <= write_data[6:0];
           WIDTH:   min_width    <= write_data[5:0];
           TIMEOUT: step_timeout <= write_data[15:0];
+          LANE:    error_lane   <= write_data[4:0];
           default: ;
         endcase
     end
@@ -103,6 +110,8 @@ module rx_registers
         WIDTH:     read_data[5:0]   <= min_width;
         TIMEOUT:   read_data[15:0]  <= step_timeout;
         CLOCK:     read_data[16:0]  <= {clock_ok, 7'd0, clock_changes};
+        LANE:      read_data[4:0]   <= error_lane;
+        ERRORS:    read_data[20:0]  <= {count_lane, error_count};
         default:
           if (address >= CODES0 && address <= CODES0 + 4'd4)
             for (int slot = 0; slot < 4; slot++)

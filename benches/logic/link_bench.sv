@@ -27,6 +27,8 @@ module link_bench;
   localparam int    REPAIR_WORDS    = 300;       // words checked after a repair
   localparam int    LATE_BITS       = 72;        // a lane this late fails alignment
   localparam int    SPARSE_WORDS    = 100;       // lane words between sparse bit errors
+  localparam int    COUNTED_SPARSE  = 300;       // the same for the error counter case
+  localparam int    COUNTED_WORDS   = 4500;      // words run with errors in that case
   localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
   localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
   localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
@@ -52,6 +54,7 @@ module link_bench;
     SEEDS_FAST,
     REPAIR,
     RESTART,
+    SPARSE_COUNTED,
     MODEL_RUN,
     UNKNOWN
   } case_t;
@@ -82,6 +85,7 @@ module link_bench;
     if (name == "seeds_fast") return SEEDS_FAST;
     if (name == "repair") return REPAIR;
     if (name == "restart_link_up") return RESTART;
+    if (name == "sparse_errors_counted") return SPARSE_COUNTED;
     if (name == "model") return MODEL_RUN;
     return UNKNOWN;
   endfunction
@@ -196,12 +200,14 @@ module link_bench;
 
   // ---- lanes and their faults
   // Two lanes can be crossed between the dies. A late lane arrives LATE_BITS
-  // later, and a sparse lane has one bit inverted every SPARSE_WORDS lane
-  // words.
+  // later, and a sparse lane has one bit inverted every sparse_period lane
+  // words. The bits inverted on lane 0 are counted.
   localparam int PAST = 128;
 
   int                     cross_first  = -1;
   int                     cross_second = -1;
+  int                     sparse_period = SPARSE_WORDS;
+  int                     flips         = 0;
   bit                     late   [LANES];
   bit                     sparse [LANES];
   logic [LANES-1:0][15:0] channel_in;
@@ -225,6 +231,8 @@ module link_bench;
 
   always @(posedge fwd_clk16) begin
     lane_words <= lane_words + 1;
+    if (sparse[0] && lane_words % sparse_period == 0)
+      flips <= flips + 1;
     for (int lane = 0; lane < LANES; lane++)
       past[lane] <= {channel_out[lane], past[lane][PAST-1:16]};
   end
@@ -235,7 +243,7 @@ module link_bench;
 
     assign channel_in[lane]   = sent_word(lane, tx_lane_word);
     assign stream             = {channel_out[lane], past[lane]};
-    assign flip               = sparse[lane] && lane_words % SPARSE_WORDS == 0 ? 16'h0020 : 16'h0000;
+    assign flip               = sparse[lane] && lane_words % sparse_period == 0 ? 16'h0020 : 16'h0000;
     assign rx_lane_word[lane] = (late[lane] ? stream[PAST - LATE_BITS +: 16] : channel_out[lane]) ^ flip;
 
     lane_channel #(.LANE(lane)) channel (
@@ -293,9 +301,25 @@ module link_bench;
     if (tx_ready)
       word_index <= word_index + 32'd1;
 
+  // ---- PRBS7 as user data, for the error counter case
+  // The words continue one PRBS7 sequence from one transmit clock to the
+  // next, so the receive checkers stay locked in link up.
+  bit          prbs_data = 1'b0;
+  logic [6:0]  prbs_state = 7'h7F;
+  logic [38:0] prbs_bits;
+
+  always_comb begin
+    prbs_bits[6:0] = prbs_state;
+    for (int bit_index = 7; bit_index < 39; bit_index++)
+      prbs_bits[bit_index] = prbs_bits[bit_index - 6] ^ prbs_bits[bit_index - 7];
+  end
+
+  always @(posedge tx_clk)
+    prbs_state <= prbs_bits[38:32];
+
   always_comb
     for (int lane = 0; lane < DATA_LANES; lane++)
-      tx_data[lane] = scramble(word_index) ^ lane_key(lane);
+      tx_data[lane] = prbs_data ? prbs_bits[38:7] : scramble(word_index) ^ lane_key(lane);
 
   // ---- receive check
   int          data_words  = 0;
@@ -320,6 +344,30 @@ module link_bench;
       data_started = 1'b1;
       last_index   = index;
     end
+
+  // ---- errored words of received PRBS7, as the checker defines them
+  bit         prbs_counting = 1'b0;
+  int         prbs_errored [DATA_LANES];
+  logic [6:0] prbs_history [DATA_LANES];
+
+  initial
+    for (int lane = 0; lane < DATA_LANES; lane++)
+      prbs_errored[lane] = 0;
+
+  always @(posedge fwd_clk32)
+    if (rx_valid && prbs_data)
+      for (int lane = 0; lane < DATA_LANES; lane++) begin : prbs_check
+        logic [38:0] stream;
+        logic        errored;
+        stream  = {rx_data[lane], prbs_history[lane]};
+        errored = stream[7:1] == 7'd0;
+        for (int bit_index = 0; bit_index < 32; bit_index++)
+          if (stream[bit_index + 7] != (stream[bit_index + 1] ^ stream[bit_index]))
+            errored = 1'b1;
+        if (errored && prbs_counting)
+          prbs_errored[lane]++;
+        prbs_history[lane] = rx_data[lane][31:25];
+      end
 
   // ==========================================================================
   // Sweep trace from the sequencer
@@ -634,6 +682,68 @@ module link_bench;
           $sformatf("state %0d cause %s, expected FAIL with %s", status[3:0],
                     cause_name(status[7:4]), cause_name(cause)));
     check(training_failed && !link_up && !rx_valid, "status pins do not show the failure");
+  endtask
+
+  // ==========================================================================
+  // Error counters
+  // ==========================================================================
+
+  task automatic read_errors(input int lane, output logic [31:0] value);
+    write_register(4'd13, 32'(lane));
+    repeat (32) @(posedge rx_clk);
+    read_register(4'd14, value);
+    check(value[20:16] == 5'(lane), $sformatf("ERRORS holds the count of lane %0d, expected lane %0d",
+                                              value[20:16], lane));
+  endtask
+
+  // Lane 0 has one bit inverted every COUNTED_SPARSE lane words for
+  // COUNTED_WORDS words of link up. Its counter must equal the errored words
+  // that the bench's own checker finds in lane 0's received data, which is
+  // one or two for each inverted bit, and every other counter must read 0.
+  task automatic check_counted_errors();
+    logic [31:0] value;
+    int          counted;
+    check(status[3:0] == cerd2d_pkg::RX_LINK_UP,
+          $sformatf("state %0d cause %s, expected link up", status[3:0], cause_name(status[7:4])));
+    check(lane_fail[LANES-1:0] == '0, $sformatf("failed lanes %05h, expected none", lane_fail[LANES-1:0]));
+    if (status[3:0] != cerd2d_pkg::RX_LINK_UP)
+      return;
+
+    // ---- clean link up first
+    repeat (64) @(posedge fwd_clk32);
+    read_errors(0, value);
+    check(value[15:0] == 16'd0, $sformatf("lane 0 counted %0d words before any error", value[15:0]));
+
+    // ---- errors on lane 0
+    @(negedge fwd_clk16);
+    flips         = 0;
+    sparse[0]     = 1'b1;
+    prbs_counting = 1'b1;
+    repeat (COUNTED_WORDS) @(posedge fwd_clk32);
+    @(negedge fwd_clk16);
+    sparse[0] = 1'b0;
+    repeat (32) @(posedge fwd_clk32);
+    prbs_counting = 1'b0;
+
+    // ---- counts
+    check(flips > 0 && prbs_errored[0] >= flips && prbs_errored[0] <= 2 * flips,
+          $sformatf("%0d errored words received for %0d inverted bits", prbs_errored[0], flips));
+    for (int lane = 1; lane < DATA_LANES; lane++)
+      check(prbs_errored[lane] == 0, $sformatf("lane %0d received %0d errored words", lane, prbs_errored[lane]));
+    for (int lane = 0; lane < LANES; lane++) begin
+      read_errors(lane, value);
+      if (lane == 0) begin
+        counted = int'(value[15:0]);
+        check(counted == prbs_errored[0],
+              $sformatf("lane 0 counted %0d errored words, received %0d", counted, prbs_errored[0]));
+      end else
+        check(value[15:0] == 16'd0, $sformatf("lane %0d counted %0d errored words, expected 0", lane, value[15:0]));
+    end
+    check(link_up && tx_ready, "link dropped while data ran");
+    read_register(4'd3, value);
+    check(value[LANES-1:0] == '0, $sformatf("failed lanes %05h after the errors, expected none", value[LANES-1:0]));
+    $display("note %s: %0d bits inverted on lane 0, %0d errored words received, lane 0 counted %0d",
+             case_name, flips, prbs_errored[0], counted);
   endtask
 
   // ==========================================================================
@@ -975,6 +1085,8 @@ module link_bench;
         read_status();
         check_link_up(REPAIR_WORDS);
       end
+      SPARSE_COUNTED:
+        check_counted_errors();
       default:
         $fatal(1, "unknown case %s", case_name);
     endcase
@@ -1038,6 +1150,10 @@ module link_bench;
           lane_fault[11] = FAULT_STUCK1;
         REPAIR:
           read_faults();
+        SPARSE_COUNTED: begin
+          prbs_data     = 1'b1;
+          sparse_period = COUNTED_SPARSE;
+        end
         SKEWS_WHOLE_UI, WINDOWS_TWO, WINDOWS_THREE:
           for (int lane = 1; lane < LANES; lane++)
             lane_skew_ps[lane] = ui_ps * lane / LANES;
