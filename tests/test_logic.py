@@ -399,6 +399,53 @@ def test_alignment_bench_rejects_bad_delay(align_image):
 
 
 # ----------------------------------------------------------------------------
+# Error counters and their crossing to the local clock
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def counter_image(tmp_path_factory):
+    return icarus_image(tmp_path_factory, "counter")
+
+
+def run_counters(image, options):
+    done = subprocess.run(["vvp", "-n", str(image)] + options, capture_output=True, text=True)
+    assert done.returncode == 0 and "fatal" not in done.stdout.lower(), done.stdout + done.stderr
+    counts = {}
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "count":
+            lane, read_lane, value = map(int, fields[1:])
+            assert read_lane == lane, line
+            counts[lane] = value
+    assert sorted(counts) == list(range(LANES)) + [20], done.stdout
+    return counts
+
+
+# options, then the counts of the lanes that are not 0
+COUNTER_CASES = [
+    # saturation, and local clocks slower and faster than the word clock
+    (["+words=70000", "+every_3=1", "+every_5=70", "+every_17=7", "+local_ps=1700"],
+     {3: 65535, 5: 1000, 17: 10000}),
+    (["+words=300", "+every_0=3", "+every_16=1", "+local_ps=600"], {0: 100, 16: 300}),
+    (["+words=300", "+every_0=3", "+nolink"], {}),    # not counted outside link up
+    (["+words=300", "+every_0=3", "+drop"], {}),      # cleared when the link drops
+]
+
+
+@pytest.mark.parametrize("options, expected", COUNTER_CASES)
+def test_error_counters_known_counts(counter_image, options, expected):
+    counts = run_counters(counter_image, options)
+    assert counts == {lane: expected.get(lane, 0) for lane in list(range(LANES)) + [20]}
+
+
+def test_error_counter_bench_rejects_bad_setting(counter_image):
+    done = subprocess.run(["vvp", "-n", str(counter_image), "+words=-5"], capture_output=True,
+                          text=True)
+    assert not any(line.startswith("count ") for line in done.stdout.splitlines())
+    assert "FATAL" in done.stdout.upper()
+
+
+# ----------------------------------------------------------------------------
 # Repair cases of the logic bench
 # ----------------------------------------------------------------------------
 

@@ -307,19 +307,25 @@ module link_bench;
   bit          prbs_data = 1'b0;
   logic [6:0]  prbs_state = 7'h7F;
   logic [38:0] prbs_bits;
+  logic [31:0] prbs_word;
 
-  always_comb begin
-    prbs_bits[6:0] = prbs_state;
+  function automatic logic [38:0] prbs_extend(input logic [6:0] last);
+    logic [38:0] bits;
+    bits[6:0] = last;
     for (int bit_index = 7; bit_index < 39; bit_index++)
-      prbs_bits[bit_index] = prbs_bits[bit_index - 6] ^ prbs_bits[bit_index - 7];
-  end
+      bits[bit_index] = bits[bit_index - 6] ^ bits[bit_index - 7];
+    return bits;
+  endfunction
+
+  assign prbs_bits = prbs_extend(prbs_state);
+  assign prbs_word = prbs_bits[38:7];
 
   always @(posedge tx_clk)
     prbs_state <= prbs_bits[38:32];
 
   always_comb
     for (int lane = 0; lane < DATA_LANES; lane++)
-      tx_data[lane] = prbs_data ? prbs_bits[38:7] : scramble(word_index) ^ lane_key(lane);
+      tx_data[lane] = prbs_data ? prbs_word : scramble(word_index) ^ lane_key(lane);
 
   // ---- receive check
   int          data_words  = 0;
@@ -366,7 +372,7 @@ module link_bench;
             errored = 1'b1;
         if (errored && prbs_counting)
           prbs_errored[lane]++;
-        prbs_history[lane] = rx_data[lane][31:25];
+        prbs_history[lane] = stream[38:32];
       end
 
   // ==========================================================================
