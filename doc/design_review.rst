@@ -537,9 +537,13 @@ covering test, and says whether that test exists in the project now.
    * - R36
      - Sparse errors pass verify, and nothing counts errors after link up.
      - serious
-     - A saturating error counter for each lane, counting after link up.
-     - A logic case at one error in 300 words that reads the counter.
-     - no
+     - A 16-bit saturating counter of errored words for each lane, counting
+       in link up, read through ERROR_LANE and ERRORS by a handshaken
+       snapshot. It counts errors only while the user sends PRBS7. The
+       logic datasheet states verify's floor, one errored word in 128.
+     - Logic case sparse_errors_counted (one bit in 300 lane words on lane
+       0) and the counter cases of tests/test_logic.py.
+     - yes (the logic datasheet, sections 7.1, 10 and 11.2)
    * - R37
      - The reset test reads one register address.
      - moderate

@@ -33,13 +33,15 @@ though the data path has stopped (the design review, R7 and R11).
 Every control flip-flop has an asynchronous reset, which is asserted at once
 and released through a two-flop synchroniser in each clock domain. Registers
 that only carry data (the receive gearboxes, the bit slip's word registers and
-the checkers' history) and registers that are set before every use (the
-search trackers, the chooser's results and the checkers' window flags) have
-no reset, because a flip-flop with asynchronous reset maps to three cells and
-one without reset to one (section 1.1). The forwarded word domain of the
+the checkers' history) and registers that are set before every use (the search
+trackers, the chooser's results and the checkers' window flags) have no reset,
+because a flip-flop with asynchronous reset maps to three cells and one
+without reset to one (section 1.1). The error counters have no reset either,
+because they are held at zero while link up is low in the forwarded domain,
+and reset holds it low there (section 7.1). The forwarded word domain of the
 receive die stays in reset while its clock is absent, and every output
-register of both tops has its own reset, so the outputs are defined from
-reset on. The forwarded 16-bit domain holds no flip-flop with reset. The RTL
+register of both tops has its own reset, so the outputs are defined from reset
+on. The forwarded 16-bit domain holds no flip-flop with reset. The RTL
 contains no initial blocks.
 
 Verilator 5.046 with ``--lint-only -Wall`` is clean on both tops. Its only
@@ -85,23 +87,25 @@ die.
    * - Top or block
      - asap7 cells
    * - cerd2d_rx
-     - 19,622
+     - 21,303
    * - cerd2d_tx
-     - 7,444
+     - 7,636
    * - deskew_search (18 trackers and the chooser)
      - 3,078
    * - rx_sequencer without deskew_search
      - 1,358
    * - rx_datapath
-     - 14,352
+     - 14,324
    * - gearbox_rx, one lane
      - 48
    * - lane_align, one lane
      - 375
    * - prbs7_check, one lane
-     - 102
+     - 96
    * - rx_registers
-     - 459
+     - 515
+   * - error_counters (18 counters and the handshake)
+     - 1,695
    * - sideband
      - 314
    * - clock_monitor
@@ -109,9 +113,12 @@ die.
 
 A change of about 1 % in a count is within the noise of the method, because
 the script reads every RTL file and abc's result follows Yosys' internal
-naming (the design failure notes, 6.3). Of rx_datapath, 4,902 cells are
-the alignment and verify decisions, the receive word interface and the
-operation engine, and the rest are the 18 lanes.
+naming (the design failure notes, 6.3). The counts of both dies, rx_datapath,
+prbs7_check, rx_registers and error_counters were mapped at 1cf0d5c, and those
+of the other blocks come from earlier runs. The error counters added 1,681
+cells to the receive die, which mapped to 19,622 before them. Of rx_datapath,
+4,902 cells are the alignment and verify decisions, the receive word interface
+and the operation engine, and the rest are the 18 lanes.
 
 2. Clocks and domains
 =====================
@@ -134,11 +141,12 @@ The logic has five clock domains, listed in the table below.
      - transmit gearboxes (32 to 16 bits)
    * - receive local
      - clk, 781.25 MHz, free running
-     - clock monitor, sideband, receive sequencer, deskew search, registers
+     - clock monitor, sideband, receive sequencer, deskew search, registers,
+       local side of the error count handshake
    * - receive forwarded /16
      - fwd_clk32
-     - gearbox output, bit slip and word delay, PRBS7 checkers, operation
-       engine, receive word interface
+     - gearbox output, bit slip and word delay, PRBS7 checkers, error
+       counters, operation engine, receive word interface
    * - receive forwarded /8
      - fwd_clk16
      - the receive gearboxes' held lane words
@@ -155,7 +163,9 @@ into the forwarded domain, and the data path answers with a done toggle. Both
 toggles cross through two-flop synchronisers. The operation code, the repair
 map and the lane codes change only when an operation is issued and are held
 while it is pending, so they cross without synchronisers. The link_up level
-is synchronised into the forwarded domain.
+is synchronised into the forwarded domain. The error counts cross to the
+local domain by a second request and answer handshake of the same kind
+(section 7.1).
 
 The forwarded domain also divides fwd_clk32 into a toggle that changes every
 four of its cycles, which is the forwarded clock divided by 128. The clock
@@ -322,8 +332,8 @@ The receive top has the ports below.
 ============
 
 The receive die's registers are 32-bit words on the local clock, addressed by
-word. Bits not listed read 0, and addresses 13 to 15 read 0. The table below
-gives the map.
+word. Bits not listed read 0, and address 15 reads 0. The table below gives
+the map.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +381,16 @@ gives the map.
      - CODES0 to CODES4
      - ro
      - deskew code of lane 4n + k in bits [8k+5:8k] of CODESn
+   * - 13
+     - ERROR_LANE
+     - rw
+     - [4:0] physical lane whose error count ERRORS shows, reset 0
+       (section 7.1)
+   * - 14
+     - ERRORS
+     - ro
+     - [15:0] errored words of that lane in link up, saturating at 65535,
+       [20:16] the lane that the count belongs to, reset 0 (section 7.1)
 
 5. Training sequence
 ====================
@@ -618,6 +638,68 @@ forwarded domain (a settle count of four, then the clear of the checkers) and
 then counts eight words (256 bits, just over two PRBS7 periods). A code passes
 a lane when its checker's flag stays clear.
 
+7.1 Error counters
+------------------
+
+Each physical lane has a 16-bit error counter in the forwarded domain, which
+counts errored words in link up. A word is errored when the lane's checker
+finds a prediction error or seven zeros in it, the same test that fails a
+window. The flag is registered in the data path for the lanes in use, so a
+lane that carries no logical lane, which receives zeros in link up, is never
+counted. The counters are held at zero while link_up, synchronised into the
+forwarded domain, is low. Every training therefore starts them from zero,
+and a restart from link up clears them. They count from link up on and stop
+at 65535.
+
+The checker predicts each bit from the bits six and seven back, so one bit
+error fails three predictions within eight bits. It makes one errored word,
+or two where those bits straddle a word boundary, and errors more than a
+word apart give between one and two counts each.
+
+In link up the lanes carry the user's words, and only PRBS7 follows the
+checker's prediction. A count is therefore an error count only while the
+user sends PRBS7 (x^7 + x^6 + 1, at any phase) on the logical lane, as in a
+link test after training. Other user data makes nearly every word count,
+and such errors cannot be seen by the receive die, because the user words
+carry no redundancy.
+
+The counts reach the register block through a handshaken snapshot, so only
+one 16-bit count crosses the domains at a time. The local side sends a
+request toggle together with the lane number from ERROR_LANE. The forwarded
+side copies that lane's counter into a hold register and answers with a
+toggle. Once the synchronised answer changes, the local side takes the hold
+register into ERRORS, with the lane number in ERRORS[20:16], and sends the
+next request at once. Both toggles cross through two-flop synchronisers.
+The lane number is held while its request is pending, and the hold register
+is written with the answer and stays still until the next request, so
+neither needs a synchroniser. A lane number above 17 selects no counter and
+reads 0.
+
+Each side of a round trip takes two to three cycles of its own clock (two
+synchroniser stages and the register that answers), so at equal clock rates
+ERRORS is refreshed about every five local cycles. A new ERROR_LANE shows in
+ERRORS within two round trips, and ERRORS[20:16] tells software when it has.
+If the forwarded clock stops, no answer comes, and ERRORS keeps the last count
+taken before the clock stopped.
+
+The counter registers, the copy of the selected count and the hold register
+carry no reset. The counters are cleared at every word clock while reset
+holds the synchronised link_up low, and the hold register is read only
+after it has been written. The toggles, the lane number and ERRORS have
+asynchronous resets, so ERRORS reads 0 from reset whether the forwarded clock
+runs or not. In the forwarded domain the only logic after the registered
+error flag is each counter's increment and saturation test, and the copy
+into the hold register is an 18-way selection on a lane number that is
+still during the copy.
+
+tests/test_logic.py runs error_counters alone in Icarus on the counter bench
+(benches/logic/counter_bench.sv), which drives errored words on chosen lanes
+at known periods and reads every lane's count back through the handshake,
+with the local clock at 1.7 ns and at 0.6 ns against the 1.28 ns word clock.
+The known answers are 1,000 and 10,000 counts, 65535 for 70,000 errored
+words, 0 for the lanes without errors and for lane number 20, 0 when link_up
+stays low, and 0 after link_up falls and rises again.
+
 8. Deskew search
 ================
 
@@ -773,6 +855,10 @@ The table below gives where each kind of lane failure is caught.
      - verify
      - 128 words of verify hold an error where the search's 8-word windows
        mostly do not
+   * - bit errors below verify's floor
+     - error counter, in link up
+     - verify passes most lanes with fewer than one errored word in 128
+       (section 10), and the counter sees them while the user sends PRBS7
    * - two lanes crossed
      - alignment
      - the lane number in the alignment word is another lane's, or the lane
@@ -827,6 +913,17 @@ differ from those of the reference lane, the physical lane that carries
 logical lane 0, which checks the word delays. Where more than eight lanes
 without checker errors differ from the reference, the reference itself is
 the lane at fault and fails alone.
+
+Verify checks 128 words (4096 bits), and one errored word among them fails
+the lane. For independent errors at r errored words a word, a lane passes
+with a probability of (1 - r)^128, about exp(-128 r). A lane with fewer than
+about one errored word in 128 (a bit error rate below about 2.4e-4) is
+therefore likely to pass. At one errored word in 128 it passes with a
+probability of 37 %, at one in 150 with 42 % and at one in 1,200 with 90 %.
+Errors at a fixed period of more than 128 words can miss every verify
+window, and in the design review's case (R36) lane 0 with one bit inverted
+every 300 lane words reached link up with no failed lane. Below this floor a
+lane is seen only by its error counter (section 7.1).
 
 10.1 Lane registers
 -------------------
@@ -884,6 +981,11 @@ their size. Only the slip and the delay flags carry a reset.
      - 1
      - fwd_clk32
      - whether the window held an error word or seven zeros
+   * - word error
+     - 1
+     - fwd_clk32
+     - the last word was errored and the lane is in use, for its error
+       counter (section 7.1)
 
 11. Logic bench
 ===============
@@ -898,13 +1000,16 @@ clock divided by 8. It takes the transmit die's 16-bit words and the receive
 die's deskew code and returns the sampler decisions of the model's eye at the
 lane's skew and code. Between the model and the receive die a fault stage can
 delay a lane by 72 bits or invert one bit of it every 100 lane words (50
-words), and two lanes can be crossed before the model. The bench's forwarded
-clocks are gated copies of the transmit clocks, so a case can stop them, and
-the sideband wires are crossed between the dies. The register bus is driven
-by the bench, which reads the status, the repair map, the failed lanes and
-the codes through it. The user data is an invertible scramble of the word
-index keyed by lane, so every received word is checked for order and for
-lane identity. The receive die's local clock period is 25 ppm longer than the
+words, 300 lane words in sparse_errors_counted), and two lanes can be crossed
+before the model. The bench's forwarded clocks are gated copies of the
+transmit clocks, so a case can stop them, and the sideband wires are crossed
+between the dies. The register bus is driven by the bench, which reads the
+status, the repair map, the failed lanes and the codes through it. The user
+data is an invertible scramble of the word index keyed by lane, so every
+received word is checked for order and for lane identity. In
+sparse_errors_counted every logical lane carries one continuous PRBS7 sequence
+instead, and the bench applies the checker's test to each received word with
+its own code. The receive die's local clock period is 25 ppm longer than the
 transmit word clock's in every case except ppm_100, where it is 100 ppm
 longer.
 
@@ -987,6 +1092,13 @@ in use (section 11.3).
      - tt
      - a restart written in link up takes the transmit die to IDLE and
        tx_ready low, and training reaches link up again
+   * - sparse_errors_counted
+     - tt, PRBS7 user data, lane 0 with one bit inverted every 300 lane
+       words for 4500 words of link up
+     - link up with no failed lane, lane 0's ERRORS 0 before the first error
+       and then equal to the errored words that the bench finds in lane 0's
+       received words (one or two for each inverted bit), ERRORS 0 for the
+       other 17 lanes, every other logical lane received without error
 
 The repair cases run with separate transmit and receive instances and the
 transmit die following each map over the sideband. Each checks the map in
@@ -1032,6 +1144,15 @@ received its data without error, and every repair case ended with the map,
 failed lanes and outcome that section 9 gives. The ppm_100 case ran 45000
 words at 100 ppm, where an 8-word FIFO on the local clock would have
 overflowed or run empty after about 51 us (the design review, C1).
+
+The case sparse_errors_counted came after that run. In a run of
+benches/logic.py on the RTL and bench of 1cf0d5c it passed, and the bench
+printed failures = 0, listed_misses = 0, cases = 90, repair_cases = 70,
+repair_failed = 0 and reset_unknown_bits = 0. Its 30 inverted bits gave 30
+errored words in lane 0's received words, and lane 0's counter read 30. The
+same bench on the RTL of 367616d, before the counters, failed the case with
+18 failed checks, because ERRORS read 0 at every lane number (lane 0's count
+0 against 30 words, and the lane field 0 for the other 17 lanes).
 
 11.3 Centring
 -------------
