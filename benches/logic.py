@@ -58,6 +58,8 @@ CASES = [
     ("seeds_fast",         FAST),
     ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
     ("restart_link_up",    TYPICAL),
+    ("restart_timings",    TYPICAL),
+    ("restart_round_trip", TYPICAL),
 ]
 
 # ---- repair cases

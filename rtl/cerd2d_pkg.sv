@@ -11,6 +11,9 @@ package cerd2d_pkg;
   localparam int LANES      = 18;
   localparam int LAST_CODE  = 63;
 
+  // ---- register addresses decoded, from 0
+  localparam int REGISTERS = 13;
+
   // ---- data path operations
   localparam int SETTLE_WORDS = 4;
   localparam int WINDOW_WORDS = 8;

@@ -29,6 +29,12 @@ module link_bench;
   localparam int    SPARSE_WORDS    = 100;       // lane words between sparse bit errors
   localparam int    STEP_TIMEOUT    = 2048;      // reset value of the time-out register
   localparam int    MONITOR_CYCLES  = 512;       // two clock monitor windows
+  localparam int    RESTART_WORDS   = 200;       // words checked after each restart
+  localparam int    RESTART_FIRST   = 260;       // restarts from reset, first and last
+  localparam int    RESTART_LAST    = 320;
+  localparam int    VERIFY_LAST     = 60;        // restarts into START_VERIFY, last and step
+  localparam int    VERIFY_STEP     = 10;
+  localparam int    ROUND_TRIPS     = 10;        // second restarts within one round trip
   localparam real   BUDGET_PS       = 1.5;       // deskew quantisation and centring
 
   typedef enum int {
@@ -52,6 +58,8 @@ module link_bench;
     SEEDS_FAST,
     REPAIR,
     RESTART,
+    RESTART_TIMINGS,
+    RESTART_ROUND_TRIP,
     MODEL_RUN,
     UNKNOWN
   } case_t;
@@ -82,6 +90,8 @@ module link_bench;
     if (name == "seeds_fast") return SEEDS_FAST;
     if (name == "repair") return REPAIR;
     if (name == "restart_link_up") return RESTART;
+    if (name == "restart_timings") return RESTART_TIMINGS;
+    if (name == "restart_round_trip") return RESTART_ROUND_TRIP;
     if (name == "model") return MODEL_RUN;
     return UNKNOWN;
   endfunction
@@ -327,12 +337,15 @@ module link_bench;
 
   bit sweep_pass [LANES][CODES];
   int sweep_steps = 0;
+  int idle_steps  = 0;
 
   always @(posedge rx_clk)
     if (rx.sequencer.search_step) begin
       for (int lane = 0; lane < LANES; lane++)
         sweep_pass[lane][rx.sequencer.sweep_code] = !rx.sequencer.op_fail[lane];
       sweep_steps++;
+      if (tx_state != cerd2d_pkg::TX_PRBS)
+        idle_steps++;
     end
 
   // ==========================================================================
@@ -431,6 +444,18 @@ module link_bench;
         count++;
     return count;
   endfunction
+
+  // every address that the register block decodes
+  task automatic count_register_unknown(output int count);
+    logic [31:0] value;
+    count = 0;
+    for (int address = 0; address < cerd2d_pkg::REGISTERS; address++) begin
+      read_register(4'(address), value);
+      for (int bit_index = 0; bit_index < 32; bit_index++)
+        if (value[bit_index] !== 1'b0 && value[bit_index] !== 1'b1)
+          count++;
+    end
+  endtask
 
   // ---- status as read through the register block
   logic [31:0]           status;
@@ -598,7 +623,8 @@ module link_bench;
       end
     if (largest > largest_error) largest_error = largest;
     if (-worst < least_headroom) least_headroom = -worst;
-    if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
+    if (which == SEEDS_TYPICAL || which == SEEDS_FAST || which == RESTART_TIMINGS
+        || which == RESTART_ROUND_TRIP)
       return;
     $display("note %s: largest centring error %.2f ps (lane %0d), least headroom %.2f ps (lane %0d)",
              case_name, largest, largest_lane, -worst, worst_lane);
@@ -872,6 +898,113 @@ module link_bench;
              case_name, seed, seed + SEED_COUNT - 1, cut_off_lanes, largest_error, least_headroom);
   endtask
 
+  // ---- restarts written while a message waits for its acknowledgement
+  // A reference training gives each lane's code. Every timing then resets
+  // both dies, writes restart at its moment and must reach link up with the
+  // same codes, after one whole sweep with the transmit die sending PRBS7.
+  logic [LANES-1:0][5:0] reference_codes;
+  int                    round_trip;
+
+  task automatic write_restart();
+    write_register(4'd0, 32'h3);
+    sweep_steps = 0;
+    idle_steps  = 0;
+  endtask
+
+  task automatic wait_prbs_issued();
+    wait (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS && rx.sequencer.issued);
+    @(posedge rx_clk);
+  endtask
+
+  task automatic check_restarted(output bit good);
+    int start_failures;
+    start_failures = failures;
+    wait_training(TRAIN_LIMIT);
+    read_status();
+    check_link_up(RESTART_WORDS);
+    if (status[3:0] == cerd2d_pkg::RX_LINK_UP)
+      check_codes();
+    for (int lane = 0; lane < LANES; lane++)
+      check(codes_read[lane] == reference_codes[lane],
+            $sformatf("lane %0d code %0d, expected %0d", lane, codes_read[lane], reference_codes[lane]));
+    check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
+    check(idle_steps == 0, $sformatf("%0d sweep steps with the transmit die out of PRBS", idle_steps));
+    good = failures == start_failures;
+  endtask
+
+  task automatic run_restarts();
+    int cycles;
+    int timings;
+    int failed;
+    int waiting;
+    int start;
+    bit good;
+
+    // ---- reference training and its round trip
+    wait_prbs_issued();
+    start = 0;
+    while (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS) begin
+      @(posedge rx_clk);
+      start++;
+    end
+    round_trip = start;
+    wait_training(TRAIN_LIMIT);
+    read_status();
+    check_link_up(RESTART_WORDS);
+    reference_codes = codes_read;
+    check(sweep_steps == CODES && idle_steps == 0, "reference training swept out of PRBS");
+    $display("note %s: reference lane 0 code %0d, PRBS acknowledged %0d cycles after it was issued",
+             case_name, reference_codes[0], round_trip);
+
+    timings = 0;
+    failed  = 0;
+    waiting = 0;
+    if (which == RESTART_TIMINGS) begin
+      // ---- restarts while START_PRBS waits, then into START_VERIFY
+      for (cycles = RESTART_FIRST; cycles <= RESTART_LAST; cycles++) begin
+        // the register takes the write at the given cycle from the release
+        draw_label = $sformatf("restart %0d cycles after reset: ", cycles);
+        apply_reset();
+        repeat (cycles - 5) @(posedge rx_clk);
+        if (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS && rx.sequencer.issued)
+          waiting++;
+        write_restart();
+        check_restarted(good);
+        timings++;
+        failed += !good;
+      end
+      for (cycles = 0; cycles <= VERIFY_LAST; cycles += VERIFY_STEP) begin
+        draw_label = $sformatf("restart %0d cycles into START_VERIFY: ", cycles);
+        apply_reset();
+        wait (rx.sequencer.state == cerd2d_pkg::RX_START_VERIFY);
+        repeat (cycles) @(posedge rx_clk);
+        write_restart();
+        check_restarted(good);
+        timings++;
+        failed += !good;
+      end
+      draw_label = "";
+      $display("note %s: %0d of %0d restarts from reset written while START_PRBS waited",
+               case_name, waiting, RESTART_LAST - RESTART_FIRST + 1);
+    end else begin
+      // ---- a second restart within the round trip of the first
+      for (int step = 1; step <= ROUND_TRIPS; step++) begin
+        cycles = round_trip * step / ROUND_TRIPS;
+        draw_label = $sformatf("second restart %0d cycles after the first: ", cycles);
+        apply_reset();
+        wait_prbs_issued();
+        write_restart();
+        repeat (cycles - 1) @(posedge rx_clk);
+        write_restart();
+        check_restarted(good);
+        timings++;
+        failed += !good;
+      end
+      draw_label = "";
+    end
+    $display("note %s: %0d of %0d timings failed", case_name, failed, timings);
+  endtask
+
   // ---- one training and the checks of the case
   task automatic run_single();
     int two_windows;
@@ -1062,15 +1195,24 @@ module link_bench;
 
       // ---- reset and the case
       // The reset case resets once with the forwarded clock absent and once
-      // with it running. Every other case resets once.
-      if (which == RESET) begin
+      // with it running, and reads every register address after each.
+      if (which == RESET) begin : reset_case
+        int output_unknown;
+        int register_unknown;
+        int count;
         fwd_run = 1'b0;
         apply_reset();
-        unknown_bits = count_unknown();
+        output_unknown = count_unknown();
+        count_register_unknown(register_unknown);
         set_forwarded(1'b1);
         apply_reset();
-        unknown_bits += count_unknown();
-        check(unknown_bits == 0, $sformatf("%0d output bits unknown after reset", unknown_bits));
+        output_unknown += count_unknown();
+        count_register_unknown(count);
+        register_unknown += count;
+        unknown_bits = output_unknown + register_unknown;
+        check(output_unknown == 0, $sformatf("%0d output bits unknown after reset", output_unknown));
+        check(register_unknown == 0, $sformatf("%0d register bits unknown after reset, addresses 0 to %0d",
+                                               register_unknown, cerd2d_pkg::REGISTERS - 1));
         $display("case reset %s unknown %0d", failures == 0 ? "pass" : "fail", unknown_bits);
         $display("result %s checks %0d failures %0d unknown %0d", case_name, checks, failures, unknown_bits);
       end else begin
@@ -1080,6 +1222,8 @@ module link_bench;
         check(clock_lane_enable, "clock lane not enabled after reset");
         if (which == SEEDS_TYPICAL || which == SEEDS_FAST)
           run_draws();
+        else if (which == RESTART_TIMINGS || which == RESTART_ROUND_TRIP)
+          run_restarts();
         else
           run_single();
         report();
