@@ -33,7 +33,12 @@ package cerd2d_pkg;
     return {lane, count, MARKER};
   endfunction
 
-  // ---- sideband messages, type in [15:12], argument in [11:0]
+  // ---- sideband messages
+  // A message is {restart count, type, argument}, 2, 4 and 12 bits.
+  localparam int MESSAGE_BITS = 18;
+
+  typedef logic [MESSAGE_BITS-1:0] message_t;
+
   localparam logic [3:0] MSG_PRBS  = 4'd1;
   localparam logic [3:0] MSG_MAP   = 4'd2;
   localparam logic [3:0] MSG_ALIGN = 4'd3;

@@ -51,10 +51,10 @@ module cerd2d_rx
   logic [LANES-1:0]       op_fail;
 
   logic                   sb_send;
-  logic [15:0]            sb_message;
+  message_t               sb_message;
   logic                   sb_busy;
   logic                   sb_received;
-  logic [15:0]            sb_received_message;
+  message_t               sb_received_message;
 
   logic [3:0]             state;
   logic [3:0]             cause;

@@ -34,10 +34,10 @@ module cerd2d_tx
   logic [LANES-1:0][31:0] user_word;
 
   logic                   sb_send;
-  logic [15:0]            sb_message;
+  message_t               sb_message;
   logic                   sb_busy;
   logic                   sb_received;
-  logic [15:0]            sb_received_message;
+  message_t               sb_received_message;
 
   reset_sync local_reset (.clk(clk),   .reset_in(reset), .reset_out(reset_local));
   reset_sync reset_16    (.clk(clk16), .reset_in(reset), .reset_out(reset16));

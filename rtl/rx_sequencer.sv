@@ -23,12 +23,12 @@ module rx_sequencer
 
   // sideband
   output logic                  sb_send,
-  output logic [15:0]           sb_message,
+  output message_t              sb_message,
   input  logic                  sb_busy,
   input  logic                  sb_received,
   // Acknowledgements leave the upper argument bits at zero.
   /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [15:0]           sb_received_message,
+  input  message_t              sb_received_message,
   /* verilator lint_on UNUSEDSIGNAL */
 
   output logic [3:0]            state,
@@ -59,6 +59,8 @@ module rx_sequencer
   logic                  acked;
   logic [3:0]            expected_ack;
   logic                  idle_sent;
+  logic [1:0]            restart_count;
+  logic                  count_used;
 
   sync_bit done_synchroniser (.clk(clk), .reset(reset), .level_in(op_done), .level_out(done_sync));
 
@@ -114,7 +116,8 @@ module rx_sequencer
   end
 
   assign acked = issued && sb_received && sb_received_message[15:12] == MSG_ACK
-                 && sb_received_message[3:0] == expected_ack;
+                 && sb_received_message[3:0] == expected_ack
+                 && sb_received_message[17:16] == restart_count;
 
   // ---- sequence
   always_ff @(posedge clk or posedge reset)
@@ -129,6 +132,8 @@ module rx_sequencer
       sb_send     <= 1'b0;
       sb_message  <= '0;
       idle_sent   <= 1'b0;
+      restart_count <= '0;
+      count_used  <= 1'b0;
       map         <= '0;
       blamed      <= '0;
       repair_cause <= CAUSE_LANES;
@@ -142,11 +147,22 @@ module rx_sequencer
         remote_state <= sb_received_message[5:4];
 
       // Every restart tells the transmit die to leave training or link up.
+      // The restart count moves on only once a message that is acknowledged
+      // has gone out with it. It then returns to a value only after such
+      // messages with the three others, each behind an IDLE on the forward
+      // wire, and the first IDLE makes the transmit die drop an
+      // acknowledgement of the old value not yet sent. A count moved on at
+      // every restart would wrap after four quick restarts while a stale
+      // acknowledgement was still in flight.
       if (restart) begin
         state     <= RX_IDLE;
         cause     <= CAUSE_NONE;
         issued    <= 1'b0;
         idle_sent <= 1'b0;
+        if (count_used) begin
+          restart_count <= restart_count + 2'd1;
+          count_used    <= 1'b0;
+        end
       end else if (state != RX_IDLE && state != RX_CLOCK_CHECK && state != RX_FAILED && !clock_ok) begin
         // The data path stops with the forwarded clock, so its lanes are
         // never waited for once the monitor has lost the clock.
@@ -160,7 +176,7 @@ module rx_sequencer
             if (!idle_sent) begin
               if (!sb_busy) begin
                 sb_send    <= 1'b1;
-                sb_message <= {MSG_IDLE, 12'd0};
+                sb_message <= {restart_count, MSG_IDLE, 12'd0};
                 idle_sent  <= 1'b1;
               end
             end else if (train) begin
@@ -187,12 +203,13 @@ module rx_sequencer
           RX_START_PRBS, RX_SEND_MAP, RX_START_ALIGN, RX_START_VERIFY, RX_START_LINK:
             if (!issued) begin
               if (!sb_busy) begin
-                sb_send <= 1'b1;
+                sb_send    <= 1'b1;
+                count_used <= 1'b1;
                 case (state)
-                  RX_SEND_MAP:    sb_message <= {MSG_MAP, map};
-                  RX_START_ALIGN: sb_message <= {MSG_ALIGN, 12'd0};
-                  RX_START_LINK:  sb_message <= {MSG_LINK, 12'd0};
-                  default:        sb_message <= {MSG_PRBS, 12'd0};
+                  RX_SEND_MAP:    sb_message <= {restart_count, MSG_MAP, map};
+                  RX_START_ALIGN: sb_message <= {restart_count, MSG_ALIGN, 12'd0};
+                  RX_START_LINK:  sb_message <= {restart_count, MSG_LINK, 12'd0};
+                  default:        sb_message <= {restart_count, MSG_PRBS, 12'd0};
                 endcase
                 issued <= 1'b1;
                 timer  <= '0;
@@ -274,7 +291,7 @@ module rx_sequencer
             issued <= 1'b0;
             if (!idle_sent && !sb_busy) begin
               sb_send    <= 1'b1;
-              sb_message <= {MSG_IDLE, 12'd0};
+              sb_message <= {restart_count, MSG_IDLE, 12'd0};
               idle_sent  <= 1'b1;
             end
           end

@@ -3,19 +3,21 @@
 // ----------------------------------------------------------------------------
 
 // Each direction has a clock and a data wire. A frame is a start bit of 1,
-// 16 message bits (bit 0 first) and one idle bit of 0. Data changes as the
+// 18 message bits (bit 0 first) and one idle bit of 0. Data changes as the
 // sideband clock falls, and the far end samples it on the clock's rising
 // edge after synchronising both wires to its own clock. DIVIDE must be a
 // power of two of at least 4, so that each clock level lasts two cycles of
 // the far end's clock.
-module sideband #(
+module sideband
+  import cerd2d_pkg::*;
+#(
   parameter int DIVIDE = 4
 ) (
   input  logic        clk,
   input  logic        reset,
 
   input  logic        send,
-  input  logic [15:0] send_message,
+  input  message_t    send_message,
   output logic        busy,
 
   output logic        sb_clock_out,
@@ -24,10 +26,10 @@ module sideband #(
   input  logic        sb_data_in,
 
   output logic        received,
-  output logic [15:0] received_message
+  output message_t    received_message
 );
 
-  localparam int FRAME_BITS = 18;
+  localparam int FRAME_BITS = MESSAGE_BITS + 2;
 
   logic [$clog2(DIVIDE)-1:0] divider;
   logic [FRAME_BITS-1:0]     frame;
@@ -59,12 +61,12 @@ module sideband #(
     end
 
   // ---- receiver
-  logic       clock_sync;
-  logic       data_sync;
-  logic       clock_last;
-  logic       active;
-  logic [4:0] count;
-  logic [14:0] shift;
+  logic                    clock_sync;
+  logic                    data_sync;
+  logic                    clock_last;
+  logic                    active;
+  logic [4:0]              count;
+  logic [MESSAGE_BITS-2:0] shift;
 
   sync_bit clock_synchroniser (.clk(clk), .reset(reset), .level_in(sb_clock_in), .level_out(clock_sync));
   sync_bit data_synchroniser  (.clk(clk), .reset(reset), .level_in(sb_data_in),  .level_out(data_sync));
@@ -87,9 +89,9 @@ module sideband #(
             count  <= '0;
           end
         end else begin
-          shift <= {data_sync, shift[14:1]};
+          shift <= {data_sync, shift[MESSAGE_BITS-2:1]};
           count <= count + 5'd1;
-          if (count == 5'd15) begin
+          if (count == 5'(MESSAGE_BITS - 1)) begin
             active           <= 1'b0;
             received         <= 1'b1;
             received_message <= {data_sync, shift};

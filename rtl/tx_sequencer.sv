@@ -11,10 +11,10 @@ module tx_sequencer
   input  logic        reset,
 
   output logic        sb_send,
-  output logic [15:0] sb_message,
+  output message_t    sb_message,
   input  logic        sb_busy,
   input  logic        sb_received,
-  input  logic [15:0] sb_received_message,
+  input  message_t    sb_received_message,
 
   output logic [1:0]  state,
   output logic [11:0] map,
@@ -24,6 +24,7 @@ module tx_sequencer
   logic [$clog2(TIMEOUT)-1:0] timer;
   logic                       ack_pending;
   logic [3:0]                 ack_type;
+  logic [1:0]                 ack_count;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -33,6 +34,7 @@ module tx_sequencer
       timer       <= '0;
       ack_pending <= 1'b0;
       ack_type    <= '0;
+      ack_count   <= '0;
       sb_send     <= 1'b0;
       sb_message  <= '0;
     end else begin
@@ -55,9 +57,14 @@ module tx_sequencer
           end
           default: ;
         endcase
-        if (sb_received_message[15:12] != MSG_IDLE && sb_received_message[15:12] != MSG_ACK) begin
+        // An acknowledgement not yet sent belongs to the training that IDLE
+        // ends, so it is dropped.
+        if (sb_received_message[15:12] == MSG_IDLE)
+          ack_pending <= 1'b0;
+        else if (sb_received_message[15:12] != MSG_ACK) begin
           ack_pending <= 1'b1;
           ack_type    <= sb_received_message[15:12];
+          ack_count   <= sb_received_message[17:16];
         end
       end else if (state == TX_PRBS || state == TX_ALIGN) begin
         // Training that stops half way returns the die to idle.
@@ -74,7 +81,7 @@ module tx_sequencer
       // ---- acknowledge once the step is taken
       if (ack_pending && !sb_busy && !sb_received) begin
         sb_send     <= 1'b1;
-        sb_message  <= {MSG_ACK, 6'd0, state, ack_type};
+        sb_message  <= {ack_count, MSG_ACK, 6'd0, state, ack_type};
         ack_pending <= 1'b0;
       end
     end
