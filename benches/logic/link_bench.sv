@@ -911,14 +911,19 @@ module link_bench;
     idle_steps  = 0;
   endtask
 
-  task automatic wait_prbs_issued();
-    wait (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS && rx.sequencer.issued);
-    @(posedge rx_clk);
+  // The state is sampled at falling edges, clear of the sequencer's updates.
+  // A state not reached within TRAIN_LIMIT cycles fails a check.
+  task automatic wait_state(input logic [3:0] state, input bit need_issued);
+    int cycles;
+    cycles = 0;
+    do begin
+      @(negedge rx_clk);
+      cycles++;
+    end while (!(rx.sequencer.state == state && (rx.sequencer.issued || !need_issued)) && cycles < TRAIN_LIMIT);
+    check(cycles < TRAIN_LIMIT, $sformatf("receive state %0d not reached", state));
   endtask
 
-  task automatic check_restarted(output bit good);
-    int start_failures;
-    start_failures = failures;
+  task automatic check_restarted();
     wait_training(TRAIN_LIMIT);
     read_status();
     check_link_up(RESTART_WORDS);
@@ -929,7 +934,6 @@ module link_bench;
             $sformatf("lane %0d code %0d, expected %0d", lane, codes_read[lane], reference_codes[lane]));
     check(sweep_steps == CODES, $sformatf("%0d sweep steps, expected %0d", sweep_steps, CODES));
     check(idle_steps == 0, $sformatf("%0d sweep steps with the transmit die out of PRBS", idle_steps));
-    good = failures == start_failures;
   endtask
 
   task automatic run_restarts();
@@ -938,13 +942,13 @@ module link_bench;
     int failed;
     int waiting;
     int start;
-    bit good;
+    int start_failures;
 
     // ---- reference training and its round trip
-    wait_prbs_issued();
+    wait_state(cerd2d_pkg::RX_START_PRBS, 1'b1);
     start = 0;
-    while (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS) begin
-      @(posedge rx_clk);
+    while (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS && start < TRAIN_LIMIT) begin
+      @(negedge rx_clk);
       start++;
     end
     round_trip = start;
@@ -964,24 +968,26 @@ module link_bench;
       for (cycles = RESTART_FIRST; cycles <= RESTART_LAST; cycles++) begin
         // the register takes the write at the given cycle from the release
         draw_label = $sformatf("restart %0d cycles after reset: ", cycles);
+        start_failures = failures;
         apply_reset();
         repeat (cycles - 5) @(posedge rx_clk);
         if (rx.sequencer.state == cerd2d_pkg::RX_START_PRBS && rx.sequencer.issued)
           waiting++;
         write_restart();
-        check_restarted(good);
+        check_restarted();
         timings++;
-        failed += !good;
+        failed += failures != start_failures;
       end
       for (cycles = 0; cycles <= VERIFY_LAST; cycles += VERIFY_STEP) begin
         draw_label = $sformatf("restart %0d cycles into START_VERIFY: ", cycles);
+        start_failures = failures;
         apply_reset();
-        wait (rx.sequencer.state == cerd2d_pkg::RX_START_VERIFY);
+        wait_state(cerd2d_pkg::RX_START_VERIFY, 1'b0);
         repeat (cycles) @(posedge rx_clk);
         write_restart();
-        check_restarted(good);
+        check_restarted();
         timings++;
-        failed += !good;
+        failed += failures != start_failures;
       end
       draw_label = "";
       $display("note %s: %0d of %0d restarts from reset written while START_PRBS waited",
@@ -991,14 +997,15 @@ module link_bench;
       for (int step = 1; step <= ROUND_TRIPS; step++) begin
         cycles = round_trip * step / ROUND_TRIPS;
         draw_label = $sformatf("second restart %0d cycles after the first: ", cycles);
+        start_failures = failures;
         apply_reset();
-        wait_prbs_issued();
+        wait_state(cerd2d_pkg::RX_START_PRBS, 1'b1);
         write_restart();
         repeat (cycles - 1) @(posedge rx_clk);
         write_restart();
-        check_restarted(good);
+        check_restarted();
         timings++;
-        failed += !good;
+        failed += failures != start_failures;
       end
       draw_label = "";
     end
