@@ -532,8 +532,10 @@ covering test, and says whether that test exists in the project now.
        so the receive die sweeps while the transmit die is in IDLE.
      - serious
      - A restart count in every message and acknowledgement (R54).
-     - A logic case restarting at the 68 timings.
-     - no
+     - Logic case restart_timings at the 68 timings, each checked for link
+       up with the reference codes and no sweep step out of PRBS.
+     - yes (the logic datasheet, sections 6.1 and 11.2). With the count no
+       timing failed (run at 00ef36e), on the RTL before it all 68 did
    * - R36
      - Sparse errors pass verify, and nothing counts errors after link up.
      - serious
@@ -543,9 +545,12 @@ covering test, and says whether that test exists in the project now.
    * - R37
      - The reset test reads one register address.
      - moderate
-     - The reset case reads every address.
-     - A planted patch with one register left without reset.
-     - no
+     - The reset case reads every address from 0 to the package constant
+       REGISTERS less one and counts unknown bits.
+     - The reset case, and a patch leaving the failure cause without reset,
+       applied once to a copy.
+     - yes for the case (the logic datasheet, section 11.4). The patched
+       copy failed it with 8 unknown bits, and the patch is not kept
    * - R38
      - After FAIL the REPAIR register shows a map never applied.
      - minor
@@ -683,9 +688,14 @@ form.
    * - R54
      - One toggle bit does not stop a stale acknowledgement across a restart.
      - serious
-     - A restart count of at least two bits.
-     - R35's timings and two restarts within one sideband round trip.
-     - no
+     - A two-bit restart count in bits [17:16] of every message, echoed in the
+       acknowledgement. It moves on at a restart only once a message has gone
+       out with it, so it cannot wrap while an acknowledgement is in flight.
+     - Logic cases restart_timings and restart_round_trip (two restarts
+       within one round trip, 10 timings).
+     - yes (the logic datasheet, sections 6.1 and 11.2). With the count no
+       timing failed (run at 00ef36e), on the RTL before it 5 of the 10
+       round-trip timings did
    * - R55
      - Smooth aggressor edges could soften the crosstalk test.
      - moderate

@@ -85,13 +85,13 @@ die.
    * - Top or block
      - asap7 cells
    * - cerd2d_rx
-     - 19,622
+     - 19,661
    * - cerd2d_tx
-     - 7,444
+     - 7,715
    * - deskew_search (18 trackers and the chooser)
      - 3,078
    * - rx_sequencer without deskew_search
-     - 1,358
+     - 1,398
    * - rx_datapath
      - 14,352
    * - gearbox_rx, one lane
@@ -103,13 +103,18 @@ die.
    * - rx_registers
      - 459
    * - sideband
-     - 314
+     - 346
    * - clock_monitor
      - 135
 
 A change of about 1 % in a count is within the noise of the method, because
 the script reads every RTL file and abc's result follows Yosys' internal
-naming (the design failure notes, 6.3). Of rx_datapath, 4,902 cells are
+naming (the design failure notes, 6.3). The restart count (section 6.1)
+added 32 cells to the sideband, 40 to rx_sequencer and 15 to the transmit
+sequencer in these block counts, while the die counts rose by 39 on the
+receive die and 271 on the transmit die (from 19,622 and 7,444), so most of
+the transmit die's rise comes from the mapping of the flattened top and not
+from a block. Of rx_datapath, 4,902 cells are
 the alignment and verify decisions, the receive word interface and the
 operation engine, and the rest are the 18 lanes.
 
@@ -398,8 +403,9 @@ before it reaches link up or ends in FAILED (section 9).
 Every step that the transmit die must follow waits for its acknowledgement on
 the sideband. The search is itself the lock test at every code, so no pattern
 lock comes before it (the design review, R2). In the logic bench at tt,
-training took 2473 local cycles (3.2 us) from reset to link up with no failed
-lane.
+training took 2553 local cycles (3.3 us) from reset to link up with no failed
+lane (case all_good, run of benches/logic.py at 00ef36e). The 20-bit frames
+of the restart count added 80 cycles to the 2473 of 16-bit frames.
 
 5.2 Receive states
 ------------------
@@ -477,7 +483,9 @@ clock. On entering FAILED the receive die sends IDLE to the transmit die once.
 
 A write of restart returns any state to IDLE, and IDLE sends IDLE to the
 transmit die again before training can start, so a restart from link up
-takes the transmit die out of link up too. Train enable is read only in IDLE,
+takes the transmit die out of link up too. The restart count of section 6.1
+keeps an acknowledgement sent before the restart from completing a step
+after it. Train enable is read only in IDLE,
 so clearing it stops no training in progress but holds the die in IDLE after
 the next restart.
 
@@ -553,11 +561,29 @@ returns it to IDLE with the map cleared. LINK_UP has no time-out.
 
 Each direction of the sideband has one clock wire and one data wire. The
 sideband clock is the local clock divided by 4 (195 MHz), and the data
-changes as it falls. A frame is a start bit of 1, the 16 message bits from bit
-0, and an idle bit of 0. The receiver synchronises both wires to its own clock
-and samples the data at the synchronised rising edge, so the dies need no
-common clock. A message carries its type in bits [15:12] and its argument in
-bits [11:0].
+changes as it falls. A frame is a start bit of 1, the 18 message bits from bit
+0, and an idle bit of 0, so it lasts 80 local cycles (102 ns). The receiver
+synchronises both wires to its own clock and samples the data at the
+synchronised rising edge, so the dies need no common clock. The fields of a
+message are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 64
+
+   * - Bits
+     - Field
+     - Contents
+   * - [17:16]
+     - restart count
+     - the receive die's restart count when the message was sent, echoed in
+       the acknowledgement
+   * - [15:12]
+     - type
+     - message type (table below)
+   * - [11:0]
+     - argument
+     - the repair map, the fields of an acknowledgement, or 0
 
 The messages are listed below. The transmit die acknowledges every message
 except IDLE once it has taken the step, and the acknowledgement carries the
@@ -590,12 +616,41 @@ state that it has reached.
    * - 5
      - ACK
      - transmit to receive
-     - [3:0] type acknowledged, [5:4] transmit state
+     - [3:0] type acknowledged, [5:4] transmit state. The restart count is
+       that of the message acknowledged
    * - 6
      - IDLE
      - receive to transmit
      - no argument, not acknowledged. Sent on every restart and once on
        entering FAILED
+
+6.1 Restart count
+-----------------
+
+A restart can be written while an acknowledgement is on its way back. The
+receive die takes an acknowledgement only if its type is the one awaited and
+its restart count equals the present count, so an acknowledgement sent before
+a restart never completes a step after it (the design review, R35 and R54).
+The transmit die drops an acknowledgement that it has not yet sent when IDLE
+arrives. One toggle bit would not do, because IDLE is not acknowledged and the
+first message after a restart can carry the stale acknowledgement's bit.
+
+The count is reset to 0 and moves on by one at a restart, but only if a
+PRBS, MAP, ALIGN or LINK message has gone out with the present count since it
+last moved. Only those messages are acknowledged, so a count that has never
+been sent cannot be stale. A count moved on at every restart would wrap after
+four restarts in quick succession and could meet a stale acknowledgement
+again. With the rule above, the count returns to a value only after messages
+with the three other values have gone out, each behind its IDLE on the
+forward wire. The transmit die has by then taken the first of those IDLEs and
+sent or dropped every acknowledgement of the old value, and one sent arrives
+within a frame, at least two frames before the count can wrap.
+
+The sideband's time-outs keep their margin with the longer frame. The PRBS
+message was acknowledged 160 local cycles after it was issued in the restart
+cases at tt, against the TIMEOUT register's 2048, and a whole training from
+reset to link up (2553 cycles) is far below the transmit die's time-out of
+65536 cycles without a message.
 
 7. PRBS7 and the checker
 ========================
@@ -938,7 +993,8 @@ in use (section 11.3).
      - Expected
    * - reset (Icarus)
      - tt
-     - no unknown output bit after reset, forwarded clock absent and present
+     - no unknown output bit and no unknown bit at any register address
+       after reset, forwarded clock absent and present
    * - all_good
      - tt
      - link up, 1500 words without error
@@ -987,6 +1043,35 @@ in use (section 11.3).
      - tt
      - a restart written in link up takes the transmit die to IDLE and
        tx_ready low, and training reaches link up again
+   * - restart_timings
+     - tt, restart written 260 to 320 cycles after reset (61 timings) and
+       0 to 60 cycles into START_VERIFY in steps of 10 (7 timings)
+     - at every timing, link up with the codes of a reference training and
+       200 words without error, one sweep of 64 codes, and the transmit die
+       in PRBS at every sweep step
+   * - restart_round_trip
+     - tt, restart written as START_PRBS issues its message, and again
+       1/10 to 10/10 of the PRBS round trip later (10 timings)
+     - as restart_timings
+
+Each restart case first trains once without a restart, which gives the
+reference codes, and then resets both dies again for every timing. A cycle
+count runs from the release of the bench's reset to the clock edge at which
+the register block takes the write. Of the 61 restarts from reset, 59 are
+written while START_PRBS waits for its acknowledgement. The PRBS round trip
+of restart_round_trip is measured in its reference training (160 local
+cycles with 20-bit frames, so the second restart comes 16 to 160 cycles
+after the first).
+
+The restart cases were run on the RTL before the restart count (at 0b062bb),
+with 16-bit frames, a 144-cycle round trip and no count. All 68 timings of
+restart_timings failed, and 5 of the 10 of restart_round_trip (the second
+restart 14, 28, 43, 57 and 144 cycles after the first). A stale
+acknowledgement of PRBS completed the new START_PRBS, three sweep steps ran
+with the transmit die out of PRBS, and the codes of several lanes moved
+(lane 1 to code 12 against 47 in the round-trip case). With the count, in the
+run of benches/logic.py at 00ef36e, no timing of either case failed. Both
+runs are of the RTL around the real-number model.
 
 The repair cases run with separate transmit and receive instances and the
 transmit die following each map over the sideband. Each checks the map in
@@ -1031,7 +1116,10 @@ reset_unknown are met. Every case passed, every case that reached link up
 received its data without error, and every repair case ended with the map,
 failed lanes and outcome that section 9 gives. The ppm_100 case ran 45000
 words at 100 ppm, where an 8-word FIFO on the local clock would have
-overflowed or run empty after about 51 us (the design review, C1).
+overflowed or run empty after about 51 us (the design review, C1). The run
+of benches/logic.py at 00ef36e, with the two restart cases added, printed
+failures = 0, listed_misses = 0, cases = 91, repair_cases = 70,
+repair_failed = 0 and reset_unknown_bits = 0.
 
 11.3 Centring
 -------------
@@ -1095,10 +1183,20 @@ deskew range, one UI plus the passing window plus two steps.
 ---------------
 
 The reset test runs in Icarus, which keeps four-state values. It resets both
-dies once with the forwarded clock absent and once with it running, and after
-each reset it counts the output bits of both tops that are neither 0 nor 1.
-The bench's reset rises from unknown 1 ps into the run, so that every
-asynchronous reset sees an edge. The last run counted 0 unknown bits.
+dies once with the forwarded clock absent and once with it running. After
+each reset it counts the output bits of both tops that are neither 0 nor 1,
+then reads every register address from 0 to REGISTERS - 1 (the package
+constant, 13 now) and counts the read bits that are neither 0 nor 1. An
+address that the register block decodes must be counted in REGISTERS, so
+that the test reads it. The bench's reset rises from unknown 1 ps into the
+run, so that every asynchronous reset sees an edge. The run at 00ef36e
+counted 0 unknown bits.
+
+A copy of the RTL with the failure cause in rx_sequencer left without reset
+failed the test with 8 unknown register bits (STATUS[7:4] after each reset),
+while the earlier test, which read only address 0, passed on the same copy
+(the design review, R37). That patch was applied to a copy once and is not
+kept in the project.
 
 11.5 Planted fault
 ------------------
@@ -1184,6 +1282,11 @@ The runs below took the CPU times given.
    * - benches/logic.py, whole, prebuilt Verilator bench (19 cases, 70
        repair cases and the reset test), whole CI run at 1cd992c
      - 157.7 s
+   * - benches/logic.py, whole, prebuilt Verilator bench (21 cases, 70
+       repair cases and the reset test), one run at 00ef36e
+     - 102.9 s
+   * - restart_timings alone (69 trainings), prebuilt Verilator bench
+     - 25 s
    * - one repair case, prebuilt Verilator bench
      - 0.6 to 1.0 s
    * - make logic-cells, both tops
