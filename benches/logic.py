@@ -59,6 +59,8 @@ CASES = [
     ("training_slow",      SLOW_HOT, ["+seed=1", "+failed_lane=7"]),
     ("restart_link_up",    TYPICAL),
     ("sparse_errors_counted", TYPICAL),
+    ("restart_timings",    TYPICAL),
+    ("restart_round_trip", TYPICAL),
 ]
 
 # ---- repair cases

@@ -11,6 +11,9 @@ package cerd2d_pkg;
   localparam int LANES      = 18;
   localparam int LAST_CODE  = 63;
 
+  // ---- register addresses decoded, from 0
+  localparam int REGISTERS = 16;
+
   // ---- data path operations
   localparam int SETTLE_WORDS = 4;
   localparam int WINDOW_WORDS = 8;
@@ -31,7 +34,12 @@ package cerd2d_pkg;
     return {lane, count, MARKER};
   endfunction
 
-  // ---- sideband messages, type in [15:12], argument in [11:0]
+  // ---- sideband messages
+  // A message is {restart count, type, argument}, 2, 4 and 12 bits.
+  localparam int MESSAGE_BITS = 18;
+
+  typedef logic [MESSAGE_BITS-1:0] message_t;
+
   localparam logic [3:0] MSG_PRBS  = 4'd1;
   localparam logic [3:0] MSG_MAP   = 4'd2;
   localparam logic [3:0] MSG_ALIGN = 4'd3;
