@@ -80,9 +80,11 @@ The table below gives the mapped counts of the present logic, from the
 script with the die or the block as its top (``read_slang --top`` for a
 block). All are synthesis figures, with no placement or routing. The first
 logic mapped to 39,535 cells on the receive die and 7,682 on the transmit
-die. The registers added for timing at 1.28 ns (section 14) took the receive
-die from 19,622 to 20,773 cells, and the transmit die's count moved from
-7,444 to 7,579 with its RTL unchanged, which is the noise of the method.
+die. Before the registers added for timing at 1.28 ns (section 14), the error
+counters (section 7.1) and the restart count (section 6.1), the receive die
+mapped to 19,622 cells and the transmit die to 7,444. The die counts below
+were mapped on the merged logic of all three, and the block counts on each
+change's own branch.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +93,9 @@ die from 19,622 to 20,773 cells, and the transmit die's count moved from
    * - Top or block
      - asap7 cells
    * - cerd2d_rx
-     - 21,303
+     - 22,503
    * - cerd2d_tx
-     - 7,636
+     - 7,535
    * - deskew_search (18 trackers and the chooser)
      - 3,128
    * - rx_sequencer without deskew_search
@@ -426,9 +428,11 @@ before it reaches link up or ends in FAILED (section 9).
 Every step that the transmit die must follow waits for its acknowledgement on
 the sideband. The search is itself the lock test at every code, so no pattern
 lock comes before it (the design review, R2). In the logic bench at tt,
-training took 2553 local cycles (3.3 us) from reset to link up with no failed
-lane (case all_good, run of benches/logic.py at 00ef36e). The 20-bit frames
-of the restart count added 80 cycles to the 2473 of 16-bit frames.
+training took 2621 local cycles (3.4 us) from reset to link up with no failed
+lane (case all_good, run of benches/logic.py on the merged logic). It took
+2473 cycles before the restart count and the pipelining. The 20-bit frames of
+the restart count added 80 cycles, and the registered repair and alignment
+steps 68.
 
 5.2 Receive states
 ------------------
@@ -673,7 +677,7 @@ within a frame, at least two frames before the count can wrap.
 The sideband's time-outs keep their margin with the longer frame. The PRBS
 message was acknowledged 160 local cycles after it was issued in the restart
 cases at tt, against the TIMEOUT register's 2048, and a whole training from
-reset to link up (2553 cycles) is far below the transmit die's time-out of
+reset to link up (2621 cycles) is far below the transmit die's time-out of
 65536 cycles without a message.
 
 7. PRBS7 and the checker
@@ -1312,6 +1316,11 @@ errored words in lane 0's received words, and lane 0's counter read 30. The
 same bench on the RTL of 367616d, before the counters, failed the case with
 18 failed checks, because ERRORS read 0 at every lane number (lane 0's count
 0 against 30 words, and the lane field 0 for the other 17 lanes).
+
+On the merged logic (the restart count, the error counters and the
+registered vote and repair steps), benches/logic.py printed failures = 0,
+listed_misses = 0, cases = 92, repair_cases = 70, repair_failed = 0 and
+reset_unknown_bits = 0, and its reset case read all 16 register addresses.
 
 11.3 Centring
 -------------
