@@ -22,8 +22,8 @@ LINKSRC := model/cerd2d_model_pkg.sv model/cerd2d_eye_pkg.sv model/cerd2d_margin
            $(RTL) benches/logic/link_bench.sv
 
 # ---- leaf cells
-.PHONY: all cells kit linkbench logic-cells test signoff lane clean
-all: cells kit linkbench logic-cells
+.PHONY: all cells kit linkbench logic-cells flow flow-images test signoff lane clean
+all: cells kit linkbench logic-cells flow
 
 cells: $(CELLS:%=$(BUILD)/cells/%.spice)
 
@@ -92,3 +92,29 @@ rtl-lint:
 	  verilator --lint-only -Wall --top-module $$top $(RTL) || exit 1; \
 	  yosys -q -p "read_slang $(RTL); hierarchy -check -top $$top; synth -top $$top" || exit 1; \
 	done
+
+# ---- logic: both dies through the stock ORFS flow
+# Both dies run at once with the threads split between them, the receive die
+# taking two thirds. Each die's run is skipped while the digest of its
+# sources matches the one it was routed from.
+FLOW_THREADS ?= $(shell nproc)
+PYTHON_EXE   ?= /opt/eda/bin/python3
+RX_THREADS   := $(shell echo $$(( ($(FLOW_THREADS) * 2 + 2) / 3 )))
+TX_THREADS   := $(shell echo $$(( $(FLOW_THREADS) - $(RX_THREADS) > 0 ? $(FLOW_THREADS) - $(RX_THREADS) : 1 )))
+FLOWSRC      := $(RTL) flow/run.sh flow/runtime.mk \
+                $(wildcard flow/cerd2d_rx/*) $(wildcard flow/cerd2d_tx/*)
+
+flow: $(BUILD)/flow/routed.txt
+
+$(BUILD)/flow/routed.txt: $(FLOWSRC)
+	@mkdir -p $(BUILD)/flow
+	flow/run.sh cerd2d_rx $(RX_THREADS) & receive=$$!; \
+	flow/run.sh cerd2d_tx $(TX_THREADS); transmit=$$?; \
+	wait $$receive && [ $$transmit -eq 0 ]
+	cat $(BUILD)/flow/cerd2d_rx/walltime.txt $(BUILD)/flow/cerd2d_tx/walltime.txt > $@
+
+# ---- pictures of the routed dies
+flow-images: doc/flow_rx.png doc/flow_tx.png
+
+doc/flow_%.png: $(BUILD)/flow/routed.txt tools/flowimage.py
+	$(PYTHON_EXE) tools/flowimage.py $(BUILD)/flow/cerd2d_$*/results/asap7/cerd2d_$*/base/6_final.gds $@

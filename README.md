@@ -188,11 +188,18 @@ cells in Yosys, writes their counts to build/logic/cells.txt and prints them,
 which `make logic-cells` does alone (19,622 cells for the receive die and
 7,444 for the transmit die, the logic datasheet, section 1.1).
 
+`make all` also routes both die tops through the kit's stock ORFS flow for
+asap7 in build/flow, both at once with every core, which `make flow` does
+alone (`make flow FLOW_THREADS=N` for fewer threads). A die is routed again
+only when the RTL or its files in flow/ change. The flow bench times the
+routed dies with OpenSTA, and `make flow-images` draws them (the flow
+datasheet).
+
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
 `.ci/run`, which installs what it needs, runs `make test` and then the whole
 sign-off, and prints signoff/pending. One bench at one corner runs as
 `signoff sim signoff/cerd2d.toml BENCH --corner tt` (lane, model, deskew,
-decoder, clkdcd, logic).
+decoder, clkdcd, logic, flow).
 
 ## 4. Tools
 
