@@ -13,6 +13,18 @@ work=$root/build/flow/$die
 [ -f "$root/flow/$die/config.mk" ] || { echo "no flow settings for $die" >&2; exit 1; }
 mkdir -p "$work"
 
+# ---- inputs by content
+# A copied tree has new mtimes, so the routed die is kept while the digest
+# of its sources is unchanged.
+digest=$(cd "$root" && cat rtl/*.sv flow/runtime.mk flow/$die/* | sha256sum | cut -d' ' -f1)
+final=$work/results/asap7/$die/base
+if [ -f "$work/digest" ] && [ "$(cat "$work/digest")" = "$digest" ] &&
+   [ -f "$final/6_final.odb" ] && [ -f "$final/6_final.spef" ]; then
+  echo "$die: routed die is up to date"
+  exit 0
+fi
+rm -f "$work/digest"
+
 # ---- the flow, timed
 start=$(date +%s)
 CERD2D_ROOT=$root make -C "$FLOW_HOME" \
@@ -22,6 +34,7 @@ CERD2D_ROOT=$root make -C "$FLOW_HOME" \
   exit 1
 }
 end=$(date +%s)
+echo "$digest" > "$work/digest"
 
 printf 'die      %s\nthreads  %s\nwall_s   %s\n' "$die" "$threads" $((end - start)) > "$work/walltime.txt"
 cat "$work/walltime.txt"
