@@ -16,7 +16,7 @@ mkdir -p "$work"
 # ---- inputs by content
 # A copied tree has new mtimes, so the routed die is kept while the digest
 # of its sources is unchanged.
-digest=$(cd "$root" && cat rtl/*.sv flow/runtime.mk flow/$die/* | sha256sum | cut -d' ' -f1)
+digest=$(cd "$root" && cat rtl/*.sv flow/runtime.mk flow/fastroute.tcl flow/$die/* | sha256sum | cut -d' ' -f1)
 final=$work/results/asap7/$die/base
 if [ -f "$work/digest" ] && [ "$(cat "$work/digest")" = "$digest" ] &&
    [ -f "$final/6_final.odb" ] && [ -f "$final/6_final.spef" ]; then

@@ -13,12 +13,15 @@ export SDC_FILE            = $(CERD2D_ROOT)/flow/cerd2d_rx/constraint.sdc
 export SYNTH_HDL_FRONTEND  = slang
 
 # ---- corners
-# Synthesis maps at the slow corner, and every repair sees both.
+# Synthesis maps at the slow corner, and every repair sees both. The
+# forwarded clocks' two trees are timed one corner at a time in sign-off,
+# where a hold margin of 20 ps left the fast corner 4 ps short, so the
+# flow repairs hold to 50 ps.
 export CORNER              = WC
 export CORNERS             = slow fast
 export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN   = 20
+export HOLD_SLACK_MARGIN   = 50
 
 # ---- floorplan
 export CORE_UTILIZATION    = 45
