@@ -101,7 +101,7 @@ FLOW_THREADS ?= $(shell nproc)
 PYTHON_EXE   ?= /opt/eda/bin/python3
 RX_THREADS   := $(shell echo $$(( ($(FLOW_THREADS) * 2 + 2) / 3 )))
 TX_THREADS   := $(shell echo $$(( $(FLOW_THREADS) - $(RX_THREADS) > 0 ? $(FLOW_THREADS) - $(RX_THREADS) : 1 )))
-FLOWSRC      := $(RTL) flow/run.sh flow/runtime.mk \
+FLOWSRC      := $(RTL) flow/run.sh flow/runtime.mk flow/fastroute.tcl \
                 $(wildcard flow/cerd2d_rx/*) $(wildcard flow/cerd2d_tx/*)
 
 flow: $(BUILD)/flow/routed.txt
@@ -114,7 +114,11 @@ $(BUILD)/flow/routed.txt: $(FLOWSRC)
 	cat $(BUILD)/flow/cerd2d_rx/walltime.txt $(BUILD)/flow/cerd2d_tx/walltime.txt > $@
 
 # ---- pictures of the routed dies
+# KLayout draws M2 to M7 and magick cuts the picture to 32 colours.
 flow-images: doc/flow_rx.png doc/flow_tx.png
 
 doc/flow_%.png: $(BUILD)/flow/routed.txt tools/flowimage.py
-	$(PYTHON_EXE) tools/flowimage.py $(BUILD)/flow/cerd2d_$*/results/asap7/cerd2d_$*/base/6_final.gds $@
+	@mkdir -p $(BUILD)/png
+	$(PYTHON_EXE) tools/flowimage.py $(BUILD)/flow/cerd2d_$*/results/asap7/cerd2d_$*/base/6_final.gds \
+	  $(BUILD)/png/flow_$*.png
+	magick $(BUILD)/png/flow_$*.png -colors 32 $@

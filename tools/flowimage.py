@@ -3,32 +3,47 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import pathlib
 import sys
 
 import klayout.lay as lay
 
-LAYERS = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+# ---- routing layers of the asap7 GDS, lowest first
+METALS = [
+    ("M2", 20, "#1f77b4"),
+    ("M3", 30, "#2ca02c"),
+    ("M4", 40, "#ff7f0e"),
+    ("M5", 50, "#d62728"),
+    ("M6", 60, "#9467bd"),
+    ("M7", 70, "#8c564b"),
+]
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
-    parser.add_argument("--width", type=int, default=800)
+    parser.add_argument("--width", type=int, default=500)
     args = parser.parse_args()
-    for path in (args.gds, LAYERS):
-        if not path.is_file():
-            sys.exit(f"flowimage: no file {path}")
+    if not args.gds.is_file():
+        sys.exit(f"flowimage: no file {args.gds}")
 
-    # ---- view of the whole top cell
+    # ---- view of the whole top cell, metal only
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(str(args.gds), True)
-    view.load_layer_props(str(LAYERS))
+    view.load_layout(str(args.gds), False)
+    view.clear_layers()
+    for name, number, colour in METALS:
+        layer = lay.LayerPropertiesNode()
+        layer.source = f"{number}/0@1"
+        layer.name = name
+        layer.fill_color = int(colour[1:], 16)
+        layer.frame_color = int(colour[1:], 16)
+        layer.dither_pattern = 0
+        layer.transparent = True
+        view.insert_layer(view.end_layers(), layer)
     view.max_hier()
     view.zoom_fit()
 
