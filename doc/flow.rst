@@ -218,7 +218,7 @@ factor of 2, almost all of it in the detailed router.
 
 Each change was measured on the step that it acts on, against run 1, as the
 table below gives. CPU time is the user and system time of the step's log.
-The step runs of the first three rows reran one step of run 1 with the
+The first two rows each reran one step of run 1 with the
 change undone, from run 1's database before that step.
 
 .. list-table::
