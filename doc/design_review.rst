@@ -527,7 +527,7 @@ covering test, and says whether that test exists in the project now.
        the aligned word registered, the verify result registered with the
        differing lanes counted by a tree, the repair map found in two
        registered steps, the chooser's pick registered, and the gearbox's
-       lane word registered on fwd_clk16 (the logic datasheet, sections 2,
+       lane word taken on the falling edge of fwd_clk16 (the logic datasheet, sections 2,
        8.1, 9, 10.1 and 14). Unplaced, the slowest path is 26 levels deep and
        the least setup slack at the slow corner is +336.5 ps.
      - Row flow_setup_slow; until the flow is built, the unplaced timing run

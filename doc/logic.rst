@@ -154,13 +154,19 @@ The logic has five clock domains, listed in the table below.
        counters, operation engine, receive word interface
    * - receive forwarded /8
      - fwd_clk16
-     - the receive gearboxes' registered and held lane words
+     - the receive gearboxes' lane words, taken on the falling edge, and
+       the held words
 
 The transmit gearbox takes each word on every other clk16 edge, whichever
 phase its divider left reset in, so the path from clk is a full clk16 period.
-The receive gearbox registers each 16-bit lane word on fwd_clk16 and holds
-it for one more fwd_clk16 cycle, and every fwd_clk32 edge takes the last two
-words, at either divider phase. The word boundary this leaves is found later
+The receive gearbox takes each 16-bit lane word on the falling edge of
+fwd_clk16 and holds it for one more fwd_clk16 cycle, and every fwd_clk32 edge
+takes the last two words, at either divider phase. The falling edge comes
+half a period after the demux launches the word, so the clock tree's
+insertion delay, up to about 300 ps, costs the input pins neither setup nor
+hold. Taken on the rising edge, the lane words needed more hold buffers at
+the fast corner than the flow may insert (RSZ-0060, the routed logic
+datasheet, section 6). The word boundary this leaves is found later
 by the bit slip (section 10). fwd_clk32 is fwd_clk16 divided by 2 from the
 same source, so the transfer is register to register between two synchronous
 clocks and is timed as such, with half a word clock (640 ps) for setup. No
@@ -1615,5 +1621,7 @@ The bit slip's loop sets the forwarded domain's figure and cannot take a
 register (section 10.2). The hold slack of the gearbox transfer is what the
 clock tree may leave of fwd_clk32 arriving after fwd_clk16. These are
 synthesis figures without placement or wires, so placement will take part of
-each slack. The routed figures are the flow bench's (the architecture,
-section 8), which is not built yet.
+each slack. This run was made with the gearbox taking the lane word on the
+rising edge of fwd_clk16, before the change to the falling edge (section 2),
+and was not repeated after it. The routed figures are the flow bench's (the
+routed logic datasheet, section 6).

@@ -5,10 +5,12 @@
 // Each clk32 edge takes the last two lane words, at either divider phase, so
 // the stream stays whole and the word boundary is found later by the bit
 // slip. The registers carry data only and need no reset.
-// The lane word is registered on clk16 before clk32 takes it, so the
-// crossing is register to register. clk32 is clk16 divided by 2 from the
-// same source, so the pair is timed as synchronous clocks and its hold
-// rests on their skew.
+// The lane word is taken on the falling edge of clk16, half a period after
+// the demux launches it, so the clock tree's insertion delay costs the input
+// no hold repair. From there the crossing to clk32 is register to register.
+// clk32 is clk16 divided by 2 from the same source, so the pair is timed as
+// synchronous clocks and the hold of the rising-edge pair rests on their
+// skew.
 module gearbox_rx (
   input  logic        clk16,
   input  logic        clk32,
@@ -19,10 +21,11 @@ module gearbox_rx (
   logic [15:0] current;   // the last lane word
   logic [15:0] lower;     // the lane word before it
 
-  always_ff @(posedge clk16) begin
+  always_ff @(negedge clk16)
     current <= lane_word;
-    lower   <= current;
-  end
+
+  always_ff @(posedge clk16)
+    lower <= current;
 
   always_ff @(posedge clk32)
     word <= {current, lower};
