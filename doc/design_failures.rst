@@ -753,3 +753,32 @@ which the other files move. A change of about 1 % in a count is therefore no
 design change. With ``read_slang --top`` the first logic gave 39,481 and 7,559
 cells against 39,535 and 7,682, so the script keeps the reading of every file
 that gave the recorded figures.
+
+7. Routed logic
+===============
+
+The figures of this section come from the stock ORFS flow for asap7 (the
+routed logic datasheet).
+
+7.1 Detailed routing took most of an hour
+-----------------------------------------
+The first settings routed the receive die in 2,578 s of wall time on 3
+threads (6,737 CPU s), and detailed routing alone took 1,801 s of it. Its
+first pass left 6,519 violations, most of them at the cells' pins. One site
+of padding between cells in detailed placement, a placement density of 0.45
+and half the M2 capacity in global routing brought the receive die to 1,965
+s on 3 threads (run 2 of the routed logic datasheet, section 4). Detailed
+routing is still 77 to 87 % of the CPU time, and the budget stays missed
+(flow-cpu in signoff/pending).
+
+7.2 Input hold repair ran out of buffers
+----------------------------------------
+With the receive gearbox taking its lane word on the rising edge of
+fwd_clk16 and a hold margin of 50 ps, the clock tree step of the whole CI run
+at b527d30 stopped with RSZ-0060 (maximum buffer count reached) after 5,821
+hold buffers, at -50.6 ps on a gearbox register fed from a lane_word pin.
+The pin's input delay is counted from the clock at the port, while the
+register sees the clock after the tree's insertion delay, so every one of
+the 288 input registers needed about 100 ps of buffers. The gearbox now takes
+the lane word on the falling edge, half a period after the demux launches it
+(the logic datasheet, section 2), which needs no repair at the pins.
