@@ -17,8 +17,7 @@ was eased.
 
 The table below gives each finding with its failing case, severity, fix and the
 test or run that covers it. The last column says whether that test exists in
-the project now. The logic's flow and its planted fault are not built yet,
-and both stand in signoff/pending.
+the project now.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +74,8 @@ and both stand in signoff/pending.
      - The sign-off faults check, each fault failing its row while its bench
        exits 0. The crossed code bits fail the decoder bench's row
        decoder_errors.
-     - three of four planted (the flow's fault comes with the flow). In
+     - all four planted (flow_no_derate with the flow, the routed logic
+       datasheet, section 8). In
        single runs on patched copies the crossed bits gave 32 lines off in
        the decoder bench at tt, the search fault 333 logic failures, and the
        termination fault a margin of 0.1123, 0.1913 and 0.1171 UI at
@@ -406,9 +406,9 @@ covering test, and says whether that test exists in the project now.
        the build, the flow bench timing only, a cheaper lane transient and
        block benches, CI within 45 minutes.
      - The per-bench CPU table and the cell count from every whole run.
-     - yes for the cell count (make logic-cells in make all, 20,773 cells
-       for the receive die); no for the rest (flow, lane-cpu and
-       model-blocks-cpu in signoff/pending)
+     - yes for the cell count (make logic-cells in make all, 22,538 cells
+       for the receive die) and the flow in the build; no for the budgets
+       (flow-cpu, lane-cpu and model-blocks-cpu in signoff/pending)
    * - R26
      - The 540 um clock spine is a lumped capacitor, while minimum-width M7
        at 12.5 ohm/um leaves 0.074 V of clock at the sampler pins at ss_hot.
@@ -478,8 +478,8 @@ the project now.
      - The per-lane alignment FIFOs and the checkers sized to what they hold.
      - The mapped cell count recorded for both dies.
      - yes (make logic-cells, part of make all and so of every CI run, and
-       the logic datasheet, section 1.1: 20,773 cells for the receive die and
-       7,579 for the transmit die)
+       the logic datasheet, section 1.1: 22,538 cells for the receive die and
+       7,557 for the transmit die in the build at dd52042)
    * - R32
      - The receive SDC as the plan first wrote it timed the gearbox at twice
        its real period.
@@ -487,7 +487,7 @@ the project now.
      - The 16-bit interface clock is the forwarded clock divided by 8
        (0.64 ns) and the word clock divided by 16 (1.28 ns).
      - Rows flow_serial_period and flow_word_period.
-     - no (flow in signoff/pending)
+     - yes (the routed logic datasheet, section 2)
    * - R33
      - Aggressors placed by whole UI put the crosstalk off the intended phase,
        because the transmit path adds a fraction of a UI that differs between
@@ -527,12 +527,14 @@ covering test, and says whether that test exists in the project now.
        the aligned word registered, the verify result registered with the
        differing lanes counted by a tree, the repair map found in two
        registered steps, the chooser's pick registered, and the gearbox's
-       lane word taken on the falling edge of fwd_clk16 (the logic datasheet, sections 2,
-       8.1, 9, 10.1 and 14). Unplaced, the slowest path is 26 levels deep and
-       the least setup slack at the slow corner is +336.5 ps.
-     - Row flow_setup_slow; until the flow is built, the unplaced timing run
-       of the logic datasheet, section 14, and the logic bench's cases.
-     - no (flow in signoff/pending)
+       lane word taken on the falling edge of fwd_clk16 (the logic
+       datasheet, sections 2, 8.1, 9, 10.1 and 14). Unplaced, the slowest
+       path is 26 levels deep.
+     - Rows flow_setup_slow, flow_hold_slow, flow_setup_fast and
+       flow_hold_fast of the flow bench, and the logic bench's cases.
+     - yes (the routed logic datasheet, section 6). Routed in the build of
+       the whole CI run at dd52042, the receive die has +30.5 ps of setup
+       slack at the slow corner
    * - R35
      - A stale acknowledgement after a restart completes the new START_PRBS,
        so the receive die sweeps while the transmit die is in IDLE.

@@ -208,10 +208,20 @@ Run 3 took 1,499 s of wall time and 5,240 CPU s for the receive die alone on
 tree 118 / 301, global route 56 / 131, detailed route 913 / 4,221 and the
 rest 104 / 152 (wall s / CPU s).
 
+Run 4 is the build of the whole CI run at dd52042, on the logic with the
+restart count, the error counters and the registered vote and repair steps,
+and with the settings of section 3. ``make flow`` routed both dies at once
+from a fresh clone, the receive die on 6 threads and the transmit die on 2.
+The receive die took 1,307 s of wall time and 5,283 CPU s (detailed route
+816 / 4,477), and the transmit die 1,056 s and 1,878 CPU s (detailed route
+851 / 1,649). The flow thus added about 22 minutes of wall time to the CI
+run.
+
 The plan's budget for both dies is about 15 minutes of wall time and 60
-CPU-minutes on 8 cores. Run 2 took 117 CPU-minutes for both dies (82 for the
-receive die, 35 for the transmit die), so the CPU budget is missed by about a
-factor of 2, almost all of it in the detailed router.
+CPU-minutes on 8 cores. Run 4 took 119 CPU-minutes for both dies (88 for the
+receive die, 31 for the transmit die) and run 2 took 117, so the CPU budget
+is missed by about a factor of 2, almost all of it in the detailed router,
+and the wall time by about 7 minutes.
 
 5. Run-time changes
 ===================
@@ -269,11 +279,13 @@ which is the longer of the two in every run.
 6. Results
 ==========
 
-The table below gives the flow bench's figures on the routed dies of the
-present settings, from the extracted layout (6_final.spef): the receive die
-of run 3 (commit 1074774) and the transmit die of run 2 (commit eba646d). The
-bench was run with ``signoff sim signoff/cerd2d.toml flow`` at commit
-1074774 with both dies in place.
+The table below gives the flow bench's figures on the routed dies of run 4,
+the build of the whole CI run at dd52042, from the extracted layout
+(6_final.spef). They were read with the bench's own sessions on that build
+while the CI run went on, and the CI run's own flow bench printed the
+same figures, the worse of the two dies (route_violations 0, setup slack
++30.55 and +178.2 ps, hold slack +20.93 and +15.4 ps at the slow and fast
+corners, word_period_ns 1.28, serial_period_ns 0.64, derate_pct 5).
 
 .. list-table::
    :header-rows: 1
@@ -281,43 +293,45 @@ bench was run with ``signoff sim signoff/cerd2d.toml flow`` at commit
    * - Figure
      - cerd2d_rx
      - cerd2d_tx
-   * - die, standard-cell area
-     - 89.6 um square, 4,135 um2 (57 %)
-     - 50.8 um square, 1,147 um2 (53 %)
-   * - synthesised cells
-     - 21,292
-     - 6,366
    * - route violations
      - 0
      - 0
    * - setup slack, slow
-     - -1171.9 ps
-     - +201.8 ps
+     - +30.5 ps
+     - +162.7 ps
    * - hold slack, slow
-     - +25.0 ps
+     - +20.9 ps
      - +50.6 ps
    * - setup slack, fast
-     - +70.2 ps
-     - +354.8 ps
+     - +178.2 ps
+     - +333.3 ps
    * - hold slack, fast
-     - +17.3 ps
-     - +18.0 ps
+     - +15.4 ps
+     - +21.6 ps
    * - derate
      - 5 %
      - 5 %
 
-The receive die misses setup at the slow corner. Its worst path lies in the
-forwarded word domain, from a lane's slip register to op_fail, the map
-crossing under its one-period max-delay has -1069.7 ps and the local domain
--523.7 ps. The transmit die meets every row.
+Both dies meet every flow row with the word clocks at 1.28 ns and the 16-bit
+interface clocks at 0.64 ns. The receive die's instance count after filling
+is 87,582 in a die of 10,092 um2.
+
+Runs 1 to 3 routed the receive logic before its vote and repair steps were
+registered. They missed setup at the slow corner by -1121.6 ps (run 1),
+and -1171.9 ps (run 3), from a lane's slip register to op_fail in the
+forwarded word domain, with -1069.7 ps on the map crossing under its
+one-period max-delay and -523.7 ps in the local domain. Those paths are now
+split into registered steps (the logic datasheet, section 14).
 
 In run 2 the receive die, with a hold margin of 20 ps, had -4.3 ps of hold
 slack at the fast corner, on the path from fwd_clk16's gearbox register to
 fwd_clk32's word register. The flow repairs hold with both corners in one
 session, which sees the two forwarded trees differently from one corner
-alone. A margin of 50 ps gave +17.3 ps in run 3. In run 1 the receive die had
--1121.6 ps of setup slack at the slow corner, +12.6 and +5.4 ps of hold slack
-at the slow and fast corners.
+alone. A margin of 50 ps gave +17.3 ps in run 3. On the registered logic
+with the lane word taken on the rising edge, the same margin made the clock
+tree step stop with RSZ-0060 after 5,821 hold buffers at the lane_word pins
+(the design failure notes, 7.2). The gearbox now takes the lane word on the
+falling edge.
 
 7. Flow bench
 =============
@@ -387,7 +401,8 @@ under ``needs`` among the large ones, which was enough.
 
 ``make flow-images`` draws the routed dies from 6_final.gds with KLayout
 (tools/flowimage.py, run in $PYTHON_EXE), with M2 to M7 shown. Both pictures
-are generated files.
+are generated files, drawn from the routed dies of run 4 (the build of the
+whole CI run at dd52042).
 
 .. image:: flow_rx.png
 

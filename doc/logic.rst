@@ -83,8 +83,8 @@ logic mapped to 39,535 cells on the receive die and 7,682 on the transmit
 die. Before the registers added for timing at 1.28 ns (section 14), the error
 counters (section 7.1) and the restart count (section 6.1), the receive die
 mapped to 19,622 cells and the transmit die to 7,444. The die counts below
-were mapped on the merged logic of all three, and the block counts on each
-change's own branch.
+were mapped in the build of the whole CI run at dd52042, and the block
+counts on each change's own branch.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ change's own branch.
    * - Top or block
      - asap7 cells
    * - cerd2d_rx
-     - 22,503
+     - 22,538
    * - cerd2d_tx
-     - 7,535
+     - 7,557
    * - deskew_search (18 trackers and the chooser)
      - 3,128
    * - rx_sequencer without deskew_search

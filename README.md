@@ -185,8 +185,8 @@ lane benches train the logic on it and the logic bench runs its cases on it. A
 run whose sources differ from those of that build compiles its own copy (the
 logic datasheet, section 12.1). It also maps both die tops to the kit's asap7
 cells in Yosys, writes their counts to build/logic/cells.txt and prints them,
-which `make logic-cells` does alone (22,503 cells for the receive die and
-7,535 for the transmit die, the logic datasheet, section 1.1).
+which `make logic-cells` does alone (22,538 cells for the receive die and
+7,557 for the transmit die, the logic datasheet, section 1.1).
 
 `make all` also routes both die tops through the kit's stock ORFS flow for
 asap7 in build/flow, both at once with every core, which `make flow` does
