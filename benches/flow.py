@@ -14,6 +14,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TIMING_TCL = ROOT / "benches" / "flow_timing.tcl"
 BUILD = ROOT / "build" / "flow"
@@ -268,6 +271,7 @@ def main():
     figures = combine(results)
     for name, value in figures.items():
         print(f"{name} = {value:g}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    print(f"bench_cpu_s = {spicerun.bench_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -782,3 +782,12 @@ register sees the clock after the tree's insertion delay, so every one of
 the 288 input registers needed about 100 ps of buffers. The gearbox now takes
 the lane word on the falling edge, half a period after the demux launches it
 (the logic datasheet, section 2), which needs no repair at the pins.
+
+7.3 Two gaps found by the whole CI run at dd52042
+-------------------------------------------------
+The flow bench printed no bench_cpu_s, so CI's table of bench times stopped
+on its run folders, and the planted fault centre_first_last no longer
+applied, because its hunk in deskew_search.sv still read the chooser's
+picked values as combinational logic after they were registered for timing
+(the logic datasheet, section 14). The bench now prints its CPU, and the
+patch takes the first and last passing codes through the picked registers.

@@ -370,7 +370,9 @@ late, cell or net delay, clock or data path, rise or fall) counts as 0, so a
 missing derate gives 0 %. A derate on listed objects is left out. A missing
 file, a failed session, a missing slack or clock, an unconstrained design, a
 time unit other than ps or an unparsed derate line makes the bench exit
-non-zero.
+non-zero. Its last line is bench_cpu_s, the CPU seconds of its own process
+and of the OpenSTA sessions that it waited for, which CI's table of bench
+times reads.
 
 tests/test_flow.py tests the reading of the route metrics, the session output
 and the derate lines with known answers, the worst-die picking in both
