@@ -215,7 +215,9 @@ from a fresh clone, the receive die on 6 threads and the transmit die on 2.
 The receive die took 1,307 s of wall time and 5,283 CPU s (detailed route
 816 / 4,477), and the transmit die 1,056 s and 1,878 CPU s (detailed route
 851 / 1,649). The flow thus added about 22 minutes of wall time to the CI
-run.
+run, which took 61 minutes in all on 8 cores (build and tests 1,442 s,
+sign-off 2,211 s), within CI's hard limit of 120 minutes and above its
+budget of 30.
 
 The plan's budget for both dies is about 15 minutes of wall time and 60
 CPU-minutes on 8 cores. Run 4 took 119 CPU-minutes for both dies (88 for the
