@@ -324,7 +324,9 @@ The deskew bench (benches/deskew.py) reads the same code table as the clock
 block of the model bench. One transient of about 16 ns holds code 0 from the
 start and each later code for three periods (240 ps). For each code the bench
 reads the pad edge that arrives 140 ps before the next change, which is 100 ps
-after the change.
+after the change. Code 0 is read about five periods after the start, before
+the start-up ringing of section 4.1 has settled, so the first step, the
+largest at ss_hot, is understated.
 
 Delay is measured from the rising differential crossing at the pads to the
 rising crossing of ck - ckb. At high codes the path delays the edge by more

@@ -73,10 +73,10 @@ configuration at every corner that it is held at.
 | prbs_wire2x, prbs_bits_wire2x | 0 errors in at least 127 bits | ss_hot 0 in 140 and ss_cold 0 in 140, both at both phases | transistors, CI run |
 | energy | at most 1.2 pJ/bit | tt 1.0762 (stretch 0.8 missed): transmitter 0.1881, receiver 0.2471, receive clock path 0.6411 (clock receiver 0.2329, distribution 0.1473, deskew 0.2572, bias 0.0024); clock transmitter 0.2668 apart | transistors, CI run |
 | deskew_range | at least 40 ps | tt 54.12; ss_hot 55.67; ss_cold 60.34; ff_hot 44.18; ff_cold 45.21 | transistors, CI run |
-| deskew_step | at most 2.5 ps | tt 1.068; ss_hot 1.294; ss_cold 1.275; ff_hot 0.819; ff_cold 0.931 | transistors, CI run |
+| deskew_step | at most 2.5 ps | tt 1.068; ss_hot 1.294; ss_cold 1.275; ff_hot 0.819; ff_cold 0.931 (the first step is read before the start-up has settled and is understated) | transistors, CI run |
 | deskew_monotonic | 0 steps | 0 at every corner | transistors, CI run |
 | deskew_swing (own row) | at least 0.3 V | tt 0.473; ss_hot 0.349; ss_cold 0.442; ff_hot 0.491; ff_cold 0.525 | transistors, CI run |
-| deskew_range/step/swing_wire2x (own rows) | 40 ps, 2.5 ps, 0.3 V | ss_hot 51.99, 1.211, 0.311; ff_hot 42.57, 0.824, 0.479 | transistors, CI run |
+| deskew_range/step/swing_wire2x (own rows) | 40 ps, 2.5 ps, 0.3 V | ss_hot 51.99, 1.211, 0.311; ff_hot 42.57, 0.824, 0.479 (the first step is read before the start-up has settled and is understated) | transistors, CI run |
 | decoder_errors (own row) | 0 lines | 0 at every corner | transistors, CI run |
 | clock_dcd | at most 2.0 ps | tt 0.483; ss_hot 0.883; ss_cold 0.730; ff_hot 0.401; ff_cold 0.394 | transistors, CI run |
 | aperture_wire2x (own row) | at most 3.0 ps | 1.00 (the sweep step) at every corner | transistors, CI run |
