@@ -194,8 +194,8 @@ alone (`make flow FLOW_THREADS=N` for fewer threads). A die is routed again
 only when the RTL or its files in flow/ change. The flow bench times the
 routed dies with OpenSTA, and `make flow-images` draws them (the flow
 datasheet) with KLayout's Python module in the kit's Python (PYTHON_EXE in
-the Makefile). tools/requirements-images.txt names its version; where it is
-missing, `$PYTHON_EXE -m pip install -r tools/requirements-images.txt`
+the Makefile). requirements-images.txt names its version; where it is
+missing, `$PYTHON_EXE -m pip install -r requirements-images.txt`
 installs it.
 
 `signoff run signoff/cerd2d.toml` runs the whole sign-off. CI runs
